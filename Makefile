@@ -7,9 +7,9 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist rtl test bench signoff loop clean
+.PHONY: all netlist models test bench signoff clean
 
-all: netlist rtl
+all: netlist models
 
 netlist: $(NETLISTS)
 
@@ -21,13 +21,43 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o $(CURDIR)/build/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-test: netlist rtl
+# design-time model headers, the same files that signoff includes at each corner
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
+models: build/models/tt.spice build/models/ss_hot.spice build/models/ff_cold.spice
+
+build/models/tt.spice: PROC = tt
+build/models/tt.spice: RC = typical
+build/models/tt.spice: RCFILE = nom
+build/models/tt.spice: VDD = 1.8
+build/models/tt.spice: TEMP = 25
+build/models/ss_hot.spice: PROC = ss
+build/models/ss_hot.spice: RC = high
+build/models/ss_hot.spice: RCFILE = high
+build/models/ss_hot.spice: VDD = 1.71
+build/models/ss_hot.spice: TEMP = 125
+build/models/ff_cold.spice: PROC = ff
+build/models/ff_cold.spice: RC = low
+build/models/ff_cold.spice: RCFILE = low
+build/models/ff_cold.spice: VDD = 1.89
+build/models/ff_cold.spice: TEMP = -40
+build/models/%.spice:
+	@mkdir -p build/models
+	@{ echo '* $* models'; \
+	  echo '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1'; \
+	  for f in continuous/parameters_fet_$(PROC) continuous/parameters_res_$(RCFILE) continuous/parameters_cap_$(RCFILE) \
+	    continuous/models_global continuous/models_fet continuous/models_bjt continuous/models_diodes \
+	    continuous/models_resistors continuous/models_capacitors corners/$(PROC) corners/$(PROC)/specialized_cells \
+	    rescap/res_$(RC)__cap_$(RC) rescap/res_$(RC)__cap_$(RC)__lin; do echo ".include $(COMBINED)/$$f.spice"; done; \
+	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
+	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; } > $@
+
+test: netlist models
 	$(PYTHON) -m pytest -q tests
 
-bench: netlist rtl
+bench: netlist models
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist rtl
+signoff: netlist models
 	signoff run $(CONFIG)
 
 clean:

@@ -1,0 +1,19 @@
+import importlib
+import sys
+
+MODES = {
+    "loop": "lethe.loop",
+    "capture": "lethe.capture",
+}
+
+
+def main():
+    if len(sys.argv) < 2 or sys.argv[1] not in MODES:
+        sys.exit("usage: python3 -m lethe {%s} [options]" % "|".join(MODES))
+    mode = sys.argv.pop(1)
+    module = importlib.import_module(MODES[mode])
+    sys.exit(module.main())
+
+
+if __name__ == "__main__":
+    main()
