@@ -327,3 +327,18 @@ def test_closed_loop_bandwidth_garbled():
         measure.closed_loop_bandwidth(freqs[::-1], 1.0 / (1.0 + freqs / 1e6))
     with pytest.raises(ValueError):
         measure.closed_loop_bandwidth(freqs[:50], 1.0 / (1.0 + freqs / 1e6))
+
+
+# behavioural loop deck
+
+def test_behavioural_loop_settles(tmp_path):
+    from lethe import behavioural
+
+    waves, _ = behavioural.run(tmp_path)
+    figures = behavioural.figures(waves)
+    assert abs(figures["freq_error_ppm"]) < 1.0
+    assert figures["phase_wander_ps"] < 1.0
+    assert figures["count_error"] == 0
+    assert figures["correction_sign"] == 1
+    assert figures["initial_error_ns"] == pytest.approx(-2.0, abs=0.1)
+    assert figures["settle_us"] == pytest.approx(figures["linear_settle_us"], rel=0.2)
