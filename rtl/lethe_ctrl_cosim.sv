@@ -1,0 +1,36 @@
+`timescale 1ns / 1ps
+
+// the icarus shim of d_cosim holds at most 32 bits per port, so the inputs take two vectors
+module lethe_ctrl_cosim (
+    input  logic [15:0] control,
+    input  logic [28:0] sample,
+    output logic [31:0] outputs
+);
+
+    logic       ref_clk, rst_n, we, take, fb;
+    logic [2:0] addr;
+    logic [7:0] wdata, rdata;
+    logic [4:0] n;
+    logic [2:0] band;
+    logic [5:0] code;
+    logic       range, preset, count_en, count_rst, irq, lock;
+    logic [3:0] dither;
+
+    assign {ref_clk, rst_n, we, addr, wdata, take, fb} = control;
+    assign outputs = {rdata, irq, lock, dither, count_rst, count_en, preset, range, code, band, n};
+
+    lethe_ctrl dut (
+        .ref_clk, .rst_n, .addr, .wdata, .we, .rdata, .sample, .take, .fb,
+        .n, .band, .code, .range, .preset, .count_en, .count_rst, .dither, .irq, .lock
+    );
+
+    // activity for the power estimate, only with +vcd=FILE
+    string vcd_path;
+
+    initial
+        if ($value$plusargs("vcd=%s", vcd_path)) begin
+            $dumpfile(vcd_path);
+            $dumpvars(0, dut);
+        end
+
+endmodule
