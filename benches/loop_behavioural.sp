@@ -46,6 +46,7 @@ adivide vco_d fb_d divider
 
 .control
 set num_threads=1
+* wrdata prints close time points as equal at the default precision
 set numdgt=15
 if $?outdir = 0
   set outdir = /tmp/run_measure

@@ -71,18 +71,22 @@ def read_wrdata(path, names):
     if "time" in names or len(set(names)) != len(names):
         raise ValueError("names must be unique and must not be 'time'")
     columns = 2 * len(names)
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}") from error
     rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != columns:
-                raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError as error:
-                raise ValueError(f"{path}:{number}: unparsable line") from error
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: unparsable line") from error
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two samples")
     table = np.array(rows)

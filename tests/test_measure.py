@@ -53,7 +53,7 @@ def test_read_wrdata_garbled(tmp_path, text):
 
 
 def test_read_wrdata_missing(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "absent.txt", ["vco"])
     with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "absent.txt", [])
