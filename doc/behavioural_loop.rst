@@ -74,7 +74,7 @@ models are included but no kit device is simulated).
      - 436 ps at 0.28 us
      -
    * - ngspice CPU time
-     - 6.5 to 7.6 s
+     - 3.8 to 7.6 s over the runs made
      - one thread
 
 The run is noiseless, so the phase wander of zero shows only that the
