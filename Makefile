@@ -7,9 +7,9 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models test bench signoff clean
+.PHONY: all netlist models rtl test bench signoff clean
 
-all: netlist models
+all: netlist models rtl
 
 netlist: $(NETLISTS)
 
@@ -51,13 +51,30 @@ build/models/%.spice:
 	  echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice'; \
 	  echo '.temp $(TEMP)'; echo '.param vdd=$(VDD)'; } > $@
 
-test: netlist models
+# logic for d_cosim, its synthesis and the gate-level model that gives the activity for power
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATE_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+rtl: build/rtl/lethe_ctrl_cosim.vvp build/rtl/lethe_ctrl.synth.v build/rtl/lethe_ctrl_gate_cosim.vvp
+
+build/rtl/lethe_ctrl_cosim.vvp: rtl/lethe_ctrl.sv rtl/lethe_ctrl_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/lethe_ctrl.synth.v: rtl/lethe_ctrl.sv flow/synth.tcl
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/lethe_ctrl.synth.log -c flow/synth.tcl
+
+# a gate delay of 0.1 ns, so that the deepest path still settles within the 20 ns reference period
+build/rtl/lethe_ctrl_gate_cosim.vvp: build/rtl/lethe_ctrl.synth.v rtl/lethe_ctrl_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -o $@ $(GATE_MODELS) $^
+
+test: netlist models rtl
 	$(PYTHON) -m pytest -q tests
 
-bench: netlist models
+bench: netlist models rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist models
+signoff: netlist models rtl
 	signoff run $(CONFIG)
 
 clean:

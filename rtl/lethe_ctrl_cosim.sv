@@ -24,11 +24,12 @@ module lethe_ctrl_cosim (
         .n, .band, .code, .range, .preset, .count_en, .count_rst, .dither, .irq, .lock
     );
 
-    // activity for the power estimate, only with +vcd=FILE
+    // activity for the power estimate, only with +vcd+FILE
+    // ngspice reads an = inside sim_args as a parameter, so the plusarg uses + instead
     string vcd_path;
 
     initial
-        if ($value$plusargs("vcd=%s", vcd_path)) begin
+        if ($value$plusargs("vcd+%s", vcd_path)) begin
             $dumpfile(vcd_path);
             $dumpvars(0, dut);
         end

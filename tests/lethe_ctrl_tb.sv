@@ -76,6 +76,14 @@ module lethe_ctrl_tb;
 
     assign outputs = {rdata, n, band, code, range, preset, count_en, count_rst, dither, irq, lock};
 
+    string vcd_path;
+
+    initial
+        if ($value$plusargs("vcd+%s", vcd_path)) begin
+            $dumpfile(vcd_path);
+            $dumpvars(0, dut);
+        end
+
     initial begin
         if (!$value$plusargs("case=%s", test_case))
             test_case = "reset";
@@ -163,16 +171,19 @@ module lethe_ctrl_tb;
             run_cycles(2);
             read_register(4, value);
             check("lol cleared", value[1], 0);
+`ifndef GATE_LEVEL
         end else if (test_case == "window_count") begin
             if (n_value != 20)
                 write_register(1, 8'(n_value));
             rate = 32 * n_value + 7;
             write_register(0, 8'h01);
+            // white-box check of the window sum, which the netlist does not keep by name
             repeat (16 * 32) begin
                 @(posedge ref_clk);
                 if (dut.window_done)
                     check("window count", dut.window_next, rate);
             end
+`endif
         end else begin
             $display("FAIL unknown case %s", test_case);
             failures++;
