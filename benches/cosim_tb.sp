@@ -15,7 +15,7 @@ rrst rst_source rst_n 1k
 crst rst_n 0 5f
 
 * analog to digital
-.model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aref_bridge [ref rst_n vss vdd] [ref_d rst_n_d low_d high_d] to_digital
 
 * control is ref_clk rst_n we addr[2:0] wdata[7:0] take fb, msb first, with addr 1 to read NDIV
@@ -31,7 +31,7 @@ alogic
 + lethe_logic
 
 * digital to analog, each bit through a kit buffer into its load
-.model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=30p t_fall=30p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=30p t_fall=30p
 aout_bridge [n4_d n3_d n2_d n1_d n0_d band2_d band1_d band0_d code5_d code4_d code3_d code2_d code1_d code0_d range_d preset_d
 +  rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0]
 + [n4_b n3_b n2_b n1_b n0_b band2_b band1_b band0_b code5_b code4_b code3_b code2_b code1_b code0_b range_b preset_b
