@@ -97,6 +97,7 @@ module lethe_ctrl (
     assign restart = (enable && !enable_last) || relock || (write_ndiv && n_legal);
 
     // preset timer, 16 << preset_time cycles
+    // preset_time 3 skips the preset, for a start from a control voltage already set
     logic [7:0] preset_count;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -105,7 +106,7 @@ module lethe_ctrl (
         else if (!enable)
             preset_count <= 8'd0;
         else if (restart)
-            preset_count <= 8'd16 << preset_time;
+            preset_count <= preset_time == 2'd3 ? 8'd0 : 8'd16 << preset_time;
         else if (preset_count != 8'd0)
             preset_count <= preset_count - 8'd1;
     end
