@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below is a failing case that was shown on the plan's own equations or by working the case through the plan. The plan was changed for every finding, and no limit was eased. A second review of the plan added DR13 to DR17. Each row names the test or run that covers the finding. Where that test does not exist yet, the row says pending and the finding stands in the sign-off pending list under its identifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - D computed as ACC2 - ACC1 - 32896 holds for a step up only. Every cold start steps down from N = 20, so D read -65,708, the code saturated at 63 and the bandwidth reached 4.3 MHz.
+     - D = s (ACC2 - ACC1) - 32896 - 256 base with s = -1 for a step down. D outside a quarter to four times its target keeps the old setting and sets cal_fail.
+     - Pending: logic bench cases at N = 15, 16 and 20, model cold start at every corner (calibration logic and model).
+   * - DR2
+     - high
+     - The strobe path, the dither delay and the static-phase shift between N and N + s add about 12.8 counts per ns to ACC2 - ACC1, 13 % to 37 % of D. At ff_cold, N = 10, the bandwidth ended at 1.8 to 2.1 MHz.
+     - A baseline from the settled tail (samples 225 to 256) of both windows is removed from every sample.
+     - Pending: model case with strobe delays scaled 0.7 to 1.4. The capture bench exists and measures the capture alone.
+   * - DR3
+     - high
+     - Eight dither steps of 250 ps alias onto the six-state fine phase at some N, leaving errors in D of -33 % to +14 %.
+     - 16 dither steps of about 25 ps spanning at least one fine step at 500 MHz, with the DR2 baseline.
+     - Pending: model sweep of N = 10 to 20, lock phase and delay scale. The dither step and span are measured by the capture bench.
+   * - DR4
+     - high
+     - A first moment over all 256 samples is dominated by late-sample rounding and offset, so the RC correction fails and the bandwidth misses at ss_hot and ff_cold.
+     - The moment uses the baseline-corrected samples 1 to 64 only, and the model adds in-lock phase wander at the jitter limit.
+     - Pending: model Monte Carlo over seeds with phase wander, bandwidth rows at N = 10 and 20 at every corner.
+   * - DR5
+     - high
+     - Fine phase and coarse count are captured at slightly different instants. A strobe in that seam reads one VCO period high, and in integer-N lock the same dither code hits it every time.
+     - The coarse count is captured on both VCO edges after the resynchronised strobe, and the fine state selects the copy whose edge lies farthest from the strobe.
+     - Capture bench: the strobe swept over one VCO period in 5 ps steps at tt, printing capture_misses. The same sweep at ss_hot and ff_cold is pending.
+   * - DR6
+     - medium
+     - The calibration sets the gain at N + s, so back at N it is off by (N + s) / N, +10 % at N = 10.
+     - The update carries the factor N / (N + s).
+     - Pending: model bandwidth at N = 10, 15, 16 and 20 at every corner.
+   * - DR7
+     - medium
+     - Scaling the code from the last rounded code on every write of N drifts and overflows (58 at N = 18 became 64, which wraps to 0).
+     - The calibrated setting is stored with four fraction bits and its N, and every later current is computed once from that pair, rounded and clamped.
+     - Pending: logic bench walk 10 to 20 to 10 in single steps, and a write from 18 to 20 at a high code.
+   * - DR8
+     - medium
+     - The current needed for 2.5 MHz spans about 12 to 80 uA, and 1.25 uA per code step gave a 10 % step at code 10 and codes above 63 at ff_cold.
+     - A range bit selects 0.75 uA or 1.5 uA per code step, with the code kept between 16 and 63.
+     - The pump's code and range are built and measured by the pump's design bench. Pending: model cold start printing the applied code and range, logic bench case across the range change.
+   * - DR9
+     - medium
+     - The lock test used as loss of lock trips on the loop's own steps of N, and cold start loops without end.
+     - Loss of lock is blanked from every change of N until lock or 10 us, and is raised only above 4 periods in two successive windows.
+     - Pending: logic bench with a calibration step and a 10 % relock without loss of lock, and a wrong band raising it.
+   * - DR10
+     - high
+     - Ramping N in single steps of 10 % or less leaves the control window, vctrl pins at the rail, and loss of lock restarts acquisition in the same band without end.
+     - The logic keeps the N of the last band search. Writes within 10 % of it relock in band, others run the band search, and loss of lock restarts from the band search with vctrl preset.
+     - Pending: model case ramping N 10 to 20 and back at ss_hot and ff_cold.
+   * - DR11
+     - high
+     - The closed transistor loop holds about 1,000 transistors, and a 3 us run was estimated at 30 to 60 minutes a corner, over the 30 minutes allowed for one bench run.
+     - A two-run form of the loop bench is allowed, chosen by a measured run at tt. The corrector's integrator starts near its final value.
+     - Loop bench, with the CPU time of the all-transistor run at tt recorded in the loop bench note. Every bench prints its CPU time in the CI log.
+   * - DR12
+     - medium
+     - The power row read the ngspice supply alone, while the logic in d_cosim draws nothing from it.
+     - The loop bench adds the logic's power from OpenSTA on the synthesised netlist with the run's own activity, prints both parts and their sum, and gives the clock-tree load its own supply.
+     - Loop bench: power_mw with power_analog_mw and power_logic_mw printed beside it.
