@@ -41,11 +41,14 @@ xlpf_preset vdd vss vc_preset preset lethe_lpf
 .option num_threads=1 seed=1
 .control
 set num_threads=1
-let vhigh = 1.8
+let vhigh = 0
 compose codes values 32 16 63
 compose ranges values 1 0 1
 set worst = 0
 let index = 0
+op
+let vhigh = v(vdd)
+set vhigh = "$&vhigh"
 while index < 3
   let code = codes[index]
   let range_bit = ranges[index]
@@ -60,10 +63,10 @@ while index < 3
   set label = "code{$&code}_range{$&range_bit}"
 
 * up on, down to its dump
-  alter vup dc = 1.8
+  alter vup dc = $vhigh
   alter vupb dc = 0
   alter vdn dc = 0
-  alter vdnb dc = 1.8
+  alter vdnb dc = $vhigh
   dc vout 0.35 1.45 0.55
   if length(v(out)) < 3
     quit 1
@@ -78,8 +81,8 @@ while index < 3
 
 * down on, up to its dump
   alter vup dc = 0
-  alter vupb dc = 1.8
-  alter vdn dc = 1.8
+  alter vupb dc = $vhigh
+  alter vdn dc = $vhigh
   alter vdnb dc = 0
   dc vout 0.35 1.45 0.55
   if length(v(out)) < 3
@@ -102,9 +105,9 @@ while index < 3
 
 * both to the dumps, for power
   alter vdn dc = 0
-  alter vdnb dc = 1.8
+  alter vdnb dc = $vhigh
   op
-  let value = -i(vsup_cp) * 1.8e6
+  let value = -i(vsup_cp) * $vhigh * 1e6
   echo "cp_power_{$label}_uw = $&value"
   let index = index + 1
 end

@@ -45,12 +45,12 @@ C {devices/lab_pin.sym} 580 -600 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {always on, copies code switch drop} 660 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=M6 W=1.96 L=2 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=M6 W=2 L=2 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -830 0 1 {name=l21 sig_type=std_logic lab=ref_c}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l22 sig_type=std_logic lab=ib_cp}
 C {devices/lab_pin.sym} 620 -770 0 1 {name=l23 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 620 -800 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {8 cells, 2 % narrow for sink dibl} 660 -760 0 0 0.2 0.2 {}
+T {8 cells feed the sink mirror} 660 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=M7 W=4 L=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -830 0 1 {name=l25 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 880 -800 0 0 {name=l26 sig_type=std_logic lab=ref_n}
@@ -146,7 +146,7 @@ T {one switch per cell} 60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=M22 W=2 L=2 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l85 sig_type=std_logic lab=src0}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l86 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l87 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l87 sig_type=std_logic lab=up_cas}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {bit 0, 3 cells} 60 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M23 W=1 L=0.15 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
@@ -158,7 +158,7 @@ T {one switch per cell} 360 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M24 W=2 L=2 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l93 sig_type=std_logic lab=src1}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l94 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 320 -120 0 1 {name=l95 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 320 -120 0 1 {name=l95 sig_type=std_logic lab=up_cas}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {bit 1, 6 cells} 360 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=M25 W=1 L=0.15 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
@@ -170,7 +170,7 @@ T {one switch per cell} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=M26 W=2 L=2 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l101 sig_type=std_logic lab=src2}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l102 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 620 -120 0 1 {name=l103 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 620 -120 0 1 {name=l103 sig_type=std_logic lab=up_cas}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {bit 2, 12 cells} 660 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M27 W=1 L=0.15 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
@@ -182,7 +182,7 @@ T {one switch per cell} 960 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=M28 W=2 L=2 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l109 sig_type=std_logic lab=src3}
 C {devices/lab_pin.sym} 880 -150 0 0 {name=l110 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 920 -120 0 1 {name=l111 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 920 -120 0 1 {name=l111 sig_type=std_logic lab=up_cas}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {bit 3, 24 cells} 960 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M29 W=1 L=0.15 nf=1 mult=48 model=pfet_01v8 spiceprefix=X}
@@ -194,7 +194,7 @@ T {one switch per cell} 1260 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=M30 W=2 L=2 nf=1 mult=48 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l117 sig_type=std_logic lab=src4}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l118 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 1220 -120 0 1 {name=l119 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l119 sig_type=std_logic lab=up_cas}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l120 sig_type=std_logic lab=vdd}
 T {bit 4, 48 cells} 1260 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=M31 W=1 L=0.15 nf=1 mult=96 model=pfet_01v8 spiceprefix=X}
@@ -206,12 +206,12 @@ T {one switch per cell} 1560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -150 0 0 {name=M32 W=2 L=2 nf=1 mult=96 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -180 0 1 {name=l125 sig_type=std_logic lab=src5}
 C {devices/lab_pin.sym} 1480 -150 0 0 {name=l126 sig_type=std_logic lab=ib_cp}
-C {devices/lab_pin.sym} 1520 -120 0 1 {name=l127 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 1520 -120 0 1 {name=l127 sig_type=std_logic lab=up_cas}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {bit 5, 96 cells} 1560 -110 0 0 0.2 0.2 {}
 T {sink array, 3 cells per lsb} 0 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M33 W=4 L=8 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l129 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l129 sig_type=std_logic lab=dn_cas}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l130 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l131 sig_type=std_logic lab=snk0}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l132 sig_type=std_logic lab=vss}
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 20 380 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {one switch per cell} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M35 W=4 L=8 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l137 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l137 sig_type=std_logic lab=dn_cas}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l138 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l139 sig_type=std_logic lab=snk1}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l140 sig_type=std_logic lab=vss}
@@ -235,7 +235,7 @@ C {devices/lab_pin.sym} 320 380 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {one switch per cell} 360 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M37 W=4 L=8 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l145 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l145 sig_type=std_logic lab=dn_cas}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l146 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 620 230 0 1 {name=l147 sig_type=std_logic lab=snk2}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l148 sig_type=std_logic lab=vss}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 620 380 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {one switch per cell} 660 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M39 W=4 L=8 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l153 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l153 sig_type=std_logic lab=dn_cas}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l154 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l155 sig_type=std_logic lab=snk3}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l156 sig_type=std_logic lab=vss}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 920 380 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 350 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {one switch per cell} 960 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M41 W=4 L=8 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l161 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l161 sig_type=std_logic lab=dn_cas}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l162 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l163 sig_type=std_logic lab=snk4}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l164 sig_type=std_logic lab=vss}
@@ -271,7 +271,7 @@ C {devices/lab_pin.sym} 1220 380 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 350 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {one switch per cell} 1260 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M43 W=4 L=8 nf=1 mult=96 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 170 0 1 {name=l169 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l169 sig_type=std_logic lab=dn_cas}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l170 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l171 sig_type=std_logic lab=snk5}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l172 sig_type=std_logic lab=vss}
@@ -283,25 +283,25 @@ C {devices/lab_pin.sym} 1520 380 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 350 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {one switch per cell} 1560 390 0 0 0.2 0.2 {}
 T {steering} 2000 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=M45 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=M45 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -180 0 1 {name=l177 sig_type=std_logic lab=up_sum}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l178 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 2020 -120 0 1 {name=l179 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2020 -150 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {up to out, 95 ua peak} 2060 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -150 0 0 {name=M46 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -150 0 0 {name=M46 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -180 0 1 {name=l181 sig_type=std_logic lab=up_sum}
 C {devices/lab_pin.sym} 2280 -150 0 0 {name=l182 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 2320 -120 0 1 {name=l183 sig_type=std_logic lab=up_dump}
 C {devices/lab_pin.sym} 2320 -150 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {matches the out switch} 2360 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M47 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M47 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 1 {name=l185 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l186 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2020 230 0 1 {name=l187 sig_type=std_logic lab=dn_sum}
 C {devices/lab_pin.sym} 2020 200 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {out to down, 95 ua peak} 2060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M48 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M48 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 170 0 1 {name=l189 sig_type=std_logic lab=dn_dump}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l190 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 2320 230 0 1 {name=l191 sig_type=std_logic lab=dn_sum}
@@ -314,9 +314,46 @@ C {devices/lab_pin.sym} 2680 -150 0 0 {name=l194 sig_type=std_logic lab=up_dump}
 C {devices/lab_pin.sym} 2720 -120 0 1 {name=l195 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 -150 0 1 {name=l196 sig_type=std_logic lab=vss}
 T {sits near mid-window} 2760 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 200 0 0 {name=M50 W=12 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 200 0 0 {name=M50 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l197 sig_type=std_logic lab=dn_dump}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l198 sig_type=std_logic lab=dn_dump}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l199 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l200 sig_type=std_logic lab=vdd}
 T {low vt keeps it near mid-window} 2760 240 0 0 0.2 0.2 {}
+T {cascodes} 3100 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -150 0 0 {name=M51 W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -180 0 1 {name=l201 sig_type=std_logic lab=up_cas}
+C {devices/lab_pin.sym} 3080 -150 0 0 {name=l202 sig_type=std_logic lab=casc_p}
+C {devices/lab_pin.sym} 3120 -120 0 1 {name=l203 sig_type=std_logic lab=up_sum}
+C {devices/lab_pin.sym} 3120 -150 0 1 {name=l204 sig_type=std_logic lab=vdd}
+T {hides array capacitance from the switches} 3160 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 200 0 0 {name=M52 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3120 170 0 1 {name=l205 sig_type=std_logic lab=dn_sum}
+C {devices/lab_pin.sym} 3080 200 0 0 {name=l206 sig_type=std_logic lab=casc_n}
+C {devices/lab_pin.sym} 3120 230 0 1 {name=l207 sig_type=std_logic lab=dn_cas}
+C {devices/lab_pin.sym} 3120 200 0 1 {name=l208 sig_type=std_logic lab=vss}
+T {hides array capacitance from the switches} 3160 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -300 0 0 {name=M53 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -330 0 1 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3480 -300 0 0 {name=l210 sig_type=std_logic lab=casc_p}
+C {devices/lab_pin.sym} 3520 -270 0 1 {name=l211 sig_type=std_logic lab=casc_p}
+C {devices/lab_pin.sym} 3520 -300 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {narrow, leaves 0.2 v across the array} 3560 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -100 0 0 {name=M54 W=4 L=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -130 0 1 {name=l213 sig_type=std_logic lab=casc_p}
+C {devices/lab_pin.sym} 3480 -100 0 0 {name=l214 sig_type=std_logic lab=ref_n}
+C {devices/lab_pin.sym} 3520 -70 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3520 -100 0 1 {name=l216 sig_type=std_logic lab=vss}
+T {8 sink cells} 3560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=M55 W=2 L=2 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 70 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3480 100 0 0 {name=l218 sig_type=std_logic lab=ib_cp}
+C {devices/lab_pin.sym} 3520 130 0 1 {name=l219 sig_type=std_logic lab=casc_n}
+C {devices/lab_pin.sym} 3520 100 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {8 source cells} 3560 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=M56 W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 270 0 1 {name=l221 sig_type=std_logic lab=casc_n}
+C {devices/lab_pin.sym} 3480 300 0 0 {name=l222 sig_type=std_logic lab=casc_n}
+C {devices/lab_pin.sym} 3520 330 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3520 300 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {narrow, leaves 0.2 v across the array} 3560 340 0 0 0.2 0.2 {}
