@@ -136,8 +136,9 @@ if time[length(time)-1] < 2.99e-6
 end
 let vpre = -1
 meas tran vpre find v(vc_preset) at=2.1u
+let vnear = 0.95 * vpre
 let tsettle = -1
-meas tran tsettle when v(vc_preset)=0.85 rise=1
+meas tran tsettle when v(vc_preset)=vnear rise=1
 let vhold = -1
 meas tran vhold find v(vc_preset) at=3u
 if vpre < 0 or tsettle < 0 or vhold < 0

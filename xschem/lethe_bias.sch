@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1020 -370 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {holds nfets and outputs off} 1060 -360 0 0 0.2 0.2 {}
 T {start-up} 1400 -720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -600 0 0 {name=M9 W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=l36 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=l37 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=l38 sig_type=std_logic lab=vdd}
