@@ -107,6 +107,22 @@ foreach shift -1n -50p 0 50p 1n
 end
 let value = $minimum * 1e12
 echo "reset_pulse_min_ps = $&value"
+
+* zero offset at the ends of the control window
+alterparam offset = 0
+reset
+foreach level 350 1450
+  let vlevel = $level / 1000
+  alter vout dc = vlevel
+  tran 2p 105n 0 5p
+  if time[length(time)-1] < 104.9e-9
+    quit 1
+  end
+  let charge = 0
+  meas tran charge integ i(vout) from=84n to=104n
+  let value = charge * 1e15
+  echo "charge_zero_{$level}mv_fc = $&value"
+end
 quit 0
 .endc
 .end
