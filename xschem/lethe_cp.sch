@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 3520 -330 0 1 {name=l209 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3480 -300 0 0 {name=l210 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 3520 -270 0 1 {name=l211 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 3520 -300 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {narrow, leaves 0.2 v across the array} 3560 -260 0 0 0.2 0.2 {}
+T {sets the array drain voltage} 3560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -100 0 0 {name=M54 W=4 L=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3520 -130 0 1 {name=l213 sig_type=std_logic lab=casc_p}
 C {devices/lab_pin.sym} 3480 -100 0 0 {name=l214 sig_type=std_logic lab=ref_n}
@@ -356,4 +356,4 @@ C {devices/lab_pin.sym} 3520 270 0 1 {name=l221 sig_type=std_logic lab=casc_n}
 C {devices/lab_pin.sym} 3480 300 0 0 {name=l222 sig_type=std_logic lab=casc_n}
 C {devices/lab_pin.sym} 3520 330 0 1 {name=l223 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3520 300 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {narrow, leaves 0.2 v across the array} 3560 340 0 0 0.2 0.2 {}
+T {sets the array drain voltage} 3560 340 0 0 0.2 0.2 {}
