@@ -48,14 +48,16 @@ save @m.xvco.xring.xm28.msky130_fd_pr__pfet_01v8[id] @m.xvco.xring.xm30.msky130_
 save @m.xvco.xring.xm32.msky130_fd_pr__pfet_01v8[id] @m.xvco.xring.xm34.msky130_fd_pr__pfet_01v8[id]
 save @m.xvco.xring.xm36.msky130_fd_pr__pfet_01v8[id] @m.xvco.xring.xm38.msky130_fd_pr__pfet_01v8[id]
 
-* 15 ps keeps 50 steps a cycle up to 1.3 GHz; edges 6 to 16 leave the start-up behind
-let tstep_max = 15p
-let tstop = 48n
+* 12 ps keeps 50 steps a cycle up to 1.6 GHz; edges 6 to 16 leave the start-up behind
+let tstep_max = 12p
+let tstop_first = 64n
+let tstop = tstop_first
 let first_edge = 6
 let last_edge = 16
 compose points values 0.35 0.625 0.9 1.175 1.45
 let npoints = length(points)
 let freq = vector(8 * npoints)
+
 * results kept in the constants plot, the transient plots are destroyed
 let power_figures = vector(3)
 
@@ -72,6 +74,7 @@ while band < 8
   let level = supply_level * (1 - bit0)
   alter @vband0_src[dc] = $&level
   let k = 0
+  let tstop = tstop_first
   while k < npoints
     let vc = points[k]
     alter @vctrl_src[dc] = $&vc
@@ -91,6 +94,7 @@ while band < 8
     end
     let index = band * npoints + k
     let freq[index] = (last_edge - first_edge) / (t_last - t_first) / 1e6
+    let tstop = (last_edge + 6) / (freq[index] * 1e6)
     destroy all
     let k = k + 1
   end

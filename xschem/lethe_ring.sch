@@ -40,13 +40,13 @@ C {devices/lab_pin.sym} 980 -900 0 0 {name=l14 sig_type=std_logic lab=pv}
 C {devices/lab_pin.sym} 1020 -870 0 1 {name=l15 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 -900 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {matched to m3} 1040 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -900 0 0 {name=M5 W=6 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -900 0 0 {name=M5 W=2.7 L=0.3 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -930 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 -900 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1320 -870 0 1 {name=l19 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1320 -900 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {reference for the starvers} 1340 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -650 0 0 {name=M6 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -650 0 0 {name=M6 W=0.9 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -680 0 1 {name=l21 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 380 -650 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1000 -680 0 1 {name=l29 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 1000 -620 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {degeneration, 55 ua/v gain} 1040 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -650 0 0 {name=M8 W=2 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -650 0 0 {name=M8 W=0.9 L=0.3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -680 0 1 {name=l32 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1280 -650 0 0 {name=l33 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1320 -620 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -96,107 +96,107 @@ C {devices/lab_pin.sym} 420 -280 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {parks s1 low, minimum load} 440 -240 0 0 0.2 0.2 {}
 T {bias stays on while disabled for a prompt restart} 100 -180 0 0 0.2 0.2 {}
 T {stage 0} 1700 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -900 0 0 {name=M13 W=6 L=0.5 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -900 0 0 {name=M13 W=2.7 L=0.3 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -930 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -900 0 0 {name=l53 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1720 -870 0 1 {name=l54 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1720 -900 0 1 {name=l55 sig_type=std_logic lab=vdd}
-T {7.5 times m5} 1740 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -750 0 0 {name=M14 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {eight times m5, short for low drain cap} 1740 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -750 0 0 {name=M14 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -780 0 1 {name=l56 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 1680 -750 0 0 {name=l57 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1720 -720 0 1 {name=l58 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1720 -750 0 1 {name=l59 sig_type=std_logic lab=vdd}
 T {minimum length, top band speed} 1740 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=M15 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=M15 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -630 0 1 {name=l60 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l61 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1720 -570 0 1 {name=l62 sig_type=std_logic lab=foot0}
 C {devices/lab_pin.sym} 1720 -600 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {minimum length, top band speed} 1740 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -450 0 0 {name=M16 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -450 0 0 {name=M16 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -480 0 1 {name=l64 sig_type=std_logic lab=foot0}
 C {devices/lab_pin.sym} 1680 -450 0 0 {name=l65 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1720 -420 0 1 {name=l66 sig_type=std_logic lab=tail0}
 C {devices/lab_pin.sym} 1720 -450 0 1 {name=l67 sig_type=std_logic lab=vss}
 T {wide, adds little drop} 1740 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=M17 W=2 L=0.5 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=M17 W=0.9 L=0.3 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -330 0 1 {name=l68 sig_type=std_logic lab=tail0}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l69 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l71 sig_type=std_logic lab=vss}
-T {7.5 times m6} 1740 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 -600 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {eight times m6, short for low drain cap} 1740 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 -600 0 0 {name=C1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1950 -630 0 1 {name=l72 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1950 -570 0 1 {name=l73 sig_type=std_logic lab=vss}
 T {fixed load sets the top band} 1990 -560 0 0 0.2 0.2 {}
 T {stage 1} 2300 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -900 0 0 {name=M18 W=6 L=0.5 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -900 0 0 {name=M18 W=2.7 L=0.3 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -930 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2280 -900 0 0 {name=l75 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2320 -870 0 1 {name=l76 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 2320 -900 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {7.5 times m5} 2340 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -750 0 0 {name=M19 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {eight times m5, short for low drain cap} 2340 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -750 0 0 {name=M19 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -780 0 1 {name=l78 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 2280 -750 0 0 {name=l79 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 2320 -720 0 1 {name=l80 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2320 -750 0 1 {name=l81 sig_type=std_logic lab=vdd}
 T {minimum length, top band speed} 2340 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -600 0 0 {name=M20 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -600 0 0 {name=M20 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -630 0 1 {name=l82 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2280 -600 0 0 {name=l83 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 2320 -570 0 1 {name=l84 sig_type=std_logic lab=foot1}
 C {devices/lab_pin.sym} 2320 -600 0 1 {name=l85 sig_type=std_logic lab=vss}
 T {minimum length, top band speed} 2340 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -450 0 0 {name=M21 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -450 0 0 {name=M21 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -480 0 1 {name=l86 sig_type=std_logic lab=foot1}
 C {devices/lab_pin.sym} 2280 -450 0 0 {name=l87 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2320 -420 0 1 {name=l88 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 2320 -450 0 1 {name=l89 sig_type=std_logic lab=vss}
 T {wide, adds little drop} 2340 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=M22 W=2 L=0.5 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -300 0 0 {name=M22 W=0.9 L=0.3 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -330 0 1 {name=l90 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 2280 -300 0 0 {name=l91 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2320 -270 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -300 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {7.5 times m6} 2340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 -600 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {eight times m6, short for low drain cap} 2340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 -600 0 0 {name=C2 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2550 -630 0 1 {name=l94 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2550 -570 0 1 {name=l95 sig_type=std_logic lab=vss}
 T {fixed load sets the top band} 2590 -560 0 0 0.2 0.2 {}
 T {stage 2} 2900 -1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -900 0 0 {name=M23 W=6 L=0.5 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -900 0 0 {name=M23 W=2.7 L=0.3 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -930 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2880 -900 0 0 {name=l97 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2920 -870 0 1 {name=l98 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 2920 -900 0 1 {name=l99 sig_type=std_logic lab=vdd}
-T {7.5 times m5} 2940 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -750 0 0 {name=M24 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {eight times m5, short for low drain cap} 2940 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -750 0 0 {name=M24 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -780 0 1 {name=l100 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 2880 -750 0 0 {name=l101 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2920 -720 0 1 {name=l102 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2920 -750 0 1 {name=l103 sig_type=std_logic lab=vdd}
 T {minimum length, top band speed} 2940 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -600 0 0 {name=M25 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -600 0 0 {name=M25 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -630 0 1 {name=l104 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2880 -600 0 0 {name=l105 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2920 -570 0 1 {name=l106 sig_type=std_logic lab=foot2}
 C {devices/lab_pin.sym} 2920 -600 0 1 {name=l107 sig_type=std_logic lab=vss}
 T {minimum length, top band speed} 2940 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -450 0 0 {name=M26 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -450 0 0 {name=M26 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -480 0 1 {name=l108 sig_type=std_logic lab=foot2}
 C {devices/lab_pin.sym} 2880 -450 0 0 {name=l109 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2920 -420 0 1 {name=l110 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 2920 -450 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {wide, adds little drop} 2940 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -300 0 0 {name=M27 W=2 L=0.5 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -300 0 0 {name=M27 W=0.9 L=0.3 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -330 0 1 {name=l112 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 2880 -300 0 0 {name=l113 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2920 -270 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 -300 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {7.5 times m6} 2940 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -600 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {eight times m6, short for low drain cap} 2940 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 -600 0 0 {name=C3 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3150 -630 0 1 {name=l116 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 3150 -570 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {fixed load sets the top band} 3190 -560 0 0 0.2 0.2 {}
