@@ -48,10 +48,12 @@ save @m.xvco.xring.xm28.msky130_fd_pr__pfet_01v8[id] @m.xvco.xring.xm30.msky130_
 save @m.xvco.xring.xm32.msky130_fd_pr__pfet_01v8[id] @m.xvco.xring.xm34.msky130_fd_pr__pfet_01v8[id]
 save @m.xvco.xring.xm36.msky130_fd_pr__pfet_01v8[id] @m.xvco.xring.xm38.msky130_fd_pr__pfet_01v8[id]
 
-* 12 ps keeps 50 steps a cycle up to 1.6 GHz; edges 6 to 16 leave the start-up behind
+* 12 ps keeps 50 steps a cycle up to 1.6 GHz
 let tstep_max = 12p
 let tstop_first = 64n
 let tstop = tstop_first
+
+* edges 6 to 16 leave the start-up behind
 let first_edge = 6
 let last_edge = 16
 compose points values 0.35 0.625 0.9 1.175 1.45

@@ -94,6 +94,12 @@ C {devices/lab_pin.sym} 380 -280 0 0 {name=l49 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l51 sig_type=std_logic lab=vss}
 T {parks s1 low, minimum load} 440 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -430 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -460 0 1 {name=l166 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -430 0 0 {name=l167 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 720 -400 0 1 {name=l168 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 720 -430 0 1 {name=l169 sig_type=std_logic lab=vdd}
+T {parks s2 high without bias current} 740 -390 0 0 0.2 0.2 {}
 T {bias stays on while disabled for a prompt restart} 100 -180 0 0 0.2 0.2 {}
 T {stage 0} 1700 -1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -900 0 0 {name=M13 W=2.7 L=0.3 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
