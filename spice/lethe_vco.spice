@@ -14,7 +14,7 @@ cw_s0 s0 vss 8f
 cw_s1 s1 vss 8f
 cw_s2 s2 vss 8f
 
-* phase output wire inside the cell, buffer to cell edge; the route to the loads belongs to the level above
+* phase output wire from buffer to cell edge, the route to the loads is added above
 cw_ph0 ph0 vss 3f
 cw_ph1 ph1 vss 3f
 cw_ph2 ph2 vss 3f
