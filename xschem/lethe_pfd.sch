@@ -33,8 +33,12 @@ C {devices/lab_pin.sym} 60 120 0 1 {name=l11 sig_type=std_logic lab=both_b}
 T {both high clears both} 20 160 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 300 120 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 260 120 0 0 {name=l12 sig_type=std_logic lab=both_b}
-C {devices/lab_pin.sym} 340 120 0 1 {name=l13 sig_type=std_logic lab=reset_b}
-T {reset delay, no dead zone} 320 160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 340 120 0 1 {name=l13 sig_type=std_logic lab=both_late}
+T {first half of reset delay} 320 160 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 600 120 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 560 120 0 0 {name=l30 sig_type=std_logic lab=both_late}
+C {devices/lab_pin.sym} 640 120 0 1 {name=l31 sig_type=std_logic lab=reset_b}
+T {two stages keep 150 ps at ff_cold} 620 160 0 0 0.2 0.2 {}
 T {up drivers} 700 -420 0 0 0.3 0.3 {}
 C {sky130_stdcells/buf_2.sym} 700 -320 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 660 -320 0 0 {name=l14 sig_type=std_logic lab=q_up}
