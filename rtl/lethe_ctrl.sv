@@ -35,6 +35,7 @@ module lethe_ctrl (
     localparam int WINDOW_LENGTH = 32;
     localparam int BLANK_CYCLES  = 500;
     localparam int ACC_WIDTH     = 14;
+    localparam int OFF_WINDOWS   = 8;
 
     // register file
     logic       enable, cal_enable, force_band, force_code, preset_hold;
@@ -126,41 +127,61 @@ module lethe_ctrl (
         end
     end
 
-    // sample decode, rising-edge copy only
-    logic [4:0] gray;
-    logic [7:0] johnson;
-    logic [4:0] gray_binary;
-    logic [3:0] johnson_ones, johnson_state;
-    logic [8:0] vco_count;
-
-    assign gray    = sample[15:11];
-    assign johnson = sample[10:3];
-
+    // sample decode
+    // each copy is unreliable within a sixth of its own edge, so fine states 5 and 0,
+    // next to a rising ph0 edge, read the falling copy and the others the rising one
     function automatic logic [3:0] ones_count(input logic [7:0] bits);
         ones_count = 4'd0;
         for (int i = 0; i < 8; i++)
             ones_count = ones_count + {3'd0, bits[i]};
     endfunction
 
-    assign gray_binary   = {gray[4], ^gray[4:3], ^gray[4:2], ^gray[4:1], ^gray[4:0]};
-    assign johnson_ones  = ones_count(johnson);
-    assign johnson_state = johnson[7] ? 4'd0 - johnson_ones : johnson_ones;
+    logic [2:0]  phases, fine;
+    logic        use_falling;
+    logic [12:0] copy;
+    logic [4:0]  gray;
+    logic [3:0]  johnson_ones;
+    logic [8:0]  periods;
 
-    assign vco_count = {gray_binary, johnson_state};
+    assign phases = sample[2:0];
+
+    always_comb
+        case (phases)
+            3'b011:  fine = 3'd0;
+            3'b001:  fine = 3'd1;
+            3'b101:  fine = 3'd2;
+            3'b100:  fine = 3'd3;
+            3'b110:  fine = 3'd4;
+            3'b010:  fine = 3'd5;
+            default: fine = 3'd0;
+        endcase
+
+    assign use_falling  = fine == 3'd0 || fine == 3'd5;
+    assign copy         = use_falling ? sample[28:16] : sample[15:3];
+    assign gray         = copy[12:8];
+    assign johnson_ones = ones_count(copy[7:0]);
+
+    // both copies count one edge past the strobe, the falling copy two once the
+    // strobe is past the falling edge
+    assign periods = {gray[4], ^gray[4:3], ^gray[4:2], ^gray[4:1], ^gray[4:0],
+                      copy[7] ? 4'd0 - johnson_ones : johnson_ones}
+                   - (fine == 3'd5 ? 9'd2 : 9'd1);
 
     // window count of vco periods
     logic [8:0]           last_count;
+    logic [2:0]           first_fine;
     logic                 have_last;
     logic [4:0]           window_index;
     logic [ACC_WIDTH-1:0] window_sum, window_next;
     logic                 window_done;
 
-    assign window_next = window_sum + {{(ACC_WIDTH - 9){1'b0}}, vco_count - last_count};
+    assign window_next = window_sum + {{(ACC_WIDTH - 9){1'b0}}, periods - last_count};
     assign window_done = counting && take && have_last && window_index == 5'(WINDOW_LENGTH - 1);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             last_count   <= 9'd0;
+            first_fine   <= 3'd0;
             have_last    <= 1'b0;
             window_index <= 5'd0;
             window_sum   <= '0;
@@ -169,8 +190,10 @@ module lethe_ctrl (
             window_index <= 5'd0;
             window_sum   <= '0;
         end else if (take) begin
-            last_count <= vco_count;
+            last_count <= periods;
             have_last  <= 1'b1;
+            if (!have_last || window_done)
+                first_fine <= fine;
             if (have_last) begin
                 window_index <= window_index + 5'd1;
                 window_sum   <= window_done ? '0 : window_next;
@@ -189,21 +212,33 @@ module lethe_ctrl (
     end
 
     // lock and loss of lock
-    logic signed [ACC_WIDTH:0] window_error;
-    logic                      window_good, window_bad;
+    logic signed [ACC_WIDTH:0] period_error;
+    logic                      fine_up, fine_down, window_good, window_bad;
     logic [1:0]                good_run;
     logic                      bad_last;
+    logic [2:0]                off_run;
     logic [8:0]                blank_count;
 
-    assign window_error = $signed({1'b0, window_next}) - $signed({{(ACC_WIDTH - 9){1'b0}}, n, 5'd0});
-    assign window_good  = window_error >= -1 && window_error <= 1;
-    assign window_bad   = window_error > 4 || window_error < -4;
+    // the window error in sixths is 6 period_error + fine - first_fine, as the fine
+    // parts of the samples in between cancel; with that fine term within five sixths,
+    // the limits of one and four periods need only the period error and the fine order
+    assign period_error = $signed({1'b0, window_next}) - $signed({{(ACC_WIDTH - 9){1'b0}}, n, 5'd0});
+    assign fine_up      = fine > first_fine;
+    assign fine_down    = fine < first_fine;
+
+    assign window_good = period_error == 0
+                      || (period_error == 1 && !fine_up)
+                      || (period_error == -1 && !fine_down);
+    assign window_bad  = period_error > 4 || period_error < -4
+                      || (period_error == 4 && fine_up)
+                      || (period_error == -4 && fine_down);
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             lock        <= 1'b0;
             good_run    <= 2'd0;
             bad_last    <= 1'b0;
+            off_run     <= 3'd0;
             blank_count <= 9'd0;
             lol         <= 1'b0;
         end else begin
@@ -214,6 +249,7 @@ module lethe_ctrl (
                 lock        <= 1'b0;
                 good_run    <= 2'd0;
                 bad_last    <= 1'b0;
+                off_run     <= 3'd0;
                 blank_count <= 9'(BLANK_CYCLES);
             end else begin
                 if (blank_count != 9'd0)
@@ -235,6 +271,18 @@ module lethe_ctrl (
                         lock <= 1'b0;
                         if (blank_count == 9'd0)
                             lol <= 1'b1;
+                    end
+
+                    // a saturated oscillator can sit between one and four periods
+                    // off, so a long run of windows outside lock also counts as lost
+                    if (window_good || blank_count != 9'd0)
+                        off_run <= 3'd0;
+                    else
+                        off_run <= off_run + 3'd1;
+
+                    if (!window_good && blank_count == 9'd0 && off_run == 3'(OFF_WINDOWS - 1)) begin
+                        lock <= 1'b0;
+                        lol  <= 1'b1;
                     end
                 end
             end

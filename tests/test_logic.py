@@ -28,12 +28,24 @@ def test_build(built):
 @pytest.mark.parametrize("case, n", [
     ("reset", None),
     ("n_range", None),
+    ("decode", None),
     ("lock_exact", 20),
     ("lock_exact", 10),
     ("lock_minus1", 20),
+    ("lock_plus1", 10),
+    ("lock_plus1", 20),
     ("lock_plus2", 20),
     ("lock_plus2", 13),
     ("lol", 20),
+    ("slow_locked", 10),
+    ("slow_locked", 13),
+    ("slow_locked", 20),
+    ("slow_acquire", 10),
+    ("slow_acquire", 20),
+    ("fast_locked", 20),
+    ("fast_acquire", 15),
+    ("window_limits", 10),
+    ("window_limits", 20),
     ("window_count", 13),
     ("window_count", 20),
 ])
@@ -42,9 +54,19 @@ def test_rtl(rtl_bench, case, n):
     assert passed, output
 
 
-@pytest.mark.parametrize("case", ["reset", "n_range", "lock_exact", "lock_plus2", "lol"])
-def test_gate_level(gate_bench, case):
-    passed, output = logic.run_testbench(gate_bench, case)
+@pytest.mark.parametrize("case, n", [
+    ("reset", None),
+    ("n_range", None),
+    ("lock_exact", None),
+    ("lock_plus1", 10),
+    ("lock_plus2", None),
+    ("lol", None),
+    ("slow_locked", 10),
+    ("slow_acquire", 10),
+    ("fast_acquire", 20),
+])
+def test_gate_level(gate_bench, case, n):
+    passed, output = logic.run_testbench(gate_bench, case, n)
     assert passed, output
 
 
