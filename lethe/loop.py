@@ -20,7 +20,8 @@ CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 
 F_REF = 50e6
 N_DIV = 20
-BAND = 4
+# CTRL with enable set and preset_time 3, which skips the preset
+CTRL_START = 0xC1
 CODE = 32
 RANGE = 1
 PHASE_STEP = 1.5e-9
@@ -125,13 +126,13 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
             f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name):
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, uic=False):
     return "\n".join([
         ".option method=trap",
         ".control",
         "set num_threads=1",
         "set numdgt=15",
-        f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
+        f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
         "let stop = 0",
         "let stop = time[length(time) - 1]",
         f"if stop < {t_stop * 0.999:.6e}",
@@ -149,6 +150,7 @@ def control_block(ctx, t_stop, max_step, outputs, wrdata_name):
 
 @dataclass
 class OscillatorFit:
+    band: int
     volts: np.ndarray
     freqs: np.ndarray
     divider_delay: float
@@ -156,23 +158,40 @@ class OscillatorFit:
     kvco: float
 
 
-def oscillator_point(ctx, name, volts):
-    """Frequency of ph0 and the ph0-to-fb delay, with every block loaded as in the loop."""
+def oscillator_point(ctx, name, band, volts):
+    """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider, loaded as in the loop."""
+    code = " ".join(f"band{index}" for index in reversed(range(3)))
+    n = " ".join(f"n{index}" for index in reversed(range(5)))
     deck = "\n".join([
-        f"lethe oscillator fit {ctx.corner} vctrl {volts:.4f}",
+        f"lethe oscillator and divider fit {ctx.corner} vctrl {volts:.4f}",
         ctx.includes(),
-        supplies(),
-        *levels("code", CODE, 6), *levels("band", BAND, 3), *levels("n", N_DIV, 5), *levels("dither", 0, 4),
-        level("range", RANGE), level("preset", 0), level("ref", 0), level("count_en", 1), level("count_rst", 0),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        *levels("band", band, 3), *levels("n", N_DIV, 5),
+        level("bias_en", 1),
         ramp("en", "en", 1e-9),
+        "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         f"vforce vctrl 0 {volts:.4f}",
-        pll_instance(),
-        control_block(ctx, 80e-9, 15e-12, ["v(xpll.ph0)", "v(fb)"], f"{name}.txt"),
+        f"xvco vdd vss vctrl ib_ring en {code} ph0 ph1 ph2 lethe_vco",
+        f"xdiv vdd vss ph0 {n} fb lethe_div",
+        "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
+        "xload_pre ph0 vss vss vdd_load vdd_load pre_in sky130_fd_sc_hd__inv_2",
+        "xload_obuf ph0 vss vss vdd_load vdd_load obuf_in sky130_fd_sc_hd__inv_2",
+        "xload_cap ph0 vss vss vdd_load vdd_load cap_in0 sky130_fd_sc_hd__inv_2",
+        "xload_ph1 ph1 vss vss vdd_load vdd_load cap_in1 sky130_fd_sc_hd__inv_2",
+        "xload_ph2 ph2 vss vss vdd_load vdd_load cap_in2 sky130_fd_sc_hd__inv_2",
+        "xload_fb fb vss vss vdd_load vdd_load fb_in sky130_fd_sc_hd__inv_2",
+        "cw_ph0 ph0 vss 30f",
+        "cw_ph1 ph1 vss 15f",
+        "cw_ph2 ph2 vss 15f",
+        "cw_fb fb vss 20f",
+        control_block(ctx, 60e-9, 15e-12, ["v(ph0)", "v(fb)"], f"{name}.txt"),
     ])
     cpu = ngspice(ctx, name, deck)
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "fb"])
     edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
-    edges = edges[edges > 30e-9]
+    edges = edges[edges > 20e-9]
     if edges.size < 10:
         raise SimulationError(f"oscillator shows {edges.size} edges at vctrl = {volts}")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
@@ -184,22 +203,35 @@ def oscillator_point(ctx, name, volts):
     return frequency, float(np.mean(fb_edges - clocks)), cpu
 
 
-def fit_oscillator(ctx, coarse=(0.6, 0.9, 1.2), span=0.05):
-    """Tuning curve of the loop's band, refined around the lock voltage."""
+def fit_oscillator(ctx, coarse=(0.6, 0.9, 1.2), span=0.05, middle=0.9):
+    """Band nearest the target at mid-window, its tuning curve, refined around the lock voltage.
+
+    Band 0 is the fastest, so the bands are tried upward until one runs below the target.
+    """
     target = F_REF * N_DIV
-    points, cpu = {}, 0.0
+    cpu = 0.0
+    at_middle = {}
+    for band in range(8):
+        frequency, _, seconds = oscillator_point(ctx, f"fit_band_{band}", band, middle)
+        at_middle[band] = frequency
+        cpu += seconds
+        if frequency < target:
+            break
+    band = min(at_middle, key=lambda candidate: abs(at_middle[candidate] - target))
+
+    points = {}
     for volts in coarse:
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts:.3f}", volts)
+        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts:.3f}", band, volts)
         points[volts] = (frequency, delay)
         cpu += seconds
     volts = np.array(sorted(points))
     freqs = np.array([points[v][0] for v in volts])
     if not (freqs.min() < target < freqs.max()) or np.any(np.diff(freqs) <= 0):
-        raise SimulationError(f"band {BAND} gives {', '.join(f'{f / 1e6:.0f}' for f in freqs)} MHz "
+        raise SimulationError(f"band {band} gives {', '.join(f'{f / 1e6:.0f}' for f in freqs)} MHz "
                               f"at {', '.join(f'{v:.2f}' for v in volts)} V, not {target / 1e6:.0f} MHz")
     v_guess = float(np.interp(target, freqs, volts))
     for volts_local in (v_guess - span, v_guess + span):
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts_local:.3f}", volts_local)
+        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts_local:.3f}", band, volts_local)
         points[volts_local] = (frequency, delay)
         cpu += seconds
     volts = np.array(sorted(points))
@@ -208,7 +240,7 @@ def fit_oscillator(ctx, coarse=(0.6, 0.9, 1.2), span=0.05):
     kvco = (points[high][0] - points[low][0]) / (high - low)
     v_lock = low + (target - points[low][0]) / kvco
     delay = float(np.mean([points[low][1], points[high][1]]))
-    return OscillatorFit(volts, freqs, delay, v_lock, kvco), cpu
+    return OscillatorFit(band, volts, freqs, delay, v_lock, kvco), cpu
 
 
 # pump currents at the lock voltage
@@ -308,18 +340,33 @@ def ref_waveform(edges, t_stop):
     return " ".join(f"{time:.6e} {'{vdd}' if high else 0}" for time, high in points)
 
 
+def register_writes(band):
+    return [(2, band), (0, CTRL_START)]
+
+
 def start_sequence():
-    """A burst of four reference edges writes CTRL, then the analog blocks are enabled."""
-    burst = [10e-9 + index / F_REF for index in range(4)]
-    return burst, burst[1], burst[-1] + 5e-9
+    """A burst of reference edges writes the registers, then the analog blocks are enabled."""
+    burst = [10e-9 + index / F_REF for index in range(5)]
+    return burst, burst[1:3], burst[-1] + 5e-9
 
 
-def register_stimulus(write_at):
-    return [
-        "vrst rst_n_a 0 pwl(0 0 2n 0 2.03n {vdd})",
-        f"vwe we_a 0 pwl(0 0 {write_at - 5e-9:.4e} 0 {write_at - 4.97e-9:.4e} {{vdd}} "
-        f"{write_at + 5e-9:.4e} {{vdd}} {write_at + 5.03e-9:.4e} 0)",
-    ]
+def register_stimulus(write_edges, writes):
+    """rst_n, then each write held across its reference edge."""
+    def bit_pwl(values):
+        points = ["0 0"]
+        for edge, high in zip(write_edges, values):
+            level_v = "{vdd}" if high else "0"
+            points += [f"{edge - 5e-9:.4e} {points[-1].split()[1]}", f"{edge - 4.97e-9:.4e} {level_v}"]
+        points += [f"{write_edges[-1] + 5e-9:.4e} {points[-1].split()[1]}", f"{write_edges[-1] + 5.03e-9:.4e} 0"]
+        return " ".join(points)
+
+    lines = ["vrst rst_n_a 0 pwl(0 0 2n 0 2.03n {vdd})",
+             f"vwe we_a 0 pwl({bit_pwl([1] * len(writes))})"]
+    for index in range(3):
+        lines.append(f"vaddr{index} addr{index}_a 0 pwl({bit_pwl([(address >> index) & 1 for address, _ in writes])})")
+    for index in range(8):
+        lines.append(f"vwdata{index} wdata{index}_a 0 pwl({bit_pwl([(data >> index) & 1 for _, data in writes])})")
+    return lines
 
 
 LOGIC_DRIVEN = ["dither3", "dither2", "dither1", "dither0", "count_rst", "count_en", "preset", "range",
@@ -334,16 +381,18 @@ def logic_block(vcd):
         raise FileNotFoundError(vvp)
     sample_analog = " ".join(f"sample{index}" for index in reversed(range(29)))
     sample = " ".join(f"sample{index}_d" for index in reversed(range(29)))
+    port_names = [f"addr{index}" for index in reversed(range(3))] + [f"wdata{index}" for index in reversed(range(8))]
+    port_analog = " ".join(f"{name}_a" for name in port_names)
+    port = " ".join(f"{name}_d" for name in port_names)
     outputs = "rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 irq_d lock_d " + \
         " ".join(f"{name}_d" for name in LOGIC_DRIVEN)
     lines = [
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        f"ain_bridge [ref rst_n_a we_a take fb vss {sample_analog}] [ref_d rst_n_d we_d take_d fb_d low_d {sample}]",
-        "+ to_digital",
+        f"ain_bridge [ref rst_n_a we_a {port_analog} take fb {sample_analog}]",
+        f"+ [ref_d rst_n_d we_d {port} take_d fb_d {sample}] to_digital",
         f".model lethe_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\" \"+vcd+{vcd}\"] delay=10p",
-        "* control is ref_clk rst_n we addr[2:0] wdata[7:0] take fb, and CTRL = 0xc1 is enable with no preset",
         "alogic",
-        "+ [ref_d rst_n_d we_d low_d low_d low_d we_d we_d low_d low_d low_d low_d low_d we_d take_d fb_d",
+        f"+ [ref_d rst_n_d we_d {port} take_d fb_d",
         f"+  {sample}]",
         f"+ [{outputs}]",
         "+ lethe_logic",
@@ -356,12 +405,12 @@ def logic_block(vcd):
     return "\n".join(lines)
 
 
-def common_stimulus(ref_edges, t_stop, write_at, t_enable, vcd):
+def common_stimulus(ref_edges, t_stop, write_edges, writes, t_enable, vcd):
     return [
         supplies(),
         f"vref_src ref_src 0 pwl({ref_waveform(ref_edges, t_stop)})",
         "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-        *register_stimulus(write_at),
+        *register_stimulus(write_edges, writes),
         logic_block(vcd),
         ramp("en", "en", t_enable),
     ]
@@ -369,28 +418,36 @@ def common_stimulus(ref_edges, t_stop, write_at, t_enable, vcd):
 
 # the two closed loops: all transistors, and behavioural oscillator and dividers
 
-def transistor_deck(ctx, fit, ref_edges, t_stop, write_at, t_enable, name):
+def transistor_deck(ctx, fit, ref_edges, t_stop, name):
+    """Every block on transistors, with the codes held by kit gates, from a power-up state."""
     return "\n".join([
         f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
-        *common_stimulus(ref_edges, t_stop, write_at, t_enable, ctx.workdir / f"{name}.vcd"),
+        supplies(),
+        f"vref_src ref_src 0 pwl({ref_waveform(ref_edges, t_stop)})",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+        *levels("code", CODE, 6), *levels("band", fit.band, 3), *levels("n", N_DIV, 5), *levels("dither", 0, 4),
+        level("range", RANGE), level("preset", 0), level("count_en", 1), level("count_rst", 0),
+        ramp("en", "en", 1e-9),
         pll_instance(),
         f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f}",
         control_block(ctx, t_stop, 20e-12,
-                      ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)", "v(lock)"],
-                      f"{name}.txt"),
+                      ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
+                      f"{name}.txt", uic=True),
     ])
 
 
-def behavioural_deck(ctx, fit, ref_edges, t_stop, write_at, t_enable, name):
+def behavioural_deck(ctx, fit, ref_edges, t_stop, name):
     """Pump, filter, detector, bias and logic as in the loop; oscillator and divider fitted at this corner."""
+    burst, write_edges, t_enable = start_sequence()
     cntl = " ".join(f"{v:.4f}" for v in fit.volts)
     freq = " ".join(f"{f:.6e}" for f in fit.freqs)
     code = " ".join(f"code{index}" for index in reversed(range(6)))
     return "\n".join([
         f"lethe closed loop with behavioural oscillator and divider, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
-        *common_stimulus(ref_edges, t_stop, write_at, t_enable, ctx.workdir / f"{name}.vcd"),
+        *common_stimulus(burst + ref_edges, t_stop, write_edges, register_writes(fit.band), t_enable,
+                          ctx.workdir / f"{name}.vcd"),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
         "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
@@ -409,7 +466,7 @@ def behavioural_deck(ctx, fit, ref_edges, t_stop, write_at, t_enable, name):
         "+ rise_delay=1p fall_delay=1p)",
         "aen_bridge [en] [en_d] to_digital",
         "avco vctrl vco_free oscillator",
-        "avco_gate vco_free en_d vco_d gate",
+        "avco_gate [vco_free en_d] vco_d gate",
         ".model gate d_and(rise_delay=1p fall_delay=1p)",
         "* divider delay from the fit, less the kit buffer that drives fb",
         f".model divider d_fdiv(div_factor={N_DIV} high_cycles={N_DIV // 2} i_count=0 "
@@ -419,12 +476,12 @@ def behavioural_deck(ctx, fit, ref_edges, t_stop, write_at, t_enable, name):
         "xfb_drv fb_b vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
         f".ic v(vctrl)={fit.v_lock:.4f} v(xlpf.zero)={fit.v_lock:.4f}",
         control_block(ctx, t_stop, 100e-12,
-                      ["v(ref)", "v(fb)", "v(ph0)", "i(vsup)", "v(vctrl)", "v(xlpf.zero)", "v(lock)"],
-                      f"{name}.txt"),
+                      ["v(ref)", "v(fb)", "v(ph0)", "i(vsup)", "v(vctrl)", "v(xlpf.zero)"],
+                      f"{name}.txt", uic=True),
     ])
 
 
-WAVES = ["ref", "fb", "ph0", "supply", "vctrl", "zero", "lock"]
+WAVES = ["ref", "fb", "ph0", "supply", "vctrl", "zero"]
 
 
 @dataclass
@@ -435,23 +492,20 @@ class Run:
     cpu: float
 
 
-def run_from_start(ctx, fit, build, name, phase_step, cycles):
-    """Start sequence, then the reference resumes phase_step after the second feedback edge.
+def run_from_start(ctx, fit, build, name, first_fb, phase_step, cycles, t_probe):
+    """The reference starts phase_step after a chosen feedback edge of the start.
 
-    The two runs are the same until the reference resumes, so a short first run finds the feedback edges.
+    Both runs are the same until the reference starts, so a short first run finds the feedback edges.
     """
-    burst, write_at, t_enable = start_sequence()
-    t_probe = t_enable + 70e-9
-    cpu = ngspice(ctx, f"{name}_start", build(ctx, fit, burst, t_probe, write_at, t_enable, f"{name}_start"))
+    cpu = ngspice(ctx, f"{name}_start", build(ctx, fit, [], t_probe, f"{name}_start"))
     start = measure.read_wrdata(ctx.workdir / f"{name}_start.txt", WAVES)
     fb_edges = measure.crossings(start["time"], start["fb"], ctx.vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > t_enable]
-    if fb_edges.size < 2:
-        raise SimulationError(f"{name}: no feedback edges after the start")
-    resume = fb_edges[1] + phase_step
-    ref_edges = burst + [resume + index / F_REF for index in range(cycles)]
+    if fb_edges.size <= first_fb:
+        raise SimulationError(f"{name}: {fb_edges.size} feedback edges in the start")
+    resume = fb_edges[first_fb] + phase_step
+    ref_edges = [resume + index / F_REF for index in range(cycles)]
     t_stop = ref_edges[-1] + 5e-9
-    cpu += ngspice(ctx, name, build(ctx, fit, ref_edges, t_stop, write_at, t_enable, name))
+    cpu += ngspice(ctx, name, build(ctx, fit, ref_edges, t_stop, name))
     return Run(name, measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES), resume, cpu)
 
 
@@ -537,6 +591,8 @@ def main():
                         help="single: one all-transistor settling run; two: behavioural settling run "
                              "and a short all-transistor run in lock")
     parser.add_argument("--plot", type=Path, help="draw the lock transient into this PNG")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
+                        help="reference cycles of the single all-transistor run")
     args = parser.parse_args()
 
     from lethe import logic
@@ -545,24 +601,27 @@ def main():
     fit, osc_cpu = fit_oscillator(ctx)
     i_up, i_dn, pump_cpu = fit_pump(ctx, fit.v_lock)
     r, c1, c2, filter_cpu = fit_filter(ctx)
-    print(f"fits at {ctx.corner}: vctrl {fit.v_lock:.4f} V for {F_REF * N_DIV / 1e6:.0f} MHz in band {BAND}, "
+    print(f"fits at {ctx.corner}: vctrl {fit.v_lock:.4f} V for {F_REF * N_DIV / 1e6:.0f} MHz in band {fit.band}, "
           f"gain {fit.kvco / 1e6:.1f} MHz/V, divider delay {fit.divider_delay * 1e12:.0f} ps, "
           f"pump up {i_up * 1e6:.2f} uA and down {i_dn * 1e6:.2f} uA, "
           f"R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
     params = LoopParameters(f_ref=F_REF, n=N_DIV, i_up=i_up, i_dn=i_dn, r=r, c1=c1, c2=c2,
                             f0=F_REF * N_DIV, v0=fit.v_lock, kvco=fit.kvco)
 
+    # the behavioural start reaches its second feedback edge well inside this, the transistor start its first
+    _, _, t_enable = start_sequence()
     if args.form == "single":
-        settling = run_from_start(ctx, fit, transistor_deck, "loop_transistors", -PHASE_STEP, SETTLE_CYCLES)
+        settling = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP, args.cycles, 40e-9)
         in_lock = settling
     else:
-        settling = run_from_start(ctx, fit, behavioural_deck, "loop_behavioural", -PHASE_STEP, SETTLE_CYCLES)
-        in_lock = run_from_start(ctx, fit, transistor_deck, "loop_transistors", -PHASE_STEP_IN_LOCK,
-                                 COUNT_CYCLES + 2)
+        settling = run_from_start(ctx, fit, behavioural_deck, "loop_behavioural", 1, PHASE_STEP, SETTLE_CYCLES,
+                                  t_enable + 70e-9)
+        in_lock = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP_IN_LOCK,
+                                 COUNT_CYCLES + 2, 40e-9)
 
     figures, response = settling_figures(ctx, settling, params)
     figures.update(transistor_figures(ctx, in_lock, c1, c2))
-    logic_mw, share = logic.logic_power(ctx.workdir / f"{in_lock.name}.vcd", ctx.workdir / "power")
+    logic_mw, share = logic.logic_power(ctx.workdir / f"{settling.name}.vcd", ctx.workdir / "power")
     figures["power_logic_mw"] = logic_mw
     figures["logic_annotated_pct"] = 100 * share
     figures["power_mw"] = figures["power_analog_mw"] + logic_mw
@@ -576,8 +635,8 @@ def main():
 
     print(f"settling run {settling.name}: freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, "
           f"model_error_pct (against the sampled linear model with the fitted parameters)")
-    print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw, "
-          f"power_logic_mw (OpenSTA, typical Liberty, that run's activity)")
+    print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw")
+    print(f"logic power from OpenSTA on the synthesised netlist, typical Liberty, activity of {settling.name}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:
