@@ -26,7 +26,6 @@ ctree tree 0 0.1p
 
 .control
 set num_threads=1
-let stop_time = 1e-6
 let band = 0.5
 let window = 20
 let worst_error = 0
@@ -35,6 +34,12 @@ let power_1ghz = 0
 let parked = 0
 
 foreach freq 1000 500
+  * the loop gain is lower at 500 MHz, so that run is longer
+  let stop_time = 1e-6
+  if $freq eq 500
+    let stop_time = 1.5e-6
+  end
+
   foreach raw 45 55
     let period = 1e-6 / $freq
     let step = period / 200
