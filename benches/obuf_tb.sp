@@ -9,7 +9,7 @@ vstim vdd_stim 0 {vdd}
 vtree vdd_tree 0 {vdd}
 ven en 0 pwl(0 0 50p {vdd})
 
-* the source is inverted by inv_2, which also stretches its low phase by about 14 ps at tt
+* inv_2 inverts the source and shortens the high phase of in by about 14 ps at tt
 vclock clock 0 pulse(0 {vdd} 0 30p 30p {(1 - raw) * period - stretch - 30p} {period})
 xdrive clock 0 0 vdd_stim vdd_stim in sky130_fd_sc_hd__inv_2
 iib ib_dcc 0 10u
