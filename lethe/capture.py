@@ -23,7 +23,6 @@ COUNT_MODULUS = FINE_STATES * COARSE_STATES
 FINE_CODES = {0b011: 0, 0b001: 1, 0b101: 2, 0b100: 3, 0b110: 4, 0b010: 5}
 
 
-
 def _johnson_codes():
     codes = {}
     for state in range(JOHNSON_STATES):
@@ -146,6 +145,9 @@ def read_levels(voltages, vdd):
 
 # capture bench
 
+# ref runs at six VCO periods here, not twenty, because both copies are taken
+# within 3.5 ns of the ref edge and the flops clear in the low time; the rest of
+# a 20 ns cycle would only add CPU time
 T_VCO = 1e-9
 N_PERIODS = 6
 REF_HIGH = 3.5e-9
