@@ -22,6 +22,8 @@ F_REF = 50e6
 N_DIV = 20
 # CTRL with enable set and preset_time 3, which skips the preset
 CTRL_START = 0xC1
+# the logic's reset holds the filter at its preset, about 3 time constants of the preset switch
+RESET_CYCLES = 30
 CODE = 32
 RANGE = 1
 PHASE_STEP = 1.5e-9
@@ -126,13 +128,13 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
             f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name, uic=False):
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options=""):
     return "\n".join([
-        ".option method=trap",
+        f".option method=trap {options}".rstrip(),
         ".control",
         "set num_threads=1",
         "set numdgt=15",
-        f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}{' uic' if uic else ''}",
+        f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
         "let stop = 0",
         "let stop = time[length(time) - 1]",
         f"if stop < {t_stop * 0.999:.6e}",
@@ -245,42 +247,47 @@ def fit_oscillator(ctx, coarse=(0.6, 0.9, 1.2), span=0.05, middle=0.9):
 
 # pump currents at the lock voltage
 
+def pump_deck(ctx, v_lock, fb_delay, title):
+    return "\n".join([
+        f"lethe pump {title} {ctx.corner}",
+        ctx.includes(),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        level("en", 1),
+        "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        "* the other bias outputs into diode loads as in the loop",
+        "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
+        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
+        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
+        "vref_src ref_src 0 pulse(0 {vdd} 10n 30p 30p 9.97n 20n)",
+        f"vfb_src fb_src 0 pulse(0 {{vdd}} {fb_delay:.4e} 30p 30p 9.97n 20n)",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+        "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
+        "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
+        *levels("code", CODE, 6),
+        level("range", RANGE),
+        "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
+        f"vhold vctrl 0 {v_lock:.4f}",
+    ])
+
+
 def fit_pump(ctx, v_lock, offsets=(-4e-9, -2e-9, 2e-9, 4e-9)):
     """Mean pump current over a reference cycle for each ref-to-fb offset."""
     charge = {}
     cpu = 0.0
     for index, offset in enumerate(offsets):
-        fb_delay = 10e-9 + offset
-        deck = "\n".join([
-            f"lethe pump fit {ctx.corner} offset {offset}",
-            ctx.includes(),
-            "vsup vdd 0 {vdd}",
-            "vload vdd_load 0 {vdd}",
-            "vgnd vss 0 0",
-            level("en", 1),
-            "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-            "* the other bias outputs into diode loads as in the loop",
-            "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-            "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-            "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-            "vref_src ref_src 0 pulse(0 {vdd} 10n 30p 30p 9.97n 20n)",
-            f"vfb_src fb_src 0 pulse(0 {{vdd}} {fb_delay:.4e} 30p 30p 9.97n 20n)",
-            "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-            "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
-            "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
-            *levels("code", CODE, 6),
-            level("range", RANGE),
-            "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
-            f"vhold vctrl 0 {v_lock:.4f}",
-            control_block(ctx, 100e-9, 10e-12, ["i(vhold)"], f"fit_pump_{index}.txt"),
-        ])
+        deck = "\n".join([pump_deck(ctx, v_lock, 10e-9 + offset, f"fit offset {offset}"),
+                          control_block(ctx, 100e-9, 10e-12, ["i(vhold)"], f"fit_pump_{index}.txt")])
         cpu += ngspice(ctx, f"fit_pump_{index}", deck)
         wave = measure.read_wrdata(ctx.workdir / f"fit_pump_{index}.txt", ["current"])
-        # current into the hold source is current out of the pump, so its sign is flipped
+        # the pump's output current flows into the hold source, positive into its + node
         window = (wave["time"] >= 40e-9) & (wave["time"] <= 100e-9)
-        charge[offset] = -np.trapezoid(wave["current"][window], wave["time"][window]) / 3
-    i_up = (charge[-4e-9] - charge[-2e-9]) / 2e-9
-    i_dn = -(charge[4e-9] - charge[2e-9]) / 2e-9
+        charge[offset] = np.trapezoid(wave["current"][window], wave["time"][window]) / 3
+    # a positive offset delays fb, so up is on for the offset; the difference of two offsets
+    # removes the reset pulse and any leakage
+    i_up = (charge[4e-9] - charge[2e-9]) / 2e-9
+    i_dn = -(charge[-4e-9] - charge[-2e-9]) / 2e-9
     if i_up <= 0 or i_dn <= 0:
         raise SimulationError(f"pump currents up {i_up:.3e} A, down {i_dn:.3e} A")
     return i_up, i_dn, cpu
@@ -329,38 +336,40 @@ def fit_filter(ctx):
 
 # stimulus shared by the closed-loop runs
 
-def ref_waveform(edges, t_stop):
-    """50 MHz reference with 30 ps edges, one pulse for each rising edge given."""
-    period = 1 / F_REF
-    points = [(0.0, 0)]
-    for edge in edges:
-        if edge >= t_stop:
-            break
-        points += [(edge, 0), (edge + 30e-12, 1), (edge + period / 2, 1), (edge + period / 2 + 30e-12, 0)]
-    return " ".join(f"{time:.6e} {'{vdd}' if high else 0}" for time, high in points)
+def reference(delay):
+    """50 MHz reference from a kit clock buffer, first rising edge at delay."""
+    return "\n".join([
+        f"vref_src ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e})",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+    ])
 
 
 def register_writes(band):
     return [(2, band), (0, CTRL_START)]
 
 
-def start_sequence():
-    """A burst of reference edges writes the registers, then the analog blocks are enabled."""
-    burst = [10e-9 + index / F_REF for index in range(5)]
-    return burst, burst[1:3], burst[-1] + 5e-9
+def release_edge(writes):
+    return RESET_CYCLES + len(writes) + 1
 
 
-def register_stimulus(write_edges, writes):
-    """rst_n, then each write held across its reference edge."""
+def register_stimulus(delay, writes):
+    """rst_n until edge RESET_CYCLES, then write k held across edge RESET_CYCLES + k + 1.
+
+    The preset ends at edge release_edge(writes).
+    """
+    edges = [delay + (RESET_CYCLES + index + 1) / F_REF for index in range(len(writes))]
+
     def bit_pwl(values):
-        points = ["0 0"]
-        for edge, high in zip(write_edges, values):
-            level_v = "{vdd}" if high else "0"
-            points += [f"{edge - 5e-9:.4e} {points[-1].split()[1]}", f"{edge - 4.97e-9:.4e} {level_v}"]
-        points += [f"{write_edges[-1] + 5e-9:.4e} {points[-1].split()[1]}", f"{write_edges[-1] + 5.03e-9:.4e} 0"]
+        points, last = ["0 0"], "0"
+        for edge, high in zip(edges, values):
+            value = "{vdd}" if high else "0"
+            points += [f"{edge - 5e-9:.4e} {last}", f"{edge - 4.97e-9:.4e} {value}"]
+            last = value
+        points += [f"{edges[-1] + 5e-9:.4e} {last}", f"{edges[-1] + 5.03e-9:.4e} 0"]
         return " ".join(points)
 
-    lines = ["vrst rst_n_a 0 pwl(0 0 2n 0 2.03n {vdd})",
+    t_reset = delay + RESET_CYCLES / F_REF - 5e-9
+    lines = [f"vrst rst_n_a 0 pwl(0 0 {t_reset:.4e} 0 {t_reset + 30e-12:.4e} {{vdd}})",
              f"vwe we_a 0 pwl({bit_pwl([1] * len(writes))})"]
     for index in range(3):
         lines.append(f"vaddr{index} addr{index}_a 0 pwl({bit_pwl([(address >> index) & 1 for address, _ in writes])})")
@@ -405,49 +414,39 @@ def logic_block(vcd):
     return "\n".join(lines)
 
 
-def common_stimulus(ref_edges, t_stop, write_edges, writes, t_enable, vcd):
-    return [
-        supplies(),
-        f"vref_src ref_src 0 pwl({ref_waveform(ref_edges, t_stop)})",
-        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-        *register_stimulus(write_edges, writes),
-        logic_block(vcd),
-        ramp("en", "en", t_enable),
-    ]
-
-
 # the two closed loops: all transistors, and behavioural oscillator and dividers
 
-def transistor_deck(ctx, fit, ref_edges, t_stop, name):
-    """Every block on transistors, with the codes held by kit gates, from a power-up state."""
+def transistor_deck(ctx, fit, delay, t_stop, name):
+    """Every block on transistors, the codes held by kit gates; the ring is kicked from its operating point."""
     return "\n".join([
         f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
         supplies(),
-        f"vref_src ref_src 0 pwl({ref_waveform(ref_edges, t_stop)})",
-        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+        reference(delay),
         *levels("code", CODE, 6), *levels("band", fit.band, 3), *levels("n", N_DIV, 5), *levels("dither", 0, 4),
-        level("range", RANGE), level("preset", 0), level("count_en", 1), level("count_rst", 0),
-        ramp("en", "en", 1e-9),
+        level("range", RANGE), level("preset", 0), level("count_en", 1), level("count_rst", 0), level("en", 1),
         pll_instance(),
-        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f}",
+        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
+        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping",
         control_block(ctx, t_stop, 20e-12,
                       ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                      f"{name}.txt", uic=True),
+                      f"{name}.txt", options="gminsteps=0"),
     ])
 
 
-def behavioural_deck(ctx, fit, ref_edges, t_stop, name):
+def behavioural_deck(ctx, fit, delay, t_stop, name):
     """Pump, filter, detector, bias and logic as in the loop; oscillator and divider fitted at this corner."""
-    burst, write_edges, t_enable = start_sequence()
     cntl = " ".join(f"{v:.4f}" for v in fit.volts)
     freq = " ".join(f"{f:.6e}" for f in fit.freqs)
     code = " ".join(f"code{index}" for index in reversed(range(6)))
     return "\n".join([
         f"lethe closed loop with behavioural oscillator and divider, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
-        *common_stimulus(burst + ref_edges, t_stop, write_edges, register_writes(fit.band), t_enable,
-                          ctx.workdir / f"{name}.vcd"),
+        supplies(),
+        reference(delay),
+        *register_stimulus(delay, register_writes(fit.band)),
+        logic_block(ctx.workdir / f"{name}.vcd"),
+        level("en", 1),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
         "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
@@ -461,23 +460,21 @@ def behavioural_deck(ctx, fit, ref_edges, t_stop, name):
         "cw_up up vss 5f",
         "cw_dn dn vss 5f",
         "cw_vctrl vctrl vss 20f",
-        "* oscillator from the fitted tuning curve, started by en",
+        "* oscillator from the fitted tuning curve",
         f".model oscillator d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0",
         "+ rise_delay=1p fall_delay=1p)",
-        "aen_bridge [en] [en_d] to_digital",
-        "avco vctrl vco_free oscillator",
-        "avco_gate [vco_free en_d] vco_d gate",
-        ".model gate d_and(rise_delay=1p fall_delay=1p)",
+        "avco vctrl vco_d oscillator",
         "* divider delay from the fit, less the kit buffer that drives fb",
         f".model divider d_fdiv(div_factor={N_DIV} high_cycles={N_DIV // 2} i_count=0 "
         f"rise_delay={max(fit.divider_delay - 80e-12, 1e-12):.4e} fall_delay={max(fit.divider_delay - 80e-12, 1e-12):.4e})",
         "adivide vco_d fb_d0 divider",
         "afb_bridge [fb_d0 vco_d] [fb_b ph0] to_analog",
         "xfb_drv fb_b vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
-        f".ic v(vctrl)={fit.v_lock:.4f} v(xlpf.zero)={fit.v_lock:.4f}",
+        "* no .ic: the logic's reset holds the filter at its preset until CTRL is written, and an .ic",
+        "* or .nodeset in a deck with d_cosim crashes ngspice 45 in its operating point",
         control_block(ctx, t_stop, 100e-12,
                       ["v(ref)", "v(fb)", "v(ph0)", "i(vsup)", "v(vctrl)", "v(xlpf.zero)"],
-                      f"{name}.txt", uic=True),
+                      f"{name}.txt"),
     ])
 
 
@@ -492,21 +489,31 @@ class Run:
     cpu: float
 
 
-def run_from_start(ctx, fit, build, name, first_fb, phase_step, cycles, t_probe):
-    """The reference starts phase_step after a chosen feedback edge of the start.
+def run_from_start(ctx, fit, build, name, release, error, cycles):
+    """Reference edge `release` lands so that fb - ref = error at its feedback edge.
 
-    Both runs are the same until the reference starts, so a short first run finds the feedback edges.
+    Before that edge the loop is open (no reference yet, or the logic's preset), so the feedback edges
+    do not depend on the reference, and a short first run finds them. Release 0 pairs the first reference
+    edge with the first feedback edge, a later release with the nearest one.
     """
-    cpu = ngspice(ctx, f"{name}_start", build(ctx, fit, [], t_probe, f"{name}_start"))
+    probe_delay = 30e-9 if release else 100e-9
+    probe_stop = probe_delay + release / F_REF + 12e-9 if release else 60e-9
+    cpu = ngspice(ctx, f"{name}_start", build(ctx, fit, probe_delay, probe_stop, f"{name}_start"))
     start = measure.read_wrdata(ctx.workdir / f"{name}_start.txt", WAVES)
     fb_edges = measure.crossings(start["time"], start["fb"], ctx.vdd / 2, "rise")
-    if fb_edges.size <= first_fb:
-        raise SimulationError(f"{name}: {fb_edges.size} feedback edges in the start")
-    resume = fb_edges[first_fb] + phase_step
-    ref_edges = [resume + index / F_REF for index in range(cycles)]
-    t_stop = ref_edges[-1] + 5e-9
-    cpu += ngspice(ctx, name, build(ctx, fit, ref_edges, t_stop, name))
-    return Run(name, measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES), resume, cpu)
+    if fb_edges.size == 0:
+        raise SimulationError(f"{name}: no feedback edge in the start")
+    if release:
+        target = probe_delay + release / F_REF
+        fb_edge = fb_edges[np.argmin(np.abs(fb_edges - target))]
+    else:
+        fb_edge = fb_edges[0]
+    delay = fb_edge - error - release / F_REF
+    if delay <= 0:
+        raise SimulationError(f"{name}: the first feedback edge at {fb_edge * 1e9:.2f} ns is too early")
+    t_stop = delay + cycles / F_REF
+    cpu += ngspice(ctx, name, build(ctx, fit, delay, t_stop, name))
+    return Run(name, measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES), delay + release / F_REF, cpu)
 
 
 # figures
@@ -536,8 +543,8 @@ def settling_figures(ctx, run, params):
         "static_phase_ps": np.mean(errors[-WINDOW:]) * 1e12,
     }
 
-    # the model from the run's own state, taken while the detector is idle before the step
-    start = np.searchsorted(time, run.resume - 10e-9 - PHASE_STEP)
+    # the model from the run's own state, taken just before the step while the detector is idle
+    start = np.searchsorted(time, run.resume - 0.5e-9)
     t0 = time[start]
     model_ref, model_fb, _ = SampledLoop(params).run(time[-1] - t0, ref[0] - t0, fb[0] - t0,
                                                      run.wave["zero"][start], run.wave["vctrl"][start])
@@ -608,16 +615,15 @@ def main():
     params = LoopParameters(f_ref=F_REF, n=N_DIV, i_up=i_up, i_dn=i_dn, r=r, c1=c1, c2=c2,
                             f0=F_REF * N_DIV, v0=fit.v_lock, kvco=fit.kvco)
 
-    # the behavioural start reaches its second feedback edge well inside this, the transistor start its first
-    _, _, t_enable = start_sequence()
     if args.form == "single":
-        settling = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP, args.cycles, 40e-9)
+        settling = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP, args.cycles)
         in_lock = settling
     else:
-        settling = run_from_start(ctx, fit, behavioural_deck, "loop_behavioural", 1, PHASE_STEP, SETTLE_CYCLES,
-                                  t_enable + 70e-9)
+        release = release_edge(register_writes(fit.band))
+        settling = run_from_start(ctx, fit, behavioural_deck, "loop_behavioural", release, PHASE_STEP,
+                                  release + SETTLE_CYCLES)
         in_lock = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP_IN_LOCK,
-                                 COUNT_CYCLES + 2, 40e-9)
+                                 COUNT_CYCLES + 2)
 
     figures, response = settling_figures(ctx, settling, params)
     figures.update(transistor_figures(ctx, in_lock, c1, c2))
