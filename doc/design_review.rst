@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below is a failing case that was shown on the plan's own equations or by working the case through the plan. The plan was changed for every finding, and no limit was eased. A second review of the plan added DR13 to DR17. Each row names the test or run that covers the finding. Where that test does not exist yet, the row says pending and the finding stands in the sign-off pending list under its identifier.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked only from the specification and the plan. Each finding below is a failing case that was shown on the plan's own equations or by working the case through the plan. The plan was changed for every finding, and no limit was eased. A second review of the plan added DR13 to DR17, which were each checked against the plan and the first blocks. Each row names the test or run that covers the finding. Where that test does not exist yet, the row says pending and the finding stands in the sign-off pending list under its identifier.
 
 .. list-table::
    :header-rows: 1
@@ -65,10 +65,35 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - DR11
      - high
      - The closed transistor loop holds about 1,000 transistors, and a 3 us run was estimated at 30 to 60 minutes a corner, over the 30 minutes allowed for one bench run.
-     - A two-run form of the loop bench is allowed, chosen by a measured run at tt. The corrector's integrator starts near its final value.
-     - Loop bench, with the CPU time of the all-transistor run at tt recorded in the loop bench note. Every bench prints its CPU time in the CI log.
+     - A two-run form of the loop bench is allowed, chosen by a measured run at tt.
+     - Loop bench in its two-run form, with the CPU time of the all-transistor run at tt recorded in the loop bench page. Every run of the loop and capture benches prints its CPU time, and CI prints those lines.
    * - DR12
      - medium
      - The power row read the ngspice supply alone, while the logic in d_cosim draws nothing from it.
      - The loop bench adds the logic's power from OpenSTA on the synthesised netlist with the run's own activity, prints both parts and their sum, and gives the clock-tree load its own supply.
      - Loop bench: power_mw with power_analog_mw and power_logic_mw printed beside it.
+   * - DR13
+     - high
+     - After a calibration at N = 20, a write of N = 10 runs the band search and applies Icp_cal x 10/20. The 500 MHz band has about half the oscillator gain of the 1 GHz band, so K halves and the bandwidth falls to about 1.5 MHz.
+     - Every write that runs the band search also recalibrates. Ratio scaling is kept for writes within a band.
+     - Pending: both bandwidth rows after a write from the opposite end of the range (calibration logic and model).
+   * - DR14
+     - high
+     - The Gray count changes later than the Johnson state after a wrap (244 ps later at tt, 344 ps at ss_hot in the prescaler bench), so a capture in that gap reads a count 16 periods low. One such sample in the tail moves the baseline by more than D.
+     - A second Gray copy taken about four VCO periods later, used when the Johnson state is 0 or 1.
+     - Open: the prescaler bench prints the gap at each corner. The late copy and a check of samples against the true phase across wraps at ss_hot are not built.
+   * - DR15
+     - high
+     - A write of N during calibration window 2 is accepted and relocks at once. The sums go on, D reads about -139 instead of -85, and a current 1.9 times too high is stored with cal_done.
+     - An accepted write of N aborts the calibration and discards its sums, relocks at the new N and restarts the calibration.
+     - Pending: logic bench writes in both windows and during the arithmetic (calibration logic).
+   * - DR16
+     - medium
+     - Locked at N = 10, the ring saturates at 495 MHz, the 32-cycle count reads 317 against 320, and neither loss of lock (more than 4 periods) nor lock (within 1 period) changes, so the output stays 1 % low with lock set.
+     - Loss of lock is also raised when the count stays more than one period from 32 N for eight successive unblanked windows, during acquisition too.
+     - Logic tests slow_locked, fast_locked, slow_acquire, fast_acquire and lock_plus1 (RTL and gate level).
+   * - DR17
+     - medium
+     - The corrector bench ran at 1 GHz only and started the integrator near its final value, so a corrector with half the range at 500 MHz, or a dead amplifier, passed both duty rows.
+     - The corrector bench starts from power-up, runs until the duty has settled, and runs at 500 MHz and 1 GHz with raw duties of 45 % and 55 %.
+     - Output buffer design bench at the three corners (worst duty error 0.72 %, settled within 1.0 us). Pending: the sign-off corrector bench and its mismatch run.
