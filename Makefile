@@ -1,4 +1,8 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# the sign-off benches call python3, which must be the project's environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(if $(HOME),$(HOME),/tmp)
 SCHEMATICS := $(wildcard xschem/*.sch)
@@ -7,9 +11,17 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl test bench signoff clean
+.PHONY: all netlist models rtl venv test loop bench signoff clean
 
-all: netlist models rtl
+all: netlist models rtl venv
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -68,13 +80,16 @@ build/rtl/lethe_ctrl.synth.v: rtl/lethe_ctrl.sv flow/synth.tcl
 build/rtl/lethe_ctrl_gate_cosim.vvp: build/rtl/lethe_ctrl.synth.v rtl/lethe_ctrl_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -o $@ $(GATE_MODELS) $^
 
-test: netlist models rtl
+test: all
 	$(PYTHON) -m pytest -q tests
 
-bench: netlist models rtl
+loop: all
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe loop --plot doc/lock_transient.png
+
+bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlist models rtl
+signoff: all
 	signoff run $(CONFIG)
 
 clean:
