@@ -1,13 +1,12 @@
 import argparse
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lethe import measure
+from lethe import measure, spice
+from lethe.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -162,9 +161,6 @@ T_GRAY = 400e-12
 CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 
 
-class SimulationError(RuntimeError):
-    pass
-
 
 def _context():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -276,35 +272,11 @@ def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE):
         "rcharge charge vss 1e12",
         ".ic v(charge)=0",
         "",
-        ".option method=trap klu seed=1 interp",
-        ".control",
-        "set num_threads=1",
-        f"tran {t_ref:.6e} {t_stop:.6e} 0 {T_VCO / 20:.3e}",
-        "let stop = 0",
-        "let stop = time[length(time) - 1]",
-        f"if stop < {t_stop * 0.999:.6e}",
-        "  echo simulation failed",
-        "  quit 1",
-        "end",
-        "wrdata samples.txt " + " ".join(f"v({name})" for name in samples + ["take", "charge"]),
-        "quit 0",
-        ".endc",
-        ".end",
+        *spice.transient(t_ref, t_stop, T_VCO / 20, "samples.txt",
+                         [f"v({name})" for name in samples + ["take", "charge"]],
+                         "method=trap klu seed=1 interp"),
     ]
     return "\n".join(lines) + "\n", t_ref
-
-
-def run(workdir, name, deck):
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {name}, see {workdir / name}.log")
-    return cpu
 
 
 def main():
@@ -321,7 +293,7 @@ def main():
     use_prescaler = not args.sources and any(".subckt lethe_prescaler " in path.read_text() for path in netlists)
     deck, t_ref = build_deck(header, netlists, vdd, use_prescaler, positions, slide)
     try:
-        cpu = run(workdir, "capture_sweep", deck)
+        cpu = spice.run(workdir, "capture_sweep", deck)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1

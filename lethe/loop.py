@@ -1,7 +1,5 @@
 import argparse
 import os
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,8 +7,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from lethe import measure
+from lethe import measure, spice
 from lethe.model import LoopParameters, SampledLoop
+from lethe.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -68,22 +67,8 @@ def context():
     return Context(corner, vdd, workdir, header, netlist)
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def ngspice(ctx, name, deck):
-    """Run one deck in the work folder; returns the CPU seconds it took."""
-    path = ctx.workdir / f"{name}.sp"
-    path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(ctx.workdir / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=ctx.workdir, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {name}, see {ctx.workdir / name}.log")
-    return cpu
+    return spice.run(ctx.workdir, name, deck)
 
 
 def bits(value, width):
@@ -129,23 +114,8 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
 
 
 def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options=""):
-    return "\n".join([
-        f".option method=trap {options}".rstrip(),
-        ".control",
-        "set num_threads=1",
-        "set numdgt=15",
-        f"tran {max_step:.3e} {t_stop:.6e} 0 {max_step:.3e}",
-        "let stop = 0",
-        "let stop = time[length(time) - 1]",
-        f"if stop < {t_stop * 0.999:.6e}",
-        "  echo simulation failed",
-        "  quit 1",
-        "end",
-        f"wrdata {ctx.workdir / wrdata_name} {' '.join(outputs)}",
-        "quit 0",
-        ".endc",
-        ".end",
-    ])
+    return "\n".join(spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
+                                      f"method=trap {options}".rstrip()))
 
 
 # oscillator and divider in the loop, open loop at forced control voltages

@@ -1,0 +1,45 @@
+import resource
+import subprocess
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(workdir, name, deck):
+    """Run one deck in batch mode in workdir; returns the CPU seconds it took."""
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(workdir / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed on {name}, see {workdir / name}.log")
+    return cpu
+
+
+def transient(t_step, t_stop, max_step, wrdata, outputs, options="method=trap"):
+    """A .control block for one transient that quits with 1 when the run stops short.
+
+    ngspice -b returns 0 after a failed transient, and wrdata prints close time points as equal
+    at its default precision.
+    """
+    return [
+        f".option {options}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        f"tran {t_step:.6e} {t_stop:.6e} 0 {max_step:.3e}",
+        "let stop = 0",
+        "let stop = time[length(time) - 1]",
+        f"if stop < {t_stop * 0.999:.6e}",
+        "  echo simulation failed",
+        "  quit 1",
+        "end",
+        f"wrdata {wrdata} {' '.join(outputs)}",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
