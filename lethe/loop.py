@@ -175,7 +175,7 @@ def oscillator_point(ctx, name, band, volts):
     return frequency, float(np.mean(fb_edges - clocks)), cpu
 
 
-def fit_oscillator(ctx, coarse=(0.6, 0.9, 1.2), span=0.05, middle=0.9):
+def fit_oscillator(ctx, coarse=(0.35, 0.9, 1.45), span=0.05, middle=0.9):
     """Band nearest the target at mid-window, its tuning curve, refined around the lock voltage.
 
     Band 0 is the fastest, so the bands are tried upward until one runs below the target.
