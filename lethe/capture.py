@@ -151,6 +151,8 @@ T_VCO = 1e-9
 N_PERIODS = 6
 REF_HIGH = 3.5e-9
 SLIDE = 5e-12
+# the sweep runs as this many ngspice processes side by side, one thread each
+CHUNKS = 4
 WARMUP = 3
 DITHER_CODE = 8
 T_START = 0.2e-9
@@ -217,9 +219,11 @@ def _prescaler():
             f"xprescaler vdd vss ph0 count_en count_rst {pstate} {gray} lethe_prescaler"]
 
 
-def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE):
+def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE, first=0, output="samples.txt"):
+    """Sweep positions first to first + positions; sample k is read at k reference periods."""
     t_ref = N_PERIODS * T_VCO + slide
     t_stop = (positions + WARMUP + 1) * t_ref
+    t_start = T_START + first * slide
     includes = [f".include {header}"]
     if "sky130_fd_sc_hd.spice" not in header.read_text():
         includes.append(f".include {KIT_CELLS}")
@@ -234,7 +238,7 @@ def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE):
         "iib_cap ib_cap vss 10u",
         "",
         "* reference and ring phases through kit drivers",
-        f"vref ref_src 0 pulse({{vdd}} 0 {T_START:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {REF_HIGH - T_EDGE:.6e} {t_ref:.6e})",
+        f"vref ref_src 0 pulse({{vdd}} 0 {t_start:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {REF_HIGH - T_EDGE:.6e} {t_ref:.6e})",
         "xref ref_src vss vss vdd vdd ref sky130_fd_sc_hd__inv_2",
     ]
     # sine sources set no breakpoints, two kit inverters square them up, and the
@@ -272,7 +276,7 @@ def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE):
         "rcharge charge vss 1e12",
         ".ic v(charge)=0",
         "",
-        *spice.transient(t_ref, t_stop, T_VCO / 20, "samples.txt",
+        *spice.transient(t_ref, t_stop, T_VCO / 20, output,
                          [f"v({name})" for name in samples + ["take", "charge"]],
                          "method=trap klu seed=1 interp"),
     ]
@@ -291,35 +295,48 @@ def main():
 
     corner, workdir, header, netlists, vdd = _context()
     use_prescaler = not args.sources and any(".subckt lethe_prescaler " in path.read_text() for path in netlists)
-    deck, t_ref = build_deck(header, netlists, vdd, use_prescaler, positions, slide)
+    if positions % CHUNKS:
+        parser.error(f"the sweep of {positions} positions does not split into {CHUNKS} runs")
+    length = positions // CHUNKS
+    decks = {}
+    for chunk in range(CHUNKS):
+        deck, t_ref = build_deck(header, netlists, vdd, use_prescaler, length, slide, chunk * length,
+                                 f"samples_{chunk}.txt")
+        decks[f"capture_sweep_{chunk}"] = deck
     try:
-        cpu = spice.run(workdir, "capture_sweep", deck)
+        cpu = spice.run_many(workdir, decks)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1
 
     names = [f"sample{index}" for index in range(WIDTH)] + ["take", "charge"]
+    steps, power = [], []
     try:
-        table = measure.read_wrdata(workdir / "samples.txt", names)
-        # sample k is read just before ref edge k, after the strobe of edge k - 1
-        rows = np.rint(table["time"] / t_ref).astype(int)
-        chosen = [np.flatnonzero(rows == k)[0] for k in range(WARMUP, WARMUP + positions + 1)]
-        counts = []
-        for row in chosen:
-            voltages = [table[f"sample{index}"][row] for index in range(WIDTH)]
-            if read_levels([table["take"][row]], vdd)[0] != 1:
-                raise ValueError(f"take low at {table['time'][row]:.4e} s")
-            counts.append(decode(read_levels(voltages, vdd)))
+        for chunk in range(CHUNKS):
+            table = measure.read_wrdata(workdir / f"samples_{chunk}.txt", names)
+            # sample k is read just before ref edge k, after the strobe of edge k - 1
+            rows = np.rint(table["time"] / t_ref).astype(int)
+            chosen = [np.flatnonzero(rows == k)[0] for k in range(WARMUP, WARMUP + length + 1)]
+            counts = []
+            for row in chosen:
+                voltages = [table[f"sample{index}"][row] for index in range(WIDTH)]
+                if read_levels([table["take"][row]], vdd)[0] != 1:
+                    raise ValueError(f"take low at {table['time'][row]:.4e} s in run {chunk}")
+                counts.append(decode(read_levels(voltages, vdd)))
+            steps.append(count_steps(counts, N_PERIODS))
+            charge = table["charge"]
+            span = table["time"][chosen[-1]] - table["time"][chosen[0]]
+            power.append(vdd * abs(charge[chosen[-1]] - charge[chosen[0]]) * 1e-9 / span)
     except (ValueError, IndexError) as error:
         print(f"unreadable sample: {error}", file=sys.stderr)
         return 1
 
-    steps = count_steps(counts, N_PERIODS)
+    # each run repeats the previous run's last position, so every step of the sweep is inside one run
+    steps = np.concatenate(steps)
     misses = np.flatnonzero((steps != 0) & (steps != 1))
     for index in misses:
         print(f"miss at position {index + 1}: step {steps[index]:+d} sixths")
-    charge = table["charge"]
-    power = vdd * abs(charge[chosen[-1]] - charge[chosen[0]]) * 1e-9 / (table["time"][chosen[-1]] - table["time"][chosen[0]])
+    power = float(np.mean(power))
 
     print(f"capture_with_prescaler = {int(use_prescaler)}")
     print(f"capture_slide_ps = {slide * 1e12:g}")

@@ -20,6 +20,27 @@ def run(workdir, name, deck):
     return cpu
 
 
+def run_many(workdir, decks):
+    """Run several decks side by side, one ngspice process each; returns their CPU seconds together."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    running = {}
+    for name, deck in decks.items():
+        path = workdir / f"{name}.sp"
+        path.write_text(deck)
+        log = open(workdir / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
+                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
+    failed = []
+    for name, (process, log) in running.items():
+        if process.wait() != 0:
+            failed.append(name)
+        log.close()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    if failed:
+        raise SimulationError(f"ngspice failed on {', '.join(failed)}, see the logs in {workdir}")
+    return cpu
+
+
 def transient(t_step, t_stop, max_step, wrdata, outputs, options="method=trap"):
     """A .control block for one transient that quits with 1 when the run stops short.
 

@@ -1,0 +1,80 @@
+Loop bench
+==========
+
+The loop bench (``python3 -m lethe loop``) closes lethe-clock at N = 20, 1 GHz, and prints the loop rows of the specification. It takes its parameters from short runs that it makes itself at the corner, then runs the closed loop, and compares the result with the sampled loop model.
+
+Form of the bench
+-----------------
+
+The all-transistor loop holds about 1,900 MOS devices, 1,046 of them in the capture cell. At tt one Newton iteration costs about 20 ms and the closed loop simulates at 3.8 CPU seconds per nanosecond, with 20 ps steps. The twelve-cycle all-transistor run below took 1,585 s of CPU at tt, including two operating points of about 200 s each. At that rate a settling run of 150 reference cycles (3 us) would take about 3.2 hours a corner, over the 30 minutes allowed for one bench run. The bench therefore takes the plan's two-run form, and ``--form single`` keeps the one-run form as an option that CI does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Blocks
+     - Start
+     - Figures
+   * - fits
+     - ring with its banks, divider and bias, loaded as in the loop; bias, detector and pump; filter alone
+     - operating point
+     - band, lock voltage and gain, divider delay, up and down currents, R, C1 and C2
+   * - settling run ``loop_behavioural``
+     - bias, detector, pump and filter on transistors, lethe_ctrl's gate-level netlist in d_cosim, oscillator (d_osc) and divider (d_fdiv) from the fits
+     - the logic's reset holds the filter at its preset for 30 reference cycles, then writes BAND and CTRL (enable, no preset); the reference is placed so that feedback lags it by 1.5 ns at the release
+     - freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, model_error_pct, power_logic_mw (from this run's activity)
+   * - in-lock run ``loop_transistors``
+     - every analog block on transistors, codes held by kit gates
+     - operating point at the lock voltage, ring kicked, first reference edge 0.3 ns ahead of the first feedback edge, twelve reference cycles
+     - count_error, correction_sign, power_analog_mw
+
+power_mw is power_analog_mw plus power_logic_mw. The clock-tree root (a clkbuf_16 with 0.2 pF of wire) has its own supply and is not counted. settle_transistors prints 0 for the two-run form.
+
+Both closed-loop runs start with a short run of the same deck that ends before the step. Until the step the loop is open, because no reference edge has arrived or the preset holds the filter, so the feedback edges of the short run give the time at which the step lands. In the settling run the detector fights the preset switch during the reset, which moves the feedback edges a little, so the initial error differs from 1.5 ns. It is printed as initial_error_ns.
+
+Model
+-----
+
+The first sampled model (``lethe/model.py``) advances a charge-pump loop event by event: reference and feedback edges, the detector's state, the exact update of R, C1 and C2 for a constant pump current, and the oscillator's phase from a linear tuning curve. It starts from the settling run's own filter voltages and feedback phase just before the step. model_error_pct is the largest difference between the two phase-error responses, each taken about its mean over the last 16 cycles, as a share of the run's peak.
+
+Swaps from the behavioural loop
+-------------------------------
+
+The blocks were swapped in three groups, not one at a time. All figures are at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Run
+     - Settling to 5 ps
+     - Frequency error
+     - Phase wander
+     - Count error
+     - Correction sign
+   * - every block behavioural
+     - ``benches/loop_behavioural.sp``
+     - 1.19 us
+     - -0.05 ppm
+     - 0.0 ps
+     - 0
+     - +1
+   * - detector, pump, filter, bias and logic real; oscillator and divider behavioural
+     - ``loop_behavioural``
+     - SETTLE_TT
+     - FREQ_TT
+     - PHASE_TT
+     - not measured
+     - not measured
+   * - every analog block on transistors, in lock
+     - ``loop_transistors``
+     - not measured
+     - not measured
+     - not measured
+     - COUNT_TT
+     - CORRECTION_TT
+
+Findings
+--------
+
+The settling run and the model disagree by MODEL_TT at tt. Per cycle, the charge that reaches the filter in the settling run follows 47 uA times the phase error for a lagging feedback, but for a leading feedback it is about half the charge that the pump fit gives. The first cycle after the release also loses most of its charge to the preset switch. Neither is in the model yet, and model_agreement stays on the pending list.
