@@ -113,9 +113,9 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
             f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options=""):
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=()):
     return "\n".join(spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
-                                      f"method=trap {options}".rstrip()))
+                                      f"method=trap {options}".rstrip(), commands))
 
 
 # oscillator and divider in the loop, open loop at forced control voltages
@@ -397,10 +397,11 @@ def transistor_deck(ctx, fit, delay, t_stop, name):
         level("range", RANGE), level("preset", 0), level("count_en", 1), level("count_rst", 0), level("en", 1),
         pll_instance(),
         f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
-        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping",
+        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
+        "* where that fails too, stop rather than fall back to a transient operating point of unbounded length",
         control_block(ctx, t_stop, 20e-12,
                       ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                      f"{name}.txt", options="gminsteps=0"),
+                      f"{name}.txt", options="gminsteps=0", commands=["optran 0 0 0 100p 2n 0"]),
     ])
 
 
@@ -587,37 +588,47 @@ def main():
 
     if args.form == "single":
         settling = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP, args.cycles)
-        in_lock = settling
     else:
         release = release_edge(register_writes(fit.band))
         settling = run_from_start(ctx, fit, behavioural_deck, "loop_behavioural", release, PHASE_STEP,
                                   release + SETTLE_CYCLES)
-        in_lock = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP_IN_LOCK,
-                                 COUNT_CYCLES + 2)
-
     figures, response = settling_figures(ctx, settling, params)
-    figures.update(transistor_figures(ctx, in_lock, c1, c2))
     logic_mw, share = logic.logic_power(ctx.workdir / f"{settling.name}.vcd", ctx.workdir / "power")
     figures["power_logic_mw"] = logic_mw
     figures["logic_annotated_pct"] = 100 * share
-    figures["power_mw"] = figures["power_analog_mw"] + logic_mw
     figures["settle_transistors"] = 1 if args.form == "single" else 0
     figures["vctrl_lock_v"] = fit.v_lock
     figures["kvco_mhz_per_v"] = fit.kvco / 1e6
     figures["fit_cpu_s"] = osc_cpu + pump_cpu + filter_cpu
     figures["settling_cpu_s"] = settling.cpu
-    if in_lock is not settling:
-        figures["in_lock_cpu_s"] = in_lock.cpu
-
     print(f"settling run {settling.name}: freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, "
           f"model_error_pct (against the sampled linear model with the fitted parameters)")
-    print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw")
     print(f"logic power from OpenSTA on the synthesised netlist, typical Liberty, activity of {settling.name}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     if args.plot:
         plot_lock(args.plot, ctx, settling, response)
+
+    if args.form == "single":
+        in_lock = settling
+    else:
+        try:
+            in_lock = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP_IN_LOCK,
+                                     COUNT_CYCLES + 2)
+        except SimulationError as error:
+            print(f"transistor run loop_transistors failed: {error}")
+            return 1
+        print(f"in_lock_cpu_s = {in_lock.cpu:.6g}")
+    figures = transistor_figures(ctx, in_lock, c1, c2)
+    figures["power_mw"] = figures["power_analog_mw"] + logic_mw
+    print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw; "
+          f"power_mw adds the logic power above")
+    report(figures)
     return 0
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -41,7 +41,7 @@ def run_many(workdir, decks):
     return cpu
 
 
-def transient(t_step, t_stop, max_step, wrdata, outputs, options="method=trap"):
+def transient(t_step, t_stop, max_step, wrdata, outputs, options="method=trap", commands=()):
     """A .control block for one transient that quits with 1 when the run stops short.
 
     ngspice -b returns 0 after a failed transient, and wrdata prints close time points as equal
@@ -52,6 +52,7 @@ def transient(t_step, t_stop, max_step, wrdata, outputs, options="method=trap"):
         ".control",
         "set num_threads=1",
         "set numdgt=15",
+        *commands,
         f"tran {t_step:.6e} {t_stop:.6e} 0 {max_step:.3e}",
         "let stop = 0",
         "let stop = time[length(time) - 1]",
