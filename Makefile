@@ -11,7 +11,7 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv test loop bench signoff clean
+.PHONY: all netlist models rtl venv test loop capture bench signoff clean
 
 all: netlist models rtl venv
 
@@ -85,6 +85,9 @@ test: all
 
 loop: all
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe loop --plot doc/lock_transient.png
+
+capture: all
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe capture
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

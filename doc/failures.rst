@@ -83,3 +83,6 @@ Close time points printed as equal
 
 Failed transient with exit code 0
    ngspice -b returns 0 after a failed transient. Every deck checks its last time point and quits with 1 when the run stopped short.
+
+Kit delay cell at the slow corner
+   At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the capture uses to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. It is listed as open.
