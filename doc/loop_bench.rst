@@ -6,7 +6,7 @@ The loop bench (``python3 -m lethe loop``) closes lethe-clock at N = 20, 1 GHz, 
 Form of the bench
 -----------------
 
-The all-transistor loop holds about 1,900 MOS devices, 1,046 of them in the capture cell. At tt one Newton iteration costs about 20 ms and the closed loop simulates at 3.8 CPU seconds per nanosecond, with 20 ps steps. The twelve-cycle all-transistor run below took 1,585 s of CPU at tt, including two operating points of about 200 s each. At that rate a settling run of 150 reference cycles (3 us) would take about 3.2 hours a corner, over the 30 minutes allowed for one bench run. The bench therefore takes the plan's two-run form, and ``--form single`` keeps the one-run form as an option that CI does not run.
+The all-transistor loop holds about 1,900 MOS devices, 1,046 of them in the capture cell. At tt one Newton iteration costs about 20 ms and the closed loop simulates at about 3.7 CPU seconds per nanosecond, with 20 ps steps. The all-transistor in-lock run below (its short start run, then twelve reference cycles) took 1,379 s of CPU at tt in ``make loop``, including two operating points of about 110 s each. At that rate a settling run of 150 reference cycles (3 us) would take about 3 hours a corner, over the 30 minutes allowed for one bench run, so the single all-transistor settling run was not run to its end. The bench therefore takes the plan's two-run form, and ``--form single`` keeps the one-run form as an option that CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The first sampled model (``lethe/model.py``) advances a charge-pump loop event b
 Swaps from the behavioural loop
 -------------------------------
 
-The blocks were swapped in three groups, not one at a time. All figures are at tt.
+The blocks were swapped in three groups, not one at a time. All figures are at tt, from ``make loop`` for the two lower rows.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +61,9 @@ The blocks were swapped in three groups, not one at a time. All figures are at t
      - +1
    * - detector, pump, filter, bias and logic real; oscillator and divider behavioural
      - ``loop_behavioural``
-     - SETTLE_TT
-     - FREQ_TT
-     - PHASE_TT
+     - 1.92 us
+     - +0.64 ppm
+     - 0.63 ps
      - not measured
      - not measured
    * - every analog block on transistors, in lock
@@ -71,10 +71,27 @@ The blocks were swapped in three groups, not one at a time. All figures are at t
      - not measured
      - not measured
      - not measured
-     - COUNT_TT
-     - CORRECTION_TT
+     - 0
+     - +1
 
 Findings
 --------
 
-The settling run and the model disagree by MODEL_TT at tt. Per cycle, the charge that reaches the filter in the settling run follows 47 uA times the phase error for a lagging feedback, but for a leading feedback it is about half the charge that the pump fit gives. The first cycle after the release also loses most of its charge to the preset switch. Neither is in the model yet, and model_agreement stays on the pending list.
+The settling run and the model disagree by 38 % at tt. Per cycle, the charge that reaches the filter in an earlier settling run at tt followed 47 uA times the phase error for a lagging feedback, but only about 27 uA times the error for a leading one, although the pump fit measures 47 uA both ways with the control line held by a source. The first cycle after the release also loses most of its charge to the preset switch. Neither is in the model yet, and model_agreement stays on the pending list.
+
+CPU time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt (``make loop``)
+     - CPU
+   * - fits (eleven short runs)
+     - 230 s
+   * - settling run with its start run
+     - 532 s
+   * - in-lock run with its start run
+     - 1,379 s
+
+At ss_hot the in-lock run stops before its operating point, because BSIM4's parameter check refuses the hvt pfet bin of the kit's dlygate4sd3_1 cell in the capture. The bench then prints the settling figures and exits with 1, so signoff counts that corner as not measured.

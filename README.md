@@ -44,7 +44,37 @@ This release is the first cut. Every analog block exists as a transistor schemat
 
 Each figure names the run that made it. The loop bench takes the two-run form (see `doc/loop_bench.rst`): a settling run with a behavioural oscillator and divider fitted at the corner, and a run of twelve reference cycles with every block on transistors. Figures are from schematics with estimated wire loads; nothing is extracted yet.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Result | Run | Status |
+|---|---|---|---|---|
+| lock_typical_frequency | at most 100 ppm, tt | +0.64 ppm | settling run, tt | met |
+| lock_typical_phase | at most 20 ps peak to peak, tt | 0.63 ps | settling run, tt | met |
+| lock_typical_count | 0, tt | 0 | in-lock run on transistors, tt | met |
+| lock_typical_correction | +1, tt | +1 | in-lock run on transistors, tt | met |
+| power | at most 15 mW, tt | 3.64 mW: 3.43 mW analog, 0.21 mW logic | in-lock run on transistors, logic from OpenSTA with the settling run's activity, tt | met |
+| lock_frequency, lock_phase | every corner | met at tt, see the sign-off log for ff_cold | settling run | pending: not measured at ss_hot |
+| lock_count, lock_correction | every corner | met at tt | in-lock run on transistors | pending: the run stops at ss_hot on a kit cell model |
+| model_agreement | at most 20 % | 38 % at tt | first linear model against the settling run | unmet, pending |
+| lock_settling_run (stretch) | 1 | 0, two-run form | loop bench | printed only |
+| relock, cold_start, bandwidth_n10, bandwidth_n20 | the specification's | not built | | pending |
+| jitter | at most 12 ps | not built | | pending |
+| range_low, range_high, band_overlap | 500 to 1000 MHz, 10 % | not a sign-off bench yet | | pending |
+| spur, spur_mismatch | at most -32 dBc | not built | | pending |
+| duty, duty_mismatch | 50 +/- 2 % | not a sign-off bench yet | | pending |
+| logic_bench, logic_tests, flow rows | the specification's | not built | | pending |
+
+The loop figures come from `make loop` at tt on this commit (settling run `loop_behavioural` and in-lock run `loop_transistors`). The settling run started 4.50 ns from lock and settled to 5 ps in 1.92 us, with a static phase offset of 3.8 ps. Its phase wander is that of a noiseless simulation and says nothing about random jitter.
+
+Design benches, run outside sign-off on the schematics at tt, give these block figures.
+
+| Block figure | Result at tt | Bench |
+|---|---|---|
+| ring range over 8 bands, 0.35 to 1.45 V | 388 to 1299 MHz, bands overlap by at least 90 % | `benches/ring_tb.sp` |
+| ring gain at 1000 MHz (band 0) | 691 MHz/V at 0.943 V | `benches/ring_tb.sp` |
+| pump current, code 32, range 1 | 47.2 uA up, 47.0 uA down, mismatch at most 2.5 % over 0.35 to 1.45 V | `benches/cp_tb.sp` |
+| detector reset pulse | 470 ps | `benches/pfd_tb.sp` |
+| divider | exactly N for N = 10, 13, 16, 19, 20 at 1 and 1.25 GHz | `benches/div_tb.sp` |
+| duty after correction, 45 % and 55 % in, 500 MHz and 1 GHz | 50.05 to 50.58 %, settled within 0.78 us | `benches/obuf_tb.sp` |
+| capture sweep, 5 ps steps over one period at 1 GHz | 0 misses in 200 positions | `python3 -m lethe capture`, tt |
 
 ## Sign-off
 
