@@ -42,7 +42,7 @@ This release is the first cut. Every analog block exists as a transistor schemat
 
 ## Results
 
-Each figure names the run that made it. The loop bench takes the two-run form (see `doc/loop_bench.rst`): a settling run with a behavioural oscillator and divider fitted at the corner, and a run of twelve reference cycles with every block on transistors. Figures are from schematics with estimated wire loads; nothing is extracted yet.
+Each figure names the run that made it. The loop bench takes the two-run form (Loop bench, section Form of the bench): a settling run with a behavioural oscillator and divider fitted at the corner, and a run of twelve reference cycles with every block on transistors. Figures are from schematics with estimated wire loads; nothing is extracted yet.
 
 | Row of the specification | Limit | Result | Run | Status |
 |---|---|---|---|---|
