@@ -97,6 +97,7 @@ module lethe_ctrl_tb;
         repeat (cycles) @(posedge ref_clk);
     endtask
 
+
     logic [7:0] value;
     string      test_case;
     int         n_value;
@@ -110,6 +111,20 @@ module lethe_ctrl_tb;
     function automatic int off_rate(input string test_case, input int n);
         off_rate = test_case.substr(0, 3) == "slow" ? (32 * n * 99 + 50) / 100 : 32 * n + 3;
     endfunction
+
+    // enable at n_value with an exact count, and wait for lock
+    task automatic lock_at_rate();
+        if (n_value != 20)
+            write_register(1, 8'(n_value));
+        rate = 32 * n_value;
+        write_register(0, 8'h01);
+        fork
+            @(posedge lock);
+            run_cycles(16 + 2 + 32 * 6);
+        join_any
+        disable fork;
+        check("locked", lock, 1);
+    endtask
 
     function automatic int rate_error(input int rate, input int n);
         rate_error = rate > 32 * n ? rate - 32 * n : 32 * n - rate;
@@ -237,16 +252,7 @@ module lethe_ctrl_tb;
             read_register(4, value);
             check("lol cleared", value[1], 0);
         end else if (test_case == "slow_locked" || test_case == "fast_locked") begin
-            if (n_value != 20)
-                write_register(1, 8'(n_value));
-            rate = 32 * n_value;
-            write_register(0, 8'h01);
-            fork
-                @(posedge lock);
-                run_cycles(16 + 2 + 32 * 6);
-            join_any
-            disable fork;
-            check("locked", lock, 1);
+            lock_at_rate();
 
             // off frequency from the window after the one that declared lock
             rate = off_rate(test_case, n_value);
@@ -307,16 +313,7 @@ module lethe_ctrl_tb;
         end else if (test_case == "window_limits") begin
             // white-box check of the window limits, one phase step in a window and
             // never two bad windows in a row
-            if (n_value != 20)
-                write_register(1, 8'(n_value));
-            rate = 32 * n_value;
-            write_register(0, 8'h01);
-            fork
-                @(posedge lock);
-                run_cycles(16 + 2 + 32 * 6);
-            join_any
-            disable fork;
-            check("locked", lock, 1);
+            lock_at_rate();
             foreach (limit_steps[i]) begin
                 phase_step = limit_steps[i];
                 do @(posedge ref_clk); while (!dut.window_done);
