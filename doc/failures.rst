@@ -86,3 +86,6 @@ Failed transient with exit code 0
 
 Kit delay cell at the slow corner
    At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the capture uses to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. It is listed as open.
+
+Pull-in refused at the slow corner
+   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement pairs each feedback edge with one reference edge and refuses the whole record, so the corner gives no figure. The fix, not made yet, is to measure only from the last slip on, and to preset the filter nearer the lock voltage of the chosen band.

@@ -94,4 +94,7 @@ CPU time
    * - in-lock run with its start run
      - 1,379 s
 
-At ss_hot the in-lock run stops before its operating point, because BSIM4's parameter check refuses the hvt pfet bin of the kit's dlygate4sd3_1 cell in the capture. The bench then prints the settling figures and exits with 1, so signoff counts that corner as not measured.
+Other corners
+-------------
+
+At ss_hot the lock voltage in band 0 is 1.33 V, while the preset leaves the filter at 0.89 V. The settling run slips cycles while it pulls in, and the measurement refuses a record with a slip, because it pairs every feedback edge with one reference edge. The bench then exits with 1 and signoff counts the corner as not measured. A separate run of the in-lock deck at ss_hot stops before its operating point, because BSIM4's parameter check refuses the hvt pfet bin of the kit's dlygate4sd3_1 cell in the capture. Both stay open on the pending list.

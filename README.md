@@ -51,7 +51,7 @@ Each figure names the run that made it. The loop bench takes the two-run form (L
 | lock_typical_count | 0, tt | 0 | in-lock run on transistors, tt | met |
 | lock_typical_correction | +1, tt | +1 | in-lock run on transistors, tt | met |
 | power | at most 15 mW, tt | 3.64 mW: 3.43 mW analog, 0.21 mW logic | in-lock run on transistors, logic from OpenSTA with the settling run's activity, tt | met |
-| lock_frequency, lock_phase | every corner | met at tt, see the sign-off log for ff_cold | settling run | pending: not measured at ss_hot |
+| lock_frequency, lock_phase | every corner | met at tt | settling run | pending: the ss_hot settling run slips cycles in pull-in and is refused |
 | lock_count, lock_correction | every corner | met at tt | in-lock run on transistors | pending: the run stops at ss_hot on a kit cell model |
 | model_agreement | at most 20 % | 38 % at tt | first linear model against the settling run | unmet, pending |
 | lock_settling_run (stretch) | 1 | 0, two-run form | loop bench | printed only |
