@@ -118,7 +118,7 @@ def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", comma
                                       f"method=trap {options}".rstrip(), commands))
 
 
-# oscillator and divider in the loop, open loop at forced control voltages
+# oscillator and divider on their bench, loaded as in the loop, at forced control voltages
 
 @dataclass
 class OscillatorFit:
@@ -132,7 +132,7 @@ class OscillatorFit:
 
 def oscillator_point(ctx, name, band, volts):
     """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider, loaded as in the loop."""
-    code = " ".join(f"band{index}" for index in reversed(range(3)))
+    band_nets = " ".join(f"band{index}" for index in reversed(range(3)))
     n = " ".join(f"n{index}" for index in reversed(range(5)))
     deck = "\n".join([
         f"lethe oscillator and divider fit {ctx.corner} vctrl {volts:.4f}",
@@ -145,7 +145,7 @@ def oscillator_point(ctx, name, band, volts):
         ramp("en", "en", 1e-9),
         "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         f"vforce vctrl 0 {volts:.4f}",
-        f"xvco vdd vss vctrl ib_ring en {code} ph0 ph1 ph2 lethe_vco",
+        f"xvco vdd vss vctrl ib_ring en {band_nets} ph0 ph1 ph2 lethe_vco",
         f"xdiv vdd vss ph0 {n} fb lethe_div",
         "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
         "xload_pre ph0 vss vss vdd_load vdd_load pre_in sky130_fd_sc_hd__inv_2",
