@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release is the first cut. Every analog block exists as a transistor schematic, the loop locks at the typical corner with the logic acting through ngspice's d_cosim, and the calibration, the corners and the layout are not built yet. The pending list below and in `signoff/pending` names each part that is missing.
+This release is the first cut. Every analog block exists as a transistor schematic, the loop locks at the typical corner with the logic acting through ngspice's d_cosim, and the calibration, the closure of the corners and the layout are not built yet. The results table below and `signoff/pending` name each part that is missing.
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ Each figure names the run that made it. The loop bench takes the two-run form (L
 | lock_typical_correction | +1, tt | +1 | in-lock run on transistors, tt | met |
 | power | at most 15 mW, tt | 3.64 mW: 3.43 mW analog, 0.21 mW logic | in-lock run on transistors, logic from OpenSTA with the settling run's activity, tt | met |
 | lock_frequency, lock_phase | every corner | met at tt | settling run | pending: the ss_hot settling run slips cycles in pull-in and is refused |
-| lock_count, lock_correction | every corner | met at tt | in-lock run on transistors | pending: the run stops at ss_hot on a kit cell model |
+| lock_count, lock_correction | every corner | met at tt | in-lock run on transistors | pending: ss_hot is void, and this run also stops there on a kit cell model |
 | model_agreement | at most 20 % | 38 % at tt | first linear model against the settling run | unmet, pending |
 | lock_settling_run (stretch) | 1 | 0, two-run form | loop bench | printed only |
 | relock, cold_start, bandwidth_n10, bandwidth_n20 | the specification's | not built | | pending |
@@ -62,7 +62,7 @@ Each figure names the run that made it. The loop bench takes the two-run form (L
 | duty, duty_mismatch | 50 +/- 2 % | not a sign-off bench yet | | pending |
 | logic_bench, logic_tests, flow rows | the specification's | not built | | pending |
 
-The loop figures come from `make loop` at tt on this commit (settling run `loop_behavioural` and in-lock run `loop_transistors`). The settling run started 4.50 ns from lock and settled to 5 ps in 1.92 us, with a static phase offset of 3.8 ps. Its phase wander is that of a noiseless simulation and says nothing about random jitter.
+The loop figures come from `make loop` at tt (settling run `loop_behavioural` and in-lock run `loop_transistors`). The settling run started 4.50 ns from lock and settled to 5 ps in 1.92 us, with a static phase offset of 3.8 ps. Its phase wander is that of a noiseless simulation and says nothing about random jitter.
 
 Design benches, run outside sign-off on the schematics at tt, give these block figures.
 
