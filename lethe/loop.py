@@ -398,10 +398,10 @@ def transistor_deck(ctx, fit, delay, t_stop, name):
         pll_instance(),
         f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
         "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
-        "* where that fails too, stop rather than fall back to a transient operating point of unbounded length",
+        "* where that fails too, a 2 ns transient operating point, not the default 10 us one",
         control_block(ctx, t_stop, 20e-12,
                       ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                      f"{name}.txt", options="gminsteps=0", commands=["optran 0 0 0 100p 2n 0"]),
+                      f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"]),
     ])
 
 
