@@ -89,3 +89,6 @@ Kit delay cell at the slow corner
 
 Pull-in refused at the slow corner
    At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement pairs each feedback edge with one reference edge and refuses the whole record, so the corner gives no figure. The fix, not made yet, is to measure only from the last slip on, and to preset the filter nearer the lock voltage of the chosen band.
+
+Transient operating point without source stepping
+   A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.
