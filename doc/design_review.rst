@@ -97,3 +97,68 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The corrector bench ran at 1 GHz only and started the integrator near its final value, so a corrector with half the range at 500 MHz, or a dead amplifier, passed both duty rows.
      - The corrector bench starts from power-up, runs until the duty has settled, and runs at 500 MHz and 1 GHz with raw duties of 45 % and 55 %.
      - Output buffer design bench at the three corners (worst duty error 0.72 %, settled within 1.0 us). Pending: the sign-off corrector bench and its mismatch run.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists, decks, bench code and waveforms, and by runs made for the review (the tests and the tt loop on a fresh clone, the ring design bench at three corners with and without its fixed stage capacitors, the pump into the filter at seven phase offsets, and the divider and prescaler at 2.0 and 2.5 GHz at ss_hot and ff_cold). The plan was then revised with these findings, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR18
+     - high
+     - The ring reached 1000 MHz at ss_hot only near 1.45 V, and adjacent bands overlapped by 87 to 91 %, so the range came from vctrl at up to 864 MHz/V. An extracted ring runs at 0.45 to 0.8 of its schematic, so the drawn ring would miss range_high at ss_hot.
+     - The bank sets the range. On the schematic with estimated wire loads the fastest band reaches 1.3 GHz at ss_hot and the slowest 500 MHz or less at ff_cold, inside the control window.
+     - Ring bench (range_low, range_high, band_overlap) at three corners on the schematic. The same rows on the extraction belong to the layout.
+   * - DR19
+     - high
+     - At ss_hot the settling run pulled in from the 0.89 V preset to a 1.33 V lock voltage, slipped cycles, and its measurement refused the slipped record, so every lock row was void there.
+     - Every lock point lies inside the window, the preset sits at its middle, and the settling run keeps slips during acquisition and takes its figures over the last 16 cycles.
+     - Loop bench, lock_frequency and lock_phase at three corners.
+   * - DR20
+     - high
+     - The capture's dlygate4sd3_1 stopped ngspice at ss_hot on BSIM4's check of its hvt pfet bin, and the capture held 1,046 of the loop's 1,900 devices.
+     - A delay that simulates at every corner, and compact transistor flops.
+     - Loop bench, lock_count and lock_correction at three corners, with the run's CPU printed.
+   * - DR21
+     - high
+     - The loop bench page gave an asymmetric pump charge as the cause of the 38 % model error, but the pump into the real filter is symmetric within 5 %. The settling run started off the lock voltage, and the oscillator was fitted with stand-in loads.
+     - The model starts from the run's own state, the oscillator is fitted with the loop's real loads, and the cause is found before anything is modelled.
+     - model_agreement at three corners, and the pump bench's charge against phase offset.
+   * - DR22
+     - high
+     - CI took 74 minutes with the loop bench and a second capture sweep, and with every bench, sample and fault it would pass the 120 minutes allowed.
+     - A CPU price for every bench, no bench run twice, the capture sweep in one short transient inside sign-off, and faults aimed at short benches.
+     - CI's wall time and each bench's CPU seconds, printed by .ci/run.
+   * - DR23
+     - medium
+     - The candidate pump fault, a removed PFD reset delay, opens a dead zone that a noiseless spur bench does not see.
+     - A fault is kept only where a run shows its row failing.
+     - signoff's faults check.
+   * - DR24
+     - high
+     - A fastest band of 1.25 GHz at ss_hot gives 1.0 GHz at an extraction ratio of 0.8 and 0.56 GHz at 0.45, and no ratio had been measured for this ring.
+     - A schematic target of 1.3 GHz, and the layout draws and extracts one stage with its bank first.
+     - The first extraction of one stage, and ring_range_high on the extracted ring.
+   * - DR25
+     - medium
+     - With +/- 15 % of tuning per band, at ss_hot a write of N = 18 after a band search at N = 20 falls below band 0's floor, and the 3 us relock fails.
+     - Every band tunes at least 10 % plus half the step to its neighbour about its preset frequency.
+     - Ring bench (tuning of each band about its preset frequency), and the model bench's relock at a band's edges.
+   * - DR26
+     - medium
+     - At 1.71 V a control voltage of 1.45 V leaves 0.26 V for the up source, cascode and switch (12.9 % mismatch and 23 fC).
+     - The control window is 0.35 to 1.30 V, and the band targets hold inside it.
+     - Pump bench over the window at three corners, and the bandwidth rows.
+   * - DR27
+     - high
+     - Without the first cut's fixed 20 fF stage capacitors the ring's band 1 at ff_cold fell from 2511 MHz at 0.35 V to 1829 MHz at 0.75 V, a negative gain.
+     - Every band's tuning curve rises over the whole window at every corner, with its least local gain printed.
+     - Ring bench, least local gain of each band at three corners and at the crossings.
