@@ -22,7 +22,7 @@ def test_build(built):
     for name in ("lethe_ctrl_cosim.vvp", "lethe_ctrl_gate_cosim.vvp", "lethe_ctrl.synth.v"):
         assert (built / name).stat().st_size > 0
     assert "module lethe_ctrl(" in (built / "lethe_ctrl.synth.v").read_text()
-    assert 100 < logic.cell_count() < 1000
+    assert 2000 < logic.cell_count() < 4000
 
 
 @pytest.mark.parametrize("case, n", [
@@ -48,6 +48,10 @@ def test_build(built):
     ("window_limits", 20),
     ("window_count", 13),
     ("window_count", 20),
+    ("cold_start", 20),
+    ("cold_start", 16),
+    ("cold_start", 15),
+    ("cold_start", 10),
 ])
 def test_rtl(rtl_bench, case, n):
     passed, output = logic.run_testbench(rtl_bench, case, n)
@@ -64,6 +68,8 @@ def test_rtl(rtl_bench, case, n):
     ("slow_locked", 10),
     ("slow_acquire", 10),
     ("fast_acquire", 20),
+    ("cold_start", 20),
+    ("cold_start", 15),
 ])
 def test_gate_level(gate_bench, case, n):
     passed, output = logic.run_testbench(gate_bench, case, n)
@@ -79,7 +85,9 @@ def test_power(gate_bench, tmp_path):
     idle_mw, idle_share = logic.logic_power(idle_vcd, tmp_path)
     locked_mw, locked_share = logic.logic_power(locked_vcd, tmp_path)
     assert idle_share == locked_share == 1.0
-    assert 0.05 < idle_mw < locked_mw < 1.0
+    # a plausible range for about 370 flops at 50 MHz, wide enough for the activity of any case but
+    # not for a slip of a factor of a thousand
+    assert 0.05 < idle_mw < locked_mw < 2.0
 
 
 def test_power_refuses_bad_activity(built, rtl_bench, tmp_path):
