@@ -57,3 +57,153 @@ def test_stopped_oscillator_is_refused():
     params = plan_loop()
     with pytest.raises(ValueError):
         SampledLoop(params).run(1e-6, 10e-9, 10e-9, 0.9, -2.0)
+
+
+# the sampled model with the logic's controls
+
+from lethe import capture
+from lethe.model import (FINE_STATES, Capture, Controls, Filter, Loop, ModelParameters, Pump, Tuning,
+                         gray_code, johnson_pattern)
+
+
+def test_tuning_passes_its_points_and_runs_straight_beyond_them():
+    tuning = Tuning([0.35, 0.8, 1.3], [600e6, 900e6, 1100e6])
+    for volts, freq in zip(tuning.volts, tuning.freqs):
+        assert tuning.frequency(volts) == pytest.approx(freq, rel=1e-12)
+    assert 600e6 < tuning.frequency(0.5) < tuning.frequency(0.7) < 900e6
+    assert tuning.frequency(1.4) - tuning.frequency(1.3) == pytest.approx(0.1 * 400e6, rel=1e-9)
+    assert tuning.voltage(1000e6) == pytest.approx(1.05, abs=0.06)
+    assert tuning.frequency(tuning.voltage(1000e6)) == pytest.approx(1000e6, rel=1e-9)
+    with pytest.raises(ValueError):
+        Tuning([0.8, 0.35], [600e6, 900e6])
+    with pytest.raises(ValueError):
+        Tuning([0.35], [600e6])
+
+
+def test_pump_scales_with_code_and_range():
+    pump = Pump(up_per_code=1.5e-6, down_per_code=1.4e-6)
+    assert pump.currents(32, 1) == pytest.approx((48e-6, 44.8e-6))
+    assert pump.currents(32, 0) == pytest.approx((24e-6, 22.4e-6))
+
+
+def plan_model(**changes):
+    params = ModelParameters.plan()
+    params.wander_rms = 0.0
+    for name, value in changes.items():
+        setattr(params, name, value)
+    return params
+
+
+def test_filter_keeps_the_pump_charge_and_presets():
+    params = plan_model()
+    loop = Loop(params, v1=0.7, v2=0.7, controls=Controls())
+    charge = params.filter.c1 * loop.v1 + params.filter.c2 * loop.v2
+    loop.up = True
+    loop._evolve(5e-9)
+    added = params.filter.c1 * loop.v1 + params.filter.c2 * loop.v2 - charge
+    assert added == pytest.approx(48e-6 * 5e-9, rel=1e-9, abs=0)
+    # C2 takes the step at once and hands it to C1 through R
+    assert loop.v2 - 0.7 > 48e-6 * 5e-9 / 35e-12 > loop.v1 - 0.7 > 0
+
+    loop = Loop(params, v1=0.2, v2=1.2, controls=Controls(en=0, preset=1))
+    loop._evolve(5e-6)
+    assert loop.v1 == pytest.approx(params.filter.v_preset, abs=1e-6)
+    assert loop.v2 == pytest.approx(params.filter.v_preset, abs=1e-6)
+
+
+def locked_errors(params, cycles=600, band=2, n=20):
+    loop = Loop(params, controls=Controls(band=band, n=n))
+    controls = Controls(band=band, n=n)
+    for _ in range(cycles):
+        loop.step(controls)
+    return loop, np.array([error for _, error in loop.errors])
+
+
+def test_loop_locks_on_the_tuning_curve():
+    params = plan_model()
+    loop, errors = locked_errors(params)
+    assert loop.frequency() == pytest.approx(1e9, rel=1e-9)
+    assert loop.v2 == pytest.approx(params.bands[2].voltage(1e9), abs=1e-6)
+    assert np.max(np.abs(errors[-50:])) < 1e-13
+
+
+def test_pump_mismatch_sets_the_static_phase_error():
+    params = plan_model(pump=Pump(up_per_code=1.5e-6, down_per_code=1.65e-6, reset_delay=300e-12))
+    _, errors = locked_errors(params)
+    # up on for e + td against down for td: e = td (Idn - Iup) / Iup, feedback lagging
+    assert np.mean(errors[-50:]) == pytest.approx(300e-12 * 0.1, rel=0.01, abs=0)
+
+    params = plan_model(pump=Pump(up_per_code=1.65e-6, down_per_code=1.5e-6, reset_delay=300e-12))
+    _, errors = locked_errors(params)
+    # down on for |e| + td against up for td: |e| = td (Iup - Idn) / Idn, feedback leading
+    assert np.mean(errors[-50:]) == pytest.approx(-300e-12 * 0.1, rel=0.01, abs=0)
+
+
+def test_offset_charge_leads_the_feedback():
+    params = plan_model(pump=Pump(1.5e-6, 1.5e-6, reset_delay=300e-12, offset_charge=20e-15))
+    _, errors = locked_errors(params)
+    assert np.mean(errors[-50:]) == pytest.approx(-20e-15 / 48e-6, rel=0.01, abs=0)
+
+
+def test_divider_follows_a_change_of_n():
+    params = plan_model()
+    loop, _ = locked_errors(params, cycles=300, band=4, n=16)
+    assert loop.frequency() == pytest.approx(800e6, rel=1e-9)
+    controls = Controls(band=4, n=15)
+    for _ in range(600):
+        loop.step(controls)
+    assert loop.frequency() == pytest.approx(750e6, rel=1e-9)
+
+
+def reference_decode(word):
+    """Count in sixths from the 34-bit word, with the late Gray copy replacing a stale one."""
+    bits = [(word >> index) & 1 for index in range(29)]
+    fine = capture.fine_state(bits)
+    low = 16 if fine in capture.FALLING_COPY_STATES else 3
+    johnson = capture.johnson_state(capture._field(bits, low, 8))
+    if johnson < 2:
+        gray = capture.gray_to_binary(word >> 29 & 0x1F)
+    else:
+        gray = capture.gray_to_binary(capture._field(bits, low + 8, 5))
+    periods = 16 * gray + johnson - (2 if fine == 5 else 1)
+    return (6 * periods + fine) % (6 * 512)
+
+
+def sampled_counts(capture_params, phases, seed=3):
+    params = plan_model(capture=capture_params)
+    loop = Loop(params, controls=Controls(), seed=seed)
+    loop.prescaler_reset = False
+    loop.count_base = 0
+    return [loop.sample(0.0, phase) for phase in phases]
+
+
+def test_sample_word_gives_the_phase_in_sixths():
+    phases = np.arange(0.01, 600, 0.37)
+    for phase, (word, take, count) in zip(phases, sampled_counts(Capture(), phases)):
+        assert take == 1 and count == phase
+        assert reference_decode(word) == int(np.floor(6 * phase)) % 3072
+        assert word < 1 << 34
+
+
+def test_sample_word_follows_shifted_fine_thresholds():
+    thresholds = [0.03, 0.19, 0.33, 0.52, 0.66, 0.81]
+    phases = np.arange(0.005, 200, 0.011)
+    for phase, (word, _, _) in zip(phases, sampled_counts(Capture(thresholds=thresholds), phases)):
+        shifted = phase - thresholds[0]
+        state = int(np.searchsorted(thresholds, shifted % 1 + thresholds[0], side="right")) - 1
+        assert reference_decode(word) == (6 * int(np.floor(shifted)) + state) % 3072
+
+
+def test_stale_gray_copy_reads_sixteen_periods_low_without_the_late_copy():
+    phases = [16 * 7 + 0.3, 16 * 7 + 1.3, 16 * 7 + 2.3]
+    words = [word for word, _, _ in sampled_counts(Capture(), phases)]
+    # the rising copy of phase 112.3 holds count 113, Johnson state 1, so the decode reads 112
+    assert [capture.decode_word(word & (1 << 29) - 1) // 6 for word in words] == [112, 113, 114]
+    words = [word for word, _, _ in sampled_counts(Capture(), [16 * 7 - 0.7])]
+    assert capture.decode_word(words[0] & (1 << 29) - 1) // 6 == 111 - 16
+    assert reference_decode(words[0]) // 6 == 111
+
+
+def test_copy_encoding():
+    assert [johnson_pattern(state) for state in (0, 1, 8, 9, 15)] == [0x00, 0x01, 0xFF, 0xFE, 0x80]
+    assert [gray_code(value) for value in range(5)] == [0, 1, 3, 2, 6]
