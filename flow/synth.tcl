@@ -3,7 +3,8 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set output build/rtl/lethe_ctrl.synth.v
 
-read_slang rtl/lethe_ctrl.sv
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS rtl/lethe_ctrl.sv
 hierarchy -check -top lethe_ctrl
 synth -flatten -top lethe_ctrl
 

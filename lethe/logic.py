@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl"
 NETLIST = BUILD / "lethe_ctrl.synth.v"
@@ -119,3 +121,95 @@ def logic_power_mw(vcd_path, workdir):
     print("logic_annotated_pct = %.1f" % (100 * share))
     print("logic_power_mw = %.4f" % power_mw)
     return power_mw
+
+
+# calibration constants from the linear loop
+
+F_REF = 50e6
+BANDWIDTH_HZ = 2.5e6
+FILTER = (10e3, 31.7e-12, 3.3e-12)
+CAL_SAMPLES = 256
+MOMENT_SAMPLES = 64
+SIXTHS = 6
+TZ_LOW, TZ_HIGH = 7, 29
+GAIN_BITS = 12
+SCALE_BITS = 21
+N_VALUES = range(10, 21)
+
+
+def closed_loop_bandwidth(gain, filt=FILTER):
+    """-3 dB frequency of the type-II loop with open-loop gain gain (1 + s tz) / (s^2 (1 + s tp))."""
+    r, c1, c2 = filt
+    tz, tp = r * c1, r * c1 * c2 / (c1 + c2)
+    frequency = np.logspace(4, 9, 50001)
+    s = 2j * np.pi * frequency
+    loop = gain * (1 + s * tz) / (s ** 2 * (1 + s * tp))
+    magnitude = np.abs(loop / (1 + loop))
+    below = np.nonzero(magnitude < 2 ** -0.5)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise LogicError("no -3 dB point between 10 kHz and 1 GHz")
+    return float(frequency[below[0]])
+
+
+def gain_for_bandwidth(bandwidth=BANDWIDTH_HZ, filt=FILTER):
+    low, high = 1e11, 1e16
+    for _ in range(80):
+        middle = (low * high) ** 0.5
+        if closed_loop_bandwidth(middle, filt) < bandwidth:
+            low = middle
+        else:
+            high = middle
+    return (low * high) ** 0.5
+
+
+def step_response(gain, filt=FILTER, samples=CAL_SAMPLES):
+    """Count residual in VCO periods at reference edges 1 to samples after a step of N by one.
+
+    The oscillator starts one period a reference cycle short of the new ratio, and the loop
+    is solved exactly between samples.
+    """
+    r, c1, c2 = filt
+    tz, tp = r * c1, r * c1 * c2 / (c1 + c2)
+    period = 1 / F_REF
+    # states: residual phase, the filter integral and its derivative
+    a = np.array([[0.0, 1.0, tz], [0.0, 0.0, 1.0], [-gain / tp, 0.0, -1 / tp]])
+    b = np.array([-F_REF, 0.0, 0.0])
+    values, vectors = np.linalg.eig(a)
+    step = (vectors @ np.diag(np.exp(values * period)) @ np.linalg.inv(vectors)).real
+    drive = np.linalg.solve(a, (step - np.eye(3)) @ b)
+    state = np.zeros(3)
+    residual = []
+    for _ in range(samples):
+        state = step @ state + drive
+        residual.append(state[0])
+    return np.array(residual)
+
+
+def moments(residual):
+    """D and tz = M / D of a residual, with the baseline of samples 225 to 256 removed."""
+    residual = np.asarray(residual, dtype=float)
+    if residual.shape != (CAL_SAMPLES,):
+        raise LogicError("a calibration window holds %d samples" % CAL_SAMPLES)
+    base = residual[-32:].mean()
+    corrected = residual - base
+    d = corrected.sum()
+    m = (np.arange(1, MOMENT_SAMPLES + 1) * corrected[:MOMENT_SAMPLES]).sum()
+    return d, m / d
+
+
+def targets(filt=FILTER):
+    """D_target in VCO periods x reference cycles and tz_target in reference cycles."""
+    return moments(step_response(gain_for_bandwidth(filt=filt), filt))
+
+
+def gain_table():
+    """(tz_target / tz)^0.9 x 4096 at whole cycles of tz from 7 to 29, and its drop to the next cycle."""
+    tz_target = targets()[1]
+    values = [round((tz_target / tz) ** 0.9 * 2 ** GAIN_BITS) for tz in range(TZ_LOW, TZ_HIGH + 1)]
+    return values[:-1], [a - b for a, b in zip(values, values[1:])]
+
+
+def scale_table():
+    """N / (-D_target (N + s)) x 2^21 for each N, with D_target in sixths of a period."""
+    d_target = -targets()[0] * SIXTHS
+    return [round(2 ** SCALE_BITS * n / (d_target * (n + (1 if n <= 15 else -1)))) for n in N_VALUES]

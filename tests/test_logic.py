@@ -22,7 +22,7 @@ def test_build(built):
     for name in ("lethe_ctrl_cosim.vvp", "lethe_ctrl_gate_cosim.vvp", "lethe_ctrl.synth.v"):
         assert (built / name).stat().st_size > 0
     assert "module lethe_ctrl(" in (built / "lethe_ctrl.synth.v").read_text()
-    assert 2000 < logic.cell_count() < 4000
+    assert 2700 < logic.cell_count() < 3300
 
 
 @pytest.mark.parametrize("case, n", [
@@ -85,9 +85,8 @@ def test_power(gate_bench, tmp_path):
     idle_mw, idle_share = logic.logic_power(idle_vcd, tmp_path)
     locked_mw, locked_share = logic.logic_power(locked_vcd, tmp_path)
     assert idle_share == locked_share == 1.0
-    # a plausible range for about 370 flops at 50 MHz, wide enough for the activity of any case but
-    # not for a slip of a factor of a thousand
-    assert 0.05 < idle_mw < locked_mw < 2.0
+    # the logic's line of the power budget, and a floor that catches a lost factor of a thousand
+    assert 0.05 < idle_mw < locked_mw < 1.0
 
 
 def test_power_refuses_bad_activity(built, rtl_bench, tmp_path):
