@@ -240,14 +240,18 @@ module lethe_ctrl_tb;
     endtask
 
     // cold start with calibration, checking the band, lock and the calibrated current
-    task automatic cold_start(input int n_value, input int want_band, input real tolerance);
+    task automatic cold_start(input int n_value, input int want_band, input real tolerance, input int passes = 1);
         logic seen;
         real  target;
         if (n_value != 20)
             write_register(1, 8'(n_value));
         write_register(0, 8'h03);
-        wait_status(2, 3000, seen);
-        check($sformatf("cal_done at n = %0d", n_value), seen, 1);
+        repeat (passes) begin
+            wait_status(2, 3000, seen);
+            check($sformatf("cal_done at n = %0d", n_value), seen, 1);
+            write_register(4, 8'h04);
+        end
+        run_cycles(2);
         check("band", band, want_band);
         read_register(4, status);
         check("no cal_fail", status[3], 0);
@@ -255,7 +259,7 @@ module lethe_ctrl_tb;
         check("no lol", status[1], 0);
         wait_lock(300, seen);
         check("relocked", seen, 1);
-        target = current_for_target(n_value, want_band);
+        target = current_for_target(n_value, want_band) / charge_scale;
         check_range($sformatf("current against the one for 2.5 MHz at n = %0d", n_value),
                     applied_current() / target, 1.0 - tolerance, 1.0 + tolerance);
         $display("n %0d band %0d code %0d range %0d current %0.2f uA target %0.2f uA cycle %0d",
@@ -475,6 +479,13 @@ module lethe_ctrl_tb;
             cold_start(n_value, 3, 0.15);
             read_register(5, value);
             read_register(6, value);
+        end else if (test_case == "low_gain") begin
+            // a pump at 0.45 of its nominal current starts the loop at about half the target gain,
+            // which takes a second calibration
+            use_loop(50e6 * n_value / 0.85 ** 3);
+            charge_scale = 0.45;
+            cold_start(n_value, 3, 0.06, 2);
+            check_range("cold start cycles", cycle, 1500, 2500);
 `ifndef GATE_LEVEL
         end else if (test_case == "decode") begin
             // white-box check of the decoded count, fine state, both copies and the late gray count

@@ -1,3 +1,6 @@
+import re
+
+import numpy as np
 import pytest
 
 from lethe import logic
@@ -52,6 +55,8 @@ def test_build(built):
     ("cold_start", 16),
     ("cold_start", 15),
     ("cold_start", 10),
+    ("low_gain", 20),
+    ("low_gain", 10),
 ])
 def test_rtl(rtl_bench, case, n):
     passed, output = logic.run_testbench(rtl_bench, case, n)
@@ -70,6 +75,7 @@ def test_rtl(rtl_bench, case, n):
     ("fast_acquire", 20),
     ("cold_start", 20),
     ("cold_start", 15),
+    ("low_gain", 20),
 ])
 def test_gate_level(gate_bench, case, n):
     passed, output = logic.run_testbench(gate_bench, case, n)
@@ -103,3 +109,70 @@ def test_power_refuses_bad_activity(built, rtl_bench, tmp_path):
     assert logic.run_testbench(rtl_bench, "lock_exact", vcd_path=rtl_vcd)[0]
     with pytest.raises(logic.LogicError):
         logic.logic_power_mw(rtl_vcd, tmp_path)
+
+
+# calibration constants
+
+def test_bandwidth_of_a_known_loop():
+    # a zero far below the crossover leaves a first-order loop with its -3 dB point at K tz / 2 pi
+    filt = (1e6, 1e-9, 1e-18)
+    gain = 2 * np.pi * 1e6 / 1e-3
+    assert logic.closed_loop_bandwidth(gain, filt) == pytest.approx(1e6, rel=2e-3)
+    assert logic.closed_loop_bandwidth(4 * gain, filt) == pytest.approx(4e6, rel=2e-3)
+
+
+def test_double_integral_of_the_step_response():
+    # the residual of any type-II loop integrates to -fref / K, in cycles -fref^2 / K
+    gain = logic.gain_for_bandwidth()
+    assert logic.closed_loop_bandwidth(gain) == pytest.approx(2.5e6, rel=1e-3)
+    residual = logic.step_response(gain)
+    assert residual.sum() == pytest.approx(-logic.F_REF ** 2 / gain, rel=5e-3)
+    assert residual.min() < -2 and abs(residual[-32:]).max() < 1e-3
+
+
+def test_moments_of_a_known_residual():
+    residual = np.zeros(256)
+    residual[:10] = -3.0
+    residual[10:20] = -1.0
+    d, tz = logic.moments(residual + 0.75)
+    assert d == pytest.approx(-40.0)
+    assert tz == pytest.approx((3 * 55 + (210 - 55)) / 40)
+    # a later response has the larger tz, whichever is given first
+    later = np.roll(residual, 5)
+    assert logic.moments(later)[1] > logic.moments(residual)[1]
+    assert logic.moments(later)[0] == pytest.approx(d)
+
+
+def test_moments_refuse_a_short_window():
+    with pytest.raises(logic.LogicError):
+        logic.moments(np.zeros(255))
+
+
+def test_targets():
+    d_target, tz_target = logic.targets()
+    assert d_target == pytest.approx(-81.84, abs=0.01)
+    assert tz_target == pytest.approx(14.358, abs=0.002)
+
+
+def rtl_table(name):
+    text = (logic.ROOT / "rtl" / "lethe_ctrl.sv").read_text()
+    body = re.search(r"function automatic logic \[\d+:0\] %s\(.*?endfunction" % name, text, re.S)
+    assert body, name
+    return [int(value) for value in re.findall(r"%s = \d+'d(\d+);" % name, body.group(0))]
+
+
+def test_rtl_tables_match_their_generator():
+    table, slope = logic.gain_table()
+    assert rtl_table("gain_table") == table
+    assert rtl_table("gain_slope") == slope
+    assert rtl_table("scale_table") == logic.scale_table()
+    assert table[0] == round(4096 * (logic.targets()[1] / 7) ** 0.9)
+
+
+def test_rtl_limits_of_d():
+    text = (logic.ROOT / "rtl" / "lethe_ctrl.sv").read_text()
+    limits = dict((name, int(value)) for name, value in re.findall(r"localparam int (D_\w+)\s*=\s*(\d+);", text))
+    d_sixths = -6 * logic.targets()[0]
+    assert limits["D_LOWEST"] == int(np.ceil(d_sixths / 4))
+    assert limits["D_HIGHEST"] == int(np.floor(4 * d_sixths))
+    assert limits["D_REPEAT"] == round(1.25 * d_sixths)
