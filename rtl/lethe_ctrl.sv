@@ -506,11 +506,13 @@ module lethe_ctrl (
     logic [4:0]         setting_n;
     logic               setting_known;
     logic [12:0]        applied_units;
+    logic [5:0]         pump_code;
+    logic               pump_range;
     logic [4:0]         n_step;
     logic               low_gain;
 
     assign math_result   = alu_p[12:0] < SETTING_MIN ? SETTING_MIN : alu_p[12:0] > SETTING_MAX ? SETTING_MAX : alu_p[12:0];
-    assign applied_units = range ? {6'd0, code, 1'b0} << 4 : {7'd0, code} << 4;
+    assign applied_units = pump_range ? {6'd0, pump_code, 1'b0} << 4 : {7'd0, pump_code} << 4;
     assign n_step        = step_up ? n_program + 5'd1 : n_program - 5'd1;
     // a loop gain below 0.8 of the target, where tz reads high
     assign low_gain      = minus_d > 20'(D_REPEAT);
@@ -638,7 +640,7 @@ module lethe_ctrl (
 
     // sequencer
     logic        active, calibrating, bias_done, restart_search, n_relock, cal_abort;
-    logic        second_step, stepped, cal_result, restarting;
+    logic        second_step, stepped, cal_result, restarting, code_store;
     logic [8:0]  timer, settle_cycles;
     logic [2:0]  search_bit, search_result, trial, result_next, chosen;
     logic [9:0]  fast_error, slow_error, fast_next, slow_next, window_distance;
@@ -647,6 +649,7 @@ module lethe_ctrl (
     logic [5:0]  n_distance;
     logic        in_band, searched, cal_pending, cal_repeat, rescale_pending, force_code_last;
     logic [6:0]  new_setting;
+    logic        searching;
 
     assign active      = state != OFF && state != BIAS;
     assign calibrating = state == CAL_SETTLE || state == CAL_FIRST || state == CAL_SECOND || state == CAL_MATH;
@@ -665,7 +668,10 @@ module lethe_ctrl (
     assign restarting     = bias_done || restart_search;
     assign cal_result     = math_done && math_calibrating;
     assign start_cal      = enable && state == CAL_SECOND && window_end && !restart_search && !n_relock && !cal_abort;
-    assign math_abort     = math_calibrating && (!enable || restart_search || n_relock || cal_abort);
+    // a code written while stopped is itself the stored setting at the present n, so a rescale
+    // still running from the old one is dropped
+    assign code_store     = write_code && code_legal && !force_code;
+    assign math_abort     = (math_calibrating && (!enable || restart_search || n_relock || cal_abort)) || code_store;
     assign start_rescale  = rescale_pending && math == MATH_IDLE && alu_idle && !math_done && !start_cal;
 
     // band search: too fast keeps the trial bit, since band 0 is the fastest
@@ -694,6 +700,12 @@ module lethe_ctrl (
 
     assign new_setting = pump_setting(math_result);
 
+    // the preset cannot hold vctrl against the full pump, which runs on during the search, so
+    // the search runs on the least current, a quarter of the reset setting
+    assign searching = state == SEARCH_SETTLE || state == SEARCH_COUNT;
+    assign code      = searching ? 6'd16 : pump_code;
+    assign range     = searching ? 1'b0 : pump_range;
+
     always_comb begin
         state_next = state;
         if (!enable)
@@ -718,7 +730,7 @@ module lethe_ctrl (
                 CLOSED:
                     if (preset_hold)
                         state_next = HOLD;
-                    else if (lock && cal_pending && cal_enable)
+                    else if (lock && !restart_monitor && cal_pending && cal_enable)
                         state_next = CAL_SETTLE;
                 CAL_SETTLE:
                     if (timer_done)
@@ -780,8 +792,8 @@ module lethe_ctrl (
     always_ff @(posedge sequence_clock or negedge rst_n) begin
         if (!rst_n) begin
             band            <= 3'd4;
-            code            <= 6'd32;
-            range           <= 1'b1;
+            pump_code       <= 6'd32;
+            pump_range      <= 1'b1;
             timer           <= 9'd0;
             search_bit      <= 3'd0;
             search_result   <= 3'd0;
@@ -820,9 +832,9 @@ module lethe_ctrl (
 
             // pump setting: a write while stopped also becomes the stored setting at the present n
             if (write_code && code_legal) begin
-                code  <= wdata[5:0];
-                range <= wdata[6];
-                if (!force_code) begin
+                pump_code  <= wdata[5:0];
+                pump_range <= wdata[6];
+                if (code_store) begin
                     setting       <= wdata[6] ? {wdata[5:0], 5'd0} : {1'b0, wdata[5:0], 4'd0};
                     setting_n     <= n_program;
                     setting_known <= 1'b1;
@@ -835,7 +847,7 @@ module lethe_ctrl (
             // a calibration that starts over a running rescale asks for it again
             if (n_write || (force_code_last && !force_code) || (start_cal && !(math == MATH_IDLE && alu_idle)))
                 rescale_pending <= 1'b1;
-            else if (start_rescale)
+            else if (start_rescale || code_store)
                 rescale_pending <= 1'b0;
 
             // a first result measured at a low loop gain under-corrects, because tz reads high
@@ -855,8 +867,8 @@ module lethe_ctrl (
                     cal_fail <= 1'b1;
             end
             if (math_done && math_pass && !force_code) begin
-                code  <= new_setting[5:0];
-                range <= new_setting[6];
+                pump_code  <= new_setting[5:0];
+                pump_range <= new_setting[6];
             end
 
             if (write_band && band_legal)
@@ -921,7 +933,7 @@ module lethe_ctrl (
                     CLOSED:
                         if (preset_hold)
                             timer <= 9'd0;
-                        else if (lock && cal_pending && cal_enable) begin
+                        else if (lock && !restart_monitor && cal_pending && cal_enable) begin
                             timer   <= 9'(CAL_SETTLE_CYCLES);
                             step_up <= n_program <= 5'd15;
                         end
@@ -939,7 +951,7 @@ module lethe_ctrl (
                 ADDR_CTRL:   rdata <= {preset_time, preset_hold, 1'b0, force_code, force_band, cal_enable, enable};
                 ADDR_NDIV:   rdata <= {3'd0, n_program};
                 ADDR_BAND:   rdata <= {5'd0, band};
-                ADDR_CODE:   rdata <= {1'b0, range, code};
+                ADDR_CODE:   rdata <= {1'b0, pump_range, pump_code};
                 ADDR_STATUS: rdata <= {2'd0, n_error, band_fail, cal_fail, cal_done, lol, lock};
                 ADDR_CAL_DL: rdata <= cal_d[7:0];
                 ADDR_CAL_DH: rdata <= cal_d[15:8];
