@@ -253,11 +253,11 @@ def settle_time(time_series, values, tolerance):
     return float(time[last] + fraction * (time[last + 1] - time[last]))
 
 
-def closed_loop_bandwidth(freqs, magnitude):
+def closed_loop_bandwidth(freqs, magnitude, in_band=None):
     """The -3 dB frequency of a closed-loop transfer from linear magnitude samples.
 
-    The first sample is taken as the in-band gain, and the first fall below it by
-    3 dB is interpolated in log frequency and dB.
+    The in-band gain is in_band, or the first sample when it is not given, and the
+    first fall below it by 3 dB is interpolated in log frequency and dB.
     """
     freqs = _times(freqs, "freqs", 2)
     magnitude = _series(magnitude, "magnitude", 2)
@@ -265,7 +265,8 @@ def closed_loop_bandwidth(freqs, magnitude):
         raise ValueError("freqs and magnitude differ in length")
     if freqs[0] <= 0 or np.any(magnitude <= 0):
         raise ValueError("freqs and magnitude must be positive")
-    level = 20 * np.log10(magnitude / magnitude[0])
+    reference = magnitude[0] if in_band is None else _scalar(in_band, "in_band", positive=True)
+    level = 20 * np.log10(magnitude / reference)
     below = np.flatnonzero(level < -10 * np.log10(2))
     if below.size == 0:
         raise ValueError("magnitude never falls 3 dB below its first sample")
@@ -275,3 +276,72 @@ def closed_loop_bandwidth(freqs, magnitude):
     fraction = (level[lower] - target) / (level[lower] - level[upper])
     log_f = np.log10(freqs[lower]) + fraction * (np.log10(freqs[upper]) - np.log10(freqs[lower]))
     return float(10 ** log_f)
+
+
+def tone_response(times, reference, output, freqs):
+    """Complex gain from reference to output at each tone, from two records sampled at times.
+
+    Each record is fitted by least squares with a cosine and a sine at every tone, plus an offset
+    and a slope that take up drift. The gain is the ratio of the output's phasor to the reference's.
+    """
+    times = _times(times, "times", 4)
+    reference = _series(reference, "reference", 4)
+    output = _series(output, "output", 4)
+    freqs = _times(freqs, "freqs")
+    if reference.size != times.size or output.size != times.size:
+        raise ValueError("times, reference and output differ in length")
+    if freqs[0] <= 0:
+        raise ValueError("tone frequencies must be positive")
+    step = np.median(np.diff(times))
+    if freqs[-1] >= 0.5 / step:
+        raise ValueError("a tone lies above half the sample rate")
+    spacing = np.min(np.diff(freqs)) if freqs.size > 1 else freqs[0]
+    if (np.ptp(times) + step) * min(spacing, freqs[0]) < 1 - 1e-9:
+        raise ValueError("the record is too short to separate the tones")
+    centre = times - 0.5 * (times[0] + times[-1])
+    omega = 2 * np.pi * freqs[None, :]
+    basis = np.hstack([np.cos(omega * times[:, None]), np.sin(omega * times[:, None]),
+                       np.ones((times.size, 1)), centre[:, None] / np.ptp(times)])
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ValueError("the record is too short to separate the tones")
+    coefficients, *_ = np.linalg.lstsq(basis, np.column_stack([reference, output]), rcond=None)
+    count = freqs.size
+    phasors = coefficients[:count] - 1j * coefficients[count:2 * count]
+    if np.any(np.abs(phasors[:, 0]) < 1e-9 * np.max(np.abs(phasors[:, 0]))) or not np.any(phasors[:, 0]):
+        raise ValueError("the reference holds no power at one of the tones")
+    return phasors[:, 1] / phasors[:, 0]
+
+
+def count_frequency(times, counts, modulus=None):
+    """Frequency over each interval between successive counts of a rising counter.
+
+    With a modulus the counts wrap, and each step is taken modulo it, so a step must stay below
+    one modulus. Returns len(counts) - 1 frequencies.
+    """
+    times = _times(times, "times", 2)
+    counts = _series(counts, "counts", 2)
+    if counts.size != times.size:
+        raise ValueError("times and counts differ in length")
+    steps = np.diff(counts)
+    if modulus is not None:
+        modulus = _scalar(modulus, "modulus", positive=True)
+        steps = np.mod(steps, modulus)
+    elif np.any(steps < 0):
+        raise ValueError("counts fall, and no modulus is given")
+    return steps / np.diff(times)
+
+
+def relock_time(times, freqs, target, tolerance_ppm, start):
+    """Time from start until the frequency stays within tolerance_ppm of target.
+
+    freqs[k] is the mean frequency of the interval that ends at times[k].
+    """
+    times, freqs = _waveform(times, freqs, "freqs")
+    target = _scalar(target, "target", positive=True)
+    tolerance_ppm = _scalar(tolerance_ppm, "tolerance_ppm", positive=True)
+    start = _scalar(start, "start")
+    after = times > start
+    if np.count_nonzero(after) < 2:
+        raise ValueError("fewer than two intervals after the start")
+    error_ppm = (freqs[after] / target - 1) * 1e6
+    return settle_time(times[after], error_ppm, tolerance_ppm) - start

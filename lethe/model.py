@@ -39,6 +39,8 @@ class Tuning:
     """Frequency of one band against vctrl: a monotone cubic through measured points, straight beyond them."""
     volts: list
     freqs: list
+    # starts of the six fine states in fractions of a period after the rising ph0, when measured
+    thresholds: list = None
 
     def __post_init__(self):
         x = [float(v) for v in self.volts]
