@@ -1,30 +1,23 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
-from lethe import measure, spice
+from lethe import blocks, measure
 from lethe.model import LoopParameters, SampledLoop
 from lethe.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "lethe_bank",
-         "lethe_div", "lethe_prescaler", "lethe_capture", "lethe_obuf"]
-CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
-
-F_REF = 50e6
-N_DIV = 20
+ROOT = blocks.ROOT
+F_REF = blocks.F_REF
+N_DIV = blocks.N_DIV
+CODE = blocks.CODE
+RANGE = blocks.RANGE
 # CTRL with enable set and preset_time 3, which skips the preset
 CTRL_START = 0xC1
 # the logic's reset holds the filter at its preset, about 3 time constants of the preset switch
 RESET_CYCLES = 30
-CODE = 32
-RANGE = 1
 PHASE_STEP = 1.5e-9
 PHASE_STEP_IN_LOCK = 0.3e-9
 SETTLE_CYCLES = 150
@@ -32,287 +25,7 @@ WINDOW = 16
 COUNT_CYCLES = 10
 
 
-@dataclass
-class Context:
-    corner: str
-    vdd: float
-    workdir: Path
-    header: Path
-    netlist: Path
-
-    def includes(self):
-        lines = [f".include {self.header}"]
-        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
-            lines.append(f".include {KIT_CELLS}")
-        lines += [f".include {self.netlist}",
-                  f".include {ROOT / 'spice/lethe_vco.spice'}",
-                  f".include {ROOT / 'spice/lethe_pll.spice'}"]
-        return "\n".join(lines)
-
-
-def context():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/loop" / corner)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
-    if "SIGNOFF_NETLIST" in os.environ:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        netlist = workdir / "cells.spice"
-        netlist.write_text("".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return Context(corner, vdd, workdir, header, netlist)
-
-
-def ngspice(ctx, name, deck):
-    return spice.run(ctx.workdir, name, deck)
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
-
-
-def level(node, bit):
-    """A fixed logic level from a source through a kit inverter."""
-    return (f"v{node}_src {node}_src 0 {'0' if bit else '{vdd}'}\n"
-            f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
-
-
-def levels(prefix, value, width):
-    return [level(f"{prefix}{index}", bit) for index, bit in zip(reversed(range(width)), bits(value, width))]
-
-
-def pll_instance():
-    code = " ".join(f"code{index}" for index in reversed(range(6)))
-    band = " ".join(f"band{index}" for index in reversed(range(3)))
-    n = " ".join(f"n{index}" for index in reversed(range(5)))
-    dither = " ".join(f"dither{index}" for index in reversed(range(4)))
-    sample = " ".join(f"sample{index}" for index in reversed(range(29)))
-    return (f"xpll vdd vss ref en preset range {code} {band} {n} count_en count_rst {dither}\n"
-            f"+ clk_out fb vctrl {sample} take lethe_pll")
-
-
-def supplies():
-    return "\n".join([
-        "vsup vdd 0 {vdd}",
-        "vload vdd_load 0 {vdd}",
-        "vgnd vss 0 0",
-        "* clock-tree root on its own supply",
-        "xroot clk_out vss vss vdd_load vdd_load root_out sky130_fd_sc_hd__clkbuf_16",
-        "cwire_out clk_out vss 0.2p",
-        "croot root_out vss 50f",
-    ])
-
-
-def ramp(name, node, t_on, vdd_expr="{vdd}"):
-    return (f"v{name}_src {node}_src 0 pwl(0 0 {t_on:.4e} 0 {t_on + 30e-12:.4e} {vdd_expr})\n"
-            f"x{name}_drv {node}_src vss vss vdd_load vdd_load {node}_b sky130_fd_sc_hd__inv_1\n"
-            f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
-
-
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=()):
-    return "\n".join(spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
-                                      f"method=trap {options}".rstrip(), commands))
-
-
-# oscillator and divider on their bench, loaded as in the loop, at forced control voltages
-
-@dataclass
-class OscillatorFit:
-    band: int
-    volts: np.ndarray
-    freqs: np.ndarray
-    divider_delay: float
-    v_lock: float
-    kvco: float
-
-
-def oscillator_point(ctx, name, band, volts):
-    """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider, loaded as in the loop."""
-    band_nets = " ".join(f"band{index}" for index in reversed(range(3)))
-    n = " ".join(f"n{index}" for index in reversed(range(5)))
-    deck = "\n".join([
-        f"lethe oscillator and divider fit {ctx.corner} vctrl {volts:.4f}",
-        ctx.includes(),
-        "vsup vdd 0 {vdd}",
-        "vload vdd_load 0 {vdd}",
-        "vgnd vss 0 0",
-        *levels("band", band, 3), *levels("n", N_DIV, 5),
-        level("bias_en", 1),
-        ramp("en", "en", 1e-9),
-        "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-        f"vforce vctrl 0 {volts:.4f}",
-        f"xvco vdd vss vctrl ib_ring en {band_nets} ph0 ph1 ph2 lethe_vco",
-        f"xdiv vdd vss ph0 {n} fb lethe_div",
-        "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
-        "xload_pre ph0 vss vss vdd_load vdd_load pre_in sky130_fd_sc_hd__inv_2",
-        "xload_obuf ph0 vss vss vdd_load vdd_load obuf_in sky130_fd_sc_hd__inv_2",
-        "xload_cap ph0 vss vss vdd_load vdd_load cap_in0 sky130_fd_sc_hd__inv_2",
-        "xload_ph1 ph1 vss vss vdd_load vdd_load cap_in1 sky130_fd_sc_hd__inv_2",
-        "xload_ph2 ph2 vss vss vdd_load vdd_load cap_in2 sky130_fd_sc_hd__inv_2",
-        "xload_fb fb vss vss vdd_load vdd_load fb_in sky130_fd_sc_hd__inv_2",
-        "cw_ph0 ph0 vss 30f",
-        "cw_ph1 ph1 vss 15f",
-        "cw_ph2 ph2 vss 15f",
-        "cw_fb fb vss 20f",
-        control_block(ctx, 60e-9, 15e-12, ["v(ph0)", "v(fb)"], f"{name}.txt"),
-    ])
-    cpu = ngspice(ctx, name, deck)
-    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "fb"])
-    edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
-    edges = edges[edges > 20e-9]
-    if edges.size < 10:
-        raise SimulationError(f"oscillator shows {edges.size} edges at vctrl = {volts}")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    fb_edges = measure.crossings(wave["time"], wave["fb"], ctx.vdd / 2, "rise")
-    fb_edges = fb_edges[(fb_edges > edges[0]) & (fb_edges < edges[-1])]
-    if fb_edges.size < 1:
-        raise SimulationError(f"divider gives no edge at vctrl = {volts}")
-    clocks = edges[np.searchsorted(edges, fb_edges) - 1]
-    return frequency, float(np.mean(fb_edges - clocks)), cpu
-
-
-def fit_oscillator(ctx, coarse=(0.35, 0.9, 1.45), span=0.05, middle=0.9):
-    """Band nearest the target at mid-window, its tuning curve, refined around the lock voltage.
-
-    Band 0 is the fastest, so the bands are tried upward until one runs below the target.
-    """
-    target = F_REF * N_DIV
-    cpu = 0.0
-    at_middle = {}
-    for band in range(8):
-        frequency, _, seconds = oscillator_point(ctx, f"fit_band_{band}", band, middle)
-        at_middle[band] = frequency
-        cpu += seconds
-        if frequency < target:
-            break
-    band = min(at_middle, key=lambda candidate: abs(at_middle[candidate] - target))
-
-    points = {}
-    for volts in coarse:
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts:.3f}", band, volts)
-        points[volts] = (frequency, delay)
-        cpu += seconds
-    volts = np.array(sorted(points))
-    freqs = np.array([points[v][0] for v in volts])
-    if not (freqs.min() < target < freqs.max()) or np.any(np.diff(freqs) <= 0):
-        raise SimulationError(f"band {band} gives {', '.join(f'{f / 1e6:.0f}' for f in freqs)} MHz "
-                              f"at {', '.join(f'{v:.2f}' for v in volts)} V, not {target / 1e6:.0f} MHz")
-    v_guess = float(np.interp(target, freqs, volts))
-    for volts_local in (v_guess - span, v_guess + span):
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts_local:.3f}", band, volts_local)
-        points[volts_local] = (frequency, delay)
-        cpu += seconds
-    volts = np.array(sorted(points))
-    freqs = np.array([points[v][0] for v in volts])
-    low, high = v_guess - span, v_guess + span
-    kvco = (points[high][0] - points[low][0]) / (high - low)
-    v_lock = low + (target - points[low][0]) / kvco
-    delay = float(np.mean([points[low][1], points[high][1]]))
-    return OscillatorFit(band, volts, freqs, delay, v_lock, kvco), cpu
-
-
-# pump currents at the lock voltage
-
-def pump_deck(ctx, v_lock, fb_delay, title):
-    return "\n".join([
-        f"lethe pump {title} {ctx.corner}",
-        ctx.includes(),
-        "vsup vdd 0 {vdd}",
-        "vload vdd_load 0 {vdd}",
-        "vgnd vss 0 0",
-        level("en", 1),
-        "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-        "* the other bias outputs into diode loads as in the loop",
-        "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "vref_src ref_src 0 pulse(0 {vdd} 10n 30p 30p 9.97n 20n)",
-        f"vfb_src fb_src 0 pulse(0 {{vdd}} {fb_delay:.4e} 30p 30p 9.97n 20n)",
-        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-        "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
-        "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
-        *levels("code", CODE, 6),
-        level("range", RANGE),
-        "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
-        f"vhold vctrl 0 {v_lock:.4f}",
-    ])
-
-
-def fit_pump(ctx, v_lock, offsets=(-4e-9, -2e-9, 2e-9, 4e-9)):
-    """Mean pump current over a reference cycle for each ref-to-fb offset."""
-    charge = {}
-    cpu = 0.0
-    for index, offset in enumerate(offsets):
-        deck = "\n".join([pump_deck(ctx, v_lock, 10e-9 + offset, f"fit offset {offset}"),
-                          control_block(ctx, 100e-9, 10e-12, ["i(vhold)"], f"fit_pump_{index}.txt")])
-        cpu += ngspice(ctx, f"fit_pump_{index}", deck)
-        wave = measure.read_wrdata(ctx.workdir / f"fit_pump_{index}.txt", ["current"])
-        # the pump's output current flows into the hold source, positive into its + node
-        window = (wave["time"] >= 40e-9) & (wave["time"] <= 100e-9)
-        charge[offset] = np.trapezoid(wave["current"][window], wave["time"][window]) / 3
-    # a positive offset delays fb, so up is on for the offset; the difference of two offsets
-    # removes the reset pulse and any leakage
-    i_up = (charge[4e-9] - charge[2e-9]) / 2e-9
-    i_dn = -(charge[-4e-9] - charge[-2e-9]) / 2e-9
-    if i_up <= 0 or i_dn <= 0:
-        raise SimulationError(f"pump currents up {i_up:.3e} A, down {i_dn:.3e} A")
-    return i_up, i_dn, cpu
-
-
-# filter from its impedance
-
-def fit_filter(ctx):
-    deck = "\n".join([
-        f"lethe filter fit {ctx.corner}",
-        ctx.includes(),
-        "vsup vdd 0 {vdd}",
-        "vgnd vss 0 0",
-        "vpreset preset 0 0",
-        "xlpf vdd vss vctrl preset lethe_lpf",
-        "itest 0 vctrl dc 0 ac 1",
-        "vbias bias 0 0.9",
-        "rbias bias vctrl 1e12",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=15",
-        "ac dec 20 10k 1g",
-        f"wrdata {ctx.workdir / 'fit_filter.txt'} real(v(vctrl)) imag(v(vctrl))",
-        "quit 0",
-        ".endc",
-        ".end",
-    ])
-    cpu = ngspice(ctx, "fit_filter", deck)
-    data = np.loadtxt(ctx.workdir / "fit_filter.txt")
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise SimulationError("filter impedance not readable")
-    freqs = data[:, 0]
-    impedance = data[:, 1] + 1j * data[:, 3]
-    omega = 2 * np.pi * freqs
-
-    def residual(x):
-        r, c1, c2 = np.exp(x)
-        model = 1 / (1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1)))
-        ratio = np.log(model / impedance)
-        return np.concatenate([ratio.real, ratio.imag])
-
-    fit = least_squares(residual, np.log([10e3, 32e-12, 3.2e-12]))
-    r, c1, c2 = np.exp(fit.x)
-    return r, c1, c2, cpu
-
-
 # stimulus shared by the closed-loop runs
-
-def reference(delay):
-    """50 MHz reference from a kit clock buffer, first rising edge at delay."""
-    return "\n".join([
-        f"vref_src ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e})",
-        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-    ])
-
 
 def register_writes(band):
     return [(2, band), (0, CTRL_START)]
@@ -358,8 +71,8 @@ def logic_block(vcd):
     vvp = ROOT / "build/rtl/lethe_ctrl_gate_cosim.vvp"
     if not vvp.is_file():
         raise FileNotFoundError(vvp)
-    sample_analog = " ".join(f"sample{index}" for index in reversed(range(29)))
-    sample = " ".join(f"sample{index}_d" for index in reversed(range(29)))
+    sample_analog = " ".join(f"sample{index}" for index in reversed(range(blocks.SAMPLE_BITS)))
+    sample = " ".join(f"sample{index}_d" for index in reversed(range(blocks.SAMPLE_BITS)))
     port_names = [f"addr{index}" for index in reversed(range(3))] + [f"wdata{index}" for index in reversed(range(8))]
     port_analog = " ".join(f"{name}_a" for name in port_names)
     port = " ".join(f"{name}_d" for name in port_names)
@@ -391,15 +104,17 @@ def transistor_deck(ctx, fit, delay, t_stop, name):
     return "\n".join([
         f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
-        supplies(),
-        reference(delay),
-        *levels("code", CODE, 6), *levels("band", fit.band, 3), *levels("n", N_DIV, 5), *levels("dither", 0, 4),
-        level("range", RANGE), level("preset", 0), level("count_en", 1), level("count_rst", 0), level("en", 1),
-        pll_instance(),
+        blocks.supplies(),
+        blocks.reference(delay),
+        *blocks.levels("code", CODE, 6), *blocks.levels("band", fit.band, 3),
+        *blocks.levels("n", N_DIV, 5), *blocks.levels("dither", 0, 4),
+        blocks.level("range", RANGE), blocks.level("preset", 0), blocks.level("count_en", 1),
+        blocks.level("count_rst", 0), blocks.level("en", 1),
+        blocks.pll_instance(),
         f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
         "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
         "* where that fails too, a 2 ns transient operating point, not the default 10 us one",
-        control_block(ctx, t_stop, 20e-12,
+        blocks.control_block(ctx, t_stop, 20e-12,
                       ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
                       f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"]),
     ])
@@ -413,11 +128,11 @@ def behavioural_deck(ctx, fit, delay, t_stop, name):
     return "\n".join([
         f"lethe closed loop with behavioural oscillator and divider, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
-        supplies(),
-        reference(delay),
+        blocks.supplies(),
+        blocks.reference(delay),
         *register_stimulus(delay, register_writes(fit.band)),
         logic_block(ctx.workdir / f"{name}.vcd"),
-        level("en", 1),
+        blocks.level("en", 1),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
         "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
@@ -443,7 +158,7 @@ def behavioural_deck(ctx, fit, delay, t_stop, name):
         "xfb_drv fb_b vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
         "* no .ic: the logic's reset holds the filter at its preset until CTRL is written, and an .ic",
         "* or .nodeset in a deck with d_cosim crashes ngspice 45 in its operating point",
-        control_block(ctx, t_stop, 100e-12,
+        blocks.control_block(ctx, t_stop, 100e-12,
                       ["v(ref)", "v(fb)", "v(ph0)", "i(vsup)", "v(vctrl)", "v(xlpf.zero)"],
                       f"{name}.txt"),
     ])
@@ -469,7 +184,7 @@ def run_from_start(ctx, fit, build, name, release, error, cycles):
     """
     probe_delay = 30e-9 if release else 100e-9
     probe_stop = probe_delay + release / F_REF + 12e-9 if release else 60e-9
-    cpu = ngspice(ctx, f"{name}_start", build(ctx, fit, probe_delay, probe_stop, f"{name}_start"))
+    cpu = blocks.ngspice(ctx, f"{name}_start", build(ctx, fit, probe_delay, probe_stop, f"{name}_start"))
     start = measure.read_wrdata(ctx.workdir / f"{name}_start.txt", WAVES)
     fb_edges = measure.crossings(start["time"], start["fb"], ctx.vdd / 2, "rise")
     if fb_edges.size == 0:
@@ -483,7 +198,7 @@ def run_from_start(ctx, fit, build, name, release, error, cycles):
     if delay <= 0:
         raise SimulationError(f"{name}: the first feedback edge at {fb_edge * 1e9:.2f} ns is too early")
     t_stop = delay + cycles / F_REF
-    cpu += ngspice(ctx, name, build(ctx, fit, delay, t_stop, name))
+    cpu += blocks.ngspice(ctx, name, build(ctx, fit, delay, t_stop, name))
     return Run(name, measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES), delay + release / F_REF, cpu)
 
 
@@ -575,15 +290,13 @@ def main():
 
     from lethe import logic
 
-    ctx = context()
-    fit, osc_cpu = fit_oscillator(ctx)
-    i_up, i_dn, pump_cpu = fit_pump(ctx, fit.v_lock)
-    r, c1, c2, filter_cpu = fit_filter(ctx)
-    print(f"fits at {ctx.corner}: vctrl {fit.v_lock:.4f} V for {F_REF * N_DIV / 1e6:.0f} MHz in band {fit.band}, "
-          f"gain {fit.kvco / 1e6:.1f} MHz/V, divider delay {fit.divider_delay * 1e12:.0f} ps, "
-          f"pump up {i_up * 1e6:.2f} uA and down {i_dn * 1e6:.2f} uA, "
-          f"R {r / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF")
-    params = LoopParameters(f_ref=F_REF, n=N_DIV, i_up=i_up, i_dn=i_dn, r=r, c1=c1, c2=c2,
+    ctx = blocks.context("loop")
+    fits = blocks.fit_blocks(ctx)
+    print(fits.summary(ctx))
+    print(f"fit_cpu_s = {fits.cpu:.6g}")
+    fit, pump, lpf = fits.oscillator, fits.pump, fits.filter
+    c1, c2 = lpf.c1, lpf.c2
+    params = LoopParameters(f_ref=F_REF, n=N_DIV, i_up=pump.i_up, i_dn=pump.i_dn, r=lpf.r, c1=c1, c2=c2,
                             f0=F_REF * N_DIV, v0=fit.v_lock, kvco=fit.kvco)
 
     if args.form == "single":
@@ -599,7 +312,6 @@ def main():
     figures["settle_transistors"] = 1 if args.form == "single" else 0
     figures["vctrl_lock_v"] = fit.v_lock
     figures["kvco_mhz_per_v"] = fit.kvco / 1e6
-    figures["fit_cpu_s"] = osc_cpu + pump_cpu + filter_cpu
     figures["settling_cpu_s"] = settling.cpu
     print(f"settling run {settling.name}: freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, "
           f"model_error_pct (against the sampled linear model with the fitted parameters)")

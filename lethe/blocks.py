@@ -1,0 +1,404 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from lethe import measure, spice
+from lethe.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "lethe_bank",
+         "lethe_div", "lethe_prescaler", "lethe_capture", "lethe_obuf"]
+CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
+
+F_REF = 50e6
+N_DIV = 20
+CODE = 32
+RANGE = 1
+SAMPLE_BITS = 29
+CONTROL_WINDOW = (0.35, 1.30)
+
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    workdir: Path
+    header: Path
+    netlist: Path
+
+    def includes(self):
+        lines = [f".include {self.header}"]
+        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
+            lines.append(f".include {KIT_CELLS}")
+        lines += [f".include {self.netlist}",
+                  f".include {ROOT / 'spice/lethe_vco.spice'}",
+                  f".include {ROOT / 'spice/lethe_pll.spice'}"]
+        return "\n".join(lines)
+
+
+def context(mode):
+    """The corner, models and netlist that signoff gives, or the design-time ones under build/."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / mode / corner)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        netlist = workdir / "cells.spice"
+        netlist.write_text("".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in CELLS))
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    return Context(corner, vdd, workdir, header, netlist)
+
+
+def ngspice(ctx, name, deck):
+    return spice.run(ctx.workdir, name, deck)
+
+
+# deck pieces
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def level(node, bit):
+    """A fixed logic level from a source through a kit inverter."""
+    return (f"v{node}_src {node}_src 0 {'0' if bit else '{vdd}'}\n"
+            f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
+
+
+def levels(prefix, value, width):
+    return [level(f"{prefix}{index}", bit) for index, bit in zip(reversed(range(width)), bits(value, width))]
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{index}" for index in reversed(range(width)))
+
+
+def supplies():
+    return "\n".join([
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        "* clock-tree root on its own supply",
+        "xroot clk_out vss vss vdd_load vdd_load root_out sky130_fd_sc_hd__clkbuf_16",
+        "cwire_out clk_out vss 0.2p",
+        "croot root_out vss 50f",
+    ])
+
+
+def pll_instance():
+    return (f"xpll vdd vss ref en preset range {bus('code', 6)} {bus('band', 3)} {bus('n', 5)} count_en count_rst "
+            f"{bus('dither', 4)}\n+ clk_out fb vctrl {bus('sample', SAMPLE_BITS)} take lethe_pll")
+
+
+def reference(delay):
+    """50 MHz reference from a kit clock buffer, first rising edge at delay."""
+    return "\n".join([
+        f"vref_src ref_src 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e})",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+    ])
+
+
+def ramp(name, node, t_on, vdd_expr="{vdd}"):
+    return (f"v{name}_src {node}_src 0 pwl(0 0 {t_on:.4e} 0 {t_on + 30e-12:.4e} {vdd_expr})\n"
+            f"x{name}_drv {node}_src vss vss vdd_load vdd_load {node}_b sky130_fd_sc_hd__inv_1\n"
+            f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
+
+
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=()):
+    return "\n".join(spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
+                                      f"method=trap {options}".rstrip(), commands))
+
+
+# oscillator and divider at a held control voltage
+
+@dataclass
+class OscillatorFit:
+    band: int
+    volts: np.ndarray
+    freqs: np.ndarray
+    divider_delay: float
+    v_lock: float
+    kvco: float
+    preset_freqs: dict = field(default_factory=dict)
+
+    def frequency(self, volts):
+        return float(np.interp(volts, self.volts, self.freqs))
+
+
+def oscillator_point(ctx, name, band, volts, n=N_DIV):
+    """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider at a held control voltage."""
+    deck = "\n".join([
+        f"lethe oscillator and divider, {ctx.corner}, band {band}, vctrl {volts:.4f}",
+        ctx.includes(),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        *levels("band", band, 3), *levels("n", n, 5),
+        level("bias_en", 1),
+        ramp("en", "en", 1e-9),
+        "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        f"vforce vctrl 0 {volts:.4f}",
+        f"xvco vdd vss vctrl ib_ring en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
+        f"xdiv vdd vss ph0 {bus('n', 5)} fb lethe_div",
+        "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
+        "xload_pre ph0 vss vss vdd_load vdd_load pre_in sky130_fd_sc_hd__inv_2",
+        "xload_obuf ph0 vss vss vdd_load vdd_load obuf_in sky130_fd_sc_hd__inv_2",
+        "xload_cap ph0 vss vss vdd_load vdd_load cap_in0 sky130_fd_sc_hd__inv_2",
+        "xload_ph1 ph1 vss vss vdd_load vdd_load cap_in1 sky130_fd_sc_hd__inv_2",
+        "xload_ph2 ph2 vss vss vdd_load vdd_load cap_in2 sky130_fd_sc_hd__inv_2",
+        "xload_fb fb vss vss vdd_load vdd_load fb_in sky130_fd_sc_hd__inv_2",
+        "cw_ph0 ph0 vss 30f",
+        "cw_ph1 ph1 vss 15f",
+        "cw_ph2 ph2 vss 15f",
+        "cw_fb fb vss 20f",
+        control_block(ctx, 60e-9, 15e-12, ["v(ph0)", "v(fb)"], f"{name}.txt"),
+    ])
+    cpu = ngspice(ctx, name, deck)
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "fb"])
+    edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
+    edges = edges[edges > 20e-9]
+    if edges.size < 10:
+        raise SimulationError(f"oscillator shows {edges.size} edges at vctrl = {volts}")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    fb_edges = measure.crossings(wave["time"], wave["fb"], ctx.vdd / 2, "rise")
+    fb_edges = fb_edges[(fb_edges > edges[0]) & (fb_edges < edges[-1])]
+    if fb_edges.size < 1:
+        raise SimulationError(f"divider gives no edge at vctrl = {volts}")
+    clocks = edges[np.searchsorted(edges, fb_edges) - 1]
+    return frequency, float(np.mean(fb_edges - clocks)), cpu
+
+
+def fit_oscillator(ctx, target=F_REF * N_DIV, n=N_DIV, coarse=(0.35, 0.9, 1.30), span=0.05, middle=0.9):
+    """Band nearest the target at mid-window, its tuning curve, refined around the lock voltage.
+
+    Band 0 is the fastest, so the bands are tried upward until one runs below the target.
+    """
+    cpu = 0.0
+    at_middle = {}
+    for band in range(8):
+        frequency, _, seconds = oscillator_point(ctx, f"fit_band_{band}", band, middle, n)
+        at_middle[band] = frequency
+        cpu += seconds
+        if frequency < target:
+            break
+    band = min(at_middle, key=lambda candidate: abs(at_middle[candidate] - target))
+
+    points = {}
+    for volts in coarse:
+        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts:.3f}", band, volts, n)
+        points[volts] = (frequency, delay)
+        cpu += seconds
+    volts = np.array(sorted(points))
+    freqs = np.array([points[v][0] for v in volts])
+    if not (freqs.min() < target < freqs.max()) or np.any(np.diff(freqs) <= 0):
+        raise SimulationError(f"band {band} gives {', '.join(f'{f / 1e6:.0f}' for f in freqs)} MHz "
+                              f"at {', '.join(f'{v:.2f}' for v in volts)} V, not {target / 1e6:.0f} MHz")
+    v_guess = float(np.interp(target, freqs, volts))
+    for volts_local in (v_guess - span, v_guess + span):
+        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts_local:.3f}", band, volts_local, n)
+        points[volts_local] = (frequency, delay)
+        cpu += seconds
+    volts = np.array(sorted(points))
+    freqs = np.array([points[v][0] for v in volts])
+    low, high = v_guess - span, v_guess + span
+    kvco = (points[high][0] - points[low][0]) / (high - low)
+    v_lock = low + (target - points[low][0]) / kvco
+    delay = float(np.mean([points[low][1], points[high][1]]))
+    return OscillatorFit(band, volts, freqs, delay, float(v_lock), float(kvco), at_middle), cpu
+
+
+
+# pump and detector into the real filter and the oscillator's control input
+
+PUMP_OFFSETS = (1e-9, -1e-9, 2e-9, -2e-9, 0.0, 0.0, -2e-9, 2e-9, -1e-9, 1e-9)
+
+
+@dataclass
+class PumpFit:
+    i_up: float
+    i_dn: float
+    offsets: np.ndarray
+    charges: np.ndarray
+
+    def static_charge(self):
+        return float(np.mean(self.charges[self.offsets == 0]))
+
+
+def pump_front(ctx, title, code=CODE, pump_range=RANGE):
+    """Bias, detector, pump and filter as in lethe_pll, the ring held off so that only its control input loads vctrl.
+
+    The ring's V-to-I input and its bias mirror do not depend on en, so its load on vctrl and ib_ring is the
+    loop's, without the 1 GHz steps.
+    """
+    return [
+        title,
+        ctx.includes(),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        level("en", 1),
+        level("ring_en", 0),
+        level("preset", 0),
+        *levels("code", code, 6),
+        level("range", pump_range),
+        *levels("band", 0, 3),
+        "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
+        f"xcp vdd vss up upb dn dnb {bus('code', 6)} range ib_cp pump_out lethe_cp",
+        "* current probe between the pump and the filter",
+        "vprobe pump_out vctrl 0",
+        "xlpf vdd vss vctrl preset lethe_lpf",
+        f"xvco vdd vss vctrl ib_ring ring_en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
+        "* the capture's and the corrector's bias inputs, diodes as in those cells",
+        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1",
+        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1",
+        "* wire loads as in lethe_pll",
+        "cw_ref ref vss 25f",
+        "cw_fb fb vss 20f",
+        "cw_up up vss 5f",
+        "cw_dn dn vss 5f",
+        "cw_vctrl vctrl vss 20f",
+        "cw_ibcp ib_cp vss 10f",
+        "cw_ibring ib_ring vss 10f",
+    ]
+
+
+def edge_train(name, node, edges, period=1 / F_REF):
+    """Rising edges at the given times, each pulse half a period long, through a kit clock buffer."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.5e} 0", f"{edge + 30e-12:.5e} {{vdd}}",
+                   f"{edge + 0.5 * period:.5e} {{vdd}}", f"{edge + 0.5 * period + 30e-12:.5e} 0"]
+    return (f"v{name}_src {node}_src 0 pwl({' '.join(points)})\n"
+            f"x{name}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__clkbuf_2")
+
+
+def fit_pump(ctx, v_start, code=CODE, pump_range=RANGE, offsets=PUMP_OFFSETS, lead_in=3):
+    """Charge a reference cycle into the filter at each fb - ref offset, and the up and down currents.
+
+    The offsets come in pairs of opposite sign, so the filter stays within a few mV of v_start.
+    """
+    period = 1 / F_REF
+    offsets = np.array(offsets, dtype=float)
+    ref_edges = 20e-9 + period * np.arange(lead_in + offsets.size)
+    fb_edges = ref_edges + np.concatenate([np.zeros(lead_in), offsets])
+    t_stop = ref_edges[-1] + period
+    name = "fit_pump"
+    deck = "\n".join([
+        *pump_front(ctx, f"lethe pump into the filter, {ctx.corner}, code {code}, range {pump_range}",
+                    code, pump_range),
+        edge_train("ref", "ref", ref_edges),
+        edge_train("fb", "fb", fb_edges),
+        f".ic v(vctrl)={v_start:.4f} v(xlpf.zero)={v_start:.4f}",
+        control_block(ctx, t_stop, 10e-12, ["i(vprobe)", "v(vctrl)"], f"{name}.txt"),
+    ])
+    cpu = ngspice(ctx, name, deck)
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["current", "vctrl"])
+    time = wave["time"]
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (wave["current"][1:] + wave["current"][:-1]) * np.diff(time))))
+    bounds = np.interp(ref_edges[lead_in:, None] + np.array([-0.5, 0.5]) * period, time, cumulative)
+    charges = bounds[:, 1] - bounds[:, 0]
+
+    # fb after ref leaves up on for the offset; fitting both signs separately removes the reset pulse
+    late, early = offsets > 0, offsets < 0
+    i_up = np.polyfit(offsets[late | (offsets == 0)], charges[late | (offsets == 0)], 1)[0]
+    i_dn = np.polyfit(offsets[early | (offsets == 0)], charges[early | (offsets == 0)], 1)[0]
+    if i_up <= 0 or i_dn <= 0:
+        raise SimulationError(f"pump currents up {i_up:.3e} A, down {i_dn:.3e} A")
+    return PumpFit(float(i_up), float(i_dn), offsets, charges), cpu
+
+
+# filter from its impedance in place, with the pump idle and the ring's control input on it
+
+@dataclass
+class FilterFit:
+    r: float
+    c1: float
+    c2: float
+    v_preset: float
+
+
+def fit_filter(ctx, v_bias=0.9):
+    """R, C1 and C2 from the impedance at vctrl, and the voltage that the preset holds.
+
+    A 1 TOhm resistor sets the operating point of the floating node without loading it above 1 kHz.
+    """
+    name = "fit_filter"
+    deck = "\n".join([
+        *pump_front(ctx, f"lethe filter in place, {ctx.corner}"),
+        "vref_src ref_src 0 0",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+        "vfb_src fb_src 0 0",
+        "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
+        "itest 0 vctrl dc 0 ac 1",
+        f"vbias bias 0 {v_bias:.4f}",
+        "rbias bias vctrl 1e12",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        "ac dec 20 10k 1g",
+        f"wrdata {ctx.workdir / name}.txt real(v(vctrl)) imag(v(vctrl))",
+        "alter vpreset_src dc=0",
+        "op",
+        f"echo preset_volts $&v(vctrl) > {ctx.workdir / name}_preset.txt",
+        "quit 0",
+        ".endc",
+        ".end",
+    ])
+    cpu = ngspice(ctx, name, deck)
+    data = np.loadtxt(ctx.workdir / f"{name}.txt")
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise SimulationError("filter impedance not readable")
+    try:
+        words = (ctx.workdir / f"{name}_preset.txt").read_text().split()
+        v_preset = float(words[1])
+    except (OSError, IndexError, ValueError) as error:
+        raise SimulationError("preset voltage not readable") from error
+    freqs = data[:, 0]
+    impedance = data[:, 1] + 1j * data[:, 3]
+    omega = 2 * np.pi * freqs
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        model = 1 / (1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1)))
+        ratio = np.log(model / impedance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = least_squares(residual, np.log([10e3, 32e-12, 3.2e-12]))
+    r, c1, c2 = np.exp(fit.x)
+    if not CONTROL_WINDOW[0] <= v_preset <= CONTROL_WINDOW[1]:
+        raise SimulationError(f"the preset holds vctrl at {v_preset:.3f} V, outside the control window")
+    return FilterFit(float(r), float(c1), float(c2), v_preset), cpu
+
+
+@dataclass
+class BlockFits:
+    oscillator: OscillatorFit
+    pump: PumpFit
+    filter: FilterFit
+    cpu: float
+
+    def summary(self, ctx):
+        osc, pump, lpf = self.oscillator, self.pump, self.filter
+        return (f"fits at {ctx.corner}: band {osc.band}, vctrl {osc.v_lock:.4f} V for {F_REF * N_DIV / 1e6:.0f} MHz, "
+                f"gain {osc.kvco / 1e6:.1f} MHz/V, divider delay {osc.divider_delay * 1e12:.0f} ps, "
+                f"pump up {pump.i_up * 1e6:.2f} uA and down {pump.i_dn * 1e6:.2f} uA, "
+                f"{pump.static_charge() * 1e15:+.1f} fC at zero offset, "
+                f"R {lpf.r / 1e3:.2f} kOhm, C1 {lpf.c1 * 1e12:.2f} pF, C2 {lpf.c2 * 1e12:.3f} pF, "
+                f"preset {lpf.v_preset:.3f} V")
+
+
+def fit_blocks(ctx, target=F_REF * N_DIV, n=N_DIV):
+    oscillator, osc_cpu = fit_oscillator(ctx, target, n)
+    pump, pump_cpu = fit_pump(ctx, oscillator.v_lock)
+    lpf, filter_cpu = fit_filter(ctx, oscillator.v_lock)
+    return BlockFits(oscillator, pump, lpf, osc_cpu + pump_cpu + filter_cpu)
