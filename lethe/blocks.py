@@ -402,3 +402,389 @@ def fit_blocks(ctx, target=F_REF * N_DIV, n=N_DIV):
     pump, pump_cpu = fit_pump(ctx, oscillator.v_lock)
     lpf, filter_cpu = fit_filter(ctx, oscillator.v_lock)
     return BlockFits(oscillator, pump, lpf, osc_cpu + pump_cpu + filter_cpu)
+
+
+# the sampled model's parameters: every band, the pump's codes and ranges, the bias start-up, the
+# preset's resistance and the strobe delays
+
+TUNING_VOLTS = (0.35, 0.6, 0.83, 1.05, 1.30)
+TUNING_START_VOLTS = 0.83
+TUNING_START = 10e-9
+TUNING_HOLD = 12e-9
+TUNING_SETTLE = 3e-9
+# steps a period on the staircase, and the step of the first band before its frequency is known
+STEPS_PER_PERIOD = 50
+FIRST_BAND_STEP = 12e-12
+
+
+def tuning_deck(ctx, band, max_step, name):
+    """The ring in one band, its divider and its loads, with vctrl held on each step of a staircase."""
+    points, last = [f"0 {TUNING_START_VOLTS:.4f}"], TUNING_START_VOLTS
+    for index, volts in enumerate(TUNING_VOLTS):
+        start = TUNING_START + index * TUNING_HOLD
+        points += [f"{start:.4e} {last:.4f}", f"{start + 50e-12:.4e} {volts:.4f}"]
+        last = volts
+    t_stop = TUNING_START + len(TUNING_VOLTS) * TUNING_HOLD
+    return "\n".join([
+        f"lethe oscillator band {band} over the control window, {ctx.corner}",
+        ctx.includes(),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        *levels("band", band, 3), *levels("n", N_DIV, 5),
+        "* the bias runs from the operating point, as its start-up is a run of its own",
+        level("bias_en", 1),
+        ramp("en", "en", 1e-9),
+        "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        f"vforce vctrl 0 pwl({' '.join(points)})",
+        f"xvco vdd vss vctrl ib_ring en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
+        f"xdiv vdd vss ph0 {bus('n', 5)} fb lethe_div",
+        "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
+        "xload_pre ph0 vss vss vdd_load vdd_load pre_in sky130_fd_sc_hd__inv_2",
+        "xload_obuf ph0 vss vss vdd_load vdd_load obuf_in sky130_fd_sc_hd__inv_2",
+        "xload_cap ph0 vss vss vdd_load vdd_load cap_in0 sky130_fd_sc_hd__inv_2",
+        "xload_ph1 ph1 vss vss vdd_load vdd_load cap_in1 sky130_fd_sc_hd__inv_2",
+        "xload_ph2 ph2 vss vss vdd_load vdd_load cap_in2 sky130_fd_sc_hd__inv_2",
+        "xload_fb fb vss vss vdd_load vdd_load fb_in sky130_fd_sc_hd__inv_2",
+        "cw_ph0 ph0 vss 30f",
+        "cw_ph1 ph1 vss 15f",
+        "cw_ph2 ph2 vss 15f",
+        "cw_fb fb vss 20f",
+        control_block(ctx, t_stop, max_step, ["v(ph0)", "v(ph1)", "v(ph2)", "v(fb)"], f"{name}.txt"),
+    ])
+
+
+def plateau_figures(wave, vdd, start, stop):
+    """Frequency, ph0-to-fb delays and the starts of the six fine states over one step of the staircase."""
+    time = wave["time"]
+    half = vdd / 2
+    rise = {name: measure.crossings(time, wave[name], half, "rise") for name in ("ph0", "ph1", "ph2", "fb")}
+    fall = {name: measure.crossings(time, wave[name], half, "fall") for name in ("ph0", "ph1", "ph2")}
+    edges = rise["ph0"][(rise["ph0"] >= start) & (rise["ph0"] <= stop)]
+    if edges.size < 6:
+        raise SimulationError(f"only {edges.size} ph0 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+
+    # {ph2, ph1, ph0} changes at these edges, in this order, after every rising ph0
+    order = (fall["ph1"], rise["ph2"], fall["ph0"], rise["ph1"], fall["ph2"])
+    thresholds = [0.0]
+    for crossing in order:
+        after = []
+        for edge in edges[:-1]:
+            inside = crossing[(crossing > edge) & (crossing <= edge + period)]
+            if inside.size != 1:
+                raise SimulationError(f"ring phases out of order near {edge * 1e9:.3f} ns")
+            after.append((inside[0] - edge) / period)
+        thresholds.append(float(np.mean(after)))
+    if any(b <= a for a, b in zip(thresholds, thresholds[1:])) or thresholds[-1] >= 1:
+        raise SimulationError(f"fine states out of order: {thresholds}")
+
+    fb = rise["fb"][(rise["fb"] > edges[0]) & (rise["fb"] < edges[-1])]
+    delays = [float(edge - edges[np.searchsorted(edges, edge) - 1]) for edge in fb]
+    return 1 / period, thresholds, delays
+
+
+@dataclass
+class BandFit:
+    band: int
+    volts: list
+    freqs: list
+    thresholds: list
+    divider_delays: list
+
+
+def fit_band(ctx, band, max_step):
+    """Tuning curve of one band, its fine thresholds at the preset, and the divider delays seen."""
+    name = f"tuning_band_{band}"
+    cpu = ngspice(ctx, name, tuning_deck(ctx, band, max_step, name))
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
+    freqs, delays, thresholds = [], [], None
+    for index, volts in enumerate(TUNING_VOLTS):
+        start = TUNING_START + index * TUNING_HOLD + TUNING_SETTLE
+        frequency, fine, seen = plateau_figures(wave, ctx.vdd, start, start + TUNING_HOLD - TUNING_SETTLE)
+        freqs.append(float(frequency))
+        delays += seen
+        if volts == TUNING_START_VOLTS:
+            thresholds = fine
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise SimulationError(f"band {band} does not rise over the window: "
+                              + ", ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz")
+    return BandFit(band, list(TUNING_VOLTS), freqs, thresholds, delays), cpu
+
+
+def fit_bands(ctx):
+    """Every band from the fastest down, each with a time step of a fiftieth of its top period.
+
+    The first band's step is a guess, so the band runs again when its top frequency needs a finer one.
+    """
+    fits, cpu, step = [], 0.0, FIRST_BAND_STEP
+    for band in range(8):
+        fit, seconds = fit_band(ctx, band, step)
+        cpu += seconds
+        needed = 1 / (STEPS_PER_PERIOD * fit.freqs[-1])
+        if band == 0 and needed < 0.8 * step:
+            step = needed
+            fit, seconds = fit_band(ctx, band, step)
+            cpu += seconds
+        fits.append(fit)
+        step = 1 / (STEPS_PER_PERIOD * fit.freqs[-1])
+    return fits, cpu
+
+
+# bias start-up with its consumers as loads
+
+BIAS_STOP = 1.5e-6
+BIAS_EN = 10e-9
+BIAS_SETTLED = 2e-3
+
+
+def fit_bias(ctx):
+    """Time from en until the ring's and the pump's bias voltages stay within 2 mV of their final values.
+
+    The consumers sit idle, with their bias inputs loading the bias as in lethe_pll.
+    """
+    name = "bias_start"
+    deck = "\n".join([
+        f"lethe bias start-up, {ctx.corner}",
+        ctx.includes(),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        ramp("en", "en", BIAS_EN),
+        "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        level("ring_en", 0),
+        *levels("band", 0, 3), *levels("code", CODE, 6), level("range", RANGE),
+        level("up", 0), level("upb", 1), level("dn", 0), level("dnb", 1),
+        "vctrl_src vctrl 0 0.83",
+        f"xvco vdd vss vctrl ib_ring ring_en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
+        f"xcp vdd vss up upb dn dnb {bus('code', 6)} range ib_cp vctrl lethe_cp",
+        "xobuf vdd vss ph0 ring_en ib_dcc clk_out lethe_obuf",
+        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1",
+        "cw_ibcp ib_cp vss 10f",
+        "cw_ibring ib_ring vss 10f",
+        "cw_ibcap ib_cap vss 10f",
+        "cw_ibdcc ib_dcc vss 10f",
+        control_block(ctx, BIAS_STOP, 5e-9, ["v(ib_ring)", "v(ib_cp)"], f"{name}.txt"),
+    ])
+    cpu = ngspice(ctx, name, deck)
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ib_ring", "ib_cp"])
+    time = wave["time"]
+    settled = 0.0
+    for node in ("ib_ring", "ib_cp"):
+        values = wave[node]
+        tail = values[time > 0.9 * BIAS_STOP]
+        if np.ptp(tail) > 0.2 * BIAS_SETTLED:
+            raise SimulationError(f"{node} still moves {np.ptp(tail) * 1e3:.2f} mV at the end of the start-up run")
+        try:
+            settled = max(settled, measure.settle_time(time, values - tail[-1], BIAS_SETTLED))
+        except ValueError as error:
+            raise SimulationError(f"{node} does not settle: {error}") from None
+    return settled - BIAS_EN, cpu
+
+
+# pump currents at each code, range and control voltage
+
+# one run a setting, as the pump's bias line takes microseconds to recover from a change of code
+PUMP_RUNS = ((32, 1, 0.83), (63, 1, 0.83), (16, 1, 0.83), (32, 0, 0.83), (32, 1, 0.35), (32, 1, 1.30))
+PUMP_TABLE_OFFSETS = (3e-9, -3e-9, 1.5e-9, -1.5e-9, 0.0)
+PUMP_TABLE_STEP = 30e-12
+
+
+@dataclass
+class PumpPoint:
+    code: int
+    range: int
+    volts: float
+    i_up: float
+    i_dn: float
+    static_charge: float
+    reset_pulse: float
+
+
+def pulse_widths(time, volts, level_v, start, stop):
+    rise = measure.crossings(time, volts, level_v, "rise")
+    fall = measure.crossings(time, volts, level_v, "fall")
+    widths = []
+    for edge in rise[(rise >= start) & (rise < stop)]:
+        after = fall[fall > edge]
+        if after.size:
+            widths.append(float(after[0] - edge))
+    return widths
+
+
+def fit_pump_point(ctx, code, pump_range, volts, offsets=PUMP_TABLE_OFFSETS, max_step=PUMP_TABLE_STEP):
+    """Currents, static charge and reset pulse of one setting, from the charge a cycle into the filter.
+
+    The reset pulse is the width of the later of up and dn, read where the offset is large.
+    """
+    period = 1 / F_REF
+    offsets = np.array(offsets, dtype=float)
+    ref_edges = 20e-9 + period * np.arange(1 + offsets.size)
+    fb_edges = ref_edges + np.concatenate([[0.0], offsets])
+    name = f"pump_{code}_{pump_range}_{volts:.2f}"
+    deck = "\n".join([
+        *pump_front(ctx, f"lethe pump into the filter, {ctx.corner}, code {code}, range {pump_range}, "
+                         f"{volts:.2f} V", code, pump_range),
+        edge_train("ref", "ref", ref_edges),
+        edge_train("fb", "fb", fb_edges),
+        f".ic v(vctrl)={volts:.4f} v(xlpf.zero)={volts:.4f}",
+        control_block(ctx, ref_edges[-1] + 0.5 * period, max_step, ["i(vprobe)", "v(up)", "v(dn)"],
+                      f"{name}.txt"),
+    ])
+    cpu = ngspice(ctx, name, deck)
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["current", "up", "dn"])
+    time = wave["time"]
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (wave["current"][1:] + wave["current"][:-1]) * np.diff(time))))
+    bounds = np.interp(ref_edges[1:, None] + np.array([-0.5, 0.5]) * period, time, cumulative)
+    charges = bounds[:, 1] - bounds[:, 0]
+    late, early, zero = offsets > 0, offsets < 0, offsets == 0
+    i_up = np.polyfit(offsets[late | zero], charges[late | zero], 1)[0]
+    i_dn = np.polyfit(offsets[early | zero], charges[early | zero], 1)[0]
+    if i_up <= 0 or i_dn <= 0:
+        raise SimulationError(f"pump at code {code}, range {pump_range}, {volts} V: "
+                              f"up {i_up * 1e6:.2f} uA, down {i_dn * 1e6:.2f} uA")
+    resets = []
+    for edge, offset in zip(ref_edges[1:], offsets):
+        if abs(offset) > 1e-9:
+            later = edge + max(offset, 0.0)
+            resets += pulse_widths(time, wave["dn" if offset > 0 else "up"], ctx.vdd / 2, later - 0.1e-9, later + 1e-9)
+    if not resets:
+        raise SimulationError(f"no reset pulse found at code {code}, range {pump_range}, {volts} V")
+    static = float(np.mean(charges[zero]))
+    return PumpPoint(code, pump_range, volts, float(i_up), float(i_dn), static, float(np.mean(resets))), cpu
+
+
+def fit_pump_table(ctx, runs=PUMP_RUNS):
+    points, cpu = [], 0.0
+    for code, pump_range, volts in runs:
+        point, seconds = fit_pump_point(ctx, code, pump_range, volts)
+        points.append(point)
+        cpu += seconds
+    return points, cpu
+
+
+# resistance of the preset, in place
+
+def preset_impedance(omega, r, c1, c2, r_source, r_switch):
+    """Impedance at vctrl of the filter with both preset switches closed onto the divider."""
+    g, gs, gt = 1 / r, 1 / r_switch, 1 / r_source
+    impedance = []
+    for w in np.atleast_1d(omega):
+        y = np.array([[1j * w * c2 + g + gs, -g, -gs],
+                      [-g, 1j * w * c1 + g + gs, -gs],
+                      [-gs, -gs, gt + 2 * gs]])
+        impedance.append(np.linalg.solve(y, np.array([1.0, 0.0, 0.0]))[0])
+    return np.array(impedance)
+
+
+def fit_preset(ctx, lpf):
+    """Source and switch resistances of the preset, from the impedance at vctrl with the preset on."""
+    name = "fit_preset"
+    deck = "\n".join([
+        *pump_front(ctx, f"lethe filter with the preset on, {ctx.corner}"),
+        "vref_src ref_src 0 0",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+        "vfb_src fb_src 0 0",
+        "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
+        "itest 0 vctrl dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        "alter vpreset_src dc=0",
+        "ac dec 20 10k 1g",
+        f"wrdata {ctx.workdir / name}.txt real(v(vctrl)) imag(v(vctrl))",
+        "quit 0",
+        ".endc",
+        ".end",
+    ])
+    cpu = ngspice(ctx, name, deck)
+    data = np.loadtxt(ctx.workdir / f"{name}.txt")
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise SimulationError("preset impedance not readable")
+    omega = 2 * np.pi * data[:, 0]
+    measured = data[:, 1] + 1j * data[:, 3]
+
+    def residual(x):
+        ratio = np.log(preset_impedance(omega, lpf.r, lpf.c1, lpf.c2, *np.exp(x)) / measured)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = least_squares(residual, np.log([5e3, 1e3]))
+    r_source, r_switch = np.exp(fit.x)
+    return float(r_source), float(r_switch), cpu
+
+
+# strobe delay of each dither code
+
+DITHER_PERIOD = 5e-9
+DITHER_WARMUP = 2
+DITHER_STEP = 25e-12
+
+
+def switched_level(node, values, times):
+    """A logic level that takes values[k] from times[k], from a source through a kit inverter."""
+    points, last = [], None
+    for value, start in zip(values, times):
+        volts = "0" if value else "{vdd}"
+        if last is None:
+            points.append(f"0 {volts}")
+        elif volts != last:
+            points += [f"{start:.4e} {last}", f"{start + 30e-12:.4e} {volts}"]
+        last = volts
+    return (f"v{node}_src {node}_src 0 pwl({' '.join(points)})\n"
+            f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
+
+
+def capture_ports(ctx):
+    """Port names of lethe_capture in the netlist."""
+    text = ctx.netlist.read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "lethe_capture":
+            return words[2:]
+    raise SimulationError("no lethe_capture in the netlist")
+
+
+def fit_dither(ctx):
+    """Delay from the reference edge to the capture's strobe for each of the 16 dither codes.
+
+    Each code is set at the falling reference edge before the rising edge that uses it, and the
+    ring phases and count inputs are held low, so only the strobe path moves.
+    """
+    name = "capture_dither"
+    ports = capture_ports(ctx)
+    nets = [port.replace("[", "").replace("]", "") for port in ports]
+    codes = [0] * DITHER_WARMUP + list(range(16))
+    edges = 2e-9 + DITHER_PERIOD * np.arange(len(codes))
+    lines = [
+        f"lethe capture strobe delay against dither code, {ctx.corner}",
+        ctx.includes(),
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        level("en", 1),
+        "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4",
+        "xcp_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2",
+        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1",
+        edge_train("ref", "ref", edges, DITHER_PERIOD),
+        "cw_ref ref vss 25f",
+    ]
+    lines += [switched_level(f"dither{bit}", [code >> bit & 1 for code in codes], edges - DITHER_PERIOD / 2)
+              for bit in range(4)]
+    lines += [level(net, 0) for net in nets
+              if net in ("ph0", "ph1", "ph2") or net.startswith("pstate") or net.startswith("gray")]
+    lines.append(f"xcap {' '.join(nets)} lethe_capture")
+    lines.append(control_block(ctx, edges[-1] + DITHER_PERIOD / 2, DITHER_STEP, ["v(ref)", "v(xcap.strobe)"],
+                               f"{name}.txt"))
+    cpu = ngspice(ctx, name, "\n".join(lines))
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ref", "strobe"])
+    ref = measure.crossings(wave["time"], wave["ref"], ctx.vdd / 2, "rise")
+    strobe = measure.crossings(wave["time"], wave["strobe"], ctx.vdd / 2, "rise")
+    delays = []
+    for edge in edges[DITHER_WARMUP:]:
+        near = ref[np.abs(ref - edge) < 1e-9]
+        after = strobe[(strobe > edge) & (strobe < edge + DITHER_PERIOD / 2)]
+        if near.size != 1 or after.size != 1:
+            raise SimulationError(f"no strobe after the reference edge at {edge * 1e9:.1f} ns")
+        delays.append(float(after[0] - near[0]))
+    return delays, cpu

@@ -101,6 +101,12 @@ class Tuning:
 
 @dataclass
 class Pump:
+    """Up and down currents per code step at range 1 and the preset voltage, with measured shapes.
+
+    The per-step current at other codes follows codes and up_codes (ratios to up_per_code), range 0
+    scales it by range_ratio, and the control voltage by volts and up_volts. The static charge at
+    zero phase error, after the mismatch of the reset pulse, is offset_charge or offset_volts.
+    """
     up_per_code: float
     down_per_code: float
     range_ratio: float = 0.5
@@ -109,10 +115,43 @@ class Pump:
     # the control voltage at which the up or down source runs out of headroom
     v_high: float = 1.6
     v_low: float = 0.15
+    down_range_ratio: float = None
+    codes: list = None
+    up_codes: list = None
+    down_codes: list = None
+    volts: list = None
+    up_volts: list = None
+    down_volts: list = None
+    offset_volts: list = None
 
-    def currents(self, code, range_bit):
-        scale = code * (1.0 if range_bit else self.range_ratio)
-        return self.up_per_code * scale, self.down_per_code * scale
+    def __post_init__(self):
+        for names in (("codes", "up_codes", "down_codes"), ("volts", "up_volts", "down_volts")):
+            tables = [getattr(self, name) for name in names]
+            if any(table is not None for table in tables):
+                if any(table is None or len(table) != len(tables[0]) for table in tables):
+                    raise ValueError(f"{', '.join(names)} must be given together, of one length")
+                if any(b <= a for a, b in zip(tables[0], tables[0][1:])):
+                    raise ValueError(f"{names[0]} must increase")
+        if self.offset_volts is not None and (self.volts is None or len(self.offset_volts) != len(self.volts)):
+            raise ValueError("offset_volts needs volts of the same length")
+
+    def currents(self, code, range_bit, v=None):
+        up, down = self.up_per_code * code, self.down_per_code * code
+        if self.codes is not None:
+            up *= np.interp(code, self.codes, self.up_codes)
+            down *= np.interp(code, self.codes, self.down_codes)
+        if not range_bit:
+            up *= self.range_ratio
+            down *= self.range_ratio if self.down_range_ratio is None else self.down_range_ratio
+        if self.volts is not None and v is not None:
+            up *= np.interp(v, self.volts, self.up_volts)
+            down *= np.interp(v, self.volts, self.down_volts)
+        return float(up), float(down)
+
+    def static_charge(self, v=None):
+        if self.offset_volts is not None and v is not None:
+            return float(np.interp(v, self.volts, self.offset_volts))
+        return self.offset_charge
 
 
 @dataclass
@@ -339,7 +378,7 @@ class Loop:
         if not self.running():
             return 0.0
         pump = self.p.pump
-        i_up, i_dn = pump.currents(self.c.code, self.c.range)
+        i_up, i_dn = pump.currents(self.c.code, self.c.range, self.v2)
         up = self.up and self.v2 < pump.v_high
         down = self.dn and self.v2 > pump.v_low
         return (i_up if up else 0.0) - (i_dn if down else 0.0)
@@ -437,7 +476,7 @@ class Loop:
         self.up = self.dn = False
         self.reset_at = math.inf
         if self.running():
-            self.v2 += self.p.pump.offset_charge / self.p.filter.c2
+            self.v2 += self.p.pump.static_charge(self.v2) / self.p.filter.c2
 
     def ref_edge(self):
         self.up = True
@@ -512,7 +551,7 @@ class Loop:
             phase += self.wander * self.tuning().frequency(self.v2)
 
         # fine state from the thresholds
-        b = cap.thresholds
+        b = self.tuning().thresholds or cap.thresholds
         shifted = phase - b[0]
         within = shifted - math.floor(shifted) + b[0]
         fine = FINE_BITS[bisect.bisect_right(b, within) - 1]
