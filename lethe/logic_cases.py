@@ -32,9 +32,9 @@ def bench_model():
 
 # loop figures
 
-def applied_current(params, code, range_bit):
-    pump = params.pump
-    return 0.5 * (pump.up_per_code + pump.down_per_code) * code * (1.0 if range_bit else pump.range_ratio)
+def applied_current(params, code, range_bit, v=None):
+    """Mean of the pump's up and down currents, at the control voltage v where given."""
+    return 0.5 * sum(params.pump.currents(code, range_bit, v))
 
 
 def target_current(params, band, n):
@@ -55,7 +55,8 @@ async def current_ratio(harness, n):
     code, range_bit = await setting(harness)
     band = await harness.read(BAND)
     params = harness.params
-    return applied_current(params, code, range_bit) / target_current(params, band, n)
+    v_lock = params.bands[band].voltage(n * params.f_ref)
+    return applied_current(params, code, range_bit, v_lock) / target_current(params, band, n)
 
 
 # running

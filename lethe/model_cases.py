@@ -2,10 +2,10 @@ import os
 
 import cocotb
 
-from lethe.harness import BAND, CAL_DONE, CAL_ENABLE, CODE, CTRL, ENABLE, NDIV, Harness, save_result
+from lethe.harness import BAND, CAL_DONE, CAL_ENABLE, CODE, CTRL, ENABLE, FORCE_BAND, NDIV, Harness, save_result
 
 F_REF = 50e6
-# the first-cut logic has neither band search nor calibration, so its cases name the band and skip the wait
+# a band named here is forced, which skips the search, and the case ends at the first lock
 FIRST_CUT_BAND = os.environ.get("LETHE_BAND")
 
 
@@ -34,10 +34,12 @@ async def cold_start(dut):
     await harness.reset()
     if n != 20:
         await harness.write(NDIV, n)
+    control = ENABLE | CAL_ENABLE
     if FIRST_CUT_BAND is not None:
         await harness.write(BAND, int(FIRST_CUT_BAND))
+        control |= FORCE_BAND
     start = harness.time()
-    await harness.write(CTRL, ENABLE | CAL_ENABLE)
+    await harness.write(CTRL, control)
     cycles = await lock_after_calibration(harness, 2500)
     assert cycles is not None, "no lock within 50 us"
     elapsed = harness.time() - start
