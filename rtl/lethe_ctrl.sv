@@ -152,12 +152,13 @@ module lethe_ctrl (
     // gated clocks
     // each group of registers is clocked only in the cycles in which it can change, which keeps
     // the clock load of an idle calibration datapath, arithmetic and register file off ref_clk
-    logic config_clock, front_clock, monitor_clock, sums_clock, math_clock, sequence_clock;
+    logic config_clock, sample_clock, front_clock, monitor_clock, sums_clock, math_clock, sequence_clock;
     logic front_enable, monitor_enable, sums_enable, math_enable, sequence_enable;
 
     // every gated clock runs during reset, so that a reset held from power-up still reaches
     // the flops in simulation, where a level without an edge wakes no process
     lethe_clock_gate config_gate   (.clk(ref_clk), .enable(we || !rst_n),              .gated(config_clock));
+    lethe_clock_gate sample_gate   (.clk(ref_clk), .enable(count_en || !rst_n),        .gated(sample_clock));
     lethe_clock_gate front_gate    (.clk(ref_clk), .enable(front_enable || !rst_n),    .gated(front_clock));
     lethe_clock_gate monitor_gate  (.clk(ref_clk), .enable(monitor_enable || !rst_n),  .gated(monitor_clock));
     lethe_clock_gate sums_gate     (.clk(ref_clk), .enable(sums_enable || !rst_n),     .gated(sums_clock));
@@ -260,17 +261,22 @@ module lethe_ctrl (
 
     // counting front end
     // count_rst is held two cycles with the oscillator running, and the sample taken across its
-    // release is dropped; a sample that comes with take at one edge was strobed after the one before
+    // release is dropped; a sample that comes with take at one edge was strobed after the one before.
+    // The decoded sample is registered with the state of the counter that it belongs to, so the
+    // front end works one cycle behind the sequencer, and drops the sample that it takes in the
+    // cycle after the sequencer restarts the count
     logic               restart_count, reset_held, count_rst_last;
-    logic               sample_ok, have_last, step_ok, arm;
-    logic [8:0]         last_periods;
-    logic [2:0]         last_fine;
+    logic               sample_valid, sample_clear, sample_used;
+    logic [8:0]         sample_periods, last_periods;
+    logic [2:0]         sample_fine, last_fine;
+    logic [4:0]         sample_n;
+    logic               have_last, step_ok, arm;
     logic signed [9:0]  period_step;
     logic signed [12:0] increment;
     logic [8:0]         sample_index;
-    logic signed [14:0] window_sum, window_error;
+    logic signed [14:0] window_sum, window_error, window_result;
     logic [13:0]        error_magnitude;
-    logic               window_done;
+    logic               window_done, window_ready, window_taken;
     logic [3:0]         dither_index;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -279,6 +285,8 @@ module lethe_ctrl (
             count_rst      <= 1'b1;
             reset_held     <= 1'b0;
             count_rst_last <= 1'b1;
+            sample_valid   <= 1'b0;
+            sample_clear   <= 1'b1;
         end else begin
             count_en       <= state != OFF && state != BIAS;
             count_rst_last <= count_rst;
@@ -292,42 +300,70 @@ module lethe_ctrl (
                 reset_held <= 1'b0;
             else
                 count_rst <= 1'b0;
+
+            sample_valid   <= take && !count_rst && !count_rst_last && !restart_count;
+            sample_clear   <= count_rst;
         end
     end
 
-    assign sample_ok = take && !count_rst && !count_rst_last && !restart_count;
-    assign step_ok   = sample_ok && have_last;
-    assign arm       = !count_rst && count_rst_last;
+    always_ff @(posedge sample_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            sample_periods <= 9'd0;
+            sample_fine    <= 3'd0;
+            sample_n       <= 5'd0;
+        end else begin
+            sample_periods <= periods;
+            sample_fine    <= fine;
+            sample_n       <= n;
+        end
+    end
+
+    assign sample_used = sample_valid && !restart_count;
+    assign step_ok     = sample_used && have_last;
+    assign arm         = !count_rst && count_rst_last;
 
     // sixths counted since the last sample, less n periods
-    assign period_step = $signed({1'b0, 9'(periods - last_periods)}) - $signed({5'd0, n});
-    assign increment   = 13'(period_step) * 13'sd6 + 13'($signed({1'b0, fine}) - $signed({1'b0, last_fine}));
+    assign period_step = $signed({1'b0, 9'(sample_periods - last_periods)}) - $signed({5'd0, sample_n});
+    assign increment   = 13'(period_step) * 13'sd6
+                       + 13'($signed({1'b0, sample_fine}) - $signed({1'b0, last_fine}));
 
-    assign window_done     = step_ok && sample_index[4:0] == 5'd31;
-    assign window_error    = window_sum + 15'(increment);
-    assign error_magnitude = 14'(window_error[14] ? -window_error : window_error);
+    assign window_done  = step_ok && sample_index[4:0] == 5'd31;
+    assign window_error = window_sum + 15'(increment);
+
+    // a finished window is judged in the next cycle from its registered error, unless the
+    // count restarted in between
+    assign window_taken    = window_ready && !restart_count;
+    assign error_magnitude = 14'(window_result[14] ? -window_result : window_result);
 
     // a cleared front end stays cleared while count_rst is held
-    assign front_enable = sample_ok || (count_rst && have_last);
+    assign front_enable = sample_used || (sample_clear && have_last) || window_ready;
 
     always_ff @(posedge front_clock or negedge rst_n) begin
         if (!rst_n) begin
-            have_last    <= 1'b0;
-            last_periods <= 9'd0;
-            last_fine    <= 3'd0;
-            sample_index <= 9'd0;
-            window_sum   <= '0;
-        end else if (count_rst) begin
-            have_last    <= 1'b0;
-            sample_index <= 9'd0;
-            window_sum   <= '0;
-        end else if (sample_ok) begin
-            have_last    <= 1'b1;
-            last_periods <= periods;
-            last_fine    <= fine;
-            if (have_last) begin
-                sample_index <= sample_index + 9'd1;
-                window_sum   <= window_done ? '0 : window_error;
+            have_last     <= 1'b0;
+            last_periods  <= 9'd0;
+            last_fine     <= 3'd0;
+            sample_index  <= 9'd0;
+            window_sum    <= '0;
+            window_result <= '0;
+            window_ready  <= 1'b0;
+        end else begin
+            window_ready <= window_done;
+            if (window_done)
+                window_result <= window_error;
+
+            if (sample_clear) begin
+                have_last    <= 1'b0;
+                sample_index <= 9'd0;
+                window_sum   <= '0;
+            end else if (sample_used) begin
+                have_last    <= 1'b1;
+                last_periods <= sample_periods;
+                last_fine    <= sample_fine;
+                if (have_last) begin
+                    sample_index <= sample_index + 9'd1;
+                    window_sum   <= window_done ? '0 : window_error;
+                end
             end
         end
     end
@@ -357,10 +393,13 @@ module lethe_ctrl (
                       || state == CAL_SECOND || state == CAL_MATH;
     assign window_good = error_magnitude <= 14'd6;
     assign window_bad  = error_magnitude > 14'd24;
-    assign lol_event   = monitor && !restart_monitor && window_done && blank_count == 9'd0
+    assign lol_event   = monitor && !restart_monitor && window_taken && blank_count == 9'd0
                       && ((window_bad && bad_last) || (!window_good && off_run == 3'(OFF_WINDOWS - 1)));
 
-    assign monitor_enable = !monitor || restart_monitor || window_done || blank_count != 9'd0;
+    // outside the closed loop the monitor is clocked only until it has been cleared
+    assign monitor_enable = monitor ? restart_monitor || window_taken || blank_count != 9'd0
+                                    : lock || good_run != 2'd0 || bad_last || off_run != 3'd0
+                                      || blank_count != 9'(BLANK_CYCLES);
 
     always_ff @(posedge monitor_clock or negedge rst_n) begin
         if (!rst_n) begin
@@ -379,7 +418,7 @@ module lethe_ctrl (
             if (blank_count != 9'd0)
                 blank_count <= blank_count - 9'd1;
 
-            if (window_done) begin
+            if (window_taken) begin
                 if (!window_good)
                     good_run <= 2'd0;
                 else if (good_run != 2'd3)
@@ -408,17 +447,21 @@ module lethe_ctrl (
     // R(k) by -1 up to sample 224 and by 7 after it, and -M by -k up to sample 64 and by 65 from
     // sample 225. The -k part is A(1) + ... + A(63) - 64 A(64), A being the running sum of R, and
     // up to sample 224 -D itself is that running sum, negated and offset in the second window by
-    // the first window's total, which is taken off -M once as the second window starts
+    // the first window's total, which is taken off -M once as the second window starts.
+    // The sums run two cycles behind the samples, -D one cycle and -M two, to keep each cycle
+    // to one adder after the residual's
     logic               step_up, accumulate, window_end, negate, sums_clear, fold;
     logic [8:0]         k;
-    logic signed [12:0] sum_increment;
+    logic               term_valid, term_negate, term_tail;
+    logic signed [12:0] term_increment;
+    logic               moment_valid, moment_low, moment_last, moment_tail;
     logic signed [9:0]  residual;
     logic signed [13:0] residual_next;
     logic signed [9:0]  residual_clip;
     logic               overflow;
-    logic signed [19:0] minus_d, minus_d_next, d_operand;
+    logic signed [19:0] minus_d, d_operand;
     logic signed [24:0] minus_m, m_operand;
-    logic               d_subtract, m_carry;
+    logic               term_low, term_last, sums_busy;
     logic               timer_done;
 
     assign accumulate    = step_ok && (state == CAL_FIRST || state == CAL_SECOND) && k <= 9'(CAL_SAMPLES);
@@ -427,51 +470,77 @@ module lethe_ctrl (
     assign negate        = (state == CAL_SECOND) != step_up;
     assign fold          = arm && state == CAL_SECOND;
     assign sums_clear    = state == CAL_SETTLE && timer_done;
-    // the increment is held off the sums outside the windows, which saves their switching power
-    assign sum_increment = accumulate ? increment : '0;
-    assign residual_next = 14'(residual) + (14'(sum_increment) ^ {14{negate}}) + 14'(negate);
+    assign sums_busy     = term_valid || moment_valid;
 
-    assign d_subtract   = k < 9'(TAIL_FIRST);
+    assign residual_next = 14'(residual) + (14'(term_increment) ^ {14{term_negate}}) + 14'(term_negate);
     assign residual_clip = residual_next[9:0];
-    assign d_operand    = d_subtract ? ~20'(residual_clip) : (20'(residual_clip) <<< 3) - 20'(residual_clip);
-    assign minus_d_next = minus_d + d_operand + 20'(d_subtract);
-    assign m_carry      = fold || k < 9'(MOMENT_SAMPLES);
+    assign d_operand     = term_tail ? (20'(residual_clip) <<< 3) - 20'(residual_clip) : ~20'(residual_clip);
 
     always_comb
         if (fold)
             m_operand = ~25'(minus_d);
-        else if (k < 9'(MOMENT_SAMPLES))
-            m_operand = ~25'(minus_d_next);
-        else if (k == 9'(MOMENT_SAMPLES))
-            m_operand = 25'(minus_d_next) <<< 6;
-        else if (k >= 9'(TAIL_FIRST))
-            m_operand = (25'(residual_clip) <<< 6) + 25'(residual_clip);
+        else if (moment_low)
+            m_operand = ~25'(minus_d);
+        else if (moment_last)
+            m_operand = 25'(minus_d) <<< 6;
+        else if (moment_tail)
+            m_operand = (25'(residual) <<< 6) + 25'(residual);
         else
             m_operand = '0;
 
-    assign sums_enable = sums_clear || ((state == CAL_FIRST || state == CAL_SECOND) && (count_rst || accumulate || fold));
+    assign sums_enable = sums_clear || sums_busy || accumulate || fold
+                      || ((state == CAL_FIRST || state == CAL_SECOND) && count_rst);
 
     always_ff @(posedge sums_clock or negedge rst_n) begin
         if (!rst_n) begin
-            residual <= '0;
-            overflow <= 1'b0;
-            minus_d  <= '0;
-            minus_m  <= '0;
+            term_valid     <= 1'b0;
+            term_negate    <= 1'b0;
+            term_tail      <= 1'b0;
+            term_low       <= 1'b0;
+            term_last      <= 1'b0;
+            term_increment <= '0;
+            moment_valid   <= 1'b0;
+            moment_low     <= 1'b0;
+            moment_last    <= 1'b0;
+            moment_tail    <= 1'b0;
+            residual       <= '0;
+            overflow       <= 1'b0;
+            minus_d        <= '0;
+            minus_m        <= '0;
         end else if (sums_clear) begin
-            residual <= '0;
-            overflow <= 1'b0;
-            minus_d  <= '0;
-            minus_m  <= '0;
-        end else if (count_rst)
-            residual <= '0;
-        else if (accumulate || fold) begin
+            term_valid   <= 1'b0;
+            moment_valid <= 1'b0;
+            residual     <= '0;
+            overflow     <= 1'b0;
+            minus_d      <= '0;
+            minus_m      <= '0;
+        end else begin
+            // one sample's increment and its place in the window
+            term_valid <= accumulate;
             if (accumulate) begin
-                residual <= 10'(residual_next);
-                minus_d  <= minus_d_next;
+                term_increment <= increment;
+                term_negate    <= negate;
+                term_tail      <= k >= 9'(TAIL_FIRST);
+                term_low       <= k < 9'(MOMENT_SAMPLES);
+                term_last      <= k == 9'(MOMENT_SAMPLES);
+            end
+
+            // the residual and -D
+            moment_valid <= term_valid;
+            if (term_valid) begin
+                residual    <= residual_clip;
+                minus_d     <= minus_d + d_operand + 20'(!term_tail);
+                moment_low  <= term_low;
+                moment_last <= term_last;
+                moment_tail <= term_tail;
                 if (residual_next[13:9] != {5{residual_next[9]}})
                     overflow <= 1'b1;
-            end
-            minus_m <= minus_m + m_operand + 25'(m_carry);
+            end else if (count_rst)
+                residual <= '0;
+
+            // -M from the residual and -D of the sample before
+            if (moment_valid || fold)
+                minus_m <= minus_m + m_operand + 25'(fold || moment_low);
         end
     end
 
@@ -560,7 +629,7 @@ module lethe_ctrl (
                 math_calibrating <= 1'b0;
             end else if (alu_idle)
                 case (math)
-                    MATH_CHECK: begin
+                    MATH_CHECK: if (!sums_busy) begin
                         // the sums hold -D and -M while the arithmetic runs
                         cal_d  <= minus_d < -20'sd32767 ? 16'h7fff : minus_d > 20'sd32768 ? 16'h8000 : 16'(-minus_d);
                         cal_tz <= 8'd0;
@@ -677,7 +746,7 @@ module lethe_ctrl (
     // band search: too fast keeps the trial bit, since band 0 is the fastest
     assign settle_cycles   = 9'(SETTLE_CYCLES) << preset_time;
     assign trial           = search_result | search_bit;
-    assign too_fast        = !window_error[14] && window_error != 15'sd0;
+    assign too_fast        = !window_result[14] && window_result != 15'sd0;
     assign result_next     = search_bit != 3'd0 && too_fast ? trial : search_result;
     // the search compares errors in steps of four sixths
     assign window_distance = error_magnitude[13:12] != 2'd0 ? 10'h3ff : error_magnitude[11:2];
@@ -722,7 +791,7 @@ module lethe_ctrl (
                     if (timer_done)
                         state_next = SEARCH_COUNT;
                 SEARCH_COUNT:
-                    if (window_done)
+                    if (window_taken)
                         state_next = state_t'(!search_done ? SEARCH_SETTLE : preset_hold ? HOLD : CLOSED);
                 HOLD:
                     if (timer_done && !preset_hold)
@@ -912,7 +981,7 @@ module lethe_ctrl (
             end else if (!cal_abort)
                 case (state)
                     SEARCH_COUNT:
-                        if (window_done) begin
+                        if (window_taken) begin
                             search_result <= result_next;
                             search_bit    <= search_bit >> 1;
                             fast_error    <= fast_next;

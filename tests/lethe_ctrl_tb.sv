@@ -292,8 +292,8 @@ module lethe_ctrl_tb;
         write_register(0, 8'hc5);
     endtask
 
-    // the first window closes 38 cycles after the edge that takes the write closing the loop
-    localparam int FIRST_WINDOW = 38;
+    // the first window is judged 40 cycles after the edge that takes the write closing the loop
+    localparam int FIRST_WINDOW = 40;
 
     task automatic lock_at_rate();
         start_at_rate(32 * n_value);
@@ -507,7 +507,7 @@ module lethe_ctrl_tb;
             lock_at_rate();
             foreach (limit_steps[i]) begin
                 phase_step = limit_steps[i];
-                do @(posedge ref_clk); while (!dut.window_done);
+                do @(posedge ref_clk); while (!dut.window_taken);
                 check($sformatf("good at %0d sixths", limit_steps[i]), dut.window_good,
                       limit_steps[i] >= -6 && limit_steps[i] <= 6);
                 check($sformatf("bad at %0d sixths", limit_steps[i]), dut.window_bad,
