@@ -213,3 +213,23 @@ def scale_table():
     """N / (-D_target (N + s)) x 2^21 for each N, with D_target in sixths of a period."""
     d_target = -targets()[0] * SIXTHS
     return [round(2 ** SCALE_BITS * n / (d_target * (n + (1 if n <= 15 else -1)))) for n in N_VALUES]
+
+
+def calibrated_bandwidth(start_ratio, rc_scale=1.0, repeat_below=0.8):
+    """Bandwidths of the linear loop after each pass of the calibration, without rounding.
+
+    The loop starts at start_ratio times the target gain, with R C1 and R C2 scaled by rc_scale,
+    and a second pass follows when the first measures less than repeat_below of the target gain.
+    """
+    r, c1, c2 = FILTER
+    filt = (r * rc_scale, c1, c2)
+    d_target, tz_target = targets()
+    gain = start_ratio * gain_for_bandwidth()
+    bandwidths = []
+    for _ in range(2):
+        d, tz = moments(step_response(gain, filt))
+        gain *= d / d_target * (tz_target / tz) ** 0.9
+        bandwidths.append(closed_loop_bandwidth(gain, filt))
+        if d_target / d >= repeat_below:
+            break
+    return bandwidths

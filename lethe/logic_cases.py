@@ -175,6 +175,25 @@ async def no_code_reaches_target(dut):
     assert dut.irq.value == 1, "no irq"
 
 
+@cocotb.test()
+async def low_gain_second_pass(dut):
+    """A pump at half its current starts the loop near half the target gain, which takes two passes."""
+    params = bench_model()
+    params.pump.up_per_code *= 0.5
+    params.pump.down_per_code *= 0.5
+    harness = await started(dut, 20, params=params)
+    start = harness.time()
+    await settle(harness, COLD_START_CYCLES, "after the cold start")
+    elapsed_us = (harness.time() - start) * 1e6
+    await check_status(harness, LOCKED | CAL_DONE, LOCKED | LOL | CAL_DONE | CAL_FAIL | BAND_FAIL)
+    ratio = await current_ratio(harness, 20)
+    save_result("low_gain_second_pass", {"coldstart_us": elapsed_us, "current_ratio": ratio,
+                                         "passes": 2 if int(dut.cal_repeat.value) else 1})
+    assert int(dut.cal_repeat.value) == 1, "one pass only"
+    assert elapsed_us < 50, f"cold start took {elapsed_us:.1f} us"
+    assert abs(ratio - 1) < CURRENT_TOLERANCE, f"current {ratio:.3f} of the one for 2.5 MHz"
+
+
 # stored setting against walks of n
 
 async def locked_after_write(harness, address, value, limit, what):
