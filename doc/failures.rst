@@ -63,6 +63,27 @@ Logic
 Lock test blind to the Johnson bits
    Every window of the first testbench held exactly 32 N periods, a multiple of 16, so each window began and ended at the same prescaler state and a broken Johnson decoder still passed. A case with 32 N + 7 periods a window catches it.
 
+Logic power over its budget
+   With all 373 flip-flops on ref_clk the logic drew 1.28 mW in lock at tt (OpenSTA on the gate-level testbench's lock_exact activity), 0.79 mW of it in the flip-flops' clock pins, against the budget's 1.0 mW. The flip-flops now sit in seven groups behind the kit's clock gates, each clocked only when it can change, and the finished window is registered, which stops the search and loss-of-lock logic from following every sample. The same case draws 0.34 mW.
+
+Reset lost behind the clock gates
+   With the first clock gates the reset test read x on en, n and the register file. The testbench holds rst_n low from time zero, so no edge of rst_n woke the flip-flops in simulation, and their gated clocks did not run. Every clock gate is now also enabled while rst_n is low.
+
+Paths longer than the reference period at the slow corner
+   The path from the sample input through the decode, the window sum, the lock decision and the arithmetic's abort took 34.9 ns at ss_100C_1v60 against the 20 ns period (OpenSTA on the synthesised netlist, ideal clock), and the calibration sums chained three adders after the decode. The decoded sample and the finished window are now registered and the sums run two cycles behind the samples, which leaves +3.2 ns.
+
+Band search pulled off the preset by the pump
+   In the logic bench at N = 10 the search raised band_fail. The pump runs on during the preset, and at the reset setting (48 uA) it pulled the model's filter up to 0.29 V off the preset through its 5 kOhm source and 1 kOhm switch, so band 7, 6 % slow at the preset, counted 0.8 % fast. The search now runs on the least current (code 16 of range 0, 12 uA). The plan's model also puts band 7 at 550 MHz at the preset, above 500 MHz, so the bench's loop spaces the bands 12 % apart.
+
+Rescale overwriting a stored code
+   A CODE write while stopped, made during the rescale that a write of N had started, was overwritten by that rescale's result from the old setting (case high_code_18_to_20 read code 32 instead of 58). A code written while stopped now drops a running rescale.
+
+Calibration started on a lock about to be reset
+   After a write of N during window 1 the sequencer returned to the closed loop and in the next cycle still saw the lock that the write was resetting, so it started a calibration and aborted it a cycle later (case n_write_in_first_window). A calibration now starts only on a lock that no change of N has reset.
+
+Saturated frequency read after the preset
+   The saturated-oscillator case first read the frequency in the cycle in which loss of lock was raised, after the search it starts had preset the filter, and found 5.9 % instead of about 1 %. The case now reads it eight cycles earlier.
+
 Loop bench
 ----------
 
