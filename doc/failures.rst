@@ -73,7 +73,7 @@ Paths longer than the reference period at the slow corner
    The path from the sample input through the decode, the window sum, the lock decision and the arithmetic's abort took 34.9 ns at ss_100C_1v60 against the 20 ns period (OpenSTA on the synthesised netlist, ideal clock), and the calibration sums chained three adders after the decode. The decoded sample and the finished window are now registered and the sums run two cycles behind the samples, which leaves +3.2 ns.
 
 Band search pulled off the preset by the pump
-   In the logic bench at N = 10 the search raised band_fail. The pump runs on during the preset, and at the reset setting (48 uA) it pulled the model's filter up to 0.29 V off the preset through its 5 kOhm source and 1 kOhm switch, so band 7, 6 % slow at the preset, counted 0.8 % fast. The search now runs on the least current (code 16 of range 0, 12 uA). The plan's model also puts band 7 at 550 MHz at the preset, above 500 MHz, so the bench's loop spaces the bands 12 % apart.
+   In the logic bench at N = 10 the search raised band_fail. The pump runs on during the preset, and at the reset setting it pulled the model's filter as much as 0.19 V off the preset (48 uA through its 5 kOhm source and 1 kOhm switch can move it 0.29 V), so band 7, 6 % slow at the preset, counted 0.7 % fast. The search now runs on the least current (code 16 of range 0, 12 uA). The plan's model also puts band 7 at 550 MHz at the preset, above 500 MHz, so the bench's loop spaces the bands 12 % apart.
 
 Rescale overwriting a stored code
    A CODE write while stopped, made during the rescale that a write of N had started, was overwritten by that rescale's result from the old setting (case high_code_18_to_20 read code 32 instead of 58). A code written while stopped now drops a running rescale.
