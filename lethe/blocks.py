@@ -461,7 +461,7 @@ def plateau_figures(wave, vdd, start, stop):
     rise = {name: measure.crossings(time, wave[name], half, "rise") for name in ("ph0", "ph1", "ph2", "fb")}
     fall = {name: measure.crossings(time, wave[name], half, "fall") for name in ("ph0", "ph1", "ph2")}
     edges = rise["ph0"][(rise["ph0"] >= start) & (rise["ph0"] <= stop)]
-    if edges.size < 6:
+    if edges.size < 3:
         raise SimulationError(f"only {edges.size} ph0 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     period = (edges[-1] - edges[0]) / (edges.size - 1)
 

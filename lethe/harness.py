@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +32,7 @@ class HarnessError(RuntimeError):
 
 @dataclass
 class Record:
+    """One reference cycle: the logic's outputs at its edge and what the model did until the next."""
     index: int
     time: float
     controls: Controls
@@ -39,6 +41,8 @@ class Record:
     vctrl: float
     frequency: float
     phase: float
+    fb_edges: list
+    count: float
 
 
 def model_parameters():
@@ -201,7 +205,7 @@ class Harness:
             self.index += 1
             period = self.loop.t - cycle.ref
             record = Record(self.index, cycle.ref, controls, cycle.word, cycle.take, cycle.v2,
-                            (self.loop.phase - start_phase) / period, self.loop.phase)
+                            (self.loop.phase - start_phase) / period, start_phase, cycle.fb_edges, cycle.count)
             self.last = record
             if self.keep_records:
                 self.records.append(record)
@@ -261,7 +265,11 @@ def run_cases(workdir, module, testcase=None, params=None, seed=1, sources=None,
     # under pytest the runner stops at the first failed case, and the caller wants the count instead
     pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
-        runner.test(hdl_toplevel="lethe_ctrl", test_module=module, testcase=testcase, seed=seed,
+        # the runner's own case filter takes a name as a suffix, so calibrated_n20 would also run
+        # uncalibrated_n20; an anchored filter takes exact names
+        names = [testcase] if isinstance(testcase, str) else testcase
+        test_filter = None if not names else r"\.(" + "|".join(re.escape(name) for name in names) + ")$"
+        runner.test(hdl_toplevel="lethe_ctrl", test_module=module, test_filter=test_filter, seed=seed,
                     build_dir=str(workdir / "sim_build"), test_dir=str(workdir), extra_env=extra,
                     results_xml=str(xml), log_file=str(workdir / "sim.log"))
     except SystemExit as stop:

@@ -540,11 +540,13 @@ class Loop:
     def sample(self, time, phase):
         """The capture's word at a strobe: fine phase, rising and falling copies, late Gray copy.
 
-        Returns (word, take, count), count being the prescaler's count at the strobe in VCO cycles.
+        Returns (word, take, count), count being the prescaler's count at the strobe in VCO cycles,
+        without the phase wander that the word carries.
         """
         cap = self.p.capture
         if not (self.c.en and time >= self.bias_ready_at):
             return 0, 0, 0.0
+        exact = phase - self.count_base
         if self.p.wander_rms > 0:
             a = self.wander_decay
             self.wander = a * self.wander + math.sqrt(1 - a * a) * self.p.wander_rms * self.rng.gauss(0.0, 1.0)
@@ -564,9 +566,10 @@ class Loop:
             count = float(self.frozen)
             valid = self.count_valid and time - self.gated_at <= cap.leak_time
         else:
-            count = phase - self.count_base
-            rising = math.ceil(count + self.rng.uniform(-cap.seam, cap.seam))
-            falling = math.ceil(count - 0.5 + self.rng.uniform(-cap.seam, cap.seam)) + 1
+            count = exact
+            seen = phase - self.count_base
+            rising = math.ceil(seen + self.rng.uniform(-cap.seam, cap.seam))
+            falling = math.ceil(seen - b[3] + self.rng.uniform(-cap.seam, cap.seam)) + 1
             valid = self.count_valid
         if not valid:
             return fine | 0x5A << 3 | 0xA5 << 16, 1, count

@@ -1,28 +1,32 @@
 import pytest
 
 from lethe import harness
+from lethe.model import ModelParameters, Tuning
 
 
 @pytest.fixture(scope="module")
-def first_cut_cold_start(tmp_path_factory):
-    # the first-cut logic has no band search, so the case names the band
-    return harness.run_cases(tmp_path_factory.mktemp("harness"), "lethe.model_cases", ["cold_start"],
-                             env={"LETHE_BAND": "2"})
+def calibrated(tmp_path_factory):
+    return harness.run_cases(tmp_path_factory.mktemp("harness"), "lethe.model_cases", ["calibrated_n20"],
+                             ModelParameters.plan())
 
 
-def test_cold_start_locks_the_first_cut_logic(first_cut_cold_start):
-    tests, failed, results = first_cut_cold_start
+def test_calibrated_cold_start_of_the_plan_loop(calibrated):
+    tests, failed, results = calibrated
     assert (tests, failed) == (1, 0)
-    figures = results["cold_start"]
-    assert figures["band"] == 2
-    # bias 1 us, preset 16 cycles, acquisition, four lock windows of 32 cycles
-    assert 1.0 + 0.32 + 4 * 0.64 < figures["coldstart_us"] < 8
-    assert abs(figures["freq_error_ppm"]) < 1
+    figures = results["calibrated_n20"]
+    assert figures["cal_done"] == 1 and figures["cal_fail"] == 0
+    # bias 2 us, band search, lock, one calibration and relock, against the plan's 30 us
+    assert 15 < figures["coldstart_us"] < 40
+    assert 16 <= figures["code"] <= 63
+    assert figures["bw_mhz"] == pytest.approx(2.5, rel=0.15)
+    assert 0.3 < figures["relock_18_us"] < 3
+    assert 0.3 < figures["relock_20_us"] < 3
 
 
-def test_wrong_band_fails_the_case(tmp_path):
-    # band 7 runs at most about 720 MHz, far from the 1 GHz of N = 20
-    tests, failed, results = harness.run_cases(tmp_path, "lethe.model_cases", ["cold_start"],
-                                               env={"LETHE_BAND": "7"})
+def test_no_band_reaching_the_target_fails_the_case(tmp_path):
+    params = ModelParameters.plan()
+    # every band below 520 MHz, so N = 20 finds none
+    params.bands = [Tuning(band.volts, [0.45 * f for f in band.freqs]) for band in params.bands]
+    tests, failed, results = harness.run_cases(tmp_path, "lethe.model_cases", ["calibrated_n20"], params)
     assert (tests, failed) == (1, 1)
-    assert "cold_start" not in results
+    assert "calibrated_n20" not in results

@@ -207,3 +207,80 @@ def test_stale_gray_copy_reads_sixteen_periods_low_without_the_late_copy():
 def test_copy_encoding():
     assert [johnson_pattern(state) for state in (0, 1, 8, 9, 15)] == [0x00, 0x01, 0xFF, 0xFE, 0x80]
     assert [gray_code(value) for value in range(5)] == [0, 1, 3, 2, 6]
+
+
+def test_pump_follows_its_measured_code_range_and_voltage_shapes():
+    pump = Pump(up_per_code=1.5e-6, down_per_code=1.4e-6, range_ratio=0.5, down_range_ratio=0.45,
+                codes=[16, 32, 63], up_codes=[1.1, 1.0, 0.9], down_codes=[1.0, 1.0, 1.2],
+                volts=[0.35, 0.83, 1.30], up_volts=[1.2, 1.0, 0.8], down_volts=[0.5, 1.0, 1.1],
+                offset_volts=[20e-15, 2e-15, -10e-15])
+    assert pump.currents(32, 1) == pytest.approx((48e-6, 44.8e-6))
+    assert pump.currents(16, 1) == pytest.approx((16 * 1.5e-6 * 1.1, 16 * 1.4e-6))
+    assert pump.currents(24, 1) == pytest.approx((24 * 1.5e-6 * 1.05, 24 * 1.4e-6))
+    assert pump.currents(63, 1) == pytest.approx((63 * 1.5e-6 * 0.9, 63 * 1.4e-6 * 1.2))
+    assert pump.currents(32, 0) == pytest.approx((24e-6, 0.45 * 44.8e-6))
+    assert pump.currents(32, 1, 0.35) == pytest.approx((1.2 * 48e-6, 0.5 * 44.8e-6))
+    assert pump.currents(32, 1, 1.065) == pytest.approx((0.9 * 48e-6, 1.05 * 44.8e-6))
+    # beyond the measured voltages the shape holds its end value
+    assert pump.currents(32, 1, 0.1) == pytest.approx(pump.currents(32, 1, 0.35))
+    assert pump.static_charge(0.59) == pytest.approx(11e-15)
+    assert pump.static_charge() == 0.0
+    with pytest.raises(ValueError):
+        Pump(1.5e-6, 1.5e-6, codes=[16, 32], up_codes=[1.0, 1.0])
+    with pytest.raises(ValueError):
+        Pump(1.5e-6, 1.5e-6, codes=[32, 16], up_codes=[1.0, 1.0], down_codes=[1.0, 1.0])
+    with pytest.raises(ValueError):
+        Pump(1.5e-6, 1.5e-6, offset_volts=[1e-15])
+
+
+def test_band_thresholds_take_the_place_of_the_capture_default():
+    thresholds = [0.0, 0.12, 0.29, 0.48, 0.62, 0.78]
+    params = plan_model()
+    params.bands = [Tuning(band.volts, band.freqs, thresholds) for band in params.bands]
+    loop = Loop(params, controls=Controls())
+    loop.prescaler_reset = False
+    loop.count_base = 0
+    for phase in np.arange(0.005, 50, 0.013):
+        word, _, _ = loop.sample(0.0, phase)
+        state = int(np.searchsorted(thresholds, phase % 1, side="right")) - 1
+        assert reference_decode(word) == (6 * int(np.floor(phase)) + state) % 3072
+
+
+def linear_bandwidth(params, n, code, range_bit, volts):
+    """-3 dB frequency of the continuous-time loop with the pump's and the band's gain at volts."""
+    filt = params.filter
+    icp = np.mean(params.pump.currents(code, range_bit, volts))
+    kvco = 2 * np.pi * params.bands[2].gain(volts)
+    freqs = np.linspace(0.2e6, 10e6, 100001)
+    s = 2j * np.pi * freqs
+    impedance = (1 + s * filt.r * filt.c1) / (s * (filt.c1 + filt.c2) * (1 + s * filt.r * filt.c1 * filt.c2
+                                                                          / (filt.c1 + filt.c2)))
+    open_loop = icp / (2 * np.pi) * impedance * kvco / s / n
+    level = 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
+    return freqs[np.flatnonzero(level < -10 * np.log10(2))[0]]
+
+
+def test_bandwidth_of_the_sampled_loop_matches_the_linear_loop():
+    from lethe import model_cases
+
+    params = plan_model()
+    controls = Controls(band=2, n=20, code=32, range=1)
+    loop = Loop(params, controls=controls)
+    for _ in range(400):
+        loop.step(controls)
+    first = 402
+    offset = model_cases.tone_offsets(first)
+    edges = {}
+    for index in range(401, first + model_cases.TONE_SETTLE + model_cases.TONE_RECORD + 3):
+        cycle = loop.step(controls, offset(index + 1))
+        for edge in cycle.fb_edges:
+            edges[round(edge * 50e6)] = edge
+    ref = np.arange(first + model_cases.TONE_SETTLE, first + model_cases.TONE_SETTLE + model_cases.TONE_RECORD)
+    times = ref / 50e6
+    response = measure.tone_response(times, [offset(k) for k in ref], [edges[k] - t for k, t in zip(ref, times)],
+                                     model_cases.TONES)
+    sampled = measure.closed_loop_bandwidth(model_cases.TONES, np.abs(response), in_band=1.0)
+    expected = linear_bandwidth(params, 20, 32, 1, loop.v2)
+    # sampling at twenty times the bandwidth and the pump's pulses move it by a few percent
+    assert sampled == pytest.approx(expected, rel=0.05)
+    assert 2.0e6 < sampled < 4.5e6
