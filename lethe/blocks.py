@@ -587,6 +587,8 @@ def fit_bias(ctx):
 # one run a setting, as the pump's bias line takes microseconds to recover from a change of code
 PUMP_RUNS = ((32, 1, 0.83), (63, 1, 0.83), (16, 1, 0.83), (32, 0, 0.83), (32, 1, 0.35), (32, 1, 1.30))
 PUMP_TABLE_OFFSETS = (3e-9, -3e-9, 1.5e-9, -1.5e-9, 0.0)
+# the other settings need only the slopes and the static charge
+PUMP_SHAPE_OFFSETS = (3e-9, -3e-9, 0.0)
 PUMP_TABLE_STEP = 30e-12
 
 
@@ -656,8 +658,9 @@ def fit_pump_point(ctx, code, pump_range, volts, offsets=PUMP_TABLE_OFFSETS, max
 
 def fit_pump_table(ctx, runs=PUMP_RUNS):
     points, cpu = [], 0.0
-    for code, pump_range, volts in runs:
-        point, seconds = fit_pump_point(ctx, code, pump_range, volts)
+    for index, (code, pump_range, volts) in enumerate(runs):
+        offsets = PUMP_TABLE_OFFSETS if index == 0 else PUMP_SHAPE_OFFSETS
+        point, seconds = fit_pump_point(ctx, code, pump_range, volts, offsets)
         points.append(point)
         cpu += seconds
     return points, cpu

@@ -123,7 +123,7 @@ def main():
     before = own_cpu()
     children_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     tests, failed, results = harness.run_cases(ctx.workdir / "cocotb", "lethe.model_cases",
-                                               args.cases or ROW_CASES, params)
+                                               args.cases or None, params)
     case_cpu = own_cpu() - before + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - children_before
     print(f"model cases at {ctx.corner}: {tests} run, {failed} failed")
     for case, values in results.items():
