@@ -5,6 +5,7 @@ MODES = {
     "loop": "lethe.loop",
     "capture": "lethe.capture",
     "logic": "lethe.logic_bench",
+    "model": "lethe.model_bench",
 }
 
 
