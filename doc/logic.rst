@@ -348,4 +348,4 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - 64 refused writes from a fixed seed, half with band and code forced: n_error, registers and outputs unchanged
      - pass
 
-The fault ``tests/faults/logic_step_sign.patch`` makes the sums ignore the step sign, so that every step is summed as a step up. Applied by hand to a scratch copy, it fails ten cases of the logic bench, among them the cold starts at 20 and 16.
+The fault ``tests/faults/logic_step_sign.patch`` makes the sums ignore the step sign, so that every step is summed as a step up. Applied by hand to a scratch copy, it fails 11 of the 17 cases of the logic bench, among them the cold starts at 20 and 16, while the cold start at 15, which steps up, still passes.
