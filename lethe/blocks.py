@@ -408,23 +408,34 @@ def fit_blocks(ctx, target=F_REF * N_DIV, n=N_DIV):
 # preset's resistance and the strobe delays
 
 TUNING_VOLTS = (0.35, 0.6, 0.83, 1.05, 1.30)
-TUNING_START_VOLTS = 0.83
-TUNING_START = 10e-9
-TUNING_HOLD = 12e-9
-TUNING_SETTLE = 3e-9
+PRESET_VOLTS = 0.83
+# the first step starts from the operating point, where the ring's slow bias nodes already sit at
+# their values; each later step waits for them, which takes longest at the bottom of the window
+TUNING_FIRST = 14e-9
+TUNING_RING_START = 4e-9
+TUNING_HOLD = 15e-9
+TUNING_SETTLE = 8e-9
 # steps a period on the staircase, and the step of the first band before its frequency is known
 STEPS_PER_PERIOD = 50
 FIRST_BAND_STEP = 12e-12
 
 
+def tuning_steps():
+    """(volts, start, start of the measurement, end) of every step of the staircase."""
+    steps = [(TUNING_VOLTS[0], 0.0, TUNING_RING_START, TUNING_FIRST)]
+    for volts in TUNING_VOLTS[1:]:
+        start = steps[-1][3]
+        steps.append((volts, start, start + TUNING_SETTLE, start + TUNING_HOLD))
+    return steps
+
+
 def tuning_deck(ctx, band, max_step, name):
     """The ring in one band, its divider and its loads, with vctrl held on each step of a staircase."""
-    points, last = [f"0 {TUNING_START_VOLTS:.4f}"], TUNING_START_VOLTS
-    for index, volts in enumerate(TUNING_VOLTS):
-        start = TUNING_START + index * TUNING_HOLD
+    steps = tuning_steps()
+    points = [f"0 {TUNING_VOLTS[0]:.4f}"]
+    for (last, _, _, _), (volts, start, _, _) in zip(steps, steps[1:]):
         points += [f"{start:.4e} {last:.4f}", f"{start + 50e-12:.4e} {volts:.4f}"]
-        last = volts
-    t_stop = TUNING_START + len(TUNING_VOLTS) * TUNING_HOLD
+    t_stop = steps[-1][3]
     return "\n".join([
         f"lethe oscillator band {band} over the control window, {ctx.corner}",
         ctx.includes(),
@@ -455,7 +466,8 @@ def tuning_deck(ctx, band, max_step, name):
 
 
 def plateau_figures(wave, vdd, start, stop):
-    """Frequency, ph0-to-fb delays and the starts of the six fine states over one step of the staircase."""
+    """Frequency, ph0-to-fb delays, the starts of the six fine states and the drift of the frequency
+    over one step of the staircase."""
     time = wave["time"]
     half = vdd / 2
     rise = {name: measure.crossings(time, wave[name], half, "rise") for name in ("ph0", "ph1", "ph2", "fb")}
@@ -464,6 +476,8 @@ def plateau_figures(wave, vdd, start, stop):
     if edges.size < 3:
         raise SimulationError(f"only {edges.size} ph0 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     period = (edges[-1] - edges[0]) / (edges.size - 1)
+    periods = np.diff(edges)
+    drift = float(periods[0] / periods[-1] - 1)
 
     # {ph2, ph1, ph0} changes at these edges, in this order, after every rising ph0
     order = (fall["ph1"], rise["ph2"], fall["ph0"], rise["ph1"], fall["ph2"])
@@ -481,7 +495,7 @@ def plateau_figures(wave, vdd, start, stop):
 
     fb = rise["fb"][(rise["fb"] > edges[0]) & (rise["fb"] < edges[-1])]
     delays = [float(edge - edges[np.searchsorted(edges, edge) - 1]) for edge in fb]
-    return 1 / period, thresholds, delays
+    return 1 / period, thresholds, delays, drift
 
 
 @dataclass
@@ -491,6 +505,7 @@ class BandFit:
     freqs: list
     thresholds: list
     divider_delays: list
+    drift: float
 
 
 def fit_band(ctx, band, max_step):
@@ -498,18 +513,18 @@ def fit_band(ctx, band, max_step):
     name = f"tuning_band_{band}"
     cpu = ngspice(ctx, name, tuning_deck(ctx, band, max_step, name))
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
-    freqs, delays, thresholds = [], [], None
-    for index, volts in enumerate(TUNING_VOLTS):
-        start = TUNING_START + index * TUNING_HOLD + TUNING_SETTLE
-        frequency, fine, seen = plateau_figures(wave, ctx.vdd, start, start + TUNING_HOLD - TUNING_SETTLE)
+    freqs, delays, thresholds, drift = [], [], None, 0.0
+    for volts, _, start, stop in tuning_steps():
+        frequency, fine, seen, moved = plateau_figures(wave, ctx.vdd, start, stop)
         freqs.append(float(frequency))
         delays += seen
-        if volts == TUNING_START_VOLTS:
+        drift = max(drift, abs(moved))
+        if volts == PRESET_VOLTS:
             thresholds = fine
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise SimulationError(f"band {band} does not rise over the window: "
                               + ", ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz")
-    return BandFit(band, list(TUNING_VOLTS), freqs, thresholds, delays), cpu
+    return BandFit(band, list(TUNING_VOLTS), freqs, thresholds, delays, drift), cpu
 
 
 def fit_bands(ctx):
@@ -718,8 +733,8 @@ def fit_preset(ctx, lpf):
 
 # strobe delay of each dither code
 
-DITHER_PERIOD = 5e-9
-DITHER_WARMUP = 2
+DITHER_PERIOD = 4e-9
+DITHER_WARMUP = 1
 DITHER_STEP = 25e-12
 
 

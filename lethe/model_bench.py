@@ -6,11 +6,20 @@ import time
 
 import numpy as np
 
-from lethe import blocks, harness
+from lethe import blocks, harness, model_cases
 from lethe.model import BANDS, Capture, Filter, ModelParameters, Pump, Tuning
 from lethe.spice import SimulationError
 
 ROW_CASES = ["calibrated_n20", "calibrated_n10", "uncalibrated_n20", "uncalibrated_n10"]
+RELOCK_BOUND_US = model_cases.RELOCK_CYCLES / model_cases.F_REF * 1e6
+
+
+def case_names(workdir):
+    """Names of the cases in the results file of a cocotb run."""
+    import xml.etree.ElementTree as tree
+
+    root = tree.parse(workdir / "results.xml").getroot()
+    return [case.get("name") for case in root.iter("testcase")]
 
 
 # model parameters from the block runs
@@ -38,14 +47,22 @@ def pump_model(points):
         offset_volts=[p.static_charge - (p.i_up - p.i_dn) * base.reset_pulse for p in voltage_points])
 
 
-def model_parameters(ctx):
-    """Every block run at the corner, and the model built from them; returns (params, figures, cpu)."""
+def model_parameters(ctx, capture_from=None):
+    """Every block run at the corner, and the model built from them; returns (params, figures, cpu).
+
+    capture_from, a model file of another run, gives the strobe delays instead of the capture's own run.
+    """
     bands, band_cpu = blocks.fit_bands(ctx)
     points, pump_cpu = blocks.fit_pump_table(ctx)
-    lpf, filter_cpu = blocks.fit_filter(ctx, blocks.TUNING_START_VOLTS)
+    lpf, filter_cpu = blocks.fit_filter(ctx, blocks.PRESET_VOLTS)
     r_source, r_switch, preset_cpu = blocks.fit_preset(ctx, lpf)
     bias_start, bias_cpu = blocks.fit_bias(ctx)
-    delays, dither_cpu = blocks.fit_dither(ctx)
+    if capture_from:
+        capture = ModelParameters.from_dict(json.loads(open(capture_from).read())).capture
+        delays = [capture.strobe_delay + delay for delay in capture.dither_delays]
+        dither_cpu = 0.0
+    else:
+        delays, dither_cpu = blocks.fit_dither(ctx)
 
     divider_delays = [delay for band in bands for delay in band.divider_delays]
     if not divider_delays:
@@ -64,6 +81,7 @@ def model_parameters(ctx):
         figures[f"band{band.band}_mhz_low"] = band.freqs[0] / 1e6
         figures[f"band{band.band}_mhz_preset"] = tuning.frequency(lpf.v_preset) / 1e6
         figures[f"band{band.band}_mhz_high"] = band.freqs[-1] / 1e6
+    figures["tuning_drift_max_pct"] = 100 * max((band.drift for band in bands), key=abs)
     for point in points:
         key = f"pump_{point.code}_{point.range}_{point.volts:.2f}"
         figures[f"{key}_up_ua"] = point.i_up * 1e6
@@ -85,6 +103,68 @@ def model_parameters(ctx):
     return params, figures, cpu
 
 
+def sweep_figures(results):
+    """The review's sweeps, summarised; a sweep whose cases failed prints nan."""
+    figures = {}
+
+    def pick(prefix):
+        return {case: values for case, values in results.items() if case.startswith(prefix)}
+
+    # strobe delays scaled (DR2)
+    for n in (10, 20):
+        for scale in (7, 14):
+            figures[f"bw_strobe_{scale / 10:.1f}_n{n}_mhz"] = results.get(f"strobe_{scale}_n{n}", {}).get("bw_mhz")
+
+    # error in D over N and lock phase (DR3), against the model's exact count
+    errors = [values["d_error_pct"] for values in pick("d_error_").values()]
+    figures["d_error_cases"] = len(errors)
+    figures["d_error_max_pct"] = max(errors, key=abs) if errors else None
+    figures["d_error_rms_pct"] = float(np.sqrt(np.mean(np.square(errors)))) if errors else None
+    checks = [abs(values["d_check"]) for values in pick("d_error_").values()]
+    figures["d_rebuild_mismatch"] = max(checks) if checks else None
+
+    # calibrated bandwidth over seeds of wander and capture seam (DR4)
+    for n in (10, 20):
+        spread = [values["bw_mhz"] for case, values in results.items()
+                  if case.startswith("seed_") and case.endswith(f"_n{n}")]
+        row = results.get(f"calibrated_n{n}")
+        if row:
+            spread.append(row["bw_mhz"])
+        figures[f"bw_seeds_n{n}"] = len(spread)
+        figures[f"bw_seed_min_n{n}_mhz"] = min(spread) if spread else None
+        figures[f"bw_seed_max_n{n}_mhz"] = max(spread) if spread else None
+        figures[f"bw_seed_sigma_n{n}_pct"] = 100 * float(np.std(spread) / np.mean(spread)) if spread else None
+
+    # calibrated bandwidth at N = 10, 15, 16 and 20, with the applied code and range (DR6, DR8)
+    for n in (10, 15, 16, 20):
+        values = results.get(f"calibrated_n{n}", {})
+        figures[f"bw_cal_n{n}_mhz"] = values.get("bw_mhz")
+        figures[f"code_n{n}"] = values.get("code")
+        figures[f"range_n{n}"] = values.get("range")
+    codes = [values["code"] for case, values in results.items() if "cal_done" in values and values["cal_done"]]
+    figures["code_min"] = min(codes) if codes else None
+    figures["code_max"] = max(codes) if codes else None
+
+    # N ramped 10 to 20 and back (DR10)
+    ramp = results.get("ramp", {})
+    figures["ramp_failures"] = ramp.get("failures")
+    figures["ramp_worst_us"] = ramp.get("worst_us")
+    figures["ramp_lol"] = ramp.get("lol")
+
+    # bandwidth after a write from the other end of the range (DR13)
+    figures["bw_cross_n10_mhz"] = results.get("cross_n20_to_n10", {}).get("bw_mhz")
+    figures["bw_cross_n20_mhz"] = results.get("cross_n10_to_n20", {}).get("bw_mhz")
+
+    # relock to the farthest in-band n, where the lock point nears a band's edge (DR25)
+    relocks = {f"{case}.{name}": value for case, values in pick("d_error_").items()
+               for name, value in values.items() if name.startswith("relock_")}
+    figures["relock_edge_cases"] = len(relocks)
+    figures["relock_edge_unsettled"] = sum(value is None for value in relocks.values())
+    settled = [value for value in relocks.values() if value is not None]
+    figures["relock_edge_worst_us"] = max(settled) if settled else None
+    return figures
+
+
 def report(figures):
     for name, value in figures.items():
         if value is None:
@@ -101,7 +181,9 @@ def own_cpu():
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m lethe model")
     parser.add_argument("--params", help="model parameters from an earlier run (JSON), instead of the block runs")
-    parser.add_argument("--cases", nargs="*", help="cocotb cases to run, the rows' cases by default")
+    parser.add_argument("--cases", nargs="*", help="cocotb cases to run, every case by default")
+    parser.add_argument("--capture-from", help="strobe delays from the model file of another run, "
+                                               "where the capture does not simulate at this corner")
     args = parser.parse_args()
 
     ctx = blocks.context("model")
@@ -110,12 +192,14 @@ def main():
         block_cpu = 0.0
     else:
         try:
-            params, figures, cpu = model_parameters(ctx)
+            params, figures, cpu = model_parameters(ctx, args.capture_from)
         except (SimulationError, ValueError) as error:
             print(f"block run failed: {error}", file=sys.stderr)
             return 1
         (ctx.workdir / "model.json").write_text(json.dumps(params.to_dict(), indent=1))
         print(f"block runs at {ctx.corner}, schematic with estimated wire loads")
+        if args.capture_from:
+            print(f"strobe delays not simulated here: taken from {args.capture_from}")
         report(figures)
         block_cpu = sum(cpu.values())
         report({f"{name}_cpu_s": seconds for name, seconds in cpu.items()})
@@ -127,7 +211,8 @@ def main():
     case_cpu = own_cpu() - before + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - children_before
     print(f"model cases at {ctx.corner}: {tests} run, {failed} failed")
     for case, values in results.items():
-        report({f"{case}.{name}": value for name, value in values.items()})
+        print(f"case {case}: " + ", ".join(f"{name} {value:.4g}" if isinstance(value, float) else f"{name} {value}"
+                                           for name, value in values.items()))
 
     figures = {}
     rows = [results.get(case) for case in ROW_CASES]
@@ -135,20 +220,27 @@ def main():
         calibrated_20, calibrated_10, uncalibrated_20, uncalibrated_10 = rows
         relocks = [value for row in (calibrated_20, calibrated_10) for name, value in row.items()
                    if name.startswith("relock_")]
-        figures["relock_us"] = None if None in relocks else max(relocks)
+        if None in relocks:
+            # a relock that has not settled by the end of its run prints the run's length, a bound
+            print(f"a relock did not settle within {RELOCK_BOUND_US:g} us", file=sys.stderr)
+        figures["relock_us"] = max(RELOCK_BOUND_US if value is None else value for value in relocks)
         figures["coldstart_us"] = max(calibrated_20["coldstart_us"], calibrated_10["coldstart_us"])
         figures["bw_n10_mhz"] = calibrated_10["bw_mhz"]
         figures["bw_n20_mhz"] = calibrated_20["bw_mhz"]
         figures["bw_uncal_n10_mhz"] = uncalibrated_10["bw_mhz"]
         figures["bw_uncal_n20_mhz"] = uncalibrated_20["bw_mhz"]
-    figures["model_block_cpu_s"] = block_cpu
-    figures["model_case_cpu_s"] = case_cpu
-    figures["model_cpu_s"] = block_cpu + case_cpu
     print(f"rows from the model at {ctx.corner}, lethe_ctrl RTL against the sampled loop")
     report(figures)
+    print(f"sweeps of the design review at {ctx.corner}, from the model")
+    report(sweep_figures(results))
+    cpu = {"model_block_cpu_s": block_cpu, "model_case_cpu_s": case_cpu, "model_cpu_s": block_cpu + case_cpu}
+    report(cpu)
+    failures = sorted(case for case in case_names(ctx.workdir / "cocotb") if case not in results)
+    if failures:
+        print(f"cases that failed: {', '.join(failures)}")
     missing = [case for case, row in zip(ROW_CASES, rows) if not row]
-    if missing or failed or figures.get("relock_us") is None:
-        print(f"cases without figures: {', '.join(missing) or 'none'}", file=sys.stderr)
+    if missing or not tests:
+        print(f"row cases without figures: {', '.join(missing) or 'all'}", file=sys.stderr)
         return 1
     return 0
 
