@@ -629,10 +629,20 @@ class LoopParameters:
 
 
 class SampledLoop:
-    """The loop from a given state: both capacitor voltages, the phase of the feedback and the preset's release."""
+    """The loop from a given state: both capacitor voltages, the phase of the feedback and the preset's release.
 
-    def __init__(self, params):
-        self.p = params
+    params is either LoopParameters (one linear band, one pump current) or ModelParameters with the
+    logic's setting in controls (n, band, code and range).
+    """
+
+    def __init__(self, params, controls=None):
+        if isinstance(params, ModelParameters):
+            if controls is None:
+                raise ValueError("the measured model needs the logic's setting")
+            self.model, self.setting = params, controls
+        else:
+            self.model = params.model()
+            self.setting = Controls(n=params.n, band=0, code=1, range=1)
 
     def run(self, t_stop, first_ref, first_fb, v1, v2, release=None):
         """Edges of the reference and of the feedback from time 0 to t_stop.
@@ -640,22 +650,25 @@ class SampledLoop:
         first_fb places the oscillator phase so that, with no pump current, the first feedback edge
         would fall there. With release given, the preset holds the filter until that time.
         """
-        p = self.p
-        f_start = p.f0 + p.kvco * (v2 - p.v0)
-        if f_start <= 0:
+        p, c = self.model, self.setting
+        f_start = p.bands[c.band].frequency(v2)
+        if p.bands[c.band].raw(v2) <= 0:
             raise ValueError("the preset control voltage stops the oscillator")
         held = release is not None and release > 0
-        controls = Controls(n=p.n, band=0, code=1, range=1, preset=int(held), count_en=0)
-        phase = p.n - f_start * (first_fb - p.divider_delay)
-        loop = Loop(p.model(), v1=v1, v2=v2, phase=phase, controls=controls, record=True)
-        loop.fb_target = float(p.n)
+
+        def controls(preset):
+            return Controls(en=1, n=c.n, band=c.band, code=c.code, range=c.range, preset=preset, count_en=0)
+
+        phase = c.n - f_start * (first_fb - p.divider_delay)
+        loop = Loop(p, v1=v1, v2=v2, phase=phase, controls=controls(int(held)), record=True)
+        loop.fb_target = float(c.n)
         loop.next_ref = first_ref
         period = 1 / p.f_ref
         while True:
             boundary = min(loop.next_ref, t_stop)
             if loop.c.preset and release < boundary:
                 loop.advance_to(release)
-                loop.c = Controls(n=p.n, band=0, code=1, range=1, preset=0, count_en=0)
+                loop.c = controls(0)
                 continue
             loop.advance_to(boundary)
             if boundary >= t_stop:

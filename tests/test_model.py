@@ -284,3 +284,16 @@ def test_bandwidth_of_the_sampled_loop_matches_the_linear_loop():
     # sampling at twenty times the bandwidth and the pump's pulses move it by a few percent
     assert sampled == pytest.approx(expected, rel=0.05)
     assert 2.0e6 < sampled < 4.5e6
+
+
+def test_sampled_loop_runs_the_measured_model_from_a_state():
+    params = plan_model()
+    setting = Controls(n=20, band=2, code=32, range=1)
+    volts = params.bands[2].voltage(1e9)
+    ref, fb, state = SampledLoop(params, setting).run(3e-6, 10e-9, 10e-9 + 1e-9, volts, volts)
+    errors = measure.phase_errors(ref, fb)[1]
+    assert errors[0] == pytest.approx(1e-9, rel=0.01)
+    assert np.max(np.abs(errors[-16:] - np.mean(errors[-16:]))) < 1e-12
+    assert state[1] == pytest.approx(volts, abs=2e-3)
+    with pytest.raises(ValueError):
+        SampledLoop(params)
