@@ -72,6 +72,27 @@ Slow bias start-up from zero
 Operating point with d_cosim and an initial condition
    ngspice 45 crashes in the operating point of a deck that holds d_cosim together with an .ic or .nodeset. The behavioural settling run therefore starts with no initial condition, and the logic's reset holds the filter at its preset for 30 reference cycles before CTRL is written.
 
+Model
+-----
+
+Calibration window taken for the final lock
+   The first rule for a finished cold start was a lock held for 110 reference cycles with no count restart. A calibration's first window runs 256 cycles in lock with no restart, so after a band search the rule fired inside the new calibration, and the bandwidth record that followed saw N step. A count restart within lock now marks a calibration, and a lock counts as final only when none has occurred since it was taken.
+
+Case filter that matched by suffix
+   cocotb's runner turns each case name into a pattern that also matches longer names ending with it, so calibrated_n20 also ran uncalibrated_n20. The harness passes a filter of exact names.
+
+Tuning read before the ring had settled
+   The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
+
+Bandwidth at N = 10 below its row at tt (open)
+   At the lock point of N = 10 (band 7, 0.71 V) the first-cut pump gives 13.1 uA down against 17.0 uA up at code 23, range 0. The loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step up of N runs on the up current. The linear loop gives 2.07 MHz with the down current and 2.63 MHz with the up one, and the model bench measured 2.06 MHz. The same mismatch puts N = 15 at 1.86 MHz. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and bandwidth_n10 stays pending until the redesigned pump is measured.
+
+Calibration at a bend of the tuning curve (open)
+   The first-cut ring's bands tune slowly below about 0.6 V and fast above it. At N = 16 in band 0 the loop locks at 0.70 V with 879 MHz/V, but the calibration's step down to N = 15 moves it to 0.63 V and 589 MHz/V, so the calibration raises the current for a gain that N = 16 does not have, and the bandwidth ends at 3.11 MHz. The factor N / (N + s) cannot correct a gain that changes within the step. The redesigned ring, with each band's gain held within its tuning range, is the fix.
+
+Slow relock at the bottom of a band (open)
+   A write from N = 11 to N = 10 at tt stays in band 5 and locks at 0.57 V, where that band tunes at 248 MHz/V and the pump sinks 10.5 uA, so the loop's bandwidth there is about 0.8 MHz and the relock takes 5.3 us against the 3 us of the relock row. The row's own relocks (20 to 18 and 10 to 11) take 1.6 us at most. The fix is the same as above: the ring's gain held within each band, and the pump's down current held at the bottom of the window.
+
 Benches
 -------
 

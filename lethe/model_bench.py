@@ -155,6 +155,12 @@ def sweep_figures(results):
     figures["bw_cross_n10_mhz"] = results.get("cross_n20_to_n10", {}).get("bw_mhz")
     figures["bw_cross_n20_mhz"] = results.get("cross_n10_to_n20", {}).get("bw_mhz")
 
+    # control voltage in lock against the window, over every case
+    volts = [values["vctrl_lock"] for values in results.values() if "vctrl_lock" in values]
+    figures["vctrl_lock_min_v"] = min(volts) if volts else None
+    figures["vctrl_lock_max_v"] = max(volts) if volts else None
+    figures["locks_outside_window"] = sum(values.get("outside_window", 0) for values in results.values())
+
     # relock to the farthest in-band n, where the lock point nears a band's edge (DR25)
     relocks = {f"{case}.{name}": value for case, values in pick("d_error_").items()
                for name, value in values.items() if name.startswith("relock_")}

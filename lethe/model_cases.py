@@ -20,6 +20,7 @@ QUIET_CYCLES = 110
 RELOCK_CYCLES = 300
 RELOCK_PPM = 100
 RAMP_LIMIT = 2500
+CONTROL_WINDOW = (0.35, 1.30)
 
 # reference phase modulation for the bandwidth: tones on a 0.1 MHz grid, a 10 us record
 TONES = np.array([0.2, 0.5, 1.0, 1.5, 1.8, 2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2, 3.4, 3.7, 4.0, 4.5, 5.0,
@@ -109,6 +110,12 @@ async def cold_start(dut, n, calibrate=True, seed=1, params=None):
     return harness, activity, None if locked is None else locked - start
 
 
+def lock_voltage(harness):
+    """The control voltage now, and whether it lies outside the control window."""
+    volts = harness.records[-1].vctrl
+    return {"vctrl_lock": volts, "outside_window": int(not CONTROL_WINDOW[0] <= volts <= CONTROL_WINDOW[1])}
+
+
 async def setting(harness):
     code = await harness.read(CODE)
     status = await harness.read(STATUS)
@@ -191,6 +198,7 @@ async def row_case(dut, n, relock_to):
     harness, activity, elapsed = await cold_start(dut, n)
     assert elapsed is not None, f"no calibrated lock at N = {n}"
     figures = {"n": n, "coldstart_us": elapsed * 1e6}
+    figures.update(lock_voltage(harness))
     figures.update(await setting(harness))
     figures["bw_mhz"] = (await bandwidth(harness, activity))[0] / 1e6
     for new_n in (relock_to, n):
@@ -212,6 +220,7 @@ async def uncalibrated_case(dut, n):
     harness, activity, elapsed = await cold_start(dut, n, calibrate=False)
     assert elapsed is not None, f"no lock at N = {n}"
     figures = {"n": n, "lock_us": elapsed * 1e6}
+    figures.update(lock_voltage(harness))
     figures.update(await setting(harness))
     figures["bw_mhz"] = (await bandwidth(harness, activity))[0] / 1e6
     save_result(f"uncalibrated_n{n}", figures)
@@ -309,6 +318,7 @@ async def calibrated_bandwidth(dut, name, n, params=None, seed=1):
     harness, activity, elapsed = await cold_start(dut, n, params=params, seed=seed)
     assert elapsed is not None, f"no calibrated lock at N = {n}"
     figures = {"n": n, "coldstart_us": elapsed * 1e6}
+    figures.update(lock_voltage(harness))
     figures.update(await setting(harness))
     figures["bw_mhz"] = (await bandwidth(harness, activity))[0] / 1e6
     save_result(name, figures)
@@ -329,6 +339,7 @@ async def d_error(dut, name, n, lock_phase, relock_span):
     harness, activity, elapsed = await cold_start(dut, n, params=params)
     assert elapsed is not None, f"no calibrated lock at N = {n}"
     figures = {"n": n, "lock_phase": lock_phase}
+    figures.update(lock_voltage(harness))
     figures.update(await setting(harness))
     d_samples, d_exact = calibration_d(harness.records, n)
     figures.update({"d_samples": d_samples, "d_exact": d_exact, "d_error_pct": 100 * (figures["cal_d"] / d_exact - 1),
@@ -337,6 +348,7 @@ async def d_error(dut, name, n, lock_phase, relock_span):
         for new_n in sorted({max(n - n // 10, 10), min(n + n // 10, 20)} - {n}):
             figures[f"relock_{new_n}_us"] = microseconds(await relock(harness, activity, new_n))
             figures[f"vctrl_{new_n}"] = harness.records[-1].vctrl
+            figures["outside_window"] |= lock_voltage(harness)["outside_window"]
             figures[f"relock_back_{new_n}_us"] = microseconds(await relock(harness, activity, n))
     save_result(name, figures)
 
@@ -372,6 +384,7 @@ async def cross(dut, name, first_n, n):
     locked = await settle(harness, activity, n, COLD_START_LIMIT)
     assert locked is not None, f"no calibrated lock after the write of N = {n}"
     figures = {"n": n, "from_n": first_n, "relock_us": (locked - start) * 1e6}
+    figures.update(lock_voltage(harness))
     figures.update(await setting(harness))
     figures["bw_mhz"] = (await bandwidth(harness, activity))[0] / 1e6
     save_result(name, figures)

@@ -1,0 +1,140 @@
+Sampled loop model
+==================
+
+The model (``lethe/model.py``) advances the charge-pump loop event by event, one reference cycle at a time, with every block taken from simulations of that block at the same corner. lethe_ctrl runs in Icarus under cocotb and is closed around it (``lethe/harness.py``), so that the cold-start, relock and bandwidth figures are those of the logic itself. The model bench (``python3 -m lethe model``) makes the block runs, builds the model, runs the cases and prints the model rows of the specification together with the sweeps that the design review asked for.
+
+Equations
+---------
+
+Detector and pump
+   A reference edge sets up and a feedback edge sets dn. Once both are set they clear together after the reset pulse t_r. While up is set the pump sources I_up into C2, while dn is set it sinks I_dn, and at each reset the static charge Q_0 is added to C2. The currents are
+
+   I_up = i_up code g_up(code) r_up(range) h_up(v2), and likewise for I_dn,
+
+   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives.
+
+Filter
+   C1 sits behind R and C2 holds the control voltage v2. Between events the pump current is constant, and the state (v1, v2) follows the exact solution of
+
+   C1 dv1/dt = (v2 - v1) / R and C2 dv2/dt = I - (v2 - v1) / R,
+
+   solved once per mode through the eigenvectors of the system. With the preset on, each capacitor is tied through r_switch to a node that r_source pulls to v_preset.
+
+Oscillator and divider
+   The frequency of the selected band is a monotone cubic through the measured points of that band (five control voltages from 0.35 to 1.30 V), straight beyond them, and never below 5 % of the slowest point. The phase in VCO cycles is the integral of that frequency along v2(t), taken by five-point Gauss-Legendre quadrature on pieces of at most 20 mV. A feedback edge leaves the divider one divider delay after the phase reaches the next multiple of N, and a change of N takes effect from the next count.
+
+Count capture
+   The strobe of reference edge k falls at the edge plus the strobe delay plus the dither delay of the code that the logic held across the edge. At the strobe the phase is read with the phase wander added. The fine state comes from the band's measured fine thresholds (the fractions of a period at which ph1 falls, ph2 rises, ph0 falls, ph1 rises and ph2 falls after a rising ph0). The rising copy holds the count after the next rising ph0 edge, the falling copy the count after the next falling edge plus one, and each may read the neighbouring count within a twelfth of a period of its own edge (uniform, seeded). A copy taken in Johnson state 0 holds the Gray count of the previous block, because the Gray counter moves after the prescaler wraps, and the late copy holds the Gray count of the rising copy four periods on. The word is laid out as the sample bus, sample[33:0].
+
+Phase wander
+   The wander added to the samples is a first-order autoregressive sequence with a 2.5 MHz corner and 12 ps rms, the jitter row's limit, from a seeded generator. It enters the samples only, never the loop's own edges.
+
+Start-up and count control
+   The oscillator and the pump run from the bias start-up time after en rises. count_rst holds the count at zero, and a count gated off by count_en keeps its value for 200 ns, after which the Johnson counter's dynamic nodes have leaked and the words it gives are invalid.
+
+The model is started from a given state by ``SampledLoop(params, setting).run(t_stop, first_ref, first_fb, v1, v2, release)``: both capacitor voltages, the feedback phase (through the time of its first edge), and the preset's release. With ``LoopParameters`` it runs one linear band and one pump current, as the loop bench uses it.
+
+Parameters from the block runs
+------------------------------
+
+Every block run is made by the bench at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in ``lethe/blocks.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 36
+
+   * - Parameter
+     - Run
+     - Measured
+   * - tuning of each band, fine thresholds, divider delay
+     - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; vctrl held on a staircase of 0.35, 0.6, 0.83, 1.05 and 1.30 V, starting from the operating point at 0.35 V; one run per band, 50 time steps per period of the band's top frequency
+     - frequency on each step after 8 ns of settling, the phase edges at 0.83 V, ph0 to fb delay; the largest drift of the period within a step is printed as tuning_drift_max_pct
+   * - I_up, I_dn, Q_0, t_r
+     - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, and code 32 at 0.35 and 1.30 V
+     - charge per cycle into the filter against the offset: slopes on each sign, charge at zero offset, width of the later detector output
+   * - R, C1, C2, v_preset, r_source, r_switch
+     - the filter in place, AC at vctrl with the preset off and on, operating point with it on
+     - fit of the impedance
+   * - bias start-up
+     - bias with the ring, pump and corrector idle on its outputs, en stepped
+     - time until the ring's and the pump's bias voltages stay within 2 mV of their end values
+   * - strobe and dither delays
+     - the capture with the bias, the reference through a kit clock buffer and the 16 dither codes in turn, each held across its edge
+     - reference edge to the rising strobe for every code
+
+Harness
+-------
+
+The harness drives ref_clk at 50 MHz. At every rising edge it reads the logic's outputs (en, n, band, code, range, preset, count_en, count_rst, dither), advances the model one reference period with them, and 1 ns later drives the word and take of that cycle, which the logic registers at the next edge. ``run_cases`` builds the RTL, writes the model's parameters for the cases and returns their figures, and ``python3 -m lethe.harness MODULE [CASE ...]`` runs cases against the plan's loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Use
+   * - ``Harness(dut, params=None, seed=1)``
+     - the model from params, or from the file in LETHE_MODEL
+   * - ``await start()``, ``await reset(cycles=4)``
+     - start the clock and the model with rst_n low, then hold reset with the model at power-up
+   * - ``await write(address, value)``, ``await read(address)``, ``await status()``
+     - register port, one access per two reference cycles
+   * - ``await run(cycles)``, ``await wait_for(condition, limit)``
+     - advance, or advance until condition(harness) holds
+   * - ``output(name)``, ``time()``, ``frequency()``, ``cycle_frequency()``, ``phase_error()``
+     - a logic output (unknown values raise), model time, oscillator frequency now and over the last cycle, last fb - ref
+   * - ``modulate(offset)``
+     - move reference edge k by offset(k) seconds
+   * - ``monitors``, ``keep_records``, ``records``
+     - callbacks per cycle and the record of each cycle (time, setting, word, vctrl, mean frequency, phase, feedback edges, count)
+
+Model bench
+-----------
+
+The rows come from four cases: a calibrated cold start at N = 20 and at N = 10, and a cold start without calibration at each, which keeps the reset setting (code 32, range 1).
+
+Cold start
+   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set. A calibration restarts the count within lock, 100 cycles after lock, and steps N, so no calibration can hide in that rule.
+
+Relock
+   After each calibrated cold start, N is written to the in-band value 10 % away (20 to 18, 10 to 11) and back. The relock time runs from the reference edge at which the logic applies the new N until the oscillator's mean frequency over each reference cycle stays within 100 ppm of N times 50 MHz. relock_us is the worst of the four.
+
+Bandwidth
+   The reference edges are moved by 21 tones of 4 ps each, from 0.2 to 10 MHz on a 0.1 MHz grid, with phases spread to keep the peak low. After 150 cycles of settling, 500 cycles of the feedback edges are fitted by least squares against the tones, and the -3 dB point of the gain from reference phase to feedback phase is interpolated in log frequency and dB, against the in-band gain of 1.
+
+Sweeps
+   Each sweep prints its figures beside the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Case
+     - Figures
+   * - DR2
+     - strobe and dither delays scaled by 0.7 and 1.4, calibrated at N = 10 and 20
+     - bw_strobe_0.7_n10_mhz and the like
+   * - DR3
+     - calibration at every N from 10 to 20, with the strobe at the measured delay and a twelfth of a VCO period later; D from the logic against D from the same windows with the model's count free of rounding, dither and wander (the logic's sums are rebuilt from the record, and d_rebuild_mismatch checks them against CAL_D)
+     - d_error_max_pct, d_error_rms_pct
+   * - DR4
+     - calibrated bandwidth at N = 10 and 20 for six seeds of wander and capture seam
+     - bw_seed_min, bw_seed_max, bw_seed_sigma for each N
+   * - DR6, DR8
+     - calibrated bandwidth at N = 10, 15, 16 and 20, with the applied code and range of every calibration
+     - bw_cal_nN_mhz, code_nN, range_nN, code_min, code_max
+   * - DR10
+     - N ramped from 10 to 20 and back in single steps, each write waited on until the loop settles
+     - ramp_failures, ramp_worst_us, ramp_lol
+   * - DR13
+     - calibrated at one end of the range, then N written to the other end
+     - bw_cross_n10_mhz, bw_cross_n20_mhz
+   * - DR25
+     - after each calibration of DR3, relock to the farthest in-band N below and above, and back
+     - relock_edge_worst_us, relock_edge_unsettled
+
+Results
+-------
+
+RESULTS_PLACEHOLDER
