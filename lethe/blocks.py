@@ -416,8 +416,8 @@ TUNING_RING_START = 6e-9
 TUNING_HOLD = 15e-9
 TUNING_SETTLE = 8e-9
 # steps a period on the staircase, and the step of the first band before its frequency is known
-STEPS_PER_PERIOD = 50
-FIRST_BAND_STEP = 12e-12
+STEPS_PER_PERIOD = 40
+FIRST_BAND_STEP = 15e-12
 
 
 def tuning_steps():
