@@ -103,6 +103,29 @@ def model_parameters(ctx, capture_from=None):
     return params, figures, cpu
 
 
+def row_figures(results):
+    """The rows from the four row cases, the worst of both calibrated cases where one is picked.
+
+    Returns (figures, rows), rows holding None for a case without figures.
+    """
+    figures = {}
+    rows = [results.get(case) for case in ROW_CASES]
+    if all(rows):
+        calibrated_20, calibrated_10, uncalibrated_20, uncalibrated_10 = rows
+        relocks = [value for row in (calibrated_20, calibrated_10) for name, value in row.items()
+                   if name.startswith("relock_")]
+        if None in relocks:
+            # a relock that has not settled by the end of its run prints the run's length, a bound
+            print(f"a relock did not settle within {RELOCK_BOUND_US:g} us", file=sys.stderr)
+        figures["relock_us"] = max(RELOCK_BOUND_US if value is None else value for value in relocks)
+        figures["coldstart_us"] = max(calibrated_20["coldstart_us"], calibrated_10["coldstart_us"])
+        figures["bw_n10_mhz"] = calibrated_10["bw_mhz"]
+        figures["bw_n20_mhz"] = calibrated_20["bw_mhz"]
+        figures["bw_uncal_n10_mhz"] = uncalibrated_10["bw_mhz"]
+        figures["bw_uncal_n20_mhz"] = uncalibrated_20["bw_mhz"]
+    return figures, rows
+
+
 def sweep_figures(results):
     """The review's sweeps, summarised; a sweep whose cases failed prints nan."""
     figures = {}
@@ -220,21 +243,7 @@ def main():
         print(f"case {case}: " + ", ".join(f"{name} {value:.4g}" if isinstance(value, float) else f"{name} {value}"
                                            for name, value in values.items()))
 
-    figures = {}
-    rows = [results.get(case) for case in ROW_CASES]
-    if all(rows):
-        calibrated_20, calibrated_10, uncalibrated_20, uncalibrated_10 = rows
-        relocks = [value for row in (calibrated_20, calibrated_10) for name, value in row.items()
-                   if name.startswith("relock_")]
-        if None in relocks:
-            # a relock that has not settled by the end of its run prints the run's length, a bound
-            print(f"a relock did not settle within {RELOCK_BOUND_US:g} us", file=sys.stderr)
-        figures["relock_us"] = max(RELOCK_BOUND_US if value is None else value for value in relocks)
-        figures["coldstart_us"] = max(calibrated_20["coldstart_us"], calibrated_10["coldstart_us"])
-        figures["bw_n10_mhz"] = calibrated_10["bw_mhz"]
-        figures["bw_n20_mhz"] = calibrated_20["bw_mhz"]
-        figures["bw_uncal_n10_mhz"] = uncalibrated_10["bw_mhz"]
-        figures["bw_uncal_n20_mhz"] = uncalibrated_20["bw_mhz"]
+    figures, rows = row_figures(results)
     print(f"rows from the model at {ctx.corner}, lethe_ctrl RTL against the sampled loop")
     report(figures)
     print(f"sweeps of the design review at {ctx.corner}, from the model")
