@@ -52,17 +52,18 @@ def model_parameters(ctx, capture_from=None):
 
     capture_from, a model file of another run, gives the strobe delays instead of the capture's own run.
     """
-    bands, band_cpu = blocks.fit_bands(ctx)
-    points, pump_cpu = blocks.fit_pump_table(ctx)
-    lpf, filter_cpu = blocks.fit_filter(ctx, blocks.PRESET_VOLTS)
-    r_source, r_switch, preset_cpu = blocks.fit_preset(ctx, lpf)
-    bias_start, bias_cpu = blocks.fit_bias(ctx)
+    # the capture first, as the block that has failed to simulate at a corner
     if capture_from:
         capture = ModelParameters.from_dict(json.loads(open(capture_from).read())).capture
         delays = [capture.strobe_delay + delay for delay in capture.dither_delays]
         dither_cpu = 0.0
     else:
         delays, dither_cpu = blocks.fit_dither(ctx)
+    bands, band_cpu = blocks.fit_bands(ctx)
+    points, pump_cpu = blocks.fit_pump_table(ctx)
+    lpf, filter_cpu = blocks.fit_filter(ctx, blocks.PRESET_VOLTS)
+    r_source, r_switch, preset_cpu = blocks.fit_preset(ctx, lpf)
+    bias_start, bias_cpu = blocks.fit_bias(ctx)
 
     divider_delays = [delay for band in bands for delay in band.divider_delays]
     if not divider_delays:
