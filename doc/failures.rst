@@ -105,14 +105,11 @@ Case filter that matched by suffix
 Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
-Bandwidth at N = 10 below its row at tt (open)
-   At the lock point of N = 10 (band 7, 0.71 V) the first-cut pump gives 13.1 uA down against 17.0 uA up at code 23, range 0. The loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step up of N runs on the up current. The linear loop gives 2.07 MHz with the down current and 2.63 MHz with the up one, and the model bench measured 2.06 MHz. The same mismatch puts N = 15 at 1.86 MHz. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and bandwidth_n10 stays pending until the redesigned pump is measured.
+Bandwidth at N = 10 below its row (open)
+   In ``signoff sim signoff/lethe.toml model --corner tt`` the loop at N = 10 locks in band 7 at 0.69 V, where the first-cut pump gives 14.1 uA down against 18.5 uA up at code 25, range 0. The loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step up of N runs on the up current. The linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model bench measured 1.85 MHz. In the bench's own run at ff_cold (``python3 -m lethe model`` with SIGNOFF_CORNER=ff_cold) N = 10 locks at 0.47 V, with 12.4 uA down against 26.4 uA up and a gain of 339 MHz/V, and the bandwidth is 1.09 MHz. The fix belongs to the pump (up and down within 5 % over the window in both ranges) and to the ring (the lock points of N = 10 away from the bottom of the window), and bandwidth_n10 stays open until they are measured.
 
-Calibration at a bend of the tuning curve (open)
-   The first-cut ring's bands tune slowly below about 0.6 V and fast above it. At N = 16 in band 0 the loop locks at 0.70 V with 879 MHz/V, but the calibration's step down to N = 15 moves it to 0.63 V and 589 MHz/V, so the calibration raises the current for a gain that N = 16 does not have, and the bandwidth ends at 3.11 MHz. The factor N / (N + s) cannot correct a gain that changes within the step. The redesigned ring, with each band's gain held within its tuning range, is the fix.
-
-Slow relock at the bottom of a band (open)
-   A write from N = 11 to N = 10 at tt stays in band 5 and locks at 0.57 V, where that band tunes at 248 MHz/V and the pump sinks 10.5 uA, so the loop's bandwidth there is about 0.8 MHz and the relock takes 5.3 us against the 3 us of the relock row. The row's own relocks (20 to 18 and 10 to 11) take 1.6 us at most. The fix is the same as above: the ring's gain held within each band, and the pump's down current held at the bottom of the window.
+Slow relock at the bottom of the window (open)
+   In the same ff_cold run the relock back from N = 11 to N = 10 takes 3.7 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 5.5 us. Both end in band 7 at 0.46 V, where the band tunes at about 340 MHz/V and the pump sinks 12.4 uA, so the loop's bandwidth there is about 1.1 MHz. The fix is the same as above.
 
 Benches
 -------

@@ -137,4 +137,75 @@ Sweeps
 Results
 -------
 
-RESULTS_PLACEHOLDER
+The figures below are from the first-cut schematics with estimated wire loads (the capture with 1,046 devices, the first-cut ring and pump), and from the logic as merged into the model's branch. tt and ss_hot are ``signoff sim signoff/lethe.toml model --corner tt`` and ``--corner ss_hot``, ff_cold is FF_COLD_RUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - relock_us (at most 3)
+     - 1.81
+     - 2.17
+     - FF_RELOCK
+   * - coldstart_us (at most 50)
+     - 25.9
+     - 43.6
+     - FF_COLD
+   * - bw_n10_mhz (2.125 to 2.875)
+     - 1.85, missed
+     - 2.83
+     - FF_BW10
+   * - bw_n20_mhz (2.125 to 2.875)
+     - 2.53
+     - 2.24
+     - FF_BW20
+   * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
+     - 4.86, 3.72
+     - 4.52, 2.24
+     - FF_UNCAL
+   * - applied code and range, N = 10, 15, 16, 20
+     - 25, 36, 35, 43, all range 0
+     - 38, 44, 42 range 0; 32 range 1
+     - FF_CODES
+   * - bandwidth with strobe delays x 0.7 and x 1.4, N = 10 / N = 20 (DR2)
+     - 1.85, 1.78 / 2.47, 2.53
+     - 2.97, 2.76 / 2.24, 2.24
+     - FF_STROBE
+   * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
+     - -7.9 %, 3.5 %
+     - +3.5 %, 1.7 %
+     - FF_DERR
+   * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
+     - 1.85 to 2.00, 2.9 % / 2.19 to 2.53, 5.1 %
+     - 2.69 to 2.90, 2.4 % / 2.24 to 2.49, 4.4 %
+     - FF_SEEDS
+   * - bandwidth at N = 15 and 16 (DR6)
+     - 2.32, 2.22
+     - 2.69, 2.63
+     - FF_N1516
+   * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
+     - 0, 39.7 us
+     - 0, 41.5 us
+     - FF_RAMP
+   * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
+     - 1.78 / 2.53
+     - 2.62 / 2.30
+     - FF_CROSS
+   * - slowest of 40 relocks to the farthest in-band N (DR25)
+     - 1.81 us
+     - 2.17 us
+     - FF_EDGE
+   * - lock voltages over every case; locks outside 0.35 to 1.30 V
+     - 0.69 to 0.94 V; none
+     - 0.77 to 1.32 V; 13
+     - FF_VOLTS
+   * - CPU seconds: block runs, cases
+     - 248, 79
+     - 196, 78
+     - FF_CPU
+
+At ss_hot the first-cut ring's band 0 reaches only 992 MHz at 1.30 V, so N = 20 locks at 1.32 V, above the measured curve, and every N = 20 figure there rests on the curve's straight extension and on the pump measured at 1.30 V. The misses at N = 10 and the slow relocks at ff_cold come from the pump's down current at the bottom of the window (Design failures, section Model). The block runs cost 248 s at tt against the 5 minutes of the bench's price, of which the strobe delays of the 1,046-device capture take 85 s, and the cases 79 s against 2 minutes.
