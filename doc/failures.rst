@@ -105,11 +105,11 @@ Case filter that matched by suffix
 Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
-Bandwidth at N = 10 below its row (open)
-   In ``signoff sim signoff/lethe.toml model --corner tt`` the loop at N = 10 locks in band 7 at 0.69 V, where the first-cut pump gives 14.1 uA down against 18.5 uA up at code 25, range 0. The loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step up of N runs on the up current. The linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model bench measured 1.85 MHz. In the bench's own run at ff_cold (``python3 -m lethe model`` with SIGNOFF_CORNER=ff_cold) N = 10 locks at 0.47 V, with 12.4 uA down against 26.4 uA up and a gain of 339 MHz/V, and the bandwidth is 1.09 MHz. The fix belongs to the pump (up and down within 5 % over the window in both ranges) and to the ring (the lock points of N = 10 away from the bottom of the window), and bandwidth_n10 stays open until they are measured.
+Bandwidth below its row where the pump's currents part (open)
+   In ``signoff sim signoff/lethe.toml model --corner tt`` the loop at N = 10 locks in band 7 at 0.69 V, where the first-cut pump gives 14.1 uA down against 18.5 uA up at code 25, range 0. The loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step up of N runs on the up current. The linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model bench measured 1.85 MHz. In the same bench at ff_cold N = 10 locks at 0.47 V, with 13.5 uA down against 28.6 uA up and a gain of 339 MHz/V, and reads 1.15 MHz (linear loop 1.16 MHz), and N = 20 locks in band 3 at 0.89 V with 19.7 uA down against 24.8 uA up and reads 2.00 MHz (linear loop 2.00 MHz). The fix belongs to the pump (up and down within 5 % over the window in both ranges) and to the ring (the lock point of N = 10 away from the bottom of the window), and both bandwidth rows stay open until they are measured.
 
 Slow relock at the bottom of the window (open)
-   In the same ff_cold run the relock back from N = 11 to N = 10 takes 3.7 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 5.5 us. Both end in band 7 at 0.46 V, where the band tunes at about 340 MHz/V and the pump sinks 12.4 uA, so the loop's bandwidth there is about 1.1 MHz. The fix is the same as above.
+   In the same run at ff_cold the relock back from N = 11 to N = 10 takes 3.54 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 5.38 us. Both end in band 7 at about 0.46 V, where the band tunes at about 340 MHz/V and the pump sinks 13.5 uA, so the loop's bandwidth there is about 1.2 MHz. The fix is the same as above.
 
 Benches
 -------

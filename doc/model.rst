@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the first-cut schematics with estimated wire loads (the capture with 1,046 devices, the first-cut ring and pump), and from the logic as merged into the model's branch. tt and ss_hot are ``signoff sim signoff/lethe.toml model --corner tt`` and ``--corner ss_hot``, ff_cold is FF_COLD_RUN.
+The figures below are from the first-cut schematics with estimated wire loads (the capture with 1,046 devices, the first-cut ring and pump), and from lethe_ctrl as it stands in this revision. tt is ``signoff sim signoff/lethe.toml model --corner tt``, ss_hot is ``--corner ss_hot``, and ff_cold is ``--corner ff_cold``.
 
 .. list-table::
    :header-rows: 1
@@ -150,62 +150,62 @@ The figures below are from the first-cut schematics with estimated wire loads (t
    * - relock_us (at most 3)
      - 1.81
      - 2.17
-     - FF_RELOCK
+     - 3.54, missed
    * - coldstart_us (at most 50)
      - 25.9
      - 43.6
-     - FF_COLD
+     - 25.4
    * - bw_n10_mhz (2.125 to 2.875)
      - 1.85, missed
      - 2.83
-     - FF_BW10
+     - 1.15, missed
    * - bw_n20_mhz (2.125 to 2.875)
      - 2.53
      - 2.24
-     - FF_BW20
+     - 2.00, missed
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
      - 4.86, 3.72
      - 4.52, 2.24
-     - FF_UNCAL
+     - 1.83, 3.97
    * - applied code and range, N = 10, 15, 16, 20
      - 25, 36, 35, 43, all range 0
      - 38, 44, 42 range 0; 32 range 1
-     - FF_CODES
+     - 39, 28, 36, 35, all range 0
    * - bandwidth with strobe delays x 0.7 and x 1.4, N = 10 / N = 20 (DR2)
      - 1.85, 1.78 / 2.47, 2.53
      - 2.97, 2.76 / 2.24, 2.24
-     - FF_STROBE
+     - 1.09, 1.11 / 1.90, 1.74
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
      - -7.9 %, 3.5 %
      - +3.5 %, 1.7 %
-     - FF_DERR
+     - +13.8 %, 5.3 %
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
      - 1.85 to 2.00, 2.9 % / 2.19 to 2.53, 5.1 %
      - 2.69 to 2.90, 2.4 % / 2.24 to 2.49, 4.4 %
-     - FF_SEEDS
+     - 1.02 to 1.15, 4.8 % / 1.95 to 2.44, 8.3 %
    * - bandwidth at N = 15 and 16 (DR6)
      - 2.32, 2.22
      - 2.69, 2.63
-     - FF_N1516
+     - 1.77, 2.18
    * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
      - 0, 39.7 us
      - 0, 41.5 us
-     - FF_RAMP
+     - 0, 26.5 us
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
      - 1.78 / 2.53
      - 2.62 / 2.30
-     - FF_CROSS
+     - 1.15 / 1.90
    * - slowest of 40 relocks to the farthest in-band N (DR25)
      - 1.81 us
      - 2.17 us
-     - FF_EDGE
+     - 5.38 us
    * - lock voltages over every case; locks outside 0.35 to 1.30 V
      - 0.69 to 0.94 V; none
      - 0.77 to 1.32 V; 13
-     - FF_VOLTS
+     - 0.46 to 0.97 V; none
    * - CPU seconds: block runs, cases
      - 248, 79
      - 196, 78
-     - FF_CPU
+     - 277, 58
 
-At ss_hot the first-cut ring's band 0 reaches only 992 MHz at 1.30 V, so N = 20 locks at 1.32 V, above the measured curve, and every N = 20 figure there rests on the curve's straight extension and on the pump measured at 1.30 V. The misses at N = 10 and the slow relocks at ff_cold come from the pump's down current at the bottom of the window (Design failures, section Model). The block runs cost 248 s at tt against the 5 minutes of the bench's price, of which the strobe delays of the 1,046-device capture take 85 s, and the cases 79 s against 2 minutes.
+At ss_hot the first-cut ring's band 0 reaches only 992 MHz at 1.30 V, so N = 20 locks at 1.32 V, above the measured curve, and every N = 20 figure there rests on the curve's straight extension and on the pump measured at 1.30 V. The bandwidth misses and the slow relocks at ff_cold come from the pump's down current, which falls below the up current at the lower lock voltages (Design failures, section Model). The block runs cost 248 s at tt against the 5 minutes of the bench's price, of which the strobe delays of the 1,046-device capture take 85 s, and the cases 79 s against 2 minutes.
