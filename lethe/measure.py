@@ -127,7 +127,7 @@ def freq_error_ppm(vco_edges, f_target_hz, t_start, t_stop):
     return (frequency / f_target_hz - 1.0) * 1e6
 
 
-def _pairs(ref_edges, fb_edges):
+def _nearest(ref_edges, fb_edges):
     ref = _times(ref_edges, "ref_edges", 2)
     fb = _times(fb_edges, "fb_edges")
     half_period = 0.5 * np.median(np.diff(ref))
@@ -136,9 +136,16 @@ def _pairs(ref_edges, fb_edges):
         raise ValueError("no feedback edge lies near the reference edges")
     upper = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
     lower = upper - 1
-    nearest = np.where(fb - ref[lower] <= ref[upper] - fb, lower, upper)
-    if np.any(np.diff(nearest) == 0):
+    return ref, fb, np.where(fb - ref[lower] <= ref[upper] - fb, lower, upper)
+
+
+def _pairs(ref_edges, fb_edges):
+    ref, fb, nearest = _nearest(ref_edges, fb_edges)
+    steps = np.diff(nearest)
+    if np.any(steps == 0):
         raise ValueError("two feedback edges pair with one reference edge (cycle slip)")
+    if np.any(steps > 1):
+        raise ValueError("a reference edge between two feedback edges has none of its own (cycle slip)")
     return ref[nearest], fb
 
 
@@ -146,20 +153,57 @@ def phase_errors(ref_edges, fb_edges):
     """Each feedback edge paired with its nearest reference edge.
 
     Returns (reference edge times, fb - ref in seconds). Feedback edges more than
-    half a reference period outside the reference record are dropped, and a
-    reference edge claimed by two feedback edges raises ValueError.
+    half a reference period outside the reference record are dropped, and a cycle
+    slip (a reference edge claimed by two feedback edges, or by none between two
+    paired ones) raises ValueError.
     """
     ref, fb = _pairs(ref_edges, fb_edges)
     return ref, fb - ref
 
 
+def cycle_slips(ref_edges, fb_edges):
+    """Reference cycles that the feedback gained (positive) or lost over the record.
+
+    Each slip is a place where two feedback edges pair with one reference edge
+    (a gain) or a reference edge has no feedback edge (a loss).
+    """
+    _, _, nearest = _nearest(ref_edges, fb_edges)
+    steps = np.diff(nearest)
+    return int(np.sum(steps == 0) - np.sum(steps[steps > 1] - 1))
+
+
+def unwrapped_phase_errors(ref_edges, fb_edges):
+    """fb - ref with the feedback edges taken in order against the reference edges.
+
+    The first feedback edge pairs with its nearest reference edge and every later
+    one with the reference edge after the previous one, so a cycle slip shows as
+    an error that runs on past half a period instead of a jump. Feedback edges
+    beyond the reference record are dropped. Returns (reference edge times, errors).
+    """
+    ref, fb, nearest = _nearest(ref_edges, fb_edges)
+    index = nearest[0] + np.arange(fb.size)
+    inside = index < ref.size
+    return ref[index[inside]], fb[inside] - ref[index[inside]]
+
+
+def tail_phase_errors(ref_edges, fb_edges, cycles):
+    """Nearest-edge fb - ref of the last cycles feedback edges, which must hold no slip.
+
+    A slip earlier in the record, during acquisition, is allowed.
+    """
+    cycles = _count(cycles, "cycles")
+    ref, fb, nearest = _nearest(ref_edges, fb_edges)
+    if fb.size < cycles:
+        raise ValueError(f"only {fb.size} paired cycles, {cycles} requested")
+    if np.any(np.diff(nearest[-cycles:]) != 1):
+        raise ValueError(f"a cycle slip lies within the last {cycles} cycles")
+    return ref[nearest[-cycles:]], fb[-cycles:] - ref[nearest[-cycles:]]
+
+
 def phase_wander_ps(ref_edges, fb_edges, cycles):
     """Peak-to-peak of fb - ref over the last cycles paired feedback edges, in ps."""
-    cycles = _count(cycles, "cycles")
-    ref, error = phase_errors(ref_edges, fb_edges)
-    if error.size < cycles:
-        raise ValueError(f"only {error.size} paired cycles, {cycles} requested")
-    return float(np.ptp(error[-cycles:]) * 1e12)
+    _, error = tail_phase_errors(ref_edges, fb_edges, cycles)
+    return float(np.ptp(error) * 1e12)
 
 
 def count_error(vco_edges, fb_edges, n, cycles):

@@ -131,6 +131,71 @@ def test_phase_errors_cycle_slip():
         measure.phase_errors(REF, fb)
 
 
+def test_phase_errors_lost_cycle():
+    fb = np.delete(REF + 1e-9, 5)
+    with pytest.raises(ValueError):
+        measure.phase_errors(REF, fb)
+
+
+def drifting(step, count=38, start=3e-9):
+    """Feedback edges that move by step a reference cycle, through a slip."""
+    return REF[0] + start + np.arange(count) * (20e-9 + step)
+
+
+@pytest.mark.parametrize("step, slips", [(-0.5e-9, 1), (0.5e-9, -1), (-1.1e-9, 2), (0.0, 0)])
+def test_cycle_slips_counts_gains_and_losses(step, slips):
+    assert measure.cycle_slips(REF, drifting(step)) == slips
+
+
+@pytest.mark.parametrize("step", [-0.5e-9, 0.5e-9])
+def test_unwrapped_phase_errors_run_through_a_slip(step):
+    fb = drifting(step)
+    ref, error = measure.unwrapped_phase_errors(REF, fb)
+    np.testing.assert_allclose(error, 3e-9 + np.arange(fb.size) * step, atol=1e-18)
+    np.testing.assert_allclose(ref, REF[:fb.size])
+    assert np.max(np.abs(error)) > 10e-9
+
+
+def test_unwrapped_phase_errors_start_at_the_nearest_edge():
+    fb = REF[3:12] - 2e-9
+    ref, error = measure.unwrapped_phase_errors(REF, fb)
+    np.testing.assert_allclose(ref, REF[3:12])
+    np.testing.assert_allclose(error, -2e-9, atol=1e-18)
+    ref, error = measure.unwrapped_phase_errors(REF[:6], REF[2:10] + 1e-9)
+    assert ref.size == 4
+
+
+def test_unwrapped_phase_errors_garbled():
+    with pytest.raises(ValueError):
+        measure.unwrapped_phase_errors(REF, [])
+    with pytest.raises(ValueError):
+        measure.unwrapped_phase_errors(REF[::-1], REF)
+    with pytest.raises(ValueError):
+        measure.cycle_slips(REF, REF[::-1])
+
+
+def test_tail_phase_errors_allow_an_earlier_slip():
+    fb = np.concatenate((drifting(-1e-9, 15, start=3.5e-9), REF[14:] + 30e-12))
+    assert measure.cycle_slips(REF, fb) == 1
+    with pytest.raises(ValueError):
+        measure.phase_errors(REF, fb)
+    ref, error = measure.tail_phase_errors(REF, fb, 16)
+    np.testing.assert_allclose(ref, REF[-16:])
+    np.testing.assert_allclose(error, 30e-12, atol=1e-18)
+    assert measure.phase_wander_ps(REF, fb, 16) == pytest.approx(0.0, abs=1e-6)
+    _, unwrapped = measure.unwrapped_phase_errors(REF, fb)
+    np.testing.assert_allclose(unwrapped[-16:], 30e-12 - 20e-9, atol=1e-18)
+
+
+def test_tail_phase_errors_refuse_a_slip_in_the_window():
+    fb = np.sort(np.concatenate((REF + 30e-12, [REF[-5] + 9e-9])))
+    with pytest.raises(ValueError):
+        measure.tail_phase_errors(REF, fb, 16)
+    with pytest.raises(ValueError):
+        measure.phase_wander_ps(REF, fb, 16)
+    assert measure.phase_wander_ps(REF, fb, 4) == pytest.approx(0.0, abs=1e-6)
+
+
 @pytest.mark.parametrize("offsets, cycles, expected", [
     ([0, 0, 0, 0, 12, 0, -5, 0], 8, 17.0),
     ([0, -5, 0, 12, 0, 0, 0, 0], 8, 17.0),
