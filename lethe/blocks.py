@@ -82,16 +82,27 @@ def bus(prefix, width):
     return " ".join(f"{prefix}{index}" for index in reversed(range(width)))
 
 
-def supplies():
-    return "\n".join([
-        "vsup vdd 0 {vdd}",
-        "vload vdd_load 0 {vdd}",
-        "vgnd vss 0 0",
-        "* clock-tree root on its own supply",
-        "xroot clk_out vss vss vdd_load vdd_load root_out sky130_fd_sc_hd__clkbuf_16",
-        "cwire_out clk_out vss 0.2p",
-        "croot root_out vss 50f",
-    ])
+def supplies(root=True):
+    lines = ["vsup vdd 0 {vdd}", "vload vdd_load 0 {vdd}", "vgnd vss 0 0"]
+    if root:
+        lines += [
+            "* clock-tree root on its own supply",
+            "xroot clk_out vss vss vdd_load vdd_load root_out sky130_fd_sc_hd__clkbuf_16",
+            "cwire_out clk_out vss 0.2p",
+            "croot root_out vss 50f",
+        ]
+    return "\n".join(lines)
+
+
+def bias_loads(ring=True):
+    """The input diodes of the bias consumers that a deck leaves out, sized as in those cells."""
+    lines = [
+        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1",
+        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1",
+    ]
+    if ring:
+        lines.append("xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4")
+    return lines
 
 
 def pll_instance():
@@ -113,9 +124,45 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
             f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=()):
-    return "\n".join(spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
-                                      f"method=trap {options}".rstrip(), commands))
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=(), pauses=(), finish=None):
+    """One transient, stopped at each (condition, commands) of pauses in turn to run those commands.
+
+    A pause lets a stimulus follow the circuit, for example a reference edge placed against a
+    feedback edge already simulated. Each pause writes its time to <wrdata_name>.pause<k>, so that
+    the caller can check that it happened. With finish, an expression of the last pause's vectors,
+    the run ends at that time instead of t_stop.
+    """
+    lines = spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
+                            f"method=trap {options}".rstrip(), commands)
+    if not pauses:
+        return "\n".join(lines)
+    run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    check = next(index for index, line in enumerate(lines) if line.startswith("let stop = 0"))
+    steps = [f"stop when {pauses[0][0]}", lines[run]]
+    for index, (_, actions) in enumerate(pauses):
+        steps += ["let paused = time[length(time) - 1]",
+                  f"echo \"$&paused\" > {ctx.workdir / wrdata_name}.pause{index}",
+                  *actions, "delete all"]
+        if index + 1 < len(pauses):
+            steps += [f"stop when {pauses[index + 1][0]}", "resume"]
+    if finish is None:
+        steps += ["resume", *lines[check:]]
+    else:
+        steps += [f"let finish = {finish}", "set finish_at = \"$&finish\"", "stop when time > $finish_at", "resume",
+                  "let stop = 0", "let stop = time[length(time) - 1]", "if stop < finish",
+                  *lines[check + 3:]]
+    return "\n".join(lines[:run] + steps)
+
+
+def pause_times(ctx, wrdata_name, count):
+    times = []
+    for index in range(count):
+        path = ctx.workdir / f"{wrdata_name}.pause{index}"
+        try:
+            times.append(float(path.read_text().split()[0]))
+        except (OSError, IndexError, ValueError) as error:
+            raise SimulationError(f"pause {index} of {wrdata_name} did not happen") from error
+    return times
 
 
 # oscillator and divider at a held control voltage
@@ -132,6 +179,12 @@ class OscillatorFit:
 
     def frequency(self, volts):
         return float(np.interp(volts, self.volts, self.freqs))
+
+    def scaled(self, ratio, target=F_REF * N_DIV):
+        """The same band with every frequency multiplied by ratio, and its lock voltage and gain moved to match."""
+        freqs = self.freqs * ratio
+        return OscillatorFit(self.band, self.volts.copy(), freqs, self.divider_delay,
+                             float(np.interp(target, freqs, self.volts)), self.kvco * ratio, dict(self.preset_freqs))
 
 
 def oscillator_point(ctx, name, band, volts, n=N_DIV):
@@ -177,23 +230,29 @@ def oscillator_point(ctx, name, band, volts, n=N_DIV):
     return frequency, float(np.mean(fb_edges - clocks)), cpu
 
 
-def fit_oscillator(ctx, target=F_REF * N_DIV, n=N_DIV, coarse=(0.35, 0.9, 1.30), span=0.05, middle=0.9):
-    """Band nearest the target at mid-window, its tuning curve, refined around the lock voltage.
+def choose_band(at_preset, target):
+    """The band search's pick: the band whose frequency at the preset voltage lies nearest the target."""
+    return min(at_preset, key=lambda band: abs(at_preset[band] - target))
 
-    Band 0 is the fastest, so the bands are tried upward until one runs below the target.
+
+def fit_oscillator(ctx, v_preset, target=F_REF * N_DIV, n=N_DIV, span=0.05):
+    """The band that the band search picks, its tuning curve over the window, refined about the lock voltage.
+
+    Band 0 is the fastest, so the bands are tried at the preset voltage upward until one runs below
+    the target.
     """
     cpu = 0.0
-    at_middle = {}
+    at_preset, delays = {}, {}
     for band in range(8):
-        frequency, _, seconds = oscillator_point(ctx, f"fit_band_{band}", band, middle, n)
-        at_middle[band] = frequency
+        frequency, delay, seconds = oscillator_point(ctx, f"fit_band_{band}", band, v_preset, n)
+        at_preset[band], delays[band] = frequency, delay
         cpu += seconds
         if frequency < target:
             break
-    band = min(at_middle, key=lambda candidate: abs(at_middle[candidate] - target))
+    band = choose_band(at_preset, target)
 
-    points = {}
-    for volts in coarse:
+    points = {v_preset: (at_preset[band], delays[band])}
+    for volts in CONTROL_WINDOW:
         frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts:.3f}", band, volts, n)
         points[volts] = (frequency, delay)
         cpu += seconds
@@ -203,18 +262,22 @@ def fit_oscillator(ctx, target=F_REF * N_DIV, n=N_DIV, coarse=(0.35, 0.9, 1.30),
         raise SimulationError(f"band {band} gives {', '.join(f'{f / 1e6:.0f}' for f in freqs)} MHz "
                               f"at {', '.join(f'{v:.2f}' for v in volts)} V, not {target / 1e6:.0f} MHz")
     v_guess = float(np.interp(target, freqs, volts))
-    for volts_local in (v_guess - span, v_guess + span):
+    low, high = v_guess - span, v_guess + span
+    for volts_local in (low, high):
         frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts_local:.3f}", band, volts_local, n)
-        points[volts_local] = (frequency, delay)
         cpu += seconds
+        # the oscillator model needs strictly rising control points
+        for near in [v for v in points if abs(v - volts_local) < 5e-3]:
+            del points[near]
+        points[volts_local] = (frequency, delay)
     volts = np.array(sorted(points))
     freqs = np.array([points[v][0] for v in volts])
-    low, high = v_guess - span, v_guess + span
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError(f"band {band} does not rise monotonically about {v_guess:.3f} V")
     kvco = (points[high][0] - points[low][0]) / (high - low)
     v_lock = low + (target - points[low][0]) / kvco
     delay = float(np.mean([points[low][1], points[high][1]]))
-    return OscillatorFit(band, volts, freqs, delay, float(v_lock), float(kvco), at_middle), cpu
-
+    return OscillatorFit(band, volts, freqs, delay, float(v_lock), float(kvco), at_preset), cpu
 
 
 # pump and detector into the real filter and the oscillator's control input
@@ -259,8 +322,7 @@ def pump_front(ctx, title, code=CODE, pump_range=RANGE):
         "xlpf vdd vss vctrl preset lethe_lpf",
         f"xvco vdd vss vctrl ib_ring ring_en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
         "* the capture's and the corrector's bias inputs, diodes as in those cells",
-        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1",
-        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1",
+        *bias_loads(ring=False),
         "* wire loads as in lethe_pll",
         "cw_ref ref vss 25f",
         "cw_fb fb vss 20f",
@@ -299,7 +361,7 @@ def fit_pump(ctx, v_start, code=CODE, pump_range=RANGE, offsets=PUMP_OFFSETS, le
         edge_train("ref", "ref", ref_edges),
         edge_train("fb", "fb", fb_edges),
         f".ic v(vctrl)={v_start:.4f} v(xlpf.zero)={v_start:.4f}",
-        control_block(ctx, t_stop, 10e-12, ["i(vprobe)", "v(vctrl)"], f"{name}.txt"),
+        control_block(ctx, t_stop, 50e-12, ["i(vprobe)", "v(vctrl)"], f"{name}.txt"),
     ])
     cpu = ngspice(ctx, name, deck)
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["current", "vctrl"])
@@ -394,11 +456,12 @@ class BlockFits:
                 f"pump up {pump.i_up * 1e6:.2f} uA and down {pump.i_dn * 1e6:.2f} uA, "
                 f"{pump.static_charge() * 1e15:+.1f} fC at zero offset, "
                 f"R {lpf.r / 1e3:.2f} kOhm, C1 {lpf.c1 * 1e12:.2f} pF, C2 {lpf.c2 * 1e12:.3f} pF, "
-                f"preset {lpf.v_preset:.3f} V")
+                f"preset {lpf.v_preset:.3f} V; at the preset "
+                + ", ".join(f"band {band} runs {freq / 1e6:.0f} MHz" for band, freq in osc.preset_freqs.items()))
 
 
 def fit_blocks(ctx, target=F_REF * N_DIV, n=N_DIV):
-    oscillator, osc_cpu = fit_oscillator(ctx, target, n)
+    lpf, filter_cpu = fit_filter(ctx)
+    oscillator, osc_cpu = fit_oscillator(ctx, lpf.v_preset, target, n)
     pump, pump_cpu = fit_pump(ctx, oscillator.v_lock)
-    lpf, filter_cpu = fit_filter(ctx, oscillator.v_lock)
     return BlockFits(oscillator, pump, lpf, osc_cpu + pump_cpu + filter_cpu)

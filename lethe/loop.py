@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lethe import blocks, measure
-from lethe.model import LoopParameters, SampledLoop
+from lethe.model import BANDS, LoopParameters, SampledLoop, Tuning
 from lethe.spice import SimulationError
 
 ROOT = blocks.ROOT
@@ -16,13 +17,17 @@ CODE = blocks.CODE
 RANGE = blocks.RANGE
 # CTRL with enable set and preset_time 3, which skips the preset
 CTRL_START = 0xC1
-# the logic's reset holds the filter at its preset, about 3 time constants of the preset switch
-RESET_CYCLES = 30
+# the operating point sees the logic's outputs before its reset has reached them, so the pump
+# starts from code 0, and its sink mirror takes about 2 us to settle on code 32
+RESET_CYCLES = 120
+REF_DELAY = 20e-9
 PHASE_STEP = 1.5e-9
-PHASE_STEP_IN_LOCK = 0.3e-9
+IN_LOCK_LAG = 0.3e-9
 SETTLE_CYCLES = 150
 WINDOW = 16
 COUNT_CYCLES = 10
+# the count needs COUNT_CYCLES + 1 feedback edges, the correction sign half a cycle after the last
+IN_LOCK_CYCLES = COUNT_CYCLES + 1.6
 
 
 # stimulus shared by the closed-loop runs
@@ -32,14 +37,12 @@ def register_writes(band):
 
 
 def release_edge(writes):
-    return RESET_CYCLES + len(writes) + 1
+    """The reference edge at which the preset ends: the edge after CTRL's write restarts, the next one counts."""
+    return RESET_CYCLES + len(writes) + 2
 
 
 def register_stimulus(delay, writes):
-    """rst_n until edge RESET_CYCLES, then write k held across edge RESET_CYCLES + k + 1.
-
-    The preset ends at edge release_edge(writes).
-    """
+    """rst_n until edge RESET_CYCLES, then write k held across edge RESET_CYCLES + k + 1."""
     edges = [delay + (RESET_CYCLES + index + 1) / F_REF for index in range(len(writes))]
 
     def bit_pwl(values):
@@ -66,8 +69,12 @@ LOGIC_DRIVEN = ["dither3", "dither2", "dither1", "dither0", "count_rst", "count_
                 "n4", "n3", "n2", "n1", "n0"]
 
 
+# logic outputs that reach a block of the behavioural loop
+BUFFERED = ["preset", "range", "code5", "code4", "code3", "code2", "code1", "code0"]
+
+
 def logic_block(vcd):
-    """lethe_ctrl's gate-level model in d_cosim; every output reaches its block through a kit buffer."""
+    """lethe_ctrl's gate-level model in d_cosim; every output that reaches a block does so through a kit buffer."""
     vvp = ROOT / "build/rtl/lethe_ctrl_gate_cosim.vvp"
     if not vvp.is_file():
         raise FileNotFoundError(vvp)
@@ -89,23 +96,46 @@ def logic_block(vcd):
         f"+ [{outputs}]",
         "+ lethe_logic",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=30p t_fall=30p",
-        f"aout_bridge [{' '.join(name + '_d' for name in LOGIC_DRIVEN)}]",
-        f"+ [{' '.join(name + '_b' for name in LOGIC_DRIVEN)}] to_analog",
-        "alock_bridge [lock_d] [lock] to_analog",
+        f"aout_bridge [{' '.join(name + '_d' for name in BUFFERED)}]",
+        f"+ [{' '.join(name + '_b' for name in BUFFERED)}] to_analog",
     ]
-    lines += [f"x{name}_drv {name}_b vss vss vdd_load vdd_load {name} sky130_fd_sc_hd__buf_2" for name in LOGIC_DRIVEN]
+    lines += [f"x{name}_drv {name}_b vss vss vdd_load vdd_load {name} sky130_fd_sc_hd__buf_2" for name in BUFFERED]
     return "\n".join(lines)
 
 
 # the two closed loops: all transistors, and behavioural oscillator and dividers
 
-def transistor_deck(ctx, fit, delay, t_stop, name):
-    """Every block on transistors, the codes held by kit gates; the ring is kicked from its operating point."""
+def reference_source(first_edge):
+    """The 50 MHz reference from a kit clock buffer; a pause can move its first edge later."""
+    return "\n".join([
+        f"vref_src ref_src 0 pulse(0 {{vdd}} {first_edge:.6e} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e})",
+        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+    ])
+
+
+def move_reference(vdd, edge):
+    """Control lines that restart the reference source with its next rising edge at the vector edge."""
+    return [f"alter @vref_src[pulse] = [ 0 {vdd:.4f} $&{edge} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e} ]"]
+
+
+def transistor_deck(ctx, fit, t_stop, name):
+    """Every block on transistors, the codes held by kit gates, from the operating point at the lock voltage.
+
+    The reference stays low until the first feedback edge, and its first edge follows that one by
+    IN_LOCK_LAG, so that the loop starts in lock and the detector has seen nothing before.
+    """
+    half = ctx.vdd / 2
+    pauses = [
+        (f"v(fb) < {half:.4f}", []),
+        (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
+                                  f"let edge = fb_first + {IN_LOCK_LAG:.4e}",
+                                  *move_reference(ctx.vdd, "edge")]),
+    ]
     return "\n".join([
         f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
         blocks.supplies(),
-        blocks.reference(delay),
+        reference_source(1.0),
         *blocks.levels("code", CODE, 6), *blocks.levels("band", fit.band, 3),
         *blocks.levels("n", N_DIV, 5), *blocks.levels("dither", 0, 4),
         blocks.level("range", RANGE), blocks.level("preset", 0), blocks.level("count_en", 1),
@@ -115,28 +145,46 @@ def transistor_deck(ctx, fit, delay, t_stop, name):
         "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
         "* where that fails too, a 2 ns transient operating point, not the default 10 us one",
         blocks.control_block(ctx, t_stop, 20e-12,
-                      ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                      f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"]),
+                             ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
+                             f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"],
+                             pauses=pauses, finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}"),
     ])
 
 
-def behavioural_deck(ctx, fit, delay, t_stop, name):
-    """Pump, filter, detector, bias and logic as in the loop; oscillator and divider fitted at this corner."""
+def behavioural_deck(ctx, fit, t_stop, name, error=PHASE_STEP):
+    """Pump, filter, detector, bias and logic as in the loop; oscillator and divider fitted at this corner.
+
+    The run pauses before the edge that ends the preset and moves the reference so that this edge
+    leads the next feedback edge by error. The feedback period is then one reference period, as the
+    preset and the pump hold the loop in lock by then.
+    """
+    writes = register_writes(fit.band)
+    period = 1 / F_REF
+    before = REF_DELAY + (release_edge(writes) - 1) * period
+    t_pause = before + 0.5 * period + 0.5e-9
+    half = ctx.vdd / 2
+    pause = (f"time > {t_pause:.6e}", [
+        f"meas tran fb_last when v(fb)={half:.4f} rise=last",
+        f"meas tran ref_last when v(ref)={half:.4f} rise=last",
+        f"let edge = fb_last + {period:.4e} - {error:.4e} - (ref_last - {before:.6e})",
+        f"if edge < {t_pause + 0.3e-9:.6e}",
+        f"  let edge = edge + {period:.4e}",
+        "end",
+        *move_reference(ctx.vdd, "edge"),
+    ])
     cntl = " ".join(f"{v:.4f}" for v in fit.volts)
     freq = " ".join(f"{f:.6e}" for f in fit.freqs)
     code = " ".join(f"code{index}" for index in reversed(range(6)))
     return "\n".join([
         f"lethe closed loop with behavioural oscillator and divider, {ctx.corner}, N = {N_DIV}",
         ctx.includes(),
-        blocks.supplies(),
-        blocks.reference(delay),
-        *register_stimulus(delay, register_writes(fit.band)),
+        blocks.supplies(root=False),
+        reference_source(REF_DELAY),
+        *register_stimulus(REF_DELAY, writes),
         logic_block(ctx.workdir / f"{name}.vcd"),
         blocks.level("en", 1),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-        "xring_load ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "xcap_load ib_cap ib_cap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "xdcc_load ib_dcc ib_dcc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4",
+        *blocks.bias_loads(),
         "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
         f"xcp vdd vss up upb dn dnb {code} range ib_cp vctrl lethe_cp",
         "xlpf vdd vss vctrl preset lethe_lpf",
@@ -146,6 +194,8 @@ def behavioural_deck(ctx, fit, delay, t_stop, name):
         "cw_up up vss 5f",
         "cw_dn dn vss 5f",
         "cw_vctrl vctrl vss 20f",
+        "cw_ibcp ib_cp vss 10f",
+        "cw_ibring ib_ring vss 10f",
         "* oscillator from the fitted tuning curve",
         f".model oscillator d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0",
         "+ rise_delay=1p fall_delay=1p)",
@@ -159,8 +209,8 @@ def behavioural_deck(ctx, fit, delay, t_stop, name):
         "* no .ic: the logic's reset holds the filter at its preset until CTRL is written, and an .ic",
         "* or .nodeset in a deck with d_cosim crashes ngspice 45 in its operating point",
         blocks.control_block(ctx, t_stop, 100e-12,
-                      ["v(ref)", "v(fb)", "v(ph0)", "i(vsup)", "v(vctrl)", "v(xlpf.zero)"],
-                      f"{name}.txt"),
+                             ["v(ref)", "v(fb)", "v(ph0)", "i(vsup)", "v(vctrl)", "v(xlpf.zero)", "v(preset)"],
+                             f"{name}.txt", pauses=[pause]),
     ])
 
 
@@ -171,35 +221,41 @@ WAVES = ["ref", "fb", "ph0", "supply", "vctrl", "zero"]
 class Run:
     name: str
     wave: dict
-    resume: float
+    step: float
+    release: float
     cpu: float
 
 
-def run_from_start(ctx, fit, build, name, release, error, cycles):
-    """Reference edge `release` lands so that fb - ref = error at its feedback edge.
+def first_edge_after(ctx, wave, node, t_start, edge="rise"):
+    edges = measure.crossings(wave["time"], wave[node], ctx.vdd / 2, edge)
+    edges = edges[edges > t_start]
+    if edges.size == 0:
+        raise SimulationError(f"no {edge} of {node} after {t_start * 1e9:.1f} ns")
+    return float(edges[0])
 
-    Before that edge the loop is open (no reference yet, or the logic's preset), so the feedback edges
-    do not depend on the reference, and a short first run finds them. Release 0 pairs the first reference
-    edge with the first feedback edge, a later release with the nearest one.
-    """
-    probe_delay = 30e-9 if release else 100e-9
-    probe_stop = probe_delay + release / F_REF + 12e-9 if release else 60e-9
-    cpu = blocks.ngspice(ctx, f"{name}_start", build(ctx, fit, probe_delay, probe_stop, f"{name}_start"))
-    start = measure.read_wrdata(ctx.workdir / f"{name}_start.txt", WAVES)
-    fb_edges = measure.crossings(start["time"], start["fb"], ctx.vdd / 2, "rise")
-    if fb_edges.size == 0:
-        raise SimulationError(f"{name}: no feedback edge in the start")
-    if release:
-        target = probe_delay + release / F_REF
-        fb_edge = fb_edges[np.argmin(np.abs(fb_edges - target))]
-    else:
-        fb_edge = fb_edges[0]
-    delay = fb_edge - error - release / F_REF
-    if delay <= 0:
-        raise SimulationError(f"{name}: the first feedback edge at {fb_edge * 1e9:.2f} ns is too early")
-    t_stop = delay + cycles / F_REF
-    cpu += blocks.ngspice(ctx, name, build(ctx, fit, delay, t_stop, name))
-    return Run(name, measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES), delay + release / F_REF, cpu)
+
+def run_settling(ctx, fit, name="loop_behavioural"):
+    """The settling run from the logic's preset; the step is the reference edge that ends the preset."""
+    t_stop = REF_DELAY + (release_edge(register_writes(fit.band)) + SETTLE_CYCLES) / F_REF
+    cpu = blocks.ngspice(ctx, name, behavioural_deck(ctx, fit, t_stop, name))
+    t_pause, = blocks.pause_times(ctx, f"{name}.txt", 1)
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES + ["preset"])
+    step = first_edge_after(ctx, wave, "ref", t_pause)
+    release = first_edge_after(ctx, wave, "preset", t_pause, "fall")
+    if not step < release < step + 2e-9:
+        raise SimulationError(f"{name}: the preset ends at {release * 1e9:.2f} ns, not at the step edge "
+                              f"at {step * 1e9:.2f} ns")
+    return Run(name, wave, step, release, cpu)
+
+
+def run_in_lock(ctx, fit, name="loop_transistors"):
+    """The in-lock run, which ends IN_LOCK_CYCLES after its first reference edge."""
+    t_stop = 100e-9 + IN_LOCK_CYCLES / F_REF
+    cpu = blocks.ngspice(ctx, name, transistor_deck(ctx, fit, t_stop, name))
+    _, t_pause = blocks.pause_times(ctx, f"{name}.txt", 2)
+    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES)
+    step = first_edge_after(ctx, wave, "ref", t_pause)
+    return Run(name, wave, step, float("nan"), cpu)
 
 
 # figures
@@ -210,36 +266,84 @@ def edges_of(ctx, run):
     ref = measure.crossings(time, run.wave["ref"], level_v, "rise")
     fb = measure.crossings(time, run.wave["fb"], level_v, "rise")
     vco = measure.crossings(time, run.wave["ph0"], level_v, "rise")
-    ref = ref[ref >= run.resume - 1e-9]
-    fb = fb[fb >= run.resume - 10e-9]
+    ref = ref[ref >= run.step - 1e-9]
+    fb = fb[fb >= run.step - 0.5 / F_REF]
     return ref, fb, vco
+
+
+class FittedLoop(LoopParameters):
+    """The sampled model with the settling run's own tuning curve in place of a straight line."""
+
+    def __init__(self, curve, **values):
+        super().__init__(**values)
+        self.curve = curve
+
+    def model(self):
+        params = super().model()
+        volts, freqs = self.curve
+        # the behavioural oscillator interpolates straight between its points, so the model's
+        # monotone cubic is given enough points on each segment to follow those lines
+        dense = np.unique(np.concatenate([np.linspace(a, b, 12) for a, b in zip(volts[:-1], volts[1:])]))
+        params.bands = [Tuning(list(dense), list(np.interp(dense, volts, freqs)))] * BANDS
+        return params
+
+
+def loop_parameters(fits, oscillator):
+    pump, lpf = fits.pump, fits.filter
+    return FittedLoop((oscillator.volts, oscillator.freqs),
+                      f_ref=F_REF, n=N_DIV, i_up=pump.i_up, i_dn=pump.i_dn, r=lpf.r, c1=lpf.c1, c2=lpf.c2,
+                      f0=F_REF * N_DIV, v0=oscillator.v_lock, kvco=oscillator.kvco,
+                      divider_delay=oscillator.divider_delay, v_preset=lpf.v_preset)
 
 
 def settling_figures(ctx, run, params):
     """Frequency, phase wander, settling and the model's agreement, from a settling run."""
     time = run.wave["time"]
     ref, fb, vco = edges_of(ctx, run)
-    ref_times, errors = measure.phase_errors(ref, fb)
+    ref_times, errors = measure.unwrapped_phase_errors(ref, fb)
+    _, tail = measure.tail_phase_errors(ref, fb, WINDOW)
     t_window = ref[-WINDOW - 1]
+    start = np.searchsorted(time, run.step - 0.5e-9)
     figures = {
         "initial_error_ns": errors[0] * 1e9,
+        "cycle_slips": measure.cycle_slips(ref, fb),
         "freq_error_ppm": measure.freq_error_ppm(vco, F_REF * N_DIV, t_window, time[-1]),
-        "phase_wander_ps": measure.phase_wander_ps(ref, fb, WINDOW),
-        "settle_us": (measure.settle_time(ref_times, errors - np.mean(errors[-WINDOW:]), 5e-12) - run.resume) * 1e6,
-        "static_phase_ps": np.mean(errors[-WINDOW:]) * 1e12,
+        "phase_wander_ps": float(np.ptp(tail) * 1e12),
+        "settle_us": (measure.settle_time(ref_times, errors - np.mean(errors[-WINDOW:]), 5e-12) - run.step) * 1e6,
+        "static_phase_ps": float(np.mean(tail) * 1e12),
+        "vctrl_step_v": run.wave["vctrl"][start],
     }
+    if abs(errors[0]) < 1e-9:
+        raise SimulationError(f"{run.name}: the phase error at the step is {errors[0] * 1e9:.2f} ns, under 1 ns")
 
-    # the model from the run's own state, taken just before the step while the detector is idle
-    start = np.searchsorted(time, run.resume - 0.5e-9)
+    # the model from the run's own state half a nanosecond before the step, the preset still on
     t0 = time[start]
     model_ref, model_fb, _ = SampledLoop(params).run(time[-1] - t0, ref[0] - t0, fb[0] - t0,
-                                                     run.wave["zero"][start], run.wave["vctrl"][start])
-    _, model_errors = measure.phase_errors(model_ref, model_fb)
+                                                     run.wave["zero"][start], run.wave["vctrl"][start],
+                                                     release=run.release - t0)
+    _, model_errors = measure.unwrapped_phase_errors(model_ref + t0, model_fb + t0)
     count = min(errors.size, model_errors.size)
     response = errors[:count] - np.mean(errors[count - WINDOW:count])
     model_response = model_errors[:count] - np.mean(model_errors[count - WINDOW:count])
     figures["model_error_pct"] = 100 * np.max(np.abs(model_response - response)) / np.max(np.abs(response))
     return figures, (ref_times[:count], response, model_response)
+
+
+def load_ratio(ctx, run, fit):
+    """Frequency of the ring in the transistor loop over that of the fit at the same control voltage.
+
+    Each VCO period is compared with the fit at the mean control voltage over that period, from the
+    first reference edge on, when the ring has run for about twenty cycles from its kick.
+    """
+    time = run.wave["time"]
+    vco = measure.crossings(time, run.wave["ph0"], ctx.vdd / 2, "rise")
+    vco = vco[vco > run.step]
+    if vco.size < 50:
+        raise SimulationError(f"{run.name}: only {vco.size} oscillator edges after the first reference edge")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (run.wave["vctrl"][1:] + run.wave["vctrl"][:-1]) * np.diff(time))))
+    volts = np.diff(np.interp(vco, time, integral)) / np.diff(vco)
+    ratios = (1 / np.diff(vco)) / np.interp(volts, fit.volts, fit.freqs)
+    return float(np.median(ratios)), float(np.mean(volts))
 
 
 def transistor_figures(ctx, run, c1, c2):
@@ -257,6 +361,40 @@ def transistor_figures(ctx, run, c1, c2):
     }
 
 
+def trim_vcd(source, target, t_start):
+    """A copy of a VCD that starts at t_start with every signal's value there, for the activity in lock."""
+    lines = Path(source).read_text().splitlines()
+    end = next(index for index, line in enumerate(lines) if line.startswith("$enddefinitions"))
+    header = lines[:end + 1]
+    match = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", " ".join(header))
+    if not match:
+        raise ValueError(f"{source}: timescale not understood")
+    unit = int(match.group(1)) * {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[match.group(2)]
+    start_tick = int(round(t_start / unit))
+    values, body, started = {}, [], False
+    for line in lines[end + 1:]:
+        word = line.strip()
+        if not word or word in ("$dumpvars", "$end"):
+            continue
+        if word.startswith("#"):
+            tick = int(word[1:])
+            if tick >= start_tick and not started:
+                started = True
+                body += [f"#{start_tick}", "$dumpvars", *values.values(), "$end"]
+            if started and tick > start_tick:
+                body.append(word)
+            continue
+        if started:
+            body.append(word)
+        elif word[0] in "01xzXZ":
+            values[word[1:]] = word
+        elif word[0] in "bBrR":
+            values[word.split()[1]] = word
+    if not started:
+        raise ValueError(f"{source} ends before {t_start * 1e9:.1f} ns")
+    Path(target).write_text("\n".join(header + body) + "\n")
+
+
 def plot_lock(path, ctx, settling, response):
     import matplotlib
     matplotlib.use("Agg")
@@ -265,12 +403,13 @@ def plot_lock(path, ctx, settling, response):
     ref_times, run_response, model_response = response
     time = settling.wave["time"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot((time - settling.resume) * 1e6, settling.wave["vctrl"], linewidth=0.6)
+    top.plot((time - settling.step) * 1e6, settling.wave["vctrl"], linewidth=0.6)
     top.set_ylabel("vctrl (V)")
-    bottom.plot((ref_times - settling.resume) * 1e6, run_response * 1e12, ".", markersize=3, label="ngspice")
-    bottom.plot((ref_times - settling.resume) * 1e6, model_response * 1e12, linewidth=0.8, label="model")
+    bottom.plot((ref_times - settling.step) * 1e6, run_response * 1e12, ".", markersize=3, label="ngspice")
+    bottom.plot((ref_times - settling.step) * 1e6, model_response * 1e12, linewidth=0.8, label="model")
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time after the phase step (us)")
+    bottom.set_xlim(-0.2, None)
     bottom.legend(frameon=False)
     top.set_title(f"lethe-clock lock at {ctx.corner}, N = {N_DIV}, settling run {settling.name}", fontsize=9)
     figure.tight_layout()
@@ -278,69 +417,69 @@ def plot_lock(path, ctx, settling, response):
     plt.close(figure)
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m lethe loop")
-    parser.add_argument("--form", choices=["single", "two"], default="two",
-                        help="single: one all-transistor settling run; two: behavioural settling run "
-                             "and a short all-transistor run in lock")
     parser.add_argument("--plot", type=Path, help="draw the lock transient into this PNG")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
-                        help="reference cycles of the single all-transistor run")
     args = parser.parse_args()
 
     from lethe import logic
 
     ctx = blocks.context("loop")
+    status = 0
     fits = blocks.fit_blocks(ctx)
     print(fits.summary(ctx))
-    print(f"fit_cpu_s = {fits.cpu:.6g}")
-    fit, pump, lpf = fits.oscillator, fits.pump, fits.filter
-    c1, c2 = lpf.c1, lpf.c2
-    params = LoopParameters(f_ref=F_REF, n=N_DIV, i_up=pump.i_up, i_dn=pump.i_dn, r=lpf.r, c1=c1, c2=c2,
-                            f0=F_REF * N_DIV, v0=fit.v_lock, kvco=fit.kvco)
+    report({"fit_cpu_s": fits.cpu})
+    cpu = fits.cpu
 
-    if args.form == "single":
-        settling = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP, args.cycles)
-    else:
-        release = release_edge(register_writes(fit.band))
-        settling = run_from_start(ctx, fit, behavioural_deck, "loop_behavioural", release, PHASE_STEP,
-                                  release + SETTLE_CYCLES)
-    figures, response = settling_figures(ctx, settling, params)
-    logic_mw, share = logic.logic_power(ctx.workdir / f"{settling.name}.vcd", ctx.workdir / "power")
+    # in lock on transistors first, so that the settling run has the ring as the loop loads it
+    oscillator = fits.oscillator
+    try:
+        in_lock = run_in_lock(ctx, fits.oscillator)
+    except SimulationError as error:
+        print(f"transistor run loop_transistors failed: {error}")
+        in_lock, status = None, 1
+    if in_lock is not None:
+        cpu += in_lock.cpu
+        ratio, volts = load_ratio(ctx, in_lock, fits.oscillator)
+        oscillator = fits.oscillator.scaled(ratio)
+        figures = transistor_figures(ctx, in_lock, fits.filter.c1, fits.filter.c2)
+        figures["in_lock_cpu_s"] = in_lock.cpu
+        figures["oscillator_load_ratio"] = ratio
+        print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw; the ring runs "
+              f"{(ratio - 1) * 1e6:+.0f} ppm off its fit at {volts:.4f} V, so the settling run and the model "
+              f"use the fit scaled by oscillator_load_ratio")
+        report(figures)
+        analog_mw = figures["power_analog_mw"]
+
+    settling = run_settling(ctx, oscillator)
+    cpu += settling.cpu
+    figures, response = settling_figures(ctx, settling, loop_parameters(fits, oscillator))
+    trimmed = ctx.workdir / f"{settling.name}_lock.vcd"
+    trim_vcd(ctx.workdir / f"{settling.name}.vcd", trimmed, settling.step)
+    logic_mw, share = logic.logic_power(trimmed, ctx.workdir / "power")
     figures["power_logic_mw"] = logic_mw
     figures["logic_annotated_pct"] = 100 * share
-    figures["settle_transistors"] = 1 if args.form == "single" else 0
-    figures["vctrl_lock_v"] = fit.v_lock
-    figures["kvco_mhz_per_v"] = fit.kvco / 1e6
+    figures["settle_transistors"] = 0
+    figures["vctrl_lock_v"] = oscillator.v_lock
+    figures["kvco_mhz_per_v"] = oscillator.kvco / 1e6
     figures["settling_cpu_s"] = settling.cpu
     print(f"settling run {settling.name}: freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, "
-          f"model_error_pct (against the sampled linear model with the fitted parameters)")
-    print(f"logic power from OpenSTA on the synthesised netlist, typical Liberty, activity of {settling.name}")
+          f"model_error_pct (against the sampled model started from the run's state at the step)")
+    print(f"logic power from OpenSTA on the synthesised netlist, typical Liberty, activity of {settling.name} "
+          f"from the step on")
     report(figures)
     if args.plot:
         plot_lock(args.plot, ctx, settling, response)
 
-    if args.form == "single":
-        in_lock = settling
-    else:
-        try:
-            in_lock = run_from_start(ctx, fit, transistor_deck, "loop_transistors", 0, PHASE_STEP_IN_LOCK,
-                                     COUNT_CYCLES + 2)
-        except SimulationError as error:
-            print(f"transistor run loop_transistors failed: {error}")
-            return 1
-        print(f"in_lock_cpu_s = {in_lock.cpu:.6g}")
-    figures = transistor_figures(ctx, in_lock, c1, c2)
-    figures["power_mw"] = figures["power_analog_mw"] + logic_mw
-    print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw; "
-          f"power_mw adds the logic power above")
-    report(figures)
-    return 0
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if in_lock is not None:
+        report({"power_mw": analog_mw + logic_mw})
+    report({"loop_cpu_s": cpu})
+    return status
 
 
 if __name__ == "__main__":

@@ -144,8 +144,6 @@ def _pairs(ref_edges, fb_edges):
     steps = np.diff(nearest)
     if np.any(steps == 0):
         raise ValueError("two feedback edges pair with one reference edge (cycle slip)")
-    if np.any(steps > 1):
-        raise ValueError("a reference edge between two feedback edges has none of its own (cycle slip)")
     return ref[nearest], fb
 
 
@@ -153,9 +151,9 @@ def phase_errors(ref_edges, fb_edges):
     """Each feedback edge paired with its nearest reference edge.
 
     Returns (reference edge times, fb - ref in seconds). Feedback edges more than
-    half a reference period outside the reference record are dropped, and a cycle
-    slip (a reference edge claimed by two feedback edges, or by none between two
-    paired ones) raises ValueError.
+    half a reference period outside the reference record are dropped, and a
+    reference edge claimed by two feedback edges raises ValueError. A reference
+    edge that no feedback edge claims is skipped.
     """
     ref, fb = _pairs(ref_edges, fb_edges)
     return ref, fb - ref

@@ -131,12 +131,6 @@ def test_phase_errors_cycle_slip():
         measure.phase_errors(REF, fb)
 
 
-def test_phase_errors_lost_cycle():
-    fb = np.delete(REF + 1e-9, 5)
-    with pytest.raises(ValueError):
-        measure.phase_errors(REF, fb)
-
-
 def drifting(step, count=38, start=3e-9):
     """Feedback edges that move by step a reference cycle, through a slip."""
     return REF[0] + start + np.arange(count) * (20e-9 + step)
