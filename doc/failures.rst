@@ -72,6 +72,18 @@ Slow bias start-up from zero
 Operating point with d_cosim and an initial condition
    ngspice 45 crashes in the operating point of a deck that holds d_cosim together with an .ic or .nodeset. The behavioural settling run therefore starts with no initial condition, and the logic's reset holds the filter at its preset for 30 reference cycles before CTRL is written.
 
+Model error from an unsettled pump
+   The first settling run and the sampled model disagreed by 38 % at tt: the run undershot to -2.5 ns where the model reached -1.2 ns. Per cycle the filter took 47 uA times the phase error on a lagging feedback but only 20 to 25 uA times the error on a leading one, while the pump fit, loaded by the same filter, measured 46.9 and 47.6 uA. The cause was the bench's start. Its operating point is found before the logic's reset reaches its outputs, so the pump sees code 0 there and the filter sits at 0 V. When code 32 arrives, the gate of the sink mirror (ref_n, which carries the gate area of the code-32 cell) charges from the reference diode's few microamperes and settles with a time constant of about 0.5 us. A probe of that run showed ref_n at 0.48 V at the start, 0.56 V at the step and 0.585 V 0.35 us later, against 0.613 V at the pump's own operating point on code 32. The up current is mirrored from ib_cp directly and was right. The logic's reset now holds the preset for 120 reference cycles (2.4 us) before the step, as the start-up sequence does in use, and the model error at tt is 0.82 %.
+
+Preset released a cycle after the step
+   The bench took the first edge after CTRL's write as the end of the preset and placed its phase step there. The logic restarts on that edge and ends the preset on the next one, so the first up pulse went into the preset switch. The step is now the second edge after the write, the run checks that the preset falls within 2 ns after it, and the model takes the preset's measured fall as its release.
+
+Step placed by a run that did not repeat the preset
+   A short start run found the feedback edges and placed the reference for the settling run. With the reference running, the pump already works against the preset during the reset, so the feedback phase depended on where the reference started, and the step came out at 4.49 ns against 1.5 ns. The settling run now pauses half a cycle before the release edge, reads its last feedback edge and moves the reference source, so the step lands at 1.52 ns and no start run is needed. The in-lock run pauses at its first feedback edge the same way.
+
+Ring fitted with kit-gate loads
+   The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
+
 Benches
 -------
 
@@ -88,7 +100,7 @@ Kit delay cell at the slow corner
    At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the capture uses to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. It is listed as open.
 
 Pull-in refused at the slow corner
-   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement pairs each feedback edge with one reference edge and refuses the whole record, so the corner gives no figure. The fix, not made yet, is to measure only from the last slip on, and to preset the filter nearer the lock voltage of the chosen band.
+   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. The corner has not been run again with these changes.
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.

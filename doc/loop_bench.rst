@@ -1,12 +1,12 @@
 Loop bench
 ==========
 
-The loop bench (``python3 -m lethe loop``) closes lethe-clock at N = 20, 1 GHz, and prints the loop rows of the specification. It takes its parameters from short runs that it makes itself at the corner, then runs the closed loop, and compares the result with the sampled loop model.
+The loop bench (``python3 -m lethe loop``, or ``make loop``) closes lethe-clock at N = 20, 1 GHz, and prints the loop rows of the specification. It fits the blocks at its corner, runs the loop once on transistors in lock and once from the logic's preset with a behavioural oscillator and divider, and compares the second run with the sampled loop model.
 
-Form of the bench
------------------
+Runs
+----
 
-The all-transistor loop holds about 1,900 MOS devices, 1,046 of them in the capture cell. At tt one Newton iteration costs about 20 ms and the closed loop simulates at about 3.7 CPU seconds per nanosecond, with 20 ps steps. The all-transistor in-lock run below (its short start run, then twelve reference cycles) took 1,379 s of CPU at tt in ``make loop``, including two operating points of about 110 s each. At that rate a settling run of 150 reference cycles (3 us) would take about 3 hours a corner, over the 30 minutes allowed for one bench run, so the single all-transistor settling run was not run to its end. The bench therefore takes the plan's two-run form, and ``--form single`` keeps the one-run form as an option that CI does not run.
+An all-transistor settling run of 150 reference cycles would cost about 3 hours of CPU a corner, so the bench takes the specification's two-run form. Every figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -16,68 +16,86 @@ The all-transistor loop holds about 1,900 MOS devices, 1,046 of them in the capt
      - Start
      - Figures
    * - fits
-     - ring with its banks, divider and bias, loaded as in the loop; bias, detector and pump; filter alone
+     - ring with its banks, divider and bias, with kit-gate loads; bias, detector and pump into the filter and the ring's control input; filter in place
      - operating point
-     - band, lock voltage and gain, divider delay, up and down currents, R, C1 and C2
-   * - settling run ``loop_behavioural``
-     - bias, detector, pump and filter on transistors, lethe_ctrl's gate-level netlist in d_cosim, oscillator (d_osc) and divider (d_fdiv) from the fits
-     - the logic's reset holds the filter at its preset for 30 reference cycles, then writes BAND and CTRL (enable, no preset); the reference is placed so that feedback lags it by 1.5 ns at the release
-     - freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, model_error_pct, power_logic_mw (from this run's activity)
+     - band, tuning curve, lock voltage and gain, divider delay, up and down currents, R, C1, C2 and the preset voltage
    * - in-lock run ``loop_transistors``
      - every analog block on transistors, codes held by kit gates
-     - operating point at the lock voltage, ring kicked, first reference edge 0.3 ns ahead of the first feedback edge, twelve reference cycles
-     - count_error, correction_sign, power_analog_mw
+     - operating point at the fitted lock voltage, ring kicked; the reference stays low until the first feedback edge and its first edge follows that edge by 0.3 ns; the run ends 11.6 cycles later
+     - count_error, correction_sign, power_analog_mw, oscillator_load_ratio
+   * - settling run ``loop_behavioural``
+     - bias, detector, pump and filter on transistors, lethe_ctrl's gate-level netlist in d_cosim, oscillator (d_osc) and divider (d_fdiv) from the fits scaled by oscillator_load_ratio
+     - the logic's reset holds the preset for 120 reference cycles, then BAND and CTRL (enable, preset skipped) are written; the preset ends at the second edge after the CTRL write, and that edge is placed 1.5 ns ahead of its feedback edge
+     - freq_error_ppm, phase_wander_ps, settle_us, initial_error_ns, cycle_slips, model_error_pct, power_logic_mw
 
-power_mw is power_analog_mw plus power_logic_mw. The clock-tree root (a clkbuf_16 with 0.2 pF of wire) has its own supply and is not counted. settle_transistors prints 0 for the two-run form.
+power_mw is power_analog_mw plus power_logic_mw. The logic's power comes from OpenSTA on the synthesised netlist with the typical Liberty and the activity of the settling run from its step on. The clock-tree root (a clkbuf_16 with 0.2 pF of wire) has its own supply and is not counted. settle_transistors prints 0 for the two-run form.
 
-Both closed-loop runs start with a short run of the same deck that ends before the step. Until the step the loop is open, because no reference edge has arrived or the preset holds the filter, so the feedback edges of the short run give the time at which the step lands. In the settling run the detector fights the preset switch during the reset, which moves the feedback edges a little, so the initial error differs from 1.5 ns. It is printed as initial_error_ns.
+Block fits
+----------
 
-Model
------
+The fits live in ``lethe/blocks.py``, which the loop, model and noise modes share, and every mode runs them itself at its corner. The band is the one that the band search picks: the bands are run at the preset voltage from the fastest down until one runs below 1 GHz, and the one nearest 1 GHz is kept. Its tuning curve is taken at both ends of the control window, at the preset and 50 mV either side of the lock voltage.
 
-The first sampled model (``lethe/model.py``) advances a charge-pump loop event by event: reference and feedback edges, the detector's state, the exact update of R, C1 and C2 for a constant pump current, and the oscillator's phase from a linear tuning curve. It starts from the settling run's own filter voltages and feedback phase just before the step. model_error_pct is the largest difference between the two phase-error responses, each taken about its mean over the last 16 cycles, as a share of the run's peak.
+The oscillator points load the ring with kit inverters in place of the prescaler, capture and output buffer, because one point with the real cells costs about 300 s of CPU against 14 s. The in-lock run therefore comes first. It compares every VCO period with the fit at the mean control voltage over that period, and the settling run and the model use the fit scaled by the median ratio. At tt the ring in the loop runs 0.41 % faster than the fit.
 
-Swaps from the behavioural loop
--------------------------------
+The pump delivers a reference cycle of charge at fb - ref offsets of 0, +/-1 and +/-2 ns into the real filter, with the ring's control input on it, through a 0 V probe. The filter's R, C1 and C2 come from its impedance in place with the pump idle, and the preset voltage from an operating point with the preset on.
 
-The blocks were swapped in three groups, not one at a time. All figures are at tt, from ``make loop`` for the two lower rows.
+Settling run
+------------
+
+The operating point of a deck with d_cosim is found before the logic's reset reaches its outputs, so the pump starts from code 0 and the filter from 0 V. The logic's reset then holds the preset for 120 reference cycles (2.4 us), which the pump's sink mirror needs to settle on code 32 (see the loop-bench section of the design failures). During that time the pump runs against the preset and the loop locks through the preset's resistance. At tt vctrl sits between 0.925 and 0.96 V each cycle and the feedback lags by about 3.3 ns.
+
+The run pauses half a reference cycle before the edge that ends the preset, reads the last feedback edge and moves the reference source so that this edge leads the next feedback edge by 1.5 ns. It then runs 150 more cycles. The run checks that the preset falls within 2 ns after that edge.
+
+A cycle slip during acquisition stays in the record. The phase error is taken with the feedback edges paired in order with the reference edges from the step on, so a slip shows as an error that runs on past half a period. settle_us is the time after the step at which this error stays within 5 ps of its mean over the last 16 cycles. freq_error_ppm, phase_wander_ps and static_phase_ps are taken over the last 16 cycles, which must hold no slip.
+
+Model comparison
+----------------
+
+The sampled model (``SampledLoop`` in ``lethe/model.py``) starts half a nanosecond before the step from the run's own state: both capacitor voltages, the phase that puts its first feedback edge where the run's lies, the preset on until the run's measured release, and the band's tuning curve that the run's oscillator uses. It takes the fitted pump currents, R, C1, C2 and divider delay. model_error_pct is the largest difference between the two phase-error responses, each taken about its mean over the last 16 cycles, as a share of the run's peak.
+
+The first bench disagreed with the model by 38 % at tt. The cause was in the bench, not in the pump's charge transfer: the pump's down current was still settling from the operating point, and the preset ended one cycle after the step. Both are described in the design failures. With the longer preset, the step at the release edge and the model started from the run's state, the disagreement at tt is 0.82 %.
+
+Figures
+-------
 
 .. list-table::
    :header-rows: 1
 
-   * - Loop
+   * - Figure at tt
      - Run
-     - Settling to 5 ps
-     - Frequency error
-     - Phase wander
-     - Count error
-     - Correction sign
-   * - every block behavioural
-     - ``benches/loop_behavioural.sp``
-     - 1.19 us
-     - -0.05 ppm
-     - 0.0 ps
-     - 0
-     - +1
-   * - detector, pump, filter, bias and logic real; oscillator and divider behavioural
+     - Value
+   * - freq_error_ppm
      - ``loop_behavioural``
-     - 1.92 us
-     - +0.64 ppm
-     - 0.63 ps
-     - not measured
-     - not measured
-   * - every analog block on transistors, in lock
-     - ``loop_transistors``
-     - not measured
-     - not measured
-     - not measured
+     - -0.011 ppm
+   * - phase_wander_ps
+     - ``loop_behavioural``
+     - 0.086 ps
+   * - settle_us (to 5 ps)
+     - ``loop_behavioural``
+     - 1.08 us
+   * - initial_error_ns
+     - ``loop_behavioural``
+     - 1.52 ns
+   * - cycle_slips
+     - ``loop_behavioural``
      - 0
+   * - model_error_pct
+     - ``loop_behavioural`` and the model
+     - 0.82 %
+   * - count_error
+     - ``loop_transistors``
+     - 0
+   * - correction_sign
+     - ``loop_transistors``
      - +1
+   * - oscillator_load_ratio
+     - ``loop_transistors``
+     - 1.0041
+   * - power_mw (3.420 mW analog, 0.209 mW logic)
+     - ``loop_transistors`` and ``loop_behavioural``
+     - 3.63 mW
 
-Findings
---------
-
-The settling run and the model disagree by 38 % at tt. Per cycle, the charge that reaches the filter in an earlier settling run at tt followed 47 uA times the phase error for a lagging feedback, but only about 27 uA times the error for a leading one, although the pump fit measures 47 uA both ways with the control line held by a source. The first cycle after the release also loses most of its charge to the preset switch. Neither is in the model yet, and model_agreement stays on the pending list.
+The figures come from ``make loop`` at tt with the first-cut ring, capture and pump and the first logic, which also drew ``doc/lock_transient.png``.
 
 CPU time
 --------
@@ -87,14 +105,16 @@ CPU time
 
    * - Run at tt (``make loop``)
      - CPU
-   * - fits (eleven short runs)
-     - 230 s
-   * - settling run with its start run
-     - 532 s
-   * - in-lock run with its start run
-     - 1,379 s
+   * - fits (seven short runs)
+     - 98 s
+   * - in-lock run, including its operating point
+     - 871 s
+   * - settling run
+     - 302 s
+   * - whole bench (loop_cpu_s)
+     - 1,271 s
 
 Other corners
 -------------
 
-At ss_hot the lock voltage in band 0 is 1.33 V, while the preset leaves the filter at 0.89 V. The settling run slips cycles while it pulls in, and the measurement refuses a record with a slip, because it pairs every feedback edge with one reference edge. The bench then exits with 1 and signoff counts the corner as not measured. A separate run of the in-lock deck at ss_hot stops before its operating point, because BSIM4's parameter check refuses the hvt pfet bin of the kit's dlygate4sd3_1 cell in the capture. Both stay open on the pending list.
+ss_hot and ff_cold have not been run with this bench. At ss_hot the capture's kit delay cell stops the in-lock run before its operating point, and the first-cut ring's lock voltage in band 0 (1.33 V) lies outside the control window. Both wait for the redesigned capture and ring.
