@@ -63,6 +63,27 @@ Logic
 Lock test blind to the Johnson bits
    Every window of the first testbench held exactly 32 N periods, a multiple of 16, so each window began and ended at the same prescaler state and a broken Johnson decoder still passed. A case with 32 N + 7 periods a window catches it.
 
+Logic power over its budget
+   With all 373 flip-flops on ref_clk the logic drew 1.28 mW in lock at tt (OpenSTA on the gate-level testbench's lock_exact activity), 0.79 mW of it in the flip-flops' clock pins, against the budget's 1.0 mW. The flip-flops now sit in seven groups behind the kit's clock gates, each clocked only when it can change, and the finished window is registered, which stops the search and loss-of-lock logic from following every sample. The same case draws 0.34 mW.
+
+Reset lost behind the clock gates
+   With the first clock gates the reset test read x on en, n and the register file. The testbench holds rst_n low from time zero, so no edge of rst_n woke the flip-flops in simulation, and their gated clocks did not run. Every clock gate is now also enabled while rst_n is low.
+
+Paths longer than the reference period at the slow corner
+   The path from the sample input through the decode, the window sum, the lock decision and the arithmetic's abort took 34.9 ns at ss_100C_1v60 against the 20 ns period (OpenSTA on the synthesised netlist, ideal clock), and the calibration sums chained three adders after the decode. The decoded sample and the finished window are now registered and the sums run two cycles behind the samples, which leaves +3.2 ns.
+
+Band search pulled off the preset by the pump
+   In the logic bench at N = 10 the search raised band_fail. The pump runs on during the preset, and at the reset setting it pulled the model's filter as much as 0.19 V off the preset (48 uA through its 5 kOhm source and 1 kOhm switch can move it 0.29 V), so band 7, 6 % slow at the preset, counted 0.7 % fast. The search now runs on the least current (code 16 of range 0, 12 uA). The plan's model also puts band 7 at 550 MHz at the preset, above 500 MHz, so the bench's loop spaces the bands 12 % apart.
+
+Rescale overwriting a stored code
+   A CODE write while stopped, made during the rescale that a write of N had started, was overwritten by that rescale's result from the old setting (case high_code_18_to_20 read code 32 instead of 58). A code written while stopped now drops a running rescale.
+
+Calibration started on a lock about to be reset
+   After a write of N during window 1 the sequencer returned to the closed loop and in the next cycle still saw the lock that the write was resetting, so it started a calibration and aborted it a cycle later (case n_write_in_first_window). A calibration now starts only on a lock that no change of N has reset.
+
+Saturated frequency read after the preset
+   The saturated-oscillator case first read the frequency in the cycle in which loss of lock was raised, after the search it starts had preset the filter, and found 5.9 % instead of about 1 %. The case now reads it eight cycles earlier.
+
 Loop bench
 ----------
 
@@ -83,6 +104,27 @@ Step placed by a run that did not repeat the preset
 
 Ring fitted with kit-gate loads
    The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
+
+Model
+-----
+
+Calibration window taken for the final lock
+   The first rule for a finished cold start was a lock held for 110 reference cycles with no count restart. A calibration's first window runs 256 cycles in lock with no restart, so after a band search the rule fired inside the new calibration, and the bandwidth record that followed saw N step. A count restart within lock now marks a calibration, and a lock counts as final only when none has occurred since it was taken.
+
+Case filter that matched by suffix
+   cocotb's runner turns each case name into a pattern that also matches longer names ending with it, so calibrated_n20 also ran uncalibrated_n20. The harness passes a filter of exact names.
+
+Tuning read before the ring had settled
+   The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
+
+Bandwidth at N = 10 below its row at tt (open)
+   At the lock point of N = 10 (band 7, 0.71 V) the first-cut pump gives 13.1 uA down against 17.0 uA up at code 23, range 0. The loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step up of N runs on the up current. The linear loop gives 2.07 MHz with the down current and 2.63 MHz with the up one, and the model bench measured 2.06 MHz. The same mismatch puts N = 15 at 1.86 MHz. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and bandwidth_n10 stays pending until the redesigned pump is measured.
+
+Calibration at a bend of the tuning curve (open)
+   The first-cut ring's bands tune slowly below about 0.6 V and fast above it. At N = 16 in band 0 the loop locks at 0.70 V with 879 MHz/V, but the calibration's step down to N = 15 moves it to 0.63 V and 589 MHz/V, so the calibration raises the current for a gain that N = 16 does not have, and the bandwidth ends at 3.11 MHz. The factor N / (N + s) cannot correct a gain that changes within the step. The redesigned ring, with each band's gain held within its tuning range, is the fix.
+
+Slow relock at the bottom of a band (open)
+   A write from N = 11 to N = 10 at tt stays in band 5 and locks at 0.57 V, where that band tunes at 248 MHz/V and the pump sinks 10.5 uA, so the loop's bandwidth there is about 0.8 MHz and the relock takes 5.3 us against the 3 us of the relock row. The row's own relocks (20 to 18 and 10 to 11) take 1.6 us at most. The fix is the same as above: the ring's gain held within each band, and the pump's down current held at the bottom of the window.
 
 Benches
 -------

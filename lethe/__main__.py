@@ -4,6 +4,8 @@ import sys
 MODES = {
     "loop": "lethe.loop",
     "capture": "lethe.capture",
+    "logic": "lethe.logic_bench",
+    "model": "lethe.model_bench",
 }
 
 

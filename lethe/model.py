@@ -39,6 +39,8 @@ class Tuning:
     """Frequency of one band against vctrl: a monotone cubic through measured points, straight beyond them."""
     volts: list
     freqs: list
+    # starts of the six fine states in fractions of a period after the rising ph0, when measured
+    thresholds: list = None
 
     def __post_init__(self):
         x = [float(v) for v in self.volts]
@@ -99,6 +101,12 @@ class Tuning:
 
 @dataclass
 class Pump:
+    """Up and down currents per code step at range 1 and the preset voltage, with measured shapes.
+
+    The per-step current at other codes follows codes and up_codes (ratios to up_per_code), range 0
+    scales it by range_ratio, and the control voltage by volts and up_volts. The static charge at
+    zero phase error, after the mismatch of the reset pulse, is offset_charge or offset_volts.
+    """
     up_per_code: float
     down_per_code: float
     range_ratio: float = 0.5
@@ -107,10 +115,43 @@ class Pump:
     # the control voltage at which the up or down source runs out of headroom
     v_high: float = 1.6
     v_low: float = 0.15
+    down_range_ratio: float = None
+    codes: list = None
+    up_codes: list = None
+    down_codes: list = None
+    volts: list = None
+    up_volts: list = None
+    down_volts: list = None
+    offset_volts: list = None
 
-    def currents(self, code, range_bit):
-        scale = code * (1.0 if range_bit else self.range_ratio)
-        return self.up_per_code * scale, self.down_per_code * scale
+    def __post_init__(self):
+        for names in (("codes", "up_codes", "down_codes"), ("volts", "up_volts", "down_volts")):
+            tables = [getattr(self, name) for name in names]
+            if any(table is not None for table in tables):
+                if any(table is None or len(table) != len(tables[0]) for table in tables):
+                    raise ValueError(f"{', '.join(names)} must be given together, of one length")
+                if any(b <= a for a, b in zip(tables[0], tables[0][1:])):
+                    raise ValueError(f"{names[0]} must increase")
+        if self.offset_volts is not None and (self.volts is None or len(self.offset_volts) != len(self.volts)):
+            raise ValueError("offset_volts needs volts of the same length")
+
+    def currents(self, code, range_bit, v=None):
+        up, down = self.up_per_code * code, self.down_per_code * code
+        if self.codes is not None:
+            up *= np.interp(code, self.codes, self.up_codes)
+            down *= np.interp(code, self.codes, self.down_codes)
+        if not range_bit:
+            up *= self.range_ratio
+            down *= self.range_ratio if self.down_range_ratio is None else self.down_range_ratio
+        if self.volts is not None and v is not None:
+            up *= np.interp(v, self.volts, self.up_volts)
+            down *= np.interp(v, self.volts, self.down_volts)
+        return float(up), float(down)
+
+    def static_charge(self, v=None):
+        if self.offset_volts is not None and v is not None:
+            return float(np.interp(v, self.volts, self.offset_volts))
+        return self.offset_charge
 
 
 @dataclass
@@ -337,7 +378,7 @@ class Loop:
         if not self.running():
             return 0.0
         pump = self.p.pump
-        i_up, i_dn = pump.currents(self.c.code, self.c.range)
+        i_up, i_dn = pump.currents(self.c.code, self.c.range, self.v2)
         up = self.up and self.v2 < pump.v_high
         down = self.dn and self.v2 > pump.v_low
         return (i_up if up else 0.0) - (i_dn if down else 0.0)
@@ -435,7 +476,7 @@ class Loop:
         self.up = self.dn = False
         self.reset_at = math.inf
         if self.running():
-            self.v2 += self.p.pump.offset_charge / self.p.filter.c2
+            self.v2 += self.p.pump.static_charge(self.v2) / self.p.filter.c2
 
     def ref_edge(self):
         self.up = True
@@ -499,18 +540,20 @@ class Loop:
     def sample(self, time, phase):
         """The capture's word at a strobe: fine phase, rising and falling copies, late Gray copy.
 
-        Returns (word, take, count), count being the prescaler's count at the strobe in VCO cycles.
+        Returns (word, take, count), count being the prescaler's count at the strobe in VCO cycles,
+        without the phase wander that the word carries.
         """
         cap = self.p.capture
         if not (self.c.en and time >= self.bias_ready_at):
             return 0, 0, 0.0
+        exact = phase - self.count_base
         if self.p.wander_rms > 0:
             a = self.wander_decay
             self.wander = a * self.wander + math.sqrt(1 - a * a) * self.p.wander_rms * self.rng.gauss(0.0, 1.0)
             phase += self.wander * self.tuning().frequency(self.v2)
 
         # fine state from the thresholds
-        b = cap.thresholds
+        b = self.tuning().thresholds or cap.thresholds
         shifted = phase - b[0]
         within = shifted - math.floor(shifted) + b[0]
         fine = FINE_BITS[bisect.bisect_right(b, within) - 1]
@@ -523,9 +566,10 @@ class Loop:
             count = float(self.frozen)
             valid = self.count_valid and time - self.gated_at <= cap.leak_time
         else:
-            count = phase - self.count_base
-            rising = math.ceil(count + self.rng.uniform(-cap.seam, cap.seam))
-            falling = math.ceil(count - 0.5 + self.rng.uniform(-cap.seam, cap.seam)) + 1
+            count = exact
+            seen = phase - self.count_base
+            rising = math.ceil(seen + self.rng.uniform(-cap.seam, cap.seam))
+            falling = math.ceil(seen - b[3] + self.rng.uniform(-cap.seam, cap.seam)) + 1
             valid = self.count_valid
         if not valid:
             return fine | 0x5A << 3 | 0xA5 << 16, 1, count
@@ -585,10 +629,20 @@ class LoopParameters:
 
 
 class SampledLoop:
-    """The loop from a given state: both capacitor voltages, the phase of the feedback and the preset's release."""
+    """The loop from a given state: both capacitor voltages, the phase of the feedback and the preset's release.
 
-    def __init__(self, params):
-        self.p = params
+    params is either LoopParameters (one linear band, one pump current) or ModelParameters with the
+    logic's setting in controls (n, band, code and range).
+    """
+
+    def __init__(self, params, controls=None):
+        if isinstance(params, ModelParameters):
+            if controls is None:
+                raise ValueError("the measured model needs the logic's setting")
+            self.model, self.setting = params, controls
+        else:
+            self.model = params.model()
+            self.setting = Controls(n=params.n, band=0, code=1, range=1)
 
     def run(self, t_stop, first_ref, first_fb, v1, v2, release=None):
         """Edges of the reference and of the feedback from time 0 to t_stop.
@@ -596,22 +650,25 @@ class SampledLoop:
         first_fb places the oscillator phase so that, with no pump current, the first feedback edge
         would fall there. With release given, the preset holds the filter until that time.
         """
-        p = self.p
-        f_start = p.f0 + p.kvco * (v2 - p.v0)
-        if f_start <= 0:
+        p, c = self.model, self.setting
+        f_start = p.bands[c.band].frequency(v2)
+        if p.bands[c.band].raw(v2) <= 0:
             raise ValueError("the preset control voltage stops the oscillator")
         held = release is not None and release > 0
-        controls = Controls(n=p.n, band=0, code=1, range=1, preset=int(held), count_en=0)
-        phase = p.n - f_start * (first_fb - p.divider_delay)
-        loop = Loop(p.model(), v1=v1, v2=v2, phase=phase, controls=controls, record=True)
-        loop.fb_target = float(p.n)
+
+        def controls(preset):
+            return Controls(en=1, n=c.n, band=c.band, code=c.code, range=c.range, preset=preset, count_en=0)
+
+        phase = c.n - f_start * (first_fb - p.divider_delay)
+        loop = Loop(p, v1=v1, v2=v2, phase=phase, controls=controls(int(held)), record=True)
+        loop.fb_target = float(c.n)
         loop.next_ref = first_ref
         period = 1 / p.f_ref
         while True:
             boundary = min(loop.next_ref, t_stop)
             if loop.c.preset and release < boundary:
                 loop.advance_to(release)
-                loop.c = Controls(n=p.n, band=0, code=1, range=1, preset=0, count_en=0)
+                loop.c = controls(0)
                 continue
             loop.advance_to(boundary)
             if boundary >= t_stop:
