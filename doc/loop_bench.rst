@@ -3,8 +3,8 @@ Loop bench
 
 The loop bench (``python3 -m lethe loop``, or ``make loop``) closes lethe-clock at N = 20, 1 GHz, and prints the loop rows of the specification. It fits the blocks at its corner, runs the loop once on transistors in lock and once from the logic's preset with a behavioural oscillator and divider, and compares the second run with the sampled loop model.
 
-Runs
-----
+Form of the bench
+-----------------
 
 An all-transistor settling run of 150 reference cycles would cost about 3 hours of CPU a corner, so the bench takes the specification's two-run form. Every figure names its run.
 

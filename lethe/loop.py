@@ -15,11 +15,15 @@ F_REF = blocks.F_REF
 N_DIV = blocks.N_DIV
 CODE = blocks.CODE
 RANGE = blocks.RANGE
-# CTRL with enable set and preset_time 3, which skips the preset
-CTRL_START = 0xC1
-# the operating point sees the logic's outputs before its reset has reached them, so the pump
-# starts from code 0, and its sink mirror takes about 2 us to settle on code 32
-RESET_CYCLES = 120
+ADDR_CTRL = 0
+ADDR_BAND = 2
+ENABLE = 0x01
+FORCE_BAND = 0x04
+PRESET_HOLD = 0x20
+RESET_CYCLES = 4
+# the logic starts the bias 100 cycles ahead of the hold, and the pump's sink mirror settles on
+# code 32 in about 2 us after that
+HOLD_CYCLES = 220
 REF_DELAY = 20e-9
 PHASE_STEP = 1.5e-9
 IN_LOCK_LAG = 0.3e-9
@@ -33,44 +37,46 @@ IN_LOCK_CYCLES = COUNT_CYCLES + 1.6
 # stimulus shared by the closed-loop runs
 
 def register_writes(band):
-    return [(2, band), (0, CTRL_START)]
+    """(edge, address, data): the band, then enable with the preset held, then the hold's end."""
+    return [(RESET_CYCLES + 1, ADDR_BAND, band),
+            (RESET_CYCLES + 2, ADDR_CTRL, ENABLE | FORCE_BAND | PRESET_HOLD),
+            (RESET_CYCLES + 2 + HOLD_CYCLES, ADDR_CTRL, ENABLE | FORCE_BAND)]
 
 
 def release_edge(writes):
-    """The reference edge at which the preset ends: the edge after CTRL's write restarts, the next one counts."""
-    return RESET_CYCLES + len(writes) + 2
+    """The reference edge at which the preset ends, the one after the write that ends the hold."""
+    return writes[-1][0] + 1
 
 
 def register_stimulus(delay, writes):
-    """rst_n until edge RESET_CYCLES, then write k held across edge RESET_CYCLES + k + 1."""
-    edges = [delay + (RESET_CYCLES + index + 1) / F_REF for index in range(len(writes))]
-
+    """rst_n until edge RESET_CYCLES; each write held across its reference edge, edge k at delay + k / F_REF."""
     def bit_pwl(values):
-        points, last = ["0 0"], "0"
-        for edge, high in zip(edges, values):
-            value = "{vdd}" if high else "0"
-            points += [f"{edge - 5e-9:.4e} {last}", f"{edge - 4.97e-9:.4e} {value}"]
-            last = value
-        points += [f"{edges[-1] + 5e-9:.4e} {last}", f"{edges[-1] + 5.03e-9:.4e} 0"]
+        points = ["0 0"]
+        for (edge, _, _), high in zip(writes, values):
+            if high:
+                t = delay + edge / F_REF
+                points += [f"{t - 5e-9:.6e} 0", f"{t - 4.97e-9:.6e} {{vdd}}",
+                           f"{t + 5e-9:.6e} {{vdd}}", f"{t + 5.03e-9:.6e} 0"]
         return " ".join(points)
 
     t_reset = delay + RESET_CYCLES / F_REF - 5e-9
-    lines = [f"vrst rst_n_a 0 pwl(0 0 {t_reset:.4e} 0 {t_reset + 30e-12:.4e} {{vdd}})",
+    lines = [f"vrst rst_n_a 0 pwl(0 0 {t_reset:.6e} 0 {t_reset + 30e-12:.6e} {{vdd}})",
              f"vwe we_a 0 pwl({bit_pwl([1] * len(writes))})"]
     for index in range(3):
-        lines.append(f"vaddr{index} addr{index}_a 0 pwl({bit_pwl([(address >> index) & 1 for address, _ in writes])})")
+        lines.append(f"vaddr{index} addr{index}_a 0 pwl({bit_pwl([(address >> index) & 1 for _, address, _ in writes])})")
     for index in range(8):
-        lines.append(f"vwdata{index} wdata{index}_a 0 pwl({bit_pwl([(data >> index) & 1 for _, data in writes])})")
+        lines.append(f"vwdata{index} wdata{index}_a 0 pwl({bit_pwl([(data >> index) & 1 for _, _, data in writes])})")
     return lines
 
 
-LOGIC_DRIVEN = ["dither3", "dither2", "dither1", "dither0", "count_rst", "count_en", "preset", "range",
-                "code5", "code4", "code3", "code2", "code1", "code0", "band2", "band1", "band0",
-                "n4", "n3", "n2", "n1", "n0"]
-
+# lethe_ctrl's outputs in the order of its d_cosim shim, after rdata
+LOGIC_OUTPUTS = ["en", "lock", "dither3", "dither2", "dither1", "dither0", "count_rst", "count_en", "preset", "range",
+                 "code5", "code4", "code3", "code2", "code1", "code0", "band2", "band1", "band0",
+                 "n4", "n3", "n2", "n1", "n0"]
+LOGIC_SAMPLE_BITS = 34
 
 # logic outputs that reach a block of the behavioural loop
-BUFFERED = ["preset", "range", "code5", "code4", "code3", "code2", "code1", "code0"]
+BUFFERED = ["en", "preset", "range", "code5", "code4", "code3", "code2", "code1", "code0"]
 
 
 def logic_block(vcd):
@@ -78,20 +84,19 @@ def logic_block(vcd):
     vvp = ROOT / "build/rtl/lethe_ctrl_gate_cosim.vvp"
     if not vvp.is_file():
         raise FileNotFoundError(vvp)
-    sample_analog = " ".join(f"sample{index}" for index in reversed(range(blocks.SAMPLE_BITS)))
-    sample = " ".join(f"sample{index}_d" for index in reversed(range(blocks.SAMPLE_BITS)))
+    sample_analog = " ".join(f"sample{index}" for index in reversed(range(LOGIC_SAMPLE_BITS)))
+    sample = " ".join(f"sample{index}_d" for index in reversed(range(LOGIC_SAMPLE_BITS)))
     port_names = [f"addr{index}" for index in reversed(range(3))] + [f"wdata{index}" for index in reversed(range(8))]
     port_analog = " ".join(f"{name}_a" for name in port_names)
     port = " ".join(f"{name}_d" for name in port_names)
-    outputs = "rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 irq_d lock_d " + \
-        " ".join(f"{name}_d" for name in LOGIC_DRIVEN)
+    outputs = "rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0 " + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
     lines = [
         ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        f"ain_bridge [ref rst_n_a we_a {port_analog} take fb {sample_analog}]",
-        f"+ [ref_d rst_n_d we_d {port} take_d fb_d {sample}] to_digital",
+        f"ain_bridge [ref rst_n_a we_a {port_analog} take {sample_analog}]",
+        f"+ [ref_d rst_n_d we_d {port} take_d {sample}] to_digital",
         f".model lethe_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\" \"+vcd+{vcd}\"] delay=10p",
         "alogic",
-        f"+ [ref_d rst_n_d we_d {port} take_d fb_d",
+        f"+ [ref_d rst_n_d we_d {port} take_d",
         f"+  {sample}]",
         f"+ [{outputs}]",
         "+ lethe_logic",
@@ -182,7 +187,6 @@ def behavioural_deck(ctx, fit, t_stop, name, error=PHASE_STEP):
         reference_source(REF_DELAY),
         *register_stimulus(REF_DELAY, writes),
         logic_block(ctx.workdir / f"{name}.vcd"),
-        blocks.level("en", 1),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         *blocks.bias_loads(),
         "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
