@@ -1,0 +1,479 @@
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lethe import measure, spice
+from lethe.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_lpf", "lethe_div", "lethe_obuf"]
+CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
+
+BANDS = 8
+POINTS = (0.35, 0.59, 0.83, 1.065, 1.30)
+PRESET = 0.83
+N_DIV = 20
+TARGET = 1e9
+WORKERS = 2
+
+# the run starts from the operating point with s0 held low, and its first periods are dropped
+SETTLE_PERIODS = 2
+PERIODS = 6
+STEPS_PER_PERIOD = 50
+
+# phase buffer pfets, whose drain currents are the buffers' supply current
+BUFFER_PFETS = ["xmb0_p1", "xmb0_p2", "xmb1_p1", "xmb1_p2", "xmb2_p1", "xmb2_p2"]
+
+
+# measurement
+
+def _curve(volts, freqs):
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2:
+        raise ValueError("a tuning curve needs matching control voltages and frequencies, at least two")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs))):
+        raise ValueError("tuning curve holds a non-finite value")
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("control voltages must rise")
+    if np.any(freqs <= 0):
+        raise ValueError("frequencies must be positive")
+    return volts, freqs
+
+
+def frequency(edges, periods):
+    """Mean frequency over the last `periods` intervals between rising edges."""
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError("periods must be a positive integer")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be finite times")
+    if edges.size < periods + 1:
+        raise ValueError(f"{edges.size} edges, {periods + 1} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must rise")
+    last = edges[-(periods + 1):]
+    return periods / (last[-1] - last[0])
+
+
+def least_gain(volts, freqs):
+    """Least slope df/dV over the segments of a tuning curve."""
+    volts, freqs = _curve(volts, freqs)
+    return float(np.min(np.diff(freqs) / np.diff(volts)))
+
+
+def _preset_index(volts, preset):
+    matches = np.flatnonzero(np.isclose(volts, preset, rtol=0, atol=1e-9))
+    if matches.size != 1:
+        raise ValueError(f"the preset {preset} V is not a point of the curve")
+    index = int(matches[0])
+    if index in (0, volts.size - 1):
+        raise ValueError("the preset must lie inside the curve")
+    return index
+
+
+def tuning(volts, freqs, preset):
+    """Tuning below and above the preset frequency, in percent of it: (down, up)."""
+    volts, freqs = _curve(volts, freqs)
+    index = _preset_index(volts, preset)
+    centre = freqs[index]
+    return 100 * (1 - freqs[0] / centre), 100 * (freqs[-1] / centre - 1)
+
+
+def normalised_gain(volts, freqs, preset):
+    """(1/f) df/dV at the preset, from the points either side of it."""
+    volts, freqs = _curve(volts, freqs)
+    index = _preset_index(volts, preset)
+    slope = (freqs[index + 1] - freqs[index - 1]) / (volts[index + 1] - volts[index - 1])
+    return float(slope / freqs[index])
+
+
+def overlap_pct(first, second):
+    """Overlap of two bands' ranges as a share of the lower band's range, in percent.
+
+    Each band is given by its frequencies over the control window. A gap is negative.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    for band in (first, second):
+        if band.ndim != 1 or band.size < 2 or not np.all(np.isfinite(band)) or np.any(band <= 0):
+            raise ValueError("a band needs at least two positive frequencies")
+    lower, upper = (first, second) if np.median(first) < np.median(second) else (second, first)
+    span = lower.max() - lower.min()
+    if span <= 0:
+        raise ValueError("the lower band does not tune")
+    return 100 * (min(lower.max(), upper.max()) - max(lower.min(), upper.min())) / span
+
+
+def tuning_needs(presets):
+    """Tuning each band needs below and above its preset frequency, in percent: (down, up) per band.
+
+    Band 0 is the fastest. A band tunes 10 % plus half the step to the neighbour on that side,
+    and 10 % where it has no neighbour.
+    """
+    presets = np.asarray(presets, dtype=float)
+    if presets.ndim != 1 or presets.size < 2 or not np.all(np.isfinite(presets)) or np.any(presets <= 0):
+        raise ValueError("need at least two positive preset frequencies")
+    if np.any(np.diff(presets) >= 0):
+        raise ValueError("preset frequencies must fall from band 0 to the last band")
+    steps = presets[:-1] / presets[1:] - 1
+    down = 10 + 50 * np.append(steps, 0.0)
+    up = 10 + 50 * np.insert(steps, 0, 0.0)
+    return list(zip(down, up))
+
+
+def _after(edges, time):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise ValueError("an edge is missing")
+    return later[0]
+
+
+def phase_timing(edges, period):
+    """Phase spacing and fine-state widths from the edges of ph0, ph1 and ph2.
+
+    edges maps "ph0_rise", "ph0_fall", ... to crossing times. Returns the mean delays
+    ph0 to ph2, ph2 to ph1 and ph1 to ph0 (rising edges), and the mean widths of the six
+    fine states, which begin at ph0 rising, ph1 falling, ph2 rising, ph0 falling, ph1 rising
+    and ph2 falling. Every period must show the six edges in that order.
+    """
+    period = float(period)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError("period must be positive")
+    order = ["ph0_rise", "ph1_fall", "ph2_rise", "ph0_fall", "ph1_rise", "ph2_fall"]
+    arrays = {}
+    for name in order:
+        if name not in edges:
+            raise ValueError(f"{name} edges missing")
+        values = np.asarray(edges[name], dtype=float)
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} edges are not rising times")
+        arrays[name] = values
+    starts = arrays["ph0_rise"]
+    widths, spacing = [], []
+    for start, stop in zip(starts[:-1], starts[1:]):
+        times = [start]
+        for name in order[1:]:
+            times.append(_after(arrays[name], times[-1]))
+        times.append(stop)
+        if times[-2] >= stop or stop - start > 1.5 * period or stop - start < 0.5 * period:
+            raise ValueError(f"the phases do not follow {', '.join(order)} within the period at {start:.4e} s")
+        widths.append(np.diff(times))
+        ph2 = times[2]
+        ph1 = times[4]
+        spacing.append((ph2 - start, ph1 - ph2, stop - ph1))
+    if not widths:
+        raise ValueError("fewer than two ph0 rising edges")
+    return np.mean(spacing, axis=0), np.mean(widths, axis=0)
+
+
+# bench
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    workdir: Path
+    header: Path
+    netlist: Path
+
+    def includes(self):
+        lines = [f".include {self.header}"]
+        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
+            lines.append(f".include {KIT_CELLS}")
+        lines += [f".include {self.netlist}", f".include {ROOT / 'spice/lethe_vco.spice'}"]
+        return "\n".join(lines)
+
+
+def context():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        netlist = workdir / "cells.spice"
+        text = []
+        for cell in CELLS + ["lethe_div_cell"]:
+            path = ROOT / "build/xschem" / f"{cell}.spice"
+            if not path.is_file():
+                raise FileNotFoundError(path)
+            text.append(path.read_text())
+        netlist.write_text("".join(text))
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    return Context(corner, vdd, workdir, header, netlist)
+
+
+def level(node, high):
+    """A fixed logic level from a source through a kit inverter."""
+    return (f"v{node}_src {node}_src 0 {'0' if high else '{vdd}'}\n"
+            f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
+
+
+def circuit(ctx, title, band, volts):
+    band_bits = [(band >> index) & 1 for index in range(3)]
+    n_bits = [(N_DIV >> index) & 1 for index in range(5)]
+    lines = [
+        title,
+        ctx.includes(),
+        "",
+        "* the oscillator alone on vsup, everything else on vdd_load",
+        "vsup vdd 0 {vdd}",
+        "vload vdd_load 0 {vdd}",
+        "vgnd vss 0 0",
+        "",
+        level("en", 1),
+        "xbias vdd_load vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        "* the pump's and the capture's input diodes on the outputs this bench does not use",
+        "xcp_load ib_cp ib_cp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=2",
+        "xcap_load ib_cap ib_cap vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=1",
+        "",
+        "* control voltage through a kit resistor into the loop filter",
+        f"vctrl_src vctrl_src 0 {volts:.4f}",
+        "xrctrl vctrl_src vctrl vss sky130_fd_pr__res_high_po_0p35 l=12 mult=1 m=1",
+        level("preset", 0),
+        "xlpf vdd_load vss vctrl preset lethe_lpf",
+        "",
+        *[level(f"band{index}", bit) for index, bit in enumerate(band_bits)],
+        "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
+        "",
+        "* ph0 drives the divider, the output buffer, the prescaler and the capture",
+        *[level(f"n{index}", bit) for index, bit in enumerate(n_bits)],
+        "xdiv vdd_load vss ph0 n4 n3 n2 n1 n0 fb lethe_div",
+        "xfb_load fb vss vss vdd_load vdd_load fb_in sky130_fd_sc_hd__inv_2",
+        "xobuf vdd_load vss ph0 en ib_dcc clk_out lethe_obuf",
+        "xroot clk_out vss vss vroot vroot root_out sky130_fd_sc_hd__clkbuf_16",
+        "vroot vroot 0 {vdd}",
+        "cw_out clk_out vss 0.2p",
+        "* stand-ins by input capacitance: the prescaler's clock pin (6.4 um of gate) as inv_4, and the",
+        "* capture's kit cells on ph0 (13 fF) as inv_4 and clkinv_1 and on ph1 and ph2 (1.7 fF) as inv_1",
+        "xpre_load ph0 vss vss vdd_load vdd_load pre_in sky130_fd_sc_hd__inv_4",
+        "xcap_load0 ph0 vss vss vdd_load vdd_load cap_in0 sky130_fd_sc_hd__inv_4",
+        "xcap_clock ph0 vss vss vdd_load vdd_load cap_clock sky130_fd_sc_hd__clkinv_1",
+        "xcap_load1 ph1 vss vss vdd_load vdd_load cap_in1 sky130_fd_sc_hd__inv_1",
+        "xcap_load2 ph2 vss vss vdd_load vdd_load cap_in2 sky130_fd_sc_hd__inv_1",
+        "* wires as in lethe_pll",
+        "cw_ph0 ph0 vss 30f",
+        "cw_ph1 ph1 vss 15f",
+        "cw_ph2 ph2 vss 15f",
+        "cw_fb fb vss 20f",
+        "",
+        "* start from the operating point with one stage node held low",
+        ".ic v(xvco.s0)=0",
+        ".option method=trap",
+    ]
+    return lines
+
+
+def sweep_deck(ctx, band, first_guess, prefix):
+    """The band's control points from the bottom of the window up in one run.
+
+    Each transient is sized by the frequency of the point below it, which is lower, so every run
+    holds at least the periods it needs. A measure that fails keeps its old value, so each one is
+    cleared first and checked.
+    """
+    points = " ".join(f"{volts:.4f}" for volts in POINTS)
+    lines = circuit(ctx, f"lethe_vco tuning curve, {ctx.corner}, band {band}", band, POINTS[0]) + [
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        "save v(ph0) v(ph1) v(ph2) i(vsup) v(vdd)",
+        f"compose points values {points}",
+        f"let guess = {first_guess:.6e}",
+        "let index = 0",
+        "while index < length(points)",
+        "  let volts = points[index]",
+        "  alter @vctrl_src[dc] = $&volts",
+        f"  let period = 1 / guess",
+        f"  let t_stop = {SETTLE_PERIODS + PERIODS + 3} * period",
+        f"  let t_step = period / {STEPS_PER_PERIOD}",
+        "  tran $&t_step $&t_stop 0 $&t_step",
+        "  let stop = 0",
+        "  let stop = time[length(time) - 1]",
+        "  if stop < t_stop * 0.999",
+        "    echo simulation failed",
+        "    quit 1",
+        "  end",
+        "  set point = \"$&index\"",
+        f"  wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
+        "  let half = v(vdd)[0] / 2",
+        "  let t_first = -1",
+        "  let t_last = -1",
+        f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
+        f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
+        "  if t_first < 0 or t_last <= t_first",
+        "    echo too few periods",
+        "    quit 1",
+        "  end",
+        f"  let guess = {PERIODS} / (t_last - t_first)",
+        "  destroy all",
+        "  let index = index + 1",
+        "end",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def point_deck(ctx, band, volts, t_stop, max_step, output):
+    """One control point with the phase buffers' supply current probed."""
+    probes = [f"@m.xvco.xring.{name}.msky130_fd_pr__pfet_01v8[id]" for name in BUFFER_PFETS]
+    outputs = ["v(ph0)", "v(ph1)", "v(ph2)", "i(vsup)"] + probes
+    lines = circuit(ctx, f"lethe_vco at 1 GHz, {ctx.corner}, band {band}, vctrl {volts:.4f} V", band, volts)
+    lines += spice.transient(max_step, t_stop, max_step, output, outputs, "method=trap",
+                             [f"save {' '.join(outputs)}"])
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Point:
+    band: int
+    volts: float
+    freq: float
+    supply: float
+    edges: dict
+    buffer_supply: float
+
+
+def analyse(ctx, band, volts, path, probed=False):
+    """Frequency, supply and phase edges over the settled periods of one run."""
+    names = ["ph0", "ph1", "ph2", "supply"] + (BUFFER_PFETS if probed else [])
+    wave = measure.read_wrdata(path, names)
+    time = wave["time"]
+    half = ctx.vdd / 2
+    edges = {}
+    for phase in ("ph0", "ph1", "ph2"):
+        for edge in ("rise", "fall"):
+            edges[f"{phase}_{edge}"] = measure.crossings(time, wave[phase], half, edge)
+    rising = edges["ph0_rise"][SETTLE_PERIODS:]
+    if rising.size < PERIODS + 1:
+        raise SimulationError(f"band {band} at {volts} V gives {rising.size} settled ph0 edges, {PERIODS + 1} needed")
+    freq = frequency(rising, PERIODS)
+    first, last = rising[-(PERIODS + 1)], rising[-1]
+    window = (time >= first) & (time <= last)
+    supply = -np.trapezoid(wave["supply"][window], time[window]) / (last - first) * ctx.vdd
+    buffer_supply = 0.0
+    if probed:
+        current = sum(np.abs(wave[pfet]) for pfet in BUFFER_PFETS)
+        buffer_supply = np.trapezoid(current[window], time[window]) / (last - first) * ctx.vdd
+    kept = {key: value[(value >= first) & (value <= last + 0.5 / freq)] for key, value in edges.items()}
+    return Point(band, volts, freq, supply, kept, buffer_supply)
+
+
+def sweep_band(ctx, band):
+    # below every band's lowest frequency at the three corners, so the first run is long enough
+    first_guess = 0.9e9 / (1 + 0.17 * band)
+    prefix = ctx.workdir / f"band{band}"
+    spice.run(ctx.workdir, f"band{band}", sweep_deck(ctx, band, first_guess, prefix))
+    return [analyse(ctx, band, volts, Path(f"{prefix}_{index}.txt")) for index, volts in enumerate(POINTS)]
+
+
+def phase_point(ctx, band, volts):
+    """The point at 1 GHz, at twice the step density of the sweep for edge timing."""
+    period = 1 / TARGET
+    output = ctx.workdir / "phase.txt"
+    spice.run(ctx.workdir, "phase", point_deck(ctx, band, volts, (SETTLE_PERIODS + PERIODS + 3) * period,
+                                               period / (2 * STEPS_PER_PERIOD), output))
+    return analyse(ctx, band, volts, output, probed=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m lethe ring")
+    parser.add_argument("--bands", default="0-7", help="band range, for design runs")
+    args = parser.parse_args()
+    low, _, high = args.bands.partition("-")
+    bands = list(range(int(low), int(high or low) + 1))
+    if not bands or bands[0] < 0 or bands[-1] >= BANDS:
+        parser.error("bands lie in 0-7")
+
+    ctx = context()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda band: sweep_band(ctx, band), bands))
+        curves = dict(zip(bands, results))
+        presets = np.array([curves[band][POINTS.index(PRESET)].freq for band in bands])
+
+        # the band whose preset lies nearest 1 GHz, at the voltage that gives it
+        nearest = bands[int(np.argmin(np.abs(np.log(presets / TARGET))))]
+        volts = np.array(POINTS)
+        freqs = np.array([point.freq for point in curves[nearest]])
+        if not freqs.min() < TARGET < freqs.max():
+            raise SimulationError(f"band {nearest} does not reach 1 GHz within the window")
+        v_target = float(np.interp(TARGET, freqs, volts))
+        at_target = phase_point(ctx, nearest, v_target)
+    except (SimulationError, ValueError, OSError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    try:
+        report(curves, bands, at_target, v_target)
+    except ValueError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    print(f"ring_cpu_s = {cpu:.1f}")
+    return 0
+
+
+def report(curves, bands, phase_point, v_target):
+    volts = np.array(POINTS)
+    freqs = {band: np.array([point.freq for point in curves[band]]) / 1e6 for band in bands}
+    for band in bands:
+        for index, value in enumerate(freqs[band]):
+            print(f"f_b{band}_p{index}_mhz = {value:.1f}")
+    for index, value in enumerate(POINTS):
+        print(f"vctrl_p{index}_v = {value:.4f}")
+
+    presets = [freqs[band][POINTS.index(PRESET)] for band in bands]
+    needs = tuning_needs(presets) if len(bands) > 1 else [(10.0, 10.0)]
+    margin, least = np.inf, np.inf
+    for band, (need_down, need_up) in zip(bands, needs):
+        down, up = tuning(volts, freqs[band], PRESET)
+        gain = least_gain(volts, freqs[band])
+        print(f"f_preset_b{band}_mhz = {freqs[band][POINTS.index(PRESET)]:.1f}")
+        print(f"tune_down_b{band}_pct = {down:.1f}")
+        print(f"tune_up_b{band}_pct = {up:.1f}")
+        print(f"need_down_b{band}_pct = {need_down:.1f}")
+        print(f"need_up_b{band}_pct = {need_up:.1f}")
+        print(f"gain_min_b{band}_mhz_per_v = {gain:.0f}")
+        print(f"gain_norm_b{band}_per_v = {normalised_gain(volts, freqs[band], PRESET):.3f}")
+        margin = min(margin, down - need_down, up - need_up)
+        least = min(least, gain)
+
+    print(f"fmin_mhz = {min(freqs[band].min() for band in bands):.1f}")
+    print(f"fmax_mhz = {max(freqs[band].max() for band in bands):.1f}")
+    if len(bands) > 1:
+        overlaps = [overlap_pct(freqs[band], freqs[band + 1]) for band in bands[:-1]]
+        for band, value in zip(bands, overlaps):
+            print(f"overlap_b{band}_b{band + 1}_pct = {value:.1f}")
+        print(f"overlap_pct = {min(overlaps):.1f}")
+    print(f"gain_min_mhz_per_v = {least:.0f}")
+    print(f"tuning_margin_pct = {margin:.1f}")
+
+    period = 1 / phase_point.freq
+    spacing, widths = phase_timing(phase_point.edges, period)
+    print(f"phase_band = {phase_point.band}")
+    print(f"phase_vctrl_v = {v_target:.4f}")
+    print(f"phase_freq_mhz = {phase_point.freq / 1e6:.1f}")
+    for name, value in zip(("ph0_ph2", "ph2_ph1", "ph1_ph0"), spacing):
+        print(f"spacing_{name}_ps = {value * 1e12:.1f}")
+    for index, value in enumerate(widths):
+        print(f"fine_state{index}_ps = {value * 1e12:.1f}")
+    print(f"fine_state_min_ps = {widths.min() * 1e12:.1f}")
+    print(f"fine_state_max_ps = {widths.max() * 1e12:.1f}")
+    print(f"vco_power_mw = {phase_point.supply * 1e3:.3f}")
+    print(f"buffer_power_mw = {phase_point.buffer_supply * 1e3:.3f}")
+    print(f"core_power_mw = {(phase_point.supply - phase_point.buffer_supply) * 1e3:.3f}")
