@@ -88,9 +88,10 @@ cg4 gray4 vss 5f
 xdut vdd_cell vss ref dither3 dither2 dither1 dither0 ph0 ph1 ph2
 + pstate7 pstate6 pstate5 pstate4 pstate3 pstate2 pstate1 pstate0
 + gray4 gray3 gray2 gray1 gray0 ib_cap
-+ sample28 sample27 sample26 sample25 sample24 sample23 sample22 sample21 sample20 sample19
-+ sample18 sample17 sample16 sample15 sample14 sample13 sample12 sample11 sample10 sample9
-+ sample8 sample7 sample6 sample5 sample4 sample3 sample2 sample1 sample0 take lethe_capture
++ sample33 sample32 sample31 sample30 sample29 sample28 sample27 sample26 sample25 sample24
++ sample23 sample22 sample21 sample20 sample19 sample18 sample17 sample16 sample15 sample14
++ sample13 sample12 sample11 sample10 sample9 sample8 sample7 sample6 sample5 sample4
++ sample3 sample2 sample1 sample0 take lethe_capture
 
 * logic inputs: one gate and its wire on every output
 xl0 sample0 vss vss vdd vdd nc0 sky130_fd_sc_hd__inv_1
@@ -122,6 +123,11 @@ xl25 sample25 vss vss vdd vdd nc25 sky130_fd_sc_hd__inv_1
 xl26 sample26 vss vss vdd vdd nc26 sky130_fd_sc_hd__inv_1
 xl27 sample27 vss vss vdd vdd nc27 sky130_fd_sc_hd__inv_1
 xl28 sample28 vss vss vdd vdd nc28 sky130_fd_sc_hd__inv_1
+xl29 sample29 vss vss vdd vdd nc29 sky130_fd_sc_hd__inv_1
+xl30 sample30 vss vss vdd vdd nc30 sky130_fd_sc_hd__inv_1
+xl31 sample31 vss vss vdd vdd nc31 sky130_fd_sc_hd__inv_1
+xl32 sample32 vss vss vdd vdd nc32 sky130_fd_sc_hd__inv_1
+xl33 sample33 vss vss vdd vdd nc33 sky130_fd_sc_hd__inv_1
 xltake take vss vss vdd vdd nctake sky130_fd_sc_hd__inv_1
 .param cwire=5f
 c0 sample0 vss {cwire}
@@ -153,6 +159,11 @@ c25 sample25 vss {cwire}
 c26 sample26 vss {cwire}
 c27 sample27 vss {cwire}
 c28 sample28 vss {cwire}
+c29 sample29 vss {cwire}
+c30 sample30 vss {cwire}
+c31 sample31 vss {cwire}
+c32 sample32 vss {cwire}
+c33 sample33 vss {cwire}
 ctake take vss {cwire}
 
 .option num_threads=1 seed=1 method=trap

@@ -11,12 +11,16 @@ from lethe.spice import SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-WIDTH = 29
+WIDTH = 34
 FINE_STATES = 6
 JOHNSON_STATES = 16
 GRAY_STATES = 32
 COARSE_STATES = JOHNSON_STATES * GRAY_STATES
 COUNT_MODULUS = FINE_STATES * COARSE_STATES
+
+RISING_LOW = 3
+FALLING_LOW = 16
+LATE_LOW = 29
 
 # {ph2, ph1, ph0} after ph0 rises: ph2 lags ph0 by a third of a period, ph1 by two thirds
 FINE_CODES = {0b011: 0, 0b001: 1, 0b101: 2, 0b100: 3, 0b110: 4, 0b010: 5}
@@ -36,6 +40,16 @@ JOHNSON_CODES = _johnson_codes()
 
 # the falling copy is read when the strobe lies within a sixth of a rising ph0 edge
 FALLING_COPY_STATES = (5, 0)
+
+# Both copies close on a falling ph0 edge, in the middle of a prescaler state. The rising copy
+# closes on the second falling edge after its resynchronising rise, so it holds the count two
+# periods on from the last rise before the strobe. The falling copy closes one period after its
+# resynchronising fall, so it holds one period on, or two once the strobe is past the falling edge.
+RISING_LAG = 2
+FALLING_LAG = 1
+
+# just after a wrap the gray count may still be moving, so these states take the late copy
+LATE_STATES = (0, 1)
 
 
 def _bits(sample):
@@ -82,29 +96,21 @@ def gray_to_binary(gray):
     return value
 
 
-def coarse_count(bits, low):
-    """VCO periods from one copy: 16 x Gray count + Johnson state, modulo 512."""
-    state = johnson_state(_field(bits, low, 8))
-    gray = gray_to_binary(_field(bits, low + 8, 5))
-    return JOHNSON_STATES * gray + state
-
-
 def decode(sample):
-    """Combined count in sixths of a VCO period, modulo 3072, from sample[28:0].
+    """Combined count in sixths of a VCO period, modulo 3072, from sample[33:0].
 
-    sample[i] is bit i: {ph2, ph1, ph0} in bits 2..0, the rising copy {gray, pstate}
-    in bits 15..3 and the falling copy in bits 28..16.
+    sample[i] is bit i: {ph2, ph1, ph0} in bits 2..0, the rising copy {gray, pstate} in
+    bits 15..3, the falling copy in bits 28..16 and the late gray copy in bits 33..29.
     """
     bits = _bits(sample)
     fine = fine_state(bits)
-    rising = coarse_count(bits, 3)
-    falling = coarse_count(bits, 16)
+    states = {low: johnson_state(_field(bits, low, 8)) for low in (RISING_LOW, FALLING_LOW)}
 
-    # each copy holds the count after the ph0 edge that followed its resync
-    if fine in FALLING_COPY_STATES:
-        periods = falling - 1 - (1 if fine >= 3 else 0)
-    else:
-        periods = rising - 1
+    low = FALLING_LOW if fine in FALLING_COPY_STATES else RISING_LOW
+    state = states[low]
+    gray = gray_to_binary(_field(bits, LATE_LOW if state in LATE_STATES else low + 8, 5))
+    lag = RISING_LAG if low == RISING_LOW else FALLING_LAG + (1 if fine >= 3 else 0)
+    periods = JOHNSON_STATES * gray + state - lag
     return (FINE_STATES * periods + fine) % COUNT_MODULUS
 
 
@@ -116,18 +122,65 @@ def decode_word(word):
     return decode([(int(word) >> index) & 1 for index in range(WIDTH)])
 
 
-def count_steps(counts, periods_per_sample):
-    """Rise of the combined count from one sample to the next, less N periods.
+def _centred(difference):
+    return (np.asarray(difference) + COUNT_MODULUS // 2) % COUNT_MODULUS - COUNT_MODULUS // 2
 
-    A strobe that slides later by less than a sixth a sample gives steps of 0 or 1.
-    """
-    counts = np.asarray(counts, dtype=np.int64)
+
+def _counts(counts, name):
+    counts = np.asarray(counts)
     if counts.ndim != 1 or counts.size < 2:
-        raise ValueError("need at least two counts")
+        raise ValueError(f"need at least two {name}")
+    if not np.issubdtype(counts.dtype, np.integer):
+        raise ValueError(f"{name} must be integers")
     if np.any(counts < 0) or np.any(counts >= COUNT_MODULUS):
-        raise ValueError("count out of range")
+        raise ValueError(f"{name} out of range")
+    return counts.astype(np.int64)
+
+
+def count_steps(counts, periods_per_sample, modulus=COUNT_MODULUS):
+    """Rise of the combined count from one sample to the next, less the periods between them.
+
+    A strobe that slides later by less than a sixth a sample gives steps of 0 or 1. With the gray
+    count held, counts repeat every 96 sixths, and modulus says so.
+    """
+    counts = _counts(counts, "counts")
+    if modulus not in (FINE_STATES * JOHNSON_STATES, COUNT_MODULUS):
+        raise ValueError(f"modulus {modulus} is neither 96 nor {COUNT_MODULUS}")
     steps = np.diff(counts) - FINE_STATES * periods_per_sample
-    return (steps + COUNT_MODULUS // 2) % COUNT_MODULUS - COUNT_MODULUS // 2
+    return (steps + modulus // 2) % modulus - modulus // 2
+
+
+def true_counts(strobes, rises):
+    """Sixths of a VCO period from the first ph0 rise to each strobe, modulo 3072.
+
+    Each strobe needs a rise before it and one after it; the period is the one it falls in.
+    """
+    strobes, rises = np.asarray(strobes, dtype=float), np.asarray(rises, dtype=float)
+    for name, times in (("strobes", strobes), ("rises", rises)):
+        if times.ndim != 1 or times.size < 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise ValueError(f"{name} must be finite and strictly increasing")
+    last = np.searchsorted(rises, strobes, side="right") - 1
+    if np.any(last < 0) or np.any(last >= rises.size - 1):
+        raise ValueError("every strobe needs a ph0 rise before and after it")
+    fraction = (strobes - rises[last]) / (rises[last + 1] - rises[last])
+    fine = np.minimum(np.floor(FINE_STATES * fraction).astype(np.int64), FINE_STATES - 1)
+    return (FINE_STATES * last + fine) % COUNT_MODULUS
+
+
+def count_errors(decoded, truth, tolerance=1):
+    """Indices of samples whose decoded count strays from the true one by more than tolerance sixths.
+
+    The decode's count starts where the prescaler was reset, so the most common difference between
+    the two is taken as their offset. The tolerance allows for the few picoseconds between the
+    fine flops' own decision and the crossings that the true count is taken from.
+    """
+    decoded = _counts(decoded, "decoded counts")
+    truth = _counts(truth, "true counts")
+    if decoded.size != truth.size:
+        raise ValueError(f"{decoded.size} decoded counts against {truth.size} true ones")
+    difference = (decoded - truth) % COUNT_MODULUS
+    offset = np.bincount(difference).argmax()
+    return np.flatnonzero(np.abs(_centred(difference - offset)) > tolerance)
 
 
 def read_levels(voltages, vdd):
@@ -144,24 +197,30 @@ def read_levels(voltages, vdd):
 
 # capture bench
 
-# ref runs at six VCO periods here, not twenty, because both copies are taken
-# within 3.5 ns of the ref edge and the flops clear in the low time; the rest of
-# a 20 ns cycle would only add CPU time
+# The sweep runs ref at three VCO periods, not twenty, with the gray count held and the Johnson
+# state from sources, because the cost of a long transient is set by what switches; both copies
+# close within 2.5 periods of the strobe. The wrap run then takes the real prescaler through ten
+# wraps, one sample every 16.5 periods, so the chosen copy steps through Johnson states 14 to 2
+# on both copies, and reads each sample after its late copy.
 T_VCO = 1e-9
-N_PERIODS = 6
-REF_HIGH = 3.5e-9
 SLIDE = 5e-12
-# the sweep runs as this many ngspice processes side by side, one thread each
-CHUNKS = 4
-WARMUP = 3
-DITHER_CODE = 8
-T_START = 0.2e-9
+SWEEP_PERIODS = 3
+SWEEP_REF_HIGH = 1.8e-9
+WARMUP = 2
+WRAP_PERIODS = 16.5
+WRAP_REF_HIGH = 8e-9
+WRAP_SAMPLES = 10
+WRAP_FIRST = 15.59e-9
+DITHER_CODE = 0
+# outputs are read this long after a ref edge, before the strobe it starts
+T_READ = 0.12e-9
 T_PHASE = 0.5e-9
 T_EDGE = 20e-12
-T_STATE = 150e-12
-T_GRAY = 400e-12
+T_STATE = 300e-12
+RELEASE = T_PHASE + 2.7 * T_VCO
+HELD_GRAY = 0b10110
 CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
-
+OUTPUTS = [f"sample{index}" for index in range(WIDTH)] + ["take"]
 
 
 def _context():
@@ -175,35 +234,32 @@ def _context():
     if "SIGNOFF_NETLIST" in os.environ:
         netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
     else:
-        netlists = [ROOT / "build/xschem/lethe_capture.spice"]
-        prescaler = ROOT / "build/xschem/lethe_prescaler.spice"
-        if prescaler.is_file():
-            netlists.append(prescaler)
+        netlists = [ROOT / "build/xschem/lethe_capture.spice", ROOT / "build/xschem/lethe_prescaler.spice"]
     for path in [header] + netlists:
         if not path.is_file():
             raise FileNotFoundError(path)
+    text = "".join(path.read_text() for path in netlists)
+    for cell in ("lethe_capture", "lethe_prescaler"):
+        if f".subckt {cell} " not in text:
+            raise FileNotFoundError(f"no subcircuit {cell} in {', '.join(map(str, netlists))}")
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
     return corner, workdir, header, netlists, vdd
 
 
-def _pulse(name, node, delay, width, period):
-    return (f"v{name} {node}_src 0 pulse(0 {{vdd}} {delay:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
-            f"{width - T_EDGE:.6e} {period:.6e})")
+def _driven(name, net, waveform):
+    """A source through a kit inverter, so the net sees a real edge; waveform is the inverse."""
+    return [f"v{name} {name}_src 0 {waveform}",
+            f"x{name} {name}_src vss vss vdd vdd {net} sky130_fd_sc_hd__inv_1"]
 
 
-def _counter_stimulus():
-    lines = ["* johnson state and gray count from sources"]
+def _count_sources():
+    lines = ["* johnson state from sources, one step after each ph0 rise, and the gray count held"]
     for index in range(8):
-        lines.append(_pulse(f"s{index}", f"pstate{index}", T_PHASE + (index + 1) * T_VCO + T_STATE,
-                            8 * T_VCO, 16 * T_VCO))
-        lines.append(f"rs{index} pstate{index}_src pstate{index} 2k")
+        rise = T_PHASE + (index + 1) * T_VCO + T_STATE
+        lines += _driven(f"s{index}", f"pstate{index}",
+                         f"pulse({{vdd}} 0 {rise:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {8 * T_VCO - T_EDGE:.6e} {16 * T_VCO:.6e})")
     for index in range(5):
-        count = 16 * T_VCO
-        if index < 4:
-            delay, width, period = (1 << index) * count, (2 << index) * count, (4 << index) * count
-        else:
-            delay, width, period = 16 * count, 16 * count, 32 * count
-        lines.append(_pulse(f"g{index}", f"gray{index}", T_PHASE + delay + T_GRAY, width, period))
+        lines.append(f"vg{index} gray{index}_src 0 {{vdd*{HELD_GRAY >> index & 1}}}")
         lines.append(f"rg{index} gray{index}_src gray{index} 2k")
     return lines
 
@@ -211,26 +267,50 @@ def _counter_stimulus():
 def _prescaler():
     pstate = " ".join(f"pstate{index}" for index in reversed(range(8)))
     gray = " ".join(f"gray{index}" for index in reversed(range(5)))
-    return ["* prescaler held in reset for the first ph0 cycles",
-            "ven_src en_src 0 0",
-            "xen en_src vss vss vdd vdd count_en sky130_fd_sc_hd__inv_1",
-            f"vrst rst_src 0 pwl(0 0 {T_PHASE + 2.7 * T_VCO:.4e} 0 {T_PHASE + 2.7 * T_VCO + T_EDGE:.4e} {{vdd}})",
-            "xrst rst_src vss vss vdd vdd count_rst sky130_fd_sc_hd__inv_1",
+    return ["* prescaler, reset with its clock running",
+            *_driven("en", "count_en", "0"),
+            *_driven("rst", "count_rst", f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + T_EDGE:.4e} {{vdd}})"),
             f"xprescaler vdd vss ph0 count_en count_rst {pstate} {gray} lethe_prescaler"]
 
 
-def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE, first=0, output="samples.txt"):
-    """Sweep positions first to first + positions; sample k is read at k reference periods."""
-    t_ref = N_PERIODS * T_VCO + slide
-    t_stop = (positions + WARMUP + 1) * t_ref
-    t_start = T_START + first * slide
+def _control(t_step, t_stop, writes):
+    """ngspice -b returns 0 after a failed transient, so the last time point is checked."""
+    return [
+        ".option method=trap klu seed=1",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        f"tran {t_step:.6e} {t_stop:.6e} 0 {T_VCO / 20:.3e}",
+        "let stop = 0",
+        "let stop = time[length(time) - 1]",
+        f"if stop < {t_stop * 0.999:.6e}",
+        "  echo simulation failed",
+        "  quit 1",
+        "end",
+        *writes,
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+
+
+def build_deck(header, netlists, vdd, wrap, positions=None, slide=SLIDE):
+    """The sweep (wrap false) or the wrap run; returns the deck, the reference period and its first edge."""
+    if wrap:
+        t_ref, t_first, high = WRAP_PERIODS * T_VCO, WRAP_FIRST, WRAP_REF_HIGH
+        t_stop = t_first + WRAP_SAMPLES * t_ref + 2 * T_READ
+    else:
+        # the first ref edge falls T_READ before a grid point of the reference period
+        t_ref, high = SWEEP_PERIODS * T_VCO + slide, SWEEP_REF_HIGH
+        t_first = t_ref - T_READ
+        t_stop = (positions + WARMUP + 1) * t_ref
     includes = [f".include {header}"]
     if "sky130_fd_sc_hd.spice" not in header.read_text():
         includes.append(f".include {KIT_CELLS}")
     includes += [f".include {path}" for path in netlists]
     dither = [(DITHER_CODE >> index) & 1 for index in range(4)]
-    samples = [f"sample{index}" for index in range(WIDTH)]
-    lines = ["lethe_capture strobe sweep over one VCO period", ""] + includes + [
+    title = "lethe_capture across prescaler wraps" if wrap else "lethe_capture strobe sweep over one VCO period"
+    lines = [title, ""] + includes + [
         "",
         "vsup vdd 0 {vdd}",
         "vss vss 0 0",
@@ -238,24 +318,26 @@ def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE, fir
         "iib_cap ib_cap vss 10u",
         "",
         "* reference and ring phases through kit drivers",
-        f"vref ref_src 0 pulse({{vdd}} 0 {t_start:.4e} {T_EDGE:.3e} {T_EDGE:.3e} {REF_HIGH - T_EDGE:.6e} {t_ref:.6e})",
+        f"vref ref_src 0 pulse({{vdd}} 0 {t_first:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {high - T_EDGE:.6e} {t_ref:.6e})",
         "xref ref_src vss vss vdd vdd ref sky130_fd_sc_hd__inv_2",
     ]
-    # sine sources set no breakpoints, two kit inverters square them up, and the
-    # last one is as strong as the ring's phase buffer
-    for name, lag in (("ph0", 0.0), ("ph2", 1 / 3), ("ph1", 2 / 3)):
+    # sine sources set no breakpoints, and two kit inverters square them up; ph0's last one is
+    # as strong as the ring's enlarged ph0 buffer, the others a little weaker than theirs
+    for name, lag, driver in (("ph0", 0.0, "inv_4"), ("ph2", 1 / 3, "inv_2"), ("ph1", 2 / 3, "inv_2")):
         phase = -360.0 * ((T_PHASE / T_VCO + lag) % 1.0)
         lines.append(f"v{name} {name}_src 0 sin({{vdd/2}} {{vdd/2}} {1 / T_VCO:.6e} 0 0 {phase:.4f})")
         lines.append(f"x{name}_shape {name}_src vss vss vdd vdd {name}_b sky130_fd_sc_hd__inv_2")
-        lines.append(f"x{name} {name}_b vss vss vdd vdd {name} sky130_fd_sc_hd__inv_4")
-    lines += ["cph0 ph0 vss 25f", "cph1 ph1 vss 5f", "cph2 ph2 vss 5f", ""]
+        lines.append(f"x{name} {name}_b vss vss vdd vdd {name} sky130_fd_sc_hd__{driver}")
+    lines += ["* ph0 also clocks the divider and the output buffer, and each phase has its route",
+              "cph0 ph0 vss 35f", "cph1 ph1 vss 15f", "cph2 ph2 vss 15f", ""]
     for index, bit in enumerate(dither):
-        lines.append(f"vd{index} dither{index}_src 0 {vdd * bit}")
+        lines.append(f"vd{index} dither{index}_src 0 {{vdd*{bit}}}")
         lines.append(f"rd{index} dither{index}_src dither{index} 1k")
     lines.append("")
-    lines += _prescaler() if use_prescaler else _counter_stimulus()
+    lines += _prescaler() if wrap else _count_sources()
     lines += [f"cs{index} pstate{index} vss 5f" for index in range(8)]
     lines += [f"cg{index} gray{index} vss 5f" for index in range(5)]
+    samples = [f"sample{index}" for index in range(WIDTH)]
     lines += [
         "",
         "xdut vdd_cell vss ref " + " ".join(f"dither{index}" for index in reversed(range(4)))
@@ -263,86 +345,121 @@ def build_deck(header, netlists, vdd, use_prescaler, positions, slide=SLIDE, fir
         + " " + " ".join(f"gray{index}" for index in reversed(range(5)))
         + " ib_cap " + " ".join(reversed(samples)) + " take lethe_capture",
         "",
-        "* logic inputs",
+        "* logic input pin and its wire",
     ]
-    for name in samples + ["take"]:
-        lines.append(f"xload_{name} {name} vss vss vdd vdd {name}_b sky130_fd_sc_hd__inv_1")
-        lines.append(f"cwire_{name} {name} vss 5f")
+    lines += [f"cload_{name} {name} vss 7f" for name in OUTPUTS]
     lines += [
         "",
-        "* cell charge, read at every reference period",
+        "* cell charge",
         "fcharge vss charge vcell 1",
         "ccharge charge vss 1n",
         "rcharge charge vss 1e12",
         ".ic v(charge)=0",
         "",
-        *spice.transient(t_ref, t_stop, T_VCO / 20, output,
-                         [f"v({name})" for name in samples + ["take", "charge"]],
-                         "method=trap klu seed=1 interp"),
     ]
-    return "\n".join(lines) + "\n", t_ref
+    outputs = " ".join(OUTPUTS + ["charge"])
+    if wrap:
+        # a short run, so every output is written at full resolution and read in Python
+        writes = [f"wrdata wrap.txt xdut.strobe ph0 {outputs}"]
+    else:
+        # the grid of the reference period falls T_READ after each ref edge
+        writes = [f"linearize {outputs}", f"wrdata sweep.txt {outputs}"]
+    lines += _control(t_ref, t_stop, writes)
+    return "\n".join(lines) + "\n", t_ref, t_first
+
+
+def _sample_bits(table, row, vdd):
+    return read_levels([table[name][row] for name in OUTPUTS[:WIDTH]], vdd)
+
+
+def chosen_state(bits):
+    low = FALLING_LOW if fine_state(bits) in FALLING_COPY_STATES else RISING_LOW
+    return johnson_state(_field(bits, low, 8))
+
+
+def _check_take(levels, when):
+    if levels != 1:
+        raise ValueError(f"take low at {when:.4e} s")
+
+
+def sweep_figures(workdir, t_ref, positions, vdd):
+    table = measure.read_wrdata(workdir / "sweep.txt", OUTPUTS + ["charge"])
+    rows = np.rint(table["time"] / t_ref).astype(int)
+    chosen = [np.flatnonzero(rows == k)[0] for k in range(WARMUP, WARMUP + positions + 1)]
+    counts = []
+    for row in chosen:
+        _check_take(read_levels([table["take"][row]], vdd)[0], table["time"][row])
+        counts.append(decode(_sample_bits(table, row, vdd)))
+    steps = count_steps(np.array(counts), SWEEP_PERIODS, FINE_STATES * JOHNSON_STATES)
+    charge = table["charge"][chosen]
+    span = table["time"][chosen[-1]] - table["time"][chosen[0]]
+    return steps, vdd * abs(charge[-1] - charge[0]) * 1e-9 / span
+
+
+def wrap_figures(workdir, t_ref, t_first, vdd):
+    table = measure.read_wrdata(workdir / "wrap.txt", ["strobe", "ph0"] + OUTPUTS + ["charge"])
+    time = table["time"]
+    strobes = measure.crossings(time, table["strobe"], vdd / 2, "rise")
+    rises = measure.crossings(time, table["ph0"], vdd / 2, "rise")
+    if strobes.size != WRAP_SAMPLES:
+        raise ValueError(f"{strobes.size} strobes in the wrap run, expected {WRAP_SAMPLES}")
+
+    # sample k is read just after ref edge k + 1, the last one at the end of the run
+    read_at = t_first + t_ref * np.arange(1, WRAP_SAMPLES + 1) + T_READ
+    if np.any(read_at - strobes <= 0) or np.any(read_at - strobes > t_ref):
+        raise ValueError("a read in the wrap run has no strobe before it")
+    counts, states = [], []
+    for when in read_at:
+        levels = [np.interp(when, time, table[name]) for name in OUTPUTS]
+        _check_take(read_levels(levels[-1:], vdd)[0], when)
+        bits = read_levels(levels[:WIDTH], vdd)
+        counts.append(decode(bits))
+        states.append(chosen_state(bits))
+    counts = np.array(counts)
+    truth = true_counts(strobes, rises[rises > RELEASE])
+    return counts, truth, count_errors(counts, truth), states
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m lethe capture")
     parser.add_argument("--slide-ps", type=float, default=SLIDE * 1e12, help="strobe step a reference cycle")
-    parser.add_argument("--sources", action="store_true", help="drive pstate and gray from sources")
     args = parser.parse_args()
     if not 0 < args.slide_ps < 1e12 * T_VCO / FINE_STATES:
         parser.error("--slide-ps must be positive and below a sixth of a VCO period")
     slide = args.slide_ps * 1e-12
     positions = int(round(T_VCO / slide))
 
-    corner, workdir, header, netlists, vdd = _context()
-    use_prescaler = not args.sources and any(".subckt lethe_prescaler " in path.read_text() for path in netlists)
-    if positions % CHUNKS:
-        parser.error(f"the sweep of {positions} positions does not split into {CHUNKS} runs")
-    length = positions // CHUNKS
-    decks = {}
-    for chunk in range(CHUNKS):
-        deck, t_ref = build_deck(header, netlists, vdd, use_prescaler, length, slide, chunk * length,
-                                 f"samples_{chunk}.txt")
-        decks[f"capture_sweep_{chunk}"] = deck
     try:
-        cpu = spice.run_many(workdir, decks)
-    except SimulationError as error:
+        corner, workdir, header, netlists, vdd = _context()
+        sweep, t_sweep, _ = build_deck(header, netlists, vdd, False, positions, slide)
+        wrap, t_wrap, t_first = build_deck(header, netlists, vdd, True)
+        cpu = spice.run(workdir, "capture_sweep", sweep)
+        cpu += spice.run(workdir, "capture_wrap", wrap)
+    except (FileNotFoundError, SimulationError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    names = [f"sample{index}" for index in range(WIDTH)] + ["take", "charge"]
-    steps, power = [], []
     try:
-        for chunk in range(CHUNKS):
-            table = measure.read_wrdata(workdir / f"samples_{chunk}.txt", names)
-            # sample k is read just before ref edge k, after the strobe of edge k - 1
-            rows = np.rint(table["time"] / t_ref).astype(int)
-            chosen = [np.flatnonzero(rows == k)[0] for k in range(WARMUP, WARMUP + length + 1)]
-            counts = []
-            for row in chosen:
-                voltages = [table[f"sample{index}"][row] for index in range(WIDTH)]
-                if read_levels([table["take"][row]], vdd)[0] != 1:
-                    raise ValueError(f"take low at {table['time'][row]:.4e} s in run {chunk}")
-                counts.append(decode(read_levels(voltages, vdd)))
-            steps.append(count_steps(counts, N_PERIODS))
-            charge = table["charge"]
-            span = table["time"][chosen[-1]] - table["time"][chosen[0]]
-            power.append(vdd * abs(charge[chosen[-1]] - charge[chosen[0]]) * 1e-9 / span)
+        steps, power = sweep_figures(workdir, t_sweep, positions, vdd)
+        counts, truth, errors, states = wrap_figures(workdir, t_wrap, t_first, vdd)
     except (ValueError, IndexError) as error:
         print(f"unreadable sample: {error}", file=sys.stderr)
         return 1
 
-    # each run repeats the previous run's last position, so every step of the sweep is inside one run
-    steps = np.concatenate(steps)
     misses = np.flatnonzero((steps != 0) & (steps != 1))
     for index in misses:
         print(f"miss at position {index + 1}: step {steps[index]:+d} sixths")
-    power = float(np.mean(power))
+    for index in errors:
+        print(f"wrap run sample {index}: decoded {counts[index]}, true {truth[index]} sixths")
+    print("wrap run chosen states: " + " ".join(str(state) for state in states))
 
-    print(f"capture_with_prescaler = {int(use_prescaler)}")
     print(f"capture_slide_ps = {slide * 1e12:g}")
     print(f"capture_steps = {steps.size}")
     print(f"capture_misses = {misses.size}")
     print(f"capture_fine_steps = {int(np.sum(steps == 1))}")
+    print(f"wrap_samples = {counts.size}")
+    print(f"wrap_late_copies = {sum(state in LATE_STATES for state in states)}")
+    print(f"wrap_errors = {errors.size}")
     print(f"capture_sweep_power_uw = {power * 1e6:.1f}")
     print(f"capture_cpu_s = {cpu:.1f}")
     return 0

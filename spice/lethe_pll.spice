@@ -2,9 +2,9 @@
 
 .subckt lethe_pll vdd vss ref en preset range code[5] code[4] code[3] code[2] code[1] code[0]
 + band[2] band[1] band[0] n[4] n[3] n[2] n[1] n[0] count_en count_rst dither[3] dither[2] dither[1] dither[0]
-+ clk_out fb vctrl sample[28] sample[27] sample[26] sample[25] sample[24] sample[23] sample[22] sample[21]
-+ sample[20] sample[19] sample[18] sample[17] sample[16] sample[15] sample[14] sample[13] sample[12] sample[11]
-+ sample[10] sample[9] sample[8] sample[7] sample[6] sample[5] sample[4] sample[3] sample[2] sample[1] sample[0] take
++ clk_out fb vctrl sample[33] sample[32] sample[31] sample[30] sample[29] sample[28] sample[27] sample[26]
++ sample[25] sample[24] sample[23] sample[22] sample[21] sample[20] sample[19] sample[18] sample[17] sample[16] sample[15] sample[14] sample[13]
++ sample[12] sample[11] sample[10] sample[9] sample[8] sample[7] sample[6] sample[5] sample[4] sample[3] sample[2] sample[1] sample[0] take
 
 * bias
 xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias
@@ -25,9 +25,9 @@ xpre vdd vss ph0 count_en count_rst pstate[7] pstate[6] pstate[5] pstate[4] psta
 + gray[4] gray[3] gray[2] gray[1] gray[0] lethe_prescaler
 xcap vdd vss ref dither[3] dither[2] dither[1] dither[0] ph0 ph1 ph2
 + pstate[7] pstate[6] pstate[5] pstate[4] pstate[3] pstate[2] pstate[1] pstate[0] gray[4] gray[3] gray[2] gray[1] gray[0]
-+ ib_cap sample[28] sample[27] sample[26] sample[25] sample[24] sample[23] sample[22] sample[21]
-+ sample[20] sample[19] sample[18] sample[17] sample[16] sample[15] sample[14] sample[13] sample[12] sample[11]
-+ sample[10] sample[9] sample[8] sample[7] sample[6] sample[5] sample[4] sample[3] sample[2] sample[1] sample[0] take
++ ib_cap sample[33] sample[32] sample[31] sample[30] sample[29] sample[28] sample[27] sample[26]
++ sample[25] sample[24] sample[23] sample[22] sample[21] sample[20] sample[19] sample[18] sample[17] sample[16] sample[15] sample[14] sample[13]
++ sample[12] sample[11] sample[10] sample[9] sample[8] sample[7] sample[6] sample[5] sample[4] sample[3] sample[2] sample[1] sample[0] take
 + lethe_capture
 
 * output buffer
