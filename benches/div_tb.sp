@@ -1,4 +1,4 @@
-lethe_div division ratio, start-up and clk-to-fb delay at 1 GHz and 1.25 GHz
+lethe_div division ratio, start-up and clk-to-fb delay at 1, 1.25 and 2.5 GHz
 
 .include build/models/tt.spice
 .include build/xschem/lethe_div.spice
@@ -40,9 +40,9 @@ xlogic fb vss vss vdd vdd fbbuf sky130_fd_sc_hd__buf_1
 set num_threads=1
 option method=trap
 compose ratios values 10 13 16 19 20
-compose periods values 1n 0.8n
-compose mhz values 1000 1250
-compose states values 255 0 170 85 204 51 15 240 90 165
+compose periods values 1n 0.8n 0.4n
+compose mhz values 1000 1250 2500
+compose states values 255 0 170 85 204 51 15 240 90 165 60 195 102 153 129
 let count_errors = 0
 let worst_delay = 0
 let run = 0
