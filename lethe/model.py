@@ -170,6 +170,8 @@ class Capture:
     dither_delays: list = field(default_factory=lambda: [25e-12 * code for code in range(16)])
     thresholds: list = field(default_factory=lambda: [state / FINE_STATES for state in range(FINE_STATES)])
     seam: float = 1 / 12
+    # periods past the last rising ph0 edge before the strobe that the rising copy holds
+    rising_lag: int = 1
     stale_gray_states: int = 1
     late_periods: int = 4
     leak_time: float = 200e-9
@@ -568,7 +570,7 @@ class Loop:
         else:
             count = exact
             seen = phase - self.count_base
-            rising = math.ceil(seen + self.rng.uniform(-cap.seam, cap.seam))
+            rising = math.ceil(seen + self.rng.uniform(-cap.seam, cap.seam)) + cap.rising_lag - 1
             falling = math.ceil(seen - b[3] + self.rng.uniform(-cap.seam, cap.seam)) + 1
             valid = self.count_valid
         if not valid:

@@ -62,7 +62,7 @@ def test_stopped_oscillator_is_refused():
 # the sampled model with the logic's controls
 
 from lethe import capture
-from lethe.model import (FINE_STATES, Capture, Controls, Filter, Loop, ModelParameters, Pump, Tuning,
+from lethe.model import (FINE_BITS, FINE_STATES, Capture, Controls, Filter, Loop, ModelParameters, Pump, Tuning,
                          gray_code, johnson_pattern)
 
 
@@ -194,13 +194,24 @@ def test_sample_word_follows_shifted_fine_thresholds():
         assert reference_decode(word) == (6 * int(np.floor(shifted)) + state) % 3072
 
 
+def own_gray_decode(word):
+    """The count from the chosen copy's own Gray field, as if there were no late copy."""
+    late = capture.gray_to_binary(word >> 29 & 0x1F)
+    fine = FINE_BITS.index(word & 7)
+    low = 16 if fine in capture.FALLING_COPY_STATES else 3
+    own = word >> (low + 8) & 0x1F
+    return reference_decode(word & ~(0x1F << 29) | own << 29), late
+
+
 def test_stale_gray_copy_reads_sixteen_periods_low_without_the_late_copy():
     phases = [16 * 7 + 0.3, 16 * 7 + 1.3, 16 * 7 + 2.3]
     words = [word for word, _, _ in sampled_counts(Capture(), phases)]
-    # the rising copy of phase 112.3 holds count 113, Johnson state 1, so the decode reads 112
-    assert [capture.decode_word(word & (1 << 29) - 1) // 6 for word in words] == [112, 113, 114]
+    # the rising copies hold counts 113 to 115, Johnson states 1 to 3, whose own Gray fields are settled
+    assert [reference_decode(word) // 6 for word in words] == [112, 113, 114]
+    assert [own_gray_decode(word)[0] // 6 for word in words] == [112, 113, 114]
+    # at phase 111.3 the rising copy holds count 112, Johnson state 0, taken as the Gray counter moves
     words = [word for word, _, _ in sampled_counts(Capture(), [16 * 7 - 0.7])]
-    assert capture.decode_word(words[0] & (1 << 29) - 1) // 6 == 111 - 16
+    assert own_gray_decode(words[0])[0] // 6 == 111 - 16
     assert reference_decode(words[0]) // 6 == 111
 
 
@@ -297,3 +308,12 @@ def test_sampled_loop_runs_the_measured_model_from_a_state():
     assert state[1] == pytest.approx(volts, abs=2e-3)
     with pytest.raises(ValueError):
         SampledLoop(params)
+
+
+def test_rising_copy_lag_moves_only_the_rising_copy():
+    phases = np.arange(0.01, 300, 0.29)
+    for phase, (word, _, _) in zip(phases, sampled_counts(Capture(rising_lag=2), phases)):
+        fine = FINE_BITS.index(word & 7)
+        # the logic's decode takes the rising copy to be one period on, so it reads one period high there
+        high = 0 if fine in capture.FALLING_COPY_STATES else 6
+        assert reference_decode(word) == (int(np.floor(6 * phase)) + high) % 3072
