@@ -474,8 +474,8 @@ TUNING_VOLTS = (0.35, 0.6, 0.83, 1.05, 1.30)
 PRESET_VOLTS = 0.83
 # the first step starts from the operating point, where the ring's slow bias nodes already sit at
 # their values; each later step waits for them, which takes longest at the bottom of the window
-TUNING_FIRST = 16e-9
-TUNING_RING_START = 6e-9
+TUNING_FIRST = 20e-9
+TUNING_RING_START = 9e-9
 TUNING_HOLD = 15e-9
 TUNING_SETTLE = 8e-9
 # steps a period on the staircase, and the step of the first band before its frequency is known
