@@ -118,7 +118,10 @@ Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
 Bandwidth below its row where the pump's currents part (open)
-   When the down current is the weaker one the loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step (up for N of 15 or less) runs on the up current. The first-cut pump's down current is the weaker in range 0 and toward the bottom of the window. At tt the model bench measured 20.7 uA down against 23.5 uA up at code 32, range 0 and 0.83 V, and 28.6 against 48.0 uA at code 32, range 1 and 0.35 V; at ff_cold 17.4 against 22.9 uA and 20.2 against 47.4 uA. With the first-cut ring at tt (``signoff sim signoff/lethe.toml model --corner tt``), N = 10 locked in band 7 at 0.69 V with 14.1 uA down against 18.5 uA up at code 25, range 0; the linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model read 1.85 MHz. With the redesigned ring the same bench reads 1.63 MHz at N = 10 at tt, and 1.16 MHz at N = 10 and 2.08 MHz at N = 20 at ff_cold. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and both bandwidth rows stay open until it is measured.
+   When the down current is the weaker one the loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step (up for N of 15 or less) runs on the up current. The first-cut pump's down current is the weaker in range 0 and toward the bottom of the window. At tt the model bench measured 20.7 uA down against 23.5 uA up at code 32, range 0 and 0.83 V, and 28.6 against 48.0 uA at code 32, range 1 and 0.35 V; at ff_cold 17.4 against 22.9 uA and 20.2 against 47.4 uA. With the first-cut ring at tt (``signoff sim signoff/lethe.toml model --corner tt``), N = 10 locked in band 7 at 0.69 V with 14.1 uA down against 18.5 uA up at code 25, range 0; the linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model read 1.85 MHz. With the redesigned ring the same bench reads 1.66 MHz at N = 10 at tt, and 1.16 MHz at N = 10 and 2.08 MHz at N = 20 at ff_cold. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and both bandwidth rows stay open until it is measured.
+
+Calibration across a bend of the tuning curve (open)
+   At ss_hot with the redesigned ring (``signoff sim signoff/lethe.toml model --corner ss_hot``), N = 10 locks in band 7 at 0.57 V, where the band tunes at 219 MHz/V, but the calibration's step to N = 11 moves the loop to 0.74 V and 340 MHz/V. The factor N / (N + s) carries the measured gain back to N as if the oscillator's gain were the same at both, so the setting is too low for N = 10 by about the ratio of the two gains. With the pump's 27.9 uA down against 34.2 uA up there, the linear loop gives 1.74 MHz, and the model read 1.69 MHz. The fix is the ring's: every band's gain held close to constant between the lock points of N and N + s, or N = 10 placed higher in its band.
 
 Slow relock at the bottom of the window (open)
    At ff_cold, with the redesigned ring, the relock back from N = 11 to N = 10 takes 3.49 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 4.65 us. Both end in band 7 at 0.58 V, where the pump's down current is about half its up current, so the loop there is slow on the down side. The fix is the pump's, as above.

@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the first-cut schematics with estimated wire loads (the capture with 1,046 devices, the first-cut ring and pump), and from lethe_ctrl as it stands in this revision. tt is ``signoff sim signoff/lethe.toml model --corner tt``, ss_hot is ``--corner ss_hot``, and ff_cold is ``--corner ff_cold``.
+The figures below are from the schematics with estimated wire loads, with the redesigned ring and the capture of 34 sample bits, the first-cut pump, and lethe_ctrl as it stands in this revision. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -148,64 +148,67 @@ The figures below are from the first-cut schematics with estimated wire loads (t
      - ss_hot
      - ff_cold
    * - relock_us (at most 3)
-     - 1.81
-     - 2.17
-     - 3.54, missed
+     - 1.92
+     - 2.07
+     - 3.49, missed
    * - coldstart_us (at most 50)
-     - 25.9
-     - 43.6
-     - 25.4
+     - 24.7
+     - 24.7
+     - 24.7
    * - bw_n10_mhz (2.125 to 2.875)
-     - 1.85, missed
-     - 2.83
-     - 1.15, missed
+     - 1.66, missed
+     - 1.69, missed
+     - 1.16, missed
    * - bw_n20_mhz (2.125 to 2.875)
-     - 2.53
-     - 2.24
-     - 2.00, missed
+     - 2.33
+     - 2.45
+     - 2.08, missed
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
-     - 4.86, 3.72
-     - 4.52, 2.24
-     - 1.83, 3.97
+     - 3.42, 3.78
+     - 2.55, 3.32
+     - 2.14, 3.80
    * - applied code and range, N = 10, 15, 16, 20
-     - 25, 36, 35, 43, all range 0
-     - 38, 44, 42 range 0; 32 range 1
-     - 39, 28, 36, 35, all range 0
+     - 32, 41, 42, 41, all range 0
+     - 43, 48, 45, 46, all range 0
+     - 33, 37, 34, 38, all range 0
    * - bandwidth with strobe delays x 0.7 and x 1.4, N = 10 / N = 20 (DR2)
-     - 1.85, 1.78 / 2.47, 2.53
-     - 2.97, 2.76 / 2.24, 2.24
-     - 1.09, 1.11 / 1.90, 1.74
+     - 1.61, 1.56 / 2.56, 2.33
+     - 1.69, 1.73 / 2.50, 2.50
+     - 1.18, 1.16 / 1.88, 2.03
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
-     - -7.9 %, 3.5 %
-     - +3.5 %, 1.7 %
-     - +13.8 %, 5.3 %
+     - -5.7 %, 2.5 %
+     - +5.1 %, 2.7 %
+     - +10.4 %, 4.7 %
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
-     - 1.85 to 2.00, 2.9 % / 2.19 to 2.53, 5.1 %
-     - 2.69 to 2.90, 2.4 % / 2.24 to 2.49, 4.4 %
-     - 1.02 to 1.15, 4.8 % / 1.95 to 2.44, 8.3 %
+     - 1.56 to 1.81, 5.3 % / 2.27 to 2.33, 0.9 %
+     - 1.65 to 1.73, 1.6 % / 2.45 to 2.74, 3.8 %
+     - 1.13 to 1.18, 1.7 % / 1.93 to 2.40, 7.1 %
    * - bandwidth at N = 15 and 16 (DR6)
-     - 2.32, 2.22
-     - 2.69, 2.63
-     - 1.77, 2.18
+     - 2.45, 2.43
+     - 2.82, 2.45
+     - 2.06, 1.91
    * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
      - 0, 39.7 us
-     - 0, 41.5 us
-     - 0, 26.5 us
+     - 0, 39.7 us
+     - 0, 23.9 us
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
-     - 1.78 / 2.53
-     - 2.62 / 2.30
-     - 1.15 / 1.90
+     - 1.46 / 2.15
+     - 1.54 / 2.60
+     - 1.13 / 1.73
    * - slowest of 40 relocks to the farthest in-band N (DR25)
-     - 1.81 us
-     - 2.17 us
-     - 5.38 us
+     - 1.92 us
+     - 2.15 us
+     - 4.65 us
    * - lock voltages over every case; locks outside 0.35 to 1.30 V
-     - 0.69 to 0.94 V; none
-     - 0.77 to 1.32 V; 13
-     - 0.46 to 0.97 V; none
+     - 0.64 to 0.94 V; none
+     - 0.56 to 0.94 V; none
+     - 0.58 to 0.97 V; none
    * - CPU seconds: block runs, cases
-     - 248, 79
-     - 196, 78
-     - 277, 58
+     - 250, 71
+     - 251, 77
+     - 276, 81
 
-At ss_hot the first-cut ring's band 0 reaches only 992 MHz at 1.30 V, so N = 20 locks at 1.32 V, above the measured curve, and every N = 20 figure there rests on the curve's straight extension and on the pump measured at 1.30 V. The bandwidth misses and the slow relocks at ff_cold come from the pump's down current, which falls below the up current at the lower lock voltages (Design failures, section Model). The block runs cost 248 s at tt against the 5 minutes of the bench's price, of which the strobe delays of the 1,046-device capture take 85 s, and the cases 79 s against 2 minutes.
+
+Every bandwidth miss comes with a pump whose down current is the weaker, and at ss_hot and N = 10 also with a band whose gain changes between N and N + s (Design failures, section Model). The error in D stays within about 10 % of the exact count's D at every N, lock phase and corner, and the logic's sums rebuilt from the record match CAL_D in every case. The block runs cost 250 to 276 s against the 5 minutes of the bench's price, of which the tuning staircase takes about 150 s, and the cases 71 to 81 s against 2 minutes.
+
+With the first-cut ring and capture, the same command gave relock_us 1.81, coldstart_us 25.9, bw_n10_mhz 1.85 and bw_n20_mhz 2.53 at tt. At ss_hot that ring's band 0 reached only 992 MHz at 1.30 V, so N = 20 locked at 1.32 V on the straight extension of the measured curve, which is why the bench prints the lock voltages against the window.
