@@ -93,6 +93,39 @@ Slow bias start-up from zero
 Operating point with d_cosim and an initial condition
    ngspice 45 crashes in the operating point of a deck that holds d_cosim together with an .ic or .nodeset. The behavioural settling run therefore starts with no initial condition, and the logic's reset holds the filter at its preset for 30 reference cycles before CTRL is written.
 
+Model error from an unsettled pump
+   The first settling run and the sampled model disagreed by 38 % at tt: the run undershot to -2.5 ns where the model reached -1.2 ns. Per cycle the filter took 47 uA times the phase error on a lagging feedback but only 20 to 25 uA times the error on a leading one, while the pump fit, loaded by the same filter, measured 46.9 and 47.6 uA. The cause was the bench's start. Its operating point is found before the logic's reset reaches its outputs, so the pump sees code 0 there and the filter sits at 0 V. When code 32 arrives, the gate of the sink mirror (ref_n, which carries the gate area of the code-32 cell) charges from the reference diode's few microamperes and settles with a time constant of about 0.5 us. A probe of that run showed ref_n at 0.48 V at the start, 0.56 V at the step and 0.585 V 0.35 us later, against 0.613 V at the pump's own operating point on code 32. The up current is mirrored from ib_cp directly and was right. The logic's reset now holds the preset for 120 reference cycles (2.4 us) before the step, as the start-up sequence does in use, and the model error at tt is 0.82 %.
+
+Preset released a cycle after the step
+   The bench took the first edge after CTRL's write as the end of the preset and placed its phase step there. The logic restarts on that edge and ends the preset on the next one, so the first up pulse went into the preset switch. The step is now the second edge after the write, the run checks that the preset falls within 2 ns after it, and the model takes the preset's measured fall as its release.
+
+Step placed by a run that did not repeat the preset
+   A short start run found the feedback edges and placed the reference for the settling run. With the reference running, the pump already works against the preset during the reset, so the feedback phase depended on where the reference started, and the step came out at 4.49 ns against 1.5 ns. The settling run now pauses half a cycle before the release edge, reads its last feedback edge and moves the reference source, so the step lands at 1.52 ns and no start run is needed. The in-lock run pauses at its first feedback edge the same way.
+
+Ring fitted with kit-gate loads
+   The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
+
+Model
+-----
+
+Calibration window taken for the final lock
+   The first rule for a finished cold start was a lock held for 110 reference cycles with no count restart. A calibration's first window runs 256 cycles in lock with no restart, so after a band search the rule fired inside the new calibration, and the bandwidth record that followed saw N step. A count restart within lock now marks a calibration, and a lock counts as final only when none has occurred since it was taken.
+
+Case filter that matched by suffix
+   cocotb's runner turns each case name into a pattern that also matches longer names ending with it, so calibrated_n20 also ran uncalibrated_n20. The harness passes a filter of exact names.
+
+Tuning read before the ring had settled
+   The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
+
+Bandwidth below its row where the pump's currents part (open)
+   When the down current is the weaker one the loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step (up for N of 15 or less) runs on the up current. The first-cut pump's down current is the weaker in range 0 and toward the bottom of the window. At tt the model bench measured 20.7 uA down against 23.5 uA up at code 32, range 0 and 0.83 V, and 28.6 against 48.0 uA at code 32, range 1 and 0.35 V; at ff_cold 17.4 against 22.9 uA and 20.2 against 47.4 uA. With the first-cut ring at tt (``signoff sim signoff/lethe.toml model --corner tt``), N = 10 locked in band 7 at 0.69 V with 14.1 uA down against 18.5 uA up at code 25, range 0; the linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model read 1.85 MHz. With the redesigned ring the same bench reads 1.66 MHz at N = 10 at tt, and 1.16 MHz at N = 10 and 2.08 MHz at N = 20 at ff_cold. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and both bandwidth rows stay open until it is measured.
+
+Calibration across a bend of the tuning curve (open)
+   At ss_hot with the redesigned ring (``signoff sim signoff/lethe.toml model --corner ss_hot``), N = 10 locks in band 7 at 0.57 V, where the band tunes at 219 MHz/V, but the calibration's step to N = 11 moves the loop to 0.74 V and 340 MHz/V. The factor N / (N + s) carries the measured gain back to N as if the oscillator's gain were the same at both, so the setting is too low for N = 10 by about the ratio of the two gains. With the pump's 27.9 uA down against 34.2 uA up there, the linear loop gives 1.74 MHz, and the model read 1.69 MHz. The fix is the ring's: every band's gain held close to constant between the lock points of N and N + s, or N = 10 placed higher in its band.
+
+Slow relock at the bottom of the window (open)
+   At ff_cold, with the redesigned ring, the relock back from N = 11 to N = 10 takes 3.49 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 4.65 us. Both end in band 7 at 0.58 V, where the pump's down current is about half its up current, so the loop there is slow on the down side. The fix is the pump's, as above.
+
 Benches
 -------
 
@@ -109,7 +142,7 @@ Kit delay cell at the slow corner
    At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the capture uses to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. It is listed as open.
 
 Pull-in refused at the slow corner
-   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement pairs each feedback edge with one reference edge and refuses the whole record, so the corner gives no figure. The fix, not made yet, is to measure only from the last slip on, and to preset the filter nearer the lock voltage of the chosen band.
+   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. The corner has not been run again with these changes.
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.

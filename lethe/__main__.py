@@ -6,6 +6,7 @@ MODES = {
     "capture": "lethe.capture",
     "logic": "lethe.logic_bench",
     "model": "lethe.model_bench",
+    "ring": "lethe.ring",
 }
 
 

@@ -1,0 +1,214 @@
+Sampled loop model
+==================
+
+The model (``lethe/model.py``) advances the charge-pump loop event by event, one reference cycle at a time, with every block taken from simulations of that block at the same corner. lethe_ctrl runs in Icarus under cocotb and is closed around it (``lethe/harness.py``), so that the cold-start, relock and bandwidth figures are those of the logic itself. The model bench (``python3 -m lethe model``) makes the block runs, builds the model, runs the cases and prints the model rows of the specification together with the sweeps that the design review asked for.
+
+Equations
+---------
+
+Detector and pump
+   A reference edge sets up and a feedback edge sets dn. Once both are set they clear together after the reset pulse t_r. While up is set the pump sources I_up into C2, while dn is set it sinks I_dn, and at each reset the static charge Q_0 is added to C2. The currents are
+
+   I_up = i_up code g_up(code) r_up(range) h_up(v2), and likewise for I_dn,
+
+   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives.
+
+Filter
+   C1 sits behind R and C2 holds the control voltage v2. Between events the pump current is constant, and the state (v1, v2) follows the exact solution of
+
+   C1 dv1/dt = (v2 - v1) / R and C2 dv2/dt = I - (v2 - v1) / R,
+
+   solved once per mode through the eigenvectors of the system. With the preset on, each capacitor is tied through r_switch to a node that r_source pulls to v_preset.
+
+Oscillator and divider
+   The frequency of the selected band is a monotone cubic through the measured points of that band (five control voltages from 0.35 to 1.30 V), straight beyond them, and never below 5 % of the slowest point. The phase in VCO cycles is the integral of that frequency along v2(t), taken by five-point Gauss-Legendre quadrature on pieces of at most 20 mV. A feedback edge leaves the divider one divider delay after the phase reaches the next multiple of N, and a change of N takes effect from the next count.
+
+Count capture
+   The strobe of reference edge k falls at the edge plus the strobe delay plus the dither delay of the code that the logic held across the edge. At the strobe the phase is read with the phase wander added. The fine state comes from the band's measured fine thresholds (the fractions of a period at which ph1 falls, ph2 rises, ph0 falls, ph1 rises and ph2 falls after a rising ph0). The rising copy holds the count after the next rising ph0 edge (rising_lag = 1, the lag that lethe_ctrl's decode takes), the falling copy the count after the next falling edge plus one, and each may read the neighbouring count within a twelfth of a period of its own edge (uniform, seeded). A copy taken in Johnson state 0 holds the Gray count of the previous block, because the Gray counter moves after the prescaler wraps, and the late copy holds the Gray count of the rising copy four periods on. The word is laid out as the sample bus, sample[33:0].
+
+Phase wander
+   The wander added to the samples is a first-order autoregressive sequence with a 2.5 MHz corner and 12 ps rms, the jitter row's limit, from a seeded generator. It enters the samples only, never the loop's own edges.
+
+Start-up and count control
+   The oscillator and the pump run from the bias start-up time after en rises. count_rst holds the count at zero, and a count gated off by count_en keeps its value for 200 ns, after which the Johnson counter's dynamic nodes have leaked and the words it gives are invalid.
+
+The model is started from a given state by ``SampledLoop(params, setting).run(t_stop, first_ref, first_fb, v1, v2, release)``: both capacitor voltages, the feedback phase (through the time of its first edge), and the preset's release. With ``LoopParameters`` it runs one linear band and one pump current, as the loop bench uses it.
+
+Parameters from the block runs
+------------------------------
+
+Every block run is made by the bench at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in ``lethe/blocks.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 36
+
+   * - Parameter
+     - Run
+     - Measured
+   * - tuning of each band, fine thresholds, divider delay
+     - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; vctrl held on a staircase of 0.35, 0.6, 0.83, 1.05 and 1.30 V, starting from the operating point at 0.35 V; one run per band, 40 time steps per period of the band's top frequency (band 0 at ff_cold read within 0.1 % of its frequency at 50 steps)
+     - frequency on each step after 8 ns of settling, the phase edges at 0.83 V, ph0 to fb delay; the largest drift of the period within a step is printed as tuning_drift_max_pct
+   * - I_up, I_dn, Q_0, t_r
+     - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, and code 32 at 0.35 and 1.30 V
+     - charge per cycle into the filter against the offset: slopes on each sign, charge at zero offset, width of the later detector output
+   * - R, C1, C2, v_preset, r_source, r_switch
+     - the filter in place, AC at vctrl with the preset off and on, operating point with it on
+     - fit of the impedance
+   * - bias start-up
+     - bias with the ring, pump and corrector idle on its outputs, en stepped
+     - time until the ring's and the pump's bias voltages stay within 2 mV of their end values
+   * - strobe and dither delays
+     - the capture with the bias, the reference through a kit clock buffer and the 16 dither codes in turn, each held across its edge
+     - reference edge to the rising strobe for every code
+
+Harness
+-------
+
+The harness drives ref_clk at 50 MHz. At every rising edge it reads the logic's outputs (en, n, band, code, range, preset, count_en, count_rst, dither), advances the model one reference period with them, and 1 ns later drives the word and take of that cycle, which the logic registers at the next edge. ``run_cases`` builds the RTL, writes the model's parameters for the cases and returns their figures, and ``python3 -m lethe.harness MODULE [CASE ...]`` runs cases against the plan's loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - Call
+     - Use
+   * - ``Harness(dut, params=None, seed=1)``
+     - the model from params, or from the file in LETHE_MODEL
+   * - ``await start()``, ``await reset(cycles=4)``
+     - start the clock and the model with rst_n low, then hold reset with the model at power-up
+   * - ``await write(address, value)``, ``await read(address)``, ``await status()``
+     - register port, one access per two reference cycles
+   * - ``await run(cycles)``, ``await wait_for(condition, limit)``
+     - advance, or advance until condition(harness) holds
+   * - ``output(name)``, ``time()``, ``frequency()``, ``cycle_frequency()``, ``phase_error()``
+     - a logic output (unknown values raise), model time, oscillator frequency now and over the last cycle, last fb - ref
+   * - ``modulate(offset)``
+     - move reference edge k by offset(k) seconds
+   * - ``monitors``, ``keep_records``, ``records``
+     - callbacks per cycle and the record of each cycle (time, setting, word, vctrl, mean frequency, phase, feedback edges, count)
+
+Model bench
+-----------
+
+The rows come from four cases: a calibrated cold start at N = 20 and at N = 10, and a cold start without calibration at each, which keeps the reset setting (code 32, range 1).
+
+Cold start
+   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set. A calibration restarts the count within lock, 100 cycles after lock, and steps N, so no calibration can hide in that rule.
+
+Relock
+   After each calibrated cold start, N is written to the in-band value 10 % away (20 to 18, 10 to 11) and back. The relock time runs from the reference edge at which the logic applies the new N until the oscillator's mean frequency over each reference cycle stays within 100 ppm of N times 50 MHz. relock_us is the worst of the four.
+
+Bandwidth
+   The reference edges are moved by 21 tones of 4 ps each, from 0.2 to 10 MHz on a 0.1 MHz grid, with phases spread to keep the peak low. After 150 cycles of settling, 500 cycles of the feedback edges are fitted by least squares against the tones, and the -3 dB point of the gain from reference phase to feedback phase is interpolated in log frequency and dB, against the in-band gain of 1.
+
+Sweeps
+   Each sweep prints its figures beside the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Case
+     - Figures
+   * - DR2
+     - strobe and dither delays scaled by 0.7 and 1.4, calibrated at N = 10 and 20
+     - bw_strobe_0.7_n10_mhz and the like
+   * - DR3
+     - calibration at every N from 10 to 20, with the strobe at the measured delay and a twelfth of a VCO period later; D from the logic against D from the same windows with the model's count free of rounding, dither and wander (the logic's sums are rebuilt from the record, and d_rebuild_mismatch checks them against CAL_D)
+     - d_error_max_pct, d_error_rms_pct
+   * - DR4
+     - calibrated bandwidth at N = 10 and 20 for six seeds of wander and capture seam
+     - bw_seed_min, bw_seed_max, bw_seed_sigma for each N
+   * - DR6, DR8
+     - calibrated bandwidth at N = 10, 15, 16 and 20, with the applied code and range of every calibration
+     - bw_cal_nN_mhz, code_nN, range_nN, code_min, code_max
+   * - DR10
+     - N ramped from 10 to 20 and back in single steps, each write waited on until the loop settles
+     - ramp_failures, ramp_worst_us, ramp_lol
+   * - DR13
+     - calibrated at one end of the range, then N written to the other end
+     - bw_cross_n10_mhz, bw_cross_n20_mhz
+   * - DR25
+     - after each calibration of DR3, relock to the farthest in-band N below and above, and back
+     - relock_edge_worst_us, relock_edge_unsettled
+
+Results
+-------
+
+The figures below are from the schematics with estimated wire loads, with the redesigned ring and the capture of 34 sample bits, the first-cut pump, and lethe_ctrl as it stands in this revision. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - relock_us (at most 3)
+     - 1.92
+     - 2.07
+     - 3.49, missed
+   * - coldstart_us (at most 50)
+     - 24.7
+     - 24.7
+     - 24.7
+   * - bw_n10_mhz (2.125 to 2.875)
+     - 1.66, missed
+     - 1.69, missed
+     - 1.16, missed
+   * - bw_n20_mhz (2.125 to 2.875)
+     - 2.33
+     - 2.45
+     - 2.08, missed
+   * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
+     - 3.42, 3.78
+     - 2.55, 3.32
+     - 2.14, 3.80
+   * - applied code and range, N = 10, 15, 16, 20
+     - 32, 41, 42, 41, all range 0
+     - 43, 48, 45, 46, all range 0
+     - 33, 37, 34, 38, all range 0
+   * - bandwidth with strobe delays x 0.7 and x 1.4, N = 10 / N = 20 (DR2)
+     - 1.61, 1.56 / 2.56, 2.33
+     - 1.69, 1.73 / 2.50, 2.50
+     - 1.18, 1.16 / 1.88, 2.03
+   * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
+     - -5.7 %, 2.5 %
+     - +5.1 %, 2.7 %
+     - +10.4 %, 4.7 %
+   * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
+     - 1.56 to 1.81, 5.3 % / 2.27 to 2.33, 0.9 %
+     - 1.65 to 1.73, 1.6 % / 2.45 to 2.74, 3.8 %
+     - 1.13 to 1.18, 1.7 % / 1.93 to 2.40, 7.1 %
+   * - bandwidth at N = 15 and 16 (DR6)
+     - 2.45, 2.43
+     - 2.82, 2.45
+     - 2.06, 1.91
+   * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
+     - 0, 39.7 us
+     - 0, 39.7 us
+     - 0, 23.9 us
+   * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
+     - 1.46 / 2.15
+     - 1.54 / 2.60
+     - 1.13 / 1.73
+   * - slowest of 40 relocks to the farthest in-band N (DR25)
+     - 1.92 us
+     - 2.15 us
+     - 4.65 us
+   * - lock voltages over every case; locks outside 0.35 to 1.30 V
+     - 0.64 to 0.94 V; none
+     - 0.56 to 0.94 V; none
+     - 0.58 to 0.97 V; none
+   * - CPU seconds: block runs, cases
+     - 250, 71
+     - 251, 77
+     - 276, 81
+
+
+Every bandwidth miss comes with a pump whose down current is the weaker, and at ss_hot and N = 10 also with a band whose gain changes between N and N + s (Design failures, section Model). The error in D stays within about 10 % of the exact count's D at every N, lock phase and corner, and the logic's sums rebuilt from the record match CAL_D in every case. The block runs cost 250 to 276 s against the 5 minutes of the bench's price, of which the tuning staircase takes about 150 s, and the cases 71 to 81 s against 2 minutes.
+
+With the first-cut ring and capture, the same command gave relock_us 1.81, coldstart_us 25.9, bw_n10_mhz 1.85 and bw_n20_mhz 2.53 at tt. At ss_hot that ring's band 0 reached only 992 MHz at 1.30 V, so N = 20 locked at 1.32 V on the straight extension of the measured curve, which is why the bench prints the lock voltages against the window.
