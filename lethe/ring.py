@@ -27,6 +27,9 @@ WORKERS = 2
 SETTLE_PERIODS = 2
 PERIODS = 6
 STEPS_PER_PERIOD = 50
+# the next point runs faster than this one, and 11 guessed periods hold the 9 needed up to a guess
+# 1.2 times too fast
+NEXT_GUESS = 1.15
 
 # phase buffer pfets, whose drain currents are the buffers' supply current
 BUFFER_PFETS = ["xmb0_p1", "xmb0_p2", "xmb1_p1", "xmb1_p2", "xmb2_p1", "xmb2_p2"]
@@ -280,8 +283,8 @@ def sweep_deck(ctx, band, first_guess, prefix):
     """The band's control points from the bottom of the window up in one run.
 
     Each transient is sized by the frequency of the point below it, which is lower, so every run
-    holds at least the periods it needs. A measure that fails keeps its old value, so each one is
-    cleared first and checked.
+    holds the periods it needs. A measure that fails keeps its old value, so each one is cleared
+    first and checked.
     """
     points = " ".join(f"{volts:.4f}" for volts in POINTS)
     lines = circuit(ctx, f"lethe_vco tuning curve, {ctx.corner}, band {band}", band, POINTS[0]) + [
@@ -316,7 +319,7 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "    echo too few periods",
         "    quit 1",
         "  end",
-        f"  let guess = {PERIODS} / (t_last - t_first)",
+        f"  let guess = {NEXT_GUESS} * {PERIODS} / (t_last - t_first)",
         "  destroy all",
         "  let index = index + 1",
         "end",
@@ -381,11 +384,11 @@ def sweep_band(ctx, band):
 
 
 def phase_point(ctx, band, volts):
-    """The point at 1 GHz, at twice the step density of the sweep for edge timing."""
+    """The point at 1 GHz, with the phase buffers' supply current."""
     period = 1 / TARGET
     output = ctx.workdir / "phase.txt"
     spice.run(ctx.workdir, "phase", point_deck(ctx, band, volts, (SETTLE_PERIODS + PERIODS + 3) * period,
-                                               period / (2 * STEPS_PER_PERIOD), output))
+                                               period / STEPS_PER_PERIOD, output))
     return analyse(ctx, band, volts, output, probed=True)
 
 

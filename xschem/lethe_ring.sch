@@ -52,17 +52,17 @@ C {devices/lab_pin.sym} 380 -650 0 0 {name=l22 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -650 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {one nfet starver unit} 440 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -650 0 0 {name=M7 W=8 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -650 0 0 {name=M7 W=8 L=1 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 -680 0 1 {name=l25 sig_type=std_logic lab=pv}
 C {devices/lab_pin.sym} 680 -650 0 0 {name=l26 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 720 -620 0 1 {name=l27 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 720 -650 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {lvt so tuning starts near 0.4 v} 740 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -650 0 0 {name=R1 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {wide lvt, so the current rises from the window's bottom} 740 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -650 0 0 {name=R1 L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -680 0 1 {name=l29 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 1000 -620 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {degeneration, about 50 ua/v} 1040 -610 0 0 0.2 0.2 {}
+T {degeneration, about 55 ua/v} 1040 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -650 0 0 {name=M8 W=1.35 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -680 0 1 {name=l32 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1280 -650 0 0 {name=l33 sig_type=std_logic lab=nb}
@@ -189,75 +189,83 @@ C {devices/lab_pin.sym} 2920 -420 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 -450 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {as in stage 0} 2940 -410 0 0 0.2 0.2 {}
 T {phase buffers} 1700 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=Mb0_p1 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=Mb0_p1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l113 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l114 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {stronger pfet for the heavier ph0 stage} 1740 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 150 0 0 {name=Mb0_n1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong nfet centres the phases' duty} 1740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 150 0 0 {name=Mb0_n1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 120 0 1 {name=l116 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 1680 150 0 0 {name=l117 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 1720 180 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 150 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {stronger pfet for the heavier ph0 stage} 1740 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mb0_p2 W=12 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong nfet centres the phases' duty} 1740 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mb0_p2 W=9 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l121 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l122 sig_type=std_logic lab=ph0}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l123 sig_type=std_logic lab=vdd}
-T {drives the divider, prescaler, capture, output buffer, about 60 ff} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=Mb0_n2 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives about 60 ff} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=Mb0_n2 W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 120 0 1 {name=l124 sig_type=std_logic lab=ph0}
 C {devices/lab_pin.sym} 1980 150 0 0 {name=l125 sig_type=std_logic lab=mid0}
 C {devices/lab_pin.sym} 2020 180 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 150 0 1 {name=l127 sig_type=std_logic lab=vss}
-T {drives the divider, prescaler, capture, output buffer, about 60 ff} 2040 190 0 0 0.2 0.2 {}
+T {drives about 60 ff} 2040 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=Mb1_p1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -30 0 1 {name=l128 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l129 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l130 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l131 sig_type=std_logic lab=vdd}
-T {strong nfet centres the duty of the phases} 2340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 150 0 0 {name=Mb1_n1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong nfet centres the phases' duty} 2340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 150 0 0 {name=Mb1_n1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 120 0 1 {name=l132 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 2280 150 0 0 {name=l133 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 2320 180 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 150 0 1 {name=l135 sig_type=std_logic lab=vss}
-T {strong nfet centres the duty of the phases} 2340 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=Mb1_p2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong nfet centres the phases' duty} 2340 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=Mb1_p2 W=9 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 0 0 0 {name=l137 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 2620 30 0 1 {name=l138 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l139 sig_type=std_logic lab=vdd}
-T {small, so its delay matches ph0 with 17 ff} 2640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 150 0 0 {name=Mb1_n2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives about 60 ff} 2640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 150 0 0 {name=Mb1_n2 W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 120 0 1 {name=l140 sig_type=std_logic lab=ph1}
 C {devices/lab_pin.sym} 2580 150 0 0 {name=l141 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 2620 180 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 150 0 1 {name=l143 sig_type=std_logic lab=vss}
-T {small, so its delay matches ph0 with 17 ff} 2640 190 0 0 0.2 0.2 {}
+T {drives about 60 ff} 2640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 0 {name=Mb2_p1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 -30 0 1 {name=l144 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2880 0 0 0 {name=l145 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2920 30 0 1 {name=l146 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l147 sig_type=std_logic lab=vdd}
-T {strong nfet centres the duty of the phases} 2940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 150 0 0 {name=Mb2_n1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {strong nfet centres the phases' duty} 2940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 150 0 0 {name=Mb2_n1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 120 0 1 {name=l148 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 2880 150 0 0 {name=l149 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2920 180 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 150 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {strong nfet centres the duty of the phases} 2940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=Mb2_p2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {strong nfet centres the phases' duty} 2940 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=Mb2_p2 W=9 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -30 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3180 0 0 0 {name=l153 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l154 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {small, so its delay matches ph0 with 17 ff} 3240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 150 0 0 {name=Mb2_n2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives about 60 ff} 3240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 150 0 0 {name=Mb2_n2 W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 120 0 1 {name=l156 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 3180 150 0 0 {name=l157 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 3220 180 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3220 150 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {small, so its delay matches ph0 with 17 ff} 3240 190 0 0 0.2 0.2 {}
+T {drives about 60 ff} 3240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 150 0 0 {name=C1 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 120 0 1 {name=l160 sig_type=std_logic lab=ph1}
+C {devices/lab_pin.sym} 2900 180 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {matches ph0's load, so the phases keep their spacing at every corner} 2940 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 150 0 0 {name=C2 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 120 0 1 {name=l162 sig_type=std_logic lab=ph2}
+C {devices/lab_pin.sym} 3500 180 0 1 {name=l163 sig_type=std_logic lab=vss}
+T {matches ph0's load, so the phases keep their spacing at every corner} 3540 190 0 0 0.2 0.2 {}
