@@ -31,6 +31,12 @@ STEPS_PER_PERIOD = 50
 # 1.2 times too fast
 NEXT_GUESS = 1.15
 
+# start-up from en at the slowest point, settled when every later period is within 1 %
+ENABLE_AT = 2e-9
+STARTUP_GUESS = 400e6
+STARTUP_BUDGET = 20e-9
+STARTUP_TOLERANCE = 0.01
+
 # phase buffer pfets, whose drain currents are the buffers' supply current
 BUFFER_PFETS = ["xmb0_p1", "xmb0_p2", "xmb1_p1", "xmb1_p2", "xmb2_p1", "xmb2_p2"]
 
@@ -132,6 +138,23 @@ def tuning_needs(presets):
     return list(zip(down, up))
 
 
+def settling_time(edges, start, tolerance):
+    """Time from start to the rising edge after which every period lies within tolerance of the last."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need at least four rising edges")
+    if not 0 < tolerance < 1:
+        raise ValueError("tolerance is a share of the period")
+    periods = np.diff(edges)
+    off = np.flatnonzero(np.abs(periods / periods[-1] - 1) > tolerance)
+    first = 0 if off.size == 0 else off[-1] + 1
+    if first >= periods.size - 2:
+        raise ValueError("the period has not settled by the end of the record")
+    if edges[first] < start:
+        raise ValueError("the oscillation runs before the enable")
+    return edges[first] - start
+
+
 def _after(edges, time):
     later = edges[edges > time]
     if later.size == 0:
@@ -224,7 +247,7 @@ def level(node, high):
             f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def circuit(ctx, title, band, volts):
+def circuit(ctx, title, band, volts, enable_at=None):
     band_bits = [(band >> index) & 1 for index in range(3)]
     n_bits = [(N_DIV >> index) & 1 for index in range(5)]
     lines = [
@@ -236,8 +259,11 @@ def circuit(ctx, title, band, volts):
         "vload vdd_load 0 {vdd}",
         "vgnd vss 0 0",
         "",
-        level("en", 1),
-        "xbias vdd_load vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        level("bias_en", 1),
+        level("en", 1) if enable_at is None else
+        f"ven_src en_src 0 pwl(0 {{vdd}} {enable_at:.4e} {{vdd}} {enable_at + 30e-12:.4e} 0)\n"
+        "xen_drv en_src vss vss vdd_load vdd_load en sky130_fd_sc_hd__inv_1",
+        "xbias vdd_load vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "* the pump's and the capture's input diodes on the outputs this bench does not use",
         "xcp_load ib_cp ib_cp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=2",
         "xcap_load ib_cap ib_cap vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=1",
@@ -272,8 +298,8 @@ def circuit(ctx, title, band, volts):
         "cw_ph2 ph2 vss 15f",
         "cw_fb fb vss 20f",
         "",
-        "* start from the operating point with one stage node held low",
-        ".ic v(xvco.s0)=0",
+        *(["* start from the operating point with one stage node held low", ".ic v(xvco.s0)=0"]
+          if enable_at is None else []),
         ".option method=trap",
     ]
     return lines
@@ -383,6 +409,22 @@ def sweep_band(ctx, band):
     return [analyse(ctx, band, volts, Path(f"{prefix}_{index}.txt")) for index, volts in enumerate(POINTS)]
 
 
+def startup(ctx):
+    """The slowest point from a disabled ring, with the bias already running."""
+    band, volts = BANDS - 1, POINTS[0]
+    period = 1 / STARTUP_GUESS
+    t_stop = ENABLE_AT + STARTUP_BUDGET + (SETTLE_PERIODS + PERIODS) * period
+    output = ctx.workdir / "startup.txt"
+    lines = circuit(ctx, f"lethe_vco start-up, {ctx.corner}, band {band}, vctrl {volts:.4f} V", band, volts,
+                    enable_at=ENABLE_AT)
+    lines += spice.transient(period / STEPS_PER_PERIOD, t_stop, period / STEPS_PER_PERIOD, output,
+                             ["v(ph0)"], "method=trap", ["save v(ph0)"])
+    spice.run(ctx.workdir, "startup", "\n".join(lines) + "\n")
+    wave = measure.read_wrdata(output, ["ph0"])
+    edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
+    return settling_time(edges, ENABLE_AT, STARTUP_TOLERANCE)
+
+
 def phase_point(ctx, band, volts):
     """The point at 1 GHz, with the phase buffers' supply current."""
     period = 1 / TARGET
@@ -417,6 +459,7 @@ def main():
             raise SimulationError(f"band {nearest} does not reach 1 GHz within the window")
         v_target = float(np.interp(TARGET, freqs, volts))
         at_target = phase_point(ctx, nearest, v_target)
+        settle = startup(ctx) if bands[-1] == BANDS - 1 else None
     except (SimulationError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -424,6 +467,8 @@ def main():
 
     try:
         report(curves, bands, at_target, v_target)
+        if settle is not None:
+            print(f"startup_ns = {settle * 1e9:.2f}")
     except ValueError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

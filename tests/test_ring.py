@@ -176,3 +176,30 @@ def test_phase_timing_garbled():
         ring.phase_timing(phase_edges(1e-9, 1), 1e-9)
     with pytest.raises(ValueError):
         ring.phase_timing(edges, 0.0)
+
+
+# start-up
+
+def test_settling_time_known_answer():
+    periods = np.concatenate(([4e-9, 3e-9, 2.5e-9, 2.2e-9], np.full(10, 2.0e-9)))
+    edges = 5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    assert ring.settling_time(edges, 2e-9, 0.01) == pytest.approx(3e-9 + 11.7e-9)
+
+
+def test_settling_time_counts_a_late_disturbance():
+    periods = np.concatenate(([3e-9], np.full(6, 2.0e-9), [2.5e-9], np.full(6, 2.0e-9)))
+    edges = 5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    assert ring.settling_time(edges, 2e-9, 0.01) == pytest.approx(3e-9 + 3e-9 + 12e-9 + 2.5e-9)
+
+
+def test_settling_time_garbled():
+    with pytest.raises(ValueError):
+        ring.settling_time([1e-9, 2e-9, 3e-9], 0.0, 0.01)
+    with pytest.raises(ValueError):
+        ring.settling_time([1e-9, 2e-9, 3e-9, 3e-9, 4e-9], 0.0, 0.01)
+    with pytest.raises(ValueError):
+        ring.settling_time(np.arange(10) * 1e-9, 5e-9, 0.01)
+    with pytest.raises(ValueError):
+        ring.settling_time(1e-9 * np.array([0, 3, 5, 6, 6.5, 6.8]), 0.0, 0.01)
+    with pytest.raises(ValueError):
+        ring.settling_time(np.arange(10) * 1e-9, 0.0, 2.0)
