@@ -27,6 +27,8 @@ WORKERS = 2
 SETTLE_PERIODS = 2
 PERIODS = 6
 STEPS_PER_PERIOD = 50
+# the sweep's frequencies from interpolated edges move by less than 0.1 % from 50 to 40 steps a period
+SWEEP_STEPS_PER_PERIOD = 40
 # the next point runs faster than this one, and 11 guessed periods hold the 9 needed up to a guess
 # 1.2 times too fast
 NEXT_GUESS = 1.15
@@ -220,7 +222,7 @@ class Context:
 
 def context():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner)
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
     if "SIGNOFF_NETLIST" in os.environ:
@@ -326,7 +328,7 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "  alter @vctrl_src[dc] = $&volts",
         f"  let period = 1 / guess",
         f"  let t_stop = {SETTLE_PERIODS + PERIODS + 3} * period",
-        f"  let t_step = period / {STEPS_PER_PERIOD}",
+        f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
         "  tran $&t_step $&t_stop 0 $&t_step",
         "  let stop = 0",
         "  let stop = time[length(time) - 1]",
