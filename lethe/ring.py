@@ -27,6 +27,17 @@ WORKERS = 2
 SETTLE_PERIODS = 2
 PERIODS = 6
 STEPS_PER_PERIOD = 50
+# the sweep's frequencies from interpolated edges move by less than 0.1 % from 50 to 40 steps a period
+SWEEP_STEPS_PER_PERIOD = 40
+# the next point runs faster than this one, and 11 guessed periods hold the 9 needed up to a guess
+# 1.2 times too fast
+NEXT_GUESS = 1.15
+
+# start-up from en at the slowest point, settled when every later period is within 1 %
+ENABLE_AT = 2e-9
+STARTUP_GUESS = 400e6
+STARTUP_BUDGET = 20e-9
+STARTUP_TOLERANCE = 0.01
 
 # phase buffer pfets, whose drain currents are the buffers' supply current
 BUFFER_PFETS = ["xmb0_p1", "xmb0_p2", "xmb1_p1", "xmb1_p2", "xmb2_p1", "xmb2_p2"]
@@ -129,6 +140,23 @@ def tuning_needs(presets):
     return list(zip(down, up))
 
 
+def settling_time(edges, start, tolerance):
+    """Time from start to the rising edge after which every period lies within tolerance of the last."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need at least four rising edges")
+    if not 0 < tolerance < 1:
+        raise ValueError("tolerance is a share of the period")
+    periods = np.diff(edges)
+    off = np.flatnonzero(np.abs(periods / periods[-1] - 1) > tolerance)
+    first = 0 if off.size == 0 else off[-1] + 1
+    if first >= periods.size - 2:
+        raise ValueError("the period has not settled by the end of the record")
+    if edges[first] < start:
+        raise ValueError("the oscillation runs before the enable")
+    return edges[first] - start
+
+
 def _after(edges, time):
     later = edges[edges > time]
     if later.size == 0:
@@ -194,7 +222,7 @@ class Context:
 
 def context():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner)
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
     if "SIGNOFF_NETLIST" in os.environ:
@@ -221,7 +249,7 @@ def level(node, high):
             f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def circuit(ctx, title, band, volts):
+def circuit(ctx, title, band, volts, enable_at=None):
     band_bits = [(band >> index) & 1 for index in range(3)]
     n_bits = [(N_DIV >> index) & 1 for index in range(5)]
     lines = [
@@ -233,8 +261,11 @@ def circuit(ctx, title, band, volts):
         "vload vdd_load 0 {vdd}",
         "vgnd vss 0 0",
         "",
-        level("en", 1),
-        "xbias vdd_load vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
+        level("bias_en", 1),
+        level("en", 1) if enable_at is None else
+        f"ven_src en_src 0 pwl(0 {{vdd}} {enable_at:.4e} {{vdd}} {enable_at + 30e-12:.4e} 0)\n"
+        "xen_drv en_src vss vss vdd_load vdd_load en sky130_fd_sc_hd__inv_1",
+        "xbias vdd_load vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "* the pump's and the capture's input diodes on the outputs this bench does not use",
         "xcp_load ib_cp ib_cp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=2",
         "xcap_load ib_cap ib_cap vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=1",
@@ -269,8 +300,8 @@ def circuit(ctx, title, band, volts):
         "cw_ph2 ph2 vss 15f",
         "cw_fb fb vss 20f",
         "",
-        "* start from the operating point with one stage node held low",
-        ".ic v(xvco.s0)=0",
+        *(["* start from the operating point with one stage node held low", ".ic v(xvco.s0)=0"]
+          if enable_at is None else []),
         ".option method=trap",
     ]
     return lines
@@ -280,8 +311,8 @@ def sweep_deck(ctx, band, first_guess, prefix):
     """The band's control points from the bottom of the window up in one run.
 
     Each transient is sized by the frequency of the point below it, which is lower, so every run
-    holds at least the periods it needs. A measure that fails keeps its old value, so each one is
-    cleared first and checked.
+    holds the periods it needs. A measure that fails keeps its old value, so each one is cleared
+    first and checked.
     """
     points = " ".join(f"{volts:.4f}" for volts in POINTS)
     lines = circuit(ctx, f"lethe_vco tuning curve, {ctx.corner}, band {band}", band, POINTS[0]) + [
@@ -297,7 +328,7 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "  alter @vctrl_src[dc] = $&volts",
         f"  let period = 1 / guess",
         f"  let t_stop = {SETTLE_PERIODS + PERIODS + 3} * period",
-        f"  let t_step = period / {STEPS_PER_PERIOD}",
+        f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
         "  tran $&t_step $&t_stop 0 $&t_step",
         "  let stop = 0",
         "  let stop = time[length(time) - 1]",
@@ -316,7 +347,7 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "    echo too few periods",
         "    quit 1",
         "  end",
-        f"  let guess = {PERIODS} / (t_last - t_first)",
+        f"  let guess = {NEXT_GUESS} * {PERIODS} / (t_last - t_first)",
         "  destroy all",
         "  let index = index + 1",
         "end",
@@ -380,12 +411,28 @@ def sweep_band(ctx, band):
     return [analyse(ctx, band, volts, Path(f"{prefix}_{index}.txt")) for index, volts in enumerate(POINTS)]
 
 
+def startup(ctx):
+    """The slowest point from a disabled ring, with the bias already running."""
+    band, volts = BANDS - 1, POINTS[0]
+    period = 1 / STARTUP_GUESS
+    t_stop = ENABLE_AT + STARTUP_BUDGET + (SETTLE_PERIODS + PERIODS) * period
+    output = ctx.workdir / "startup.txt"
+    lines = circuit(ctx, f"lethe_vco start-up, {ctx.corner}, band {band}, vctrl {volts:.4f} V", band, volts,
+                    enable_at=ENABLE_AT)
+    lines += spice.transient(period / STEPS_PER_PERIOD, t_stop, period / STEPS_PER_PERIOD, output,
+                             ["v(ph0)"], "method=trap", ["save v(ph0)"])
+    spice.run(ctx.workdir, "startup", "\n".join(lines) + "\n")
+    wave = measure.read_wrdata(output, ["ph0"])
+    edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
+    return settling_time(edges, ENABLE_AT, STARTUP_TOLERANCE)
+
+
 def phase_point(ctx, band, volts):
-    """The point at 1 GHz, at twice the step density of the sweep for edge timing."""
+    """The point at 1 GHz, with the phase buffers' supply current."""
     period = 1 / TARGET
     output = ctx.workdir / "phase.txt"
     spice.run(ctx.workdir, "phase", point_deck(ctx, band, volts, (SETTLE_PERIODS + PERIODS + 3) * period,
-                                               period / (2 * STEPS_PER_PERIOD), output))
+                                               period / STEPS_PER_PERIOD, output))
     return analyse(ctx, band, volts, output, probed=True)
 
 
@@ -414,6 +461,7 @@ def main():
             raise SimulationError(f"band {nearest} does not reach 1 GHz within the window")
         v_target = float(np.interp(TARGET, freqs, volts))
         at_target = phase_point(ctx, nearest, v_target)
+        settle = startup(ctx) if bands[-1] == BANDS - 1 else None
     except (SimulationError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -421,6 +469,8 @@ def main():
 
     try:
         report(curves, bands, at_target, v_target)
+        if settle is not None:
+            print(f"startup_ns = {settle * 1e9:.2f}")
     except ValueError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
