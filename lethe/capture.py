@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -150,6 +151,22 @@ def count_steps(counts, periods_per_sample, modulus=COUNT_MODULUS):
     return (steps + modulus // 2) % modulus - modulus // 2
 
 
+def fine_widths(steps, slide):
+    """Width of each fine state in seconds, from the steps of a sweep over exactly one period.
+
+    A sweep over one period crosses each of the six boundaries once; the state cut in two by the
+    ends of the sweep is put back together.
+    """
+    steps = np.asarray(steps)
+    if steps.ndim != 1 or np.any((steps != 0) & (steps != 1)):
+        raise ValueError("steps must be 0 or 1")
+    edges = np.flatnonzero(steps == 1)
+    if edges.size != FINE_STATES:
+        raise ValueError(f"{edges.size} fine steps in one period, expected {FINE_STATES}")
+    widths = np.append(np.diff(edges), edges[0] + steps.size - edges[-1])
+    return widths * slide
+
+
 def true_counts(strobes, rises):
     """Sixths of a VCO period from the first ph0 rise to each strobe, modulo 3072.
 
@@ -199,9 +216,9 @@ def read_levels(voltages, vdd):
 
 # The sweep runs ref at three VCO periods, not twenty, with the gray count held and the Johnson
 # state from sources, because the cost of a long transient is set by what switches; both copies
-# close within 2.5 periods of the strobe. The wrap run then takes the real prescaler through ten
-# wraps, one sample every 16.5 periods, so the chosen copy steps through Johnson states 14 to 2
-# on both copies, and reads each sample after its late copy.
+# close within 2.7 periods of the strobe. The wrap run then takes the real prescaler through
+# eight wraps, one sample every 16.5 periods, so the chosen copy steps through Johnson states 15
+# to 2 on both copies, and reads each sample after its late copy.
 T_VCO = 1e-9
 SLIDE = 5e-12
 SWEEP_PERIODS = 3
@@ -209,11 +226,11 @@ SWEEP_REF_HIGH = 1.8e-9
 WARMUP = 2
 WRAP_PERIODS = 16.5
 WRAP_REF_HIGH = 8e-9
-WRAP_SAMPLES = 10
+WRAP_SAMPLES = 8
 WRAP_FIRST = 15.59e-9
 DITHER_CODE = 0
 # outputs are read this long after a ref edge, before the strobe it starts
-T_READ = 0.12e-9
+T_READ = 0.2e-9
 T_PHASE = 0.5e-9
 T_EDGE = 20e-12
 T_STATE = 300e-12
@@ -252,12 +269,22 @@ def _driven(name, net, waveform):
             f"x{name} {name}_src vss vss vdd vdd {net} sky130_fd_sc_hd__inv_1"]
 
 
+def _square(name, node, period, delay, high):
+    """A square wave through a tanh, which sets no breakpoints, into a kit inverter for a real edge.
+
+    The source is the inverse of the net; delay is the net's rising edge and high its high time.
+    """
+    omega = 2 * math.pi / period
+    middle = delay + high / 2
+    level = math.cos(math.pi * high / period)
+    return [f"b{name} {node}_src 0 v={{vdd/2}}*(1-tanh(30*(cos({omega:.6e}*(time-{middle:.6e}))-{level:.6f})))",
+            f"x{name} {node}_src vss vss vdd vdd {node} sky130_fd_sc_hd__inv_1"]
+
+
 def _count_sources():
     lines = ["* johnson state from sources, one step after each ph0 rise, and the gray count held"]
     for index in range(8):
-        rise = T_PHASE + (index + 1) * T_VCO + T_STATE
-        lines += _driven(f"s{index}", f"pstate{index}",
-                         f"pulse({{vdd}} 0 {rise:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {8 * T_VCO - T_EDGE:.6e} {16 * T_VCO:.6e})")
+        lines += _square(f"s{index}", f"pstate{index}", 16 * T_VCO, T_PHASE + (index + 1) * T_VCO + T_STATE, 8 * T_VCO)
     for index in range(5):
         lines.append(f"vg{index} gray{index}_src 0 {{vdd*{HELD_GRAY >> index & 1}}}")
         lines.append(f"rg{index} gray{index}_src gray{index} 2k")
@@ -273,14 +300,14 @@ def _prescaler():
             f"xprescaler vdd vss ph0 count_en count_rst {pstate} {gray} lethe_prescaler"]
 
 
-def _control(t_step, t_stop, writes):
+def _control(t_step, t_stop, t_max, writes):
     """ngspice -b returns 0 after a failed transient, so the last time point is checked."""
     return [
         ".option method=trap klu seed=1",
         ".control",
         "set num_threads=1",
         "set numdgt=15",
-        f"tran {t_step:.6e} {t_stop:.6e} 0 {T_VCO / 20:.3e}",
+        f"tran {t_step:.6e} {t_stop:.6e} 0 {t_max:.3e}",
         "let stop = 0",
         "let stop = time[length(time) - 1]",
         f"if stop < {t_stop * 0.999:.6e}",
@@ -318,18 +345,20 @@ def build_deck(header, netlists, vdd, wrap, positions=None, slide=SLIDE):
         "iib_cap ib_cap vss 10u",
         "",
         "* reference and ring phases through kit drivers",
-        f"vref ref_src 0 pulse({{vdd}} 0 {t_first:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {high - T_EDGE:.6e} {t_ref:.6e})",
-        "xref ref_src vss vss vdd vdd ref sky130_fd_sc_hd__inv_2",
+        *([f"vref ref_src 0 pulse({{vdd}} 0 {t_first:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {high - T_EDGE:.6e} {t_ref:.6e})",
+           "xref ref_src vss vss vdd vdd ref sky130_fd_sc_hd__inv_2"] if wrap else
+          [line.replace("inv_1", "inv_2") for line in _square("ref", "ref", t_ref, t_first, high)]),
     ]
-    # sine sources set no breakpoints, and two kit inverters square them up; ph0's last one is
-    # as strong as the ring's enlarged ph0 buffer, the others a little weaker than theirs
-    for name, lag, driver in (("ph0", 0.0, "inv_4"), ("ph2", 1 / 3, "inv_2"), ("ph1", 2 / 3, "inv_2")):
-        phase = -360.0 * ((T_PHASE / T_VCO + lag) % 1.0)
-        lines.append(f"v{name} {name}_src 0 sin({{vdd/2}} {{vdd/2}} {1 / T_VCO:.6e} 0 0 {phase:.4f})")
-        lines.append(f"x{name}_shape {name}_src vss vss vdd vdd {name}_b sky130_fd_sc_hd__inv_2")
-        lines.append(f"x{name} {name}_b vss vss vdd vdd {name} sky130_fd_sc_hd__{driver}")
-    lines += ["* ph0 also clocks the divider and the output buffer, and each phase has its route",
-              "cph0 ph0 vss 35f", "cph1 ph1 vss 15f", "cph2 ph2 vss 15f", ""]
+    # A steep sine through a tanh sets no breakpoints, and a kit buffer of two stages keeps each
+    # phase near 50 % duty, as the ring's own two-stage phase buffers do. Every phase gets the
+    # drive and load of ph0, the ring's enlarged buffer into the divider, prescaler, output buffer
+    # and route, so the three arrive evenly spaced and the fine states measure the capture alone.
+    for name, lag in (("ph0", 0.0), ("ph2", 1 / 3), ("ph1", 2 / 3)):
+        phase = 2 * math.pi * ((T_PHASE / T_VCO + lag) % 1.0)
+        lines.append(f"b{name} {name}_src 0 v={{vdd/2}}*(1+tanh(30*sin({2 * math.pi / T_VCO:.6e}*time-{phase:.6f})))")
+        lines.append(f"x{name} {name}_src vss vss vdd vdd {name} sky130_fd_sc_hd__buf_4")
+        lines.append(f"c{name} {name} vss 35f")
+    lines.append("")
     for index, bit in enumerate(dither):
         lines.append(f"vd{index} dither{index}_src 0 {{vdd*{bit}}}")
         lines.append(f"rd{index} dither{index}_src dither{index} 1k")
@@ -364,7 +393,9 @@ def build_deck(header, netlists, vdd, wrap, positions=None, slide=SLIDE):
     else:
         # the grid of the reference period falls T_READ after each ref edge
         writes = [f"linearize {outputs}", f"wrdata sweep.txt {outputs}"]
-    lines += _control(t_ref, t_stop, writes)
+    # the sweep needs 50 steps a period, so the decisions of neighbouring positions 5 ps apart
+    # do not flicker with the time step; the wrap run reads samples in mid-state
+    lines += _control(t_ref, t_stop, T_VCO / (20 if wrap else 50), writes)
     return "\n".join(lines) + "\n", t_ref, t_first
 
 
@@ -399,13 +430,14 @@ def sweep_figures(workdir, t_ref, positions, vdd):
 def wrap_figures(workdir, t_ref, t_first, vdd):
     table = measure.read_wrdata(workdir / "wrap.txt", ["strobe", "ph0"] + OUTPUTS + ["charge"])
     time = table["time"]
-    strobes = measure.crossings(time, table["strobe"], vdd / 2, "rise")
     rises = measure.crossings(time, table["ph0"], vdd / 2, "rise")
-    if strobes.size != WRAP_SAMPLES:
-        raise ValueError(f"{strobes.size} strobes in the wrap run, expected {WRAP_SAMPLES}")
 
     # sample k is read just after ref edge k + 1, the last one at the end of the run
     read_at = t_first + t_ref * np.arange(1, WRAP_SAMPLES + 1) + T_READ
+    strobes = measure.crossings(time, table["strobe"], vdd / 2, "rise")
+    strobes = strobes[strobes < read_at[-1]]
+    if strobes.size != WRAP_SAMPLES:
+        raise ValueError(f"{strobes.size} strobes in the wrap run, expected {WRAP_SAMPLES}")
     if np.any(read_at - strobes <= 0) or np.any(read_at - strobes > t_ref):
         raise ValueError("a read in the wrap run has no strobe before it")
     counts, states = [], []
@@ -449,6 +481,7 @@ def main():
     misses = np.flatnonzero((steps != 0) & (steps != 1))
     for index in misses:
         print(f"miss at position {index + 1}: step {steps[index]:+d} sixths")
+    widths = fine_widths(steps, slide) if misses.size == 0 else None
     for index in errors:
         print(f"wrap run sample {index}: decoded {counts[index]}, true {truth[index]} sixths")
     print("wrap run chosen states: " + " ".join(str(state) for state in states))
@@ -457,6 +490,9 @@ def main():
     print(f"capture_steps = {steps.size}")
     print(f"capture_misses = {misses.size}")
     print(f"capture_fine_steps = {int(np.sum(steps == 1))}")
+    if widths is not None:
+        print(f"capture_fine_min_ps = {widths.min() * 1e12:g}")
+        print(f"capture_fine_max_ps = {widths.max() * 1e12:g}")
     print(f"wrap_samples = {counts.size}")
     print(f"wrap_late_copies = {sum(state in LATE_STATES for state in states)}")
     print(f"wrap_errors = {errors.size}")

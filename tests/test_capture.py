@@ -242,6 +242,26 @@ def test_count_steps_needs_two_valid_counts():
         capture.count_steps([5, 6], 6, 100)
 
 
+def test_fine_widths_join_the_state_cut_by_the_ends():
+    steps = np.zeros(200, dtype=int)
+    steps[[10, 40, 75, 110, 140, 170]] = 1
+    widths = capture.fine_widths(steps, 5e-12)
+    assert np.allclose(widths * 1e12, [150, 175, 175, 150, 150, 200])
+
+
+def test_fine_widths_need_six_steps():
+    steps = np.zeros(200, dtype=int)
+    steps[[10, 40, 75, 110, 140]] = 1
+    with pytest.raises(ValueError):
+        capture.fine_widths(steps, 5e-12)
+    steps[[150, 170]] = 1
+    with pytest.raises(ValueError):
+        capture.fine_widths(steps, 5e-12)
+    steps[170] = 2
+    with pytest.raises(ValueError):
+        capture.fine_widths(steps, 5e-12)
+
+
 # true count and errors against it
 
 def test_true_counts_in_sixths_of_each_period():

@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 220 -670 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {eight clocked gates} 240 -660 0 0 0.2 0.2 {}
 T {master, transparent while clk is low} 0 -560 0 0 0.3 0.3 {}
-T {pass gates sample both edges of d alike, and the feedback resolves a sample taken on an edge} 0 -600 0 0 0.2 0.2 {}
+T {static, so it holds for a whole reference cycle, and the feedback resolves a strobe caught on an edge} 0 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l9 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l10 sig_type=std_logic lab=ckb}
