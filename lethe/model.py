@@ -171,7 +171,7 @@ class Capture:
     thresholds: list = field(default_factory=lambda: [state / FINE_STATES for state in range(FINE_STATES)])
     seam: float = 1 / 12
     # periods past the last rising ph0 edge before the strobe that the rising copy holds
-    rising_lag: int = 1
+    rising_lag: int = 2
     stale_gray_states: int = 1
     late_periods: int = 4
     leak_time: float = 200e-9

@@ -267,7 +267,7 @@ def decode_sixths(word):
     while gray:
         binary ^= gray
         gray >>= 1
-    periods = 16 * binary + johnson - (2 if fine == 5 else 1)
+    periods = 16 * binary + johnson - (1 if fine == 0 else 2)
     return (6 * periods + fine) % SIXTHS
 
 

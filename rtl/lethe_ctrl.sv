@@ -254,10 +254,10 @@ module lethe_ctrl (
     // taken about four periods on, holds the right count
     assign gray = johnson <= 4'd1 ? sample[33:29] : copy[12:8];
 
-    // both copies count one edge past the strobe, the falling copy two once the
-    // strobe is past the falling edge
+    // the rising copy closes two periods past the strobe's last ph0 rise, the falling copy one,
+    // or two once the strobe is past the falling edge
     assign periods = {gray[4], ^gray[4:3], ^gray[4:2], ^gray[4:1], ^gray[4:0], johnson}
-                   - (fine == 3'd5 ? 9'd2 : 9'd1);
+                   - (fine == 3'd0 ? 9'd1 : 9'd2);
 
     // counting front end
     // count_rst is held two cycles with the oscillator running, and the sample taken across its

@@ -97,7 +97,7 @@ module lethe_ctrl_tb;
         int         fine;
         periods = 9'(sixths / 6);
         fine    = int'(sixths % 6);
-        rising  = periods + 9'd1;
+        rising  = periods + 9'd2;
         falling = periods + (fine < 3 ? 9'd1 : 9'd2);
         if (seam && (fine == 5 || fine == 0))
             rising = rising + 9'd1;
@@ -309,23 +309,23 @@ module lethe_ctrl_tb;
     // the other copy would read a period off, and in the last four the copy's gray field is stale
     int decode_cases [18][5] = '{
         '{0, 41, 42, 2, 246},
-        '{1, 41, 42, 2, 241},
-        '{2, 41, 42, 2, 242},
-        '{3, 42, 42, 2, 249},
-        '{4, 42, 42, 2, 250},
+        '{1, 41, 42, 2, 235},
+        '{2, 41, 42, 2, 236},
+        '{3, 42, 42, 2, 243},
+        '{4, 42, 42, 2, 244},
         '{5, 42, 42, 2, 245},
         '{0, 42, 42, 2, 246},
         '{5, 41, 42, 2, 245},
         '{0, 0, 0, 0, 3066},
         '{5, 0, 1, 0, 3071},
-        '{2, 95, 300, 5, 566},
-        '{2, 96, 300, 6, 572},
-        '{3, 148, 7, 9, 885},
-        '{3, 164, 7, 10, 981},
-        '{2, 17, 300, 1, 98},
-        '{1, 32, 300, 2, 187},
+        '{2, 95, 300, 5, 560},
+        '{2, 96, 300, 6, 566},
+        '{3, 148, 7, 9, 879},
+        '{3, 164, 7, 10, 975},
+        '{2, 17, 300, 1, 92},
+        '{1, 32, 300, 2, 181},
         '{0, 40, 48, 3, 282},
-        '{4, 113, 200, 7, 676}
+        '{4, 113, 200, 7, 670}
     };
 
     assign outputs = {rdata, en, n, band, code, range, preset, count_en, count_rst, dither, irq, lock};
@@ -500,7 +500,7 @@ module lethe_ctrl_tb;
             // fine state 3, both copies at 42, as one word
             sample = 34'h0_03fc_1fe4;
             #1;
-            check("decode word", 6 * dut.periods + dut.fine, 249);
+            check("decode word", 6 * dut.periods + dut.fine, 243);
         end else if (test_case == "window_limits") begin
             // white-box check of the window limits, one phase step in a window and
             // never two bad windows in a row
