@@ -130,7 +130,10 @@ def transistor_deck(ctx, fit, t_stop, name):
     IN_LOCK_LAG, so that the loop starts in lock and the detector has seen nothing before.
     """
     half = ctx.vdd / 2
+    # a stop whose condition holds at the operating point comes before any time point, so the
+    # first one waits for the transient to start
     pauses = [
+        ("time > 5e-10", []),
         (f"v(fb) < {half:.4f}", []),
         (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
                                   f"let edge = fb_first + {IN_LOCK_LAG:.4e}",
@@ -256,7 +259,7 @@ def run_in_lock(ctx, fit, name="loop_transistors"):
     """The in-lock run, which ends IN_LOCK_CYCLES after its first reference edge."""
     t_stop = 100e-9 + IN_LOCK_CYCLES / F_REF
     cpu = blocks.ngspice(ctx, name, transistor_deck(ctx, fit, t_stop, name))
-    _, t_pause = blocks.pause_times(ctx, f"{name}.txt", 2)
+    *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 3)
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES)
     step = first_edge_after(ctx, wave, "ref", t_pause)
     return Run(name, wave, step, float("nan"), cpu)
