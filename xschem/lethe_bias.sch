@@ -82,9 +82,9 @@ T {unit copy overpowers pull-up} 1460 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -400 0 0 {name=M11 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l44 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l45 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 1720 -370 0 1 {name=l46 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -400 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {kicks both mirrors on} 1760 -360 0 0 0.2 0.2 {}
+T {pulls pg low until ng turns m10 on} 1760 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=M12 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -230 0 1 {name=l48 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 1680 -200 0 0 {name=l49 sig_type=std_logic lab=enb}
