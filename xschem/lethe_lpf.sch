@@ -41,16 +41,16 @@ C {devices/lab_pin.sym} 980 -500 0 0 {name=l17 sig_type=std_logic lab=preset_b}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=l18 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1020 -500 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {same drop as the nfet switch} 1060 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -500 0 0 {name=R2 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -500 0 0 {name=R2 W=1 L=35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -530 0 1 {name=l20 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1300 -470 0 1 {name=l21 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1280 -500 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {matched to r1} 1340 -490 0 0 0.2 0.2 {}
+T {35:30 puts the preset at 0.83 v} 1340 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=R3 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l23 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l24 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {matched to r1} 1340 -290 0 0 0.2 0.2 {}
+T {r1 segment, tracks it} 1340 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l26 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l27 sig_type=std_logic lab=preset}
@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} 1720 -530 0 1 {name=l30 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1680 -500 0 0 {name=l31 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1720 -470 0 1 {name=l32 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1720 -500 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {wide, passes mid-rail} 1760 -460 0 0 0.2 0.2 {}
+T {wide, passes the preset} 1760 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M6 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -330 0 1 {name=l34 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l35 sig_type=std_logic lab=preset_b}
 C {devices/lab_pin.sym} 1720 -270 0 1 {name=l36 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1720 -300 0 1 {name=l37 sig_type=std_logic lab=vdd}
-T {wide, passes mid-rail} 1760 -260 0 0 0.2 0.2 {}
+T {wide, passes the preset} 1760 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -530 0 1 {name=l38 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 1980 -500 0 0 {name=l39 sig_type=std_logic lab=preset}
