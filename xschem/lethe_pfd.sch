@@ -35,41 +35,41 @@ C {sky130_stdcells/dlygate4sd1_1.sym} 300 120 0 0 {name=x4 VGND=vss VNB=vss VPB=
 C {devices/lab_pin.sym} 260 120 0 0 {name=l12 sig_type=std_logic lab=both_b}
 C {devices/lab_pin.sym} 340 120 0 1 {name=l13 sig_type=std_logic lab=both_late}
 T {first half of reset delay} 320 160 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 600 120 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 560 120 0 0 {name=l30 sig_type=std_logic lab=both_late}
-C {devices/lab_pin.sym} 640 120 0 1 {name=l31 sig_type=std_logic lab=reset_b}
+C {sky130_stdcells/dlygate4sd1_1.sym} 600 120 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 560 120 0 0 {name=l14 sig_type=std_logic lab=both_late}
+C {devices/lab_pin.sym} 640 120 0 1 {name=l15 sig_type=std_logic lab=reset_b}
 T {two stages keep 150 ps at ff_cold} 620 160 0 0 0.2 0.2 {}
-T {up drivers} 700 -420 0 0 0.3 0.3 {}
-C {sky130_stdcells/buf_2.sym} 700 -320 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 660 -320 0 0 {name=l14 sig_type=std_logic lab=q_up}
-C {devices/lab_pin.sym} 740 -320 0 1 {name=l15 sig_type=std_logic lab=up}
-T {drives the steering gates} 720 -290 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 700 -220 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 660 -220 0 0 {name=l16 sig_type=std_logic lab=q_up}
-C {devices/lab_pin.sym} 740 -220 0 1 {name=l17 sig_type=std_logic lab=upb}
-T {weak, meets up near mid-rail} 720 -190 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 1000 -320 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 960 -320 0 0 {name=l18 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 1040 -320 0 1 {name=l19 sig_type=std_logic lab=upb}
-T {cross-coupled, pulls crossings together} 1020 -290 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 1000 -220 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 960 -220 0 0 {name=l20 sig_type=std_logic lab=upb}
-C {devices/lab_pin.sym} 1040 -220 0 1 {name=l21 sig_type=std_logic lab=up}
-T {cross-coupled, pulls crossings together} 1020 -190 0 0 0.2 0.2 {}
-T {down drivers} 700 -120 0 0 0.3 0.3 {}
-C {sky130_stdcells/buf_2.sym} 700 -20 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 660 -20 0 0 {name=l22 sig_type=std_logic lab=q_dn}
-C {devices/lab_pin.sym} 740 -20 0 1 {name=l23 sig_type=std_logic lab=dn}
-T {drives the steering gates} 720 10 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 700 80 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 660 80 0 0 {name=l24 sig_type=std_logic lab=q_dn}
-C {devices/lab_pin.sym} 740 80 0 1 {name=l25 sig_type=std_logic lab=dnb}
-T {weak, meets dn near mid-rail} 720 110 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 1000 -20 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 960 -20 0 0 {name=l26 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1040 -20 0 1 {name=l27 sig_type=std_logic lab=dnb}
-T {cross-coupled, pulls crossings together} 1020 10 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 1000 80 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 960 80 0 0 {name=l28 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 1040 80 0 1 {name=l29 sig_type=std_logic lab=dn}
-T {cross-coupled, pulls crossings together} 1020 110 0 0 0.2 0.2 {}
+T {up drivers, both pfet switches on in a handover} 700 -420 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 700 -320 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 -320 0 0 {name=l16 sig_type=std_logic lab=q_up}
+C {devices/lab_pin.sym} 740 -320 0 1 {name=l17 sig_type=std_logic lab=q_upn}
+T {inverted flop output} 720 -280 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_4.sym} 1000 -320 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 940 -340 0 0 {name=l18 sig_type=std_logic lab=q_up}
+C {devices/lab_pin.sym} 940 -300 0 0 {name=l19 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 1060 -320 0 1 {name=l20 sig_type=std_logic lab=upb}
+T {falls first, rises after up} 1020 -280 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_4.sym} 1000 -200 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 940 -220 0 0 {name=l21 sig_type=std_logic lab=q_upn}
+C {devices/lab_pin.sym} 940 -180 0 0 {name=l22 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 1060 -200 0 1 {name=l23 sig_type=std_logic lab=up}
+T {both low in each handover} 1020 -160 0 0 0.2 0.2 {}
+T {down drivers, both nfet switches on in a handover} 700 -80 0 0 0.3 0.3 {}
+C {sky130_stdcells/inv_1.sym} 700 20 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 20 0 0 {name=l24 sig_type=std_logic lab=q_dn}
+C {devices/lab_pin.sym} 740 20 0 1 {name=l25 sig_type=std_logic lab=q_dnn}
+T {inverted flop output} 720 60 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 700 120 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 660 120 0 0 {name=l26 sig_type=std_logic lab=q_dnn}
+C {devices/lab_pin.sym} 740 120 0 1 {name=l27 sig_type=std_logic lab=q_dnd}
+T {one gate later than q_dnn} 720 160 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 1000 20 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 940 0 0 0 {name=l28 sig_type=std_logic lab=q_dnn}
+C {devices/lab_pin.sym} 940 40 0 0 {name=l29 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1060 20 0 1 {name=l30 sig_type=std_logic lab=dn}
+T {rises first, falls after dnb} 1020 60 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_2.sym} 1000 140 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 940 120 0 0 {name=l31 sig_type=std_logic lab=q_dnd}
+C {devices/lab_pin.sym} 940 160 0 0 {name=l32 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1060 140 0 1 {name=l33 sig_type=std_logic lab=dnb}
+T {both high in each handover} 1020 180 0 0 0.2 0.2 {}
