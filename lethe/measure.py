@@ -275,3 +275,83 @@ def closed_loop_bandwidth(freqs, magnitude):
     fraction = (level[lower] - target) / (level[lower] - level[upper])
     log_f = np.log10(freqs[lower]) + fraction * (np.log10(freqs[upper]) - np.log10(freqs[lower]))
     return float(10 ** log_f)
+
+
+def mean_frequency(edges, t_start, t_stop):
+    """Mean frequency in Hz of the rising edges inside the window, from the first to the last of them."""
+    edges = _times(edges, "edges")
+    t_start, t_stop = _window(None, t_start, t_stop)
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 3:
+        raise ValueError(f"{inside.size} edges inside the window, at least 3 needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def cycle_charges(time, v_ctrl, v_zero, c1, c2, instants):
+    """Charge the pump delivers to the filter between successive instants, in coulombs.
+
+    The filter holds C1 at v_zero (in series with R) and C2 at v_ctrl, so the charge on it is
+    C1 v_zero + C2 v_ctrl whatever R does between the instants. The instants must fall where the
+    pump is idle.
+    """
+    time, v_ctrl = _waveform(time, v_ctrl, "v_ctrl")
+    _, v_zero = _waveform(time, v_zero, "v_zero")
+    c1 = _scalar(c1, "c1", positive=True)
+    c2 = _scalar(c2, "c2", positive=True)
+    instants = _times(instants, "instants", 2)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError("instants lie outside the record")
+    charge = c1 * np.interp(instants, time, v_zero) + c2 * np.interp(instants, time, v_ctrl)
+    return np.diff(charge)
+
+
+def transfer_slopes(offsets, charges):
+    """Least-squares slopes of charge per cycle against phase offset, one for each sign.
+
+    Returns (slope over offsets >= 0, slope over offsets <= 0) in charge per unit offset. Each
+    side needs two distinct offsets, one of them away from zero.
+    """
+    offsets = _series(offsets, "offsets", 3)
+    charges = _series(charges, "charges", 3)
+    if offsets.size != charges.size:
+        raise ValueError("offsets and charges differ in length")
+    slopes = []
+    for side in (offsets >= 0, offsets <= 0):
+        x = offsets[side]
+        if x.size < 2 or np.ptp(x) == 0 or not np.any(x != 0):
+            raise ValueError("each sign needs two distinct offsets, one of them away from zero")
+        slopes.append(float(np.polyfit(x, charges[side], 1)[0]))
+    return slopes[0], slopes[1]
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = _series(values, "values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def reference_spur_dbc(time, v_ctrl, f_ref, kvco, t_start, cycles):
+    """Reference sideband in dBc from the control-line ripple, by narrowband FM.
+
+    The ripple amplitude A is the component of v_ctrl at f_ref over a whole number of reference
+    cycles from t_start, and below 1 nV it is refused as unresolved. A steady drift is taken out first: it is the mean change from one cycle
+    to the next, so at least two cycles are needed. With the oscillator gain kvco in Hz/V the
+    sidebands lie at 20 log10(kvco A / (2 f_ref)) dBc.
+    """
+    time, v_ctrl = _waveform(time, v_ctrl, "v_ctrl")
+    f_ref = _scalar(f_ref, "f_ref", positive=True)
+    kvco = _scalar(kvco, "kvco", positive=True)
+    cycles = _count(cycles, "cycles")
+    if cycles < 2:
+        raise ValueError("the drift needs at least two cycles")
+    period = 1 / f_ref
+    t_start, t_stop = _window(time, t_start, t_start + cycles * period)
+    per_cycle = 512
+    phase = np.arange(cycles * per_cycle) / per_cycle
+    ripple = np.interp(t_start + phase * period, time, v_ctrl)
+    drift = np.mean(ripple[per_cycle:] - ripple[:-per_cycle])
+    ripple = ripple - drift * phase
+    amplitude = 2 * abs(np.mean(ripple * np.exp(-2j * np.pi * phase)))
+    if amplitude < 1e-9:
+        raise ValueError("no ripple at f_ref above 1 nV")
+    return float(20 * np.log10(kvco * amplitude / (2 * f_ref)))
