@@ -4,6 +4,7 @@ import sys
 MODES = {
     "loop": "lethe.loop",
     "capture": "lethe.capture",
+    "pump": "lethe.pump",
 }
 
 
