@@ -24,13 +24,18 @@ OFFSETS = (-3e-9, -2e-9, -1e-9, 1e-9, 2e-9, 3e-9)
 MISMATCH_CODES = ((16, 0), (16, 1), (32, 1), (63, 0), (63, 1))
 # first reference edge; the later ones follow every PERIOD
 T_FIRST = 10e-9
-# the lock run: zero offset for LOCK_CYCLES, then each offset in OFFSETS with a zero cycle after it
+# zero offset at the lock voltage for LOCK_CYCLES, the ripple taken over the last two; then a sweep
+# that sets each offset in OFFSETS after two settling cycles, with a zero cycle after each
 LOCK_CYCLES = 6
-SWEEP_CYCLES = LOCK_CYCLES + 2 * len(OFFSETS)
+SETTLE_CYCLES = 2
+SWEEP_CYCLES = SETTLE_CYCLES + 2 * len(OFFSETS)
 WINDOW_CYCLES = 4
+# the ripple converges more slowly with the time step than the charge per cycle does
+LOCK_STEP = 20e-12
+SWEEP_STEP = 100e-12
 # the ring's frequency is taken from its edges after it has started
-OSC_STOP = 22e-9
-OSC_SETTLE = 8e-9
+OSC_STOP = 16e-9
+OSC_SETTLE = 5e-9
 BAND_STEP = 0.25
 GAIN_STEP = 0.03
 
@@ -258,8 +263,8 @@ def dc_deck(ctx, band, name):
         for side, on in (("up", ("up", "dnb")), ("dn", ("dn", "upb"))):
             for node in ("up", "upb", "dn", "dnb"):
                 lines.append(f"alter v{node}_src dc = {0 if node in on else v}")
-            lines += [f"dc vhold {WINDOW[0]} {WINDOW[-1] + 1e-4} 0.05",
-                      "if length(v(vhold)) < 20", "  quit 1", "end",
+            lines += [f"dc vhold {WINDOW[0]} {WINDOW[-1] + 1e-4} 0.095",
+                      "if length(v(vhold)) < 11", "  quit 1", "end",
                       f"wrdata {ctx.workdir / f'{name}_{index}_{side}.txt'} i(vhold)"]
     lines += ["ac lin 1 1k 1k", f"wrdata {ctx.workdir / f'{name}_low.txt'} i(vfilter)",
               "ac lin 1 100meg 100meg", f"wrdata {ctx.workdir / f'{name}_high.txt'} i(vfilter)",
@@ -308,8 +313,6 @@ def fb_source(cycles):
 def pump_deck(ctx, gain, name):
     cycles = SWEEP_CYCLES
     v = ctx.vdd
-    sweep_stop = T_FIRST + cycles * PERIOD
-    window_stop = T_FIRST + WINDOW_CYCLES * PERIOD
     saved = ["v(vctrl)", "v(xlpf.zero)", "v(ref)", "v(fb)"]
     lines = [f"lethe pump bench transfer and ripple {ctx.corner}", ctx.includes(), supplies(),
              f".param v0={gain.v_lock:.4f} " + " ".join(f"o{k}=0" for k in range(cycles)),
@@ -323,7 +326,7 @@ def pump_deck(ctx, gain, name):
              "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
              level("preset", 0, v),
              "xlpf vdd vss vctrl preset lethe_lpf",
-             "* the ring, enabled by nothing, loads vctrl and ib_ring as in the loop",
+             "* the ring, not enabled, loads vctrl and ib_ring as in the loop",
              *levels("band", gain.band, 3, v), level("en", 0, v),
              "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
              "* wire loads as in lethe_pll",
@@ -331,14 +334,17 @@ def pump_deck(ctx, gain, name):
              ".ic v(vctrl)={v0} v(xlpf.zero)={v0}",
              ".option method=trap reltol=1e-4",
              ".control", "set num_threads=1", "set numdgt=15"]
-    for k, offset in enumerate(OFFSETS):
-        lines.append(f"alterparam o{LOCK_CYCLES + 2 * k}={offset:.3e}")
-    lines += ["reset", f"tran 5p {sweep_stop:.6e} 0 100p", *check_stop(sweep_stop),
-              f"wrdata {ctx.workdir / f'{name}_sweep.txt'} {' '.join(saved)}"]
-    lines += [f"alterparam o{LOCK_CYCLES + 2 * k}=0" for k in range(len(OFFSETS))]
+
+    def run(stop, step, output):
+        return ["reset", f"tran 5p {stop:.6e} 0 {step:.3e}", *check_stop(stop),
+                f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(saved)}"]
+
+    lines += run(T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP, "lock")
+    lines += [f"alterparam o{SETTLE_CYCLES + 2 * k}={offset:.3e}" for k, offset in enumerate(OFFSETS)]
+    lines += run(T_FIRST + SWEEP_CYCLES * PERIOD, SWEEP_STEP, "sweep")
+    lines += [f"alterparam o{SETTLE_CYCLES + 2 * k}=0" for k in range(len(OFFSETS))]
     for index, volts in enumerate(WINDOW):
-        lines += [f"alterparam v0={volts}", "reset", f"tran 5p {window_stop:.6e} 0 100p", *check_stop(window_stop),
-                  f"wrdata {ctx.workdir / f'{name}_window{index}.txt'} {' '.join(saved)}"]
+        lines += [f"alterparam v0={volts}", *run(T_FIRST + WINDOW_CYCLES * PERIOD, SWEEP_STEP, f"window{index}")]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -359,25 +365,28 @@ def transfer(ctx, gain, filter_values):
     names = ["vctrl", "zero", "ref", "fb"]
     instants = T_FIRST - PERIOD / 2 + np.arange(SWEEP_CYCLES + 1) * PERIOD
 
-    sweep = measure.read_wrdata(ctx.workdir / f"{name}_sweep.txt", names)
-    offsets = edge_check(ctx, sweep, SWEEP_CYCLES)
-    charges = measure.cycle_charges(sweep["time"], sweep["vctrl"], sweep["zero"], c1, c2, instants)
-    # skip the first two cycles while the bias and detector settle
-    static = float(np.mean(charges[2:LOCK_CYCLES]))
-    swept = [LOCK_CYCLES + 2 * k for k in range(len(OFFSETS))]
-    points = sorted([(0.0, static)] + [(OFFSETS[k], charges[index]) for k, index in enumerate(swept)])
-    measured_offsets = offsets[swept] - np.mean(offsets[2:LOCK_CYCLES])
-    spur = measure.reference_spur_dbc(sweep["time"], sweep["vctrl"], F_REF, gain.kvco,
-                                      instants[LOCK_CYCLES - 2], 2)
+    def cycles_of(output, count):
+        wave = measure.read_wrdata(ctx.workdir / f"{name}_{output}.txt", names)
+        offsets = edge_check(ctx, wave, count)
+        charges = measure.cycle_charges(wave["time"], wave["vctrl"], wave["zero"], c1, c2, instants[:count + 1])
+        return wave, offsets, charges
+
+    # the first cycles let the bias and detector settle
+    lock, _, charges = cycles_of("lock", LOCK_CYCLES)
+    static = float(np.mean(charges[2:]))
+    spur = measure.reference_spur_dbc(lock["time"], lock["vctrl"], F_REF, gain.kvco, instants[LOCK_CYCLES - 2], 2)
+
+    _, offsets, charges = cycles_of("sweep", SWEEP_CYCLES)
+    swept = [SETTLE_CYCLES + 2 * k for k in range(len(OFFSETS))]
+    measured = offsets[swept] - np.mean(offsets[:SETTLE_CYCLES])
+    points = sorted([(0.0, static)] + [(offset, charges[index]) for offset, index in zip(measured, swept)])
+
     window = []
     for index in range(len(WINDOW)):
-        wave = measure.read_wrdata(ctx.workdir / f"{name}_window{index}.txt", names)
-        edge_check(ctx, wave, WINDOW_CYCLES)
-        cycle = measure.cycle_charges(wave["time"], wave["vctrl"], wave["zero"], c1, c2,
-                                      instants[:WINDOW_CYCLES + 1])
-        window.append(float(np.mean(cycle[2:])))
+        _, _, charges = cycles_of(f"window{index}", WINDOW_CYCLES)
+        window.append(float(np.mean(charges[2:])))
     ripple = 10 ** (spur / 20) * 2 * F_REF / gain.kvco
-    return points, measured_offsets, window, spur, ripple, cpu
+    return points, measured - np.array(OFFSETS), window, spur, ripple, cpu
 
 
 def report(figures):
@@ -397,7 +406,7 @@ def main():
         cpu += seconds
         sweeps, filter_values, seconds = currents(ctx, gain.band)
         cpu += seconds
-        points, measured_offsets, window, spur, ripple, seconds = transfer(ctx, gain, filter_values)
+        points, offset_errors, window, spur, ripple, seconds = transfer(ctx, gain, filter_values)
         cpu += seconds
     except (SimulationError, ValueError, OSError) as error:
         print(f"pump bench failed at {ctx.corner}: {error}")
@@ -437,7 +446,7 @@ def main():
     figures["slope_up_ua"] = slope_up * 1e6
     figures["slope_down_ua"] = slope_down * 1e6
     figures["slope_mismatch_pct"] = 200 * (slope_up - slope_down) / (slope_up + slope_down)
-    figures["offset_error_ps"] = measure.largest_magnitude(measured_offsets - np.array(OFFSETS)) * 1e12
+    figures["offset_error_ps"] = measure.largest_magnitude(offset_errors) * 1e12
     print("charge per reference cycle against the fb - ref offset, filter as load, at the lock voltage; "
           "offset_error_ps is the largest difference of the offset at the detector from the one set")
     report(figures)
