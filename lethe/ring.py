@@ -25,12 +25,12 @@ WORKERS = 2
 
 # the run starts from the operating point with s0 held low, and its first periods are dropped
 SETTLE_PERIODS = 2
-PERIODS = 6
+PERIODS = 5
 STEPS_PER_PERIOD = 50
 # the sweep's frequencies from interpolated edges move by less than 0.1 % from 50 to 40 steps a period
 SWEEP_STEPS_PER_PERIOD = 40
-# the next point runs faster than this one, and 11 guessed periods hold the 9 needed up to a guess
-# 1.2 times too fast
+# the next point runs faster than this one, and 10 guessed periods hold the 8 needed up to a guess
+# 1.25 times too fast
 NEXT_GUESS = 1.15
 
 # start-up from en at the slowest point, settled when every later period is within 1 %
