@@ -187,17 +187,19 @@ def true_counts(strobes, rises):
 def count_errors(decoded, truth, tolerance=1):
     """Indices of samples whose decoded count strays from the true one by more than tolerance sixths.
 
-    The decode's count starts where the prescaler was reset, so the most common difference between
-    the two is taken as their offset. The tolerance allows for the few picoseconds between the
-    fine flops' own decision and the crossings that the true count is taken from.
+    The decode's count starts where the prescaler was reset, so the offset between the two is the
+    one that leaves the fewest samples outside the tolerance. The tolerance allows for the few
+    picoseconds between the fine comparators' own decision and the crossings that the true count
+    is taken from.
     """
     decoded = _counts(decoded, "decoded counts")
     truth = _counts(truth, "true counts")
     if decoded.size != truth.size:
         raise ValueError(f"{decoded.size} decoded counts against {truth.size} true ones")
     difference = (decoded - truth) % COUNT_MODULUS
-    offset = np.bincount(difference).argmax()
-    return np.flatnonzero(np.abs(_centred(difference - offset)) > tolerance)
+    candidates = np.unique(difference)
+    strays = [np.flatnonzero(np.abs(_centred(difference - offset)) > tolerance) for offset in candidates]
+    return min(strays, key=len)
 
 
 def read_levels(voltages, vdd):
@@ -226,8 +228,8 @@ SWEEP_REF_HIGH = 1.8e-9
 WARMUP = 2
 WRAP_PERIODS = 16.5
 WRAP_REF_HIGH = 8e-9
-WRAP_SAMPLES = 8
-WRAP_FIRST = 15.59e-9
+WRAP_SAMPLES = 6
+WRAP_FIRST = 15.87e-9
 DITHER_CODE = 0
 # outputs are read this long after a ref edge, before the strobe it starts
 T_READ = 0.2e-9

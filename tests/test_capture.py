@@ -286,6 +286,9 @@ def test_count_errors_removes_the_offset_and_allows_one_sixth():
     truth = np.array([0, 99, 198, 297, 396, 495])
     assert capture.count_errors(truth + 40, truth).size == 0
     assert capture.count_errors(truth + 40 + np.array([0, 1, 0, -1, 0, 0]), truth).size == 0
+    # strobes on a fine boundary scatter by one either way about the offset
+    assert capture.count_errors(truth + np.array([5, 5, 7, 5, 6, 6]), truth).size == 0
+    assert capture.count_errors(truth + np.array([7, 6, 5, 6, 7, 5]), truth).size == 0
 
 
 @pytest.mark.parametrize("where", [0, 5])
