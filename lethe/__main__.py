@@ -7,6 +7,7 @@ MODES = {
     "logic": "lethe.logic_bench",
     "model": "lethe.model_bench",
     "ring": "lethe.ring",
+    "pump": "lethe.pump",
 }
 
 
