@@ -23,15 +23,17 @@ N_DIV = 20
 TARGET = 1e9
 WORKERS = 2
 
-# the run starts from the operating point with s0 held low, and its first periods are dropped
-SETTLE_PERIODS = 2
+# the run starts from the operating point with s0 held low; its second period is within 0.3 % of
+# the settled one, so only the first is dropped
+SETTLE_PERIODS = 1
 PERIODS = 5
 STEPS_PER_PERIOD = 50
 # the sweep's frequencies from interpolated edges move by less than 0.1 % from 50 to 40 steps a period
 SWEEP_STEPS_PER_PERIOD = 40
-# the next point runs faster than this one, and 10 guessed periods hold the 8 needed up to a guess
-# 1.25 times too fast
+# the second point is guessed 15 % above the first, the later ones by the last step's ratio, and a run
+# of 8.5 guessed periods holds the 7 edges needed up to a guess 1.2 times too fast
 NEXT_GUESS = 1.15
+RUN_PERIODS = 8.5
 
 # start-up from en at the slowest point, settled when every later period is within 1 %
 ENABLE_AT = 2e-9
@@ -310,9 +312,8 @@ def circuit(ctx, title, band, volts, enable_at=None):
 def sweep_deck(ctx, band, first_guess, prefix):
     """The band's control points from the bottom of the window up in one run.
 
-    Each transient is sized by the frequency of the point below it, which is lower, so every run
-    holds the periods it needs. A measure that fails keeps its old value, so each one is cleared
-    first and checked.
+    Each transient is sized from the frequencies of the points below it. A measure that fails keeps
+    its old value, so each one is cleared first and checked.
     """
     points = " ".join(f"{volts:.4f}" for volts in POINTS)
     lines = circuit(ctx, f"lethe_vco tuning curve, {ctx.corner}, band {band}", band, POINTS[0]) + [
@@ -322,12 +323,13 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "save v(ph0) v(ph1) v(ph2) i(vsup) v(vdd)",
         f"compose points values {points}",
         f"let guess = {first_guess:.6e}",
+        "let last = 0",
         "let index = 0",
         "while index < length(points)",
         "  let volts = points[index]",
         "  alter @vctrl_src[dc] = $&volts",
         f"  let period = 1 / guess",
-        f"  let t_stop = {SETTLE_PERIODS + PERIODS + 3} * period",
+        f"  let t_stop = {RUN_PERIODS} * period",
         f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
         "  tran $&t_step $&t_stop 0 $&t_step",
         "  let stop = 0",
@@ -347,7 +349,12 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "    echo too few periods",
         "    quit 1",
         "  end",
-        f"  let guess = {NEXT_GUESS} * {PERIODS} / (t_last - t_first)",
+        f"  let now = {PERIODS} / (t_last - t_first)",
+        f"  let guess = {NEXT_GUESS} * now",
+        "  if last > 0",
+        "    let guess = now * now / last",
+        "  end",
+        "  let last = now",
         "  destroy all",
         "  let index = index + 1",
         "end",
@@ -431,7 +438,7 @@ def phase_point(ctx, band, volts):
     """The point at 1 GHz, with the phase buffers' supply current."""
     period = 1 / TARGET
     output = ctx.workdir / "phase.txt"
-    spice.run(ctx.workdir, "phase", point_deck(ctx, band, volts, (SETTLE_PERIODS + PERIODS + 3) * period,
+    spice.run(ctx.workdir, "phase", point_deck(ctx, band, volts, (RUN_PERIODS + 1) * period,
                                                period / STEPS_PER_PERIOD, output))
     return analyse(ctx, band, volts, output, probed=True)
 
