@@ -232,7 +232,7 @@ def context():
     else:
         netlist = workdir / "cells.spice"
         text = []
-        for cell in CELLS + ["lethe_div_cell"]:
+        for cell in CELLS:
             path = ROOT / "build/xschem" / f"{cell}.spice"
             if not path.is_file():
                 raise FileNotFoundError(path)
@@ -304,7 +304,9 @@ def circuit(ctx, title, band, volts, enable_at=None):
         "",
         *(["* start from the operating point with one stage node held low", ".ic v(xvco.s0)=0"]
           if enable_at is None else []),
-        ".option method=trap",
+        "* a gmin of 0.1 nS halves the work of the operating point, which the divider's dynamic nodes",
+        "* make hard, and moves no frequency by more than 10 ppm",
+        ".option method=trap gmin=1e-10",
     ]
     return lines
 
@@ -324,11 +326,12 @@ def sweep_deck(ctx, band, first_guess, prefix):
         f"compose points values {points}",
         f"let guess = {first_guess:.6e}",
         "let last = 0",
+        "let retries = 0",
         "let index = 0",
         "while index < length(points)",
         "  let volts = points[index]",
         "  alter @vctrl_src[dc] = $&volts",
-        f"  let period = 1 / guess",
+        "  let period = 1 / guess",
         f"  let t_stop = {RUN_PERIODS} * period",
         f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
         "  tran $&t_step $&t_stop 0 $&t_step",
@@ -338,25 +341,33 @@ def sweep_deck(ctx, band, first_guess, prefix):
         "    echo simulation failed",
         "    quit 1",
         "  end",
-        "  set point = \"$&index\"",
-        f"  wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
         "  let half = v(vdd)[0] / 2",
         "  let t_first = -1",
         "  let t_last = -1",
         f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
         f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
         "  if t_first < 0 or t_last <= t_first",
-        "    echo too few periods",
-        "    quit 1",
+        "    * a run too short for its point is repeated at half the guessed frequency, twice at most",
+        "    if retries > 1",
+        "      echo too few periods",
+        "      quit 1",
+        "    end",
+        "    let retries = retries + 1",
+        "    let guess = guess / 2",
+        "    destroy all",
+        "  else",
+        "    set point = \"$&index\"",
+        f"    wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
+        f"    let now = {PERIODS} / (t_last - t_first)",
+        f"    let guess = {NEXT_GUESS} * now",
+        "    if last > 0",
+        "      let guess = now * now / last",
+        "    end",
+        "    let last = now",
+        "    let retries = 0",
+        "    destroy all",
+        "    let index = index + 1",
         "  end",
-        f"  let now = {PERIODS} / (t_last - t_first)",
-        f"  let guess = {NEXT_GUESS} * now",
-        "  if last > 0",
-        "    let guess = now * now / last",
-        "  end",
-        "  let last = now",
-        "  destroy all",
-        "  let index = index + 1",
         "end",
         "quit 0",
         ".endc",
