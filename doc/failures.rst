@@ -18,6 +18,21 @@ Keepers on the bank plates
 V-to-I headroom
    A pfet_01v8 diode needs 1.34 V at 60 uA, which pushed the V-to-I device into triode and flattened the top of the tuning curve, and an nfet_01v8 V-to-I device gives no current below about 0.65 V. An lvt V-to-I device with an lvt diode and mirror covers the control window from 0.35 to 1.45 V.
 
+Charge dump hidden by the fixed stage capacitors
+   The first cut carried a fixed 20 fF capacitor on every stage node. Without them, band 1 at ff_cold fell from 2552 MHz at 0.35 V to 1840 MHz at 0.75 V, and the stage nodes no longer reached the rails (0.49 to 1.24 V at 0.35 V, 0.14 to 1.61 V at 0.75 V). The starvers' drain nodes, with 43 um of pfet, 14 um of nfet and the series enable device, were about as large as the stage node. They stayed near the rails between edges and dumped their charge into the node at every switch turn-on, so at low current the ring ran as a small-swing oscillator at the switches' own speed, and more current only lengthened the swing. Two runs of band 0 at ff_cold confirmed it: with the capacitors in place, another 40 fF on each drain node turned a curve rising from 817 to 1646 MHz into one falling from 2605 to 2131 MHz, and without the capacitors, starvers of half the width gave a curve rising from 1102 to 2105 MHz. These figures are from design runs of the first cut with an ideal 10 uA bias and kit-inverter loads. The ring now has switches of 24 and 12 um, whose gates make up most of the next stage node, minimum-length starvers, and no series enable device, because the enable pulls the starvers' bias lines to the rails instead. Every band rises over the whole window at the three corners, with a least local gain of 297, 247 and 346 MHz/V at tt, ss_hot and ff_cold (ring bench, ``signoff sim signoff/lethe.toml ring`` at each corner).
+
+Range set by the control voltage
+   With its fixed capacitors and a bank unit of 4.5 fF, the first cut's bands overlapped by 87 to 91 %, and the range came from the control voltage at up to 864 MHz/V. The fixed capacitors are gone and the bank unit is 2.5 um square (about 13 fF), so band 7 runs at 0.45 to 0.50 of band 0 at the preset, and the bank sets the range (same runs).
+
+Slow corner held by the switches
+   With 8 and 4 um switches and 0.3 um starvers, band 0 at ss_hot tuned only -14/+12 % about its preset frequency against -20/+25 % at ff_cold (design runs with an ideal bias). At the top of the window the switches, not the starvers, limited the current, and 0.3 um starvers need more headroom than ss_hot leaves. At 0.3 um the mirror also copies its current more exactly at ff_cold (19 to 20 times the diode current for a ratio of 20, against 15 to 16 times at 0.15 um), so band 0 ran 48 % faster at ff_cold than at ss_hot, and no bank ratio served both ends. The switches are now 24 and 12 um, and the starvers and their diodes are at minimum length. Band 0 tunes -20/+20 % at ss_hot, and ff_cold runs 1 % faster than ss_hot in band 0 and 12 % faster in band 7 at the preset (ring bench).
+
+Floor referred to the supply
+   The V-to-I resistor (res_high_po, 277 to 370 ohm/sq over the corners) sets the tuning slope, while the 40 uA floor from the constant-gm bias follows the mobility, so against the floor the slope is 1.4 to 1.6 times larger at ff_cold than at ss_hot. A floor taken from the supply through the same resistor type gave the same relative tuning at every corner, but it moved the frequency at tt by 6.4 % for 50 mV of supply against 1.9 % with the constant-gm floor, and made band 7 41 % faster at ff_cold than at ss_hot (design runs). The floor stays on ib_ring. The normalised gain at the preset is 0.45 to 0.52 per volt at ss_hot, 0.66 to 0.72 at tt and 0.88 to 0.92 at ff_cold (ring bench), so ff_cold lies above the plan's 0.7 and leaves the rest to the calibration. A 32 um V-to-I device turns on lower in the window than the first cut's 8 um one, which gives band 0 at ss_hot the down-tuning it needs.
+
+Phase buffers matched at one corner
+   A larger ph0 buffer with minimal ph1 and ph2 buffers put the six fine states within 163 to 171 ps at 1 GHz at tt, but at ss_hot they spread from 113 to 219 ps, because the small buffers' 0.42 um nfets slow down far more than their pfets there. The three buffers are now identical, and ph1 and ph2 each carry a 4.2 um MIM (about 35 fF) that matches ph0's load. The states lie within 159 to 176 ps at tt, 156 to 178 ps at ss_hot and 146 to 187 ps at ff_cold (ring bench).
+
 Bias, pump and detector
 -----------------------
 
