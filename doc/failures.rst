@@ -27,14 +27,38 @@ Bias pfets too weak
 Start-up device outside its model bin at ss
    A start-up pull-up of W = 0.42, L = 20 um stopped the ss_hot run because BSIM4 reported a negative Pclm for that bin. W = 0.5 um simulates at every corner.
 
+Start-up holding the core low at ss and -40 C
+   The start-up device connected the pfet gates to the nfet gates, which put the pfet and nfet diodes in series across the supply. At ss, 1.71 V and -40 C they need 1.32 V and 0.77 V for 10 uA, so the operating point settled at 0.19 uA with the start-up still on (operating point of lethe_bias at that crossing). The device now pulls the pfet gates to ground until the nfet gate turns its sensing transistor on, and the bias gives 8.3 uA there.
+
 Charge sharing in the pump
    Without cascodes each steering node carried about 0.27 pF of array drain and jumped between the dump level and the output on every edge, giving +136 fC at 0.35 V and -70 fC at 1.45 V for a zero phase error. One cascode on each side hides the array capacitance and leaves about +/- 20 fC.
 
 Down current rising with the output
    Sink cells of L = 2 um let the down current climb with the output voltage (5.3 % mismatch). Sink cells of L = 8 um fixed it.
 
+Code switch leakage when hot
+   At ff, 1.71 V and 125 C the 141 cells that code 16 leaves off leaked through their 0.15 um switches into the up array, and up exceeded down by 8.1 % at range 0 (DC sweep of the pump). Switches of L = 0.5 um bring this to 1.1 %.
+
+Cascode bias for one current at every code
+   A single cascode on each side carried 12 to 95 uA over the codes and ranges, and a plain diode set its gate. At ff_cold the down cascode left 0.06 V across the sink cells at code 63, range 0, and 0.35 V (13.5 % mismatch), and at ss_hot the up side ran out of headroom near the top of the window (12.9 % at code 63 and 1.45 V). Each bit now has its own cascode units, one per three cells, so every unit carries one current density, and the input reference is cascoded at the same density. Each cascode gate comes from a replica unit standing on a res_high_po resistor, so the cells see I R across them, which tracks their saturation voltage with the constant-gm bias. Up and down now match within 1.5 % over 0.35 to 1.30 V at the three corners (pump bench), within 1.9 % at the crossings of ss at -40 C and of ff, and within 3.8 % at ss, 125 C with res and cap low, where the bias runs 1.8 times high and code 63 gives 170 uA (design bench cp_tb).
+
+Dump levels away from the output
+   The dump sides were an nfet and a pfet diode at fixed levels, so each sum node moved between its dump level and the output at every switch. That gave 23 fC a cycle at zero offset at the ends of the window (tt). A copy with both dump nodes forced to the output gave at most 1.4 fC, which located the cause. Both sides now dump into one node that a complementary follower (an nfet-input and a pfet-input stage in parallel) holds at the output, with 2 pF on it.
+
+Both steering switches off in a handover
+   With the detector's output pairs crossing at mid-rail, both pfet switches of the up side were off around each edge while the output sat low, and the sum node rose by 0.14 V, which then went to the output: 7 fC a cycle at 0.35 V and ss_hot. Each pair is now driven from a latch (NOR gates for the pfet pair, NAND gates for the nfet pair) that keeps both switches of a pair on in every handover. Both are then briefly joined to the dump, which is why it must follow the output.
+
+Follower error with overlapping switches
+   The follower's error grows with the output voltage, to 19 mV at the ends of the window at ss_hot with the first sizes, because its input pair and mirror see different drain voltages. Through the overlapping switches that error became 2.5 to 3.7 fC a cycle. Wide mirror loads (W = 32 um pfets, W = 8 um nfets) keep the error within 9 mV over the window at tt, ss_hot, ff_cold and ff at 125 C, and within 14 mV at ss and -40 C, and switches of 6 and 3 um halve the current through the overlap, which leaves at most 1.8 fC at the three corners (design runs at code 32, range 1).
+
+Ring gain from two rings in a mismatch run
+   The first pump bench measured its two gain points on two rings in one deck. In a mismatch sample each ring has its own mismatch, which moved the frequency by more than the 60 mV step did, and 4 of 10 samples at tt stopped with no positive gain. The bench now runs every point on one ring, set by alterparam in the same deck.
+
+Ripple and the time step
+   With both pulses at zero offset the ripple at the reference frequency comes mostly from the static charge, about 2 Q f |Z| through the filter, so it inherits that charge's sensitivity to the time step. At 100 ps the spur at ff_cold read 2 to 3 dB low and varied by 1 dB from one pair of cycles to the next. The bench takes the ripple from a run at 20 ps, which repeats within 0.1 dB, though a 10 ps run at ff_cold still read 0.7 dB higher.
+
 Detector driver skew and reset delay
-   Output drivers from inv_2 and buf_2 cells were 49 ps apart; a weak inv_1 with cross-coupled inv_2 pairs brings this to 20 ps. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
+   Output drivers from inv_2 and buf_2 cells were 49 ps apart, and a weak inv_1 with cross-coupled inv_2 pairs brought this to 20 ps; the handover latches above have since replaced them. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
 
 Output buffer and duty-cycle corrector
 --------------------------------------
