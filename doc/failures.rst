@@ -18,6 +18,21 @@ Keepers on the bank plates
 V-to-I headroom
    A pfet_01v8 diode needs 1.34 V at 60 uA, which pushed the V-to-I device into triode and flattened the top of the tuning curve, and an nfet_01v8 V-to-I device gives no current below about 0.65 V. An lvt V-to-I device with an lvt diode and mirror covers the control window from 0.35 to 1.45 V.
 
+Charge dump hidden by the fixed stage capacitors
+   The first cut carried a fixed 20 fF capacitor on every stage node. Without them, band 1 at ff_cold fell from 2552 MHz at 0.35 V to 1840 MHz at 0.75 V, and the stage nodes no longer reached the rails (0.49 to 1.24 V at 0.35 V, 0.14 to 1.61 V at 0.75 V). The starvers' drain nodes, with 43 um of pfet, 14 um of nfet and the series enable device, were about as large as the stage node. They stayed near the rails between edges and dumped their charge into the node at every switch turn-on, so at low current the ring ran as a small-swing oscillator at the switches' own speed, and more current only lengthened the swing. Two runs of band 0 at ff_cold confirmed it: with the capacitors in place, another 40 fF on each drain node turned a curve rising from 817 to 1646 MHz into one falling from 2605 to 2131 MHz, and without the capacitors, starvers of half the width gave a curve rising from 1102 to 2105 MHz. These figures are from design runs of the first cut with an ideal 10 uA bias and kit-inverter loads. The ring now has switches of 24 and 12 um, whose gates make up most of the next stage node, minimum-length starvers, and no series enable device, because the enable pulls the starvers' bias lines to the rails instead. Every band rises over the whole window at the three corners, with a least local gain of 297, 247 and 346 MHz/V at tt, ss_hot and ff_cold (ring bench, ``signoff sim signoff/lethe.toml ring`` at each corner).
+
+Range set by the control voltage
+   With its fixed capacitors and a bank unit of 4.5 fF, the first cut's bands overlapped by 87 to 91 %, and the range came from the control voltage at up to 864 MHz/V. The fixed capacitors are gone and the bank unit is 2.5 um square (about 13 fF), so band 7 runs at 0.45 to 0.50 of band 0 at the preset, and the bank sets the range (same runs).
+
+Slow corner held by the switches
+   With 8 and 4 um switches and 0.3 um starvers, band 0 at ss_hot tuned only -14/+12 % about its preset frequency against -20/+25 % at ff_cold (design runs with an ideal bias). At the top of the window the switches, not the starvers, limited the current, and 0.3 um starvers need more headroom than ss_hot leaves. At 0.3 um the mirror also copies its current more exactly at ff_cold (19 to 20 times the diode current for a ratio of 20, against 15 to 16 times at 0.15 um), so band 0 ran 48 % faster at ff_cold than at ss_hot, and no bank ratio served both ends. The switches are now 24 and 12 um, and the starvers and their diodes are at minimum length. Band 0 tunes -20/+20 % at ss_hot, and ff_cold runs 1 % faster than ss_hot in band 0 and 12 % faster in band 7 at the preset (ring bench).
+
+Floor referred to the supply
+   The V-to-I resistor (res_high_po, 277 to 370 ohm/sq over the corners) sets the tuning slope, while the 40 uA floor from the constant-gm bias follows the mobility, so against the floor the slope is 1.4 to 1.6 times larger at ff_cold than at ss_hot. A floor taken from the supply through the same resistor type gave the same relative tuning at every corner, but it moved the frequency at tt by 6.4 % for 50 mV of supply against 1.9 % with the constant-gm floor, and made band 7 41 % faster at ff_cold than at ss_hot (design runs). The floor stays on ib_ring. The normalised gain at the preset is 0.45 to 0.52 per volt at ss_hot, 0.66 to 0.72 at tt and 0.88 to 0.92 at ff_cold (ring bench), so ff_cold lies above the plan's 0.7 and leaves the rest to the calibration. A 32 um V-to-I device turns on lower in the window than the first cut's 8 um one, which gives band 0 at ss_hot the down-tuning it needs.
+
+Phase buffers matched at one corner
+   A larger ph0 buffer with minimal ph1 and ph2 buffers put the six fine states within 163 to 171 ps at 1 GHz at tt, but at ss_hot they spread from 113 to 219 ps, because the small buffers' 0.42 um nfets slow down far more than their pfets there. The three buffers are now identical, and ph1 and ph2 each carry a 4.2 um MIM (about 35 fF) that matches ph0's load. The states lie within 159 to 176 ps at tt, 156 to 178 ps at ss_hot and 146 to 187 ps at ff_cold (ring bench).
+
 Bias, pump and detector
 -----------------------
 
@@ -27,14 +42,38 @@ Bias pfets too weak
 Start-up device outside its model bin at ss
    A start-up pull-up of W = 0.42, L = 20 um stopped the ss_hot run because BSIM4 reported a negative Pclm for that bin. W = 0.5 um simulates at every corner.
 
+Start-up holding the core low at ss and -40 C
+   The start-up device connected the pfet gates to the nfet gates, which put the pfet and nfet diodes in series across the supply. At ss, 1.71 V and -40 C they need 1.32 V and 0.77 V for 10 uA, so the operating point settled at 0.19 uA with the start-up still on (operating point of lethe_bias at that crossing). The device now pulls the pfet gates to ground until the nfet gate turns its sensing transistor on, and the bias gives 8.3 uA there.
+
 Charge sharing in the pump
    Without cascodes each steering node carried about 0.27 pF of array drain and jumped between the dump level and the output on every edge, giving +136 fC at 0.35 V and -70 fC at 1.45 V for a zero phase error. One cascode on each side hides the array capacitance and leaves about +/- 20 fC.
 
 Down current rising with the output
    Sink cells of L = 2 um let the down current climb with the output voltage (5.3 % mismatch). Sink cells of L = 8 um fixed it.
 
+Code switch leakage when hot
+   At ff, 1.71 V and 125 C the 141 cells that code 16 leaves off leaked through their 0.15 um switches into the up array, and up exceeded down by 8.1 % at range 0 (DC sweep of the pump). Switches of L = 0.5 um bring this to 1.1 %.
+
+Cascode bias for one current at every code
+   A single cascode on each side carried 12 to 95 uA over the codes and ranges, and a plain diode set its gate. At ff_cold the down cascode left 0.06 V across the sink cells at code 63, range 0, and 0.35 V (13.5 % mismatch), and at ss_hot the up side ran out of headroom near the top of the window (12.9 % at code 63 and 1.45 V). Each bit now has its own cascode units, one per three cells, so every unit carries one current density, and the input reference is cascoded at the same density. Each cascode gate comes from a replica unit standing on a res_high_po resistor, so the cells see I R across them, which tracks their saturation voltage with the constant-gm bias. Up and down now match within 1.5 % over 0.35 to 1.30 V at the three corners (pump bench), within 1.9 % at the crossings of ss at -40 C and of ff, and within 3.8 % at ss, 125 C with res and cap low, where the bias runs 1.8 times high and code 63 gives 170 uA (design bench cp_tb).
+
+Dump levels away from the output
+   The dump sides were an nfet and a pfet diode at fixed levels, so each sum node moved between its dump level and the output at every switch. That gave 23 fC a cycle at zero offset at the ends of the window (tt). A copy with both dump nodes forced to the output gave at most 1.4 fC, which located the cause. Both sides now dump into one node that a complementary follower (an nfet-input and a pfet-input stage in parallel) holds at the output, with 2 pF on it.
+
+Both steering switches off in a handover
+   With the detector's output pairs crossing at mid-rail, both pfet switches of the up side were off around each edge while the output sat low, and the sum node rose by 0.14 V, which then went to the output: 7 fC a cycle at 0.35 V and ss_hot. Each pair is now driven from a latch (NOR gates for the pfet pair, NAND gates for the nfet pair) that keeps both switches of a pair on in every handover. Both are then briefly joined to the dump, which is why it must follow the output.
+
+Follower error with overlapping switches
+   The follower's error grows with the output voltage, to 19 mV at the ends of the window at ss_hot with the first sizes, because its input pair and mirror see different drain voltages. Through the overlapping switches that error became 2.5 to 3.7 fC a cycle. Wide mirror loads (W = 32 um pfets, W = 8 um nfets) keep the error within 9 mV over the window at tt, ss_hot, ff_cold and ff at 125 C, and within 14 mV at ss and -40 C, and switches of 6 and 3 um halve the current through the overlap, which leaves at most 1.8 fC at the three corners (design runs at code 32, range 1).
+
+Ring gain from two rings in a mismatch run
+   The first pump bench measured its two gain points on two rings in one deck. In a mismatch sample each ring has its own mismatch, which moved the frequency by more than the 60 mV step did, and 4 of 10 samples at tt stopped with no positive gain. The bench now runs every point on one ring, set by alterparam in the same deck.
+
+Ripple and the time step
+   With both pulses at zero offset the ripple at the reference frequency comes mostly from the static charge, about 2 Q f |Z| through the filter, so it inherits that charge's sensitivity to the time step. At 100 ps the spur at ff_cold read 2 to 3 dB low and varied by 1 dB from one pair of cycles to the next. The bench takes the ripple from a run at 20 ps, which repeats within 0.1 dB, though a 10 ps run at ff_cold still read 0.7 dB higher.
+
 Detector driver skew and reset delay
-   Output drivers from inv_2 and buf_2 cells were 49 ps apart; a weak inv_1 with cross-coupled inv_2 pairs brings this to 20 ps. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
+   Output drivers from inv_2 and buf_2 cells were 49 ps apart, and a weak inv_1 with cross-coupled inv_2 pairs brought this to 20 ps; the handover latches above have since replaced them. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
 
 Output buffer and duty-cycle corrector
 --------------------------------------
