@@ -33,6 +33,9 @@ Floor referred to the supply
 Phase buffers matched at one corner
    A larger ph0 buffer with minimal ph1 and ph2 buffers put the six fine states within 163 to 171 ps at 1 GHz at tt, but at ss_hot they spread from 113 to 219 ps, because the small buffers' 0.42 um nfets slow down far more than their pfets there. The three buffers are now identical, and ph1 and ph2 each carry a 4.2 um MIM (about 35 fF) that matches ph0's load. The states lie within 159 to 176 ps at tt, 156 to 178 ps at ss_hot and 146 to 187 ps at ff_cold (ring bench).
 
+Range at the crossings
+   The ring bench was run once, outside CI, at four crossings of the corners. The band edges follow the 40 uA floor from the constant-gm bias, whose current depends on the mobility and on the square of the resistor. It runs from 25 uA (ff devices, -40 C, 1.89 V, res and cap high) to 72 uA (ss devices, 125 C, 1.71 V, res and cap low), against 39 to 43 uA at the three corners. With ss devices and res and cap low, band 7 starts at 833 MHz and band 0 tunes 2.1 % short of its need. With ff devices at 1.71 V and 125 C, band 7 starts at 642 MHz. Both miss range_low. With ss devices at 1.71 V and -40 C, the bias's operating point lands on a second state of 0.19 uA, the floor falls to 0.7 uA, and the ring runs far below its bands. Held in its 8.3 uA state by a nodeset, the bias lets the ring cover 286 to 1261 MHz there. With ff devices and res and cap high, the ring covers 243 to 1462 MHz. These misses are not mended. The floor needs a reference that does not scale with the square of the resistor, or the bank a wider ratio, and the second operating point belongs to the bias.
+
 Bias, pump and detector
 -----------------------
 
