@@ -24,7 +24,7 @@ Oscillator and divider
    The frequency of the selected band is a monotone cubic through the measured points of that band (five control voltages from 0.35 to 1.30 V), straight beyond them, and never below 5 % of the slowest point. The phase in VCO cycles is the integral of that frequency along v2(t), taken by five-point Gauss-Legendre quadrature on pieces of at most 20 mV. A feedback edge leaves the divider one divider delay after the phase reaches the next multiple of N, and a change of N takes effect from the next count.
 
 Count capture
-   The strobe of reference edge k falls at the edge plus the strobe delay plus the dither delay of the code that the logic held across the edge. At the strobe the phase is read with the phase wander added. The fine state comes from the band's measured fine thresholds (the fractions of a period at which ph1 falls, ph2 rises, ph0 falls, ph1 rises and ph2 falls after a rising ph0). The rising copy holds the count after the next rising ph0 edge (rising_lag = 1, the lag that lethe_ctrl's decode takes), the falling copy the count after the next falling edge plus one, and each may read the neighbouring count within a twelfth of a period of its own edge (uniform, seeded). A copy taken in Johnson state 0 holds the Gray count of the previous block, because the Gray counter moves after the prescaler wraps, and the late copy holds the Gray count of the rising copy four periods on. The word is laid out as the sample bus, sample[33:0].
+   The strobe of reference edge k falls at the edge plus the strobe delay plus the dither delay of the code that the logic held across the edge. At the strobe the phase is read with the phase wander added. The fine state comes from the band's measured fine thresholds (the fractions of a period at which ph1 falls, ph2 rises, ph0 falls, ph1 rises and ph2 falls after a rising ph0). The rising copy holds the count after the next rising ph0 edge plus one (rising_lag = 2, as the capture cell closes it and as lethe_ctrl decodes it), the falling copy the count after the next falling edge plus one, and each may read the neighbouring count within a twelfth of a period of its own edge (uniform, seeded). A copy taken in Johnson state 0 holds the Gray count of the previous block, because the Gray counter moves after the prescaler wraps, and the late copy holds the Gray count of the rising copy four periods on. The word is laid out as the sample bus, sample[33:0].
 
 Phase wander
    The wander added to the samples is a first-order autoregressive sequence with a 2.5 MHz corner and 12 ps rms, the jitter row's limit, from a seeded generator. It enters the samples only, never the loop's own edges.
