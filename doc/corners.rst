@@ -1,0 +1,95 @@
+Corners and crossings
+=====================
+
+The sign-off corners are tt (1.8 V, 25 C), ss_hot (ss devices, res and cap high, 1.71 V, 125 C) and ff_cold (ff devices, res and cap low, 1.89 V, -40 C). Each block's shortest bench was also run once, outside CI, at the crossings that the specification's ranges allow. The model headers of the crossings were made with the Makefile's model rule, and the figures below are from those runs on the schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Res and cap
+     - Supply
+     - Temperature
+   * - slow and cold
+     - ss
+     - as the devices
+     - 1.71 V
+     - -40 C
+   * - fast and hot at low supply
+     - ff
+     - as the devices
+     - 1.71 V
+     - 125 C
+   * - passives slow against fast devices
+     - ff
+     - high
+     - 1.89 V
+     - -40 C
+   * - passives fast against slow devices
+     - ss
+     - low
+     - 1.71 V
+     - 125 C
+
+Bias, pump and detector
+-----------------------
+
+From the bias, pump and detector design benches (benches/bias_tb.sp, benches/cp_tb.sp and benches/pfd_tb.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, -40 C
+     - ff, 1.71 V, 125 C
+     - ff, res and cap high
+     - ss, res and cap low
+   * - bias start-up from a supply ramp
+     - 0.92 us
+     - 0.81 us
+     - 0.82 us
+     - 0.86 us
+   * - bias current (10 uA nominal)
+     - 8.3 uA
+     - 11.9 uA
+     - 6.4 uA
+     - 18.0 uA
+   * - worst pump mismatch over the codes
+     - 1.85 %
+     - 0.93 %
+     - 1.59 %
+     - 3.8 % (code 63, range 1, 170 uA)
+   * - static charge a cycle, output held
+     - -1.3 to +0.5 fC
+     - -0.3 to +1.6 fC
+     - within 0.4 fC
+     - 0.7 to 4.8 fC
+
+The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the start-up branch still on. Its pull-down now goes to ground (Design failures, section Bias, pump and detector). The bias current spreads from 0.64 to 1.8 times its nominal value over the passive crossings, against 0.83 to 1.2 times at the corners, and this spread reaches the ring's floor current (below).
+
+Ring and output buffer
+----------------------
+
+From the ring bench (``python3 -m lethe ring``) and the output buffer's design bench (benches/obuf_tb.sp, with its own 10 uA bias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, -40 C
+     - ff, 1.71 V, 125 C
+     - ff, res and cap high
+     - ss, res and cap low
+   * - ring range over the window
+     - 286 to 1261 MHz (bias held in its 8.3 uA state)
+     - 642 to 2092 MHz, misses range_low
+     - 243 to 1462 MHz
+     - 833 to 1976 MHz, misses range_low
+   * - duty after correction
+     - 50.45 to 51.00 %
+     - 49.60 to 50.07 %
+     - 50.27 to 50.89 %
+     - 49.68 to 50.21 %
+
+At ss, 1.71 V and -40 C the ring bench's bias still carried the first start-up branch and landed on its 0.19 uA state, so the ring ran below its bands. With the bias held in its 8.3 uA state the ring covered 286 to 1261 MHz. The two misses of range_low come from the ring's floor current, which is mirrored from the constant-gm bias and spans 25 to 72 uA over the crossings against 39 to 43 uA at the corners. A floor that does not scale with the bias resistor, or a wider bank, is needed, and both crossings stay listed as open.

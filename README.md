@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release is the first cut. Every analog block exists as a transistor schematic, the loop locks at the typical corner with the logic acting through ngspice's d_cosim, and the calibration, the closure of the corners and the layout are not built yet. The results table below and `signoff/pending` name each part that is missing.
+This release closes the calibrated loop. Every analog block is a transistor schematic with estimated wire loads, lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The layout of the ring, the jitter estimate, the corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -28,53 +28,49 @@ This release is the first cut. Every analog block exists as a transistor schemat
 | Cell | Source | Function |
 |---|---|---|
 | lethe_bias | `xschem/lethe_bias.sch` | constant-gm beta multiplier with start-up, four 10 uA outputs |
-| lethe_pfd | `xschem/lethe_pfd.sch` | tri-state detector of two kit flip-flops, reset through two delay gates |
-| lethe_cp | `xschem/lethe_cp.sch` | cascoded current-steering pump, 0.75 or 1.5 uA per code step |
-| lethe_lpf | `xschem/lethe_lpf.sch` | 10 kOhm res_high_po, 31.7 pF and 3.3 pF cap_mim_m3_1, preset switch |
-| lethe_ring | `xschem/lethe_ring.sch` | three current-starved stages with an lvt V-to-I, buffered phases |
-| lethe_bank | `xschem/lethe_bank.sch` | 3-bit MIM bank on each stage node, band 0 the fastest |
+| lethe_pfd | `xschem/lethe_pfd.sch` | tri-state detector of two kit flip-flops, reset through two delay gates, latched drivers so that both switches of a pair overlap at a handover |
+| lethe_cp | `xschem/lethe_cp.sch` | current-steering pump with per-bit cascodes, 0.75 or 1.5 uA per code step, and a dump node held at the output by a follower |
+| lethe_lpf | `xschem/lethe_lpf.sch` | 10 kOhm res_high_po, 31.7 pF and 3.3 pF cap_mim_m3_1, preset switch to 0.825 V |
+| lethe_ring | `xschem/lethe_ring.sch` | three current-starved stages with a mirrored floor and an lvt V-to-I, three matched phase buffers |
+| lethe_bank | `xschem/lethe_bank.sch` | 3-bit MIM bank on each stage node (13 fF unit), band 0 the fastest |
 | lethe_div | `xschem/lethe_div.sch` | TSPC 2/3 chain with range extension, N = 10 to 20 |
 | lethe_prescaler | `xschem/lethe_prescaler.sch` | TSPC divide-by-16 Johnson counter and a 5-bit Gray counter |
-| lethe_capture | `xschem/lethe_capture.sch` | 16-step dither delay, fine-phase flops, two coarse copies |
+| lethe_capture | `xschem/lethe_capture.sch` | 16-step dither delay, clocked fine-phase comparators, two coarse copies and a late Gray copy on compact transistor flops (462 devices) |
 | lethe_obuf | `xschem/lethe_obuf.sch` | output buffer with an integrating duty-cycle corrector |
 | lethe_vco, lethe_pll | `spice/` | hand-written levels above the leaves, with estimated wire loads |
-| lethe_ctrl | `rtl/lethe_ctrl.sv` | registers, forced N, band and code, lock and loss-of-lock detection |
+| lethe_ctrl | `rtl/lethe_ctrl.sv` | start-up sequencer, band search, lock and loss of lock, calibration, registers (`doc/logic.rst`) |
 
 ## Results
 
-Each figure names the run that made it. The loop bench takes the two-run form (Loop bench, section Form of the bench): a settling run with a behavioural oscillator and divider fitted at the corner, and a run of twelve reference cycles with every block on transistors. Figures are from schematics with estimated wire loads; nothing is extracted yet.
+Each figure names the run that made it. Figures are from schematics with estimated wire loads, and nothing is extracted yet. "CI run" is the one full `.ci/run` of this landing on a clean clone (sign-off in `build/signoff/lethe`). In that run the ring and model benches ran past their time limits on a machine shared with design runs, and the limits were raised afterwards, so their figures are from `signoff sim signoff/lethe.toml BENCH --corner C` at each corner on the same sources. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
-| Row of the specification | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| lock_typical_frequency | at most 100 ppm, tt | +0.64 ppm | settling run, tt | met |
-| lock_typical_phase | at most 20 ps peak to peak, tt | 0.63 ps | settling run, tt | met |
-| lock_typical_count | 0, tt | 0 | in-lock run on transistors, tt | met |
-| lock_typical_correction | +1, tt | +1 | in-lock run on transistors, tt | met |
-| power | at most 15 mW, tt | 3.64 mW: 3.43 mW analog, 0.21 mW logic | in-lock run on transistors, logic from OpenSTA with the settling run's activity, tt | met |
-| lock_frequency, lock_phase | every corner | met at tt | settling run | pending: the ss_hot settling run slips cycles in pull-in and is refused |
-| lock_count, lock_correction | every corner | met at tt | in-lock run on transistors | pending: ss_hot is void, and this run also stops there on a kit cell model |
-| model_agreement | at most 20 % | 38 % at tt | first linear model against the settling run | unmet, pending |
-| lock_settling_run (stretch) | 1 | 0, two-run form | loop bench | printed only |
-| relock, cold_start, bandwidth_n10, bandwidth_n20 | the specification's | not built | | pending |
-| jitter | at most 12 ps | not built | | pending |
-| range_low, range_high, band_overlap | 500 to 1000 MHz, 10 % | not a sign-off bench yet | | pending |
-| spur, spur_mismatch | at most -32 dBc | not built | | pending |
-| duty, duty_mismatch | 50 +/- 2 % | not a sign-off bench yet | | pending |
-| logic_bench, logic_tests, flow rows | the specification's | not built | | pending |
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
+|---|---|---|---|---|---|---|
+| lock_typical_frequency, lock_frequency | at most 100 ppm | +5.1 ppm | -4.5 ppm | -5.8 ppm | CI run, settling run | met at tt; void at ss_hot and ff_cold, pending |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.0 ps | 3.8 ps | 2.5 ps | CI run, settling run | met at tt; void at ss_hot and ff_cold, pending |
+| lock_typical_count, lock_count | 0 | 0 | in-lock run fails | in-lock run fails | CI run, in-lock run on transistors | met at tt; pending |
+| lock_typical_correction, lock_correction | +1 | +1 | in-lock run fails | in-lock run fails | CI run, in-lock run on transistors | met at tt; pending |
+| model_agreement | at most 20 % | 2.7 % | 2.9 % | 1.4 % | CI run, model against the settling run | met at tt; void at ss_hot and ff_cold, pending |
+| power | at most 15 mW, tt | 3.95 mW (3.78 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
+| relock | at most 3 us | 1.67 us | 2.02 us | 1.44 us | model bench, signoff sim | met |
+| cold_start | at most 50 us | 24.7 us | 24.7 us | 24.7 us | model bench, signoff sim | met |
+| bandwidth_n10 | 2.125 to 2.875 MHz | 2.54 MHz | 3.01 MHz | 2.38 MHz | model bench, signoff sim | unmet at ss_hot, pending |
+| bandwidth_n20 | 2.125 to 2.875 MHz | 2.08 MHz | 2.56 MHz | 2.32 MHz | model bench, signoff sim | unmet at tt, pending |
+| bandwidth before calibration, N = 10 and 20 (printed) | | 3.88, 3.68 MHz | 3.46, 3.40 MHz | 3.54, 3.90 MHz | model bench, signoff sim | printed |
+| range_low | at most 500 MHz | 441 MHz | 474 MHz | 451 MHz | ring bench, signoff sim | met on the schematic; layout pending |
+| range_high | at least 1000 MHz | 1718 MHz | 1630 MHz | 1932 MHz | ring bench, signoff sim | met on the schematic; layout pending |
+| band_overlap | at least 10 % | 79.0 % | 65.8 % | 86.4 % | ring bench, signoff sim | met on the schematic; layout pending |
+| spur | at most -32 dBc | -65.3 dBc | -69.4 dBc | -59.7 dBc | CI run, pump bench | met |
+| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -28.1 dBc (sample 3) | | | CI run, pump bench | unmet, pending |
+| logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
+| capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench | met |
+| jitter, duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
 
-The loop figures come from `make loop` at tt (settling run `loop_behavioural` and in-lock run `loop_transistors`). The settling run started 4.50 ns from lock and settled to 5 ps in 1.92 us, with a static phase offset of 3.8 ps. Its phase wander is that of a noiseless simulation and says nothing about random jitter.
+The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.82 to 1.52 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. At ss_hot and ff_cold the all-transistor in-lock run fails: source stepping fails, the short transient operating point takes over, and the transient stops short. The loop bench then exits with 1, as a failed simulation must, so sign-off takes none of that corner's loop figures.
 
-Design benches, run outside sign-off on the schematics at tt, give these block figures.
+Bench CPU seconds in the CI run: loop 1,586 (tt), 815 (ss_hot) and 917 (ff_cold, both without their in-lock run's figures); capture 434, 385 and 510; pump 116 to 175 a run; logic 28. In `signoff sim`: ring 158, 186 and 194; model 323, 359 and 406, of which the block runs take 263 to 344 against the plan's 300 (ff_cold over). The CI run took 3,642 s of wall time on a machine shared with design runs.
 
-| Block figure | Result at tt | Bench |
-|---|---|---|
-| ring range over 8 bands, 0.35 to 1.45 V | 388 to 1299 MHz, bands overlap by at least 90 % | `benches/ring_tb.sp` |
-| ring gain at 1000 MHz (band 0) | 691 MHz/V at 0.943 V | `benches/ring_tb.sp` |
-| pump current, code 32, range 1 | 47.2 uA up, 47.0 uA down, mismatch at most 2.5 % over 0.35 to 1.45 V | `benches/cp_tb.sp` |
-| detector reset pulse | 470 ps | `benches/pfd_tb.sp` |
-| divider | exactly N for N = 10, 13, 16, 19, 20 at 1 and 1.25 GHz | `benches/div_tb.sp` |
-| duty after correction, 45 % and 55 % in, 500 MHz and 1 GHz | 50.05 to 50.58 %, settled within 0.78 us | `benches/obuf_tb.sp` |
-| capture sweep, 5 ps steps over one period at 1 GHz | 0 misses in 200 positions | `python3 -m lethe capture`, tt |
+Block figures from the design and sign-off benches are in doc/corners.rst (crossings), doc/model.rst, doc/logic.rst and doc/loop_bench.rst.
 
 ## Sign-off
 
