@@ -16,52 +16,52 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - D computed as ACC2 - ACC1 - 32896 holds for a step up only. Every cold start steps down from N = 20, so D read -65,708, the code saturated at 63 and the bandwidth reached 4.3 MHz.
      - D = s (ACC2 - ACC1) - 32896 - 256 base with s = -1 for a step down. D outside a quarter to four times its target keeps the old setting and sets cal_fail.
-     - Pending: logic bench cases at N = 15, 16 and 20, model cold start at every corner (calibration logic and model).
+     - Logic bench cases cold_start_n20, cold_start_n16 and cold_start_n15. Model bench cold start at three corners (cold_start met).
    * - DR2
      - high
      - The strobe path, the dither delay and the static-phase shift between N and N + s add about 12.8 counts per ns to ACC2 - ACC1, 13 % to 37 % of D. At ff_cold, N = 10, the bandwidth ended at 1.8 to 2.1 MHz.
      - A baseline from the settled tail (samples 225 to 256) of both windows is removed from every sample.
-     - Pending: model case with strobe delays scaled 0.7 to 1.4. The capture bench exists and measures the capture alone.
+     - Model bench cases with the strobe delays scaled 0.7 and 1.4 at N = 10 and 20, at three corners.
    * - DR3
      - high
      - Eight dither steps of 250 ps alias onto the six-state fine phase at some N, leaving errors in D of -33 % to +14 %.
      - 16 dither steps of about 25 ps spanning at least one fine step at 500 MHz, with the DR2 baseline.
-     - Pending: model sweep of N = 10 to 20, lock phase and delay scale. The dither step and span are measured by the capture bench.
+     - Model bench sweep of N = 10 to 20 with the lock phase, printing the error in D (largest 10 % at ff_cold in the first runs). The dither steps are measured by the model bench's block runs.
    * - DR4
      - high
      - A first moment over all 256 samples is dominated by late-sample rounding and offset, so the RC correction fails and the bandwidth misses at ss_hot and ff_cold.
      - The moment uses the baseline-corrected samples 1 to 64 only, and the model adds in-lock phase wander at the jitter limit.
-     - Pending: model Monte Carlo over seeds with phase wander, bandwidth rows at N = 10 and 20 at every corner.
+     - Model bench spread of calibrated bandwidth over seeds with 12 ps of wander. Pending: the bandwidth rows, unmet at tt (N = 20) and ss_hot (N = 10).
    * - DR5
      - high
      - Fine phase and coarse count are captured at slightly different instants. A strobe in that seam reads one VCO period high, and in integer-N lock the same dither code hits it every time.
      - The coarse count is captured on both VCO edges after the resynchronised strobe, and the fine state selects the copy whose edge lies farthest from the strobe.
-     - Capture bench: the strobe swept over one VCO period in 5 ps steps at tt, printing capture_misses. The same sweep at ss_hot and ff_cold is pending.
+     - Capture bench row capture_misses: the strobe swept over one VCO period in 5 ps steps at three corners.
    * - DR6
      - medium
      - The calibration sets the gain at N + s, so back at N it is off by (N + s) / N, +10 % at N = 10.
      - The update carries the factor N / (N + s).
-     - Pending: model bandwidth at N = 10, 15, 16 and 20 at every corner.
+     - Model bench bandwidth at N = 10, 15, 16 and 20 at three corners. Pending: the bandwidth rows, unmet at tt (N = 20) and ss_hot (N = 10).
    * - DR7
      - medium
      - Scaling the code from the last rounded code on every write of N drifts and overflows (58 at N = 18 became 64, which wraps to 0).
      - The calibrated setting is stored with four fraction bits and its N, and every later current is computed once from that pair, rounded and clamped.
-     - Pending: logic bench walk 10 to 20 to 10 in single steps, and a write from 18 to 20 at a high code.
+     - Logic bench cases walk_10_20_10 and high_code_18_to_20.
    * - DR8
      - medium
      - The current needed for 2.5 MHz spans about 12 to 80 uA, and 1.25 uA per code step gave a 10 % step at code 10 and codes above 63 at ff_cold.
      - A range bit selects 0.75 uA or 1.5 uA per code step, with the code kept between 16 and 63.
-     - The pump's code and range are built and measured by the pump's design bench. Pending: model cold start printing the applied code and range, logic bench case across the range change.
+     - Pump bench currents over codes 16 to 63 in both ranges, model bench cases printing the applied code and range at three corners, and the logic bench's cold starts.
    * - DR9
      - medium
      - The lock test used as loss of lock trips on the loop's own steps of N, and cold start loops without end.
      - Loss of lock is blanked from every change of N until lock or 10 us, and is raised only above 4 periods in two successive windows.
-     - Pending: logic bench with a calibration step and a 10 % relock without loss of lock, and a wrong band raising it.
+     - Logic bench cases calibration_step_keeps_lock, relock_10_percent and wrong_band_loses_lock.
    * - DR10
      - high
      - Ramping N in single steps of 10 % or less leaves the control window, vctrl pins at the rail, and loss of lock restarts acquisition in the same band without end.
      - The logic keeps the N of the last band search. Writes within 10 % of it relock in band, others run the band search, and loss of lock restarts from the band search with vctrl preset.
-     - Pending: model case ramping N 10 to 20 and back at ss_hot and ff_cold.
+     - Model bench case ramp (N 10 to 20 and back in single steps) at three corners.
    * - DR11
      - high
      - The closed transistor loop holds about 1,000 transistors, and a 3 us run was estimated at 30 to 60 minutes a corner, over the 30 minutes allowed for one bench run.
@@ -76,17 +76,17 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - After a calibration at N = 20, a write of N = 10 runs the band search and applies Icp_cal x 10/20. The 500 MHz band has about half the oscillator gain of the 1 GHz band, so K halves and the bandwidth falls to about 1.5 MHz.
      - Every write that runs the band search also recalibrates. Ratio scaling is kept for writes within a band.
-     - Pending: both bandwidth rows after a write from the opposite end of the range (calibration logic and model).
+     - Logic bench case band_change_recalibrates, and model bench cases cross_n20_to_n10 and cross_n10_to_n20. Pending: the bandwidth rows.
    * - DR14
      - high
      - The Gray count changes later than the Johnson state after a wrap (244 ps later at tt, 344 ps at ss_hot in the prescaler bench), so a capture in that gap reads a count 16 periods low. One such sample in the tail moves the baseline by more than D.
      - A second Gray copy taken about four VCO periods later, used when the Johnson state is 0 or 1.
-     - Open: the prescaler bench prints the gap at each corner. The late copy and a check of samples against the true phase across wraps at ss_hot are not built.
+     - Capture bench row wrap_errors: samples across prescaler wraps with the real prescaler on ph0 at three corners, against the true VCO phase.
    * - DR15
      - high
      - A write of N during calibration window 2 is accepted and relocks at once. The sums go on, D reads about -139 instead of -85, and a current 1.9 times too high is stored with cal_done.
      - An accepted write of N aborts the calibration and discards its sums, relocks at the new N and restarts the calibration.
-     - Pending: logic bench writes in both windows and during the arithmetic (calibration logic).
+     - Logic bench cases n_write_in_first_window, n_write_in_second_window and n_write_in_arithmetic.
    * - DR16
      - medium
      - Locked at N = 10, the ring saturates at 495 MHz, the 32-cycle count reads 317 against 320, and neither loss of lock (more than 4 periods) nor lock (within 1 period) changes, so the output stays 1 % low with lock set.
