@@ -202,7 +202,7 @@ Kit delay cell at the slow corner
    At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the capture uses to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. It is listed as open.
 
 Pull-in refused at the slow corner
-   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. The corner has not been run again with these changes.
+   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. With the redesigned ring the lock point at ss_hot moved to 0.82 V in band 2, and the CI run's settling run there settled in 1.06 us with no slip.
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.

@@ -117,4 +117,42 @@ CPU time
 Other corners
 -------------
 
-ss_hot and ff_cold have not been run with this bench. At ss_hot the capture's kit delay cell stops the in-lock run before its operating point, and the first-cut ring's lock voltage in band 0 (1.33 V) lies outside the control window. Both wait for the redesigned capture and ring.
+The one full CI run of this landing ran the bench at the three corners on the redesigned ring, pump and capture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band and lock voltage for 1 GHz
+     - 0.828 V
+     - band 2, 0.816 V
+     - band 3, 0.888 V
+   * - oscillator gain
+     - 711 MHz/V
+     - 503 MHz/V
+     - 881 MHz/V
+   * - freq_error_ppm, phase_wander_ps
+     - +5.1, 3.03
+     - -4.5, 3.85
+     - -5.8, 2.53
+   * - settle_us, cycle slips
+     - 1.52, 0
+     - 1.06, 0
+     - 0.82, 0
+   * - model_error_pct
+     - 2.7
+     - 2.9
+     - 1.4
+   * - count_error, correction_sign
+     - 0, +1
+     - in-lock run fails
+     - in-lock run fails
+   * - loop_cpu_s
+     - 1,586
+     - 815
+     - 917
+
+At ss_hot and ff_cold the all-transistor in-lock run fails. Source stepping fails to find its operating point, the 2 ns transient operating point takes over, and the transient then stops short of its end. The bench exits with 1, so sign-off takes no figure of those corners, although their settling runs meet the lock and agreement rows. The cause is not found yet, and the rows stay on the pending list.
