@@ -127,7 +127,7 @@ The one full CI run of this landing ran the bench at the three corners on the re
      - ss_hot
      - ff_cold
    * - band and lock voltage for 1 GHz
-     - 0.828 V
+     - band 2, 0.828 V
      - band 2, 0.816 V
      - band 3, 0.888 V
    * - oscillator gain
