@@ -144,6 +144,9 @@ Calibration started on a lock about to be reset
 Saturated frequency read after the preset
    The saturated-oscillator case first read the frequency in the cycle in which loss of lock was raised, after the search it starts had preset the filter, and found 5.9 % instead of about 1 %. The case now reads it eight cycles earlier.
 
+Rising copy decoded one period short
+   The rebuilt capture closes its rising copy on the second falling ph0 edge after its resynchronising rise, so the copy holds the count two periods past the strobe's last rise, while lethe_ctrl's decode still subtracted one. Samples in fine states 1 to 4 then read a period high against states 5 and 0, and the model, given the capture's lag, showed an error in D of 23 % at N = 12 and a calibrated N = 20 bandwidth of 2.14 MHz against 2.48 MHz. The decode now subtracts two for the rising copy, and the model's capture and the logic's tests take the same lag.
+
 Loop bench
 ----------
 
@@ -164,6 +167,12 @@ Step placed by a run that did not repeat the preset
 
 Ring fitted with kit-gate loads
    The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
+
+In-lock run at the slow and fast corners
+   In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, the 2 ns transient operating point took over, and the transient stopped short of its end. The cause is not found yet, so the bench exits with 1 at those corners and the lock rows stay open there.
+
+Bench time limits on a shared machine
+   In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.
 
 Model
 -----
