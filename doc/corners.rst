@@ -93,3 +93,26 @@ From the ring bench (``python3 -m lethe ring``) and the output buffer's design b
      - 49.68 to 50.21 %
 
 At ss, 1.71 V and -40 C the ring bench's bias still carried the first start-up branch and landed on its 0.19 uA state, so the ring ran below its bands. With the bias held in its 8.3 uA state the ring covered 286 to 1261 MHz. The two misses of range_low come from the ring's floor current, which is mirrored from the constant-gm bias and spans 25 to 72 uA over the crossings against 39 to 43 uA at the corners. A floor that does not scale with the bias resistor, or a wider bank, is needed, and both crossings stay listed as open.
+
+Capture, prescaler and divider
+------------------------------
+
+From the capture sign-off bench (``python3 -m lethe capture``) and the prescaler and divider design benches, on the capture as its later revision stood. That revision holds fixes for ss at -40 C that are not in this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, -40 C
+     - ff, 1.71 V, 125 C
+   * - capture misses and wrap errors
+     - 0 and 0
+     - 0 and 0
+   * - prescaler
+     - exact at 1 and 2.22 GHz, one Johnson and one Gray error at 2.5 GHz
+     - exact at 1 and 2.5 GHz
+   * - divider
+     - exact up to 2.22 GHz, no output at 2.5 GHz
+     - exact up to 2.5 GHz
+
+At ss, 1.71 V and -40 C the capture of this landing missed take at one strobe position and could not write its Gray latches, so its wrap samples decoded wrongly there. Both were mended in the later revision with a take set by either resync and Gray latches held by clocked feedback, and the case stays listed until that revision lands. The res and cap crossings were not run for these blocks, which hold no kit resistor or capacitor, so they see the devices of ss_hot and ff_cold. The divider and prescaler fail at 2.5 GHz at ss and -40 C, and whether the fastest band reaches that frequency there is not known yet.
