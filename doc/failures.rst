@@ -208,7 +208,7 @@ Failed transient with exit code 0
    ngspice -b returns 0 after a failed transient. Every deck checks its last time point and quits with 1 when the run stopped short.
 
 Kit delay cell at the slow corner
-   At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the first capture used to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. The rebuilt capture holds no kit delay cell and simulates at every corner.
+   At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the first capture used to hold its rising copy. The rebuilt capture holds no kit delay cell and simulates at every corner.
 
 Pull-in refused at the slow corner
    At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. With the redesigned ring the lock point at ss_hot moved to 0.82 V in band 2, and the CI run's settling run there settled in 1.06 us with no slip.
