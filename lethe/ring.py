@@ -1,5 +1,4 @@
 import argparse
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,10 +10,7 @@ import numpy as np
 from lethe import measure, spice
 from lethe.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_lpf", "lethe_div", "lethe_obuf"]
-CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 
 BANDS = 8
 POINTS = (0.35, 0.59, 0.83, 1.065, 1.30)
@@ -206,43 +202,8 @@ def phase_timing(edges, period):
 
 # bench
 
-@dataclass
-class Context:
-    corner: str
-    vdd: float
-    workdir: Path
-    header: Path
-    netlist: Path
-
-    def includes(self):
-        lines = [f".include {self.header}"]
-        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
-            lines.append(f".include {KIT_CELLS}")
-        lines += [f".include {self.netlist}", f".include {ROOT / 'spice/lethe_vco.spice'}"]
-        return "\n".join(lines)
-
-
 def context():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ring" / corner).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
-    if "SIGNOFF_NETLIST" in os.environ:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        netlist = workdir / "cells.spice"
-        text = []
-        for cell in CELLS:
-            path = ROOT / "build/xschem" / f"{cell}.spice"
-            if not path.is_file():
-                raise FileNotFoundError(path)
-            text.append(path.read_text())
-        netlist.write_text("".join(text))
-    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return Context(corner, vdd, workdir, header, netlist)
+    return spice.context("ring", CELLS)
 
 
 def level(node, high):

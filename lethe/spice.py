@@ -1,9 +1,56 @@
+import os
 import resource
 import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    workdir: Path
+    header: Path
+    netlist: Path
+    wrappers: tuple
+
+    def includes(self):
+        lines = [f".include {self.header}"]
+        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
+            lines.append(f".include {KIT_CELLS}")
+        lines.append(f".include {self.netlist}")
+        lines += [f".include {ROOT / 'spice' / name}" for name in self.wrappers]
+        return "\n".join(lines)
+
+
+def context(mode, cells, wrappers=("lethe_vco.spice",)):
+    """The corner, models and netlist that signoff gives, or the design-time ones under build/."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / mode / corner).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        sources = [ROOT / "build/xschem" / f"{cell}.spice" for cell in cells]
+        for path in sources:
+            if not path.is_file():
+                raise FileNotFoundError(path)
+        netlist = workdir / "cells.spice"
+        netlist.write_text("".join(path.read_text() for path in sources))
+    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise FileNotFoundError(path)
+    return Context(corner, vdd, workdir, header, netlist, tuple(wrappers))
 
 
 def run(workdir, name, deck):
