@@ -24,8 +24,9 @@ OFFSETS = (-3e-9, -2e-9, -1e-9, 1e-9, 2e-9, 3e-9)
 MISMATCH_CODES = ((16, 0), (16, 1), (32, 1), (63, 0), (63, 1))
 # first reference edge; the later ones follow every PERIOD
 T_FIRST = 10e-9
-# zero offset at the lock voltage for LOCK_CYCLES, the ripple taken over the last two; then a sweep
-# that sets each offset in OFFSETS after two settling cycles, with a zero cycle after each
+# zero offset at the lock voltage for LOCK_CYCLES; then a sweep that sets each offset in OFFSETS
+# after two settling cycles, with a zero cycle after each; last, LOCK_CYCLES at the offset where
+# the charge per cycle crosses zero, the ripple taken over the last two
 LOCK_CYCLES = 6
 SETTLE_CYCLES = 2
 SWEEP_CYCLES = SETTLE_CYCLES + 2 * len(OFFSETS)
@@ -310,36 +311,49 @@ def fb_source(cycles):
     return "vfb_src fb_src 0 pwl(" + " ".join(points) + ")"
 
 
-def pump_deck(ctx, gain, name):
+SAVED = ["v(vctrl)", "v(xlpf.zero)", "v(ref)", "v(fb)"]
+
+
+def pump_netlist(ctx, gain):
+    """Detector, pump and filter with the ring as load; both decks of a sample share it exactly."""
     cycles = SWEEP_CYCLES
     v = ctx.vdd
-    saved = ["v(vctrl)", "v(xlpf.zero)", "v(ref)", "v(fb)"]
-    lines = [f"lethe pump bench transfer and ripple {ctx.corner}", ctx.includes(), supplies(),
-             f".param v0={gain.v_lock:.4f} " + " ".join(f"o{k}=0" for k in range(cycles)),
-             bias("", v, ring_load=True),
-             f"vref_src ref_src 0 pulse(0 {{vdd}} {T_FIRST:.4e} 30p 30p {PERIOD / 2 - 30e-12:.4e} {PERIOD:.4e})",
-             fb_source(cycles),
-             "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-             "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
-             "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
-             *levels("code", CODE, 6, v), level("range", RANGE, v),
-             "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
-             level("preset", 0, v),
-             "xlpf vdd vss vctrl preset lethe_lpf",
-             "* the ring, not enabled, loads vctrl and ib_ring as in the loop",
-             *levels("band", gain.band, 3, v), level("en", 0, v),
-             "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
-             "* wire loads as in lethe_pll",
-             "cw_fb fb vss 20f", "cw_ref ref vss 25f", "cw_up up vss 5f", "cw_dn dn vss 5f", "cw_vctrl vctrl vss 20f",
-             ".ic v(vctrl)={v0} v(xlpf.zero)={v0}",
-             ".option method=trap reltol=1e-4",
-             ".control", "set num_threads=1", "set numdgt=15"]
+    return [f"lethe pump bench transfer and ripple {ctx.corner}", ctx.includes(), supplies(),
+            f".param v0={gain.v_lock:.4f} " + " ".join(f"o{k}=0" for k in range(cycles)),
+            bias("", v, ring_load=True),
+            f"vref_src ref_src 0 pulse(0 {{vdd}} {T_FIRST:.4e} 30p 30p {PERIOD / 2 - 30e-12:.4e} {PERIOD:.4e})",
+            fb_source(cycles),
+            "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
+            "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
+            "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
+            *levels("code", CODE, 6, v), level("range", RANGE, v),
+            "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
+            level("preset", 0, v),
+            "xlpf vdd vss vctrl preset lethe_lpf",
+            "* the ring, not enabled, loads vctrl and ib_ring as in the loop",
+            *levels("band", gain.band, 3, v), level("en", 0, v),
+            "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
+            "* wire loads as in lethe_pll",
+            "cw_fb fb vss 20f", "cw_ref ref vss 25f", "cw_up up vss 5f", "cw_dn dn vss 5f", "cw_vctrl vctrl vss 20f",
+            "* the detector's flops power up in either state; one left set holds its pump on until",
+            "* the first edge and pins the dump node to a rail, so the run starts with both cleared",
+            ".ic v(vctrl)={v0} v(xlpf.zero)={v0} v(xpfd.reset_b)=0",
+            ".option method=trap reltol=1e-4",
+            ".control", "set num_threads=1", "set numdgt=15"]
+
+
+def pump_run(ctx, name, output, stop, step):
+    return ["reset", f"tran 5p {stop:.6e} 0 {step:.3e}", *check_stop(stop),
+            f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(SAVED)}"]
+
+
+def pump_deck(ctx, gain, name):
+    lines = pump_netlist(ctx, gain)
 
     def run(stop, step, output):
-        return ["reset", f"tran 5p {stop:.6e} 0 {step:.3e}", *check_stop(stop),
-                f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(saved)}"]
+        return pump_run(ctx, name, output, stop, step)
 
-    lines += run(T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP, "lock")
+    lines += run(T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP, "zero")
     lines += [f"alterparam o{SETTLE_CYCLES + 2 * k}={offset:.3e}" for k, offset in enumerate(OFFSETS)]
     lines += run(T_FIRST + SWEEP_CYCLES * PERIOD, SWEEP_STEP, "sweep")
     lines += [f"alterparam o{SETTLE_CYCLES + 2 * k}=0" for k in range(len(OFFSETS))]
@@ -349,6 +363,43 @@ def pump_deck(ctx, gain, name):
     return "\n".join(lines)
 
 
+def lock_deck(ctx, gain, name, offset):
+    """The same netlist with every feedback edge at offset from its reference edge."""
+    lines = pump_netlist(ctx, gain)
+    lines += [f"alterparam o{k}={offset:.4e}" for k in range(LOCK_CYCLES)]
+    lines += pump_run(ctx, name, "lock", T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP)
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def lock_offset(offsets, charges):
+    """The offset at which the charge per cycle crosses zero, where a loop in lock settles.
+
+    The charge must rise with the offset (fb later than ref gives up charge) through exactly one
+    zero, which is interpolated between the two measured points either side of it.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise ValueError("offsets and charges must be two or more matching values")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets or charges hold a non-finite value")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("an offset repeats")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("the charge per cycle does not rise with the offset")
+    if charges[0] > 0 or charges[-1] < 0:
+        raise ValueError("the charge per cycle does not cross zero inside the offsets")
+    above = int(np.searchsorted(charges, 0.0))
+    if charges[above] == 0:
+        return float(offsets[above])
+    x0, x1 = offsets[above - 1], offsets[above]
+    q0, q1 = charges[above - 1], charges[above]
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+
+
 def edge_check(ctx, wave, cycles):
     """The reference and feedback edges must be where the deck put them."""
     ref = measure.crossings(wave["time"], wave["ref"], ctx.vdd / 2, "rise")
@@ -356,6 +407,18 @@ def edge_check(ctx, wave, cycles):
     if ref.size != cycles or fb.size != cycles:
         raise SimulationError(f"{ref.size} reference and {fb.size} feedback edges, {cycles} expected")
     return fb - ref
+
+
+@dataclass
+class Transfer:
+    points: list
+    offset_errors: np.ndarray
+    window: list
+    spur_zero: float
+    lock_offset: float
+    lock_charge: float
+    spur: float
+    cpu: float
 
 
 def transfer(ctx, gain, filter_values):
@@ -371,10 +434,14 @@ def transfer(ctx, gain, filter_values):
         charges = measure.cycle_charges(wave["time"], wave["vctrl"], wave["zero"], c1, c2, instants[:count + 1])
         return wave, offsets, charges
 
+    def ripple_spur(wave):
+        return measure.reference_spur_dbc(wave["time"], wave["vctrl"], F_REF, gain.kvco,
+                                          instants[LOCK_CYCLES - 2], 2)
+
     # the first cycles let the bias and detector settle
-    lock, _, charges = cycles_of("lock", LOCK_CYCLES)
+    zero, _, charges = cycles_of("zero", LOCK_CYCLES)
     static = float(np.mean(charges[2:]))
-    spur = measure.reference_spur_dbc(lock["time"], lock["vctrl"], F_REF, gain.kvco, instants[LOCK_CYCLES - 2], 2)
+    spur_zero = ripple_spur(zero)
 
     _, offsets, charges = cycles_of("sweep", SWEEP_CYCLES)
     swept = [SETTLE_CYCLES + 2 * k for k in range(len(OFFSETS))]
@@ -385,8 +452,13 @@ def transfer(ctx, gain, filter_values):
     for index in range(len(WINDOW)):
         _, _, charges = cycles_of(f"window{index}", WINDOW_CYCLES)
         window.append(float(np.mean(charges[2:])))
-    ripple = 10 ** (spur / 20) * 2 * F_REF / gain.kvco
-    return points, measured - np.array(OFFSETS), window, spur, ripple, cpu
+
+    # in lock the loop holds the offset at which the net charge per cycle is zero
+    offset = lock_offset(*zip(*points))
+    cpu += spice.run(ctx.workdir, f"{name}_lock", lock_deck(ctx, gain, name, offset))
+    lock, _, charges = cycles_of("lock", LOCK_CYCLES)
+    return Transfer(points, measured - np.array(OFFSETS), window, spur_zero, offset,
+                    float(np.mean(charges[2:])), ripple_spur(lock), cpu)
 
 
 def report(figures):
@@ -406,8 +478,8 @@ def main():
         cpu += seconds
         sweeps, filter_values, seconds = currents(ctx, gain.band)
         cpu += seconds
-        points, offset_errors, window, spur, ripple, seconds = transfer(ctx, gain, filter_values)
-        cpu += seconds
+        result = transfer(ctx, gain, filter_values)
+        cpu += result.cpu
     except (SimulationError, ValueError, OSError) as error:
         print(f"pump bench failed at {ctx.corner}: {error}")
         return 1
@@ -437,27 +509,32 @@ def main():
     report(figures)
 
     # charge per cycle with the filter as load, at the lock voltage
-    offsets, charges = zip(*points)
+    offsets, charges = zip(*result.points)
     slope_up, slope_down = measure.transfer_slopes(offsets, charges)
     figures = {}
-    for offset, charge in points:
+    for offset, charge in result.points:
         name = "zero" if offset == 0 else f"{'plus' if offset > 0 else 'minus'}_{abs(offset) * 1e9:.0f}ns"
         figures[f"charge_{name}_fc"] = charge * 1e15
     figures["slope_up_ua"] = slope_up * 1e6
     figures["slope_down_ua"] = slope_down * 1e6
     figures["slope_mismatch_pct"] = 200 * (slope_up - slope_down) / (slope_up + slope_down)
-    figures["offset_error_ps"] = measure.largest_magnitude(offset_errors) * 1e12
+    figures["offset_error_ps"] = measure.largest_magnitude(result.offset_errors) * 1e12
     print("charge per reference cycle against the fb - ref offset, filter as load, at the lock voltage; "
           "offset_error_ps is the largest difference of the offset at the detector from the one set")
     report(figures)
 
-    figures = {f"static_charge_{label(volts)}_fc": charge * 1e15 for volts, charge in zip(WINDOW, window)}
-    figures["static_charge_worst_fc"] = measure.largest_magnitude(window) * 1e15
-    figures["ripple_uv"] = ripple * 1e6
-    figures["spur_dbc"] = spur
-    figures["pump_cpu_s"] = cpu
-    print("static charge per cycle at zero offset over the window; spur from the ripple at the lock voltage "
-          "with both pulses at zero offset and the ring's gain above")
+    figures = {f"static_charge_{label(volts)}_fc": charge * 1e15 for volts, charge in zip(WINDOW, result.window)}
+    figures["static_charge_worst_fc"] = measure.largest_magnitude(result.window) * 1e15
+    figures["spur_zero_offset_dbc"] = result.spur_zero
+    print("static charge per cycle at zero offset over the window, and the spur that the zero-offset "
+          "ripple at the lock voltage would give")
+    report(figures)
+
+    figures = {"lock_offset_ps": result.lock_offset * 1e12, "lock_charge_fc": result.lock_charge * 1e15,
+               "ripple_uv": 10 ** (result.spur / 20) * 2 * F_REF / gain.kvco * 1e6,
+               "spur_dbc": result.spur, "pump_cpu_s": cpu}
+    print("in lock: every feedback edge at the offset where the charge per cycle crosses zero, the residual "
+          "charge per cycle there, and the spur from that ripple at the lock voltage with the ring's gain above")
     report(figures)
     return 0
 

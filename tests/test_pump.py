@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lethe import measure
+from lethe import measure, pump
 
 F_REF = 50e6
 
@@ -183,3 +183,44 @@ def test_mean_frequency_refuses_bad_input():
         measure.mean_frequency(edges[::-1], 10e-9, 40e-9)
     with pytest.raises(ValueError):
         measure.mean_frequency(edges, 40e-9, 10e-9)
+
+
+# offset in lock
+
+def test_lock_offset_known_answer():
+    # 45 uA on both sides and +4.5 fC at zero: the loop settles 100 ps early
+    charges = 45e-6 * OFFSETS + 4.5e-15
+    assert pump.lock_offset(OFFSETS, charges) == pytest.approx(-100e-12, abs=0.01e-12)
+    assert pump.lock_offset(OFFSETS, charges - 9e-15) == pytest.approx(100e-12, abs=0.01e-12)
+
+
+def test_lock_offset_uses_the_slope_of_its_side():
+    # -2 fC at zero with 40 uA up and 80 uA down settles on the up side
+    charges = transfer(40e-6, 80e-6, -2e-15)
+    assert pump.lock_offset(OFFSETS, charges) == pytest.approx(50e-12, abs=0.01e-12)
+    assert pump.lock_offset(OFFSETS, transfer(80e-6, 40e-6, -2e-15)) == pytest.approx(25e-12, abs=0.01e-12)
+    assert pump.lock_offset(OFFSETS, transfer(40e-6, 80e-6, 2e-15)) == pytest.approx(-25e-12, abs=0.01e-12)
+
+
+def test_lock_offset_in_any_order():
+    charges = 45e-6 * OFFSETS + 4.5e-15
+    order = [4, 0, 6, 2, 3, 5, 1]
+    assert pump.lock_offset(OFFSETS[order], charges[order]) == pytest.approx(-100e-12, abs=0.01e-12)
+    assert pump.lock_offset(OFFSETS[::-1], charges[::-1]) == pytest.approx(-100e-12, abs=0.01e-12)
+    assert pump.lock_offset(OFFSETS, 45e-6 * OFFSETS) == 0.0
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    (OFFSETS, -45e-6 * OFFSETS),
+    (OFFSETS, 45e-6 * OFFSETS + 200e-15),
+    (OFFSETS, 45e-6 * OFFSETS - 200e-15),
+    (OFFSETS, np.where(OFFSETS == -2e-9, 50e-15, 45e-6 * OFFSETS)),
+    (OFFSETS, (45e-6 * OFFSETS)[:-1]),
+    (np.where(OFFSETS == 1e-9, 0.0, OFFSETS), 45e-6 * OFFSETS),
+    (OFFSETS, np.where(OFFSETS == 0, np.nan, 45e-6 * OFFSETS)),
+    ([0.0], [0.0]),
+    ("garbled", [0.0]),
+])
+def test_lock_offset_refuses_bad_input(offsets, charges):
+    with pytest.raises(ValueError):
+        pump.lock_offset(offsets, charges)
