@@ -75,6 +75,14 @@ Ring gain from two rings in a mismatch run
 Ripple and the time step
    With both pulses at zero offset the ripple at the reference frequency comes mostly from the static charge, about 2 Q f |Z| through the filter, so it inherits that charge's sensitivity to the time step. At 100 ps the spur at ff_cold read 2 to 3 dB low and varied by 1 dB from one pair of cycles to the next. The bench takes the ripple from a run at 20 ps, which repeats within 0.1 dB, though a 10 ps run at ff_cold still read 0.7 dB higher.
 
+Charge from the detector's power-up state
+   In the first mismatch run at tt (``signoff sim signoff/lethe.toml pump --corner tt --samples 10``, run sim_pump_mc_base) sample 3 gave 94 fC a cycle at zero offset, 131 to 157 fC over the window and a spur of -28.1 dBc, and its transfer curve bent to +57 fC at -3 ns. The charge was not static. Within one run it fell from 230 to 34 fC over five cycles. No switch or bias device leaked. The output took at most 5 fC in each off time and the rest during the pulses. At that sample's operating point the detector's down flip-flop was set, a state that its flops can also take at power-up, so the down pump drew about 41 uA from the output until the first reference edge 10 ns later. The up current then had no sink but the follower, which gives 8 uA a stage, so the dump node stood at 1.755 V and the up cells and cascodes left saturation. Once the detector cleared, every edge emptied the up side's sum node and array drains into the output (289, 227, 164, 107 and 62 fC) while the follower pulled the 2 pF dump node back at about 5 mV/ns. Every run of the deck started from the same operating point, so the sweep and the window runs carried the same transient. With the detector's reset node held low in the operating point, the same sample gives 1.0 fC a cycle from the first cycle on. These are design runs of the sample's own deck, under the ngspice settings of signoff, without which the same seed starts the detector cleared. The bench now starts every run with both flip-flops cleared, as they are between edges in lock, and sample 3 gives 1.03 fC at zero offset (run sim_pump_mc).
+
+   A follower that absorbs the whole current of one side was tried as the circuit's fix. With four times the tail current (32 uA a stage) and the down pump held on for 40 ns in sample 3, the dump node rose 334 mV instead of 816 mV, and the following cycles carried -20.5 and -4.7 fC instead of +39.8, +14.8 and +3.4 fC. In lock the dump node stays within 5 mV of the output with either follower, and the bench gave -71.4 against -72.0 dBc at tt and -66.5 against -66.7 dBc in sample 3, while that sample's worst static charge over the window rose from 1.34 to 2.21 fC (design runs of the bench). The follower keeps its 8 uA a stage. After the down pump has been held on for 40 ns the pump is back to its lock behaviour within four reference cycles, and from a one-sided operating point within about eight, so a long one-sided state (power-up, a cycle slip in acquisition) is over long before the loop locks.
+
+Spur taken at zero offset
+   The bench took the spur from a run with both pulses at zero offset. A loop in lock does not sit there. It settles at the static phase offset at which the net charge per cycle is zero, so a static charge Q appears in lock as an offset pulse of Q / Icp next to the reset pulses, not as a step of the control voltage every cycle. In mismatch samples 9 and 10 at tt, static charges of -4.4 and +3.3 fC gave -51.2 and -53.6 dBc at zero offset, and at their lock offsets of +113 and -78 ps the same samples give -71.9 and -68.3 dBc (run sim_pump_mc). The bench now interpolates the offset at which the charge per cycle crosses zero from its transfer points (lock_offset_ps), runs six cycles at the lock voltage with every feedback edge at that offset, and takes spur_dbc from the last two. It prints the residual charge per cycle of that run (lock_charge_fc, within 0.32 fC in every run) and the zero-offset spur as spur_zero_offset_dbc.
+
 Detector driver skew and reset delay
    Output drivers from inv_2 and buf_2 cells were 49 ps apart, and a weak inv_1 with cross-coupled inv_2 pairs brought this to 20 ps; the handover latches above have since replaced them. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
 
