@@ -335,8 +335,8 @@ def pump_netlist(ctx, gain):
             "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
             "* wire loads as in lethe_pll",
             "cw_fb fb vss 20f", "cw_ref ref vss 25f", "cw_up up vss 5f", "cw_dn dn vss 5f", "cw_vctrl vctrl vss 20f",
-            "* the detector's flops power up in either state; one left set holds its pump on until",
-            "* the first edge and pins the dump node to a rail, so the run starts with both cleared",
+            "* either detector flop can power up set, which holds its pump on until the first edge and",
+            "* pins the dump node to a rail, so every run starts with both flops cleared",
             ".ic v(vctrl)={v0} v(xlpf.zero)={v0} v(xpfd.reset_b)=0",
             ".option method=trap reltol=1e-4",
             ".control", "set num_threads=1", "set numdgt=15"]
