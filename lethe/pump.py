@@ -1,17 +1,12 @@
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from lethe import measure, spice
 from lethe.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "lethe_bank"]
-CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
@@ -41,37 +36,8 @@ BAND_STEP = 0.25
 GAIN_STEP = 0.03
 
 
-@dataclass
-class Context:
-    corner: str
-    vdd: float
-    workdir: Path
-    header: Path
-    netlist: Path
-
-    def includes(self):
-        lines = [f".include {self.header}"]
-        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
-            lines.append(f".include {KIT_CELLS}")
-        lines += [f".include {self.netlist}", f".include {ROOT / 'spice/lethe_vco.spice'}"]
-        return "\n".join(lines)
-
-
 def context():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/pump" / corner)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
-    if "SIGNOFF_NETLIST" in os.environ:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        netlist = workdir / "cells.spice"
-        netlist.write_text("".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return Context(corner, vdd, workdir, header, netlist)
+    return spice.context("pump", CELLS)
 
 
 def bits(value, width):
