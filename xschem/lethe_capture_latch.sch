@@ -49,15 +49,15 @@ C {devices/lab_pin.sym} 180 -400 0 0 {name=l22 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 220 -370 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 -400 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {sample wire and one gate} 240 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M7 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M7 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l26 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l27 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {weak} 440 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M8 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak, the series nfets override it} 440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M8 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l29 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l30 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {weaker than the series pfets} 640 -360 0 0 0.2 0.2 {}
+T {very weak, the series pfets override it in ss at -40 c} 640 -360 0 0 0.2 0.2 {}
