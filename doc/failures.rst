@@ -73,7 +73,7 @@ Take missed in ss at -40 C
    In the capture bench with ss devices at 1.71 V and -40 C, take read low at one sweep position. take was set when both resyncs had seen the strobe, and where the strobe lands just before a rising edge the rising resync takes the next edge, so both were in only 240 ps before the strobe fell in the bench's 1.8 ns of ref high time. take is now set when either resync has seen the strobe. One of them is always about half a period from its edge, so take follows the strobe within about a period.
 
 Gray latches that could not be written in ss at -40 C
-   In the capture bench with ss devices at 1.71 V and -40 C, every gray latch kept the state it started in, and the wrap run decoded all six samples wrongly, while the sweep, whose gray count is held, passed. Two things were too weak there. The latch's keeper nfet (0.42/2 um) held the storage node against the two series pfets that write it, which raised it only to 1.2 V in one window. The shift flops that open the copy windows pulled their outputs up through 0.35 um pfets, so the late copy's clock rose to 1.0 V only. The keeper nfet is now 0.42/8 um and its pfet 0.42/1 um, and the shift flops' pfets that face a held node are hvt devices of 0.15 um, which leak 0.65 nA at 125 C in ff against 13 nA for the plain device and settle in half a period.
+   In the capture bench with ss devices at 1.71 V and -40 C, every gray latch kept the state it started in, and the wrap run decoded all six samples wrongly, while the sweep, whose gray count is held, passed. The latch's keeper was a weak inverter of long devices (nfet 0.42/2 um), whose channel loaded the storage node and fought the two series pfets that write it, so one window raised the node to 1.2 V only. In a one-latch run with 350 ps clock pulses, a keeper nfet of 0.42/8 um could not write a zero at any corner, because its channel added more load than it removed fight. The keeper is now a clocked inverter of minimum devices that is off while the latch writes, and the same run writes both levels with 200 ps pulses at the three corners and both crossings. The shift flops that open the copy windows also pulled their outputs up through 0.35 um pfets, so the late copy's clock rose to 1.0 V only there. Their pfets that face a held node are now hvt devices of 0.15 um, which leak little at 125 C and settle within half a period.
 
 Capture sweep over its CPU price
    The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 412 CPU s at tt, 373 s at ss_hot and 406 s at ff_cold, on a machine shared with other runs.
