@@ -218,9 +218,9 @@ def read_levels(voltages, vdd):
 
 # The sweep runs ref at three VCO periods, not twenty, with the gray count held and the Johnson
 # state from sources, because the cost of a long transient is set by what switches; both copies
-# close within 2.7 periods of the strobe. The wrap run then takes the real prescaler through
-# eight wraps, one sample every 16.5 periods, so the chosen copy steps through Johnson states 15
-# to 2 on both copies, and reads each sample after its late copy.
+# close within 2.7 periods of the strobe. The wrap run then takes the real prescaler through six
+# wraps, one sample every 16.5 periods, so the chosen copy is in Johnson states 15, 0 and 1 on
+# both copies, and reads each sample after its late copy.
 T_VCO = 1e-9
 SLIDE = 5e-12
 SWEEP_PERIODS = 3
@@ -231,7 +231,7 @@ WRAP_REF_HIGH = 8e-9
 WRAP_SAMPLES = 6
 WRAP_FIRST = 15.87e-9
 DITHER_CODE = 0
-# outputs are read this long after a ref edge, before the strobe it starts
+# outputs are read this long after a ref edge, before the strobe it starts at dither code 0
 T_READ = 0.2e-9
 T_PHASE = 0.5e-9
 T_EDGE = 20e-12
