@@ -61,7 +61,7 @@ Hold delay cells outside their model bin
    The first capture held the data of its rising copy with the kit's dlygate4sd3_1, whose hvt pfet bin stops ngspice at ss_hot. The rebuilt capture uses no kit cell. Both copies are latches that close on a falling ph0 edge, in the middle of a prescaler state, so no copy needs a hold delay.
 
 Fine states of unequal width
-   The first compact fine-phase flops were dynamic TSPC flops, whose input stage pulls up through two pfets in series, and in a 40-position sweep at tt fine state 0 lasted more than 200 ps of strobe travel. Static pass-gate flops followed. In the capture bench at ss_hot their fine states were 45 to 295 ps wide, because the pass gate's pfet opens a stage before its nfet and the master's nfet feedback closes first, so a rising phase needed about 80 ps more setup than a falling one. The fine phases are now sliced by clocked comparators, each buffered phase against its inverse, with the first buffer stage rising as fast as it falls. In the capture bench under signoff sim the states are 130 to 200 ps wide at tt, 140 to 185 ps at ss_hot and 125 to 205 ps at ff_cold.
+   The first compact fine-phase flops were dynamic TSPC flops, whose input stage pulls up through two pfets in series, and in a 40-position sweep at tt fine state 0 lasted more than 200 ps of strobe travel. Static pass-gate flops followed. In the capture bench at ss_hot their fine states were 45 to 295 ps wide, because the pass gate's pfet opens a stage before its nfet and the master's nfet feedback closes first, so a rising phase needed about 80 ps more setup than a falling one. The fine phases are now sliced by clocked comparators, each buffered phase against its inverse, with the first buffer stage rising as fast as it falls. In the capture bench under signoff sim the states are 130 to 200 ps wide at tt, 140 to 185 ps at ss_hot and 125 to 200 ps at ff_cold.
 
 Fine decisions that flickered with the time step
    With the comparators, the capture bench at tt, at 20 time steps a VCO period, read a fine state back and forth over 30 ps of strobe travel and counted two misses. In a 30-position sweep at tt that wrote the strobe at full resolution, the strobe's edge, taken from a slow ramp, wandered by about 6 ps between neighbouring positions at 50 ps steps and by about 1 ps at 20 ps steps, so the order of strobe and phase came out of the solver, not the circuit. At 50 steps a period the same positions rise monotonically, and the sweep now runs at 50 steps a period.
@@ -76,7 +76,7 @@ Gray latches that could not be written in ss at -40 C
    In the capture bench with ss devices at 1.71 V and -40 C, every gray latch kept the state it started in, and the wrap run decoded all six samples wrongly, while the sweep, whose gray count is held, passed. The latch's keeper was a weak inverter of long devices (nfet 0.42/2 um), whose channel loaded the storage node and fought the two series pfets that write it, so one window raised the node to 1.2 V only. In a one-latch run with 350 ps clock pulses, a keeper nfet of 0.42/8 um could not write a zero at any corner, because its channel added more load than it removed fight. The keeper is now a clocked inverter of minimum devices that is off while the latch writes, and the same run writes both levels with 200 ps pulses at the three corners and both crossings. The shift flops that open the copy windows also pulled their outputs up through 0.35 um pfets, so the late copy's clock rose to 1.0 V only there. Their pfets that face a held node are now hvt devices of 0.15 um, which leak little at 125 C and settle within half a period.
 
 Capture sweep over its CPU price
-   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 412 CPU s at tt, 373 s at ss_hot and 406 s at ff_cold, on a machine shared with other runs.
+   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 423 CPU s at tt, 365 s at ss_hot and 393 s at ff_cold, on a machine shared with other runs.
 
 Prescaler bench at 2.5 GHz
    At ss_hot and 2.5 GHz the prescaler bench reported a Johnson error, a gray error and a toggle after the gate closed, with the count itself right. The pstate buffers settle up to 430 ps after the clock edge, longer than the 400 ps period, while the flops' own outputs settle within 250 ps, and the bench read the buffered outputs just before the next edge. The enable also fell 0.4 periods before a rising edge, less than the clock gate's latch needs there. The bench now reads the Johnson state on the flops' outputs and drops the enable just after a rising edge.
