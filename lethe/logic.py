@@ -210,26 +210,27 @@ def gain_table():
 
 
 def scale_table():
-    """N / (-D_target (N + s)) x 2^21 for each N, with D_target in sixths of a period."""
+    """N / (-D_target (N + s / 2)) x 2^21 for each N, with D_target in sixths of a period.
+
+    The logic's D is the mean of the step to N + s and the return to N, so the factor that moves
+    the gain back to N is N / (N + s) for one half and 1 for the other.
+    """
     d_target = -targets()[0] * SIXTHS
-    return [round(2 ** SCALE_BITS * n / (d_target * (n + (1 if n <= 15 else -1)))) for n in N_VALUES]
+    return [round(2 ** SCALE_BITS * n / (d_target * (n + (0.5 if n <= 15 else -0.5)))) for n in N_VALUES]
 
 
-def calibrated_bandwidth(start_ratio, rc_scale=1.0, repeat_below=0.8):
+def calibrated_bandwidth(start_ratio, rc_scale=1.0, passes=2):
     """Bandwidths of the linear loop after each pass of the calibration, without rounding.
 
-    The loop starts at start_ratio times the target gain, with R C1 and R C2 scaled by rc_scale,
-    and a second pass follows when the first measures less than repeat_below of the target gain.
+    The loop starts at start_ratio times the target gain, with R C1 and R C2 scaled by rc_scale.
     """
     r, c1, c2 = FILTER
     filt = (r * rc_scale, c1, c2)
     d_target, tz_target = targets()
     gain = start_ratio * gain_for_bandwidth()
     bandwidths = []
-    for _ in range(2):
+    for _ in range(passes):
         d, tz = moments(step_response(gain, filt))
         gain *= d / d_target * (tz_target / tz) ** 0.9
         bandwidths.append(closed_loop_bandwidth(gain, filt))
-        if d_target / d >= repeat_below:
-            break
     return bandwidths

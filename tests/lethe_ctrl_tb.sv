@@ -474,14 +474,14 @@ module lethe_ctrl_tb;
             check("lol", value[1], 1);
             check("locked", value[0], 0);
         end else if (test_case == "cold_start") begin
-            // band 3 holds the target frequency at the preset
+            // band 3 holds the target frequency at the preset; every calibration takes two passes
             use_loop(50e6 * n_value / 0.85 ** 3);
-            cold_start(n_value, 3, 0.15);
+            cold_start(n_value, 3, 0.15, 2);
             read_register(5, value);
             read_register(6, value);
         end else if (test_case == "low_gain") begin
             // a pump at 0.45 of its nominal current starts the loop at about half the target gain,
-            // which takes a second calibration
+            // which the second pass corrects
             use_loop(50e6 * n_value / 0.85 ** 3);
             charge_scale = 0.45;
             cold_start(n_value, 3, 0.06, 2);

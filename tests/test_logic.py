@@ -175,13 +175,12 @@ def test_rtl_limits_of_d():
     d_sixths = -6 * logic.targets()[0]
     assert limits["D_LOWEST"] == int(np.ceil(d_sixths / 4))
     assert limits["D_HIGHEST"] == int(np.floor(4 * d_sixths))
-    assert limits["D_REPEAT"] == round(1.25 * d_sixths)
 
 
 def test_calibration_of_the_linear_loop():
-    # from the target a pass changes nothing, and from half the gain a second pass recovers
-    assert logic.calibrated_bandwidth(1.0) == [pytest.approx(2.5e6, rel=2e-3)]
+    # from the target neither pass moves, and from half the gain the second pass recovers
+    assert logic.calibrated_bandwidth(1.0) == [pytest.approx(2.5e6, rel=2e-3)] * 2
     low = logic.calibrated_bandwidth(0.5)
     assert len(low) == 2
     assert low[0] < 0.9 * 2.5e6 and low[1] == pytest.approx(2.5e6, rel=0.02)
-    assert len(logic.calibrated_bandwidth(2.0)) == 1
+    assert logic.calibrated_bandwidth(2.0, passes=1)[0] == pytest.approx(2.5e6, rel=0.1)
