@@ -78,6 +78,10 @@ async def settle(harness, activity, n, limit, calibrated=True):
         if not activity.settled(n):
             continue
         if calibrated and FIRST_CUT_BAND is None:
+            # the return window of a calibration holds lock with no count restart, so the logic's own
+            # calibration state tells that window from the final lock
+            if int(harness.dut.calibrating.value) or int(harness.dut.cal_pending.value):
+                continue
             status = await harness.status()
             waited += 2
             if not status & CAL_DONE or not activity.settled(n):
