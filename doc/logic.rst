@@ -263,7 +263,7 @@ The bandwidth after calibration, from ``lethe.logic.calibrated_bandwidth()`` on 
      - 2.497
      - 2.642
 
-The second pass costs 699 cycles (14.0 us). On the logic bench's loop with 0.45 of the pump current (case low_gain_second_pass) the cold start takes 37.6 us and ends at 0.94 of the current for 2.5 MHz. The RC correction leaves +5.2 % at R x 1.25 and a start at the target gain, because tz read from 64 samples does not scale with R C1 as the exponent 0.9 assumes.
+The second pass costs 699 cycles (14.0 us). On the logic bench's loop with half the pump current (case low_gain_second_pass) the cold start takes 37.6 us and ends at 0.94 of the current for 2.5 MHz. The RC correction leaves +5.2 % at R x 1.25 and a start at the target gain, because tz read from 64 samples does not scale with R C1 as the exponent 0.9 assumes.
 
 Stored setting
 --------------
@@ -318,7 +318,7 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - from code 63 of range 1 with the pump at 0.3 of its current: cal_fail, no cal_done, code 63 range 1 kept, irq
      - pass, 1.35 times the largest current needed
    * - low_gain_second_pass
-     - pump at 0.45 of its current: two passes, lock within 50 us, current within 15 %
+     - pump at half its current: two passes, lock within 50 us, current within 15 %
      - pass: 37.6 us, 0.94
    * - walk_10_20_10
      - single steps of N without calibration: current within one step of the scaled one, back at 10 on the first code

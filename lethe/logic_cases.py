@@ -177,7 +177,7 @@ async def no_code_reaches_target(dut):
 
 @cocotb.test()
 async def low_gain_second_pass(dut):
-    """A pump at half its current starts the loop near half the target gain, which takes two passes."""
+    """A pump at half its current starts the loop near half the target gain, which the second pass corrects."""
     params = bench_model()
     params.pump.up_per_code *= 0.5
     params.pump.down_per_code *= 0.5

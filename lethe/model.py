@@ -106,6 +106,8 @@ class Pump:
     The per-step current at other codes follows codes and up_codes (ratios to up_per_code), range 0
     scales it by range_ratio, and the control voltage by volts and up_volts. The static charge at
     zero phase error, after the mismatch of the reset pulse, is offset_charge or offset_volts.
+    Range 0 has a voltage shape and static charge of its own where low_volts is given, its ratios
+    taken to range 0 at the reference voltage.
     """
     up_per_code: float
     down_per_code: float
@@ -123,9 +125,14 @@ class Pump:
     up_volts: list = None
     down_volts: list = None
     offset_volts: list = None
+    low_volts: list = None
+    low_up_volts: list = None
+    low_down_volts: list = None
+    low_offset_volts: list = None
 
     def __post_init__(self):
-        for names in (("codes", "up_codes", "down_codes"), ("volts", "up_volts", "down_volts")):
+        for names in (("codes", "up_codes", "down_codes"), ("volts", "up_volts", "down_volts"),
+                      ("low_volts", "low_up_volts", "low_down_volts", "low_offset_volts")):
             tables = [getattr(self, name) for name in names]
             if any(table is not None for table in tables):
                 if any(table is None or len(table) != len(tables[0]) for table in tables):
@@ -143,12 +150,18 @@ class Pump:
         if not range_bit:
             up *= self.range_ratio
             down *= self.range_ratio if self.down_range_ratio is None else self.down_range_ratio
-        if self.volts is not None and v is not None:
-            up *= np.interp(v, self.volts, self.up_volts)
-            down *= np.interp(v, self.volts, self.down_volts)
+        if v is not None:
+            if not range_bit and self.low_volts is not None:
+                up *= np.interp(v, self.low_volts, self.low_up_volts)
+                down *= np.interp(v, self.low_volts, self.low_down_volts)
+            elif self.volts is not None:
+                up *= np.interp(v, self.volts, self.up_volts)
+                down *= np.interp(v, self.volts, self.down_volts)
         return float(up), float(down)
 
-    def static_charge(self, v=None):
+    def static_charge(self, v=None, range_bit=1):
+        if v is not None and not range_bit and self.low_volts is not None:
+            return float(np.interp(v, self.low_volts, self.low_offset_volts))
         if self.offset_volts is not None and v is not None:
             return float(np.interp(v, self.volts, self.offset_volts))
         return self.offset_charge
@@ -478,7 +491,7 @@ class Loop:
         self.up = self.dn = False
         self.reset_at = math.inf
         if self.running():
-            self.v2 += self.p.pump.static_charge(self.v2) / self.p.filter.c2
+            self.v2 += self.p.pump.static_charge(self.v2, self.c.range) / self.p.filter.c2
 
     def ref_edge(self):
         self.up = True

@@ -11,6 +11,8 @@ from lethe.model import BANDS, Capture, Filter, ModelParameters, Pump, Tuning
 from lethe.spice import SimulationError
 
 ROW_CASES = ["calibrated_n20", "calibrated_n10", "uncalibrated_n20", "uncalibrated_n10"]
+# every calibrated setting lies in range 0, whose mismatch moves less with vctrl than range 1's
+PUMP_RUNS = blocks.PUMP_RUNS + ((32, 0, 0.45), (32, 0, 0.65), (32, 0, 1.05))
 RELOCK_BOUND_US = model_cases.RELOCK_CYCLES / model_cases.F_REF * 1e6
 
 
@@ -33,6 +35,15 @@ def pump_model(points):
     volts = sorted(v for code, range_bit, v in table if (code, range_bit) == (32, 1))
     low = table[(32, 0, 0.83)]
     voltage_points = [table[(32, 1, v)] for v in volts]
+    low_volts = sorted(v for code, range_bit, v in table if (code, range_bit) == (32, 0))
+    low_points = [table[(32, 0, v)] for v in low_volts]
+    low_shape = {}
+    if len(low_volts) > 1:
+        low_shape = dict(
+            low_volts=low_volts,
+            low_up_volts=[p.i_up / low.i_up for p in low_points],
+            low_down_volts=[p.i_dn / low.i_dn for p in low_points],
+            low_offset_volts=[p.static_charge - (p.i_up - p.i_dn) * base.reset_pulse for p in low_points])
     return Pump(
         up_per_code=up, down_per_code=down,
         range_ratio=low.i_up / base.i_up, down_range_ratio=low.i_dn / base.i_dn,
@@ -44,7 +55,8 @@ def pump_model(points):
         up_volts=[p.i_up / base.i_up for p in voltage_points],
         down_volts=[p.i_dn / base.i_dn for p in voltage_points],
         # the static charge less what the model's reset pulse gives from the mismatch
-        offset_volts=[p.static_charge - (p.i_up - p.i_dn) * base.reset_pulse for p in voltage_points])
+        offset_volts=[p.static_charge - (p.i_up - p.i_dn) * base.reset_pulse for p in voltage_points],
+        **low_shape)
 
 
 def model_parameters(ctx, capture_from=None):
@@ -60,7 +72,7 @@ def model_parameters(ctx, capture_from=None):
     else:
         delays, dither_cpu = blocks.fit_dither(ctx)
     bands, band_cpu = blocks.fit_bands(ctx)
-    points, pump_cpu = blocks.fit_pump_table(ctx)
+    points, pump_cpu = blocks.fit_pump_table(ctx, PUMP_RUNS)
     lpf, filter_cpu = blocks.fit_filter(ctx, blocks.PRESET_VOLTS)
     r_source, r_switch, preset_cpu = blocks.fit_preset(ctx, lpf)
     bias_start, bias_cpu = blocks.fit_bias(ctx)

@@ -235,6 +235,22 @@ def test_pump_follows_its_measured_code_range_and_voltage_shapes():
         Pump(1.5e-6, 1.5e-6, offset_volts=[1e-15])
 
 
+def test_pump_range_0_takes_its_own_voltage_shape():
+    shapes = dict(volts=[0.35, 0.83], up_volts=[1.2, 1.0], down_volts=[0.5, 1.0], offset_volts=[20e-15, 2e-15])
+    pump = Pump(up_per_code=1.5e-6, down_per_code=1.4e-6, range_ratio=0.5, down_range_ratio=0.45,
+                low_volts=[0.45, 0.83], low_up_volts=[0.9, 1.0], low_down_volts=[1.1, 1.0],
+                low_offset_volts=[6e-15, 1e-15], **shapes)
+    assert pump.currents(32, 0, 0.45) == pytest.approx((0.9 * 24e-6, 1.1 * 0.45 * 44.8e-6))
+    assert pump.currents(32, 0, 0.64) == pytest.approx((0.95 * 24e-6, 1.05 * 0.45 * 44.8e-6))
+    # range 1 keeps the shape of its own runs
+    assert pump.currents(32, 1, 0.35) == pytest.approx((1.2 * 48e-6, 0.5 * 44.8e-6))
+    assert pump.static_charge(0.64, 0) == pytest.approx(3.5e-15)
+    assert pump.static_charge(0.59, 1) == pytest.approx(11e-15)
+    assert Pump(1.5e-6, 1.5e-6, **shapes).static_charge(0.59, 0) == pytest.approx(11e-15)
+    with pytest.raises(ValueError):
+        Pump(1.5e-6, 1.5e-6, low_volts=[0.45, 0.83], low_up_volts=[1.0, 1.0], low_down_volts=[1.0, 1.0])
+
+
 def test_band_thresholds_take_the_place_of_the_capture_default():
     thresholds = [0.0, 0.12, 0.29, 0.48, 0.62, 0.78]
     params = plan_model()

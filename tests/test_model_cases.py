@@ -131,3 +131,26 @@ def test_sweeps_pick_the_largest_error_of_either_sign():
         assert figures["d_error_rms_pct"] == pytest.approx(np.sqrt((49 + 9) / 2))
     figures = model_bench.sweep_figures({})
     assert figures["d_error_max_pct"] is None and figures["ramp_failures"] is None
+
+
+def test_pump_model_takes_range_0_shape_from_its_runs():
+    from lethe import model_bench
+    from lethe.blocks import PumpPoint
+
+    def point(code, range_bit, volts):
+        scale = code * (1 if range_bit else 0.5) * 1.5e-6
+        tilt = 1 + (0.83 - volts) * (0.4 if range_bit else 0.2)
+        return PumpPoint(code, range_bit, volts, scale, scale * tilt, 1e-15 * (0.83 - volts), 500e-12)
+
+    points = [point(*run) for run in model_bench.PUMP_RUNS]
+    pump = model_bench.pump_model(points)
+    assert pump.low_volts == [0.45, 0.65, 0.83, 1.05]
+    up, down = pump.currents(32, 0, 0.45)
+    assert down / up == pytest.approx(1 + 0.38 * 0.2)
+    up, down = pump.currents(32, 1, 0.35)
+    assert down / up == pytest.approx(1 + 0.48 * 0.4)
+    # without the range 0 runs at other voltages, range 0 borrows the shape of range 1
+    plain = model_bench.pump_model([point(*run) for run in model_bench.blocks.PUMP_RUNS])
+    assert plain.low_volts is None
+    up, down = plain.currents(32, 0, 0.35)
+    assert down / up == pytest.approx(1 + 0.48 * 0.4)
