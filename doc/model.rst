@@ -11,7 +11,7 @@ Detector and pump
 
    I_up = i_up code g_up(code) r_up(range) h_up(v2), and likewise for I_dn,
 
-   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives.
+   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives. Range 0 has its own h and Q_0. Every calibrated setting lies in range 0, whose currents part less toward the bottom of the window than range 1's (at tt and 0.50 V the down current is 1.19 times the up current in range 0 against 1.28 from range 1's shape), and whose static charge is about half.
 
 Filter
    C1 sits behind R and C2 holds the control voltage v2. Between events the pump current is constant, and the state (v1, v2) follows the exact solution of
@@ -50,7 +50,7 @@ Every block run is made by the bench at its own corner, through $SIGNOFF_HEADER 
      - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; vctrl held on a staircase of 0.35, 0.6, 0.83, 1.05 and 1.30 V, starting from the operating point at 0.35 V; one run per band, 40 time steps per period of the band's top frequency (band 0 at ff_cold read within 0.1 % of its frequency at 50 steps)
      - frequency on each step after 8 ns of settling, the phase edges at 0.83 V, ph0 to fb delay; the largest drift of the period within a step is printed as tuning_drift_max_pct
    * - I_up, I_dn, Q_0, t_r
-     - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, and code 32 at 0.35 and 1.30 V
+     - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, code 32 at range 1 at 0.35 and 1.30 V, and code 32 at range 0 at 0.45 and 1.05 V
      - charge per cycle into the filter against the offset: slopes on each sign, charge at zero offset, width of the later detector output
    * - R, C1, C2, v_preset, r_source, r_switch
      - the filter in place, AC at vctrl with the preset off and on, operating point with it on
@@ -94,7 +94,7 @@ Model bench
 The rows come from four cases: a calibrated cold start at N = 20 and at N = 10, and a cold start without calibration at each, which keeps the reset setting (code 32, range 1).
 
 Cold start
-   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set. A calibration restarts the count within lock, 100 cycles after lock, and steps N, so no calibration can hide in that rule.
+   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set and with no calibration running or pending in the logic. The last condition is needed because the logic declares lock again within a calibration's second window, the return to N, where neither N nor the count changes any more.
 
 Relock
    After each calibrated cold start, N is written to the in-band value 10 % away (20 to 18, 10 to 11) and back. The relock time runs from the reference edge at which the logic applies the new N until the oscillator's mean frequency over each reference cycle stays within 100 ppm of N times 50 MHz. relock_us is the worst of the four.

@@ -12,7 +12,7 @@ from lethe.spice import SimulationError
 
 ROW_CASES = ["calibrated_n20", "calibrated_n10", "uncalibrated_n20", "uncalibrated_n10"]
 # every calibrated setting lies in range 0, whose mismatch moves less with vctrl than range 1's
-PUMP_RUNS = blocks.PUMP_RUNS + ((32, 0, 0.45), (32, 0, 0.65), (32, 0, 1.05))
+PUMP_RUNS = blocks.PUMP_RUNS + ((32, 0, 0.45), (32, 0, 1.05))
 RELOCK_BOUND_US = model_cases.RELOCK_CYCLES / model_cases.F_REF * 1e6
 
 

@@ -144,7 +144,7 @@ def test_pump_model_takes_range_0_shape_from_its_runs():
 
     points = [point(*run) for run in model_bench.PUMP_RUNS]
     pump = model_bench.pump_model(points)
-    assert pump.low_volts == [0.45, 0.65, 0.83, 1.05]
+    assert pump.low_volts == [0.45, 0.83, 1.05]
     up, down = pump.currents(32, 0, 0.45)
     assert down / up == pytest.approx(1 + 0.38 * 0.2)
     up, down = pump.currents(32, 1, 0.35)
