@@ -131,12 +131,9 @@ FILTER = (10e3, 31.7e-12, 3.3e-12)
 CAL_SAMPLES = 256
 MOMENT_SAMPLES = 64
 SIXTHS = 6
-TZ_LOW, TZ_HIGH = 8, 29
+TZ_LOW, TZ_HIGH = 7, 29
 GAIN_BITS = 12
 SCALE_BITS = 21
-# the plan's 0.9 leaves +5.2 % at R x 1.25 after two passes on the linear loop; 1.05 splits the error
-# between R x 0.8 and R x 1.25
-TZ_EXPONENT = 1.05
 N_VALUES = range(10, 21)
 
 
@@ -206,9 +203,9 @@ def targets(filt=FILTER):
 
 
 def gain_table():
-    """(tz_target / tz)^1.05 x 4096 at whole cycles of tz from 8 to 29, and its drop to the next cycle."""
+    """(tz_target / tz)^0.9 x 4096 at whole cycles of tz from 7 to 29, and its drop to the next cycle."""
     tz_target = targets()[1]
-    values = [round((tz_target / tz) ** TZ_EXPONENT * 2 ** GAIN_BITS) for tz in range(TZ_LOW, TZ_HIGH + 1)]
+    values = [round((tz_target / tz) ** 0.9 * 2 ** GAIN_BITS) for tz in range(TZ_LOW, TZ_HIGH + 1)]
     return values[:-1], [a - b for a, b in zip(values, values[1:])]
 
 
@@ -234,6 +231,6 @@ def calibrated_bandwidth(start_ratio, rc_scale=1.0, passes=2):
     bandwidths = []
     for _ in range(passes):
         d, tz = moments(step_response(gain, filt))
-        gain *= d / d_target * (tz_target / tz) ** TZ_EXPONENT
+        gain *= d / d_target * (tz_target / tz) ** 0.9
         bandwidths.append(closed_loop_bandwidth(gain, filt))
     return bandwidths
