@@ -192,14 +192,54 @@ Case filter that matched by suffix
 Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
-Bandwidth below its row where the pump's currents part (open)
-   When the down current is the weaker one the loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step (up for N of 15 or less) runs on the up current. The first-cut pump's down current is the weaker in range 0 and toward the bottom of the window. At tt the model bench measured 20.7 uA down against 23.5 uA up at code 32, range 0 and 0.83 V, and 28.6 against 48.0 uA at code 32, range 1 and 0.35 V; at ff_cold 17.4 against 22.9 uA and 20.2 against 47.4 uA. With the first-cut ring at tt (``signoff sim signoff/lethe.toml model --corner tt``), N = 10 locked in band 7 at 0.69 V with 14.1 uA down against 18.5 uA up at code 25, range 0; the linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model read 1.85 MHz. With the redesigned ring the same bench reads 1.66 MHz at N = 10 at tt, and 1.16 MHz at N = 10 and 2.08 MHz at N = 20 at ff_cold. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and both bandwidth rows stay open until it is measured.
+Calibrated bandwidth set by one pump current
+   In the runs of the merged capture (``signoff sim signoff/lethe.toml model --corner C --out build/r2/base_C``) the calibrated bandwidth was 2.54 and 2.14 MHz at N = 10 and 20 at tt, 3.01 and 2.56 MHz at ss_hot and 2.38 and 2.32 MHz at ff_cold, with a seed spread at N = 20 of 1.97 to 2.48 MHz at tt and 2.11 to 2.74 MHz at ff_cold. The causes were separated on the sampled model alone with the block fits of those runs. The loop was held at the current that gives 2.5 MHz, calibrated once from there with the exact count, and blocks were replaced one at a time by ideal ones (down current equal to the up current, the band straight through its tangent at the lock point, the pump's voltage shape flat). The current that the calibration returned, as a share of the one for 2.5 MHz, was as follows.
 
-Calibration across a bend of the tuning curve (open)
-   At ss_hot with the redesigned ring (``signoff sim signoff/lethe.toml model --corner ss_hot``), N = 10 locks in band 7 at 0.57 V, where the band tunes at 219 MHz/V, but the calibration's step to N = 11 moves the loop to 0.74 V and 340 MHz/V. The factor N / (N + s) carries the measured gain back to N as if the oscillator's gain were the same at both, so the setting is too low for N = 10 by about the ratio of the two gains. With the pump's 27.9 uA down against 34.2 uA up there, the linear loop gives 1.74 MHz, and the model read 1.69 MHz. The fix is the ring's: every band's gain held close to constant between the lock points of N and N + s, or N = 10 placed higher in its band.
+   .. list-table::
+      :header-rows: 1
 
-Slow relock at the bottom of the window (open)
-   At ff_cold, with the redesigned ring, the relock back from N = 11 to N = 10 takes 3.49 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 4.65 us. Both end in band 7 at 0.58 V, where the pump's down current is about half its up current, so the loop there is slow on the down side. The fix is the pump's, as above.
+      * - Model
+        - tt, N = 10 / 20
+        - ss_hot, N = 10 / 20
+        - ff_cold, N = 10 / 20
+      * - as measured
+        - 0.98 / 0.84
+        - 1.13 / 1.01
+        - 0.94 / 0.87
+      * - down current equal to up
+        - 0.80 / 0.95
+        - 0.90 / 1.04
+        - 0.75 / 0.97
+      * - and a straight band
+        - 0.93 / 0.98
+        - 0.99 / 1.06
+        - 0.95 / 0.97
+      * - and a flat voltage shape
+        - 0.96 / 0.98
+        - 1.03 / 1.05
+        - 0.96 / 0.97
+
+   The largest part is the pump. A step up runs on the up current and a step down on the down current, while in lock the loop's small-signal gain follows whichever side its static phase extends. In range 0 the down current is 1.11 to 1.23 times the up current between the lock points of N = 20 and N = 10 (runs at 0.83 and 0.45 V in the final runs below), and the static charge extended the down side at N = 10 at every corner and at N = 20 at ss_hot, and the up side at N = 20 at tt and ff_cold. The second part is the bend of band 7 at N = 10, whose gain rises by a factor of 1.34, 1.28 and 1.46 at tt, ss_hot and ff_cold between the lock points of N = 10 and 11, so the step measures a gain above the one at N = 10. The calibration's form (D_target, the tz factor and its exponent) leaves -4 % to +5 %, and the rounding of the code at most half a step (1.1 to 1.4 %). The random part is small by comparison: over eight seeds at tt and N = 20 the decoded words stayed within a sixth of a period of the exact count with no whole-period error, and the current from one pass spread by 3.0 % (sigma) from the target gain and 5.7 % from the reset setting, where the only pass ran, because D is smaller there and the 64-sample moment noisier.
+
+   The logic now takes its first window on the step to N + s and its second on the return to N, so that D is the mean of a response on each pump current, and it always runs a second pass from the first result, so that the moment is read near the target gain. The cold start grows from 24.7 to 37.0 us. The final runs are given in the model's manual (section Results).
+
+Range 0 of the pump modelled with range 1's voltage shape
+   The model took the change of the pump's currents with the control voltage from runs at range 1 only and applied it to range 0, where every calibrated setting lies. In the final run at tt (``signoff sim signoff/lethe.toml model --corner tt --out build/signoff/sim_model_tt``) code 32 of range 0 gives a down current 1.21 times the up current at 0.45 V, where range 1's shape read 1.30, and a charge at zero phase error of 2.3 fC against 5.4 fC. At 0.83 V range 1's shape read -0.2 fC against 0.9 fC, which put the loop at N = 20 on the wrong side of the detector: with the step and return and range 1's shape the model bench's cases on the merged capture's block fits (``python3 -m lethe model --params``) read 2.19 MHz there, and the final run with range 0's own shape reads 2.49 MHz. Range 0 now has its own shape and static charge from runs at 0.45, 0.83 and 1.05 V, which cost about 30 CPU seconds more of block runs.
+
+Final lock taken in the return window
+   With the step and the return, the logic declares lock again within the second window, where neither N nor the count changes, so the rule for a finished cold start fired before the arithmetic and the bandwidth record saw the new current arrive. A lock now counts as final only when the logic has no calibration running or pending.
+
+Stretch rows after the step and return (open)
+   The final runs (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C``) meet both bandwidth rows at the three corners: 2.31 and 2.49 MHz at N = 10 and 20 at tt, 2.58 and 2.72 MHz at ss_hot, and 2.33 and 2.62 MHz at ff_cold. The stretch row at N = 20 (2.3 to 2.7 MHz) misses at ss_hot, and the lowest of six seeds at N = 10 lies below 2.3 MHz at tt (2.25) and ff_cold (2.22).
+
+   Attempt 1 is the step and return with two passes above, which gave these figures.
+
+   Attempt 2 raised the tz exponent to 1.05, which on the linear loop splits the error of two passes between R x 0.8 and R x 1.25 (+2.8 and +2.6 %, against -0.1 and +5.2 % with 0.9), and started the gain table at 8 cycles to keep it in 13 bits. With the model files of the final runs (``python3 -m lethe model --params``) the model bench's cases gave 2.25 and 2.49 MHz at tt and 2.47 and 2.68 MHz at ss_hot. The miss moved from ss_hot at N = 20 to tt at N = 10, where tz reads 8 % above its target and the setting fell by one code, so the change was reverted and the plan's 0.9 kept.
+
+   Neither reached the stretch because the rest of the error is the blocks'. On the sampled model with the block fits of the merged capture's runs (range 1's voltage shape in both ranges), the step and return with two passes give 2.29, 2.64 and 2.27 MHz at N = 10 at tt, ss_hot and ff_cold with the pump as measured, 2.06, 2.30 and 2.03 MHz with the down current made equal to the up current, and 2.35, 2.51 and 2.37 MHz with band 7 also straight through its lock point at N = 10. N = 10 locks low in band 7 (0.56, 0.48 and 0.51 V), where the band's gain rises by a factor of 1.34, 1.28 and 1.46 up to the lock point of N = 11, so the step and the return measure a mean gain above the one at N = 10 and set the current low. The pump's parting now offsets part of that bend, and a pump mended alone would take N = 10 below the 2.125 MHz row at tt and ff_cold. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). Each code step of range 0 near code 40 moves the bandwidth by about 2.5 %, which leaves little room within the stretch's +/- 8 % once the blocks' part is counted. The stretch row at N = 20 stays pending with 2.72 MHz at ss_hot.
+
+Slow relock at the bottom of the window
+   At ff_cold, with the redesigned ring and the first-cut pump, the relock back from N = 11 to N = 10 took 3.49 us against the 3 us of the relock row, because the down current was about half the up current in band 7 at 0.58 V. With the redesigned pump the final runs' relock row reads 1.51, 2.03 and 1.39 us at tt, ss_hot and ff_cold, and the slowest of the 40 relocks to the farthest in-band N is 2.18 us at ff_cold.
 
 Benches
 -------

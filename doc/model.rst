@@ -11,7 +11,7 @@ Detector and pump
 
    I_up = i_up code g_up(code) r_up(range) h_up(v2), and likewise for I_dn,
 
-   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives. Range 0 has its own h and Q_0. Every calibrated setting lies in range 0, whose currents part less toward the bottom of the window than range 1's (at tt and 0.50 V the down current is 1.19 times the up current in range 0 against 1.28 from range 1's shape), and whose static charge is about half.
+   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives. Range 0 has its own h and Q_0. Every calibrated setting lies in range 0, whose currents part less toward the bottom of the window than range 1's. In the tt run of the table below the down current at 0.45 V is 1.21 times the up current in range 0, where range 1's shape gives 1.30, and the charge at zero phase error is 2.3 fC against 5.4 fC.
 
 Filter
    C1 sits behind R and C2 holds the control voltage v2. Between events the pump current is constant, and the state (v1, v2) follows the exact solution of
@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl as it stands in this revision. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER``, run once on the sources of this landing.
+The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the step and return and two passes. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER --out build/signoff/sim_model_CORNER``, run once on the sources of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -148,54 +148,62 @@ The figures below are from the schematics with estimated wire loads, with the re
      - ss_hot
      - ff_cold
    * - relock_us (at most 3)
-     - 1.67
-     - 2.02
-     - 1.44
+     - 1.51
+     - 2.03
+     - 1.39
    * - coldstart_us (at most 50)
-     - 24.7
-     - 24.7
-     - 24.7
-   * - bw_n10_mhz (2.125 to 2.875)
-     - 2.54
-     - 3.01
-     - 2.38
-   * - bw_n20_mhz (2.125 to 2.875)
-     - 2.08
-     - 2.56
-     - 2.32
+     - 37.0
+     - 37.0
+     - 37.0
+   * - bw_n10_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
+     - 2.31
+     - 2.58
+     - 2.33
+   * - bw_n20_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
+     - 2.49
+     - 2.72
+     - 2.62
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
      - 3.88, 3.68
      - 3.46, 3.40
      - 3.54, 3.90
    * - applied code, N = 10, 15, 16, 20 (range 0 in every case)
-     - 39, 46, 36, 35
-     - 52, 46, 46, 45
-     - 40, 38, 34, 37
+     - 36, 39, 37, 39
+     - 44, 43, 48, 48
+     - 40, 39, 35, 39
    * - bandwidth at N = 15 and 16 (DR6)
-     - 2.65, 2.18
-     - 2.97, 2.61
-     - 2.42, 2.23
+     - 2.48, 2.43
+     - 2.81, 2.73
+     - 2.70, 2.47
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
-     - -7.3 %, 3.7 %
-     - +7.3 %, 2.4 %
-     - -7.0 %, 3.9 %
+     - +3.3 %, 1.6 %
+     - -2.1 %, 1.0 %
+     - +4.3 %, 2.1 %
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
-     - 2.48 to 2.60, 1.7 % / 2.08 to 2.48, 6.3 %
-     - 2.81 to 3.01, 2.5 % / 2.56 to 2.77, 2.6 %
-     - 2.22 to 2.44, 2.9 % / 2.17 to 2.74, 8.2 %
+     - 2.25 to 2.31, 1.3 % / 2.38 to 2.54, 2.0 %
+     - 2.58 to 2.73, 1.9 % / 2.64 to 2.80, 2.0 %
+     - 2.22 to 2.33, 2.1 % / 2.56 to 2.68, 1.3 %
+   * - bandwidth with the strobe delays times 0.7 and 1.4, N = 10 / N = 20 (DR2)
+     - 2.25, 2.25 / 2.49, 2.38
+     - 2.63, 2.63 / 2.68, 2.68
+     - 2.33, 2.33 / 2.50, 2.56
    * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
-     - 0, 39.7 us
-     - 0, 39.7 us
-     - 0, 23.9 us
+     - 0, 34.9 us
+     - 0, 35.6 us
+     - 0, 34.9 us
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
-     - 2.42 / 2.14
-     - 2.81 / 2.68
-     - 2.27 / 2.11
+     - 2.19 / 2.49
+     - 2.58 / 2.72
+     - 2.28 / 2.50
+   * - model_block_cpu_s, model_case_cpu_s
+     - 264, 74
+     - 251, 73
+     - 289, 65
    * - model_cpu_s
-     - 323
-     - 359
-     - 406
+     - 337
+     - 324
+     - 355
 
 relock_us is the slowest of 40 relocks to the farthest in-band N at the band edges (DR25), and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
 
-The calibrated bandwidth misses at two points. At tt and N = 20 the default seed lands at 2.08 MHz, the lowest of six seeds that spread from 2.08 to 2.48 MHz (6.3 % sigma), so the miss comes from the spread of the calibration on the wandering samples rather than from a bias of the arithmetic. At ss_hot and N = 10 every seed lands high (2.81 to 3.01 MHz). The first runs of this bench, with the first-cut pump, traced the N = 10 miss at ss_hot to band 7's gain, which changes between N = 10 and N = 11, where the calibration measures (Design failures, section Model). Neither cause is mended yet, and both rows stay on the pending list. The block runs cost 263 to 344 CPU seconds against the 5 minutes of the bench's price (ff_cold over), and the cases about 60 seconds against 2 minutes.
+Both bandwidth rows are met at the three corners. The stretch row at N = 20 misses at ss_hot by 0.02 MHz, and the lowest seeds at N = 10 at tt and ff_cold (2.25 and 2.22 MHz) fall below the stretch's 2.3 MHz. What is left comes from the blocks (Design failures, section Model): the pump's down current is 1.11 to 1.23 times its up current in range 0 between 0.45 and 0.83 V, the step and the return now take half of that, and band 7's gain rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. The code's rounding moves the bandwidth by up to 1.3 %, which is why six seeds at tt and N = 10 give only two values. The block runs cost 251 to 289 CPU seconds against the 5 minutes of the bench's price, and the cases 65 to 74 seconds against 2 minutes.
