@@ -100,7 +100,7 @@ Registers
      - 0x00
    * - 5, 6
      - CAL_D
-     - signed D of the last calibration in sixths of a VCO period x reference cycles, low byte first
+     - signed D of the last calibration, the mean of the step and the return, in sixths of a VCO period x reference cycles, low byte first
      - r
      - 0
    * - 7
@@ -273,7 +273,7 @@ The calibrated setting is kept with the N at which it was measured (n_cal). Ever
 Implementation
 --------------
 
-The netlist holds 3,167 cells, 401 of them flip-flops, against the plan's estimate of about 2,000 (``make rtl``, ``build/rtl/lethe_ctrl.synth.stat.txt``). The largest parts are the calibration sums with their pipeline, the arithmetic unit with its tables, the sample decode and the sequencer.
+The netlist holds 3,188 cells, 401 of them flip-flops, against the plan's estimate of about 2,000 (``make rtl``, ``build/rtl/lethe_ctrl.synth.stat.txt``). The largest parts are the calibration sums with their pipeline, the arithmetic unit with its tables, the sample decode and the sequencer.
 
 The flip-flops sit in groups behind the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1, seven of them): the register file, the decoded sample, the counting front end, the lock monitor, the calibration sums, the arithmetic unit, and the settings, status and search registers. Each group is clocked only in the cycles in which it can change, and in every cycle of reset. In lock 103 flip-flops are clocked every cycle: 33 on ref_clk itself, the 17 of the decoded sample and the 53 of the front end. The calibration sums (78), the arithmetic unit (113) and the settings and search registers (79) are idle there.
 
@@ -283,11 +283,11 @@ The flip-flops sit in groups behind the kit's integrated clock gates (sky130_fd_
    * - Case
      - mW
    * - after reset, stopped
-     - 0.245
+     - 0.246
    * - in lock (lock_exact at N = 20)
-     - 0.344
-   * - cold start with calibration (cold_start at N = 20)
-     - 0.698
+     - 0.346
+   * - cold start with two calibration passes (cold_start at N = 20)
+     - 0.793
    * - the plan's budget
      - 1.0
 
