@@ -302,7 +302,7 @@ The Icarus testbench ``tests/lethe_ctrl_tb.sv`` runs the RTL and the gate-level 
 
 The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the RTL in Icarus under cocotb against the sampled loop model, through the model's harness. Its loop is the model's plan loop with the eight bands spaced 12 % apart, so that band 7 at the preset runs below 500 MHz. A calibrated current is judged against the current that gives 2.5 MHz in the linear loop with the band's gain at its lock voltage, within +/- 15 %. It prints failures, tests and logic_cpu_s.
 
-.. list-table:: Logic bench cases (``python3 -m lethe logic``: 17 cases, 0 failures, 26.1 s of CPU)
+.. list-table:: Logic bench cases (``python3 -m lethe logic``: 17 cases, 0 failures, 21.9 s of CPU)
    :header-rows: 1
 
    * - Case

@@ -15,7 +15,8 @@ PERIOD = 1 / F_REF
 FIRST_CUT_BAND = os.environ.get("LETHE_BAND")
 
 COLD_START_LIMIT = 5000
-# a calibration starts 100 cycles after lock, so a lock held this long with no count restart is final
+# a calibration starts 100 cycles after lock, so a lock held this long with no count restart is final,
+# unless it lies in a calibration's return window
 QUIET_CYCLES = 110
 RELOCK_CYCLES = 300
 RELOCK_PPM = 100
