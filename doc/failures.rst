@@ -219,7 +219,7 @@ Calibrated bandwidth set by one pump current
         - 1.03 / 1.05
         - 0.96 / 0.97
 
-   The largest part is the pump. A step up runs on the up current and a step down on the down current, while in lock the loop's small-signal gain follows whichever side its static phase extends. In range 0 the down current is 1.11 to 1.23 times the up current between the lock points of N = 20 and N = 10 (runs at 0.83 and 0.45 V in the final runs below), and the static charge extended the down side at N = 10 at every corner and at N = 20 at ss_hot, and the up side at N = 20 at tt and ff_cold. The second part is the bend of band 7 at N = 10, whose gain rises by a factor of 1.34, 1.28 and 1.46 at tt, ss_hot and ff_cold between the lock points of N = 10 and 11, so the step measures a gain above the one at N = 10. The calibration's form (D_target, the tz factor and its exponent) leaves -4 % to +5 %, and the rounding of the code at most half a step (1.1 to 1.4 %). The random part is small by comparison: over eight seeds at tt and N = 20 the decoded words stayed within a sixth of a period of the exact count with no whole-period error, and the current from one pass spread by 3.0 % (sigma) from the target gain and 5.7 % from the reset setting, where the only pass ran, because D is smaller there and the 64-sample moment noisier.
+   The largest part is the pump. A step up runs on the up current and a step down on the down current, while in lock the loop's small-signal gain follows whichever side its static phase extends. In range 0 the down current is 1.11 to 1.23 times the up current between the lock points of N = 20 and N = 10 (runs at 0.83 and 0.45 V in the final runs below), and in the model of those runs the static charge extended the down side at N = 10 at every corner and at N = 20 at ss_hot, and the up side at N = 20 at tt and ff_cold (see the next entry for tt). The second part is the bend of band 7 at N = 10, whose gain rises by a factor of 1.34, 1.28 and 1.46 at tt, ss_hot and ff_cold between the lock points of N = 10 and 11, so the step measures a gain above the one at N = 10. The calibration's form (D_target, the tz factor and its exponent) leaves -4 % to +5 %, and the rounding of the code at most half a step (1.1 to 1.4 %). The random part is small by comparison: over eight seeds at tt and N = 20 the decoded words stayed within a sixth of a period of the exact count with no whole-period error, and the current from one pass spread by 3.0 % (sigma) from the target gain and 5.7 % from the reset setting, where the only pass ran, because D is smaller there and the 64-sample moment noisier.
 
    The logic now takes its first window on the step to N + s and its second on the return to N, so that D is the mean of a response on each pump current, and it always runs a second pass from the first result, so that the moment is read near the target gain. The cold start grows from 24.7 to 37.0 us. The final runs are given in the model's manual (section Results).
 
