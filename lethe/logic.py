@@ -210,13 +210,9 @@ def gain_table():
 
 
 def scale_table():
-    """N / (-D_target (N + s / 2)) x 2^21 for each N, with D_target in sixths of a period.
-
-    The logic's D is the mean of the step to N + s and the return to N, so the factor that moves
-    the gain back to N is N / (N + s) for one half and 1 for the other.
-    """
+    """N / (-D_target (N + s)) x 2^21 for each N, with D_target in sixths of a period."""
     d_target = -targets()[0] * SIXTHS
-    return [round(2 ** SCALE_BITS * n / (d_target * (n + (0.5 if n <= 15 else -0.5)))) for n in N_VALUES]
+    return [round(2 ** SCALE_BITS * n / (d_target * (n + (1 if n <= 15 else -1)))) for n in N_VALUES]
 
 
 def calibrated_bandwidth(start_ratio, rc_scale=1.0, passes=2):

@@ -16,7 +16,7 @@ FIRST_CUT_BAND = os.environ.get("LETHE_BAND")
 
 COLD_START_LIMIT = 5000
 # a calibration starts 100 cycles after lock, so a lock held this long with no count restart is final,
-# unless it lies in a calibration's return window
+# unless it lies in a calibration's first window
 QUIET_CYCLES = 110
 RELOCK_CYCLES = 300
 RELOCK_PPM = 100
@@ -79,8 +79,8 @@ async def settle(harness, activity, n, limit, calibrated=True):
         if not activity.settled(n):
             continue
         if calibrated and FIRST_CUT_BAND is None:
-            # the return window of a calibration holds lock with no count restart, so the logic's own
-            # calibration state tells that window from the final lock
+            # the first window of a calibration holds lock at n with no count restart, and a second pass
+            # follows every first, so the logic's own calibration state tells these from the final lock
             if int(harness.dut.calibrating.value) or int(harness.dut.cal_pending.value):
                 continue
             status = await harness.status()
@@ -282,9 +282,8 @@ def calibration_d(records, n):
 
     The logic registers the word of cycle i at edge i + 1, and drops it when count_rst is high in
     cycle i - 1, i or i + 1. Each window is the first 257 kept samples after a release of count_rst,
-    the first window's n being n + s (the step) and the second's n (the return). With R(k) the count
-    from sample 0 less k times the window's n, in sixths, D is the mean of the step and the return,
-    D = -s sum over k of w(k) (R1(k) - R2(k)) / 2, w = -1 up to sample 224 and 7 from sample 225.
+    the second window's n being n + s. With R(k) the count from sample 0 less k n periods, in sixths,
+    D = -s sum over k of w(k) (R2(k) - R1(k)), w = -1 up to sample 224 and 7 from sample 225.
     """
     s = step_sign(n)
     stepped = n + s
@@ -299,24 +298,24 @@ def calibration_d(records, n):
             run = []
         run.append(i)
     windows.append(run)
-    first = [k for k, window in enumerate(windows[:-1]) if records[window[0] + 1].controls.n == stepped
-             and len(window) > CAL_SAMPLES]
-    if not first:
+    second = [k for k, window in enumerate(windows) if records[window[0] + 1].controls.n == stepped
+              and len(window) > CAL_SAMPLES]
+    if not second or second[-1] == 0:
         raise HarnessError(f"no calibration at N = {n} in the record")
-    pair = (windows[first[-1]][:CAL_SAMPLES + 1], windows[first[-1] + 1][:CAL_SAMPLES + 1])
-    if len(pair[1]) <= CAL_SAMPLES:
-        raise HarnessError("the second calibration window is short")
+    pair = (windows[second[-1] - 1][:CAL_SAMPLES + 1], windows[second[-1]][:CAL_SAMPLES + 1])
+    if len(pair[0]) <= CAL_SAMPLES:
+        raise HarnessError("the first calibration window is short")
     weights = np.where(np.arange(1, CAL_SAMPLES + 1) < TAIL_FIRST, -1, 7)
     sums = []
     for exact in (False, True):
         residuals = []
-        for window, n_window in zip(pair, (stepped, n)):
+        for window, n_window in zip(pair, (n, stepped)):
             if exact:
                 counts = np.array([6 * records[i].count for i in window])
             else:
                 counts = np.unwrap([decode_sixths(records[i].word) for i in window], period=SIXTHS)
             residuals.append(counts[1:] - counts[0] - 6 * n_window * np.arange(1, CAL_SAMPLES + 1))
-        sums.append(-s * float(np.sum(weights * (residuals[0] - residuals[1]))) / 2)
+        sums.append(-s * float(np.sum(weights * (residuals[1] - residuals[0]))))
     return sums[0], sums[1]
 
 

@@ -474,7 +474,7 @@ module lethe_ctrl_tb;
             check("lol", value[1], 1);
             check("locked", value[0], 0);
         end else if (test_case == "cold_start") begin
-            // band 3 holds the target frequency at the preset; every calibration takes two passes
+            // band 3 holds the target frequency at the preset, and the calibration takes two passes
             use_loop(50e6 * n_value / 0.85 ** 3);
             cold_start(n_value, 3, 0.15, 2);
             read_register(5, value);

@@ -15,8 +15,8 @@ def test_calibrated_cold_start_of_the_plan_loop(calibrated):
     assert (tests, failed) == (1, 0)
     figures = results["calibrated_n20"]
     assert figures["cal_done"] == 1 and figures["cal_fail"] == 0
-    # bias 2 us, band search, lock, one calibration and relock, against the plan's 30 us
-    assert 15 < figures["coldstart_us"] < 40
+    # bias, band search, lock, two calibration passes and their relocks, within the 50 us of the cold-start row
+    assert 15 < figures["coldstart_us"] < 50
     assert 16 <= figures["code"] <= 63
     assert figures["bw_mhz"] == pytest.approx(2.5, rel=0.15)
     assert 0.3 < figures["relock_18_us"] < 3

@@ -22,17 +22,15 @@ def test_decode_gives_the_count_in_sixths_across_wraps():
         assert model_cases.decode_sixths(word(count)) == int(np.floor(6 * count)) % 3072
 
 
-def calibration_record(n, settle, offset=0.1, back=None):
-    """Cycles around one calibration: a count restart, window 1 at n + s, a restart, window 2 at n.
+def calibration_record(n, settle, offset=0.1):
+    """Cycles around one calibration: a count restart, window 1 at n, a restart, window 2 at n + s.
 
-    The count of window 1 lags its straight line by settle(k) periods, k counted from its sample 0, and
-    the count of window 2 leads its own by back(k), by settle(k) when back is not given.
+    The count of window 2 lags the straight line by settle(k) periods, k counted from its sample 0.
     """
-    back = back or settle
     word = encoder()
     stepped = n + model_cases.step_sign(n)
-    plan = [(1, n, None)] * 2 + [(0, stepped, lambda k: stepped * k - settle(k))] * 262 + [(1, stepped, None)] * 2 \
-        + [(0, n, lambda k: n * k + back(k))] * 262
+    plan = [(1, n, None)] * 2 + [(0, n, lambda k: n * k)] * 262 + [(1, n, None)] * 2 \
+        + [(0, stepped, lambda k: stepped * k - settle(k))] * 262
     records, index = [], 0
     for count_rst, n_cycle, line in plan:
         if count_rst:
@@ -46,22 +44,21 @@ def calibration_record(n, settle, offset=0.1, back=None):
     return records
 
 
-def expected_d(n, settle, exact=True, offset=0.1, back=None):
-    """D of the record above, the mean of both windows. The sample taken across the release of count_rst
-    is dropped, so sample 0 of each window is the second cycle after the restart, index 1 of its line."""
-    back = back or settle
+def expected_d(n, settle, exact=True, offset=0.1):
+    """D of the record above. The sample taken across the release of count_rst is dropped, so sample 0
+    of each window is the second cycle after the restart, index 1 of its line."""
     s = model_cases.step_sign(n)
     stepped = n + s
     k = np.arange(1, 257)
     weights = np.where(k < 225, -1, 7)
     line = np.arange(1, 258)
-    first = stepped * line - np.array([settle(j) for j in line]) + offset
-    second = n * line + np.array([back(j) for j in line]) + offset
+    first = n * line + offset
+    second = stepped * line - np.array([settle(j) for j in line]) + offset
     if not exact:
         first, second = np.floor(6 * first) / 6, np.floor(6 * second) / 6
     residuals = [6 * (counts[1:] - counts[0]) - 6 * n_window * k
-                 for counts, n_window in ((first, stepped), (second, n))]
-    return -s * float(np.sum(weights * (residuals[0] - residuals[1]))) / 2
+                 for counts, n_window in ((first, n), (second, stepped))]
+    return -s * float(np.sum(weights * (residuals[1] - residuals[0])))
 
 
 @pytest.mark.parametrize("n", [20, 12])
@@ -74,13 +71,6 @@ def test_calibration_sums_of_a_known_settling(n):
     d_samples, d_exact = model_cases.calibration_d(records, n)
     assert d_exact == pytest.approx(expected_d(n, settle), rel=1e-12)
     assert d_samples == pytest.approx(expected_d(n, settle, exact=False), abs=1e-9)
-    # a return that settles faster than the step counts for half of its own part
-    def back(k):
-        return 10 * np.exp(-k / 20)
-
-    uneven = model_cases.calibration_d(calibration_record(n, settle, back=back), n)[1]
-    assert uneven == pytest.approx(expected_d(n, settle, back=back), rel=1e-12)
-    assert 0.55 * abs(d_exact) < abs(uneven) < 0.95 * abs(d_exact)
     # a lag of the count on a step down reads as a negative D, and the sign follows the step
     assert np.sign(d_exact) == -model_cases.step_sign(n)
     assert abs(d_samples - d_exact) < 0.02 * abs(d_exact)
