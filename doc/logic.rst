@@ -100,7 +100,7 @@ Registers
      - 0x00
    * - 5, 6
      - CAL_D
-     - signed D of the last calibration, the mean of the step and the return, in sixths of a VCO period x reference cycles, low byte first
+     - signed D of the last calibration in sixths of a VCO period x reference cycles, low byte first
      - r
      - 0
    * - 7
@@ -118,7 +118,7 @@ Sequences
 
 Setting enable raises en and waits 100 cycles for the bias. The band search then presets the filter and runs a binary search from band 4, band 0 being the fastest. Each step settles for 20 cycles (or 40 or 80) and counts the VCO over 32 reference cycles against 32 N. A count above 32 N keeps the trial bit. After three steps the search has counted both neighbours of the result, except band 0, which is counted last when every trial was too slow. The band whose count lies nearer 32 N is chosen, and band_fail is set when no pair of bands brackets the target. The search runs on the pump's least current (code 16 of range 0), because the pump goes on running during the preset and pulls the filter away from the preset voltage by its current times the preset's source resistance.
 
-The loop then closes and acquires. It is declared locked after four successive 32-cycle windows within one period of 32 N (6 sixths). A calibration follows when cal_enable is set, and again after every band search. The calibration waits 100 cycles, steps N to N + s for window 1 and back to N for window 2, computes the new current and applies it. A second pass of the same kind then runs from the new current.
+The loop then closes and acquires. It is declared locked after four successive 32-cycle windows within one period of 32 N (6 sixths). A calibration follows when cal_enable is set, and again after every band search. The calibration waits 100 cycles, takes window 1 at N and window 2 at N + s, steps back to N, computes the new current and applies it. Once the loop has locked again on that current, a second pass of the same kind runs from it.
 
 .. list-table:: Cold start at N = 20 on the logic bench's loop (``python3 -m lethe logic``, case cold_start_n20)
    :header-rows: 1
@@ -144,13 +144,16 @@ The loop then closes and acquires. It is declared locked after four successive 3
    * - arithmetic, each pass
      - 74
      - 1.5
-   * - total with two passes, against the plan's 30 us and the specification's 50 us
-     - 1848
-     - 37.0
+   * - relock at N and four lock windows, each pass
+     - 87
+     - 1.7
+   * - total with two passes, against the specification's 50 us
+     - 2022
+     - 40.4
 
-Lock is declared again within window 2 and is kept across the new current, so no relock follows the arithmetic.
+The plan's budget of 30 us holds one pass. The second pass adds 786 cycles (15.7 us).
 
-Loss of lock is raised when a window is more than 4 periods (24 sixths) from 32 N twice in succession, or is not within one period for eight successive windows. Every change of N, by a write or by the calibration's step and return, and every closing of the loop blanks it for 500 cycles (10 us) or until lock is declared. Loss of lock sets lol and restarts from the band search with the filter preset.
+Loss of lock is raised when a window is more than 4 periods (24 sixths) from 32 N twice in succession, or is not within one period for eight successive windows. Every change of N, by a write or by the calibration's step, and every closing of the loop blanks it for 500 cycles (10 us) or until lock is declared. Loss of lock sets lol and restarts from the band search with the filter preset.
 
 A write of N within 10 % of the N of the last band search (n_search) relocks in the same band at the scaled current, and does not recalibrate. Any other write of N runs the band search and recalibrates, since another band has another oscillator gain. A write of N while a calibration runs, in either window or during the arithmetic, aborts it, drops its sums and restarts it once the loop has relocked at the new N. A calibration starts only on a lock that no change of N has reset.
 
@@ -164,31 +167,27 @@ count_rst is asserted for two cycles with the oscillator running before every co
 Calibration
 -----------
 
-The plan compares a settled window at N with a window that takes the step to N + s. The logic instead takes the step in window 1 and the return to N in window 2, so that each pump current serves one of them. A step up runs on the up current and a step down on the down current, while the loop in lock follows whichever side its static phase extends. A single step was therefore off by the whole ratio of the two currents, and the step and the return together are off by about half of it (Design failures, section Model). The return's response is the step's response mirrored, and the dither pattern and the static offset cancel between the two windows as they did against the settled window, so the sums below hold D and M of both responses together.
-
-Let R(k) be the count of sample k of a window, relative to sample 0, less the ratio times k. Because each increment already has N + s or N taken off, the plan's constants 32896 (the sum of k to 256) and 89440 (the sum of k squared to 64) never enter. The increments enter the sums with the sign s in window 1 and -s in window 2, with s = +1 at N of 15 or less and -1 above, so that the two windows give
+Let R(k) be the count of sample k of a window, relative to sample 0, less the ratio times k. Because each increment already has N (or N + s) taken off, the plan's constants 32896 (the sum of k to 256) and 89440 (the sum of k squared to 64) never enter. The increments enter the sums with the sign -s in window 1 and s in window 2, with s = +1 at N of 15 or less and -1 above, so that the two windows give
 
     -D = sum of -R(k) for k = 1 to 224, plus 7 R(k) for k = 225 to 256
     -M = sum of -k R(k) for k = 1 to 64, plus 65 R(k) for k = 225 to 256
 
 which are D and M of the plan with the baseline of samples 225 to 256 removed (7 = 256/32 - 1, 65 = 2080/32). The -k part is A(1) + ... + A(63) - 64 A(64), A being the running sum of R, and up to sample 224 -D is itself that running sum negated. In window 2 it is offset by the total of window 1, which is taken off -M once as window 2 starts. The sums run two cycles behind the samples. A residual beyond 85 periods sets an overflow that fails the calibration.
 
-D is the mean of the two responses, half the sum, and tz is the ratio of the two sums. The new setting keeps the plan's form,
+The new setting is
 
-    Icp_new = Icp_old x (D / D_target) x (tz_target / tz)^0.9 x N / (N + s / 2)
-
-where the last factor moves the gain back to N from N + s for the step's half of D and from N itself for the return's half.
+    Icp_new = Icp_old x (D / D_target) x (tz_target / tz)^0.9 x N / (N + s)
 
 computed on one 24-bit adder that multiplies and divides one bit a cycle, in this order:
 
-#. check D (half the sum) against a quarter and four times D_target, the sign of M, and tz below 128 cycles;
+#. check D against a quarter and four times D_target, the sign of M, and tz below 128 cycles;
 #. tz = 64 M / D, in 64ths of a cycle (CAL_TZ keeps it in eighths);
 #. the gain factor from a table at whole cycles of tz from 7 to 29, straight between them;
 #. D times the applied setting, times the gain factor over 4096, times the scale factor of N over 2^21.
 
 The setting has four fraction bits in units of 0.75 uA. A result outside codes 16 to 63 of either range (248 to 2031 units), or any failed check, sets cal_fail and keeps the old setting, and a result inside sets cal_done. The code is rounded once from the setting. Range 0 serves settings below 1016 units (code 63.5 of range 0), range 1 the rest.
 
-Every calibration runs a second pass from the result of the first. The 64-sample moment reads tz high at low gain, because the slower response is cut off at sample 64, and low at high gain, so the first pass from the reset setting lands off the setting that a pass at the target gain gives. CAL_D and CAL_TZ hold the second pass's figures.
+Every calibration runs a second pass from the result of the first. The 64-sample moment reads tz high at low gain, because the slower response is cut off at sample 64, and low at high gain, so the first pass from the reset setting lands off the setting that a pass at the target gain gives. The second pass is measured near the target gain. CAL_D and CAL_TZ hold its figures.
 
 Constants
 ~~~~~~~~~
@@ -214,7 +213,7 @@ The targets come from the linear type-II loop (``lethe.logic.targets()``) with t
      - 4096 (tz_target / tz)^0.9 at tz = 7 to 29 cycles, 7819 down to 2176
      - ``lethe.logic.gain_table()``
    * - scale table
-     - 2^21 N / (491.0 (N + s / 2)) for N = 10 to 20, 4068 to 4409
+     - 2^21 N / (491.0 (N + s)) for N = 10 to 20, 3883 to 4556
      - ``lethe.logic.scale_table()``
 
 ``tests/test_logic.py`` checks the tables of the RTL against these functions.
@@ -263,7 +262,7 @@ The bandwidth after calibration, from ``lethe.logic.calibrated_bandwidth()`` on 
      - 2.497
      - 2.642
 
-The second pass costs 699 cycles (14.0 us). On the logic bench's loop with half the pump current (case low_gain_second_pass) the cold start takes 37.6 us and ends at 0.94 of the current for 2.5 MHz. The RC correction leaves +5.2 % at R x 1.25 and a start at the target gain, because tz read from 64 samples does not scale with R C1 as the exponent 0.9 assumes.
+On the logic bench's loop with half the pump current (case low_gain_second_pass) the cold start takes 41.7 us and ends at 0.94 of the current for 2.5 MHz. The RC correction leaves +5.2 % at R x 1.25 and a start at the target gain, because tz read from 64 samples does not scale with R C1 as the exponent 0.9 assumes.
 
 Stored setting
 --------------
@@ -273,7 +272,7 @@ The calibrated setting is kept with the N at which it was measured (n_cal). Ever
 Implementation
 --------------
 
-The netlist holds 3,188 cells, 401 of them flip-flops, against the plan's estimate of about 2,000 (``make rtl``, ``build/rtl/lethe_ctrl.synth.stat.txt``). The largest parts are the calibration sums with their pipeline, the arithmetic unit with its tables, the sample decode and the sequencer.
+The netlist holds 3,167 cells, 401 of them flip-flops, against the plan's estimate of about 2,000 (``make rtl``, ``build/rtl/lethe_ctrl.synth.stat.txt``). The largest parts are the calibration sums with their pipeline, the arithmetic unit with its tables, the sample decode and the sequencer.
 
 The flip-flops sit in groups behind the kit's integrated clock gates (sky130_fd_sc_hd__dlclkp_1, seven of them): the register file, the decoded sample, the counting front end, the lock monitor, the calibration sums, the arithmetic unit, and the settings, status and search registers. Each group is clocked only in the cycles in which it can change, and in every cycle of reset. In lock 103 flip-flops are clocked every cycle: 33 on ref_clk itself, the 17 of the decoded sample and the 53 of the front end. The calibration sums (78), the arithmetic unit (113) and the settings and search registers (79) are idle there.
 
@@ -285,9 +284,9 @@ The flip-flops sit in groups behind the kit's integrated clock gates (sky130_fd_
    * - after reset, stopped
      - 0.246
    * - in lock (lock_exact at N = 20)
-     - 0.346
+     - 0.344
    * - cold start with two calibration passes (cold_start at N = 20)
-     - 0.793
+     - 0.752
    * - the plan's budget
      - 1.0
 
@@ -302,7 +301,7 @@ The Icarus testbench ``tests/lethe_ctrl_tb.sv`` runs the RTL and the gate-level 
 
 The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the RTL in Icarus under cocotb against the sampled loop model, through the model's harness. Its loop is the model's plan loop with the eight bands spaced 12 % apart, so that band 7 at the preset runs below 500 MHz. A calibrated current is judged against the current that gives 2.5 MHz in the linear loop with the band's gain at its lock voltage, within +/- 15 %. It prints failures, tests and logic_cpu_s.
 
-.. list-table:: Logic bench cases (``python3 -m lethe logic``: 17 cases, 0 failures, 21.9 s of CPU)
+.. list-table:: Logic bench cases (``python3 -m lethe logic``: 17 cases, 0 failures, 27.9 s of CPU)
    :header-rows: 1
 
    * - Case
@@ -313,16 +312,16 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - pass
    * - cold_start_n20, n16, n15
      - lock with cal_done within 50 us, no other status bit, current within 15 %, under 100 ppm
-     - pass: 37.0 us each, current 0.92, 0.94 and 0.96
+     - pass: 40.4 us each, current 0.92, 0.88 and 0.98
    * - no_code_reaches_target
      - from code 63 of range 1 with the pump at 0.3 of its current: cal_fail, no cal_done, code 63 range 1 kept, irq
      - pass, 1.35 times the largest current needed
    * - low_gain_second_pass
      - pump at half its current: two passes, lock within 50 us, current within 15 %
-     - pass: 37.6 us, 0.94
+     - pass: 41.7 us, 0.94
    * - walk_10_20_10
      - single steps of N without calibration: current within one step of the scaled one, back at 10 on the first code
-     - pass, code 53 of range 0 at both ends
+     - pass, code 55 of range 0 at both ends
    * - high_code_18_to_20
      - code 58 of range 1 stored at 18, written to 20: code 63 of range 1
      - pass
@@ -337,10 +336,10 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - pass, after 540 cycles
    * - band_change_recalibrates
      - write of 15 at 20: new band, cal_done again, current within 15 %
-     - pass, band 1 to 3, 0.98
+     - pass, band 1 to 3, 0.88
    * - n_write_in_first_window, second_window, arithmetic
      - write of 19 during the first calibration: the loop closed again at once, no result from the aborted pass, a new calibration at 19 within 15 %
-     - pass: 0.97 in each
+     - pass: 0.97, 0.94 and 0.97
    * - saturated_one_percent_slow
      - a forced band whose top lies 1 % below 500 MHz: lol after the blanking and eight windows, never lock
      - pass, after 758 cycles at -1.09 %

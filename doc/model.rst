@@ -94,7 +94,7 @@ Model bench
 The rows come from four cases: a calibrated cold start at N = 20 and at N = 10, and a cold start without calibration at each, which keeps the reset setting (code 32, range 1).
 
 Cold start
-   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set and with no calibration running or pending in the logic. The last condition is needed because the logic declares lock again within a calibration's second window, the return to N, where neither N nor the count changes any more.
+   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set and with no calibration running or pending in the logic. Every calibration runs two passes, and the last condition keeps the lock between them from being taken as final.
 
 Relock
    After each calibrated cold start, N is written to the in-band value 10 % away (20 to 18, 10 to 11) and back. The relock time runs from the reference edge at which the logic applies the new N until the oscillator's mean frequency over each reference cycle stays within 100 ppm of N times 50 MHz. relock_us is the worst of the four.
@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the step and return and two passes. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER --out build/signoff/sim_model_CORNER``, run once on the sources of this revision.
+The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER --out build/signoff/sim_model_CORNER``, run once on the sources of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -148,62 +148,62 @@ The figures below are from the schematics with estimated wire loads, with the re
      - ss_hot
      - ff_cold
    * - relock_us (at most 3)
-     - 1.51
+     - 1.63
      - 2.03
-     - 1.39
+     - 1.46
    * - coldstart_us (at most 50)
-     - 37.0
-     - 37.0
-     - 37.0
+     - 41.1
+     - 41.1
+     - 40.5
    * - bw_n10_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
-     - 2.31
-     - 2.58
-     - 2.33
+     - 2.38
+     - 2.83
+     - 2.22
    * - bw_n20_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
-     - 2.49
-     - 2.72
-     - 2.62
+     - 2.33
+     - 2.60
+     - 2.38
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
      - 3.88, 3.68
      - 3.46, 3.40
      - 3.54, 3.90
    * - applied code, N = 10, 15, 16, 20 (range 0 in every case)
-     - 36, 39, 37, 39
-     - 44, 43, 48, 48
-     - 40, 39, 35, 39
+     - 37, 43, 36, 36
+     - 49, 49, 42, 45
+     - 38, 36, 33, 35
    * - bandwidth at N = 15 and 16 (DR6)
-     - 2.48, 2.43
-     - 2.81, 2.73
-     - 2.70, 2.47
+     - 2.69, 2.38
+     - 3.12, 2.46
+     - 2.51, 2.34
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
-     - +3.3 %, 1.6 %
-     - -2.1 %, 1.0 %
-     - +4.3 %, 2.1 %
+     - +4.9 %, 2.0 %
+     - +4.6 %, 2.2 %
+     - -4.2 %, 2.2 %
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
-     - 2.25 to 2.31, 1.3 % / 2.38 to 2.54, 2.0 %
-     - 2.58 to 2.73, 1.9 % / 2.64 to 2.80, 2.0 %
-     - 2.22 to 2.33, 2.1 % / 2.56 to 2.68, 1.3 %
+     - 2.31 to 2.44, 1.9 % / 2.27 to 2.38, 1.7 %
+     - 2.73 to 2.86, 1.4 % / 2.50 to 2.60, 1.9 %
+     - 2.17 to 2.39, 3.5 % / 2.31 to 2.56, 3.4 %
    * - bandwidth with the strobe delays times 0.7 and 1.4, N = 10 / N = 20 (DR2)
-     - 2.25, 2.25 / 2.49, 2.38
-     - 2.63, 2.63 / 2.68, 2.68
-     - 2.33, 2.33 / 2.50, 2.56
+     - 2.31, 2.38 / 2.38, 2.44
+     - 2.73, 2.73 / 2.50, 2.50
+     - 2.33, 2.28 / 2.44, 2.44
    * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
-     - 0, 34.9 us
-     - 0, 35.6 us
-     - 0, 34.9 us
+     - 0, 39.7 us
+     - 0, 39.7 us
+     - 0, 39.0 us
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
-     - 2.19 / 2.49
-     - 2.58 / 2.72
+     - 2.31 / 2.21
+     - 2.78 / 2.55
      - 2.28 / 2.50
    * - model_block_cpu_s, model_case_cpu_s
-     - 264, 74
-     - 251, 73
-     - 289, 65
+     - 277, 77
+     - 261, 72
+     - 371, 82
    * - model_cpu_s
-     - 337
-     - 324
-     - 355
+     - 354
+     - 332
+     - 453
 
-relock_us is the slowest of 40 relocks to the farthest in-band N at the band edges (DR25), and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
+The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.63, 2.03 and 2.13 us at tt, ss_hot and ff_cold, and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
 
-Both bandwidth rows are met at the three corners. The stretch row at N = 20 misses at ss_hot by 0.02 MHz, and the lowest seeds at N = 10 at tt and ff_cold (2.25 and 2.22 MHz) fall below the stretch's 2.3 MHz. What is left comes from the blocks (Design failures, section Model): the pump's down current is 1.11 to 1.23 times its up current in range 0 between 0.45 and 0.83 V, the step and the return now take half of that, and band 7's gain rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. The code's rounding moves the bandwidth by up to 1.3 %, which is why six seeds at tt and N = 10 give only two values. The block runs cost 251 to 289 CPU seconds against the 5 minutes of the bench's price, and the cases 65 to 74 seconds against 2 minutes.
+Both bandwidth rows are met at the three corners. The stretch row at N = 10 misses at ss_hot (2.83 MHz, 0.13 MHz above 2.7) and at ff_cold (2.22 MHz, 0.08 MHz below 2.3), and is met at tt. The stretch row at N = 20 is met at the three corners, although the lowest seed at tt (2.27 MHz) falls below 2.3 MHz. At N = 10 the highest seed at ss_hot (2.86 MHz) and the lowest at ff_cold (2.17 MHz) lie within 0.05 MHz of the row's limits. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose current is 1.19 to 1.23 times the up current there. Band 7's gain also rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 261 and 277 CPU seconds at ss_hot and tt, within the 5 minutes of the bench's price, and 371 seconds at ff_cold, over it. The same block decks took 289 seconds at ff_cold in the previous revision's run, and this run shared the machine with the design runs of other blocks. The cases cost 72 to 82 seconds against 2 minutes.
