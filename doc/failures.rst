@@ -221,25 +221,53 @@ Calibrated bandwidth set by one pump current
 
    The largest part is the pump. A step up runs on the up current and a step down on the down current, while in lock the loop's small-signal gain follows whichever side its static phase extends. In range 0 the down current is 1.11 to 1.23 times the up current between the lock points of N = 20 and N = 10 (runs at 0.83 and 0.45 V in the final runs below), and in the model of those runs the static charge extended the down side at N = 10 at every corner and at N = 20 at ss_hot, and the up side at N = 20 at tt and ff_cold (see the next entry for tt). The second part is the bend of band 7 at N = 10, whose gain rises by a factor of 1.34, 1.28 and 1.46 at tt, ss_hot and ff_cold between the lock points of N = 10 and 11, so the step measures a gain above the one at N = 10. The calibration's form (D_target, the tz factor and its exponent) leaves -4 % to +5 %, and the rounding of the code at most half a step (1.1 to 1.4 %). The random part is small by comparison: over eight seeds at tt and N = 20 the decoded words stayed within a sixth of a period of the exact count with no whole-period error, and the current from one pass spread by 3.0 % (sigma) from the target gain and 5.7 % from the reset setting, where the only pass ran, because D is smaller there and the 64-sample moment noisier.
 
-   The logic now takes its first window on the step to N + s and its second on the return to N, so that D is the mean of a response on each pump current, and it always runs a second pass from the first result, so that the moment is read near the target gain. The cold start grows from 24.7 to 37.0 us. The final runs are given in the model's manual (section Results).
+   The logic keeps the specification's windows, 256 settled samples at N before the step and 256 after it, and now always runs a second pass from the result of the first, so that the moment is read near the target gain. The cold start grows from 24.7 to 40.4 us on the logic bench (case cold_start_n20). The mends tried against the pump's part are recorded under the bandwidth rows below, and the final runs are given in the model's manual (section Results).
 
 Range 0 of the pump modelled with range 1's voltage shape
-   The model took the change of the pump's currents with the control voltage from runs at range 1 only and applied it to range 0, where every calibrated setting lies. In the final run at tt (``signoff sim signoff/lethe.toml model --corner tt --out build/signoff/sim_model_tt``) code 32 of range 0 gives a down current 1.21 times the up current at 0.45 V, where range 1's shape read 1.30, and a charge at zero phase error of 2.3 fC against 5.4 fC. At 0.83 V range 1's shape read -0.2 fC against 0.9 fC, which put the loop at N = 20 on the wrong side of the detector: with the step and return and range 1's shape the model bench's cases on the merged capture's block fits (``python3 -m lethe model --params``) read 2.19 MHz there, and the final run with range 0's own shape reads 2.49 MHz. Range 0 now has its own shape and static charge from runs at 0.45, 0.83 and 1.05 V, which cost about 30 CPU seconds more of block runs.
+   The model took the change of the pump's currents with the control voltage from runs at range 1 only and applied it to range 0, where every calibrated setting lies. In the final run at tt (``signoff sim signoff/lethe.toml model --corner tt --out build/signoff/sim_model_tt``) code 32 of range 0 gives a down current 1.21 times the up current at 0.45 V, where range 1's shape read 1.30, and a charge at zero phase error of 2.3 fC against 5.4 fC. At 0.83 V range 1's shape read -0.2 fC against 0.9 fC, which put the loop at N = 20 on the wrong side of the detector. With the step and return of attempt 1 (below) and range 1's shape the model bench's cases on the merged capture's block fits (``python3 -m lethe model --params``) read 2.19 MHz there, and that form's run with range 0's own shape read 2.49 MHz. Range 0 now has its own shape and static charge from runs at 0.45, 0.83 and 1.05 V, which cost about 30 CPU seconds more of block runs.
 
 Final lock taken in the return window
-   With the step and the return, the logic declares lock again within the second window, where neither N nor the count changes, so the rule for a finished cold start fired before the arithmetic and the bandwidth record saw the new current arrive. A lock now counts as final only when the logic has no calibration running or pending.
+   With the step and the return of attempt 1 (below), the logic declared lock again within the second window, where neither N nor the count changes, so the rule for a finished cold start fired before the arithmetic and the bandwidth record saw the new current arrive. A lock now counts as final only when the logic has no calibration running or pending. The rule stays with the specification's windows, because a second pass follows every first one.
 
-Stretch rows after the step and return (open)
-   The final runs (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C``) meet both bandwidth rows at the three corners: 2.31 and 2.49 MHz at N = 10 and 20 at tt, 2.58 and 2.72 MHz at ss_hot, and 2.33 and 2.62 MHz at ff_cold. The stretch row at N = 20 (2.3 to 2.7 MHz) misses at ss_hot, and the lowest of six seeds at N = 10 lies below 2.3 MHz at tt (2.25) and ff_cold (2.22).
+Bandwidth rows after three attempts (open)
+   The final runs (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C``) meet both bandwidth rows at the three corners: 2.38 and 2.33 MHz at N = 10 and 20 at tt, 2.83 and 2.60 MHz at ss_hot, and 2.22 and 2.38 MHz at ff_cold. The stretch row at N = 10 (2.3 to 2.7 MHz) misses at ss_hot by 0.13 MHz and at ff_cold by 0.08 MHz. Over six seeds N = 10 spreads 2.73 to 2.86 MHz at ss_hot and 2.17 to 2.39 MHz at ff_cold.
 
-   Attempt 1 is the step and return with two passes above, which gave these figures.
+   Attempt 1 took window 1 on the step to N + s and window 2 on the return to N, so that D was the mean of one response on each pump current, with the N factor N / (N + s / 2) and two passes. Its runs (the same command on the sources of that form) gave 2.31 and 2.49 MHz at N = 10 and 20 at tt, 2.58 and 2.72 MHz at ss_hot, and 2.33 and 2.62 MHz at ff_cold, which met both rows and missed the stretch at N = 20 at ss_hot. It has no settled window before the step, so it departs from the specification's windows, and it was set aside.
 
-   Attempt 2 raised the tz exponent to 1.05, which on the linear loop splits the error of two passes between R x 0.8 and R x 1.25 (+2.8 and +2.6 %, against -0.1 and +5.2 % with 0.9), and started the gain table at 8 cycles to keep it in 13 bits. With the model files of the final runs (``python3 -m lethe model --params``) the model bench's cases gave 2.25 and 2.49 MHz at tt and 2.47 and 2.68 MHz at ss_hot. The miss moved from ss_hot at N = 20 to tt at N = 10, where tz reads 8 % above its target and the setting fell by one code, so the change was reverted and the plan's 0.9 kept.
+   Attempt 2 raised the tz exponent to 1.05 on the step and return, which on the linear loop splits the error of two passes between R x 0.8 and R x 1.25 (+2.8 and +2.6 %, against -0.1 and +5.2 % with 0.9), and started the gain table at 8 cycles to keep it in 13 bits. With the model files of attempt 1's runs (``python3 -m lethe model --params``) the model bench's cases gave 2.25 and 2.49 MHz at tt and 2.47 and 2.68 MHz at ss_hot. The miss moved from ss_hot at N = 20 to tt at N = 10, where tz reads 8 % above its target and the setting fell by one code, so the change was reverted and the plan's 0.9 kept.
 
-   Neither reached the stretch because the rest of the error is the blocks'. On the sampled model with the block fits of the merged capture's runs (range 1's voltage shape in both ranges), the step and return with two passes give 2.29, 2.64 and 2.27 MHz at N = 10 at tt, ss_hot and ff_cold with the pump as measured, 2.06, 2.30 and 2.03 MHz with the down current made equal to the up current, and 2.35, 2.51 and 2.37 MHz with band 7 also straight through its lock point at N = 10. N = 10 locks low in band 7 (0.56, 0.48 and 0.51 V), where the band's gain rises by a factor of 1.34, 1.28 and 1.46 up to the lock point of N = 11, so the step and the return measure a mean gain above the one at N = 10 and set the current low. The pump's parting now offsets part of that bend, and a pump mended alone would take N = 10 below the 2.125 MHz row at tt and ff_cold. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). Each code step of range 0 near code 40 moves the bandwidth by about 2.5 %, which leaves little room within the stretch's +/- 8 % once the blocks' part is counted. The stretch row at N = 20 stays pending with 2.72 MHz at ss_hot.
+   Attempt 3 is the form now built: the specification's windows, a settled window at N before the step and one after it, run twice, the second pass from the first result. It gave the figures of the final runs above.
+
+   None of them reached the stretch at N = 10, because the rest of the error there is the blocks'. N = 10 locks low in band 7 (0.56, 0.48 and 0.51 V at tt, ss_hot and ff_cold). The calibration steps up there, so it measures the loop on the pump's up current, while in lock the loop runs on the down side, and in range 0 the down current is 1.19, 1.23 and 1.19 times the up current at those points (1.11 to 1.23 between the lock points of N = 20 and N = 10). That sets the bandwidth high by about the same ratio. Band 7's gain rises by a factor of 1.34, 1.28 and 1.46 between the lock points of N = 10 and N = 11, so the step measures a gain above the one at N = 10, which sets the current low. On the sampled model with the block fits of the final runs (two passes in the specification's form from the reset setting, exact count, code rounded, one seed), the bandwidth at N = 10 at tt, ss_hot and ff_cold is as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model
+        - tt
+        - ss_hot
+        - ff_cold
+      * - as measured
+        - 2.38
+        - 2.78
+        - 2.28
+      * - pump's down current equal to its up current, alone
+        - 2.02
+        - 2.30
+        - 1.96
+      * - band 7 straight through its lock point at N = 10, alone
+        - 2.80
+        - 2.95
+        - 2.83
+      * - both
+        - 2.37
+        - 2.57
+        - 2.44
+
+   The two block parts offset each other, so either mended alone would break a row: the pump alone takes N = 10 below 2.125 MHz at tt and ff_cold, and the band alone takes it above 2.875 MHz at ss_hot. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). With both, the model's figures lie within the stretch at the three corners, and ss_hot stays 2.8 % above 2.5 MHz. At N = 20 the same study gives 2.33, 2.60 and 2.44 MHz as measured and 2.47, 2.67 and 2.41 MHz with both mended. The stretch row at N = 10 stays pending with 2.83 MHz at ss_hot and 2.22 MHz at ff_cold.
 
 Slow relock at the bottom of the window
-   At ff_cold, with the redesigned ring and the first-cut pump, the relock back from N = 11 to N = 10 took 3.49 us against the 3 us of the relock row, because the down current was about half the up current in band 7 at 0.58 V. With the redesigned pump the final runs' relock row reads 1.51, 2.03 and 1.39 us at tt, ss_hot and ff_cold, and the slowest of the 40 relocks to the farthest in-band N is 2.18 us at ff_cold.
+   At ff_cold, with the redesigned ring and the first-cut pump, the relock back from N = 11 to N = 10 took 3.49 us against the 3 us of the relock row, because the down current was about half the up current in band 7 at 0.58 V. With the redesigned pump the final runs' relock row reads 1.63, 2.03 and 1.46 us at tt, ss_hot and ff_cold, and the slowest of the 40 relocks to the farthest in-band N is 2.13 us at ff_cold.
 
 Benches
 -------
