@@ -111,7 +111,7 @@ Hold delay cells outside their model bin
    The first capture held the data of its rising copy with the kit's dlygate4sd3_1, whose hvt pfet bin stops ngspice at ss_hot. The rebuilt capture uses no kit cell. Both copies are latches that close on a falling ph0 edge, in the middle of a prescaler state, so no copy needs a hold delay.
 
 Fine states of unequal width
-   The first compact fine-phase flops were dynamic TSPC flops, whose input stage pulls up through two pfets in series, and in a 40-position sweep at tt fine state 0 lasted more than 200 ps of strobe travel. Static pass-gate flops followed. In the capture bench at ss_hot their fine states were 45 to 295 ps wide, because the pass gate's pfet opens a stage before its nfet and the master's nfet feedback closes first, so a rising phase needed about 80 ps more setup than a falling one. The fine phases are now sliced by clocked comparators, each buffered phase against its inverse, with the first buffer stage rising as fast as it falls. In the capture bench under signoff sim the states are 130 to 200 ps wide at tt, 140 to 185 ps at ss_hot and 125 to 205 ps at ff_cold.
+   The first compact fine-phase flops were dynamic TSPC flops, whose input stage pulls up through two pfets in series, and in a 40-position sweep at tt fine state 0 lasted more than 200 ps of strobe travel. Static pass-gate flops followed. In the capture bench at ss_hot their fine states were 45 to 295 ps wide, because the pass gate's pfet opens a stage before its nfet and the master's nfet feedback closes first, so a rising phase needed about 80 ps more setup than a falling one. The fine phases are now sliced by clocked comparators, each buffered phase against its inverse, with the first buffer stage rising as fast as it falls. In the capture bench under signoff sim the states are 130 to 200 ps wide at tt, 140 to 185 ps at ss_hot and 125 to 200 ps at ff_cold.
 
 Fine decisions that flickered with the time step
    With the comparators, the capture bench at tt, at 20 time steps a VCO period, read a fine state back and forth over 30 ps of strobe travel and counted two misses. In a 30-position sweep at tt that wrote the strobe at full resolution, the strobe's edge, taken from a slow ramp, wandered by about 6 ps between neighbouring positions at 50 ps steps and by about 1 ps at 20 ps steps, so the order of strobe and phase came out of the solver, not the circuit. At 50 steps a period the same positions rise monotonically, and the sweep now runs at 50 steps a period.
@@ -119,8 +119,14 @@ Fine decisions that flickered with the time step
 Copies read before they settled
    At ss_hot the first capture bench at three VCO periods a sample read the rising copy at 1.3 V. Its gated clock came from a three-input nand that drove the thirteen latch pfets and the clock inverter itself, so the latches opened 300 ps after ck and their outputs settled after the next ref edge. Each gate now drives one inverter, which drives the nfets and a second inverter for the pfets.
 
+Take missed in ss at -40 C
+   In the capture bench with ss devices at 1.71 V and -40 C, take read low at one sweep position. take was set when both resyncs had seen the strobe, and where the strobe lands just before a rising edge the rising resync takes the next edge, so both were in only 240 ps before the strobe fell in the bench's 1.8 ns of ref high time. take is now set when either resync has seen the strobe. One of them is always about half a period from its edge, so take follows the strobe within about a period.
+
+Gray latches that could not be written in ss at -40 C
+   In the capture bench with ss devices at 1.71 V and -40 C, every gray latch kept the state it started in, and the wrap run decoded all six samples wrongly, while the sweep, whose gray count is held, passed. The latch's keeper was a weak inverter of long devices (nfet 0.42/2 um), whose channel loaded the storage node and fought the two series pfets that write it, so one window raised the node to 1.2 V only. In a one-latch run with 350 ps clock pulses, a keeper nfet of 0.42/8 um could not write a zero at any corner, because its channel added more load than it removed fight. The keeper is now a clocked inverter of minimum devices that is off while the latch writes, and the same run writes both levels with 200 ps pulses at the three corners and both crossings. The shift flops that open the copy windows also pulled their outputs up through 0.35 um pfets, so the late copy's clock rose to 1.0 V only there. Their pfets that face a held node are now hvt devices of 0.15 um, which leak little at 125 C and settle within half a period.
+
 Capture sweep over its CPU price
-   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 412 CPU s at tt, 373 s at ss_hot and 406 s at ff_cold, on a machine shared with other runs.
+   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 423 CPU s at tt, 365 s at ss_hot and 393 s at ff_cold, on a machine shared with other runs.
 
 Prescaler bench at 2.5 GHz
    At ss_hot and 2.5 GHz the prescaler bench reported a Johnson error, a gray error and a toggle after the gate closed, with the count itself right. The pstate buffers settle up to 430 ps after the clock edge, longer than the 400 ps period, while the flops' own outputs settle within 250 ps, and the bench read the buffered outputs just before the next edge. The enable also fell 0.4 periods before a rising edge, less than the clock gate's latch needs there. The bench now reads the Johnson state on the flops' outputs and drops the enable just after a rising edge.
@@ -194,14 +200,82 @@ Case filter that matched by suffix
 Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
-Bandwidth below its row where the pump's currents part (open)
-   When the down current is the weaker one the loop locks with the feedback leading, so its small-signal gain follows the down current, while the calibration's step (up for N of 15 or less) runs on the up current. The first-cut pump's down current is the weaker in range 0 and toward the bottom of the window. At tt the model bench measured 20.7 uA down against 23.5 uA up at code 32, range 0 and 0.83 V, and 28.6 against 48.0 uA at code 32, range 1 and 0.35 V; at ff_cold 17.4 against 22.9 uA and 20.2 against 47.4 uA. With the first-cut ring at tt (``signoff sim signoff/lethe.toml model --corner tt``), N = 10 locked in band 7 at 0.69 V with 14.1 uA down against 18.5 uA up at code 25, range 0; the linear loop gives 1.86 MHz with the down current and 2.38 MHz with the up one, and the model read 1.85 MHz. With the redesigned ring the same bench reads 1.66 MHz at N = 10 at tt, and 1.16 MHz at N = 10 and 2.08 MHz at N = 20 at ff_cold. The fix belongs to the pump (up and down within 5 % over the window in both ranges), and both bandwidth rows stay open until it is measured.
+Calibrated bandwidth set by one pump current
+   In the runs of the merged capture (``signoff sim signoff/lethe.toml model --corner C --out build/r2/base_C``) the calibrated bandwidth was 2.54 and 2.14 MHz at N = 10 and 20 at tt, 3.01 and 2.56 MHz at ss_hot and 2.38 and 2.32 MHz at ff_cold, with a seed spread at N = 20 of 1.97 to 2.48 MHz at tt and 2.11 to 2.74 MHz at ff_cold. The causes were separated on the sampled model alone with the block fits of those runs. The loop was held at the current that gives 2.5 MHz, calibrated once from there with the exact count, and blocks were replaced one at a time by ideal ones (down current equal to the up current, the band straight through its tangent at the lock point, the pump's voltage shape flat). The current that the calibration returned, as a share of the one for 2.5 MHz, was as follows.
 
-Calibration across a bend of the tuning curve (open)
-   At ss_hot with the redesigned ring (``signoff sim signoff/lethe.toml model --corner ss_hot``), N = 10 locks in band 7 at 0.57 V, where the band tunes at 219 MHz/V, but the calibration's step to N = 11 moves the loop to 0.74 V and 340 MHz/V. The factor N / (N + s) carries the measured gain back to N as if the oscillator's gain were the same at both, so the setting is too low for N = 10 by about the ratio of the two gains. With the pump's 27.9 uA down against 34.2 uA up there, the linear loop gives 1.74 MHz, and the model read 1.69 MHz. The fix is the ring's: every band's gain held close to constant between the lock points of N and N + s, or N = 10 placed higher in its band.
+   .. list-table::
+      :header-rows: 1
 
-Slow relock at the bottom of the window (open)
-   At ff_cold, with the redesigned ring, the relock back from N = 11 to N = 10 takes 3.49 us against the 3 us of the relock row, and a relock from N = 11 to N = 10 in the review's sweep takes 4.65 us. Both end in band 7 at 0.58 V, where the pump's down current is about half its up current, so the loop there is slow on the down side. The fix is the pump's, as above.
+      * - Model
+        - tt, N = 10 / 20
+        - ss_hot, N = 10 / 20
+        - ff_cold, N = 10 / 20
+      * - as measured
+        - 0.98 / 0.84
+        - 1.13 / 1.01
+        - 0.94 / 0.87
+      * - down current equal to up
+        - 0.80 / 0.95
+        - 0.90 / 1.04
+        - 0.75 / 0.97
+      * - and a straight band
+        - 0.93 / 0.98
+        - 0.99 / 1.06
+        - 0.95 / 0.97
+      * - and a flat voltage shape
+        - 0.96 / 0.98
+        - 1.03 / 1.05
+        - 0.96 / 0.97
+
+   The largest part is the pump. A step up runs on the up current and a step down on the down current, while in lock the loop's small-signal gain follows whichever side its static phase extends. In range 0 the down current is 1.11 to 1.23 times the up current between the lock points of N = 20 and N = 10 (runs at 0.83 and 0.45 V in the final runs below), and in the model of those runs the static charge extended the down side at N = 10 at every corner and at N = 20 at ss_hot, and the up side at N = 20 at tt and ff_cold (see the next entry for tt). The second part is the bend of band 7 at N = 10, whose gain rises by a factor of 1.34, 1.28 and 1.46 at tt, ss_hot and ff_cold between the lock points of N = 10 and 11, so the step measures a gain above the one at N = 10. The calibration's form (D_target, the tz factor and its exponent) leaves -4 % to +5 %, and the rounding of the code at most half a step (1.1 to 1.4 %). The random part is small by comparison: over eight seeds at tt and N = 20 the decoded words stayed within a sixth of a period of the exact count with no whole-period error, and the current from one pass spread by 3.0 % (sigma) from the target gain and 5.7 % from the reset setting, where the only pass ran, because D is smaller there and the 64-sample moment noisier.
+
+   The logic keeps the specification's windows, 256 settled samples at N before the step and 256 after it, and now always runs a second pass from the result of the first, so that the moment is read near the target gain. The cold start grows from 24.7 to 40.4 us on the logic bench (case cold_start_n20). The mends tried against the pump's part are recorded under the bandwidth rows below, and the final runs are given in the model's manual (section Results).
+
+Range 0 of the pump modelled with range 1's voltage shape
+   The model took the change of the pump's currents with the control voltage from runs at range 1 only and applied it to range 0, where every calibrated setting lies. In the final run at tt (``signoff sim signoff/lethe.toml model --corner tt --out build/signoff/sim_model_tt``) code 32 of range 0 gives a down current 1.21 times the up current at 0.45 V, where range 1's shape read 1.30, and a charge at zero phase error of 2.3 fC against 5.4 fC. At 0.83 V range 1's shape read -0.2 fC against 0.9 fC, which put the loop at N = 20 on the wrong side of the detector. With the step and return of attempt 1 (below) and range 1's shape the model bench's cases on the merged capture's block fits (``python3 -m lethe model --params``) read 2.19 MHz there, and that form's run with range 0's own shape read 2.49 MHz. Range 0 now has its own shape and static charge from runs at 0.45, 0.83 and 1.05 V, which cost about 30 CPU seconds more of block runs.
+
+Final lock taken in the return window
+   With the step and the return of attempt 1 (below), the logic declared lock again within the second window, where neither N nor the count changes, so the rule for a finished cold start fired before the arithmetic and the bandwidth record saw the new current arrive. A lock now counts as final only when the logic has no calibration running or pending. The rule stays with the specification's windows, because a second pass follows every first one.
+
+Bandwidth rows after three attempts (open)
+   The final runs (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C``) meet both bandwidth rows at the three corners: 2.38 and 2.33 MHz at N = 10 and 20 at tt, 2.83 and 2.60 MHz at ss_hot, and 2.22 and 2.38 MHz at ff_cold. The stretch row at N = 10 (2.3 to 2.7 MHz) misses at ss_hot by 0.13 MHz and at ff_cold by 0.08 MHz. Over six seeds N = 10 spreads 2.73 to 2.86 MHz at ss_hot and 2.17 to 2.39 MHz at ff_cold.
+
+   Attempt 1 took window 1 on the step to N + s and window 2 on the return to N, so that D was the mean of one response on each pump current, with the N factor N / (N + s / 2) and two passes. Its runs (the same command on the sources of that form) gave 2.31 and 2.49 MHz at N = 10 and 20 at tt, 2.58 and 2.72 MHz at ss_hot, and 2.33 and 2.62 MHz at ff_cold, which met both rows and missed the stretch at N = 20 at ss_hot. It has no settled window before the step, so it departs from the specification's windows, and it was set aside.
+
+   Attempt 2 raised the tz exponent to 1.05 on the step and return, which on the linear loop splits the error of two passes between R x 0.8 and R x 1.25 (+2.8 and +2.6 %, against -0.1 and +5.2 % with 0.9), and started the gain table at 8 cycles to keep it in 13 bits. With the model files of attempt 1's runs (``python3 -m lethe model --params``) the model bench's cases gave 2.25 and 2.49 MHz at tt and 2.47 and 2.68 MHz at ss_hot. The miss moved from ss_hot at N = 20 to tt at N = 10, where tz reads 8 % above its target and the setting fell by one code, so the change was reverted and the plan's 0.9 kept.
+
+   Attempt 3 is the form now built: the specification's windows, a settled window at N before the step and one after it, run twice, the second pass from the first result. It gave the figures of the final runs above.
+
+   None of them reached the stretch at N = 10, because the rest of the error there is the blocks'. N = 10 locks low in band 7 (0.56, 0.48 and 0.51 V at tt, ss_hot and ff_cold). The calibration steps up there, so it measures the loop on the pump's up current, while in lock the loop runs on the down side, and in range 0 the down current is 1.19, 1.23 and 1.19 times the up current at those points (1.11 to 1.23 between the lock points of N = 20 and N = 10). That sets the bandwidth high by about the same ratio. Band 7's gain rises by a factor of 1.34, 1.28 and 1.46 between the lock points of N = 10 and N = 11, so the step measures a gain above the one at N = 10, which sets the current low. On the sampled model with the block fits of the final runs (two passes in the specification's form from the reset setting, exact count, code rounded, one seed), the bandwidth at N = 10 at tt, ss_hot and ff_cold is as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model
+        - tt
+        - ss_hot
+        - ff_cold
+      * - as measured
+        - 2.38
+        - 2.78
+        - 2.28
+      * - pump's down current equal to its up current, alone
+        - 2.02
+        - 2.30
+        - 1.96
+      * - band 7 straight through its lock point at N = 10, alone
+        - 2.80
+        - 2.95
+        - 2.83
+      * - both
+        - 2.37
+        - 2.57
+        - 2.44
+
+   The two block parts offset each other, so either mended alone would break a row: the pump alone takes N = 10 below 2.125 MHz at tt and ff_cold, and the band alone takes it above 2.875 MHz at ss_hot. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). With both, the model's figures lie within the stretch at the three corners, and ss_hot stays 2.8 % above 2.5 MHz. At N = 20 the same study gives 2.33, 2.60 and 2.44 MHz as measured and 2.47, 2.67 and 2.41 MHz with both mended. The stretch row at N = 10 stays pending with 2.83 MHz at ss_hot and 2.22 MHz at ff_cold.
+
+Slow relock at the bottom of the window
+   At ff_cold, with the redesigned ring and the first-cut pump, the relock back from N = 11 to N = 10 took 3.49 us against the 3 us of the relock row, because the down current was about half the up current in band 7 at 0.58 V. With the redesigned pump the final runs' relock row reads 1.63, 2.03 and 1.46 us at tt, ss_hot and ff_cold, and the slowest of the 40 relocks to the farthest in-band N is 2.13 us at ff_cold.
 
 Benches
 -------

@@ -118,7 +118,7 @@ Sequences
 
 Setting enable raises en and waits 100 cycles for the bias. The band search then presets the filter and runs a binary search from band 4, band 0 being the fastest. Each step settles for 20 cycles (or 40 or 80) and counts the VCO over 32 reference cycles against 32 N. A count above 32 N keeps the trial bit. After three steps the search has counted both neighbours of the result, except band 0, which is counted last when every trial was too slow. The band whose count lies nearer 32 N is chosen, and band_fail is set when no pair of bands brackets the target. The search runs on the pump's least current (code 16 of range 0), because the pump goes on running during the preset and pulls the filter away from the preset voltage by its current times the preset's source resistance.
 
-The loop then closes and acquires. It is declared locked after four successive 32-cycle windows within one period of 32 N (6 sixths). A calibration follows when cal_enable is set, and again after every band search. The calibration waits 100 cycles, takes window 1 at N and window 2 at N + s, steps back to N, computes the new current and applies it.
+The loop then closes and acquires. It is declared locked after four successive 32-cycle windows within one period of 32 N (6 sixths). A calibration follows when cal_enable is set, and again after every band search. The calibration waits 100 cycles, takes window 1 at N and window 2 at N + s, steps back to N, computes the new current and applies it. Once the loop has locked again on that current, a second pass of the same kind runs from it.
 
 .. list-table:: Cold start at N = 20 on the logic bench's loop (``python3 -m lethe logic``, case cold_start_n20)
    :header-rows: 1
@@ -135,21 +135,23 @@ The loop then closes and acquires. It is declared locked after four successive 3
    * - acquisition and four lock windows
      - 167
      - 3.3
-   * - calibration settling
+   * - calibration settling, each pass
      - 101
      - 2.0
-   * - window 1 and window 2
+   * - window 1 and window 2, each pass
      - 524
      - 10.5
-   * - arithmetic
+   * - arithmetic, each pass
      - 74
      - 1.5
-   * - relock at N and four lock windows
+   * - relock at N and four lock windows, each pass
      - 87
      - 1.7
-   * - total, against the plan's 30 us and the specification's 50 us
-     - 1236
-     - 24.7
+   * - total with two passes, against the specification's 50 us
+     - 2022
+     - 40.4
+
+The plan's budget of 30 us holds one pass. The second pass adds 786 cycles (15.7 us).
 
 Loss of lock is raised when a window is more than 4 periods (24 sixths) from 32 N twice in succession, or is not within one period for eight successive windows. Every change of N, by a write or by the calibration's step, and every closing of the loop blanks it for 500 cycles (10 us) or until lock is declared. Loss of lock sets lol and restarts from the band search with the filter preset.
 
@@ -185,7 +187,7 @@ computed on one 24-bit adder that multiplies and divides one bit a cycle, in thi
 
 The setting has four fraction bits in units of 0.75 uA. A result outside codes 16 to 63 of either range (248 to 2031 units), or any failed check, sets cal_fail and keeps the old setting, and a result inside sets cal_done. The code is rounded once from the setting. Range 0 serves settings below 1016 units (code 63.5 of range 0), range 1 the rest.
 
-A first pass that measures less than 0.8 of the target gain (-D above 614 sixths) is followed by a second pass from the new setting. The 64-sample moment reads tz high at low gain, because the slower response is cut off at sample 64, so a single pass under-corrects there.
+Every calibration runs a second pass from the result of the first. The 64-sample moment reads tz high at low gain, because the slower response is cut off at sample 64, and low at high gain, so the first pass from the reset setting lands off the setting that a pass at the target gain gives. The second pass is measured near the target gain. CAL_D and CAL_TZ hold its figures.
 
 Constants
 ~~~~~~~~~
@@ -207,9 +209,6 @@ The targets come from the linear type-II loop (``lethe.logic.targets()``) with t
    * - D accepted
      - 123 to 1964 sixths
      - a quarter to four times -D_target
-   * - second pass
-     - -D above 614 sixths
-     - 1.25 times -D_target
    * - gain table
      - 4096 (tz_target / tz)^0.9 at tz = 7 to 29 cycles, 7819 down to 2176
      - ``lethe.logic.gain_table()``
@@ -229,9 +228,9 @@ The bandwidth after calibration, from ``lethe.logic.calibrated_bandwidth()`` on 
 
    * - Start gain
      - One pass, MHz
-     - As built, MHz
-     - R x 0.8, as built
-     - R x 1.25, as built
+     - Two passes, MHz
+     - R x 0.8, two passes
+     - R x 1.25, two passes
    * - 0.4
      - 1.883
      - 2.436
@@ -250,20 +249,20 @@ The bandwidth after calibration, from ``lethe.logic.calibrated_bandwidth()`` on 
    * - 1.0
      - 2.500
      - 2.500
-     - 2.521
-     - 2.664
+     - 2.497
+     - 2.631
    * - 1.5
      - 2.555
-     - 2.555
-     - 2.494
-     - 2.738
+     - 2.504
+     - 2.497
+     - 2.639
    * - 2.0
      - 2.585
-     - 2.585
-     - 2.503
-     - 2.774
+     - 2.506
+     - 2.497
+     - 2.642
 
-The second pass costs about 17 us. On the logic bench's loop with half the pump current (case low_gain_second_pass) the cold start takes 41.7 us and ends at 0.94 of the current for 2.5 MHz. With the second pass disabled in a scratch copy the same case ended at 0.88 in 26.0 us. The RC correction leaves +6.6 % at R x 1.25 and a start at the target gain, because tz read from 64 samples does not scale with R C1 as the exponent 0.9 assumes.
+On the logic bench's loop with half the pump current (case low_gain_second_pass) the cold start takes 41.7 us and ends at 0.94 of the current for 2.5 MHz. The RC correction leaves +5.2 % at R x 1.25 and a start at the target gain, because tz read from 64 samples does not scale with R C1 as the exponent 0.9 assumes.
 
 Stored setting
 --------------
@@ -283,11 +282,11 @@ The flip-flops sit in groups behind the kit's integrated clock gates (sky130_fd_
    * - Case
      - mW
    * - after reset, stopped
-     - 0.245
+     - 0.246
    * - in lock (lock_exact at N = 20)
      - 0.344
-   * - cold start with calibration (cold_start at N = 20)
-     - 0.698
+   * - cold start with two calibration passes (cold_start at N = 20)
+     - 0.752
    * - the plan's budget
      - 1.0
 
@@ -298,11 +297,11 @@ OpenSTA on the synthesised netlist with ideal clocks, no wires and 2 ns of input
 Verification
 ------------
 
-The Icarus testbench ``tests/lethe_ctrl_tb.sv`` runs the RTL and the gate-level netlist (``make test``). It drives the count either at a fixed rate with phase steps or from a behavioural charge-pump loop with eight bands. Its cases cover the reset (failing on any x or z output), refused values of N, the sample decode, lock within and beyond one period, loss of lock on a bad count and on a count one period off, window limits, cold starts with calibration at N = 10, 15, 16 and 20, and cold starts with the pump at 0.45 of its current, which take two passes.
+The Icarus testbench ``tests/lethe_ctrl_tb.sv`` runs the RTL and the gate-level netlist (``make test``). It drives the count either at a fixed rate with phase steps or from a behavioural charge-pump loop with eight bands. Its cases cover the reset (failing on any x or z output), refused values of N, the sample decode, lock within and beyond one period, loss of lock on a bad count and on a count one period off, window limits, cold starts with calibration at N = 10, 15, 16 and 20, and cold starts with the pump at 0.45 of its current. Every cold start takes two passes.
 
 The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the RTL in Icarus under cocotb against the sampled loop model, through the model's harness. Its loop is the model's plan loop with the eight bands spaced 12 % apart, so that band 7 at the preset runs below 500 MHz. A calibrated current is judged against the current that gives 2.5 MHz in the linear loop with the band's gain at its lock voltage, within +/- 15 %. It prints failures, tests and logic_cpu_s.
 
-.. list-table:: Logic bench cases (``python3 -m lethe logic``: 17 cases, 0 failures, 27.1 s of CPU)
+.. list-table:: Logic bench cases (``python3 -m lethe logic``: 17 cases, 0 failures, 27.9 s of CPU)
    :header-rows: 1
 
    * - Case
@@ -313,7 +312,7 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - pass
    * - cold_start_n20, n16, n15
      - lock with cal_done within 50 us, no other status bit, current within 15 %, under 100 ppm
-     - pass: 24.7 us each, current 0.96, 1.00 and 1.00
+     - pass: 40.4 us each, current 0.92, 0.88 and 0.98
    * - no_code_reaches_target
      - from code 63 of range 1 with the pump at 0.3 of its current: cal_fail, no cal_done, code 63 range 1 kept, irq
      - pass, 1.35 times the largest current needed
@@ -322,7 +321,7 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - pass: 41.7 us, 0.94
    * - walk_10_20_10
      - single steps of N without calibration: current within one step of the scaled one, back at 10 on the first code
-     - pass, code 54 of range 0 at both ends
+     - pass, code 55 of range 0 at both ends
    * - high_code_18_to_20
      - code 58 of range 1 stored at 18, written to 20: code 63 of range 1
      - pass
@@ -331,16 +330,16 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - pass
    * - relock_10_percent
      - write of 18 at 20: within 100 ppm 3 us later, no lol, no recalibration
-     - pass, 0.002 ppm
+     - pass, 0.001 ppm
    * - wrong_band_loses_lock
      - a forced band three steps slower than the chosen one: lol after the blanking, lock off, irq
      - pass, after 540 cycles
    * - band_change_recalibrates
      - write of 15 at 20: new band, cal_done again, current within 15 %
-     - pass, band 1 to 3, 0.96
+     - pass, band 1 to 3, 0.88
    * - n_write_in_first_window, second_window, arithmetic
      - write of 19 during the first calibration: the loop closed again at once, no result from the aborted pass, a new calibration at 19 within 15 %
-     - pass: 0.99, 0.94 and 1.01
+     - pass: 0.97, 0.94 and 0.97
    * - saturated_one_percent_slow
      - a forced band whose top lies 1 % below 500 MHz: lol after the blanking and eight windows, never lock
      - pass, after 758 cycles at -1.09 %
@@ -348,4 +347,4 @@ The logic bench (``python3 -m lethe logic``, the [[bench]] named logic) runs the
      - 64 refused writes from a fixed seed, half with band and code forced: n_error, registers and outputs unchanged
      - pass
 
-The fault ``tests/faults/logic_step_sign.patch`` makes the sums ignore the step sign, so that every step is summed as a step up. Applied by hand to a scratch copy, it fails 11 of the 17 cases of the logic bench, among them the cold starts at 20 and 16, while the cold start at 15, which steps up, still passes.
+The fault ``tests/faults/logic_step_sign.patch`` makes the sums ignore the step sign, so that every step is summed as a step up. Applied by hand to a scratch copy of this revision, it fails 11 of the 17 cases of the logic bench, among them the cold starts at 20 and 16, while the cold start at 15, which steps up, still passes.

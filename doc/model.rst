@@ -11,7 +11,7 @@ Detector and pump
 
    I_up = i_up code g_up(code) r_up(range) h_up(v2), and likewise for I_dn,
 
-   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives.
+   where i_up is the current per code step at code 32, range 1 and the preset voltage, g the ratio of the per-step current at other codes (linear between the measured codes), r the ratio of range 0 to range 1, and h the ratio at other control voltages (linear between the measured voltages and held beyond them). Q_0(v2) is the measured charge at zero phase error less the part (I_up - I_dn) t_r that the reset pulse already gives. Range 0 has its own h and Q_0. Every calibrated setting lies in range 0, whose currents part less toward the bottom of the window than range 1's. In the tt run of the table below the down current at 0.45 V is 1.21 times the up current in range 0, where range 1's shape gives 1.30, and the charge at zero phase error is 2.3 fC against 5.4 fC.
 
 Filter
    C1 sits behind R and C2 holds the control voltage v2. Between events the pump current is constant, and the state (v1, v2) follows the exact solution of
@@ -50,7 +50,7 @@ Every block run is made by the bench at its own corner, through $SIGNOFF_HEADER 
      - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; vctrl held on a staircase of 0.35, 0.6, 0.83, 1.05 and 1.30 V, starting from the operating point at 0.35 V; one run per band, 40 time steps per period of the band's top frequency (band 0 at ff_cold read within 0.1 % of its frequency at 50 steps)
      - frequency on each step after 8 ns of settling, the phase edges at 0.83 V, ph0 to fb delay; the largest drift of the period within a step is printed as tuning_drift_max_pct
    * - I_up, I_dn, Q_0, t_r
-     - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, and code 32 at 0.35 and 1.30 V
+     - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, code 32 at range 1 at 0.35 and 1.30 V, and code 32 at range 0 at 0.45 and 1.05 V
      - charge per cycle into the filter against the offset: slopes on each sign, charge at zero offset, width of the later detector output
    * - R, C1, C2, v_preset, r_source, r_switch
      - the filter in place, AC at vctrl with the preset off and on, operating point with it on
@@ -94,7 +94,7 @@ Model bench
 The rows come from four cases: a calibrated cold start at N = 20 and at N = 10, and a cold start without calibration at each, which keeps the reset setting (code 32, range 1).
 
 Cold start
-   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set. A calibration restarts the count within lock, 100 cycles after lock, and steps N, so no calibration can hide in that rule.
+   The time from the write of CTRL (enable, cal_enable) to the lock that follows the last calibration. A lock counts as final once it has held for 110 reference cycles with no change of N, band or pump setting and no count restart, with cal_done set and with no calibration running or pending in the logic. Every calibration runs two passes, and the last condition keeps the lock between them from being taken as final.
 
 Relock
    After each calibrated cold start, N is written to the in-band value 10 % away (20 to 18, 10 to 11) and back. The relock time runs from the reference edge at which the logic applies the new N until the oscillator's mean frequency over each reference cycle stays within 100 ppm of N times 50 MHz. relock_us is the worst of the four.
@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl as it stands in this revision. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER``, run once on the sources of this landing.
+The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER --out build/signoff/sim_model_CORNER``, run once on the sources of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -148,54 +148,62 @@ The figures below are from the schematics with estimated wire loads, with the re
      - ss_hot
      - ff_cold
    * - relock_us (at most 3)
-     - 1.67
-     - 2.02
-     - 1.44
+     - 1.63
+     - 2.03
+     - 1.46
    * - coldstart_us (at most 50)
-     - 24.7
-     - 24.7
-     - 24.7
-   * - bw_n10_mhz (2.125 to 2.875)
-     - 2.54
-     - 3.01
+     - 41.1
+     - 41.1
+     - 40.5
+   * - bw_n10_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
      - 2.38
-   * - bw_n20_mhz (2.125 to 2.875)
-     - 2.08
-     - 2.56
-     - 2.32
+     - 2.83
+     - 2.22
+   * - bw_n20_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
+     - 2.33
+     - 2.60
+     - 2.38
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
      - 3.88, 3.68
      - 3.46, 3.40
      - 3.54, 3.90
    * - applied code, N = 10, 15, 16, 20 (range 0 in every case)
-     - 39, 46, 36, 35
-     - 52, 46, 46, 45
-     - 40, 38, 34, 37
+     - 37, 43, 36, 36
+     - 49, 49, 42, 45
+     - 38, 36, 33, 35
    * - bandwidth at N = 15 and 16 (DR6)
-     - 2.65, 2.18
-     - 2.97, 2.61
-     - 2.42, 2.23
+     - 2.69, 2.38
+     - 3.12, 2.46
+     - 2.51, 2.34
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
-     - -7.3 %, 3.7 %
-     - +7.3 %, 2.4 %
-     - -7.0 %, 3.9 %
+     - +4.9 %, 2.0 %
+     - +4.6 %, 2.2 %
+     - -4.2 %, 2.2 %
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
-     - 2.48 to 2.60, 1.7 % / 2.08 to 2.48, 6.3 %
-     - 2.81 to 3.01, 2.5 % / 2.56 to 2.77, 2.6 %
-     - 2.22 to 2.44, 2.9 % / 2.17 to 2.74, 8.2 %
+     - 2.31 to 2.44, 1.9 % / 2.27 to 2.38, 1.7 %
+     - 2.73 to 2.86, 1.4 % / 2.50 to 2.60, 1.9 %
+     - 2.17 to 2.39, 3.5 % / 2.31 to 2.56, 3.4 %
+   * - bandwidth with the strobe delays times 0.7 and 1.4, N = 10 / N = 20 (DR2)
+     - 2.31, 2.38 / 2.38, 2.44
+     - 2.73, 2.73 / 2.50, 2.50
+     - 2.33, 2.28 / 2.44, 2.44
    * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
      - 0, 39.7 us
      - 0, 39.7 us
-     - 0, 23.9 us
+     - 0, 39.0 us
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
-     - 2.42 / 2.14
-     - 2.81 / 2.68
-     - 2.27 / 2.11
+     - 2.31 / 2.21
+     - 2.78 / 2.55
+     - 2.28 / 2.50
+   * - model_block_cpu_s, model_case_cpu_s
+     - 277, 77
+     - 261, 72
+     - 371, 82
    * - model_cpu_s
-     - 323
-     - 359
-     - 406
+     - 354
+     - 332
+     - 453
 
-relock_us is the slowest of 40 relocks to the farthest in-band N at the band edges (DR25), and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
+The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.63, 2.03 and 2.13 us at tt, ss_hot and ff_cold, and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
 
-The calibrated bandwidth misses at two points. At tt and N = 20 the default seed lands at 2.08 MHz, the lowest of six seeds that spread from 2.08 to 2.48 MHz (6.3 % sigma), so the miss comes from the spread of the calibration on the wandering samples rather than from a bias of the arithmetic. At ss_hot and N = 10 every seed lands high (2.81 to 3.01 MHz). The first runs of this bench, with the first-cut pump, traced the N = 10 miss at ss_hot to band 7's gain, which changes between N = 10 and N = 11, where the calibration measures (Design failures, section Model). Neither cause is mended yet, and both rows stay on the pending list. The block runs cost 263 to 344 CPU seconds against the 5 minutes of the bench's price (ff_cold over), and the cases about 60 seconds against 2 minutes.
+Both bandwidth rows are met at the three corners. The stretch row at N = 10 misses at ss_hot (2.83 MHz, 0.13 MHz above 2.7) and at ff_cold (2.22 MHz, 0.08 MHz below 2.3), and is met at tt. The stretch row at N = 20 is met at the three corners, although the lowest seed at tt (2.27 MHz) falls below 2.3 MHz. At N = 10 the highest seed at ss_hot (2.86 MHz) and the lowest at ff_cold (2.17 MHz) lie within 0.05 MHz of the row's limits. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose current is 1.19 to 1.23 times the up current there. Band 7's gain also rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 261 and 277 CPU seconds at ss_hot and tt, within the 5 minutes of the bench's price, and 371 seconds at ff_cold, over it. The same block decks took 289 seconds at ff_cold in the previous revision's run, and this run shared the machine with the design runs of other blocks. The cases cost 72 to 82 seconds against 2 minutes.

@@ -15,7 +15,8 @@ PERIOD = 1 / F_REF
 FIRST_CUT_BAND = os.environ.get("LETHE_BAND")
 
 COLD_START_LIMIT = 5000
-# a calibration starts 100 cycles after lock, so a lock held this long with no count restart is final
+# a calibration starts 100 cycles after lock, so a lock held this long with no count restart is final,
+# unless it lies in a calibration's first window
 QUIET_CYCLES = 110
 RELOCK_CYCLES = 300
 RELOCK_PPM = 100
@@ -78,6 +79,10 @@ async def settle(harness, activity, n, limit, calibrated=True):
         if not activity.settled(n):
             continue
         if calibrated and FIRST_CUT_BAND is None:
+            # the first window of a calibration holds lock at n with no count restart, and a second pass
+            # follows every first, so the logic's own calibration state tells these from the final lock
+            if int(harness.dut.calibrating.value) or int(harness.dut.cal_pending.value):
+                continue
             status = await harness.status()
             waited += 2
             if not status & CAL_DONE or not activity.settled(n):

@@ -47,11 +47,9 @@ module lethe_ctrl (
     localparam int MOMENT_SAMPLES = 64;
 
     // -D in sixths of a vco period and reference cycles: accepted from a quarter to four times
-    // -D_target (491.0), a second pass above 1.25 times it, and the span of tz in whole cycles
-    // that the gain table covers
+    // -D_target (491.0), and the span of tz in whole cycles that the gain table covers
     localparam int D_LOWEST  = 123;
     localparam int D_HIGHEST = 1964;
-    localparam int D_REPEAT  = 614;
     localparam int TZ_LOW    = 7;
     localparam int TZ_HIGH   = 29;
 
@@ -578,13 +576,10 @@ module lethe_ctrl (
     logic [5:0]         pump_code;
     logic               pump_range;
     logic [4:0]         n_step;
-    logic               low_gain;
 
     assign math_result   = alu_p[12:0] < SETTING_MIN ? SETTING_MIN : alu_p[12:0] > SETTING_MAX ? SETTING_MAX : alu_p[12:0];
     assign applied_units = pump_range ? {6'd0, pump_code, 1'b0} << 4 : {7'd0, pump_code} << 4;
     assign n_step        = step_up ? n_program + 5'd1 : n_program - 5'd1;
-    // a loop gain below 0.8 of the target, where tz reads high
-    assign low_gain      = minus_d > 20'(D_REPEAT);
 
     assign math_enable = !alu_idle || math != MATH_IDLE || math_done || start_cal || start_rescale || math_abort;
 
@@ -919,8 +914,8 @@ module lethe_ctrl (
             else if (start_rescale || code_store)
                 rescale_pending <= 1'b0;
 
-            // a first result measured at a low loop gain under-corrects, because tz reads high
-            // there, so the calibration runs once more from the new setting
+            // a first pass measures away from the target gain, where the moment reads tz high or
+            // low, so every calibration runs once more from its first result
             if (cal_result) begin
                 cal_pending <= 1'b0;
                 if (math_pass) begin
@@ -928,7 +923,7 @@ module lethe_ctrl (
                     setting       <= 11'(math_result);
                     setting_n     <= n_program;
                     setting_known <= 1'b1;
-                    if (!cal_repeat && low_gain) begin
+                    if (!cal_repeat) begin
                         cal_pending <= 1'b1;
                         cal_repeat  <= 1'b1;
                     end
