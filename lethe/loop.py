@@ -123,24 +123,9 @@ def move_reference(vdd, edge):
     return [f"alter @vref_src[pulse] = [ 0 {vdd:.4f} $&{edge} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e} ]"]
 
 
-def transistor_deck(ctx, fit, t_stop, name):
-    """Every block on transistors, the codes held by kit gates, from the operating point at the lock voltage.
-
-    The reference stays low until the first feedback edge, and its first edge follows that one by
-    IN_LOCK_LAG, so that the loop starts in lock and the detector has seen nothing before.
-    """
-    half = ctx.vdd / 2
-    # a stop whose condition holds at the operating point comes before any time point, so the
-    # first one waits for the transient to start
-    pauses = [
-        ("time > 5e-10", []),
-        (f"v(fb) < {half:.4f}", []),
-        (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
-                                  f"let edge = fb_first + {IN_LOCK_LAG:.4e}",
-                                  *move_reference(ctx.vdd, "edge")]),
-    ]
-    return "\n".join([
-        f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
+def transistor_circuit(ctx, fit):
+    """Every block on transistors in lethe_pll, the codes held by kit gates, the reference from a source."""
+    return [
         ctx.includes(),
         blocks.supplies(),
         reference_source(1.0),
@@ -149,13 +134,92 @@ def transistor_deck(ctx, fit, t_stop, name):
         blocks.level("range", RANGE), blocks.level("preset", 0), blocks.level("count_en", 1),
         blocks.level("count_rst", 0), blocks.level("en", 1),
         blocks.pll_instance(),
-        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
-        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
-        "* where that fails too, a 2 ns transient operating point, not the default 10 us one",
+    ]
+
+
+# nets of the loop front that lie inside lethe_pll, and the cells whose nodes it shares with lethe_pll
+FRONT_NETS = {"ib_cp", "ib_ring", "ib_cap", "ib_dcc", "up", "upb", "dn", "dnb", "ph0", "ph1", "ph2"}
+FRONT_CELLS = ("xbias.", "xpfd.", "xcp.", "xlpf.", "xvco.")
+
+
+def run_lock_state(ctx, fit, name="loop_state"):
+    """Node voltages of the whole loop at rest with vctrl held at the lock voltage by a source.
+
+    ngspice's searches for this operating point all fail at ff_cold, and its short transient
+    operating point, which serves there, leaves the bias mirrors of the ring unsettled (the ring
+    then starts at 440 MHz). The bias, detector, pump, filter and ring therefore take their values
+    from the operating point of the loop front alone, which converges at every corner.
+    """
+    deck = "\n".join([
+        f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
+        *transistor_circuit(ctx, fit),
+        f"vforce vctrl 0 {fit.v_lock:.4f}",
+        ".option method=trap gminsteps=0",
+        ".control",
+        "set num_threads=1",
+        "* source stepping, then a 2 ns transient operating point where that fails",
+        "optran 1 0 1 100p 2n 0",
+        "op",
+        "set filetype=ascii",
+        f"write {ctx.workdir / name}.raw",
+        "quit 0",
+        ".endc",
+        ".end",
+    ])
+    cpu = blocks.ngspice(ctx, name, deck)
+    state = blocks.read_operating_point(ctx.workdir / f"{name}.raw")
+    front, front_cpu = blocks.front_state(ctx, fit.v_lock, fit.band)
+    for key, volts in front.items():
+        node = key[2:-1]
+        if node.startswith(FRONT_CELLS) or node in FRONT_NETS:
+            state[f"v(xpll.{node})"] = volts
+    return state, cpu + front_cpu
+
+
+def lock_state(state, v_lock):
+    """.ic lines for every node of the loop at rest, with the filter at v_lock and one ring stage pulled low.
+
+    Device-internal nodes of the kit's models are left to ngspice.
+    """
+    values = {key[2:-1]: volts for key, volts in state.items() if not key.startswith("v(m.")}
+    values.pop("ref", None)
+    values["vctrl"] = values["xpll.xlpf.zero"] = v_lock
+    # the ring rests at its metastable point, so a stage pulled low starts it
+    values["xpll.xvco.s0"] = 0.0
+    items = [f"v({node})={volts:.6g}" for node, volts in values.items()]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def transistor_deck(ctx, fit, state, t_stop, name):
+    """The loop on transistors from the state at rest, started with uic and no operating point.
+
+    The reference stays low until the first feedback edge, which may be a glitch of the divider
+    leaving its rest state, and one reference edge follows it by IN_LOCK_LAG to reset the detector.
+    The reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop starts in lock.
+    """
+    half = ctx.vdd / 2
+    period = 1 / F_REF
+    pulse = f"30p 30p {0.5 * period - 30e-12:.4e}"
+    # a stop whose condition holds at the start comes before any time point, so the first one
+    # waits for the transient to start
+    pauses = [
+        ("time > 5e-10", []),
+        (f"v(fb) < {half:.4f}", []),
+        (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
+                                  f"let clear = fb_first + {IN_LOCK_LAG:.4e}",
+                                  f"alter @vref_src[pulse] = [ 0 {ctx.vdd:.4f} $&clear {pulse} 1 ]"]),
+        (f"v(fb) < {half:.4f}", []),
+        (f"v(fb) > {half:.4f}", [f"meas tran fb_second when v(fb)={half:.4f} rise=last",
+                                  f"let edge = fb_second + {IN_LOCK_LAG:.4e}",
+                                  *move_reference(ctx.vdd, "edge")]),
+    ]
+    return "\n".join([
+        f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
+        *transistor_circuit(ctx, fit),
+        *lock_state(state, fit.v_lock),
         blocks.control_block(ctx, t_stop, 20e-12,
                              ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                             f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"],
-                             pauses=pauses, finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}"),
+                             f"{name}.txt", pauses=pauses, finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}", uic=True),
     ])
 
 
@@ -257,9 +321,10 @@ def run_settling(ctx, fit, name="loop_behavioural"):
 
 def run_in_lock(ctx, fit, name="loop_transistors"):
     """The in-lock run, which ends IN_LOCK_CYCLES after its first reference edge."""
-    t_stop = 100e-9 + IN_LOCK_CYCLES / F_REF
-    cpu = blocks.ngspice(ctx, name, transistor_deck(ctx, fit, t_stop, name))
-    *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 3)
+    t_stop = 120e-9 + IN_LOCK_CYCLES / F_REF
+    state, cpu = run_lock_state(ctx, fit)
+    cpu += blocks.ngspice(ctx, name, transistor_deck(ctx, fit, state, t_stop, name))
+    *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 5)
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES)
     step = first_edge_after(ctx, wave, "ref", t_pause)
     return Run(name, wave, step, float("nan"), cpu)
