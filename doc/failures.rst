@@ -18,6 +18,24 @@ Keepers on the bank plates
 V-to-I headroom
    A pfet_01v8 diode needs 1.34 V at 60 uA, which pushed the V-to-I device into triode and flattened the top of the tuning curve, and an nfet_01v8 V-to-I device gives no current below about 0.65 V. An lvt V-to-I device with an lvt diode and mirror covers the control window from 0.35 to 1.45 V.
 
+Charge dump hidden by the fixed stage capacitors
+   The first cut carried a fixed 20 fF capacitor on every stage node. Without them, band 1 at ff_cold fell from 2552 MHz at 0.35 V to 1840 MHz at 0.75 V, and the stage nodes no longer reached the rails (0.49 to 1.24 V at 0.35 V, 0.14 to 1.61 V at 0.75 V). The starvers' drain nodes, with 43 um of pfet, 14 um of nfet and the series enable device, were about as large as the stage node. They stayed near the rails between edges and dumped their charge into the node at every switch turn-on, so at low current the ring ran as a small-swing oscillator at the switches' own speed, and more current only lengthened the swing. Two runs of band 0 at ff_cold confirmed it: with the capacitors in place, another 40 fF on each drain node turned a curve rising from 817 to 1646 MHz into one falling from 2605 to 2131 MHz, and without the capacitors, starvers of half the width gave a curve rising from 1102 to 2105 MHz. These figures are from design runs of the first cut with an ideal 10 uA bias and kit-inverter loads. The ring now has switches of 24 and 12 um, whose gates make up most of the next stage node, minimum-length starvers, and no series enable device, because the enable pulls the starvers' bias lines to the rails instead. Every band rises over the whole window at the three corners, with a least local gain of 297, 247 and 346 MHz/V at tt, ss_hot and ff_cold (ring bench, ``signoff sim signoff/lethe.toml ring`` at each corner).
+
+Range set by the control voltage
+   With its fixed capacitors and a bank unit of 4.5 fF, the first cut's bands overlapped by 87 to 91 %, and the range came from the control voltage at up to 864 MHz/V. The fixed capacitors are gone and the bank unit is 2.5 um square (about 13 fF), so band 7 runs at 0.45 to 0.50 of band 0 at the preset, and the bank sets the range (same runs).
+
+Slow corner held by the switches
+   With 8 and 4 um switches and 0.3 um starvers, band 0 at ss_hot tuned only -14/+12 % about its preset frequency against -20/+25 % at ff_cold (design runs with an ideal bias). At the top of the window the switches, not the starvers, limited the current, and 0.3 um starvers need more headroom than ss_hot leaves. At 0.3 um the mirror also copies its current more exactly at ff_cold (19 to 20 times the diode current for a ratio of 20, against 15 to 16 times at 0.15 um), so band 0 ran 48 % faster at ff_cold than at ss_hot, and no bank ratio served both ends. The switches are now 24 and 12 um, and the starvers and their diodes are at minimum length. Band 0 tunes -20/+20 % at ss_hot, and ff_cold runs 1 % faster than ss_hot in band 0 and 12 % faster in band 7 at the preset (ring bench).
+
+Floor referred to the supply
+   The V-to-I resistor (res_high_po, 277 to 370 ohm/sq over the corners) sets the tuning slope, while the 40 uA floor from the constant-gm bias follows the mobility, so against the floor the slope is 1.4 to 1.6 times larger at ff_cold than at ss_hot. A floor taken from the supply through the same resistor type gave the same relative tuning at every corner, but it moved the frequency at tt by 6.4 % for 50 mV of supply against 1.9 % with the constant-gm floor, and made band 7 41 % faster at ff_cold than at ss_hot (design runs). The floor stays on ib_ring. The normalised gain at the preset is 0.45 to 0.52 per volt at ss_hot, 0.66 to 0.72 at tt and 0.88 to 0.92 at ff_cold (ring bench), so ff_cold lies above the plan's 0.7 and leaves the rest to the calibration. A 32 um V-to-I device turns on lower in the window than the first cut's 8 um one, which gives band 0 at ss_hot the down-tuning it needs.
+
+Phase buffers matched at one corner
+   A larger ph0 buffer with minimal ph1 and ph2 buffers put the six fine states within 163 to 171 ps at 1 GHz at tt, but at ss_hot they spread from 113 to 219 ps, because the small buffers' 0.42 um nfets slow down far more than their pfets there. The three buffers are now identical, and ph1 and ph2 each carry a 4.2 um MIM (about 35 fF) that matches ph0's load. The states lie within 159 to 176 ps at tt, 156 to 178 ps at ss_hot and 146 to 187 ps at ff_cold (ring bench).
+
+Range at the crossings
+   The ring bench was run once, outside CI, at four crossings of the corners. The band edges follow the 40 uA floor from the constant-gm bias, whose current depends on the mobility and on the square of the resistor. It runs from 25 uA (ff devices, -40 C, 1.89 V, res and cap high) to 72 uA (ss devices, 125 C, 1.71 V, res and cap low), against 39 to 43 uA at the three corners. With ss devices and res and cap low, band 7 starts at 833 MHz and band 0 tunes 2.1 % short of its need. With ff devices at 1.71 V and 125 C, band 7 starts at 642 MHz. Both miss range_low. With ss devices at 1.71 V and -40 C, the bias's operating point lands on a second state of 0.19 uA, the floor falls to 0.7 uA, and the ring runs far below its bands. Held in its 8.3 uA state by a nodeset, the bias lets the ring cover 286 to 1261 MHz there. With ff devices and res and cap high, the ring covers 243 to 1462 MHz. These misses are not mended. The floor needs a reference that does not scale with the square of the resistor, or the bank a wider ratio, and the second operating point belongs to the bias.
+
 Bias, pump and detector
 -----------------------
 
@@ -27,14 +45,38 @@ Bias pfets too weak
 Start-up device outside its model bin at ss
    A start-up pull-up of W = 0.42, L = 20 um stopped the ss_hot run because BSIM4 reported a negative Pclm for that bin. W = 0.5 um simulates at every corner.
 
+Start-up holding the core low at ss and -40 C
+   The start-up device connected the pfet gates to the nfet gates, which put the pfet and nfet diodes in series across the supply. At ss, 1.71 V and -40 C they need 1.32 V and 0.77 V for 10 uA, so the operating point settled at 0.19 uA with the start-up still on (operating point of lethe_bias at that crossing). The device now pulls the pfet gates to ground until the nfet gate turns its sensing transistor on, and the bias gives 8.3 uA there.
+
 Charge sharing in the pump
    Without cascodes each steering node carried about 0.27 pF of array drain and jumped between the dump level and the output on every edge, giving +136 fC at 0.35 V and -70 fC at 1.45 V for a zero phase error. One cascode on each side hides the array capacitance and leaves about +/- 20 fC.
 
 Down current rising with the output
    Sink cells of L = 2 um let the down current climb with the output voltage (5.3 % mismatch). Sink cells of L = 8 um fixed it.
 
+Code switch leakage when hot
+   At ff, 1.71 V and 125 C the 141 cells that code 16 leaves off leaked through their 0.15 um switches into the up array, and up exceeded down by 8.1 % at range 0 (DC sweep of the pump). Switches of L = 0.5 um bring this to 1.1 %.
+
+Cascode bias for one current at every code
+   A single cascode on each side carried 12 to 95 uA over the codes and ranges, and a plain diode set its gate. At ff_cold the down cascode left 0.06 V across the sink cells at code 63, range 0, and 0.35 V (13.5 % mismatch), and at ss_hot the up side ran out of headroom near the top of the window (12.9 % at code 63 and 1.45 V). Each bit now has its own cascode units, one per three cells, so every unit carries one current density, and the input reference is cascoded at the same density. Each cascode gate comes from a replica unit standing on a res_high_po resistor, so the cells see I R across them, which tracks their saturation voltage with the constant-gm bias. Up and down now match within 1.5 % over 0.35 to 1.30 V at the three corners (pump bench), within 1.9 % at the crossings of ss at -40 C and of ff, and within 3.8 % at ss, 125 C with res and cap low, where the bias runs 1.8 times high and code 63 gives 170 uA (design bench cp_tb).
+
+Dump levels away from the output
+   The dump sides were an nfet and a pfet diode at fixed levels, so each sum node moved between its dump level and the output at every switch. That gave 23 fC a cycle at zero offset at the ends of the window (tt). A copy with both dump nodes forced to the output gave at most 1.4 fC, which located the cause. Both sides now dump into one node that a complementary follower (an nfet-input and a pfet-input stage in parallel) holds at the output, with 2 pF on it.
+
+Both steering switches off in a handover
+   With the detector's output pairs crossing at mid-rail, both pfet switches of the up side were off around each edge while the output sat low, and the sum node rose by 0.14 V, which then went to the output: 7 fC a cycle at 0.35 V and ss_hot. Each pair is now driven from a latch (NOR gates for the pfet pair, NAND gates for the nfet pair) that keeps both switches of a pair on in every handover. Both are then briefly joined to the dump, which is why it must follow the output.
+
+Follower error with overlapping switches
+   The follower's error grows with the output voltage, to 19 mV at the ends of the window at ss_hot with the first sizes, because its input pair and mirror see different drain voltages. Through the overlapping switches that error became 2.5 to 3.7 fC a cycle. Wide mirror loads (W = 32 um pfets, W = 8 um nfets) keep the error within 9 mV over the window at tt, ss_hot, ff_cold and ff at 125 C, and within 14 mV at ss and -40 C, and switches of 6 and 3 um halve the current through the overlap, which leaves at most 1.8 fC at the three corners (design runs at code 32, range 1).
+
+Ring gain from two rings in a mismatch run
+   The first pump bench measured its two gain points on two rings in one deck. In a mismatch sample each ring has its own mismatch, which moved the frequency by more than the 60 mV step did, and 4 of 10 samples at tt stopped with no positive gain. The bench now runs every point on one ring, set by alterparam in the same deck.
+
+Ripple and the time step
+   With both pulses at zero offset the ripple at the reference frequency comes mostly from the static charge, about 2 Q f |Z| through the filter, so it inherits that charge's sensitivity to the time step. At 100 ps the spur at ff_cold read 2 to 3 dB low and varied by 1 dB from one pair of cycles to the next. The bench takes the ripple from a run at 20 ps, which repeats within 0.1 dB, though a 10 ps run at ff_cold still read 0.7 dB higher.
+
 Detector driver skew and reset delay
-   Output drivers from inv_2 and buf_2 cells were 49 ps apart; a weak inv_1 with cross-coupled inv_2 pairs brings this to 20 ps. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
+   Output drivers from inv_2 and buf_2 cells were 49 ps apart, and a weak inv_1 with cross-coupled inv_2 pairs brought this to 20 ps; the handover latches above have since replaced them. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
 
 Output buffer and duty-cycle corrector
 --------------------------------------
@@ -61,16 +103,16 @@ Hold delay cells outside their model bin
    The first capture held the data of its rising copy with the kit's dlygate4sd3_1, whose hvt pfet bin stops ngspice at ss_hot. The rebuilt capture uses no kit cell. Both copies are latches that close on a falling ph0 edge, in the middle of a prescaler state, so no copy needs a hold delay.
 
 Fine states of unequal width
-   The first compact fine-phase flops were dynamic TSPC flops, whose input stage pulls up through two pfets in series, and in a tt sweep fine state 0 lasted more than 200 ps of strobe travel. Static pass-gate flops followed. At ss_hot their fine states were 45 to 295 ps wide, because the pass gate's pfet opens a stage before its nfet and the master's nfet feedback closes first, so a rising phase needed about 80 ps more setup than a falling one. The fine phases are now sliced by clocked comparators, each buffered phase against its inverse, with the first buffer stage rising as fast as it falls. The states are 140 to 185 ps wide at ss_hot and 130 to 200 ps at tt (capture bench, sweep).
+   The first compact fine-phase flops were dynamic TSPC flops, whose input stage pulls up through two pfets in series, and in a 40-position sweep at tt fine state 0 lasted more than 200 ps of strobe travel. Static pass-gate flops followed. In the capture bench at ss_hot their fine states were 45 to 295 ps wide, because the pass gate's pfet opens a stage before its nfet and the master's nfet feedback closes first, so a rising phase needed about 80 ps more setup than a falling one. The fine phases are now sliced by clocked comparators, each buffered phase against its inverse, with the first buffer stage rising as fast as it falls. In the capture bench under signoff sim the states are 130 to 200 ps wide at tt, 140 to 185 ps at ss_hot and 125 to 205 ps at ff_cold.
 
 Fine decisions that flickered with the time step
-   With the comparators, a tt sweep at 20 time steps a VCO period read a fine state back and forth over 30 ps of strobe travel, and counted two misses. The comparators' regeneration is faster than a 50 ps step, so the order of strobe and phase came out of the solver, not the circuit. At 50 steps a period the same positions rise monotonically, and the sweep now runs at 50 steps a period.
+   With the comparators, the capture bench at tt, at 20 time steps a VCO period, read a fine state back and forth over 30 ps of strobe travel and counted two misses. In a 30-position sweep at tt that wrote the strobe at full resolution, the strobe's edge, taken from a slow ramp, wandered by about 6 ps between neighbouring positions at 50 ps steps and by about 1 ps at 20 ps steps, so the order of strobe and phase came out of the solver, not the circuit. At 50 steps a period the same positions rise monotonically, and the sweep now runs at 50 steps a period.
 
 Copies read before they settled
-   At ss_hot the first sweep at three VCO periods a sample read the rising copy at 1.3 V. Its gated clock came from a three-input nand that drove the thirteen latch pfets and the clock inverter itself, so the latches opened 300 ps after ck and their outputs settled after the next ref edge. Each gate now drives one inverter, which drives the nfets and a second inverter for the pfets.
+   At ss_hot the first capture bench at three VCO periods a sample read the rising copy at 1.3 V. Its gated clock came from a three-input nand that drove the thirteen latch pfets and the clock inverter itself, so the latches opened 300 ps after ck and their outputs settled after the next ref edge. Each gate now drives one inverter, which drives the nfets and a second inverter for the pfets.
 
 Capture sweep over its CPU price
-   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. It took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of eight samples.
+   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 412 CPU s at tt, 373 s at ss_hot and 406 s at ff_cold, on a machine shared with other runs.
 
 Prescaler bench at 2.5 GHz
    At ss_hot and 2.5 GHz the prescaler bench reported a Johnson error, a gray error and a toggle after the gate closed, with the count itself right. The pstate buffers settle up to 430 ps after the clock edge, longer than the 400 ps period, while the flops' own outputs settle within 250 ps, and the bench read the buffered outputs just before the next edge. The enable also fell 0.4 periods before a rising edge, less than the clock gate's latch needs there. The bench now reads the Johnson state on the flops' outputs and drops the enable just after a rising edge.
@@ -102,6 +144,9 @@ Calibration started on a lock about to be reset
 Saturated frequency read after the preset
    The saturated-oscillator case first read the frequency in the cycle in which loss of lock was raised, after the search it starts had preset the filter, and found 5.9 % instead of about 1 %. The case now reads it eight cycles earlier.
 
+Rising copy decoded one period short
+   The rebuilt capture closes its rising copy on the second falling ph0 edge after its resynchronising rise, so the copy holds the count two periods past the strobe's last rise, while lethe_ctrl's decode still subtracted one. Samples in fine states 1 to 4 then read a period high against states 5 and 0, and the model, given the capture's lag, showed an error in D of 23 % at N = 12 and a calibrated N = 20 bandwidth of 2.14 MHz against 2.48 MHz. The decode now subtracts two for the rising copy, and the model's capture and the logic's tests take the same lag.
+
 Loop bench
 ----------
 
@@ -122,6 +167,12 @@ Step placed by a run that did not repeat the preset
 
 Ring fitted with kit-gate loads
    The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
+
+In-lock run at the slow and fast corners
+   In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, the 2 ns transient operating point took over, and the transient stopped short of its end. The cause is not found yet, so the bench exits with 1 at those corners and the lock rows stay open there.
+
+Bench time limits on a shared machine
+   In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.
 
 Model
 -----
@@ -157,10 +208,10 @@ Failed transient with exit code 0
    ngspice -b returns 0 after a failed transient. Every deck checks its last time point and quits with 1 when the run stopped short.
 
 Kit delay cell at the slow corner
-   At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the capture uses to hold its rising copy. The capture needs its own delay device before the loop can run at ss_hot. It is listed as open.
+   At ss_hot the all-transistor loop stops before its operating point, because BSIM4's parameter check finds a negative Pclm and Dsub in the bin of the hvt pfet inside the kit's dlygate4sd3_1, which the first capture used to hold its rising copy. The rebuilt capture holds no kit delay cell and simulates at every corner.
 
 Pull-in refused at the slow corner
-   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. The corner has not been run again with these changes.
+   At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. With the redesigned ring the lock point at ss_hot moved to 0.82 V in band 2, and the CI run's settling run there settled in 1.06 us with no slip.
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.
