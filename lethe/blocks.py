@@ -124,20 +124,16 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
             f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=(), pauses=(), finish=None,
-                  uic=False):
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=(), pauses=(), finish=None):
     """One transient, stopped at each (condition, commands) of pauses in turn to run those commands.
 
     A pause lets a stimulus follow the circuit, for example a reference edge placed against a
     feedback edge already simulated. Each pause writes its time to <wrdata_name>.pause<k>, so that
     the caller can check that it happened. With finish, an expression of the last pause's vectors,
-    the run ends at that time instead of t_stop. With uic the run starts from the deck's .ic values
-    and no operating point.
+    the run ends at that time instead of t_stop.
     """
     lines = spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
                             f"method=trap {options}".rstrip(), commands)
-    if uic:
-        lines = [line + " uic" if line.startswith("tran ") else line for line in lines]
     if not pauses:
         return "\n".join(lines)
     run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
@@ -300,12 +296,11 @@ class PumpFit:
         return float(np.mean(self.charges[self.offsets == 0]))
 
 
-def pump_front(ctx, title, code=CODE, pump_range=RANGE, band=0, ring_on=False):
+def pump_front(ctx, title, code=CODE, pump_range=RANGE):
     """Bias, detector, pump and filter as in lethe_pll, the ring held off so that only its control input loads vctrl.
 
     The ring's V-to-I input and its bias mirror do not depend on en, so its load on vctrl and ib_ring is the
-    loop's, without the 1 GHz steps. With ring_on, for an operating point, the ring's starvers are biased
-    as they run.
+    loop's, without the 1 GHz steps.
     """
     return [
         title,
@@ -314,11 +309,11 @@ def pump_front(ctx, title, code=CODE, pump_range=RANGE, band=0, ring_on=False):
         "vload vdd_load 0 {vdd}",
         "vgnd vss 0 0",
         level("en", 1),
-        level("ring_en", int(ring_on)),
+        level("ring_en", 0),
         level("preset", 0),
         *levels("code", code, 6),
         level("range", pump_range),
-        *levels("band", band, 3),
+        *levels("band", 0, 3),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
         f"xcp vdd vss up upb dn dnb {bus('code', 6)} range ib_cp pump_out lethe_cp",
@@ -337,46 +332,6 @@ def pump_front(ctx, title, code=CODE, pump_range=RANGE, band=0, ring_on=False):
         "cw_ibcp ib_cp vss 10f",
         "cw_ibring ib_ring vss 10f",
     ]
-
-
-def front_state(ctx, v_ctrl, band=0):
-    """Node voltages of the bias, detector, pump, filter and ring at rest, vctrl at v_ctrl, the ring at its
-    metastable point."""
-    name = "front_state"
-    deck = "\n".join([
-        *pump_front(ctx, f"lethe loop front at rest, {ctx.corner}, vctrl {v_ctrl:.4f}", band=band, ring_on=True),
-        "vref_src ref_src 0 0",
-        "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
-        "vfb_src fb_src 0 0",
-        "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
-        f"vforce vctrl 0 {v_ctrl:.4f}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "set filetype=ascii",
-        f"write {ctx.workdir / name}.raw",
-        "quit 0",
-        ".endc",
-        ".end",
-    ])
-    cpu = ngspice(ctx, name, deck)
-    return read_operating_point(ctx.workdir / f"{name}.raw"), cpu
-
-
-def read_operating_point(path):
-    """The node voltages of an ngspice ASCII raw file of one operating point."""
-    try:
-        lines = Path(path).read_text().splitlines()
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split() for index in range(count)]
-        values = lines[lines.index("Values:") + 1:]
-        numbers = [float(values[0].split()[1])] + [float(value) for value in values[1:count]]
-    except (OSError, StopIteration, ValueError, IndexError) as error:
-        raise SimulationError(f"operating point not readable from {path}") from error
-    if len(numbers) != count:
-        raise SimulationError(f"{path} holds {len(numbers)} of {count} values")
-    return {name[1]: value for name, value in zip(names, numbers) if name[2] == "voltage"}
 
 
 def edge_train(name, node, edges, period=1 / F_REF):
@@ -675,7 +630,7 @@ def fit_bias(ctx):
         "vgnd vss 0 0",
         ramp("en", "en", BIAS_EN),
         "xbias vdd vss en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-        level("ring_en", int(ring_on)),
+        level("ring_en", 0),
         *levels("band", 0, 3), *levels("code", CODE, 6), level("range", RANGE),
         level("up", 0), level("upb", 1), level("dn", 0), level("dnb", 1),
         "vctrl_src vctrl 0 0.83",
