@@ -124,16 +124,20 @@ def ramp(name, node, t_on, vdd_expr="{vdd}"):
             f"x{name}_drv2 {node}_b vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
 
 
-def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=(), pauses=(), finish=None):
+def control_block(ctx, t_stop, max_step, outputs, wrdata_name, options="", commands=(), pauses=(), finish=None,
+                  uic=False):
     """One transient, stopped at each (condition, commands) of pauses in turn to run those commands.
 
     A pause lets a stimulus follow the circuit, for example a reference edge placed against a
     feedback edge already simulated. Each pause writes its time to <wrdata_name>.pause<k>, so that
     the caller can check that it happened. With finish, an expression of the last pause's vectors,
-    the run ends at that time instead of t_stop.
+    the run ends at that time instead of t_stop. With uic the run starts from the deck's .ic values
+    and no operating point.
     """
     lines = spice.transient(max_step, t_stop, max_step, ctx.workdir / wrdata_name, outputs,
                             f"method=trap {options}".rstrip(), commands)
+    if uic:
+        lines = [line + " uic" if line.startswith("tran ") else line for line in lines]
     if not pauses:
         return "\n".join(lines)
     run = next(index for index, line in enumerate(lines) if line.startswith("tran "))
@@ -332,6 +336,22 @@ def pump_front(ctx, title, code=CODE, pump_range=RANGE):
         "cw_ibcp ib_cp vss 10f",
         "cw_ibring ib_ring vss 10f",
     ]
+
+
+def read_operating_point(path):
+    """The node voltages of an ngspice ASCII raw file of one operating point."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split() for index in range(count)]
+        values = lines[lines.index("Values:") + 1:]
+        numbers = [float(values[0].split()[1])] + [float(value) for value in values[1:count]]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"operating point not readable from {path}") from error
+    if len(numbers) != count:
+        raise SimulationError(f"{path} holds {len(numbers)} of {count} values")
+    return {name[1]: value for name, value in zip(names, numbers) if name[2] == "voltage"}
 
 
 def edge_train(name, node, edges, period=1 / F_REF):

@@ -124,19 +124,84 @@ def move_reference(vdd, edge):
     return [f"alter @vref_src[pulse] = [ 0 {vdd:.4f} $&{edge} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e} ]"]
 
 
-def transistor_deck(ctx, fit, t_stop, name):
-    """Every block on transistors, the codes held by kit gates, from the operating point at the lock voltage.
+def transistor_circuit(ctx, fit, count_release=None):
+    """Every block on transistors in lethe_pll, the codes held by kit gates, the reference from a source.
 
-    The count path is held in reset for the operating point and released once the ring runs, as the
-    logic does at start-up. The reference stays low until the first feedback edge, and one reference
-    edge follows it by IN_LOCK_LAG to clear the detector. The reference then runs from IN_LOCK_LAG
-    after the second feedback edge, so the loop starts in lock.
+    The count path stays in reset, or leaves it at count_release.
+    """
+    if count_release is None:
+        count_rst = blocks.level("count_rst", 1)
+    else:
+        count_rst = "\n".join([
+            f"vcount_rst_src count_rst_src 0 pwl(0 0 {count_release:.4e} 0 {count_release + 30e-12:.4e} {{vdd}})",
+            "xcount_rst_drv count_rst_src vss vss vdd_load vdd_load count_rst sky130_fd_sc_hd__inv_1",
+        ])
+    return [
+        ctx.includes(),
+        blocks.supplies(),
+        reference_source(1.0),
+        *blocks.levels("code", CODE, 6), *blocks.levels("band", fit.band, 3),
+        *blocks.levels("n", N_DIV, 5), *blocks.levels("dither", 0, 4),
+        blocks.level("range", RANGE), blocks.level("preset", 0), blocks.level("count_en", 1),
+        count_rst, blocks.level("en", 1),
+        blocks.pll_instance(),
+    ]
+
+
+def run_lock_state(ctx, fit, name="loop_state"):
+    """Node voltages of the whole loop at rest, vctrl held at the lock voltage by a source.
+
+    The count path is held in reset, as the logic holds it at start-up, because its flops have no
+    state of their own with the ring at rest, and source stepping fails on them at ss_hot and ff_cold.
+    """
+    deck = "\n".join([
+        f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
+        *transistor_circuit(ctx, fit),
+        f"vforce vctrl 0 {fit.v_lock:.4f}",
+        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping",
+        ".option method=trap gminsteps=0",
+        ".control",
+        "set num_threads=1",
+        "* ngspice tries a transient operating point where source stepping fails; its state is refused below,",
+        "* so keep it short",
+        "optran 1 0 1 100p 2n 0",
+        "op",
+        "set filetype=ascii",
+        f"write {ctx.workdir / name}.raw",
+        "quit 0",
+        ".endc",
+        ".end",
+    ])
+    cpu = blocks.ngspice(ctx, name, deck)
+    if "Transient op started" in (ctx.workdir / f"{name}.log").read_text():
+        raise SimulationError(f"{name}: source stepping found no operating point")
+    return blocks.read_operating_point(ctx.workdir / f"{name}.raw"), cpu
+
+
+def lock_state(state):
+    """.ic lines for every node of the loop at rest, with one ring stage pulled low to start the ring.
+
+    The nodes inside the kit's device models are left out, and start from 0 V.
+    """
+    values = {key[2:-1]: volts for key, volts in state.items() if not key.startswith("v(m.")}
+    values["xpll.xvco.s0"] = 0.0
+    items = [f"v({node})={volts:.6g}" for node, volts in values.items()]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def transistor_deck(ctx, fit, state, t_stop, name):
+    """The loop on transistors, started with uic from its state at rest with one ring stage pulled low.
+
+    The operating point cannot hold the pulled stage itself, because source stepping then fails at
+    ss_hot. The count path leaves reset once the ring runs. The reference stays low until the first
+    feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear the detector. The
+    reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop starts in lock.
     """
     half = ctx.vdd / 2
     period = 1 / F_REF
     pulse = f"30p 30p {0.5 * period - 30e-12:.4e}"
-    # a stop whose condition holds at the operating point comes before any time point, so the
-    # first one waits for the transient to start
+    # a stop whose condition holds at the start comes before any time point, so the first one
+    # waits for the transient to start
     pauses = [
         ("time > 5e-10", []),
         (f"v(fb) < {half:.4f}", []),
@@ -148,26 +213,13 @@ def transistor_deck(ctx, fit, t_stop, name):
                                   f"let edge = fb_second + {IN_LOCK_LAG:.4e}",
                                   *move_reference(ctx.vdd, "edge")]),
     ]
-    release = f"{COUNT_RELEASE:.4e} 0 {COUNT_RELEASE + 30e-12:.4e} {{vdd}}"
     return "\n".join([
         f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
-        ctx.includes(),
-        blocks.supplies(),
-        reference_source(1.0),
-        *blocks.levels("code", CODE, 6), *blocks.levels("band", fit.band, 3),
-        *blocks.levels("n", N_DIV, 5), *blocks.levels("dither", 0, 4),
-        blocks.level("range", RANGE), blocks.level("preset", 0), blocks.level("count_en", 1),
-        f"vcount_rst_src count_rst_src 0 pwl(0 0 {release})",
-        "xcount_rst_drv count_rst_src vss vss vdd_load vdd_load count_rst sky130_fd_sc_hd__inv_1",
-        blocks.level("en", 1),
-        blocks.pll_instance(),
-        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
-        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
-        "* a transient operating point, tried where that fails, is refused after the run, so keep it short",
+        *transistor_circuit(ctx, fit, COUNT_RELEASE),
+        *lock_state(state),
         blocks.control_block(ctx, t_stop, 20e-12,
                              ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                             f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"], pauses=pauses,
-                             finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}"),
+                             f"{name}.txt", pauses=pauses, finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}", uic=True),
     ])
 
 
@@ -270,11 +322,8 @@ def run_settling(ctx, fit, name="loop_behavioural"):
 def run_in_lock(ctx, fit, name="loop_transistors"):
     """The in-lock run, which ends IN_LOCK_CYCLES after its first reference edge."""
     t_stop = 120e-9 + IN_LOCK_CYCLES / F_REF
-    cpu = blocks.ngspice(ctx, name, transistor_deck(ctx, fit, t_stop, name))
-    # ngspice falls back to a transient operating point when source stepping fails, and that
-    # state is not the loop at rest
-    if "Transient op started" in (ctx.workdir / f"{name}.log").read_text():
-        raise SimulationError(f"{name}: source stepping found no operating point")
+    state, cpu = run_lock_state(ctx, fit)
+    cpu += blocks.ngspice(ctx, name, transistor_deck(ctx, fit, state, t_stop, name))
     *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 5)
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES)
     step = first_edge_after(ctx, wave, "ref", t_pause)
