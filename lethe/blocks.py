@@ -339,7 +339,7 @@ def pump_front(ctx, title, code=CODE, pump_range=RANGE):
 
 
 def read_operating_point(path):
-    """The node voltages of an ngspice ASCII raw file of one operating point."""
+    """The node voltages at the first point of an ngspice ASCII raw file, an operating point or a transient."""
     try:
         lines = Path(path).read_text().splitlines()
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])

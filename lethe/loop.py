@@ -149,15 +149,18 @@ def transistor_circuit(ctx, fit, count_release=None):
 
 
 def run_lock_state(ctx, fit, name="loop_state"):
-    """Node voltages of the whole loop at rest, vctrl held at the lock voltage by a source.
+    """Node voltages of the whole loop at rest, with vctrl and the filter held at the lock voltage.
 
     The count path is held in reset, as the logic holds it at start-up, because its flops have no
     state of their own with the ring at rest, and source stepping fails on them at ss_hot and ff_cold.
+    The filter is held by .ic, which ngspice keeps only in a transient's operating point, so the
+    state is the first point of a short transient. A source on vctrl in a plain operating point
+    fails at ss_hot.
     """
     deck = "\n".join([
         f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
         *transistor_circuit(ctx, fit),
-        f"vforce vctrl 0 {fit.v_lock:.4f}",
+        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f}",
         "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping",
         ".option method=trap gminsteps=0",
         ".control",
@@ -165,7 +168,7 @@ def run_lock_state(ctx, fit, name="loop_state"):
         "* ngspice tries a transient operating point where source stepping fails; its state is refused below,",
         "* so keep it short",
         "optran 1 0 1 100p 2n 0",
-        "op",
+        "tran 1p 2p",
         "set filetype=ascii",
         f"write {ctx.workdir / name}.raw",
         "quit 0",
