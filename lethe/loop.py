@@ -124,18 +124,15 @@ def move_reference(vdd, edge):
     return [f"alter @vref_src[pulse] = [ 0 {vdd:.4f} $&{edge} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e} ]"]
 
 
-def transistor_circuit(ctx, fit, count_release=None):
+def transistor_circuit(ctx, fit):
     """Every block on transistors in lethe_pll, the codes held by kit gates, the reference from a source.
 
-    The count path stays in reset, or leaves it at count_release.
+    The count path leaves reset at COUNT_RELEASE, once the ring runs, as the logic releases it at start-up.
     """
-    if count_release is None:
-        count_rst = blocks.level("count_rst", 1)
-    else:
-        count_rst = "\n".join([
-            f"vcount_rst_src count_rst_src 0 pwl(0 0 {count_release:.4e} 0 {count_release + 30e-12:.4e} {{vdd}})",
-            "xcount_rst_drv count_rst_src vss vss vdd_load vdd_load count_rst sky130_fd_sc_hd__inv_1",
-        ])
+    count_rst = "\n".join([
+        f"vcount_rst_src count_rst_src 0 pwl(0 0 {COUNT_RELEASE:.4e} 0 {COUNT_RELEASE + 30e-12:.4e} {{vdd}})",
+        "xcount_rst_drv count_rst_src vss vss vdd_load vdd_load count_rst sky130_fd_sc_hd__inv_1",
+    ])
     return [
         ctx.includes(),
         blocks.supplies(),
@@ -151,11 +148,11 @@ def transistor_circuit(ctx, fit, count_release=None):
 def run_lock_state(ctx, fit, name="loop_state"):
     """Node voltages of the whole loop at rest, with vctrl and the filter held at the lock voltage.
 
-    The count path is held in reset, as the logic holds it at start-up, because its flops have no
-    state of their own with the ring at rest, and source stepping fails on them at ss_hot and ff_cold.
-    The filter is held by .ic, which ngspice keeps only in a transient's operating point, so the
-    state is the first point of a short transient. A source on vctrl in a plain operating point
-    fails at ss_hot.
+    The count path is still in reset there, because its flops have no state of their own with the
+    ring at rest, and source stepping fails on them at ss_hot and ff_cold. The filter is held by .ic,
+    which ngspice keeps only in a transient's operating point, so the state is the first point of a
+    short transient of the in-lock circuit. Source stepping is marginal here at ss_hot: a source on
+    vctrl, or count_rst's source written as a constant, makes it fail.
     """
     deck = "\n".join([
         f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
@@ -196,7 +193,7 @@ def transistor_deck(ctx, fit, state, t_stop, name):
     """The loop on transistors, started with uic from its state at rest with one ring stage pulled low.
 
     The operating point cannot hold the pulled stage itself, because source stepping then fails at
-    ss_hot. The count path leaves reset once the ring runs. The reference stays low until the first
+    ss_hot. The reference stays low until the first
     feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear the detector. The
     reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop starts in lock.
     """
@@ -218,7 +215,7 @@ def transistor_deck(ctx, fit, state, t_stop, name):
     ]
     return "\n".join([
         f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
-        *transistor_circuit(ctx, fit, COUNT_RELEASE),
+        *transistor_circuit(ctx, fit),
         *lock_state(state),
         blocks.control_block(ctx, t_stop, 20e-12,
                              ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
