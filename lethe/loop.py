@@ -151,20 +151,18 @@ def run_lock_state(ctx, fit, name="loop_state"):
     The count path is still in reset there, because its flops have no state of their own with the
     ring at rest, and source stepping fails on them at ss_hot and ff_cold. The filter is held by .ic,
     which ngspice keeps only in a transient's operating point, so the state is the first point of a
-    short transient of the in-lock circuit. Source stepping is marginal here at ss_hot: a source on
-    vctrl, or count_rst's source written as a constant, makes it fail.
+    short transient of the in-lock circuit.
     """
     deck = "\n".join([
         f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
         *transistor_circuit(ctx, fit),
         f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f}",
-        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping",
-        ".option method=trap gminsteps=0",
+        ".option method=trap",
         ".control",
         "set num_threads=1",
-        "* ngspice tries a transient operating point where source stepping fails; its state is refused below,",
-        "* so keep it short",
-        "optran 1 0 1 100p 2n 0",
+        "* at ss_hot only true gmin stepping finds this state, and source stepping is the last resort; the",
+        "* transient operating point that ngspice tries after them is refused below, so keep it short",
+        "optran 1 1 1 100p 2n 0",
         "tran 1p 2p",
         "set filetype=ascii",
         f"write {ctx.workdir / name}.raw",
@@ -174,7 +172,7 @@ def run_lock_state(ctx, fit, name="loop_state"):
     ])
     cpu = blocks.ngspice(ctx, name, deck)
     if "Transient op started" in (ctx.workdir / f"{name}.log").read_text():
-        raise SimulationError(f"{name}: source stepping found no operating point")
+        raise SimulationError(f"{name}: neither gmin nor source stepping found the operating point")
     return blocks.read_operating_point(ctx.workdir / f"{name}.raw"), cpu
 
 
