@@ -175,11 +175,11 @@ Ring fitted with kit-gate loads
    The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
 
 In-lock run at the slow and fast corners
-   In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, ngspice fell back to its 2 ns transient operating point, and the transient stopped short of its end. Two parts of the deck held the operating point. The first is the count path. With count_rst low and the ring at rest, the prescaler's dynamic flops and the Gray counter's flops have no state of their own, and source stepping on the whole loop with vctrl held at the lock voltage fails at ss_hot and ff_cold, while it converges at tt. Stopping the count path's clock with count_en low does not help, but with count_rst high source stepping converges at ff_cold in 39 s of CPU. The second is the ring's kick, an .ic that holds one ring stage at 0 V through the operating point. With the count path in reset, source stepping at ss_hot converges without the kick and fails with it. A source on vctrl in place of the .ic also fails at ss_hot.
+   In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, ngspice fell back to its 2 ns transient operating point, and the transient stopped short of its end. The transient operating point does not keep the .ic values, so its state is not the loop at rest. An earlier revision of the bench shows the effect at ff_cold: vctrl started at 0.18 V in place of 0.95 V, the ring hardly ran, and no feedback edge came in 332 ns, so the reference never started.
 
-   The transient operating point does not keep the .ic values, and the state that it leaves is not the loop at rest. An earlier revision of the bench shows the effect at ff_cold: vctrl started at 0.18 V in place of 0.95 V, the ring hardly ran, and no feedback edge came in 332 ns, so the reference never started.
+   Three things held the operating point. The first is the count path. With count_rst low and the ring at rest, the prescaler's dynamic flops and the Gray counter's flops have no state of their own, and source stepping on the whole loop with the filter held at the lock voltage fails at ss_hot and ff_cold (it converges at tt). Stopping the count path's clock with count_en low does not help, but with count_rst high source stepping converges at ff_cold. The second is the ring's kick, an .ic that holds one ring stage at 0 V through the operating point. In ngspice without sign-off's settings at ss_hot, with the count path in reset, source stepping converges without the kick and fails with it. The third is source stepping itself at ss_hot. Under sign-off's settings (the kit's hsa compatibility mode) it fails there even with the count path in reset and no kick, while true gmin stepping, which the deck had switched off, converges.
 
-   The in-lock run now takes the loop at rest with count_rst high, as the logic holds it at start-up, with the filter held at the lock voltage by .ic and no kick. The transient starts with uic from that state with one ring stage at 0 V, and count_rst falls 5 ns into the run. The bench refuses a state that ngspice found by its transient fallback.
+   The in-lock run now takes the loop at rest with count_rst high, as the logic holds it at start-up, the filter held at the lock voltage by .ic and no kick, and tries gmin stepping ahead of source stepping. The transient starts with uic from that state with one ring stage at 0 V, and count_rst falls 5 ns into the run. The bench refuses a state that ngspice reached by its transient fallback.
 
 Bench time limits on a shared machine
    In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.

@@ -149,14 +149,16 @@ def run_lock_state(ctx, fit, name="loop_state"):
     """Node voltages of the whole loop at rest, with vctrl and the filter held at the lock voltage.
 
     The count path is still in reset there, because its flops have no state of their own with the
-    ring at rest, and source stepping fails on them at ss_hot and ff_cold. The filter is held by .ic,
-    which ngspice keeps only in a transient's operating point, so the state is the first point of a
-    short transient of the in-lock circuit.
+    ring at rest, and source stepping fails on them at ss_hot and ff_cold. The detector's flops are
+    held clear, because with fb resting high the search may set the down flop, and with the down
+    current held on the pump's dump node runs up to the supply. The filter and the flops are held by
+    .ic, which ngspice keeps only in a transient's operating point, so the state is the first point
+    of a short transient of the in-lock circuit.
     """
     deck = "\n".join([
         f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
         *transistor_circuit(ctx, fit),
-        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f}",
+        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xpfd.q_up)=0 v(xpll.xpfd.q_dn)=0",
         ".option method=trap",
         ".control",
         "set num_threads=1",
