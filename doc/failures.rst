@@ -181,6 +181,9 @@ In-lock run at the slow and fast corners
 
    The in-lock run now takes the loop at rest with count_rst high, as the logic holds it at start-up, the filter held at the lock voltage by .ic and no kick, and tries gmin stepping ahead of source stepping. The transient starts with uic from that state with one ring stage at 0 V, and count_rst falls 5 ns into the run. The bench refuses a state that ngspice reached by its transient fallback.
 
+Detector set in the in-lock run's operating point
+   With the count path in reset and gmin stepping, the in-lock run met count_error at every corner but gave correction_sign 0 at tt and ss_hot (signoff sim at each corner). At those corners fb rests high, and the operating point had the detector's down flop set, a state that the loop never holds in lock. With the down current held on, the pump steers its up current into the dump node, which the dump follower cannot hold: dump sat at 1.75 V against 0.84 V on vctrl at tt (1.65 V against 0.82 V at ss_hot), and up_sum at 1.77 V. A probe of the tt run showed each up pulse emptying up_sum into the filter, so the first three cycles delivered +220, +128 and +37 fC with the feedback leading by 0.5 to 1.9 ns, while the dump node came down only to 1.54 V in 33 ns. At ff_cold fb rests at 0.6 V, the flop was clear, dump sat at vctrl, and the sign was +1. The operating point now holds both detector flops clear by .ic. The dump node's slow return after a held down current is the pump's and is not mended by the bench.
+
 Bench time limits on a shared machine
    In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.
 

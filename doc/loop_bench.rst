@@ -21,7 +21,7 @@ An all-transistor settling run of 150 reference cycles would cost about 3 hours 
      - band, tuning curve, lock voltage and gain, divider delay, up and down currents, R, C1, C2 and the preset voltage
    * - in-lock run ``loop_transistors``
      - every analog block on transistors, codes held by kit gates
-     - uic from the loop at rest at the fitted lock voltage, count path in reset, one ring stage pulled low; the reference follows the divider's second edge by 0.3 ns and the run ends 11.6 cycles later
+     - uic from the loop at rest at the fitted lock voltage, detector clear, count path in reset, one ring stage pulled low; the reference follows the divider's second edge by 0.3 ns and the run ends 11.6 cycles later
      - count_error, correction_sign, power_analog_mw, oscillator_load_ratio
    * - settling run ``loop_behavioural``
      - bias, detector, pump and filter on transistors, lethe_ctrl's gate-level netlist in d_cosim, oscillator (d_osc) and divider (d_fdiv) from the fits scaled by oscillator_load_ratio
@@ -42,7 +42,7 @@ The pump delivers a reference cycle of charge at fb - ref offsets of 0, +/-1 and
 In-lock run
 -----------
 
-The in-lock run starts from the loop at rest. Its state is the operating point of the in-lock circuit with the filter held at the fitted lock voltage by .ic and the count path in reset, taken as the first point of a 2 ps transient, because ngspice keeps .ic values only in a transient's operating point. The transient then starts with uic from that state, with one ring stage pulled to 0 V to start the ring, and count_rst falls 5 ns into the run, as the logic releases it once the ring runs. The pulled stage is not held through the operating point, because the search then fails at ss_hot. Nodes inside the kit's device models are not in the state and start from 0 V. The search tries gmin stepping ahead of source stepping, and the bench refuses a state that ngspice reached by its transient fallback (see the loop-bench section of the design failures).
+The in-lock run starts from the loop at rest. Its state is the operating point of the in-lock circuit with the count path in reset and, by .ic, the filter held at the fitted lock voltage and the detector's flops held clear. It is taken as the first point of a 2 ps transient, because ngspice keeps .ic values only in a transient's operating point. The transient then starts with uic from that state, with one ring stage pulled to 0 V to start the ring, and count_rst falls 5 ns into the run, as the logic releases it once the ring runs. The pulled stage is not held through the operating point, because the search then fails at ss_hot. Nodes inside the kit's device models are not in the state and start from 0 V. The search tries gmin stepping ahead of source stepping, and the bench refuses a state that ngspice reached by its transient fallback (see the loop-bench section of the design failures).
 
 The reference stays low until the divider's first rising edge, which may be a glitch as the divider leaves its rest state. One reference edge follows that edge by 0.3 ns to clear the detector, and the reference then runs from 0.3 ns after the second feedback edge. The run ends 11.6 reference cycles after the first edge of the running reference. count_error and power_analog_mw are taken over the last ten feedback cycles.
 
