@@ -61,3 +61,108 @@ Model comparison
 The sampled model (``SampledLoop`` in ``lethe/model.py``) starts half a nanosecond before the step from the run's own state: both capacitor voltages, the phase that puts its first feedback edge where the run's lies, the preset on until the run's measured release, and the tuning curve that the run's oscillator uses. It takes the fitted pump currents, R, C1, C2 and divider delay. model_error_pct is the largest difference between the two phase-error responses, each taken about its mean over the last 16 cycles, as a share of the run's peak.
 
 The first bench disagreed with the model by 38 % at tt. The cause was in the bench, not in the pump's charge transfer: the pump's down current was still settling from the operating point, and the preset ended one cycle after the step. Both are described in the design failures.
+
+Figures
+-------
+
+The figures come from one run of the bench at each corner, ``signoff sim signoff/lethe.toml loop --corner C --out build/signoff/sim_loop_C`` (runs sim_loop_tt, sim_loop_ss_hot and sim_loop_ff_cold), on the capture with Gray latches and the redesigned ring and pump. Every loop row of the specification is met in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band and lock voltage for 1 GHz
+     - fits
+     - band 2, 0.839 V
+     - band 2, 0.816 V
+     - band 3, 0.888 V
+   * - oscillator gain
+     - fits
+     - 706 MHz/V
+     - 503 MHz/V
+     - 881 MHz/V
+   * - count_error
+     - ``loop_transistors``
+     - 0
+     - 0
+     - 0
+   * - correction_sign
+     - ``loop_transistors``
+     - +1
+     - +1
+     - +1
+   * - oscillator_load_ratio
+     - ``loop_transistors``
+     - 1.0052
+     - 1.0048
+     - 1.0050
+   * - power_analog_mw
+     - ``loop_transistors``
+     - 3.82 mW
+     - 4.27 mW
+     - 3.94 mW
+   * - freq_error_ppm
+     - ``loop_behavioural``
+     - -2.19 ppm
+     - +2.06 ppm
+     - +0.27 ppm
+   * - phase_wander_ps
+     - ``loop_behavioural``
+     - 1.36 ps
+     - 2.32 ps
+     - 2.66 ps
+   * - settle_us (to 5 ps)
+     - ``loop_behavioural``
+     - 2.21 us
+     - 1.17 us
+     - 0.79 us
+   * - initial_error_ns, cycle_slips
+     - ``loop_behavioural``
+     - 1.51 ns, 0
+     - 1.50 ns, 0
+     - 1.50 ns, 0
+   * - model_error_pct
+     - ``loop_behavioural`` and the model
+     - 2.59 %
+     - 2.91 %
+     - 1.71 %
+   * - power_mw (power_analog_mw plus 0.177 mW of logic)
+     - both runs
+     - 3.99 mW
+     - 4.45 mW
+     - 4.11 mW
+
+``doc/lock_transient.png`` shows the settling run of sim_loop_tt against the model. It was drawn from that run's waveforms with the model rerun from the same fits, and it reproduces the run's model_error_pct.
+
+CPU time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU seconds
+     - tt
+     - ss_hot
+     - ff_cold
+   * - fits (fit_cpu_s)
+     - 156
+     - 157
+     - 213
+   * - in-lock run with its operating point (in_lock_cpu_s)
+     - 861
+     - 785
+     - 1,144
+   * - settling run (settling_cpu_s)
+     - 751
+     - 728
+     - 753
+   * - whole bench (loop_cpu_s)
+     - 1,768
+     - 1,670
+     - 2,110
+
+The three runs shared the machine with other design runs. The plan's price of 30 minutes at ss_hot is held there (1,670 s), but the ff_cold run took 2,110 s, most of it in the in-lock run.
