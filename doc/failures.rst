@@ -177,9 +177,9 @@ Ring fitted with kit-gate loads
 In-lock run at the slow and fast corners
    In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, ngspice fell back to its 2 ns transient operating point, and the transient stopped short of its end. The transient operating point does not keep the .ic values, so its state is not the loop at rest. An earlier revision of the bench shows the effect at ff_cold: vctrl started at 0.18 V in place of 0.95 V, the ring hardly ran, and no feedback edge came in 332 ns, so the reference never started.
 
-   Three things held the operating point. The first is the count path. With count_rst low and the ring at rest, the prescaler's dynamic flops and the Gray counter's flops have no state of their own, and source stepping on the whole loop with the filter held at the lock voltage fails at ss_hot and ff_cold (it converges at tt). Stopping the count path's clock with count_en low does not help, but with count_rst high source stepping converges at ff_cold. The second is the ring's kick, an .ic that holds one ring stage at 0 V through the operating point. In ngspice without sign-off's settings at ss_hot, with the count path in reset, source stepping converges without the kick and fails with it. The third is source stepping itself at ss_hot. Under sign-off's settings (the kit's hsa compatibility mode) it fails there even with the count path in reset and no kick, while true gmin stepping, which the deck had switched off, converges.
+   Two things held the operating point. The first is the count path. With count_rst low and the ring at rest, the prescaler's dynamic flops and the Gray counter's flops have no state of their own, and source stepping on the whole loop with the filter held at the lock voltage fails at ss_hot and ff_cold (it converges at tt). Stopping the count path's clock with count_en low does not help, but with count_rst high source stepping converges at ff_cold, and at ss_hot in ngspice without sign-off's settings. The second is source stepping itself at ss_hot. Under sign-off's settings (the kit's hsa compatibility mode) it fails there even with the count path in reset, with or without the ring's kick (an .ic that held one ring stage at 0 V through the operating point), while true gmin stepping, which the deck had switched off, converges.
 
-   The in-lock run now takes the loop at rest with count_rst high, as the logic holds it at start-up, the filter held at the lock voltage by .ic and no kick, and tries gmin stepping ahead of source stepping. The transient starts with uic from that state with one ring stage at 0 V, and count_rst falls 5 ns into the run. The bench refuses a state that ngspice reached by its transient fallback.
+   The in-lock run now takes the loop at rest with count_rst high, as the logic holds it at start-up, and the filter held at the lock voltage by .ic, and tries gmin stepping ahead of source stepping. The kick is no longer held through the operating point: the transient starts with uic from that state with one ring stage at 0 V, and count_rst falls 5 ns into the run. The bench refuses a state that ngspice reached by its transient fallback.
 
 Detector set in the in-lock run's operating point
    With the count path in reset and gmin stepping, the in-lock run met count_error at every corner but gave correction_sign 0 at tt and ss_hot (signoff sim at each corner). At those corners fb rests high, and the operating point had the detector's down flop set, a state that the loop never holds in lock. With the down current held on, the pump steers its up current into the dump node, which the dump follower cannot hold: dump sat at 1.75 V against 0.84 V on vctrl at tt (1.65 V against 0.82 V at ss_hot), and up_sum at 1.77 V. A probe of the tt run showed each up pulse emptying up_sum into the filter, so the first three cycles delivered +220, +128 and +37 fC with the feedback leading by 0.5 to 1.9 ns, while the dump node came down only to 1.54 V in 33 ns. At ff_cold fb rests at 0.6 V, the flop was clear, dump sat at vctrl, and the sign was +1. The operating point now holds both detector flops clear by .ic. The dump node's slow return after a held down current is the pump's and is not mended by the bench.

@@ -42,7 +42,7 @@ The pump delivers a reference cycle of charge at fb - ref offsets of 0, +/-1 and
 In-lock run
 -----------
 
-The in-lock run starts from the loop at rest. Its state is the operating point of the in-lock circuit with the count path in reset and, by .ic, the filter held at the fitted lock voltage and the detector's flops held clear. It is taken as the first point of a 2 ps transient, because ngspice keeps .ic values only in a transient's operating point. The transient then starts with uic from that state, with one ring stage pulled to 0 V to start the ring, and count_rst falls 5 ns into the run, as the logic releases it once the ring runs. The pulled stage is not held through the operating point, because the search then fails at ss_hot. Nodes inside the kit's device models are not in the state and start from 0 V. The search tries gmin stepping ahead of source stepping, and the bench refuses a state that ngspice reached by its transient fallback (see the loop-bench section of the design failures).
+The in-lock run starts from the loop at rest. Its state is the operating point of the in-lock circuit with the count path in reset and, by .ic, the filter held at the fitted lock voltage and the detector's flops held clear. It is taken as the first point of a 2 ps transient, because ngspice keeps .ic values only in a transient's operating point. The transient then starts with uic from that state, with one ring stage pulled to 0 V to start the ring, and count_rst falls 5 ns into the run, as the logic releases it once the ring runs. The pulled stage is not held through the operating point, which is the loop at rest. Nodes inside the kit's device models are not in the state and start from 0 V. The search tries gmin stepping ahead of source stepping, and the bench refuses a state that ngspice reached by its transient fallback (see the loop-bench section of the design failures).
 
 The reference stays low until the divider's first rising edge, which may be a glitch as the divider leaves its rest state. One reference edge follows that edge by 0.3 ns to clear the detector, and the reference then runs from 0.3 ns after the second feedback edge. The run ends 11.6 reference cycles after the first edge of the running reference. count_error and power_analog_mw are taken over the last ten feedback cycles.
 

@@ -192,8 +192,7 @@ def lock_state(state):
 def transistor_deck(ctx, fit, state, t_stop, name):
     """The loop on transistors, started with uic from its state at rest with one ring stage pulled low.
 
-    The operating point cannot hold the pulled stage itself, because source stepping then fails at
-    ss_hot. The reference stays low until the first
+    The pulled stage is not held through the operating point, which is the loop at rest. The reference stays low until the first
     feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear the detector. The
     reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop starts in lock.
     """
