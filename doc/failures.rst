@@ -163,7 +163,7 @@ Operating point with d_cosim and an initial condition
    ngspice 45 crashes in the operating point of a deck that holds d_cosim together with an .ic or .nodeset. The behavioural settling run therefore starts with no initial condition, and the logic's reset holds the filter at its preset for 30 reference cycles before CTRL is written.
 
 Model error from an unsettled pump
-   The first settling run and the sampled model disagreed by 38 % at tt: the run undershot to -2.5 ns where the model reached -1.2 ns. Per cycle the filter took 47 uA times the phase error on a lagging feedback but only 20 to 25 uA times the error on a leading one, while the pump fit, loaded by the same filter, measured 46.9 and 47.6 uA. The cause was the bench's start. Its operating point is found before the logic's reset reaches its outputs, so the pump sees code 0 there and the filter sits at 0 V. When code 32 arrives, the gate of the sink mirror (ref_n, which carries the gate area of the code-32 cell) charges from the reference diode's few microamperes and settles with a time constant of about 0.5 us. A probe of that run showed ref_n at 0.48 V at the start, 0.56 V at the step and 0.585 V 0.35 us later, against 0.613 V at the pump's own operating point on code 32. The up current is mirrored from ib_cp directly and was right. The logic's reset now holds the preset for 120 reference cycles (2.4 us) before the step, as the start-up sequence does in use, and the model error at tt is 0.82 %.
+   The first settling run and the sampled model disagreed by 38 % at tt: the run undershot to -2.5 ns where the model reached -1.2 ns. Per cycle the filter took 47 uA times the phase error on a lagging feedback but only 20 to 25 uA times the error on a leading one, while the pump fit, loaded by the same filter, measured 46.9 and 47.6 uA. The cause was the bench's start. Its operating point is found before the logic's reset reaches its outputs, so the pump sees code 0 there and the filter sits at 0 V. When code 32 arrives, the gate of the sink mirror (ref_n, which carries the gate area of the code-32 cell) charges from the reference diode's few microamperes and settles with a time constant of about 0.5 us. A probe of that run showed ref_n at 0.48 V at the start, 0.56 V at the step and 0.585 V 0.35 us later, against 0.613 V at the pump's own operating point on code 32. The up current is mirrored from ib_cp directly and was right. The logic's reset now holds the preset for 120 reference cycles (2.4 us) before the step, as the start-up sequence does in use, and the model error at tt is 0.82 %. The hold later became 220 reference cycles after enable, of which the logic spends the first 100 on the bias.
 
 Preset released a cycle after the step
    The bench took the first edge after CTRL's write as the end of the preset and placed its phase step there. The logic restarts on that edge and ends the preset on the next one, so the first up pulse went into the preset switch. The step is now the second edge after the write, the run checks that the preset falls within 2 ns after it, and the model takes the preset's measured fall as its release.
