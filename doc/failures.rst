@@ -171,7 +171,7 @@ Operating point with d_cosim and an initial condition
    ngspice 45 crashes in the operating point of a deck that holds d_cosim together with an .ic or .nodeset. The behavioural settling run therefore starts with no initial condition, and the logic's reset holds the filter at its preset for 30 reference cycles before CTRL is written.
 
 Model error from an unsettled pump
-   The first settling run and the sampled model disagreed by 38 % at tt: the run undershot to -2.5 ns where the model reached -1.2 ns. Per cycle the filter took 47 uA times the phase error on a lagging feedback but only 20 to 25 uA times the error on a leading one, while the pump fit, loaded by the same filter, measured 46.9 and 47.6 uA. The cause was the bench's start. Its operating point is found before the logic's reset reaches its outputs, so the pump sees code 0 there and the filter sits at 0 V. When code 32 arrives, the gate of the sink mirror (ref_n, which carries the gate area of the code-32 cell) charges from the reference diode's few microamperes and settles with a time constant of about 0.5 us. A probe of that run showed ref_n at 0.48 V at the start, 0.56 V at the step and 0.585 V 0.35 us later, against 0.613 V at the pump's own operating point on code 32. The up current is mirrored from ib_cp directly and was right. The logic's reset now holds the preset for 120 reference cycles (2.4 us) before the step, as the start-up sequence does in use, and the model error at tt is 0.82 %.
+   The first settling run and the sampled model disagreed by 38 % at tt: the run undershot to -2.5 ns where the model reached -1.2 ns. Per cycle the filter took 47 uA times the phase error on a lagging feedback but only 20 to 25 uA times the error on a leading one, while the pump fit, loaded by the same filter, measured 46.9 and 47.6 uA. The cause was the bench's start. Its operating point is found before the logic's reset reaches its outputs, so the pump sees code 0 there and the filter sits at 0 V. When code 32 arrives, the gate of the sink mirror (ref_n, which carries the gate area of the code-32 cell) charges from the reference diode's few microamperes and settles with a time constant of about 0.5 us. A probe of that run showed ref_n at 0.48 V at the start, 0.56 V at the step and 0.585 V 0.35 us later, against 0.613 V at the pump's own operating point on code 32. The up current is mirrored from ib_cp directly and was right. The logic's reset now holds the preset for 120 reference cycles (2.4 us) before the step, as the start-up sequence does in use, and the model error at tt is 0.82 %. The hold later became 220 reference cycles after enable, of which the logic spends the first 100 on the bias.
 
 Preset released a cycle after the step
    The bench took the first edge after CTRL's write as the end of the preset and placed its phase step there. The logic restarts on that edge and ends the preset on the next one, so the first up pulse went into the preset switch. The step is now the second edge after the write, the run checks that the preset falls within 2 ns after it, and the model takes the preset's measured fall as its release.
@@ -183,7 +183,14 @@ Ring fitted with kit-gate loads
    The oscillator fit loads the ring's phases with kit inverters in place of the prescaler, capture and output buffer. In the all-transistor loop at tt the ring runs 0.41 % faster than that fit at the same control voltage, which is why the in-lock run's vctrl drifted 6 to 8 mV down from the fitted lock voltage. A run of the whole lethe_pll with the pump on code 0 gave 1003.07 MHz at 0.9434 V against 999.3 MHz from the fit. The bench now runs the in-lock run first and scales the fit by the ratio that it measures.
 
 In-lock run at the slow and fast corners
-   In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, the 2 ns transient operating point took over, and the transient stopped short of its end. The cause is not found yet, so the bench exits with 1 at those corners and the lock rows stay open there.
+   In the CI run of this landing the all-transistor in-lock run failed at ss_hot and ff_cold. Source stepping failed to find its operating point, ngspice fell back to its 2 ns transient operating point, and the transient stopped short of its end. The transient operating point does not keep the .ic values, so its state is not the loop at rest. An earlier revision of the bench shows the effect at ff_cold: vctrl started at 0.18 V in place of 0.95 V, the ring hardly ran, and no feedback edge came in 332 ns, so the reference never started.
+
+   Two things held the operating point. The first is the count path. With count_rst low and the ring at rest, the prescaler's dynamic flops and the Gray counter's flops have no state of their own, and source stepping on the whole loop with the filter held at the lock voltage fails at ss_hot and ff_cold (it converges at tt). Stopping the count path's clock with count_en low does not help, but with count_rst high source stepping converges at ff_cold, and at ss_hot in ngspice without sign-off's settings. The second is source stepping itself at ss_hot. Under sign-off's settings (the kit's hsa compatibility mode) it fails there even with the count path in reset, with or without the ring's kick (an .ic that held one ring stage at 0 V through the operating point), while true gmin stepping, which the deck had switched off, converges.
+
+   The in-lock run now takes the loop at rest with count_rst high, as the logic holds it at start-up, and the filter held at the lock voltage by .ic, and tries gmin stepping ahead of source stepping. The kick is no longer held through the operating point: the transient starts with uic from that state with one ring stage at 0 V, and count_rst falls 5 ns into the run. The bench refuses a state that ngspice reached by its transient fallback.
+
+Detector set in the in-lock run's operating point
+   With the count path in reset and gmin stepping, the in-lock run met count_error at every corner but gave correction_sign 0 at tt and ss_hot (signoff sim at each corner). At those corners fb rests high, and the operating point had the detector's down flop set, a state that the loop never holds in lock. With the down current held on, the pump steers its up current into the dump node, which the dump follower cannot hold: dump sat at 1.75 V against 0.84 V on vctrl at tt (1.65 V against 0.82 V at ss_hot), and up_sum at 1.77 V. A probe of the tt run showed each up pulse emptying up_sum into the filter, so the first three cycles delivered +220, +128 and +37 fC with the feedback leading by 0.5 to 1.9 ns, while the dump node came down only to 1.54 V in 33 ns. At ff_cold fb rests at 0.6 V, the flop was clear, dump sat at vctrl, and the sign was +1. The operating point now holds both detector flops clear by .ic. The dump node's slow return after a held down current is the pump's and is not mended by the bench.
 
 Bench time limits on a shared machine
    In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.

@@ -27,6 +27,7 @@ HOLD_CYCLES = 220
 REF_DELAY = 20e-9
 PHASE_STEP = 1.5e-9
 IN_LOCK_LAG = 0.3e-9
+COUNT_RELEASE = 5e-9
 SETTLE_CYCLES = 150
 WINDOW = 16
 COUNT_CYCLES = 10
@@ -123,39 +124,101 @@ def move_reference(vdd, edge):
     return [f"alter @vref_src[pulse] = [ 0 {vdd:.4f} $&{edge} 30p 30p {0.5 / F_REF - 30e-12:.4e} {1 / F_REF:.4e} ]"]
 
 
-def transistor_deck(ctx, fit, t_stop, name):
-    """Every block on transistors, the codes held by kit gates, from the operating point at the lock voltage.
+def transistor_circuit(ctx, fit):
+    """Every block on transistors in lethe_pll, the codes held by kit gates, the reference from a source.
 
-    The reference stays low until the first feedback edge, and its first edge follows that one by
-    IN_LOCK_LAG, so that the loop starts in lock and the detector has seen nothing before.
+    The count path leaves reset at COUNT_RELEASE, once the ring runs, as the logic releases it at start-up.
     """
-    half = ctx.vdd / 2
-    # a stop whose condition holds at the operating point comes before any time point, so the
-    # first one waits for the transient to start
-    pauses = [
-        ("time > 5e-10", []),
-        (f"v(fb) < {half:.4f}", []),
-        (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
-                                  f"let edge = fb_first + {IN_LOCK_LAG:.4e}",
-                                  *move_reference(ctx.vdd, "edge")]),
-    ]
-    return "\n".join([
-        f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
+    count_rst = "\n".join([
+        f"vcount_rst_src count_rst_src 0 pwl(0 0 {COUNT_RELEASE:.4e} 0 {COUNT_RELEASE + 30e-12:.4e} {{vdd}})",
+        "xcount_rst_drv count_rst_src vss vss vdd_load vdd_load count_rst sky130_fd_sc_hd__inv_1",
+    ])
+    return [
         ctx.includes(),
         blocks.supplies(),
         reference_source(1.0),
         *blocks.levels("code", CODE, 6), *blocks.levels("band", fit.band, 3),
         *blocks.levels("n", N_DIV, 5), *blocks.levels("dither", 0, 4),
         blocks.level("range", RANGE), blocks.level("preset", 0), blocks.level("count_en", 1),
-        blocks.level("count_rst", 0), blocks.level("en", 1),
+        count_rst, blocks.level("en", 1),
         blocks.pll_instance(),
-        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xvco.s0)=0",
-        "* gmin stepping fails on this circuit and costs half of the operating point, so go to source stepping;",
-        "* where that fails too, a 2 ns transient operating point, not the default 10 us one",
+    ]
+
+
+def run_lock_state(ctx, fit, name="loop_state"):
+    """Node voltages of the whole loop at rest, with vctrl and the filter held at the lock voltage.
+
+    The count path is still in reset there, because its flops have no state of their own with the
+    ring at rest, and source stepping fails on them at ss_hot and ff_cold. The detector's flops are
+    held clear, because with fb resting high the search may set the down flop, and with the down
+    current held on the pump's dump node runs up to the supply. The filter and the flops are held by
+    .ic, which ngspice keeps only in a transient's operating point, so the state is the first point
+    of a short transient of the in-lock circuit.
+    """
+    deck = "\n".join([
+        f"lethe closed loop at rest on transistors, {ctx.corner}, vctrl {fit.v_lock:.4f}",
+        *transistor_circuit(ctx, fit),
+        f".ic v(vctrl)={fit.v_lock:.4f} v(xpll.xlpf.zero)={fit.v_lock:.4f} v(xpll.xpfd.q_up)=0 v(xpll.xpfd.q_dn)=0",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "* at ss_hot only true gmin stepping finds this state, and source stepping is the last resort; the",
+        "* transient operating point that ngspice tries after them is refused below, so keep it short",
+        "optran 1 1 1 100p 2n 0",
+        "tran 1p 2p",
+        "set filetype=ascii",
+        f"write {ctx.workdir / name}.raw",
+        "quit 0",
+        ".endc",
+        ".end",
+    ])
+    cpu = blocks.ngspice(ctx, name, deck)
+    if "Transient op started" in (ctx.workdir / f"{name}.log").read_text():
+        raise SimulationError(f"{name}: neither gmin nor source stepping found the operating point")
+    return blocks.read_operating_point(ctx.workdir / f"{name}.raw"), cpu
+
+
+def lock_state(state):
+    """.ic lines for every node of the loop at rest, with one ring stage pulled low to start the ring.
+
+    The nodes inside the kit's device models are left out, and start from 0 V.
+    """
+    values = {key[2:-1]: volts for key, volts in state.items() if not key.startswith("v(m.")}
+    values["xpll.xvco.s0"] = 0.0
+    items = [f"v({node})={volts:.6g}" for node, volts in values.items()]
+    return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
+
+
+def transistor_deck(ctx, fit, state, t_stop, name):
+    """The loop on transistors, started with uic from its state at rest with one ring stage pulled low.
+
+    The pulled stage is not held through the operating point, which is the loop at rest. The reference stays low until the first
+    feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear the detector. The
+    reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop starts in lock.
+    """
+    half = ctx.vdd / 2
+    period = 1 / F_REF
+    pulse = f"30p 30p {0.5 * period - 30e-12:.4e}"
+    # a stop whose condition holds at the start comes before any time point, so the first one
+    # waits for the transient to start
+    pauses = [
+        ("time > 5e-10", []),
+        (f"v(fb) < {half:.4f}", []),
+        (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
+                                  f"let clear = fb_first + {IN_LOCK_LAG:.4e}",
+                                  f"alter @vref_src[pulse] = [ 0 {ctx.vdd:.4f} $&clear {pulse} 1 ]"]),
+        (f"v(fb) < {half:.4f}", []),
+        (f"v(fb) > {half:.4f}", [f"meas tran fb_second when v(fb)={half:.4f} rise=last",
+                                  f"let edge = fb_second + {IN_LOCK_LAG:.4e}",
+                                  *move_reference(ctx.vdd, "edge")]),
+    ]
+    return "\n".join([
+        f"lethe closed loop on transistors, {ctx.corner}, N = {N_DIV}",
+        *transistor_circuit(ctx, fit),
+        *lock_state(state),
         blocks.control_block(ctx, t_stop, 20e-12,
                              ["v(ref)", "v(fb)", "v(xpll.ph0)", "i(vsup)", "v(vctrl)", "v(xpll.xlpf.zero)"],
-                             f"{name}.txt", options="gminsteps=0", commands=["optran 1 0 1 100p 2n 0"],
-                             pauses=pauses, finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}"),
+                             f"{name}.txt", pauses=pauses, finish=f"edge + {IN_LOCK_CYCLES / F_REF:.4e}", uic=True),
     ])
 
 
@@ -257,9 +320,10 @@ def run_settling(ctx, fit, name="loop_behavioural"):
 
 def run_in_lock(ctx, fit, name="loop_transistors"):
     """The in-lock run, which ends IN_LOCK_CYCLES after its first reference edge."""
-    t_stop = 100e-9 + IN_LOCK_CYCLES / F_REF
-    cpu = blocks.ngspice(ctx, name, transistor_deck(ctx, fit, t_stop, name))
-    *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 3)
+    t_stop = 120e-9 + IN_LOCK_CYCLES / F_REF
+    state, cpu = run_lock_state(ctx, fit)
+    cpu += blocks.ngspice(ctx, name, transistor_deck(ctx, fit, state, t_stop, name))
+    *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 5)
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES)
     step = first_edge_after(ctx, wave, "ref", t_pause)
     return Run(name, wave, step, float("nan"), cpu)
