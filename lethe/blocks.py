@@ -1,4 +1,3 @@
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,11 +7,9 @@ from scipy.optimize import least_squares
 from lethe import measure, spice
 from lethe.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ROOT = spice.ROOT
 CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "lethe_bank",
          "lethe_div", "lethe_prescaler", "lethe_capture", "lethe_obuf"]
-CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 
 F_REF = 50e6
 N_DIV = 20
@@ -22,40 +19,8 @@ SAMPLE_BITS = 34
 CONTROL_WINDOW = (0.35, 1.30)
 
 
-@dataclass
-class Context:
-    corner: str
-    vdd: float
-    workdir: Path
-    header: Path
-    netlist: Path
-
-    def includes(self):
-        lines = [f".include {self.header}"]
-        if "sky130_fd_sc_hd.spice" not in self.header.read_text():
-            lines.append(f".include {KIT_CELLS}")
-        lines += [f".include {self.netlist}",
-                  f".include {ROOT / 'spice/lethe_vco.spice'}",
-                  f".include {ROOT / 'spice/lethe_pll.spice'}"]
-        return "\n".join(lines)
-
-
 def context(mode):
-    """The corner, models and netlist that signoff gives, or the design-time ones under build/."""
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / mode / corner)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ.get("SIGNOFF_HEADER") or ROOT / "build/models" / f"{corner}.spice")
-    if "SIGNOFF_NETLIST" in os.environ:
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        netlist = workdir / "cells.spice"
-        netlist.write_text("".join((ROOT / "build/xschem" / f"{cell}.spice").read_text() for cell in CELLS))
-    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise FileNotFoundError(path)
-    return Context(corner, vdd, workdir, header, netlist)
+    return spice.context(mode, CELLS, ("lethe_vco.spice", "lethe_pll.spice"))
 
 
 def ngspice(ctx, name, deck):
