@@ -302,13 +302,14 @@ def _prescaler():
             f"xprescaler vdd vss ph0 count_en count_rst {pstate} {gray} lethe_prescaler"]
 
 
-def _control(t_step, t_stop, t_max, writes):
+def _control(t_step, t_stop, t_max, saved, writes):
     """ngspice -b returns 0 after a failed transient, so the last time point is checked."""
     return [
         ".option method=trap klu seed=1",
         ".control",
         "set num_threads=1",
         "set numdgt=15",
+        f"save {' '.join(saved)}",
         f"tran {t_step:.6e} {t_stop:.6e} 0 {t_max:.3e}",
         "let stop = 0",
         "let stop = time[length(time) - 1]",
@@ -388,16 +389,18 @@ def build_deck(header, netlists, vdd, wrap, positions=None, slide=SLIDE):
         ".ic v(charge)=0",
         "",
     ]
-    outputs = " ".join(OUTPUTS + ["charge"])
+    saved = OUTPUTS + ["charge"]
+    outputs = " ".join(saved)
     if wrap:
         # a short run, so every output is written at full resolution and read in Python
+        saved = ["xdut.strobe", "ph0"] + saved
         writes = [f"wrdata wrap.txt xdut.strobe ph0 {outputs}"]
     else:
         # the grid of the reference period falls T_READ after each ref edge
         writes = [f"linearize {outputs}", f"wrdata sweep.txt {outputs}"]
     # the sweep needs 50 steps a period, so the decisions of neighbouring positions 5 ps apart
     # do not flicker with the time step; the wrap run reads samples in mid-state
-    lines += _control(t_ref, t_stop, T_VCO / (20 if wrap else 50), writes)
+    lines += _control(t_ref, t_stop, T_VCO / (20 if wrap else 50), saved, writes)
     return "\n".join(lines) + "\n", t_ref, t_first
 
 
@@ -467,8 +470,8 @@ def main():
         corner, workdir, header, netlists, vdd = _context()
         sweep, t_sweep, _ = build_deck(header, netlists, vdd, False, positions, slide)
         wrap, t_wrap, t_first = build_deck(header, netlists, vdd, True)
-        cpu = spice.run(workdir, "capture_sweep", sweep)
-        cpu += spice.run(workdir, "capture_wrap", wrap)
+        sweep_cpu = spice.run(workdir, "capture_sweep", sweep)
+        wrap_cpu = spice.run(workdir, "capture_wrap", wrap)
     except (FileNotFoundError, SimulationError) as error:
         print(error, file=sys.stderr)
         return 1
@@ -499,5 +502,7 @@ def main():
     print(f"wrap_late_copies = {sum(state in LATE_STATES for state in states)}")
     print(f"wrap_errors = {errors.size}")
     print(f"capture_sweep_power_uw = {power * 1e6:.1f}")
-    print(f"capture_cpu_s = {cpu:.1f}")
+    print(f"capture_sweep_cpu_s = {sweep_cpu:.1f}")
+    print(f"capture_wrap_cpu_s = {wrap_cpu:.1f}")
+    print(f"capture_cpu_s = {sweep_cpu + wrap_cpu:.1f}")
     return 0
