@@ -97,7 +97,7 @@ At ss, 1.71 V and -40 C the ring bench's bias still carried the first start-up b
 Capture, prescaler and divider
 ------------------------------
 
-From the capture sign-off bench (``python3 -m lethe capture``) and the prescaler and divider design benches, on the capture as its later revision stood. That revision holds fixes for ss at -40 C that are not in this landing.
+The capture figures are from the capture sign-off bench (``python3 -m lethe capture``) with each crossing's model header. The capture, prescaler and divider hold no kit resistor or capacitor, so the res and cap crossings see the devices of ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -108,11 +108,54 @@ From the capture sign-off bench (``python3 -m lethe capture``) and the prescaler
    * - capture misses and wrap errors
      - 0 and 0
      - 0 and 0
-   * - prescaler
-     - exact at 1 and 2.22 GHz, one Johnson and one Gray error at 2.5 GHz
-     - exact at 1 and 2.5 GHz
-   * - divider
-     - exact up to 2.22 GHz, no output at 2.5 GHz
-     - exact up to 2.5 GHz
+   * - fine states
+     - 130 to 200 ps
+     - 135 to 195 ps
 
-At ss, 1.71 V and -40 C the capture of this landing missed take at one strobe position and could not write its Gray latches, so its wrap samples decoded wrongly there. Both were mended in the later revision with a take set by either resync and Gray latches held by clocked feedback, and the case stays listed until that revision lands. The res and cap crossings were not run for these blocks, which hold no kit resistor or capacitor, so they see the devices of ss_hot and ff_cold. The divider and prescaler fail at 2.5 GHz at ss and -40 C, and whether the fastest band reaches that frequency there is not known yet.
+The band search and acquisition can drive vctrl up to the supply, and a count path that drops edges there reads the ring as slow and drives it faster still. The ring's fastest frequency was therefore taken in band 0 with vctrl at the supply, from the ring bench's deck with its control points moved to 1.30 V, 1.50 V and the supply (design runs). The curve still rises at the supply at every condition. The prescaler and divider were then run in their design benches (benches/prescaler_tb.sp and benches/div_tb.sp) with the condition's model header and the clock period set in the deck. A pass means no Johnson, Gray or gated-clock error in the prescaler bench and every period exact at N = 10, 13, 16, 19 and 20 from ten start states in the divider bench. The margin is the highest passing frequency over the ring's fastest, and where no failure was run it is a lower bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Ring, band 0 at the supply
+     - Highest pass
+     - First failure
+     - Margin
+   * - tt, 1.8 V, 25 C
+     - 1971 MHz
+     - 3.00 GHz
+     - not run
+     - 52 %
+   * - ss_hot
+     - 1764 MHz
+     - 2.63 GHz
+     - 2.80 GHz
+     - 49 %
+   * - ff_cold
+     - 2399 MHz
+     - 3.21 GHz
+     - not run
+     - 34 %
+   * - ss, 1.71 V, -40 C
+     - 1251 MHz
+     - 2.22 GHz
+     - 2.50 GHz
+     - 78 %
+   * - ff, 1.71 V, 125 C
+     - 2550 MHz
+     - 3.21 GHz
+     - not run
+     - 26 %
+   * - ff, res and cap high
+     - 1904 MHz
+     - 3.21 GHz (ff_cold devices)
+     - not run
+     - 68 %
+   * - ss, res and cap low
+     - 2067 MHz
+     - 2.63 GHz (ss_hot devices)
+     - 2.80 GHz
+     - 27 %
+
+The count path counts exactly above the fastest band at every corner and crossing, so the failures at ss and -40 C needed no fix. There, at 2.5 GHz, the prescaler lost one count and the divider gave no output, and at ss_hot both fail at 2.80 GHz. These limits lie above anything the ring can reach and were not traced further. The least margins are at ff, 1.71 V and 125 C, where the ring runs fastest, and at ss with res and cap low, where the bias runs 1.8 times high while the logic has slow devices at 125 C.
