@@ -118,7 +118,10 @@ Gray latches that could not be written in ss at -40 C
    In the capture bench with ss devices at 1.71 V and -40 C, every gray latch kept the state it started in, and the wrap run decoded all six samples wrongly, while the sweep, whose gray count is held, passed. The latch's keeper was a weak inverter of long devices (nfet 0.42/2 um), whose channel loaded the storage node and fought the two series pfets that write it, so one window raised the node to 1.2 V only. In a one-latch run with 350 ps clock pulses, a keeper nfet of 0.42/8 um could not write a zero at any corner, because its channel added more load than it removed fight. The keeper is now a clocked inverter of minimum devices that is off while the latch writes, and the same run writes both levels with 200 ps pulses at the three corners and both crossings. The shift flops that open the copy windows also pulled their outputs up through 0.35 um pfets, so the late copy's clock rose to 1.0 V only there. Their pfets that face a held node are now hvt devices of 0.15 um, which leak little at 125 C and settle within half a period.
 
 Capture sweep over its CPU price
-   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench takes 423 CPU s at tt, 365 s at ss_hot and 393 s at ff_cold, on a machine shared with other runs.
+   The rebuilt capture first ran the whole sweep on the real prescaler, at seven VCO periods a position so that the late copy was in. The capture bench took 696 CPU s at tt against the 480 s allowed, because the prescaler switches every VCO period and every position waited for the late copy. The sweep now takes the Johnson state from sources and holds the gray count, at three VCO periods a position, and the real prescaler runs in a separate wrap run of six samples. Under signoff sim the bench then took 423 CPU s at tt, 365 s at ss_hot and 393 s at ff_cold, on a machine shared with other runs.
+
+Capture bench over its price under load (open)
+   In the CI run of this landing the capture bench took 510 CPU s at ff_cold against its 480 s. The bench now prints the CPU seconds of its two runs, and under signoff sim on the shared machine the sweep and the wrap run took 304 and 86 s at tt, 305 and 65 s at ss_hot and 359 and 158 s at ff_cold, 390, 370 and 516.5 s in all. The sweep runs 609 VCO periods at 20 ps steps with about 5.5 Newton iterations a step. In a 10-position sweep at ff_cold, holding ph1 and ph2 still removed only 13 % of the iterations, and holding the Johnson state or removing the charge integrator removed none, so the number of steps, not the edges, sets the work. Longer steps did not pay. At 25 ps the iterations fell by 5 % because each step took more, and at 40 ps with a pulsed reference they rose and a fine boundary moved by one position. The wrap run carries the prescaler's 300 further devices, and ngspice's expansion of the kit's device subcircuits costs about 1 MB a device, so the wrap deck takes about 29 s and 920 MB before its first step against 12 s and 560 MB for the sweep (parse-only runs). At ff_cold the wrap run also needs 45 % more iterations than at tt (two-sample runs). The same 20-position sweep at ff_cold, once storing every vector and once only the outputs, took 26.6 and 34.6 CPU s minutes apart with the same 20,963 iterations, so figures taken on the shared machine spread by about a third. The last run at ff_cold, with a load average near 2, still took 516.5 s, so the miss there is the bench's own work and not the machine's load. Device bypass took a third off the load time but left a rising-copy output at 0.42 V at one position at ff_cold. ngspice's skywaterpdk setting cut the expansion to a third but widened a fine state by 5 ps, and the bench took 554 CPU s at ff_cold with it. gmin, abstol, vntol and the iteration limit changed nothing. Only the sampled outputs are now stored, which leaves the solution as it was. The price is not met at ff_cold yet.
 
 Prescaler bench at 2.5 GHz
    At ss_hot and 2.5 GHz the prescaler bench reported a Johnson error, a gray error and a toggle after the gate closed, with the count itself right. The pstate buffers settle up to 430 ps after the clock edge, longer than the 400 ps period, while the flops' own outputs settle within 250 ps, and the bench read the buffered outputs just before the next edge. The enable also fell 0.4 periods before a rising edge, less than the clock gate's latch needs there. The bench now reads the Johnson state on the flops' outputs and drops the enable just after a rising edge.
