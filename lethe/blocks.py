@@ -677,13 +677,37 @@ def pulse_widths(time, volts, level_v, start, stop):
     return widths
 
 
+def interleave_zeros(offsets):
+    """Each offset followed by a cycle at zero offset, and one more zero cycle at the end."""
+    sequence = []
+    for offset in offsets:
+        sequence += [offset, 0.0]
+    return np.array(sequence + [0.0], dtype=float)
+
+
+def owed_charges(charges):
+    """Charges of the offset cycles of an interleaved run, each with the late part that its zero cycle carries.
+
+    The pump's dump node is still off the output when the next reset pulse joins the sum nodes to it,
+    so part of a pulse's charge arrives one cycle late with the opposite sign. The last cycle follows a
+    zero cycle and gives the static charge.
+    """
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 3 or charges.size % 2 == 0 or not np.all(np.isfinite(charges)):
+        raise ValueError("an interleaved run holds an odd number of finite charges, three or more")
+    static = charges[-1]
+    return charges[0:-1:2] + charges[1::2] - static, float(static)
+
+
 def fit_pump_point(ctx, code, pump_range, volts, offsets=PUMP_TABLE_OFFSETS, max_step=PUMP_TABLE_STEP):
     """Currents, static charge and reset pulse of one setting, from the charge a cycle into the filter.
 
-    The reset pulse is the width of the later of up and dn, read where the offset is large.
+    Every offset cycle is followed by one at zero offset, whose excess over the static charge belongs
+    to the offset. The reset pulse is the width of the later of up and dn, read where the offset is large.
     """
     period = 1 / F_REF
-    offsets = np.array(offsets, dtype=float)
+    swept = np.array([offset for offset in offsets if offset != 0.0], dtype=float)
+    offsets = interleave_zeros(swept)
     ref_edges = 20e-9 + period * np.arange(1 + offsets.size)
     fb_edges = ref_edges + np.concatenate([[0.0], offsets])
     name = f"pump_{code}_{pump_range}_{volts:.2f}"
@@ -701,10 +725,10 @@ def fit_pump_point(ctx, code, pump_range, volts, offsets=PUMP_TABLE_OFFSETS, max
     time = wave["time"]
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (wave["current"][1:] + wave["current"][:-1]) * np.diff(time))))
     bounds = np.interp(ref_edges[1:, None] + np.array([-0.5, 0.5]) * period, time, cumulative)
-    charges = bounds[:, 1] - bounds[:, 0]
-    late, early, zero = offsets > 0, offsets < 0, offsets == 0
-    i_up = np.polyfit(offsets[late | zero], charges[late | zero], 1)[0]
-    i_dn = np.polyfit(offsets[early | zero], charges[early | zero], 1)[0]
+    owed, static = owed_charges(bounds[:, 1] - bounds[:, 0])
+    late, early = swept > 0, swept < 0
+    i_up = np.polyfit(np.append(swept[late], 0.0), np.append(owed[late], static), 1)[0]
+    i_dn = np.polyfit(np.append(swept[early], 0.0), np.append(owed[early], static), 1)[0]
     if i_up <= 0 or i_dn <= 0:
         raise SimulationError(f"pump at code {code}, range {pump_range}, {volts} V: "
                               f"up {i_up * 1e6:.2f} uA, down {i_dn * 1e6:.2f} uA")
@@ -715,7 +739,6 @@ def fit_pump_point(ctx, code, pump_range, volts, offsets=PUMP_TABLE_OFFSETS, max
             resets += pulse_widths(time, wave["dn" if offset > 0 else "up"], ctx.vdd / 2, later - 0.1e-9, later + 1e-9)
     if not resets:
         raise SimulationError(f"no reset pulse found at code {code}, range {pump_range}, {volts} V")
-    static = float(np.mean(charges[zero]))
     return PumpPoint(code, pump_range, volts, float(i_up), float(i_dn), static, float(np.mean(resets))), cpu
 
 
