@@ -83,6 +83,11 @@ Charge from the detector's power-up state
 Spur taken at zero offset
    The bench took the spur from a run with both pulses at zero offset. A loop in lock does not sit there. It settles at the static phase offset at which the net charge per cycle is zero, so a static charge Q appears in lock as an offset pulse of Q / Icp next to the reset pulses, not as a step of the control voltage every cycle. In mismatch samples 9 and 10 at tt, static charges of -4.4 and +3.3 fC gave -51.2 and -53.6 dBc at zero offset, and at their lock offsets of +113 and -78 ps the same samples give -71.9 and -68.3 dBc (run sim_pump_mc). The bench now interpolates the offset at which the charge per cycle crosses zero from its transfer points (lock_offset_ps), runs six cycles at the lock voltage with every feedback edge at that offset, and takes spur_dbc from the last two. It prints the residual charge per cycle of that run (lock_charge_fc, within 0.32 fC in every run) and the zero-offset spur as spur_zero_offset_dbc.
 
+Up and down slopes parted by the dump node (open)
+   Design runs of the model bench's pump deck with probes on the pump's nodes (tt, code 40, range 0, 0.45 V) gave 25.8 uA up against 31.0 uA down, and code 32 of range 1 at the same voltage parted the same way, so the parting is not range 0's own. While one side pulses, the other side's current still flows into the dump node, and the follower, with about 8 MHz of bandwidth into its 2 pF, cannot hold the node for a pulse of a few nanoseconds, so the node stood 50 mV off the output after a 3 ns up pulse. The down switches are nfets in triode, so dn_sum (about 0.12 pF of cascode drains) sits at the dump level while down is idle and shares that difference with the output at every reset pulse, while the up switches run saturated over the lower part of the window and share nothing there. A 3 ns up pulse delivered 79.4 fC against 85.6 fC for a down pulse, and the next cycle carried -4.5 and +3.7 fC, because the dump node takes longer than a reference cycle to return.
+
+   The pump's own bench, with every offset's late charge counted, finds the landed pump's range 0 slopes (code 40) parted by +2.5, -1.9 and +7.6 % at tt, +5.0, +0.7 and +10.8 % at ss_hot and +2.0, -3.2 and +4.4 % at ff_cold, at 0.35, 0.825 and 1.30 V (design runs of that bench on the landed pump). A revision with every cascode at a quarter of its width and a 16 pF dump capacitor brought this to within 3.2 % at tt and ff_cold, but left +8.2 % at ss_hot and 0.35 V, where the sink cascodes keep only about 0.11 V, gave -3.3 to +13.7 % at 0.35 V over ten mismatch samples, cost 2 to 2.6 dB of spur at tt and ss_hot, and took the pump bench to 191 CPU s at ff_cold. It is not in this landing. The fix needs more room under the output at the bottom of the window, and it moves the calibrated bandwidth, so it waits for the ring's revision for the layout, which also moves band 7's gain (see the model's entries).
+
 Detector driver skew and reset delay
    Output drivers from inv_2 and buf_2 cells were 49 ps apart, and a weak inv_1 with cross-coupled inv_2 pairs brought this to 20 ps; the handover latches above have since replaced them. One delay cell in the reset path gave only 115 ps at ff_cold, so the path uses two.
 
@@ -283,6 +288,9 @@ Bandwidth rows after three attempts (open)
         - 2.44
 
    The two block parts offset each other, so either mended alone would break a row: the pump alone takes N = 10 below 2.125 MHz at tt and ff_cold, and the band alone takes it above 2.875 MHz at ss_hot. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). With both, the model's figures lie within the stretch at the three corners, and ss_hot stays 2.8 % above 2.5 MHz. At N = 20 the same study gives 2.33, 2.60 and 2.44 MHz as measured and 2.47, 2.67 and 2.41 MHz with both mended. The stretch row at N = 10 stays pending with 2.83 MHz at ss_hot and 2.22 MHz at ff_cold.
+
+Pump table fitted from back-to-back offsets
+   The model's pump table ran its offsets one cycle after another (+3, -3, +1.5, -1.5 ns and zero). The pump's dump node takes longer than a reference cycle to return after a pulse (Design failures, section Bias, pump and detector), so part of each pulse's charge arrived in the next offset's cycle with the opposite sign, and the late part of an up pulse was fitted as down current. Every offset is now followed by a cycle at zero offset, whose excess over the static charge is given back to the offset (``blocks.owed_charges``), and both detector flops start clear. With the fit mended the calibrated bandwidth moves from 2.38 and 2.33 MHz at N = 10 and 20 to 2.31 and 2.34 MHz at tt, from 2.83 and 2.60 to 2.65 and 2.55 MHz at ss_hot, and from 2.22 and 2.38 to 2.14 and 2.48 MHz at ff_cold (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C`` on each revision). Range 0 at 0.45 V still reads 1.21, 1.25 and 1.17 times more down current than up at tt, ss_hot and ff_cold, so the late charge was only part of that parting. The lowest of six seeds at ff_cold and N = 10 reads 2.05 MHz, below the row, and the zero cycles take the model bench's block runs to 401 to 433 CPU s with three corners running at once.
 
 Slow relock at the bottom of the window
    At ff_cold, with the redesigned ring and the first-cut pump, the relock back from N = 11 to N = 10 took 3.49 us against the 3 us of the relock row, because the down current was about half the up current in band 7 at 0.58 V. With the redesigned pump the final runs' relock row reads 1.63, 2.03 and 1.46 us at tt, ss_hot and ff_cold, and the slowest of the 40 relocks to the farthest in-band N is 2.13 us at ff_cold.

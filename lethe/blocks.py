@@ -716,7 +716,8 @@ def fit_pump_point(ctx, code, pump_range, volts, offsets=PUMP_TABLE_OFFSETS, max
                          f"{volts:.2f} V", code, pump_range),
         edge_train("ref", "ref", ref_edges),
         edge_train("fb", "fb", fb_edges),
-        f".ic v(vctrl)={volts:.4f} v(xlpf.zero)={volts:.4f}",
+        "* both detector flops clear, as between edges in lock",
+        f".ic v(vctrl)={volts:.4f} v(xlpf.zero)={volts:.4f} v(xpfd.reset_b)=0",
         control_block(ctx, ref_edges[-1] + 0.5 * period, max_step, ["i(vprobe)", "v(up)", "v(dn)"],
                       f"{name}.txt"),
     ])
