@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - A first moment over all 256 samples is dominated by late-sample rounding and offset, so the RC correction fails and the bandwidth misses at ss_hot and ff_cold.
      - The moment uses the baseline-corrected samples 1 to 64 only, and the model adds in-lock phase wander at the jitter limit.
-     - Model bench spread of calibrated bandwidth over seeds with 12 ps of wander. Pending: the bandwidth rows, unmet at tt (N = 20) and ss_hot (N = 10).
+     - Model bench spread of calibrated bandwidth over six seeds with 12 ps of wander, and the bandwidth rows at N = 10 and 20 at three corners.
    * - DR5
      - high
      - Fine phase and coarse count are captured at slightly different instants. A strobe in that seam reads one VCO period high, and in integer-N lock the same dither code hits it every time.
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - The calibration sets the gain at N + s, so back at N it is off by (N + s) / N, +10 % at N = 10.
      - The update carries the factor N / (N + s).
-     - Model bench bandwidth at N = 10, 15, 16 and 20 at three corners. Pending: the bandwidth rows, unmet at tt (N = 20) and ss_hot (N = 10).
+     - Model bench bandwidth at N = 10, 15, 16 and 20 at three corners. Pending: N = 15 at ss_hot calibrates above 2.875 MHz.
    * - DR7
      - medium
      - Scaling the code from the last rounded code on every write of N drifts and overflows (58 at N = 18 became 64, which wraps to 0).
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - After a calibration at N = 20, a write of N = 10 runs the band search and applies Icp_cal x 10/20. The 500 MHz band has about half the oscillator gain of the 1 GHz band, so K halves and the bandwidth falls to about 1.5 MHz.
      - Every write that runs the band search also recalibrates. Ratio scaling is kept for writes within a band.
-     - Logic bench case band_change_recalibrates, and model bench cases cross_n20_to_n10 and cross_n10_to_n20. Pending: the bandwidth rows.
+     - Logic bench case band_change_recalibrates, and model bench cases cross_n20_to_n10 and cross_n10_to_n20.
    * - DR14
      - high
      - The Gray count changes later than the Johnson state after a wrap (244 ps later at tt, 344 ps at ss_hot in the prescaler bench), so a capture in that gap reads a count 16 periods low. One such sample in the tail moves the baseline by more than D.
