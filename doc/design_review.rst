@@ -136,7 +136,7 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - high
      - CI took 74 minutes with the loop bench and a second capture sweep, and with every bench, sample and fault it would pass the 120 minutes allowed.
      - A CPU price for every bench, no bench run twice, the capture sweep in one short transient inside sign-off, and faults aimed at short benches.
-     - CI's wall time and each bench's CPU seconds, printed by .ci/run.
+     - CI's wall time and each bench's CPU seconds, printed by .ci/run. The CI run of the calibrated loop at three corners took 2,123 s of wall time on eight cores (README, section Results).
    * - DR23
      - medium
      - The candidate pump fault, a removed PFD reset delay, opens a dead zone that a noiseless spur bench does not see.

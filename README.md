@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release closes the calibrated loop. Every analog block is a transistor schematic with estimated wire loads, lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The layout of the ring, the jitter estimate, the corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release closes the calibrated loop at the three sign-off corners. Every analog block is a transistor schematic with estimated wire loads, lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The layout of the ring, the jitter estimate, the corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -35,40 +35,40 @@ This release closes the calibrated loop. Every analog block is a transistor sche
 | lethe_bank | `xschem/lethe_bank.sch` | 3-bit MIM bank on each stage node (13 fF unit), band 0 the fastest |
 | lethe_div | `xschem/lethe_div.sch` | TSPC 2/3 chain with range extension, N = 10 to 20 |
 | lethe_prescaler | `xschem/lethe_prescaler.sch` | TSPC divide-by-16 Johnson counter and a 5-bit Gray counter |
-| lethe_capture | `xschem/lethe_capture.sch` | 16-step dither delay, clocked fine-phase comparators, two coarse copies and a late Gray copy on compact transistor flops (462 devices) |
+| lethe_capture | `xschem/lethe_capture.sch` | 16-step dither delay, clocked fine-phase comparators, two coarse copies and a late Gray copy on compact transistor flops (492 devices) |
 | lethe_obuf | `xschem/lethe_obuf.sch` | output buffer with an integrating duty-cycle corrector |
 | lethe_vco, lethe_pll | `spice/` | hand-written levels above the leaves, with estimated wire loads |
 | lethe_ctrl | `rtl/lethe_ctrl.sv` | start-up sequencer, band search, lock and loss of lock, calibration, registers (`doc/logic.rst`) |
 
 ## Results
 
-Each figure names the run that made it. Figures are from schematics with estimated wire loads, and nothing is extracted yet. "CI run" is the one full `.ci/run` of this landing on a clean clone (sign-off in `build/signoff/lethe`). In that run the ring and model benches ran past their time limits on a machine shared with design runs, and the limits were raised afterwards, so their figures are from `signoff sim signoff/lethe.toml BENCH --corner C` at each corner on the same sources. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it. Figures are from schematics with estimated wire loads, and nothing is extracted yet. "CI run" is the full `.ci/run` of this landing on a clean clone (sign-off in `build/signoff/lethe`), which took 2,123 s of wall time with the machine to itself and ended SIGNOFF OPEN with every row met except those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency, lock_frequency | at most 100 ppm | +5.1 ppm | -4.5 ppm | -5.8 ppm | CI run, settling run | met at tt; void at ss_hot and ff_cold, pending |
-| lock_typical_phase, lock_phase | at most 20 ps | 3.0 ps | 3.8 ps | 2.5 ps | CI run, settling run | met at tt; void at ss_hot and ff_cold, pending |
-| lock_typical_count, lock_count | 0 | 0 | in-lock run fails | in-lock run fails | CI run, in-lock run on transistors | met at tt; pending |
-| lock_typical_correction, lock_correction | +1 | +1 | in-lock run fails | in-lock run fails | CI run, in-lock run on transistors | met at tt; pending |
-| model_agreement | at most 20 % | 2.7 % | 2.9 % | 1.4 % | CI run, model against the settling run | met at tt; void at ss_hot and ff_cold, pending |
-| power | at most 15 mW, tt | 3.95 mW (3.78 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
-| relock | at most 3 us | 1.67 us | 2.02 us | 1.44 us | model bench, signoff sim | met |
-| cold_start | at most 50 us | 24.7 us | 24.7 us | 24.7 us | model bench, signoff sim | met |
-| bandwidth_n10 | 2.125 to 2.875 MHz | 2.54 MHz | 3.01 MHz | 2.38 MHz | model bench, signoff sim | unmet at ss_hot, pending |
-| bandwidth_n20 | 2.125 to 2.875 MHz | 2.08 MHz | 2.56 MHz | 2.32 MHz | model bench, signoff sim | unmet at tt, pending |
-| bandwidth before calibration, N = 10 and 20 (printed) | | 3.88, 3.68 MHz | 3.46, 3.40 MHz | 3.54, 3.90 MHz | model bench, signoff sim | printed |
-| range_low | at most 500 MHz | 441 MHz | 474 MHz | 451 MHz | ring bench, signoff sim | met on the schematic; layout pending |
-| range_high | at least 1000 MHz | 1718 MHz | 1630 MHz | 1932 MHz | ring bench, signoff sim | met on the schematic; layout pending |
-| band_overlap | at least 10 % | 79.0 % | 65.8 % | 86.4 % | ring bench, signoff sim | met on the schematic; layout pending |
-| spur | at most -32 dBc | -65.3 dBc | -69.4 dBc | -59.7 dBc | CI run, pump bench | met |
-| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -28.1 dBc (sample 3) | | | CI run, pump bench | unmet, pending |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | -2.19 ppm | +2.06 ppm | +0.27 ppm | CI run, settling run | met |
+| lock_typical_phase, lock_phase | at most 20 ps | 1.36 ps | 2.32 ps | 2.66 ps | CI run, settling run | met |
+| lock_typical_count, lock_count | 0 | 0 | 0 | 0 | CI run, in-lock run on transistors | met |
+| lock_typical_correction, lock_correction | +1 | +1 | +1 | +1 | CI run, in-lock run on transistors | met |
+| model_agreement | at most 20 % | 2.6 % | 2.9 % | 1.7 % | CI run, model against the settling run | met |
+| power | at most 15 mW, tt | 3.99 mW (3.82 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
+| relock | at most 3 us | 1.53 us | 2.03 us | 1.77 us | CI run, model bench | met |
+| cold_start | at most 50 us | 41.1 us | 41.1 us | 40.5 us | CI run, model bench | met |
+| bandwidth_n10 | 2.125 to 2.875 MHz | 2.31 MHz | 2.65 MHz | 2.14 MHz | CI run, model bench | met; stretch missed at ff_cold |
+| bandwidth_n20 | 2.125 to 2.875 MHz | 2.34 MHz | 2.55 MHz | 2.48 MHz | CI run, model bench | met |
+| bandwidth before calibration, N = 10 and 20 (printed) | | 3.54, 3.60 MHz | 3.11, 3.21 MHz | 3.20, 3.83 MHz | CI run, model bench | printed |
+| range_low | at most 500 MHz | 441 MHz | 474 MHz | 451 MHz | CI run, ring bench | met on the schematic; layout pending |
+| range_high | at least 1000 MHz | 1718 MHz | 1630 MHz | 1932 MHz | CI run, ring bench | met on the schematic; layout pending |
+| band_overlap | at least 10 % | 79.0 % | 65.8 % | 86.4 % | CI run, ring bench | met on the schematic; layout pending |
+| spur | at most -32 dBc | -72.0 dBc | -69.4 dBc | -71.5 dBc | CI run, pump bench | met |
+| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -66.7 dBc (sample 3) | | | CI run, pump bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
 | capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench | met |
 | jitter, duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
 
-The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.82 to 1.52 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. At ss_hot and ff_cold the all-transistor in-lock run fails: source stepping fails, the short transient operating point takes over, and the transient stops short. The loop bench then exits with 1, as a failed simulation must, so sign-off takes none of that corner's loop figures.
+The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.79 to 2.21 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The bandwidth rows are met with the model bench's seed, but over six seeds N = 10 at ff_cold spreads 2.05 to 2.19 MHz, and the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). Both stay on the pending list.
 
-Bench CPU seconds in the CI run: loop 1,586 (tt), 815 (ss_hot) and 917 (ff_cold, both without their in-lock run's figures); capture 434, 385 and 510; pump 116 to 175 a run; logic 28. In `signoff sim`: ring 158, 186 and 194; model 323, 359 and 406, of which the block runs take 263 to 344 against the plan's 300 (ff_cold over). The CI run took 3,642 s of wall time on a machine shared with design runs.
+Bench CPU seconds in the CI run: loop 1,635, 1,632 and 1,968 (tt, ss_hot, ff_cold); model 425, 400 and 472, of which the block runs take 314, 300 and 361; capture 486, 427 and 614; ring 137, 165 and 131; pump 103 to 150 a run over the corners and the ten samples; logic 32. The loop at ff_cold, the capture at tt and ff_cold and the model's block runs at tt and ff_cold are over the plan's prices and stay listed.
 
 Block figures from the design and sign-off benches are in doc/corners.rst (crossings), doc/model.rst, doc/logic.rst and doc/loop_bench.rst.
 
