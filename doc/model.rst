@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. Each column is ``signoff sim signoff/lethe.toml model --corner CORNER --out build/signoff/sim_model_CORNER``, run once on the sources of this revision.
+The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. They are from the CI run of this landing (``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``).
 
 .. list-table::
    :header-rows: 1
@@ -148,62 +148,62 @@ The figures below are from the schematics with estimated wire loads, with the re
      - ss_hot
      - ff_cold
    * - relock_us (at most 3)
-     - 1.63
+     - 1.53
      - 2.03
-     - 1.46
+     - 1.77
    * - coldstart_us (at most 50)
      - 41.1
      - 41.1
      - 40.5
    * - bw_n10_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
-     - 2.38
-     - 2.83
-     - 2.22
+     - 2.31
+     - 2.65
+     - 2.14
    * - bw_n20_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
-     - 2.33
-     - 2.60
-     - 2.38
+     - 2.34
+     - 2.55
+     - 2.48
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
-     - 3.88, 3.68
-     - 3.46, 3.40
-     - 3.54, 3.90
+     - 3.54, 3.60
+     - 3.11, 3.21
+     - 3.20, 3.83
    * - applied code, N = 10, 15, 16, 20 (range 0 in every case)
-     - 37, 43, 36, 36
-     - 49, 49, 42, 45
-     - 38, 36, 33, 35
+     - 39, 42, 38, 40
+     - 52, 50, 48, 48
+     - 40, 39, 36, 40
    * - bandwidth at N = 15 and 16 (DR6)
-     - 2.69, 2.38
-     - 3.12, 2.46
-     - 2.51, 2.34
+     - 2.45, 2.28
+     - 2.92, 2.56
+     - 2.49, 2.33
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
-     - +4.9 %, 2.0 %
-     - +4.6 %, 2.2 %
-     - -4.2 %, 2.2 %
+     - +4.5 %, 1.7 %
+     - -5.5 %, 2.2 %
+     - -4.5 %, 2.3 %
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
-     - 2.31 to 2.44, 1.9 % / 2.27 to 2.38, 1.7 %
-     - 2.73 to 2.86, 1.4 % / 2.50 to 2.60, 1.9 %
-     - 2.17 to 2.39, 3.5 % / 2.31 to 2.56, 3.4 %
+     - 2.26 to 2.31, 1.1 % / 2.14 to 2.39, 3.7 %
+     - 2.62 to 2.67, 0.6 % / 2.51 to 2.63, 1.6 %
+     - 2.05 to 2.19, 2.9 % / 2.32 to 2.54, 2.9 %
    * - bandwidth with the strobe delays times 0.7 and 1.4, N = 10 / N = 20 (DR2)
-     - 2.31, 2.38 / 2.38, 2.44
-     - 2.73, 2.73 / 2.50, 2.50
-     - 2.33, 2.28 / 2.44, 2.44
+     - 2.26, 2.31 / 2.29, 2.39
+     - 2.66, 2.65 / 2.51, 2.60
+     - 2.19, 2.19 / 2.54, 2.37
    * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
      - 0, 39.7 us
      - 0, 39.7 us
-     - 0, 39.0 us
+     - 0, 38.4 us
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
-     - 2.31 / 2.21
-     - 2.78 / 2.55
-     - 2.28 / 2.50
+     - 2.26 / 2.19
+     - 2.62 / 2.47
+     - 2.28 / 2.48
    * - model_block_cpu_s, model_case_cpu_s
-     - 277, 77
-     - 261, 72
-     - 371, 82
+     - 314, 111
+     - 300, 100
+     - 361, 111
    * - model_cpu_s
-     - 354
-     - 332
-     - 453
+     - 425
+     - 400
+     - 472
 
-The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.63, 2.03 and 2.13 us at tt, ss_hot and ff_cold, and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
+The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.72, 2.03 and 2.29 us at tt, ss_hot and ff_cold, and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
 
-Both bandwidth rows are met at the three corners. The stretch row at N = 10 misses at ss_hot (2.83 MHz, 0.13 MHz above 2.7) and at ff_cold (2.22 MHz, 0.08 MHz below 2.3), and is met at tt. The stretch row at N = 20 is met at the three corners, although the lowest seed at tt (2.27 MHz) falls below 2.3 MHz. At N = 10 the highest seed at ss_hot (2.86 MHz) and the lowest at ff_cold (2.17 MHz) lie within 0.05 MHz of the row's limits. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose current is 1.19 to 1.23 times the up current there. Band 7's gain also rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 261 and 277 CPU seconds at ss_hot and tt, within the 5 minutes of the bench's price, and 371 seconds at ff_cold, over it. The same block decks took 289 seconds at ff_cold in the previous revision's run, and this run shared the machine with the design runs of other blocks. The cases cost 72 to 82 seconds against 2 minutes.
+Both bandwidth rows are met at the three corners with the bench's seed. The stretch row at N = 10 misses at ff_cold (2.14 MHz, 0.16 MHz below 2.3) and is met at tt and ss_hot. The stretch row at N = 20 is met at the three corners. Over six seeds N = 10 at ff_cold spreads 2.05 to 2.19 MHz, so its lowest seed falls below the row, and N = 15 at ss_hot calibrates to 2.92 MHz. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose slope is larger in range 0 at the bottom of the window. Band 7's gain also rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 314, 300 and 361 CPU seconds at tt, ss_hot and ff_cold, against the 5 minutes of the bench's price, since every offset of the pump table is followed by a zero cycle. The cases cost 100 to 111 seconds against 2 minutes.
