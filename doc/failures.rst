@@ -252,14 +252,14 @@ Range 0 of the pump modelled with range 1's voltage shape
 Final lock taken in the return window
    With the step and the return of attempt 1 (below), the logic declared lock again within the second window, where neither N nor the count changes, so the rule for a finished cold start fired before the arithmetic and the bandwidth record saw the new current arrive. A lock now counts as final only when the logic has no calibration running or pending. The rule stays with the specification's windows, because a second pass follows every first one.
 
-Bandwidth rows after three attempts (open)
-   The final runs (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C``) meet both bandwidth rows at the three corners: 2.38 and 2.33 MHz at N = 10 and 20 at tt, 2.83 and 2.60 MHz at ss_hot, and 2.22 and 2.38 MHz at ff_cold. The stretch row at N = 10 (2.3 to 2.7 MHz) misses at ss_hot by 0.13 MHz and at ff_cold by 0.08 MHz. Over six seeds N = 10 spreads 2.73 to 2.86 MHz at ss_hot and 2.17 to 2.39 MHz at ff_cold.
+Bandwidth stretch at N = 10 after three attempts (open)
+   The runs of attempt 3 (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C``) met both bandwidth rows at the three corners: 2.38 and 2.33 MHz at N = 10 and 20 at tt, 2.83 and 2.60 MHz at ss_hot, and 2.22 and 2.38 MHz at ff_cold. The stretch row at N = 10 (2.3 to 2.7 MHz) misses at ss_hot by 0.13 MHz and at ff_cold by 0.08 MHz. Over six seeds N = 10 spreads 2.73 to 2.86 MHz at ss_hot and 2.17 to 2.39 MHz at ff_cold.
 
    Attempt 1 took window 1 on the step to N + s and window 2 on the return to N, so that D was the mean of one response on each pump current, with the N factor N / (N + s / 2) and two passes. Its runs (the same command on the sources of that form) gave 2.31 and 2.49 MHz at N = 10 and 20 at tt, 2.58 and 2.72 MHz at ss_hot, and 2.33 and 2.62 MHz at ff_cold, which met both rows and missed the stretch at N = 20 at ss_hot. It has no settled window before the step, so it departs from the specification's windows, and it was set aside.
 
    Attempt 2 raised the tz exponent to 1.05 on the step and return, which on the linear loop splits the error of two passes between R x 0.8 and R x 1.25 (+2.8 and +2.6 %, against -0.1 and +5.2 % with 0.9), and started the gain table at 8 cycles to keep it in 13 bits. With the model files of attempt 1's runs (``python3 -m lethe model --params``) the model bench's cases gave 2.25 and 2.49 MHz at tt and 2.47 and 2.68 MHz at ss_hot. The miss moved from ss_hot at N = 20 to tt at N = 10, where tz reads 8 % above its target and the setting fell by one code, so the change was reverted and the plan's 0.9 kept.
 
-   Attempt 3 is the form now built: the specification's windows, a settled window at N before the step and one after it, run twice, the second pass from the first result. It gave the figures of the final runs above.
+   Attempt 3 is the form now built: the specification's windows, a settled window at N before the step and one after it, run twice, the second pass from the first result. It gave the figures above.
 
    None of them reached the stretch at N = 10, because the rest of the error there is the blocks'. N = 10 locks low in band 7 (0.56, 0.48 and 0.51 V at tt, ss_hot and ff_cold). The calibration steps up there, so it measures the loop on the pump's up current, while in lock the loop runs on the down side, and in range 0 the down current is 1.19, 1.23 and 1.19 times the up current at those points (1.11 to 1.23 between the lock points of N = 20 and N = 10). That sets the bandwidth high by about the same ratio. Band 7's gain rises by a factor of 1.34, 1.28 and 1.46 between the lock points of N = 10 and N = 11, so the step measures a gain above the one at N = 10, which sets the current low. On the sampled model with the block fits of the final runs (two passes in the specification's form from the reset setting, exact count, code rounded, one seed), the bandwidth at N = 10 at tt, ss_hot and ff_cold is as follows.
 
@@ -287,7 +287,7 @@ Bandwidth rows after three attempts (open)
         - 2.57
         - 2.44
 
-   The two block parts offset each other, so either mended alone would break a row: the pump alone takes N = 10 below 2.125 MHz at tt and ff_cold, and the band alone takes it above 2.875 MHz at ss_hot. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). With both, the model's figures lie within the stretch at the three corners, and ss_hot stays 2.8 % above 2.5 MHz. At N = 20 the same study gives 2.33, 2.60 and 2.44 MHz as measured and 2.47, 2.67 and 2.41 MHz with both mended. The stretch row at N = 10 stays pending with 2.83 MHz at ss_hot and 2.22 MHz at ff_cold.
+   The two block parts offset each other, so either mended alone would break a row: the pump alone takes N = 10 below 2.125 MHz at tt and ff_cold, and the band alone takes it above 2.875 MHz at ss_hot. The fixes belong together to the ring (band 7's gain within about 10 % between 500 and 550 MHz, or 500 MHz placed higher in band 7) and to the pump (down and up currents within 5 % in range 0 from 0.45 to 0.95 V). With both, the model's figures lie within the stretch at the three corners, and ss_hot stays 2.8 % above 2.5 MHz. At N = 20 the same study gives 2.33, 2.60 and 2.44 MHz as measured and 2.47, 2.67 and 2.41 MHz with both mended. After the pump table's fit was mended (next entry) the stretch row at N = 10 misses at ff_cold only, with 2.14 MHz in the CI run.
 
 Pump table fitted from back-to-back offsets
    The model's pump table ran its offsets one cycle after another (+3, -3, +1.5, -1.5 ns and zero). The pump's dump node takes longer than a reference cycle to return after a pulse (Design failures, section Bias, pump and detector), so part of each pulse's charge arrived in the next offset's cycle with the opposite sign, and the late part of an up pulse was fitted as down current. Every offset is now followed by a cycle at zero offset, whose excess over the static charge is given back to the offset (``blocks.owed_charges``), and both detector flops start clear. With the fit mended the calibrated bandwidth moves from 2.38 and 2.33 MHz at N = 10 and 20 to 2.31 and 2.34 MHz at tt, from 2.83 and 2.60 to 2.65 and 2.55 MHz at ss_hot, and from 2.22 and 2.38 to 2.14 and 2.48 MHz at ff_cold (``signoff sim signoff/lethe.toml model --corner C --out build/signoff/sim_model_C`` on each revision). Range 0 at 0.45 V still reads 1.21, 1.25 and 1.17 times more down current than up at tt, ss_hot and ff_cold, so the late charge was only part of that parting. The lowest of six seeds at ff_cold and N = 10 reads 2.05 MHz, below the row, and the zero cycles take the model bench's block runs to 401 to 433 CPU s with three corners running at once.
