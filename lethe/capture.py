@@ -9,8 +9,8 @@ import numpy as np
 from lethe import measure, spice
 from lethe.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ROOT = spice.ROOT
+KIT_CELLS = spice.KIT_CELLS
 
 WIDTH = 34
 FINE_STATES = 6
@@ -238,7 +238,6 @@ T_EDGE = 20e-12
 T_STATE = 300e-12
 RELEASE = T_PHASE + 2.7 * T_VCO
 HELD_GRAY = 0b10110
-CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
 OUTPUTS = [f"sample{index}" for index in range(WIDTH)] + ["take"]
 
 
@@ -261,7 +260,7 @@ def _context():
     for cell in ("lethe_capture", "lethe_prescaler"):
         if f".subckt {cell} " not in text:
             raise FileNotFoundError(f"no subcircuit {cell} in {', '.join(map(str, netlists))}")
-    vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
+    vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNER_SUPPLY.get(corner, 1.8)))
     return corner, workdir, header, netlists, vdd
 
 

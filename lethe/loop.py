@@ -192,9 +192,10 @@ def lock_state(state):
 def transistor_deck(ctx, fit, state, t_stop, name):
     """The loop on transistors, started with uic from its state at rest with one ring stage pulled low.
 
-    The pulled stage is not held through the operating point, which is the loop at rest. The reference stays low until the first
-    feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear the detector. The
-    reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop starts in lock.
+    The pulled stage is set only at the start, not held through the state at rest. The reference
+    stays low until the first feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear
+    the detector. The reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop
+    starts in lock.
     """
     half = ctx.vdd / 2
     period = 1 / F_REF
