@@ -11,9 +11,9 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv test loop capture bench signoff clean
+.PHONY: all netlist models rtl venv layout test loop capture bench signoff clean
 
-all: netlist models rtl venv
+all: netlist models rtl venv layout
 
 venv: $(VENV)/installed
 
@@ -80,6 +80,18 @@ build/rtl/lethe_ctrl.synth.v: rtl/lethe_ctrl.sv flow/synth.tcl
 build/rtl/lethe_ctrl_gate_cosim.vvp: build/rtl/lethe_ctrl.synth.v rtl/lethe_ctrl_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 -o $@ $(GATE_MODELS) $^
 
+# the ring and its bank, drawn by Magic from one Tcl script into GDS, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/lethe_ring.gds
+
+build/layout/lethe_ring.gds: layout/lethe_ring.tcl
+	@mkdir -p build/layout
+	cd build/layout && LAYOUT_DIR=$(CURDIR)/build/layout \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lethe_ring.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@! grep -i -E '^error|error parsing' build/layout/magic.log
+	@test -s build/layout/lethe_ring.gds && test -s build/layout/lethe_bank.gds
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
@@ -93,6 +105,7 @@ bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: all
+	signoff run signoff/lethe_ring.toml
 	signoff run $(CONFIG)
 
 clean:

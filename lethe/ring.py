@@ -11,6 +11,8 @@ from lethe import measure, spice
 from lethe.spice import SimulationError
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_lpf", "lethe_div", "lethe_obuf"]
+# the drawn cells, which the ring's own configuration judges with the rest of CELLS as loads
+DRAWN = ["lethe_ring", "lethe_bank"]
 
 BANDS = 8
 POINTS = (0.35, 0.59, 0.83, 1.065, 1.30)
@@ -202,7 +204,9 @@ def phase_timing(edges, period):
 
 # bench
 
-def context():
+def context(drawn=False):
+    if drawn:
+        return spice.context("ring", DRAWN, schematic=[cell for cell in CELLS if cell not in DRAWN])
     return spice.context("ring", CELLS)
 
 
@@ -337,9 +341,15 @@ def sweep_deck(ctx, band, first_guess, prefix):
     return "\n".join(lines) + "\n"
 
 
-def point_deck(ctx, band, volts, t_stop, max_step, output):
-    """One control point with the phase buffers' supply current probed."""
-    probes = [f"@m.xvco.xring.{name}.msky130_fd_pr__pfet_01v8[id]" for name in BUFFER_PFETS]
+def buffers_named(netlist_text):
+    """Whether the ring's phase buffer pfets keep their schematic names, which an extraction renumbers."""
+    names = {line.split()[0].lower() for line in netlist_text.splitlines() if line[:1] in "xX" and line.split()}
+    return all(name in names for name in BUFFER_PFETS)
+
+
+def point_deck(ctx, band, volts, t_stop, max_step, output, probed):
+    """One control point, with the phase buffers' supply current probed where their names are known."""
+    probes = [f"@m.xvco.xring.{name}.msky130_fd_pr__pfet_01v8[id]" for name in BUFFER_PFETS] if probed else []
     outputs = ["v(ph0)", "v(ph1)", "v(ph2)", "i(vsup)"] + probes
     lines = circuit(ctx, f"lethe_vco at 1 GHz, {ctx.corner}, band {band}, vctrl {volts:.4f} V", band, volts)
     lines += spice.transient(max_step, t_stop, max_step, output, outputs, "method=trap",
@@ -354,7 +364,7 @@ class Point:
     freq: float
     supply: float
     edges: dict
-    buffer_supply: float
+    buffer_supply: float | None
 
 
 def analyse(ctx, band, volts, path, probed=False):
@@ -374,7 +384,7 @@ def analyse(ctx, band, volts, path, probed=False):
     first, last = rising[-(PERIODS + 1)], rising[-1]
     window = (time >= first) & (time <= last)
     supply = -np.trapezoid(wave["supply"][window], time[window]) / (last - first) * ctx.vdd
-    buffer_supply = 0.0
+    buffer_supply = None
     if probed:
         current = sum(np.abs(wave[pfet]) for pfet in BUFFER_PFETS)
         buffer_supply = np.trapezoid(current[window], time[window]) / (last - first) * ctx.vdd
@@ -410,21 +420,24 @@ def phase_point(ctx, band, volts):
     """The point at 1 GHz, with the phase buffers' supply current."""
     period = 1 / TARGET
     output = ctx.workdir / "phase.txt"
+    probed = buffers_named(ctx.netlist.read_text())
     spice.run(ctx.workdir, "phase", point_deck(ctx, band, volts, (RUN_PERIODS + 1) * period,
-                                               period / STEPS_PER_PERIOD, output))
-    return analyse(ctx, band, volts, output, probed=True)
+                                               period / STEPS_PER_PERIOD, output, probed))
+    return analyse(ctx, band, volts, output, probed=probed)
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m lethe ring")
     parser.add_argument("--bands", default="0-7", help="band range, for design runs")
+    parser.add_argument("--drawn", action="store_true",
+                        help="take only the ring and its bank from signoff, the loads around them from build/xschem")
     args = parser.parse_args()
     low, _, high = args.bands.partition("-")
     bands = list(range(int(low), int(high or low) + 1))
     if not bands or bands[0] < 0 or bands[-1] >= BANDS:
         parser.error("bands lie in 0-7")
 
-    ctx = context()
+    ctx = context(args.drawn)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -504,5 +517,9 @@ def report(curves, bands, phase_point, v_target):
     print(f"fine_state_min_ps = {widths.min() * 1e12:.1f}")
     print(f"fine_state_max_ps = {widths.max() * 1e12:.1f}")
     print(f"vco_power_mw = {phase_point.supply * 1e3:.3f}")
-    print(f"buffer_power_mw = {phase_point.buffer_supply * 1e3:.3f}")
-    print(f"core_power_mw = {(phase_point.supply - phase_point.buffer_supply) * 1e3:.3f}")
+    if phase_point.buffer_supply is None:
+        print("the extracted ring's devices are renumbered, so its buffers' share of the power is not split out",
+              file=sys.stderr)
+    else:
+        print(f"buffer_power_mw = {phase_point.buffer_supply * 1e3:.3f}")
+        print(f"core_power_mw = {(phase_point.supply - phase_point.buffer_supply) * 1e3:.3f}")

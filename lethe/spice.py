@@ -21,18 +21,24 @@ class Context:
     header: Path
     netlist: Path
     wrappers: tuple
+    schematic: tuple = ()
 
     def includes(self):
         lines = [f".include {self.header}"]
         if "sky130_fd_sc_hd.spice" not in self.header.read_text():
             lines.append(f".include {KIT_CELLS}")
         lines.append(f".include {self.netlist}")
+        lines += [f".include {path}" for path in self.schematic]
         lines += [f".include {ROOT / 'spice' / name}" for name in self.wrappers]
         return "\n".join(lines)
 
 
-def context(mode, cells, wrappers=("lethe_vco.spice",)):
-    """The corner, models and netlist that signoff gives, or the design-time ones under build/."""
+def context(mode, cells, wrappers=("lethe_vco.spice",), schematic=()):
+    """The corner, models and netlist that signoff gives, or the design-time ones under build/.
+
+    The cells in `schematic` come from their xschem netlists under build/ whatever signoff gives:
+    they are the loads around a block that a configuration judges alone.
+    """
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / mode / corner).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -47,10 +53,11 @@ def context(mode, cells, wrappers=("lethe_vco.spice",)):
         netlist = workdir / "cells.spice"
         netlist.write_text("".join(path.read_text() for path in sources))
     vdd = float(os.environ.get("SIGNOFF_VDD", CORNER_SUPPLY.get(corner, 1.8)))
-    for path in (header, netlist):
+    loads = tuple(ROOT / "build/xschem" / f"{cell}.spice" for cell in schematic)
+    for path in (header, netlist, *loads):
         if not path.is_file():
             raise FileNotFoundError(path)
-    return Context(corner, vdd, workdir, header, netlist, tuple(wrappers))
+    return Context(corner, vdd, workdir, header, netlist, tuple(wrappers), loads)
 
 
 def run(workdir, name, deck):

@@ -203,3 +203,13 @@ def test_settling_time_garbled():
         ring.settling_time(1e-9 * np.array([0, 3, 5, 6, 6.5, 6.8]), 0.0, 0.01)
     with pytest.raises(ValueError):
         ring.settling_time(np.arange(10) * 1e-9, 0.0, 2.0)
+
+
+def test_buffers_named_in_the_schematic_netlist_only():
+    schematic = "\n".join(f"X{name[1:].capitalize()} a b c d sky130_fd_pr__pfet_01v8 W=2 L=0.15"
+                          for name in ring.BUFFER_PFETS)
+    assert ring.buffers_named(".subckt lethe_ring a b\n" + schematic + "\n.ends\n")
+    extracted = ".subckt lethe_ring a b\nX0 a b c d sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends\n"
+    assert not ring.buffers_named(extracted)
+    # one buffer missing is not enough to split the power
+    assert not ring.buffers_named("\n".join(schematic.splitlines()[1:]))
