@@ -11,9 +11,9 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv layout test loop capture bench signoff clean
+.PHONY: all netlist models rtl venv layout extracted test loop capture bench signoff clean
 
-all: netlist models rtl venv layout
+all: netlist models rtl venv layout extracted
 
 venv: $(VENV)/installed
 
@@ -91,6 +91,17 @@ build/layout/lethe_ring.gds: layout/lethe_ring.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@! grep -i -E '^error|error parsing' build/layout/magic.log
 	@test -s build/layout/lethe_ring.gds && test -s build/layout/lethe_bank.gds
+
+# their extraction by Magic through signoff, and the netlist that every bench simulates: the same
+# with parallel fingers merged into multiplied devices (lethe/extraction.py)
+extracted: build/extracted/lethe_ring.merged.spice build/extracted/lethe_bank.merged.spice
+
+build/extracted/lethe_ring.spice build/extracted/lethe_bank.spice &: build/layout/lethe_ring.gds \
+  build/xschem/lethe_ring.spice build/xschem/lethe_bank.spice
+	signoff extract signoff/lethe_ring.toml -D merged= lethe_ring lethe_bank
+
+build/extracted/%.merged.spice: build/extracted/%.spice lethe/extraction.py $(VENV)/installed
+	$(PYTHON) -m lethe extraction $< $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -158,7 +158,9 @@ proc pin {name layer x y} {
 # Rows, as y of the diffusion's bottom edge: pfets from 0 (or with their tops at 9.99), nfets
 # from 11.61 (flipped, drains down) and 18.9 (the tail sources, flipped). Tracks of metal 3 run
 # the cell's length: pb at the tail pfets' gate pads, the three stage nodes, en, enb, and nb at
-# the tail nfets' gate pads.
+# the tail nfets' gate pads. Each stage node's track lies between two quiet tracks at 1 um (vss,
+# en, enb, vss), and every metal 2 drop onto a stage track reaches the top one, so that the three
+# nodes see the same wiring.
 
 set VDD_RAIL -1.0
 set VSS_RAIL 21.2
@@ -166,9 +168,11 @@ set P_TOP 9.99
 set N_LOW 11.61
 set N_TAIL 18.9
 set Y_PB 3.06
-set Y_S {13.0 14.0 15.0}
-set Y_EN 16.0
-set Y_ENB 17.0
+set Y_S {12.5 14.5 16.5}
+set Y_EN 13.5
+set Y_ENB 15.5
+set Y_SHIELD {11.5 17.5}
+set Y_REACH 16.7
 set Y_NB 18.54
 
 cellname rename (UNNAMED) lethe_ring
@@ -239,7 +243,7 @@ drop [expr {[cx $T(m9,d)] + 0.1}] [cy $T(m9,d)] $Y_ENB
 
 # three stages, each a slice of 15 um, then the output MIMs above the slices of ph1 and ph2
 proc stage {i X} {
-    global T P_TOP N_LOW N_TAIL Y_PB Y_S Y_EN Y_ENB Y_NB
+    global T P_TOP N_LOW N_TAIL Y_PB Y_S Y_EN Y_ENB Y_NB Y_REACH
     set x [expr {$X + 1.0}]
     # tail pfet: 14 fingers of the pb diode's size, starving current up to 14 times M5's
     fet tp$i pfet $x 0 2.7 0.15 14 0 r
@@ -274,10 +278,11 @@ proc stage {i X} {
     foreach dev [list tn$i bn1_$i bn2_$i] { to_rail $T($dev,s) vss }
     # stage node, its input from the previous stage, and the buffer's input
     set prev [expr {($i + 2) % 3}]
-    drop [expr {$x + 0.56}] 10.8 [lindex $Y_S $i]
-    drop [expr {$x - 0.35}] 10.8 [lindex $Y_S $prev]
-    drop [expr {$xb - 0.35}] 10.8 [lindex $Y_S $i]
-    drop [expr {$xs + 0.5}] 10.8 [lindex $Y_S $i]
+    foreach {xd net} [list [expr {$x + 0.56}] $i [expr {$x - 0.35}] $prev \
+                          [expr {$xb - 0.35}] $i [expr {$xs + 0.5}] $i] {
+        drop $xd 10.8 [lindex $Y_S $net]
+        rect m2 [expr {$xd - 0.16}] 10.8 [expr {$xd + 0.16}] $Y_REACH
+    }
     drop [cx $T(tp$i,g)] [cy $T(tp$i,g)] $Y_PB
     drop [cx $T(tn$i,g)] [cy $T(tn$i,g)] $Y_NB
     # phase output up to the top edge
@@ -316,6 +321,13 @@ foreach {name y} [list pb $Y_PB s0 [lindex $Y_S 0] s1 [lindex $Y_S 1] s2 [lindex
                       en $Y_EN enb $Y_ENB nb $Y_NB] {
     track $y [expr {$name in {s0 s1 s2} ? $X0 : 40.0}] $XE
 }
+# the quiet vss tracks beside s0 and s2, tied to the vss rail at their left end
+foreach y $Y_SHIELD {
+    track $y [expr {$X0 - 0.8}] $XE
+    via2 [expr {$X0 - 0.6}] $y
+}
+rect m2 [expr {$X0 - 0.76}] [lindex $Y_SHIELD 0] [expr {$X0 - 0.44}] 21.5
+via1 [expr {$X0 - 0.6}] 21.5
 
 pin vdd m1 1.0 -1.3
 pin vss m1 1.0 21.48

@@ -11,8 +11,6 @@ from lethe import measure, spice
 from lethe.spice import SimulationError
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_lpf", "lethe_div", "lethe_obuf"]
-# the drawn cells, which the ring's own configuration judges with the rest of CELLS as loads
-DRAWN = ["lethe_ring", "lethe_bank"]
 
 BANDS = 8
 POINTS = (0.35, 0.59, 0.83, 1.065, 1.30)
@@ -206,7 +204,8 @@ def phase_timing(edges, period):
 
 def context(drawn=False):
     if drawn:
-        return spice.context("ring", DRAWN, schematic=[cell for cell in CELLS if cell not in DRAWN])
+        # the drawn cells alone, which the ring's own configuration judges, with the rest of CELLS as loads
+        return spice.context("ring", spice.DRAWN, schematic=[cell for cell in CELLS if cell not in spice.DRAWN])
     return spice.context("ring", CELLS)
 
 

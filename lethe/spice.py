@@ -7,6 +7,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
+# the drawn cells, whose design-time netlists are their merged extractions (make extracted), as in sign-off
+DRAWN = ("lethe_ring", "lethe_bank")
+
+
+def design_netlist(cell):
+    """The netlist a design run takes for a cell outside sign-off: the extraction of a drawn cell, else its schematic."""
+    if cell in DRAWN:
+        return ROOT / "build/extracted" / f"{cell}.merged.spice"
+    return ROOT / "build/xschem" / f"{cell}.spice"
 
 
 class SimulationError(RuntimeError):
@@ -36,8 +45,9 @@ class Context:
 def context(mode, cells, wrappers=("lethe_vco.spice",), schematic=()):
     """The corner, models and netlist that signoff gives, or the design-time ones under build/.
 
-    The cells in `schematic` come from their xschem netlists under build/ whatever signoff gives:
-    they are the loads around a block that a configuration judges alone.
+    Outside sign-off a drawn cell's netlist is its extraction under build/extracted. The cells in
+    `schematic` come from their xschem netlists under build/ whatever signoff gives: they are the
+    loads around a block that a configuration judges alone.
     """
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / mode / corner).resolve()
@@ -46,7 +56,7 @@ def context(mode, cells, wrappers=("lethe_vco.spice",), schematic=()):
     if "SIGNOFF_NETLIST" in os.environ:
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     else:
-        sources = [ROOT / "build/xschem" / f"{cell}.spice" for cell in cells]
+        sources = [design_netlist(cell) for cell in cells]
         for path in sources:
             if not path.is_file():
                 raise FileNotFoundError(path)
