@@ -11,7 +11,7 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv layout extracted test loop capture bench signoff clean
+.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture bench signoff clean
 
 all: netlist models rtl venv layout extracted
 
@@ -91,6 +91,11 @@ build/layout/lethe_ring.gds: layout/lethe_ring.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@! grep -i -E '^error|error parsing' build/layout/magic.log
 	@test -s build/layout/lethe_ring.gds && test -s build/layout/lethe_bank.gds
+
+# doc/layout.png, drawn from the built GDS by the Python that has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout doc/layout.png
 
 # their extraction by Magic through signoff, and the netlist that every bench simulates: the same
 # with parallel fingers merged into multiplied devices (lethe/extraction.py)

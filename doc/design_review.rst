@@ -116,7 +116,7 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - high
      - The ring reached 1000 MHz at ss_hot only near 1.45 V, and adjacent bands overlapped by 87 to 91 %, so the range came from vctrl at up to 864 MHz/V. An extracted ring runs at 0.45 to 0.8 of its schematic, so the drawn ring would miss range_high at ss_hot.
      - The bank sets the range. On the schematic with estimated wire loads the fastest band reaches 1.3 GHz at ss_hot and the slowest 500 MHz or less at ff_cold, inside the control window.
-     - Ring bench (range_low, range_high, band_overlap) at three corners on the schematic. The same rows on the extraction belong to the layout.
+     - Ring bench (range_low, range_high, band_overlap) at three corners on the extracted ring and bank in signoff/lethe.toml, and ring_range_high in signoff/lethe_ring.toml (Layout of the ring and its bank).
    * - DR19
      - high
      - At ss_hot the settling run pulled in from the 0.89 V preset to a 1.33 V lock voltage, slipped cycles, and its measurement refused the slipped record, so every lock row was void there.
@@ -146,7 +146,7 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - high
      - A fastest band of 1.25 GHz at ss_hot gives 1.0 GHz at an extraction ratio of 0.8 and 0.56 GHz at 0.45, and no ratio had been measured for this ring.
      - A schematic target of 1.3 GHz, and the layout draws and extracts one stage with its bank first.
-     - The first extraction of one stage, and ring_range_high on the extracted ring.
+     - The first extraction, of the whole ring rather than one stage (ratio 0.858 in band 0 at ss_hot, Layout of the ring and its bank, section Extraction ratio), and ring_range_high on the extracted ring at three corners.
    * - DR25
      - medium
      - With +/- 15 % of tuning per band, at ss_hot a write of N = 18 after a band search at N = 20 falls below band 0's floor, and the 3 us relock fails.

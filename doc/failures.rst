@@ -36,6 +36,24 @@ Phase buffers matched at one corner
 Range at the crossings
    The ring bench was run once, outside CI, at four crossings of the corners. The band edges follow the 40 uA floor from the constant-gm bias, whose current depends on the mobility and on the square of the resistor. It runs from 25 uA (ff devices, -40 C, 1.89 V, res and cap high) to 72 uA (ss devices, 125 C, 1.71 V, res and cap low), against 39 to 43 uA at the three corners. With ss devices and res and cap low, band 7 starts at 833 MHz and band 0 tunes 2.1 % short of its need. With ff devices at 1.71 V and 125 C, band 7 starts at 642 MHz. Both miss range_low. With ss devices at 1.71 V and -40 C, the bias's operating point lands on a second state of 0.19 uA, the floor falls to 0.7 uA, and the ring runs far below its bands. Held in its 8.3 uA state by a nodeset, the bias lets the ring cover 286 to 1261 MHz there. With ff devices and res and cap high, the ring covers 243 to 1462 MHz. These misses are not mended. The floor needs a reference that does not scale with the square of the resistor, or the bank a wider ratio, and the second operating point belongs to the bias.
 
+Layout of the ring and its bank
+-------------------------------
+
+Two devices drawn on one place
+   The script's first run gave 36 Magic errors in the bias section: the V-to-I device, 5.45 um long with its four 1 um fingers, had been placed as if it were 3 um long, and the nb diode sat on its top end. The nb and pb diodes moved 1.5 um to the right, past its end.
+
+A cell drawn over its last build
+   After the bank's pitch was changed, its GDS still held the old MIMs and an nfet at the old place beside the new ones. Magic's ``load`` read the .mag file that the previous run had saved in the build folder and drew on top of it. The script now deletes its cells' .mag files before it starts and writes GDS only.
+
+MIM near unrelated metal 3
+   The bank's first pitch of 3.7 um left 1.06 um from one bit's MIMs to the next bit's bottom plate, against the 1.34 um of the kit's rule capm.11 (Magic's full rules). The pitch is 4.1 um. Metal 2 around a via2 and the notch that a 0.32 um via pad left on a 0.28 um bar failed Magic's full rules too. The via2 pads are longer on one side, and the bars are 0.32 um wide.
+
+Stage tracks side by side
+   The first layout put the three stage nodes' metal 3 tracks next to each other at a 1 um pitch. Adjacent nodes then coupled by 4.8 fF, s0 and s2 by 1.4 fF, and s2 alone lay beside en (4.1 fF). The fine states at 1 GHz at tt spread from 152.3 to 180.2 ps against 159 to 176 ps on the schematic (ring bench on the extraction). Each stage track now lies between two quiet tracks, and every drop reaches the top stage track. The nodes carry 23.85 to 24.26 fF of wiring, any two couple by 1.72 to 1.78 fF, and the states lie within 156.2 to 177.5 ps.
+
+Extracted ring over its CPU price
+   Simulated as Magic extracts it, the ring holds 158 devices, one for every finger and MIM unit, where the schematic holds 42 with multipliers. The block runs that hold the ring cost 1.6 to 1.9 times as much CPU: the pump bench at tt took 220 s against its price of 3 minutes, and the model's block runs 435 to 614 s against 5 minutes (design runs of these benches on the extraction, with other runs on the machine). The project's netlist for simulation is now Magic's with parallel fingers merged into multiplied devices and their junction areas averaged (lethe/extraction.py). It gives the same figures: the ring's fastest frequencies of 1416.9, 1381.7 and 1547.9 MHz at tt, ss_hot and ff_cold, and at tt the pump's spur of -69.78 dBc and 40.77 fC at +1 ns, each equal to the last printed digit. The pump bench at tt then took 152 s.
+
 Bias, pump and detector
 -----------------------
 

@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release closes the calibrated loop at the three sign-off corners. Every analog block is a transistor schematic with estimated wire loads, lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The layout of the ring, the jitter estimate, the corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release draws the ring oscillator and its band bank, checks them with Magic and netgen, and puts their extraction back into every bench. The calibrated loop locks on the extracted ring at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The jitter estimate, the corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -31,13 +31,13 @@ This release closes the calibrated loop at the three sign-off corners. Every ana
 | lethe_pfd | `xschem/lethe_pfd.sch` | tri-state detector of two kit flip-flops, reset through two delay gates, latched drivers so that both switches of a pair overlap at a handover |
 | lethe_cp | `xschem/lethe_cp.sch` | current-steering pump with per-bit cascodes, 0.75 or 1.5 uA per code step, and a dump node held at the output by a follower |
 | lethe_lpf | `xschem/lethe_lpf.sch` | 10 kOhm res_high_po, 31.7 pF and 3.3 pF cap_mim_m3_1, preset switch to 0.825 V |
-| lethe_ring | `xschem/lethe_ring.sch` | three current-starved stages with a mirrored floor and an lvt V-to-I, three matched phase buffers |
-| lethe_bank | `xschem/lethe_bank.sch` | 3-bit MIM bank on each stage node (13 fF unit), band 0 the fastest |
+| lethe_ring | `xschem/lethe_ring.sch`, drawn in `layout/lethe_ring.tcl` | three current-starved stages with a mirrored floor and an lvt V-to-I, three matched phase buffers |
+| lethe_bank | `xschem/lethe_bank.sch`, drawn in `layout/lethe_ring.tcl` | 3-bit MIM bank on each stage node (13 fF unit), band 0 the fastest |
 | lethe_div | `xschem/lethe_div.sch` | TSPC 2/3 chain with range extension, N = 10 to 20 |
 | lethe_prescaler | `xschem/lethe_prescaler.sch` | TSPC divide-by-16 Johnson counter and a 5-bit Gray counter |
 | lethe_capture | `xschem/lethe_capture.sch` | 16-step dither delay, clocked fine-phase comparators, two coarse copies and a late Gray copy on compact transistor flops (492 devices) |
 | lethe_obuf | `xschem/lethe_obuf.sch` | output buffer with an integrating duty-cycle corrector |
-| lethe_vco, lethe_pll | `spice/` | hand-written levels above the leaves, with estimated wire loads |
+| lethe_vco, lethe_pll | `spice/` | hand-written levels above the leaves, with estimated loads of the routes that are not drawn |
 | lethe_ctrl | `rtl/lethe_ctrl.sv` | start-up sequencer, band search, lock and loss of lock, calibration, registers (`doc/logic.rst`) |
 
 ## Results
@@ -74,7 +74,7 @@ Block figures from the design and sign-off benches are in doc/corners.rst (cross
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool that the project needs on the machine (`signoff help` describes it). Only a verdict of SIGNOFF PASS is signed off. `signoff run signoff/lethe.toml` judges every row of the specification at the typical, slow-hot and fast-cold corners. Rows, parts and faults that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list. While the list holds rows the verdict is SIGNOFF OPEN.
+The project's sign-off is `signoff`, a tool that the project needs on the machine (`signoff help` describes it). Only a verdict of SIGNOFF PASS is signed off. `signoff run signoff/lethe.toml` judges every row of the specification at the typical, slow-hot and fast-cold corners, with the ring and its bank extracted. `signoff run signoff/lethe_ring.toml` judges the two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction for capacitance, ring_range_high at the three corners, and the layout's fault (Layout of the ring and its bank). Rows, parts and faults that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list. While the list holds rows the verdict is SIGNOFF OPEN.
 
 ## Use
 
@@ -85,7 +85,7 @@ make loop     # the closed loop at tt: prints its figures and draws doc/lock_tra
 make test     # the pytest tests of the measurement code, the model, the capture decode and the logic
 ```
 
-`make loop CORNER=ss_hot` runs another corner. `make bench BENCH=capture CORNER=tt` runs one sign-off bench at one corner through `signoff sim`, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs what it uses, runs `make test` and the whole sign-off, and prints the run time of each bench and the pending list.
+`make layout` draws the ring and its bank into `build/layout/`, `make extracted` extracts them for the design runs, which simulate the same netlist as sign-off, and `make layout-plot` draws `doc/layout.png`. `make loop CORNER=ss_hot` runs another corner. `make bench BENCH=capture CORNER=tt` runs one sign-off bench at one corner through `signoff sim`, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs what it uses, runs `make test` and the whole sign-off on both configurations, and prints the run time of each bench and the pending list.
 
 ## Layout of the repository
 
@@ -96,9 +96,10 @@ make test     # the pytest tests of the measurement code, the model, the capture
 | `benches/` | ngspice design benches of each block, and the behavioural loop |
 | `rtl/` | lethe_ctrl and its d_cosim wrapper |
 | `flow/` | Yosys synthesis and the OpenSTA power script of the logic |
-| `lethe/` | the loop and capture bench commands, the sampled loop model and the measurement code |
+| `layout/` | the Magic Tcl script of the ring and its bank, and the script that draws `doc/layout.png` |
+| `lethe/` | the bench commands, the sampled loop model, the measurement code and the merge of the extraction's parallel fingers |
 | `tests/` | pytest tests and the logic's Icarus testbench |
-| `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
 | `doc/` | the design review table, design failure notes, the loop bench page and plots |
 
-`doc/lock_transient.png` is drawn by `make loop` (`python3 -m lethe loop --plot`), from the tt run named in its title.
+`doc/lock_transient.png` is drawn by `make loop` (`python3 -m lethe loop --plot`), from the tt run named in its title. `doc/layout.png` is drawn by `make layout-plot` (`layout/plot.py`) from the GDS that `make layout` builds.
