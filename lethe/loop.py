@@ -27,6 +27,10 @@ HOLD_CYCLES = 220
 REF_DELAY = 20e-9
 PHASE_STEP = 1.5e-9
 IN_LOCK_LAG = 0.3e-9
+# the detector's down flop can come up set in the first 0.2 ns of the uic start, with fb resting
+# high; a reference pulse this long after the first pause then clears it before fb's first edge
+EARLY_CLEAR = 50e-12
+EARLY_CLEAR_WIDTH = 1e-9
 COUNT_RELEASE = 5e-9
 SETTLE_CYCLES = 150
 WINDOW = 16
@@ -189,13 +193,25 @@ def lock_state(state):
     return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
 
 
+def start_clear(vdd, record):
+    """Control lines that write the down flop's voltage to record and clear the flop if it is set."""
+    return ["let q_dn_start = v(xpll.xpfd.q_dn)[length(time) - 1]",
+            f"echo \"$&q_dn_start\" > {record}",
+            f"if q_dn_start > {vdd / 2:.4f}",
+            f"  let early = time[length(time) - 1] + {EARLY_CLEAR:.4e}",
+            f"  alter @vref_src[pulse] = [ 0 {vdd:.4f} $&early 30p 30p {EARLY_CLEAR_WIDTH:.4e} 1 ]",
+            "end"]
+
+
 def transistor_deck(ctx, fit, state, t_stop, name):
     """The loop on transistors, started with uic from its state at rest with one ring stage pulled low.
 
     The pulled stage is set only at the start, not held through the state at rest. The reference
     stays low until the first feedback edge, and one reference edge follows it by IN_LOCK_LAG to clear
     the detector. The reference then runs from IN_LOCK_LAG after the second feedback edge, so the loop
-    starts in lock.
+    starts in lock. Where the detector's down flop has come up set by the first pause, a reference
+    pulse clears it at once, since held until the first reference edge its current would draw some
+    460 fC from the filter; the flop's voltage there goes to <name>.txt.start.
     """
     half = ctx.vdd / 2
     period = 1 / F_REF
@@ -203,7 +219,7 @@ def transistor_deck(ctx, fit, state, t_stop, name):
     # a stop whose condition holds at the start comes before any time point, so the first one
     # waits for the transient to start
     pauses = [
-        ("time > 5e-10", []),
+        ("time > 5e-10", start_clear(ctx.vdd, ctx.workdir / f"{name}.txt.start")),
         (f"v(fb) < {half:.4f}", []),
         (f"v(fb) > {half:.4f}", [f"meas tran fb_first when v(fb)={half:.4f} rise=last",
                                   f"let clear = fb_first + {IN_LOCK_LAG:.4e}",
@@ -295,6 +311,7 @@ class Run:
     step: float
     release: float
     cpu: float
+    cleared_at_start: bool = False
 
 
 def first_edge_after(ctx, wave, node, t_start, edge="rise"):
@@ -325,9 +342,13 @@ def run_in_lock(ctx, fit, name="loop_transistors"):
     state, cpu = run_lock_state(ctx, fit)
     cpu += blocks.ngspice(ctx, name, transistor_deck(ctx, fit, state, t_stop, name))
     *_, t_pause = blocks.pause_times(ctx, f"{name}.txt", 5)
+    try:
+        q_dn_start = float((ctx.workdir / f"{name}.txt.start").read_text().split()[0])
+    except (OSError, IndexError, ValueError) as error:
+        raise SimulationError(f"{name}: the detector's state at the start was not written") from error
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", WAVES)
     step = first_edge_after(ctx, wave, "ref", t_pause)
-    return Run(name, wave, step, float("nan"), cpu)
+    return Run(name, wave, step, float("nan"), cpu, q_dn_start > ctx.vdd / 2)
 
 
 # figures
@@ -525,6 +546,9 @@ def main():
         print(f"transistor run {in_lock.name}: count_error, correction_sign, power_analog_mw; the ring runs "
               f"{(ratio - 1) * 1e6:+.0f} ppm off its fit at {volts:.4f} V, so the settling run and the model "
               f"use the fit scaled by oscillator_load_ratio")
+        if in_lock.cleared_at_start:
+            print(f"transistor run {in_lock.name}: the detector's down flop came up set at the start, and a "
+                  f"reference pulse {EARLY_CLEAR * 1e12:.0f} ps after the first pause cleared it")
         report(figures)
         analog_mw = figures["power_analog_mw"]
 

@@ -416,7 +416,7 @@ def startup(ctx):
 
 
 def phase_point(ctx, band, volts):
-    """The point at 1 GHz, with the phase buffers' supply current."""
+    """The point at 1 GHz, with the phase buffers' supply current where the netlist names them."""
     period = 1 / TARGET
     output = ctx.workdir / "phase.txt"
     probed = buffers_named(ctx.netlist.read_text())

@@ -52,3 +52,13 @@ def test_lock_state_pulls_one_ring_stage_low():
     assert "v(xpll.xvco.s0)=0 " in text + " "
     assert "v(xpll.xvco.s1)=0.9" in text and "v(vctrl)=0.83" in text
     assert "#body" not in text
+
+
+def test_start_clear_pulses_the_reference_only_when_the_down_flop_is_set():
+    lines = loop.start_clear(1.71, "/run/loop_transistors.txt.start")
+    assert lines[0] == "let q_dn_start = v(xpll.xpfd.q_dn)[length(time) - 1]"
+    assert lines[1] == 'echo "$&q_dn_start" > /run/loop_transistors.txt.start'
+    # the test sits at half the supply, and the pulse inside it is one reference edge, not a clock
+    assert lines[2] == "if q_dn_start > 0.8550"
+    assert "$&early 30p 30p 1.0000e-09 1 ]" in lines[4] and lines[4].strip().startswith("alter @vref_src[pulse]")
+    assert lines[-1] == "end"
