@@ -218,6 +218,9 @@ In-lock run at the slow and fast corners
 Detector set in the in-lock run's operating point
    With the count path in reset and gmin stepping, the in-lock run met count_error at every corner but gave correction_sign 0 at tt and ss_hot (signoff sim at each corner). At those corners fb rests high, and the operating point had the detector's down flop set, a state that the loop never holds in lock. With the down current held on, the pump steers its up current into the dump node, which the dump follower cannot hold: dump sat at 1.75 V against 0.84 V on vctrl at tt (1.65 V against 0.82 V at ss_hot), and up_sum at 1.77 V. A probe of the tt run showed each up pulse emptying up_sum into the filter, so the first three cycles delivered +220, +128 and +37 fC with the feedback leading by 0.5 to 1.9 ns, while the dump node came down only to 1.54 V in 33 ns. At ff_cold fb rests at 0.6 V, the flop was clear, dump sat at vctrl, and the sign was +1. The operating point now holds both detector flops clear by .ic. The dump node's slow return after a held down current is the pump's and is not mended by the bench.
 
+Detector set again at the in-lock run's start
+   On the extracted ring the first CI run of the layout landing gave correction_sign 0 at ss_hot, with count 0, and +1 at tt and ff_cold. One cycle with fb 33 ps ahead took +2.1 fC. The cause was the run's start, not the cycle. The operating point holds the detector clear, but with fb resting high the down flop came up set within 0.22 ns of the uic start (a 3 ns rerun of that deck with the flops probed). Its current ran until the first reference edge at 9.3 ns and drew 460 fC from the filter, at tt 410 fC. That pulled vctrl 109 mV down, and the loop rang from -0.51 to +0.36 ns. The pump's dump node was still recovering when the cycle with fb 33 ps ahead came, so that cycle's charge had the wrong sign. So at tt and ss_hot the run had not started in lock, as its description says it does (ff_cold was not looked at). The in-lock deck now reads the down flop at its first pause (0.5 ns). If the flop is set, a reference pulse 50 ps later clears it. A 20 ns rerun of the ss_hot deck with this clear drew 51 fC before the first planned edge, against 460 fC. The bench prints a line when it has cleared the flop. The measure of the correction sign is unchanged.
+
 Bench time limits on a shared machine
    In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.
 

@@ -26,7 +26,7 @@ Checks
 
 ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. The estimated stage-node loads in ``spice/lethe_vco.spice`` fell from 8 fF to 2 fF. What stays is the route from each stage track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The 3 fF loads on the phase outputs left, because those wires are now drawn to the cell's edge. The loads of the routes between blocks in ``spice/lethe_pll.spice`` and in the benches stay.
 
-Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing (see the README's results table):
+Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing (commit 119e4bd, see the README's results table):
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +52,49 @@ The wiring of each stage node is 23.85, 24.26 and 23.91 fF for s0, s1 and s2, an
 Extraction ratio (DR24)
 -----------------------
 
-The plan asked for one stage with its bank to be drawn and extracted first, and for the ring to be resized before the rest was drawn if the ratio predicted a miss at ss_hot. The script draws a stage as one procedure, and its first version drew and extracted the three stages together, not one stage alone. The ratio below therefore comes from the whole ring, whose three stages are alike, so each stage's delay scales with the period. In that first extraction, band 0 at ss_hot and 1.30 V ran at 1397.7 MHz, against 1629.9 MHz on the schematic with estimated loads (CI run of the previous landing). That is a ratio of 0.858. ring_range_high needs only 0.614 (1000 / 1629.9), so the ring was not resized. The first version put the three stage tracks side by side at a 1 um pitch. Adjacent stage nodes then coupled by 4.8 fF and s0 and s2 by 1.4 fF, and the six fine states at 1 GHz spread from 152.3 to 180.2 ps at tt. With the quiet tracks between them the spread is 156.2 to 177.5 ps (``signoff run signoff/lethe_ring.toml`` during this landing, before the CI run).
+The plan asked for one stage with its bank to be drawn and extracted first, and for the ring to be resized before the rest was drawn if the ratio predicted a miss at ss_hot. The script draws a stage as one procedure, and its first version drew and extracted the three stages together, not one stage alone. The ratio below therefore comes from the whole ring, whose three stages are alike, so each stage's delay scales with the period. In that first extraction, band 0 at ss_hot and 1.30 V ran at 1397.7 MHz, against 1629.9 MHz on the schematic with estimated loads (``signoff sim signoff/lethe_ring.toml ring --corner ss_hot`` on the first version, against the CI run of the previous landing). That is a ratio of 0.858. ring_range_high needs only 0.614 (1000 / 1629.9), so the ring was not resized. The first version put the three stage tracks side by side at a 1 um pitch. Adjacent stage nodes then coupled by 4.8 fF and s0 and s2 by 1.4 fF, and the six fine states at 1 GHz spread from 152.3 to 180.2 ps at tt (the same command at tt). With the quiet tracks between them the spread is 156.2 to 177.5 ps (ring bench of ``signoff/lethe.toml`` in the CI run).
 
-Frequency of the extracted ring over that of the schematic with estimated loads, at 0.35 V, the preset of 0.83 V and 1.30 V, per band and corner. The extracted figures are from the ring bench of ``signoff/lethe.toml`` in this landing's CI run. The schematic figures are from the CI run of the previous landing (commit ea4c11d).
+Frequency of the extracted ring over that of the schematic with estimated loads, at 0.35 V, the preset of 0.83 V and 1.30 V, per band and corner. The extracted figures are from the ring bench of ``signoff/lethe.toml`` in this landing's CI run. The schematic figures are from ``signoff sim signoff/lethe.toml ring`` at each corner on the previous landing's last commit (ac93b60), run after that CI run. That run's range figures equal those of the previous landing's CI run (441 to 1932 MHz, least overlap 65.8 %). The ratio runs from 0.789 to 0.915, above the 0.45 to 0.8 that the plan allowed for. The ring bench of ``signoff/lethe_ring.toml`` gives band 0 its 1416.9, 1381.7 and 1547.9 MHz at tt, ss_hot and ff_cold, so ring_range_high holds with 38 % to spare at ss_hot.
 
-RATIO_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 0.809 / 0.815 / 0.825
+     - 0.833 / 0.840 / 0.848
+     - 0.789 / 0.793 / 0.801
+   * - 1
+     - 0.834 / 0.838 / 0.845
+     - 0.856 / 0.861 / 0.867
+     - 0.814 / 0.816 / 0.821
+   * - 2
+     - 0.843 / 0.847 / 0.852
+     - 0.865 / 0.868 / 0.873
+     - 0.825 / 0.825 / 0.829
+   * - 3
+     - 0.862 / 0.864 / 0.868
+     - 0.881 / 0.884 / 0.889
+     - 0.843 / 0.843 / 0.845
+   * - 4
+     - 0.866 / 0.868 / 0.871
+     - 0.885 / 0.887 / 0.892
+     - 0.848 / 0.848 / 0.850
+   * - 5
+     - 0.878 / 0.880 / 0.883
+     - 0.896 / 0.899 / 0.903
+     - 0.861 / 0.860 / 0.861
+   * - 6
+     - 0.882 / 0.884 / 0.887
+     - 0.901 / 0.902 / 0.906
+     - 0.865 / 0.864 / 0.866
+   * - 7
+     - 0.893 / 0.893 / 0.897
+     - 0.910 / 0.912 / 0.915
+     - 0.877 / 0.875 / 0.876
 
 The fastest bands slow the most, because their node has the least bank capacitance, so the wiring weighs more there. ss_hot loses the least and ff_cold the most. The MIM and the kit's other capacitors follow the corner's cap setting (high at ss_hot, low at ff_cold), while the extracted wiring is one netlist, the same at every corner, so its share of each node grows from ss_hot to ff_cold.
 

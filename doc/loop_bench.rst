@@ -65,7 +65,7 @@ The first bench disagreed with the model by 38 % at tt. The cause was in the ben
 Figures
 -------
 
-The figures come from one run of the bench at each corner, ``signoff sim signoff/lethe.toml loop --corner C --out build/signoff/sim_loop_C`` (runs sim_loop_tt, sim_loop_ss_hot and sim_loop_ff_cold), on the capture with Gray latches and the redesigned ring and pump. Every loop row of the specification is met in these runs.
+The figures come from the loop bench in the CI run of the layout landing (commit 119e4bd, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -77,14 +77,14 @@ The figures come from one run of the bench at each corner, ``signoff sim signoff
      - ff_cold
    * - band and lock voltage for 1 GHz
      - fits
-     - band 2, 0.839 V
-     - band 2, 0.816 V
-     - band 3, 0.888 V
+     - band 1, 0.913 V (band 2, 0.839 V)
+     - band 1, 0.848 V (band 2, 0.816 V)
+     - band 1, 0.869 V (band 3, 0.888 V)
    * - oscillator gain
      - fits
-     - 706 MHz/V
-     - 503 MHz/V
-     - 881 MHz/V
+     - 674 MHz/V (706)
+     - 498 MHz/V (503)
+     - 895 MHz/V (881)
    * - count_error
      - ``loop_transistors``
      - 0
@@ -95,48 +95,53 @@ The figures come from one run of the bench at each corner, ``signoff sim signoff
      - +1
      - +1
      - +1
+   * - down flop set at the start and cleared
+     - ``loop_transistors``
+     - yes
+     - yes
+     - no
    * - oscillator_load_ratio
      - ``loop_transistors``
-     - 1.0052
-     - 1.0048
-     - 1.0050
+     - 1.0102 (1.0052)
+     - 1.0093 (1.0048)
+     - 1.0110 (1.0050)
    * - power_analog_mw
      - ``loop_transistors``
-     - 3.82 mW
-     - 4.27 mW
-     - 3.94 mW
+     - 3.94 mW (3.82)
+     - 4.36 mW (4.27)
+     - 4.00 mW (3.94)
    * - freq_error_ppm
      - ``loop_behavioural``
-     - -2.19 ppm
-     - +2.06 ppm
-     - +0.27 ppm
+     - +0.63 ppm (-2.19)
+     - +16.3 ppm (+2.06)
+     - +1.79 ppm (+0.27)
    * - phase_wander_ps
      - ``loop_behavioural``
-     - 1.36 ps
-     - 2.32 ps
-     - 2.66 ps
+     - 1.13 ps (1.36)
+     - 3.99 ps (2.32)
+     - 4.26 ps (2.66)
    * - settle_us (to 5 ps)
      - ``loop_behavioural``
-     - 2.21 us
-     - 1.17 us
-     - 0.79 us
+     - 0.95 us (2.21)
+     - 0.72 us (1.17)
+     - 0.93 us (0.79)
    * - initial_error_ns, cycle_slips
      - ``loop_behavioural``
+     - 1.56 ns, 0
      - 1.51 ns, 0
-     - 1.50 ns, 0
      - 1.50 ns, 0
    * - model_error_pct
      - ``loop_behavioural`` and the model
-     - 2.59 %
-     - 2.91 %
-     - 1.71 %
+     - 3.44 % (2.59)
+     - 1.92 % (2.91)
+     - 1.88 % (1.71)
    * - power_mw (power_analog_mw plus 0.177 mW of logic)
      - both runs
-     - 3.99 mW
-     - 4.45 mW
-     - 4.11 mW
+     - 4.11 mW (3.99)
+     - 4.54 mW (4.45)
+     - 4.18 mW (4.11)
 
-``doc/lock_transient.png`` shows the settling run of sim_loop_tt against the model. It was drawn from that run's waveforms with the model rerun from the same fits, and it reproduces the run's model_error_pct.
+``doc/lock_transient.png`` shows the settling run of sim_loop_tt, the previous landing's design run on the schematic ring, against the model; it has not been redrawn on the extracted ring. It was drawn from that run's waveforms with the model rerun from the same fits, and it reproduces the run's model_error_pct.
 
 CPU time
 --------
@@ -144,25 +149,25 @@ CPU time
 .. list-table::
    :header-rows: 1
 
-   * - CPU seconds
+   * - CPU seconds, CI run of the layout landing
      - tt
      - ss_hot
      - ff_cold
    * - fits (fit_cpu_s)
-     - 156
-     - 157
-     - 213
+     - 105
+     - 100
+     - 117
    * - in-lock run with its operating point (in_lock_cpu_s)
-     - 861
-     - 785
-     - 1,144
+     - 743
+     - 695
+     - 955
    * - settling run (settling_cpu_s)
-     - 751
-     - 728
-     - 753
+     - 558
+     - 559
+     - 571
    * - whole bench (loop_cpu_s)
-     - 1,768
-     - 1,670
-     - 2,110
+     - 1,406
+     - 1,353
+     - 1,643
 
-The three runs shared the machine with other design runs. The plan's price of 30 minutes at ss_hot is held there (1,670 s), but the ff_cold run took 2,110 s, most of it in the in-lock run.
+The plan's price of 30 minutes is held at the three corners. The previous landing's design runs, which shared the machine with other runs, took 1,768, 1,670 and 2,110 s.

@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the schematics with estimated wire loads, with the redesigned ring and pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. They are from the CI run of this landing (``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``).
+The figures below are from the CI run of the layout landing (commit 119e4bd, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``). The ring and its bank are extracted from their layout there; the other blocks are schematics with estimated wire loads, with the redesigned pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. The previous landing's figures, on the schematic ring, follow each in brackets where they moved.
 
 .. list-table::
    :header-rows: 1
@@ -149,61 +149,67 @@ The figures below are from the schematics with estimated wire loads, with the re
      - ff_cold
    * - relock_us (at most 3)
      - 1.53
-     - 2.03
-     - 1.77
+     - 2.05 (2.03)
+     - 1.45 (1.77)
    * - coldstart_us (at most 50)
-     - 41.1
-     - 41.1
-     - 40.5
+     - 41.0 (41.1)
+     - 43.0 (41.1)
+     - 41.7 (40.5)
    * - bw_n10_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
-     - 2.31
-     - 2.65
-     - 2.14
+     - 2.63 (2.31)
+     - 2.85 (2.65)
+     - 2.34 (2.14)
    * - bw_n20_mhz (2.125 to 2.875, stretch 2.3 to 2.7)
      - 2.34
-     - 2.55
-     - 2.48
+     - 2.54 (2.55)
+     - 2.31 (2.48)
    * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
-     - 3.54, 3.60
-     - 3.11, 3.21
-     - 3.20, 3.83
+     - 4.19, 3.50 (3.54, 3.60)
+     - 3.67, 3.20 (3.11, 3.21)
+     - 4.54, 3.92 (3.20, 3.83)
    * - applied code, N = 10, 15, 16, 20 (range 0 in every case)
-     - 39, 42, 38, 40
-     - 52, 50, 48, 48
-     - 40, 39, 36, 40
+     - 36, 40, 35, 41 (39, 42, 38, 40)
+     - 45, 50, 48, 48 (52, 50, 48, 48)
+     - 30, 38, 35, 36 (40, 39, 36, 40)
+   * - codes over N = 10 to 20
+     - 34 to 44
+     - 42 to 54
+     - 29 to 40
    * - bandwidth at N = 15 and 16 (DR6)
-     - 2.45, 2.28
-     - 2.92, 2.56
-     - 2.49, 2.33
+     - 2.55, 2.42 (2.45, 2.28)
+     - 2.95, 2.58 (2.92, 2.56)
+     - 2.45, 2.31 (2.49, 2.33)
    * - error in D over N = 10 to 20 and two lock phases, largest and rms (DR3)
-     - +4.5 %, 1.7 %
-     - -5.5 %, 2.2 %
-     - -4.5 %, 2.3 %
+     - +3.7 %, 1.6 % (+4.5 %, 1.7 %)
+     - -4.8 %, 2.1 % (-5.5 %, 2.2 %)
+     - -4.4 %, 1.9 % (-4.5 %, 2.3 %)
    * - bandwidth over six seeds, N = 10 / N = 20, range and sigma (DR4)
-     - 2.26 to 2.31, 1.1 % / 2.14 to 2.39, 3.7 %
-     - 2.62 to 2.67, 0.6 % / 2.51 to 2.63, 1.6 %
-     - 2.05 to 2.19, 2.9 % / 2.32 to 2.54, 2.9 %
-   * - bandwidth with the strobe delays times 0.7 and 1.4, N = 10 / N = 20 (DR2)
-     - 2.26, 2.31 / 2.29, 2.39
-     - 2.66, 2.65 / 2.51, 2.60
-     - 2.19, 2.19 / 2.54, 2.37
-   * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
-     - 0, 39.7 us
-     - 0, 39.7 us
-     - 0, 38.4 us
+     - 2.50 to 2.69, 2.3 % / 2.29 to 2.45, 2.2 %
+     - 2.85 to 2.94, 1.1 % / 2.54 to 2.66, 1.6 %
+     - 2.28 to 2.48, 3.0 % / 2.20 to 2.54, 4.5 %
    * - bandwidth after a write from the other end, N = 10 / N = 20 (DR13)
-     - 2.26 / 2.19
-     - 2.62 / 2.47
-     - 2.28 / 2.48
+     - 2.63 / 2.50
+     - 2.75 / 2.66
+     - 2.48 / 2.54
+   * - N ramped 10 to 20 and back: writes without lock, slowest settling (DR10)
+     - 0, 40.9 us
+     - 0, 40.3 us
+     - 0, 39.6 us
+   * - lock voltage over N = 10 to 20, V
+     - 0.72 to 0.91
+     - 0.67 to 0.89
+     - 0.67 to 0.90
    * - model_block_cpu_s, model_case_cpu_s
-     - 314, 111
-     - 300, 100
-     - 361, 111
+     - 283, 83
+     - 270, 81
+     - 324, 74
    * - model_cpu_s
-     - 425
-     - 400
-     - 472
+     - 366
+     - 351
+     - 399
 
-The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.72, 2.03 and 2.29 us at tt, ss_hot and ff_cold, and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
+The bandwidth with the strobe delays times 0.7 and 1.4 (DR2) was not rerun on the extracted ring. On the schematic ring in the previous landing's CI run it moved the bandwidth by at most 0.11 MHz.
 
-Both bandwidth rows are met at the three corners with the bench's seed. The stretch row at N = 10 misses at ff_cold (2.14 MHz, 0.16 MHz below 2.3) and is met at tt and ss_hot. The stretch row at N = 20 is met at the three corners. Over six seeds N = 10 at ff_cold spreads 2.05 to 2.19 MHz, so its lowest seed falls below the row, and N = 15 at ss_hot calibrates to 2.92 MHz. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose slope is larger in range 0 at the bottom of the window. Band 7's gain also rises by a factor of 1.3 to 1.5 between the lock points of N = 10 and N = 11, which sets the current at N = 10 low. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 314, 300 and 361 CPU seconds at tt, ss_hot and ff_cold, against the 5 minutes of the bench's price, since every offset of the pump table is followed by a zero cycle. The cases cost 100 to 111 seconds against 2 minutes.
+The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.53, 2.05 and 1.45 us at tt, ss_hot and ff_cold (1.72, 2.03 and 2.29 us on the schematic ring), and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
+
+Both bandwidth rows are met at the three corners with the bench's seed. The stretch row at N = 10 misses at ss_hot (2.85 MHz, 0.15 MHz above 2.7) and is met at tt and ff_cold; the stretch row at N = 20 is met at the three corners. Over six seeds N = 10 at ss_hot spreads 2.85 to 2.94 MHz, so its highest seeds lie above the row, and N = 15 at ss_hot calibrates to 2.95 MHz. On the extracted ring the bandwidth before calibration rose at every corner, and the calibration left each N = 10 figure higher than on the schematic ring, by 0.20 to 0.32 MHz. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose slope is larger in range 0 at the bottom of the window. Band 7's gain also bends between the lock points of N = 10 and N = 11. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 283, 270 and 324 CPU seconds at tt, ss_hot and ff_cold, against the 5 minutes of the bench's price, since every offset of the pump table is followed by a zero cycle; the extraction is simulated with its parallel fingers merged, which keeps the ring's share of that near the schematic's. The cases cost 74 to 83 seconds against 2 minutes.

@@ -239,7 +239,8 @@ def main():
             print(f"block run failed: {error}", file=sys.stderr)
             return 1
         (ctx.workdir / "model.json").write_text(json.dumps(params.to_dict(), indent=1))
-        print(f"block runs at {ctx.corner}, schematic with estimated wire loads")
+        print(f"block runs at {ctx.corner}: the ring and its bank extracted, the other blocks schematic "
+              "with estimated wire loads")
         if args.capture_from:
             print(f"strobe delays not simulated here: taken from {args.capture_from}")
         report(figures)

@@ -42,35 +42,39 @@ This release draws the ring oscillator and its band bank, checks them with Magic
 
 ## Results
 
-Each figure names the run that made it. Figures are from schematics with estimated wire loads, and nothing is extracted yet. "CI run" is the full `.ci/run` of this landing on a clean clone (sign-off in `build/signoff/lethe`), which took 2,123 s of wall time with the machine to itself and ended SIGNOFF OPEN with every row met except those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` of this landing on a clean clone at commit 119e4bd (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), which took 1,812 s of wall time with the machine to itself. `signoff/lethe_ring.toml` ended SIGNOFF PASS and `signoff/lethe.toml` SIGNOFF OPEN, with every row met except those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency, lock_frequency | at most 100 ppm | -2.19 ppm | +2.06 ppm | +0.27 ppm | CI run, settling run | met |
-| lock_typical_phase, lock_phase | at most 20 ps | 1.36 ps | 2.32 ps | 2.66 ps | CI run, settling run | met |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | +0.63 ppm | +16.3 ppm | +1.79 ppm | CI run, settling run | met |
+| lock_typical_phase, lock_phase | at most 20 ps | 1.13 ps | 3.99 ps | 4.26 ps | CI run, settling run | met |
 | lock_typical_count, lock_count | 0 | 0 | 0 | 0 | CI run, in-lock run on transistors | met |
 | lock_typical_correction, lock_correction | +1 | +1 | +1 | +1 | CI run, in-lock run on transistors | met |
-| model_agreement | at most 20 % | 2.6 % | 2.9 % | 1.7 % | CI run, model against the settling run | met |
-| power | at most 15 mW, tt | 3.99 mW (3.82 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
-| relock | at most 3 us | 1.53 us | 2.03 us | 1.77 us | CI run, model bench | met |
-| cold_start | at most 50 us | 41.1 us | 41.1 us | 40.5 us | CI run, model bench | met |
-| bandwidth_n10 | 2.125 to 2.875 MHz | 2.31 MHz | 2.65 MHz | 2.14 MHz | CI run, model bench | met; stretch missed at ff_cold |
-| bandwidth_n20 | 2.125 to 2.875 MHz | 2.34 MHz | 2.55 MHz | 2.48 MHz | CI run, model bench | met |
-| bandwidth before calibration, N = 10 and 20 (printed) | | 3.54, 3.60 MHz | 3.11, 3.21 MHz | 3.20, 3.83 MHz | CI run, model bench | printed |
-| range_low | at most 500 MHz | 441 MHz | 474 MHz | 451 MHz | CI run, ring bench | met on the schematic; layout pending |
-| range_high | at least 1000 MHz | 1718 MHz | 1630 MHz | 1932 MHz | CI run, ring bench | met on the schematic; layout pending |
-| band_overlap | at least 10 % | 79.0 % | 65.8 % | 86.4 % | CI run, ring bench | met on the schematic; layout pending |
-| spur | at most -32 dBc | -72.0 dBc | -69.4 dBc | -71.5 dBc | CI run, pump bench | met |
-| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -66.7 dBc (sample 3) | | | CI run, pump bench | met |
+| model_agreement | at most 20 % | 3.4 % | 1.9 % | 1.9 % | CI run, model against the settling run | met |
+| power | at most 15 mW, tt | 4.11 mW (3.94 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
+| relock | at most 3 us | 1.53 us | 2.05 us | 1.45 us | CI run, model bench | met |
+| cold_start | at most 50 us | 41.0 us | 43.0 us | 41.7 us | CI run, model bench | met |
+| bandwidth_n10 | 2.125 to 2.875 MHz | 2.63 MHz | 2.85 MHz | 2.34 MHz | CI run, model bench | met; stretch missed at ss_hot |
+| bandwidth_n20 | 2.125 to 2.875 MHz | 2.34 MHz | 2.54 MHz | 2.31 MHz | CI run, model bench | met |
+| bandwidth before calibration, N = 10 and 20 (printed) | | 4.19, 3.50 MHz | 3.67, 3.20 MHz | 4.54, 3.92 MHz | CI run, model bench | printed |
+| range_low | at most 500 MHz | 394 MHz | 431 MHz | 396 MHz | CI run, ring bench | met on the extraction |
+| range_high | at least 1000 MHz | 1417 MHz | 1382 MHz | 1548 MHz | CI run, ring bench | met on the extraction |
+| band_overlap | at least 10 % | 83.8 % | 72.8 % | 89.8 % | CI run, ring bench | met on the extraction |
+| ring_range_high (`signoff/lethe_ring.toml`) | at least 1000 MHz | 1417 MHz | 1382 MHz | 1548 MHz | CI run, ring bench on the two drawn cells | met |
+| drc, lvs, pex of lethe_ring and lethe_bank | no violation, match | no violation; 42 and 6 devices match | | | CI run | met; areas 6,483.6 and 271.2 um², wiring 522.1 and 18.2 fF |
+| spur | at most -32 dBc | -69.8 dBc | -70.2 dBc | -72.4 dBc | CI run, pump bench | met |
+| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -65.6 dBc (sample 10) | | | CI run, pump bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
-| capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench | met |
+| capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench (schematic) | met |
 | jitter, duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
 
-The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.79 to 2.21 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The bandwidth rows are met with the model bench's seed, but over six seeds N = 10 at ff_cold spreads 2.05 to 2.19 MHz, and the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). Both stay on the pending list.
+The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
-Bench CPU seconds in the CI run: loop 1,635, 1,632 and 1,968 (tt, ss_hot, ff_cold); model 425, 400 and 472, of which the block runs take 314, 300 and 361; capture 486, 427 and 614; ring 137, 165 and 131; pump 103 to 150 a run over the corners and the ten samples; logic 32. The loop at ff_cold, the capture at tt and ff_cold and the model's block runs at tt and ff_cold are over the plan's prices and stay listed.
+The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.72 to 0.95 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The in-lock runs start with the detector clear: at tt and ss_hot its down flop came up set at the start and a reference pulse cleared it (Design failures, section Loop bench). The extracted ring runs at 0.79 to 0.92 of the schematic with estimated loads. The loop's oscillator gain at its lock points rose with it, as the bandwidth before calibration shows: 3.2 to 4.5 MHz, against 3.1 to 3.8 MHz on the schematic in the previous landing's CI run. The calibration brings it to 2.31 to 2.85 MHz. It does not bring it to 2.5 MHz, because the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). N = 10 at ss_hot meets its row by 0.02 MHz with the bench's seed, and over six seeds it reaches 2.94 MHz. N = 15 at ss_hot calibrates to 2.95 MHz. Both stay on the pending list.
 
-Block figures from the design and sign-off benches are in doc/corners.rst (crossings), doc/model.rst, doc/logic.rst and doc/loop_bench.rst.
+Bench CPU seconds in the CI run: loop 1,406, 1,353 and 1,643 (tt, ss_hot, ff_cold); model 366, 351 and 399, of which the block runs take 283, 270 and 324; capture 330, 302 and 412; ring 116, 138 and 125 in `signoff/lethe.toml` and 16, 23 and 20 in `signoff/lethe_ring.toml`; pump 87 to 150 a run over the corners and the ten samples; logic 36. The model's block runs at ff_cold are over the plan's price of 5 minutes and stay listed. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
+
+Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst and doc/loop_bench.rst.
 
 ## Sign-off
 
