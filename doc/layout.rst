@@ -1,7 +1,7 @@
 Layout of the ring and its bank
 ===============================
 
-lethe_ring and lethe_bank are the one analog layout of lethe-clock. One Magic Tcl script, ``layout/lethe_ring.tcl``, draws both cells, and ``make layout`` runs it into ``build/layout/lethe_ring.gds`` and ``build/layout/lethe_bank.gds``. The GDS files are built, never committed. ``make extracted`` takes their extraction for design runs outside sign-off (``signoff extract``), which is the netlist that sign-off simulates. ``layout/plot.py`` draws ``doc/layout.png`` from the built GDS.
+lethe_ring and lethe_bank are the one analog layout of lethe-clock. One Magic Tcl script, ``layout/lethe_ring.tcl``, draws both cells, and ``make layout`` runs it into ``build/layout/lethe_ring.gds`` and ``build/layout/lethe_bank.gds``. The GDS files are built, never committed. ``make extracted`` takes Magic's extraction through ``signoff extract`` and merges its parallel fingers into multiplied devices (``lethe/extraction.py``). The merged netlist is what every bench simulates, in sign-off and in design runs alike. ``layout/plot.py`` draws ``doc/layout.png`` from the built GDS.
 
 .. image:: layout.png
 
@@ -24,7 +24,7 @@ Checks
 
 ``signoff/lethe_ring.toml`` judges the two cells alone (kind analog, with the locked lethe_ring limits). It runs the kit's KLayout deck and Magic's full rules, matches the extraction to the schematic in netgen, extracts capacitance only, and runs the ring bench on the extracted ring in band 0, the fastest band, at the three corners for ring_range_high. The bias, filter, divider, output buffer and kit-cell loads around the ring stay schematic there, as in the loop. Its fault is a patch to a copy of the script that stops the bank's metal 4 strip one unit short, so one MIM's top plate floats; lvs of lethe_bank must fail.
 
-``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. The estimated stage-node loads in ``spice/lethe_vco.spice`` fell from 8 fF to 2 fF. What stays is the route from each stage track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The 3 fF loads on the phase outputs left, because those wires are now drawn to the cell's edge. The loads of the routes between blocks in ``spice/lethe_pll.spice`` and in the benches stay.
+Both configurations name the merged netlist as the project's extraction (the key ``extracted``), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance; it holds all of it, since the merge keeps every wiring capacitor. ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. The estimated stage-node loads in ``spice/lethe_vco.spice`` fell from 8 fF to 2 fF. What stays is the route from each stage track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The 3 fF loads on the phase outputs left, because those wires are now drawn to the cell's edge. The loads of the routes between blocks in ``spice/lethe_pll.spice`` and in the benches stay.
 
 Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing (commit 119e4bd, see the README's results table):
 
