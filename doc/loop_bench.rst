@@ -65,7 +65,7 @@ The first bench disagreed with the model by 38 % at tt. The cause was in the ben
 Figures
 -------
 
-The figures come from the loop bench in the CI run of the layout landing (commit 119e4bd, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
+The figures come from the loop bench in the CI run of the layout landing (commit afc34fd, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -149,25 +149,25 @@ CPU time
 .. list-table::
    :header-rows: 1
 
-   * - CPU seconds, CI run of the layout landing
+   * - CPU seconds, CI run of the layout landing at afc34fd
      - tt
      - ss_hot
      - ff_cold
    * - fits (fit_cpu_s)
-     - 105
-     - 100
-     - 117
+     - 150
+     - 144
+     - 165
    * - in-lock run with its operating point (in_lock_cpu_s)
-     - 743
-     - 695
-     - 955
+     - 772
+     - 640
+     - 953
    * - settling run (settling_cpu_s)
-     - 558
-     - 559
-     - 571
+     - 540
+     - 599
+     - 575
    * - whole bench (loop_cpu_s)
-     - 1,406
-     - 1,353
-     - 1,643
+     - 1,463
+     - 1,384
+     - 1,693
 
-The plan's price of 30 minutes is held at the three corners. The previous landing's design runs, which shared the machine with other runs, took 1,768, 1,670 and 2,110 s.
+The plan's price of 30 minutes is held at the three corners, as it was in the CI run at 119e4bd (1,406, 1,353 and 1,643 s). The previous landing's design runs, which shared the machine with other runs, took 1,768, 1,670 and 2,110 s.
