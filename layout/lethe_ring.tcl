@@ -113,7 +113,6 @@ proc fet {name type x y w l nf {flip 0} {gside r}} {
     {*}$band li [expr {$b0 + 0.02}] [expr {$w + 0.19}] [expr {$b1 - 0.02}] [expr {$w + 0.53}]
     {*}$band mcon [expr {$p0 + 0.075}] [expr {$w + 0.275}] [expr {$p0 + 0.245}] [expr {$w + 0.445}]
     set T($name,g) [{*}$band m1 $p0 [expr {$w + 0.2}] [expr {$p0 + 0.32}] [expr {$w + 0.52}]]
-    set T($name,len) $len
 }
 
 # centre of a terminal box
