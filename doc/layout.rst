@@ -26,7 +26,7 @@ Checks
 
 Both configurations name the merged netlist as the project's extraction (the key ``extracted``), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance; it holds all of it, since the merge keeps every wiring capacitor. ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. The estimated stage-node loads in ``spice/lethe_vco.spice`` fell from 8 fF to 2 fF. What stays is the route from each stage track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The 3 fF loads on the phase outputs left, because those wires are now drawn to the cell's edge. The loads of the routes between blocks in ``spice/lethe_pll.spice`` and in the benches stay.
 
-Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing (commit afc34fd, see the README's results table):
+Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing (commit 510ec18, see the README's results table):
 
 .. list-table::
    :header-rows: 1

@@ -65,7 +65,7 @@ The first bench disagreed with the model by 38 % at tt. The cause was in the ben
 Figures
 -------
 
-The figures come from the loop bench in the CI run of the layout landing (commit afc34fd, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
+The figures come from the loop bench in the CI run of the layout landing (commit 510ec18, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
 
 .. list-table::
    :header-rows: 1
@@ -149,25 +149,25 @@ CPU time
 .. list-table::
    :header-rows: 1
 
-   * - CPU seconds, CI run of the layout landing at afc34fd
+   * - CPU seconds, CI run of the layout landing at 510ec18
      - tt
      - ss_hot
      - ff_cold
    * - fits (fit_cpu_s)
-     - 150
-     - 144
-     - 165
+     - 154
+     - 149
+     - 170
    * - in-lock run with its operating point (in_lock_cpu_s)
-     - 772
-     - 640
-     - 953
+     - 747
+     - 742
+     - 1,044
    * - settling run (settling_cpu_s)
-     - 540
-     - 599
-     - 575
+     - 645
+     - 659
+     - 668
    * - whole bench (loop_cpu_s)
-     - 1,463
-     - 1,384
-     - 1,693
+     - 1,546
+     - 1,550
+     - 1,882
 
-The plan's price of 30 minutes is held at the three corners, as it was in the CI run at 119e4bd (1,406, 1,353 and 1,643 s). The previous landing's design runs, which shared the machine with other runs, took 1,768, 1,670 and 2,110 s.
+The plan's price of 30 minutes is held at tt and ss_hot and missed at ff_cold by 82 s. In the CI runs at 119e4bd and afc34fd, with the same bench, the whole bench took 1,406 to 1,463 s at tt and 1,643 to 1,693 s at ff_cold, so the CPU time moves by some 10 % from run to run on this machine. The previous landing's design runs, which shared the machine with other runs, took 1,768, 1,670 and 2,110 s.

@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The figures below are from the CI run of the layout landing (commit afc34fd, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``). The ring and its bank are extracted from their layout there; the other blocks are schematics with estimated wire loads, with the redesigned pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. The previous landing's figures, on the schematic ring, follow each in brackets where they moved.
+The figures below are from the CI run of the layout landing (commit 510ec18, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``). The ring and its bank are extracted from their layout there; the other blocks are schematics with estimated wire loads, with the redesigned pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. The previous landing's figures, on the schematic ring, follow each in brackets where they moved.
 
 .. list-table::
    :header-rows: 1
@@ -200,16 +200,16 @@ The figures below are from the CI run of the layout landing (commit afc34fd, ``.
      - 0.67 to 0.89
      - 0.67 to 0.90
    * - model_block_cpu_s, model_case_cpu_s
-     - 354, 121
-     - 339, 119
-     - 394, 114
+     - 339, 109
+     - 332, 107
+     - 394, 121
    * - model_cpu_s
-     - 475
-     - 458
-     - 509
+     - 448
+     - 439
+     - 514
 
 The bandwidth with the strobe delays times 0.7 and 1.4 (DR2) was not rerun on the extracted ring. On the schematic ring in the previous landing's CI run it moved the bandwidth by at most 0.11 MHz.
 
 The slowest of the 40 relocks to the farthest in-band N at the band edges (DR25) takes 1.53, 2.05 and 1.45 us at tt, ss_hot and ff_cold (1.72, 2.03 and 2.29 us on the schematic ring), and no relock case was left unsettled. No case locked outside the control window of 0.35 to 1.30 V.
 
-Both bandwidth rows are met at the three corners with the bench's seed. The stretch row at N = 10 misses at ss_hot (2.85 MHz, 0.15 MHz above 2.7) and is met at tt and ff_cold; the stretch row at N = 20 is met at the three corners. Over six seeds N = 10 at ss_hot spreads 2.85 to 2.94 MHz, so its highest seeds lie above the row, and N = 15 at ss_hot calibrates to 2.95 MHz. On the extracted ring the bandwidth before calibration rose at every corner, and the calibration left each N = 10 figure higher than on the schematic ring, by 0.20 to 0.32 MHz. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose slope is larger in range 0 at the bottom of the window. Band 7's gain also bends between the lock points of N = 10 and N = 11. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 354, 339 and 394 CPU seconds at tt, ss_hot and ff_cold (283, 270 and 324 in the CI run at 119e4bd, whose figures were otherwise the same), against the 5 minutes of the bench's price, since every offset of the pump table is followed by a zero cycle; the extraction is simulated with its parallel fingers merged, which keeps the ring's share of that near the schematic's. The cases cost 114 to 121 seconds against 2 minutes.
+Both bandwidth rows are met at the three corners with the bench's seed. The stretch row at N = 10 misses at ss_hot (2.85 MHz, 0.15 MHz above 2.7) and is met at tt and ff_cold; the stretch row at N = 20 is met at the three corners. Over six seeds N = 10 at ss_hot spreads 2.85 to 2.94 MHz, so its highest seeds lie above the row, and N = 15 at ss_hot calibrates to 2.95 MHz. On the extracted ring the bandwidth before calibration rose at every corner, and the calibration left each N = 10 figure higher than on the schematic ring, by 0.20 to 0.32 MHz. What is left comes from the blocks (Design failures, section Model). At N = 10 the calibration steps up and measures the loop on the pump's up current, while in lock the loop runs on the down side, whose slope is larger in range 0 at the bottom of the window. Band 7's gain also bends between the lock points of N = 10 and N = 11. A step of one code moves the bandwidth by 1.5 to 2.7 % near these settings, so the seeds give only a few values. The block runs cost 339, 332 and 394 CPU seconds at tt, ss_hot and ff_cold (283, 270 and 324 in the CI run at 119e4bd, whose figures were otherwise the same), against the 5 minutes of the bench's price, since every offset of the pump table is followed by a zero cycle; the extraction is simulated with its parallel fingers merged, which keeps the ring's share of that near the schematic's. The cases cost 107 to 121 seconds against 2 minutes.

@@ -42,7 +42,7 @@ This release draws the ring oscillator and its band bank, checks them with Magic
 
 ## Results
 
-Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` of this landing on a clean clone at commit afc34fd (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), which took 1,891 s of wall time with the machine to itself. CI ran three times in this landing: at df0ae87 it failed lock_correction at ss_hot, whose cause lay in the in-lock run's start (Design failures, section Loop bench); at 119e4bd and afc34fd it passed, with every figure but the CPU times the same. `signoff/lethe_ring.toml` ended SIGNOFF PASS and `signoff/lethe.toml` SIGNOFF OPEN, with every row met except those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` of this landing on a clean clone at commit 510ec18 (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), which took 2,095 s of wall time with the machine to itself. CI ran four times in this landing: at df0ae87 it failed lock_correction at ss_hot, whose cause lay in the in-lock run's start (Design failures, section Loop bench); at 119e4bd, afc34fd and 510ec18 it passed, with every figure but the CPU times the same. `signoff/lethe_ring.toml` ended SIGNOFF PASS and `signoff/lethe.toml` SIGNOFF OPEN, with every row met except those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The faults check planted the logic's step-sign slip (logic bench) and the bank's
 
 The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.72 to 0.95 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The in-lock runs start with the detector clear: at tt and ss_hot its down flop came up set at the start and a reference pulse cleared it (Design failures, section Loop bench). The extracted ring runs at 0.79 to 0.92 of the schematic with estimated loads. The loop's oscillator gain at its lock points rose with it, as the bandwidth before calibration shows: 3.2 to 4.5 MHz, against 3.1 to 3.8 MHz on the schematic in the previous landing's CI run. The calibration brings it to 2.31 to 2.85 MHz. It does not bring it to 2.5 MHz, because the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). N = 10 at ss_hot meets its row by 0.02 MHz with the bench's seed, and over six seeds it reaches 2.94 MHz. N = 15 at ss_hot calibrates to 2.95 MHz. Both stay on the pending list.
 
-Bench CPU seconds in the CI run: loop 1,463, 1,384 and 1,693 (tt, ss_hot, ff_cold); model 475, 458 and 509, of which the block runs take 354, 339 and 394; capture 367, 334 and 451; ring 158, 193 and 175 in `signoff/lethe.toml` and 18, 24 and 23 in `signoff/lethe_ring.toml`; pump 91 to 178 a run over the corners and the ten samples; logic 31. The model's block runs are over the plan's price of 5 minutes at the three corners and stay listed (at 119e4bd they took 283, 270 and 324 s). The pump bench at ff_cold held its price of 3 minutes by 2 s. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
+Bench CPU seconds in the CI run: loop 1,546, 1,550 and 1,882 (tt, ss_hot, ff_cold); model 448, 439 and 514, of which the block runs take 339, 332 and 394; capture 384, 366 and 517; ring 155, 194 and 186 in `signoff/lethe.toml` and 17, 23 and 24 in `signoff/lethe_ring.toml`; pump 110 to 173 a run over the corners and the ten samples; logic 41. Over the plan's prices are the loop at ff_cold (30 minutes), the capture at ff_cold (8 minutes) and the model's block runs at the three corners (5 minutes), and they stay listed. The same benches' CPU times moved by up to 15 % between the passing CI runs with nothing changed in them: at afc34fd the loop took 1,693 s and the capture 451 s at ff_cold, within their prices. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
 
 Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst and doc/loop_bench.rst.
 
