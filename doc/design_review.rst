@@ -162,3 +162,73 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - Without the first cut's fixed 20 fF stage capacitors the ring's band 1 at ff_cold fell from 2511 MHz at 0.35 V to 1829 MHz at 0.75 V, a negative gain.
      - Every band's tuning curve rises over the whole window at every corner, with its least local gain printed.
      - Ring bench, least local gain of each band at three corners and at the crossings.
+
+Review of the third landing
+---------------------------
+
+The landings of the logic, model and corners and of the ring's layout were reviewed on the landed tree. Its netlists, decks, bench code, results and pending list were read, CI was run in full on a clean clone, and three reviewers who had no part in the design each took one kind of failure. The first ran small decks at tt on the circuits (``.noise`` on the ring's starving path, the ring with its supply alone moved, the corrector's amplifier over ten mismatch seeds, and the corrector's design bench). The second ran cases of the logic against the model that the project's own cases do not hold. The third split the calibrated bandwidth's error into its causes with the model. One more reviewer then read the revised plan by hand and added DR37 and DR38. No limit was eased. The drawn ring's configuration gained two crossings as corners and the rows ring_range_low and ring_band_overlap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR28
+     - high
+     - The nb diode (1.35/0.15 um), its pfet mirror and the starvers were at minimum length with no filtering, and the starving current reaches the frequency directly. ``.noise`` at tt referred 1.1 uV/rtHz at 1 MHz to vctrl, 57 % of it from that diode, which gives about -65 dBc/Hz at 1 MHz and an estimate of 87 ps rms at tt and 111 ps at ff_cold inside a 2.5 MHz loop.
+     - Every device that carries the starving current is sized for flicker, the floor branch is filtered below 100 kHz, and the V-to-I path keeps its poles above 25 MHz.
+     - Pending.
+   * - DR29
+     - high
+     - The ring's floor follows the constant-gm bias, whose current spans 0.64 to 1.8 of nominal over the crossings. With ss devices and res and cap low at 1.71 V and 125 C the slowest band started at 833 MHz, and at ss, 1.71 V and -40 C the fastest band reached about 1.0 to 1.15 GHz after extraction.
+     - A floor that does not follow the bias resistor's spread, or a wider bank, judged at five corners on the drawn ring.
+     - Pending.
+   * - DR30
+     - high
+     - The corrector's amplifier, a degenerated pair with a DC gain of 27.7, had an input offset of -63.6 to +53.6 mV over ten mismatch seeds (sigma 30.7 mV, about 1.7 % of duty), so two seeds would leave the duty 3.5 % and 3.0 % off.
+     - An amplifier whose offset is at most 0.5 % of duty as one sigma.
+     - Pending: duty_mismatch with ten samples, and the amplifier's offset over 30 seeds in the design bench.
+   * - DR31
+     - high
+     - On an ideal loop with the kit's R C1 the calibration landed at -3 %, +6 % and -3 % at tt, ss_hot and ff_cold, because tz is read about one cycle late and no single exponent fits a moment truncated at sample 64. The 32-sample tail gave the baseline most of the estimate's noise.
+     - A gain table generated from the sampled loop's response with the divider's one-count delay, and a baseline from samples 129 to 256.
+     - Pending: the model on an ideal loop at three RC corners, the bandwidth rows, and the worst bandwidth error over N and seeds.
+   * - DR32
+     - high
+     - In range 0 the down current in lock was 1.11 to 1.16 times the up current at N = 10, and the slopes parted by up to 10.8 % at the window's ends, because the dump node's follower could not hold the node during a pulse. The bandwidth read up to 8.4 % high at ss_hot.
+     - A follower that holds the dump node within 20 mV during a pulse of the largest current, so that up and down match within 2 % over every band's lock points and within 5 % over the window.
+     - Pending: the pump bench's charge transfer on both signs at three corners, and the bandwidth rows.
+   * - DR33
+     - medium
+     - A calibration started from about 0.3 of the current it needs read tz at 71.7 cycles against the table's 29 and set cal_fail on a healthy part, and from about 0.4 two passes ended 16 % low.
+     - Passes repeat until the change is below one code step, a tz outside the table is clamped, and only D or the result out of range sets cal_fail.
+     - Pending: model cases from far below and far above the result at N = 10 and 20.
+   * - DR34
+     - medium
+     - The spur bench ran at code 32 of range 1 with the ring disabled, while every calibrated setting lies in range 0.
+     - The pump bench runs at the code and range that the current equation gives from the ring's gain measured in the same bench, with the ring running.
+     - Pending: spur and spur_mismatch.
+   * - DR35
+     - medium
+     - The ring's frequency moves about 440 MHz/V with its own supply at tt, and nothing regulates it: 1 mV at 5 MHz adds about 10 ps rms, and 5.7 mV of ripple at 50 MHz gives -32 dBc.
+     - The noise bench prints the ring's supply sensitivity at three corners, and the datasheet states it.
+     - Pending.
+   * - DR36
+     - low
+     - A write of N from 13 to 14 after a band search at N = 12 ran a new band search and relocked only after 4.94 us.
+     - A write stays in band while N times the reference lies within 15 % of the chosen band's frequency at the preset.
+     - Pending: the model's relock case of a 10 % write from an in-band lock away from n_search.
+   * - DR37
+     - high
+     - A floor filter below 100 kHz settles in about 9 us, so after the sequencer's 2 us bias wait the band search would count a ring whose floor stands near 80 %.
+     - A switch bypasses the filter's resistor while the bias starts.
+     - Pending.
+   * - DR38
+     - high
+     - Two errors cancelled at N = 10: the pump's mismatch and a rise of 1.28 to 1.46 times in band 7's gain between the lock points of N = 10 and 11. With the pump alone mended, N = 10 would read about 2.02, 2.30 and 1.96 MHz at tt, ss_hot and ff_cold.
+     - The band's local gain changes by at most 10 % between the lock points of N and N +/- 1.
+     - Pending.
