@@ -11,7 +11,7 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture bench signoff clean
+.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture noise bench signoff clean
 
 all: netlist models rtl venv layout extracted
 
@@ -116,6 +116,9 @@ loop: all
 
 capture: all
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe capture
+
+noise: all
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe noise --plot doc/phase_noise.png
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
