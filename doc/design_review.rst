@@ -162,3 +162,13 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - Without the first cut's fixed 20 fF stage capacitors the ring's band 1 at ff_cold fell from 2511 MHz at 0.35 V to 1829 MHz at 0.75 V, a negative gain.
      - Every band's tuning curve rises over the whole window at every corner, with its least local gain printed.
      - Ring bench, least local gain of each band at three corners and at the crossings.
+   * - DR28
+     - high
+     - The diode that drives the starvers, its mirror and the starvers are at minimum length with no filtering. At tt ``.noise`` referred about 1.1 uV/rtHz at 1 MHz to vctrl, about -65 dBc/Hz at 1 MHz open loop and an estimated 87 ps rms at tt and 111 ps at ff_cold in a 2.5 MHz loop, against the jitter row's 12 ps.
+     - Every device that carries the starving current is sized for flicker, the floor branch is filtered below 100 kHz, and the V-to-I path keeps its poles above 25 MHz. A noise bench prints each source's share.
+     - Noise bench at three corners (Noise bench): 78.8, 63.3 and 116.9 ps on the present ring, 51 to 78 % of the square from its starving path and 21 to 48 % from the bias cell. The redesigned ring is pending, with the jitter row.
+   * - DR35
+     - medium
+     - The ring's frequency moves about 440 MHz/V with its supply at tt, and nothing regulates it: 1 mV at 5 MHz on the supply adds about 10 ps rms, and 1 mV at 50 MHz gives about -47 dBc. No row of the specification covers it.
+     - The noise bench prints the ring's supply sensitivity at three corners, and the datasheet states it.
+     - Noise bench: 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz over the three corners. The datasheet is not written yet.

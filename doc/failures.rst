@@ -36,6 +36,9 @@ Phase buffers matched at one corner
 Range at the crossings
    The ring bench was run once, outside CI, at four crossings of the corners. The band edges follow the 40 uA floor from the constant-gm bias, whose current depends on the mobility and on the square of the resistor. It runs from 25 uA (ff devices, -40 C, 1.89 V, res and cap high) to 72 uA (ss devices, 125 C, 1.71 V, res and cap low), against 39 to 43 uA at the three corners. With ss devices and res and cap low, band 7 starts at 833 MHz and band 0 tunes 2.1 % short of its need. With ff devices at 1.71 V and 125 C, band 7 starts at 642 MHz. Both miss range_low. With ss devices at 1.71 V and -40 C, the bias's operating point lands on a second state of 0.19 uA, the floor falls to 0.7 uA, and the ring runs far below its bands. Held in its 8.3 uA state by a nodeset, the bias lets the ring cover 286 to 1261 MHz there. With ff devices and res and cap high, the ring covers 243 to 1462 MHz. These misses are not mended. The floor needs a reference that does not scale with the square of the resistor, or the bank a wider ratio, and the second operating point belongs to the bias.
 
+Jitter set by the starving path and the bias
+   The noise bench estimates 78.8, 63.3 and 116.9 ps rms at tt, ss_hot and ff_cold against the specification's 12 ps (``signoff sim signoff/lethe.toml noise`` at each corner, commit 27ef99f, Noise bench). The ring's stages give 6.5 to 11.7 ps of it. The rest is flicker noise that moves the stage currents slowly: the minimum-length diode on nb (1.35/0.15 um) carries 33 to 49 % of the square of the jitter, the equally small nfet that mirrors nb into the pull-up bias 14 to 27 %, and the constant-gm bias, whose output the floor mirror multiplies by four into nb, 21 to 48 %. At 1 MHz the path refers 0.73 to 0.84 uV/rtHz to vctrl. This is the design review's DR28, and the miss is not mended in this landing. The fix sizes every device that carries the starving current for flicker and filters the floor branch, and the bias cell's share shows that its noise must be filtered or its devices enlarged as well.
+
 Layout of the ring and its bank
 -------------------------------
 
@@ -333,6 +336,9 @@ Kit delay cell at the slow corner
 
 Pull-in refused at the slow corner
    At ss_hot the lock voltage in band 0 is 1.33 V and the preset leaves the filter at 0.89 V, so the settling run slips cycles while it pulls in. The phase-error measurement paired each feedback edge with one reference edge and refused the whole record, so the corner gave no figure. The settling run's error now pairs the edges in order from the step on, so a slip stays in the record as an error past half a period, the wander and static phase are taken over the last 16 cycles, which must hold no slip, and the band is chosen at the preset voltage as the band search chooses it. With the redesigned ring the lock point at ss_hot moved to 0.82 V in band 2, and the CI run's settling run there settled in 1.06 us with no slip.
+
+Reset pulse outside the noise bench's window
+   The noise bench's first run at ss_hot stopped with no reset pulse found. It looked for the detector's outputs within 1 ns of the edges and ended the run 1.5 ns after them, and at ss_hot the down output falls 1.58 ns after the source edge. The run now lasts 3 ns after the edges and the window takes the first half of that.
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.

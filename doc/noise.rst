@@ -1,0 +1,221 @@
+Noise bench
+===========
+
+The noise bench (``python3 -m lethe noise``, the sign-off bench ``noise``, or ``make noise``) estimates the rms jitter of lethe-clock in lock at 1 GHz (N = 20) from 10 kHz to 25 MHz, which the jitter row of the specification judges. It also prints each source's share of that jitter, the ring's free-running phase noise and the ring's supply sensitivity (DR35). ngspice has no periodic noise analysis, and its devices are silent in a transient, so every figure of the bench is an estimate from simulated sensitivities and device noise (model). No figure comes from the jitter of a noiseless run. The ring and its bank are simulated from their extraction and the other blocks from their schematics.
+
+The bench finds the lock point, measures the ring's impulse sensitivity function (ISF) with charge kicks, takes the noise of every device from ``.noise`` runs at bias points of the cycle, shapes each source by the loop at its corner and integrates the result.
+
+Lock point
+----------
+
+The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/ring.py``): the ring and its banks on a supply of their own, the bias, the divider, the output buffer with its clock-tree root, kit-gate stand-ins for the prescaler and capture inputs, the wire estimates, and vctrl fed through a kit resistor onto the filter. The bands run at the preset of 0.83 V from band 0 down until one runs below 1 GHz. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz. These runs take 50 time steps a period.
+
+Impulse sensitivity
+-------------------
+
+Three transients of the same circuit at the lock point take 200 time steps a period. A piecewise-linear current source into s0 gives 24 kicks of 2 fC (a 10 ps trapezoid), one every 2 1/24 cycles, so that they land at 24 phases spread over the cycle. The clean run carries the same source at zero current, so that its time steps break at the same instants, and a third run repeats the first 12 kicks at 1 fC. A kit inverter takes the place of the divider in these runs, because the divider's dynamic nodes cost four fifths of their CPU time. The ISF runs oscillate within 0.2 % of 1 GHz (isf_freq_mhz), most of the difference coming from the finer time step.
+
+The lasting advance of each kick is the mean shift of the last rising and falling edges of ph0 before the next kick, less that before the kick, both against the clean run. The clean run removes the slow drift of the bias after the operating point, about 0.06 % of the period over the record at tt. The kick's phase is its time after the last rising crossing of s0. The sensitivity is g(x) = 2 pi f0 dt / dq in rad/C, and Gamma(x) = g(x) q_max, where q_max is the charge that takes s0 across its whole swing, the integral of the node capacitance over voltage. The capacitance comes from an AC run at 1 GHz at each of the held instants below.
+
+The three stages are taken as alike: s1 and s2 use the ISF of s0 delayed by their measured lag (stage_delay_s1 and stage_delay_s2, 0.668 and 0.334 of a period). The extraction gives the three stage nodes slightly different wiring, which this ignores. isf_linearity_pct is the largest difference of the 1 fC run from the 2 fC run at the 1 fC run's phases, as a share of the ISF's peak, and isf_unsettled_ps is the largest difference between the shifts of the last rising and falling edges before a kick.
+
+Stage and bank devices
+----------------------
+
+At 16 instants spread over one cycle of the clean run, the three stage nodes are held at their voltages from sources through 1 Ohm resistors with ``noisy=0``, and ``.noise`` across each resistor gives the noise current into each stage node from every device, 10 points a decade from 1 kHz to 1 GHz. The runs use ngspice's default sparse solver, because KLU breaks ``.noise``. A device's flicker noise is the sum of its 1overf generators, read at each offset. Its white noise is the rest, read at 1 GHz, where the inner nodes of the stage pass it as they do in the running ring.
+
+The noise is combined with the ISF as a cyclostationary source (Hajimiri and Lee). For a device whose noise current into node i at instant k is W_ik (white) and F_ik(f) (flicker), with g_i the ISF of node i,
+
+   L_white(f) = sum over i of mean over k of g_i(x_k)^2 W_ik / (2 (2 pi f)^2)
+
+   L_flicker(f) = sum over i of (mean over k of g_i(x_k) sqrt(F_ik(f)))^2 / (2 (2 pi f)^2).
+
+The root of the spectrum serves as the noise modulation, which holds for a device whose noise current enters a node in one direction. The contributions of one device to different nodes add in power.
+
+Devices are sorted by rule from the netlist, so that a redrawn ring with other inner nets and device names needs no change to the bench. Nets joined through transistor channels and resistors, cut at the supply rails, form groups. A ring device whose group holds a stage node (s0, s1, s2) belongs to the stage. A group whose gates hang on a stage node, or on a group so driven, belongs to the phase buffers, and so does a group that holds a phase output. The rest of the ring is its bias and starving path. The bench stops with an error when a stage node is reached by no channel or shares a group with a phase output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Source
+     - Devices
+     - Method
+   * - ring_stage
+     - the stage devices with their starvers and enable devices
+     - ISF and ``.noise`` at held instants
+   * - ring_bank
+     - the bank switches, whose noise reaches the stage nodes through the MIM capacitors
+     - ISF and ``.noise`` at held instants
+   * - ring_bias
+     - the V-to-I device, its resistor, the mirrors and diodes of the starving currents and the floor branch
+     - ``.noise`` referred to vctrl
+   * - bias_cell
+     - lethe_bias, through ib_ring
+     - ``.noise`` referred to vctrl
+   * - pump
+     - lethe_cp with lethe_bias, through ib_cp
+     - ``.noise`` into the held output, by the reset pulse's duty
+   * - filter
+     - lethe_lpf: its resistor and the preset switches, off
+     - ``.noise`` at vctrl
+   * - reference
+     - the assumed reference
+     - formula
+
+Bias and starving path
+----------------------
+
+The ring's bias and starving path moves the stage currents slowly, so its noise is referred to vctrl. ``.noise`` runs with the vctrl source as input and the sum of the ring's supply and ground currents as output (two current-controlled sources in series), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The sum follows changes of the pull-up and the pull-down currents alike. Each device's output noise, divided by the low-frequency gain from vctrl to that output, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) with the oscillator gain at the lock point. The starvers belong to the stage part and are counted there only. The bias branches' own currents are in the output too, which makes the gain a few percent larger than that of the stages alone, so this part reads slightly low.
+
+Loop
+----
+
+R, C1 and C2 come from the filter's impedance in place with the pump idle and the ring's control input on it (``blocks.fit_filter``). The loop is the type-II loop with these values, the measured oscillator gain and N = 20, and the pump current is the one that puts the closed-loop -3 dB frequency at 2.5 MHz, the calibration's target. Its nearest pump setting (range 0 while the code fits) sets the pump's noise.
+
+The pump's noise comes from ``.noise`` of lethe_cp with its bias into its output held at the lock voltage through 1 Ohm, once with both switches on and once with both off. In lock both switches are on for the reset pulse of every reference cycle. The reset pulse comes from a run of the detector, pump and filter with a reference and a feedback edge together: the two outputs start apart by the detector's input skew and end together, and in lock the loop moves the feedback edge until their charges match, so each lasts about their mean, t_r. With the duty d = t_r f_ref the pump's noise in lock is d W_on + d^2 F_on + (1 - d) S_off, because only the mean of the switching window carries flicker noise to low frequency. The filter's noise is ``.noise`` at vctrl of lethe_lpf alone with the preset off and its floating node set through a noiseless 1 TOhm resistor.
+
+Each source reaches the output as follows, with H the closed-loop transfer (1 in band):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Source
+     - L(f) at the output
+   * - ring (each part)
+     - L_ring(f) abs(1 - H)^2
+   * - pump
+     - S_i(f) (2 pi N / Icp)^2 abs(H)^2 / 2
+   * - filter
+     - Kvco^2 S_v(f) / f^2 abs(1 - H)^2 / 2
+   * - reference
+     - L_ref(f) N^2 abs(H)^2
+
+The reference is assumed to have -140 dBc/Hz at 10 kHz, falling 10 dB a decade to a floor of -155 dBc/Hz, which the datasheet must state.
+
+jitter_ps = sqrt(2 integral of L(f) df) / (2 pi f0) from 10 kHz to 25 MHz, on 400 points spaced evenly in log frequency. jitter_grid_change_pct gives the change at 800 points (-0.002 % at every corner). Each source's jitter is taken alone, and its share is its part of the square of jitter_ps. The bench also prints the eight ring and bias-cell devices with the largest shares, with their terminals and sizes.
+
+Supply sensitivity
+------------------
+
+supply_mhz_per_v is the ring's frequency change per volt of its own supply (the vdd of lethe_vco, which feeds the ring, its banks and its inner bias), from the runs 20 mV either side at the lock point, with lethe_bias and the loads on the main supply. supply_ps_per_mv is the rms jitter that a 1 mV tone at 5 MHz on that supply adds through the loop, K_s 1 mV abs(1 - H(5 MHz)) / (5 MHz sqrt(2) 2 pi f0), and supply_spur_dbc_per_mv the sideband of 1 mV of ripple at 50 MHz, 20 log10(K_s 1 mV abs(1 - H(50 MHz)) / (2 x 50 MHz)).
+
+Left out
+--------
+
+The detector's and the divider's noise, the phase buffers' noise, and the noise of the supply and substrate are not in jitter_ps. The ring's supply sensitivity is printed on its own. The bias cell's noise reaches both the ring and the pump, and the two parts are added as if uncorrelated. The oscillator gain is taken as flat up to 25 MHz, without the poles of the V-to-I path.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/lethe.toml noise --corner NAME`` at commit 27ef99f, on the present extracted ring. The present ring misses the jitter row by far at every corner, as the design review expected (DR28: 87 ps at tt and 111 ps at ff_cold). The starving path and the bias cell set it: the ring's own stage devices give 6.5 to 11.7 ps, and the pump, filter and reference together under 5 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, control voltage for 1 GHz
+     - 1, 0.895 V
+     - 1, 0.826 V
+     - 1, 0.855 V
+   * - oscillator gain (MHz/V)
+     - 674
+     - 496
+     - 893
+   * - R, C1, C2
+     - 10.18 kOhm, 31.65 pF, 3.45 pF
+     - 12.05 kOhm, 35.69 pF, 3.95 pF
+     - 8.55 kOhm, 27.90 pF, 3.06 pF
+   * - pump current for 2.5 MHz, setting
+     - 31.2 uA, code 42 range 0
+     - 37.0 uA, code 49 range 0
+     - 27.1 uA, code 36 range 0
+   * - peaking (dB)
+     - 2.1
+     - 1.8
+     - 2.5
+   * - reset pulse (ps)
+     - 567
+     - 800
+     - 427
+   * - frequency of the ISF runs (MHz)
+     - 1001.7
+     - 1001.6
+     - 1001.8
+   * - Gamma rms, Gamma dc, q_max
+     - 1.59, -0.140, 235 fC
+     - 1.45, -0.052, 231 fC
+     - 1.81, -0.286, 231 fC
+   * - isf_linearity_pct, isf_unsettled_ps
+     - 3.4 %, 0.03 ps
+     - 2.7 %, 0.04 ps
+     - 4.0 %, 0.07 ps
+   * - free-running ring at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
+     - -42.2, -69.1, -98.7
+     - -45.1, -71.3, -101.6
+     - -37.8, -65.5, -94.5
+   * - bias path at vctrl, 1 MHz (uV/rtHz)
+     - 0.73
+     - 0.77
+     - 0.84
+   * - **jitter_ps**
+     - **78.8**
+     - **63.3**
+     - **116.9**
+   * - ring_stage: ps, share
+     - 8.36, 1.1 %
+     - 6.46, 1.0 %
+     - 11.72, 1.0 %
+   * - ring_bank: ps, share
+     - 0.07, 0.0 %
+     - 0.13, 0.0 %
+     - 0.05, 0.0 %
+   * - ring_bias: ps, share
+     - 63.2, 64.3 %
+     - 45.1, 50.7 %
+     - 103.1, 77.9 %
+   * - bias_cell: ps, share
+     - 46.2, 34.3 %
+     - 43.8, 47.7 %
+     - 53.6, 21.1 %
+   * - pump: ps, share
+     - 3.44, 0.19 %
+     - 4.35, 0.47 %
+     - 2.85, 0.06 %
+   * - filter: ps, share
+     - 1.34, 0.03 %
+     - 1.24, 0.04 %
+     - 1.47, 0.02 %
+   * - reference: ps, share
+     - 0.19, 0.00 %
+     - 0.19, 0.00 %
+     - 0.19, 0.00 %
+   * - supply_mhz_per_v
+     - 416
+     - 378
+     - 411
+   * - supply_ps_per_mv
+     - 11.1
+     - 10.1
+     - 10.9
+   * - supply_spur_dbc_per_mv
+     - -47.6
+     - -48.4
+     - -47.7
+   * - noise_cpu_s
+     - 214
+     - 282
+     - 225
+
+The largest single devices are the same at every corner: the diode that drives the pull-down starvers (xvco.xring.x140, nfet 1.35/0.15 um on nb) with 42, 33 and 49 % of the square of jitter_ps at tt, ss_hot and ff_cold, the nfet that mirrors nb into the pull-up bias (x142, 1.35/0.15 um) with 20, 14 and 27 %, and the bias cell's nfet diode (xbias.xm3, 8/4 um) with 15, 21 and 10 %. The bias cell's other devices follow, each at 2 to 7 %. The bias cell reaches the ring through the floor mirror, which multiplies ib_ring by four into nb. The supply figures are close to the plan's hand figures at tt (about 440 MHz/V, 10 ps per mV at 5 MHz and -47 dBc per mV at 50 MHz). supply_ps_per_mv lies above the open-loop figure because the loop's peaking makes abs(1 - H) 1.18 to 1.19 at 5 MHz.
+
+The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 282 s while other simulations shared the machine. In a design run at tt the lock point took about 80 s of it and the three ISF runs about 110 s.
+
+.. image:: phase_noise.png
+
+``doc/phase_noise.png`` is drawn by ``make noise`` (``python3 -m lethe noise --plot doc/phase_noise.png``) from the tt run named in its title, a design run at commit 27ef99f on the same netlists as the sign-off runs, which gave jitter_ps = 78.77 ps. It shows each source at the output in lock and the ring's free-running phase noise.

@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release draws the ring oscillator and its band bank, checks them with Magic and netgen, and puts their extraction back into every bench. The calibrated loop locks on the extracted ring at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The jitter estimate, the corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release draws the ring oscillator and its band bank, checks them with Magic and netgen, and puts their extraction back into every bench. The calibrated loop locks on the extracted ring at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz, and the present ring misses the jitter row by far (DR28). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -66,15 +66,18 @@ Each figure names the run that made it and what it was simulated on. The ring an
 | spur_mismatch | at most -32 dBc, 10 samples at tt | worst -65.6 dBc (sample 10) | | | CI run, pump bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
 | capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench (schematic) | met |
-| jitter, duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
+| jitter | at most 12 ps (stretch 10 ps) | 78.8 ps | 63.3 ps | 116.9 ps | `signoff sim` of the noise bench at 27ef99f, estimate (model) | missed, pending |
+| duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
+
+The jitter figures are estimates from the ISF and `.noise` (Noise bench) and were not part of the CI run. The ring's starving path and the constant-gm bias that feeds its floor set them, while the ring's stages give 6.5 to 11.7 ps, and the ring is to be redrawn for DR28. The same runs give the ring's supply sensitivity (DR35): 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz.
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
 The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.72 to 0.95 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The in-lock runs start with the detector clear: at tt and ss_hot its down flop came up set at the start and a reference pulse cleared it (Design failures, section Loop bench). The extracted ring runs at 0.79 to 0.92 of the schematic with estimated loads. The loop's oscillator gain at its lock points rose with it, as the bandwidth before calibration shows: 3.2 to 4.5 MHz, against 3.1 to 3.8 MHz on the schematic in the previous landing's CI run. The calibration brings it to 2.31 to 2.85 MHz. It does not bring it to 2.5 MHz, because the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). N = 10 at ss_hot meets its row by 0.02 MHz with the bench's seed, and over six seeds it reaches 2.94 MHz. N = 15 at ss_hot calibrates to 2.95 MHz. Both stay on the pending list.
 
-Bench CPU seconds in the CI run: loop 1,546, 1,550 and 1,882 (tt, ss_hot, ff_cold); model 448, 439 and 514, of which the block runs take 339, 332 and 394; capture 384, 366 and 517; ring 155, 194 and 186 in `signoff/lethe.toml` and 17, 23 and 24 in `signoff/lethe_ring.toml`; pump 110 to 173 a run over the corners and the ten samples; logic 41. Over the plan's prices are the loop at ff_cold (30 minutes), the capture at ff_cold (8 minutes) and the model's block runs at the three corners (5 minutes), and they stay listed. The same benches' CPU times moved by up to 15 % between the passing CI runs with nothing changed in them: at afc34fd the loop took 1,693 s and the capture 451 s at ff_cold, within their prices. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
+Bench CPU seconds in the CI run: loop 1,546, 1,550 and 1,882 (tt, ss_hot, ff_cold); model 448, 439 and 514, of which the block runs take 339, 332 and 394; capture 384, 366 and 517; ring 155, 194 and 186 in `signoff/lethe.toml` and 17, 23 and 24 in `signoff/lethe_ring.toml`; pump 110 to 173 a run over the corners and the ten samples; logic 41. The noise bench took 214, 282 and 225 s in its `signoff sim` runs at 27ef99f. Over the plan's prices are the loop at ff_cold (30 minutes), the capture at ff_cold (8 minutes) and the model's block runs at the three corners (5 minutes), and they stay listed. The same benches' CPU times moved by up to 15 % between the passing CI runs with nothing changed in them: at afc34fd the loop took 1,693 s and the capture 451 s at ff_cold, within their prices. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
 
-Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst and doc/loop_bench.rst.
+Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst, doc/loop_bench.rst and doc/noise.rst.
 
 ## Sign-off
 
@@ -86,6 +89,7 @@ Two commands do all the set-up on a fresh machine of this kind (open-source EDA 
 
 ```
 make loop     # the closed loop at tt: prints its figures and draws doc/lock_transient.png
+make noise    # the jitter estimate at tt: prints its figures and draws doc/phase_noise.png
 make test     # the pytest tests of the measurement code, the model, the capture decode and the logic
 ```
 
@@ -104,6 +108,6 @@ make test     # the pytest tests of the measurement code, the model, the capture
 | `lethe/` | the bench commands, the sampled loop model, the measurement code and the merge of the extraction's parallel fingers |
 | `tests/` | pytest tests and the logic's Icarus testbench |
 | `signoff/` | the two sign-off configurations, the locked limits copies and the pending list |
-| `doc/` | the design review table, design failure notes, the loop bench page and plots |
+| `doc/` | the design review table, design failure notes, the loop bench and noise bench pages and plots |
 
-`doc/lock_transient.png` is drawn by `make loop` (`python3 -m lethe loop --plot`), from the tt run named in its title. `doc/layout.png` is drawn by `make layout-plot` (`layout/plot.py`) from the GDS that `make layout` builds.
+`doc/lock_transient.png` is drawn by `make loop` (`python3 -m lethe loop --plot`), from the tt run named in its title. `doc/phase_noise.png` is drawn by `make noise` (`python3 -m lethe noise --plot`), from the tt run named in its title. `doc/layout.png` is drawn by `make layout-plot` (`layout/plot.py`) from the GDS that `make layout` builds.
