@@ -794,24 +794,22 @@ def run_frequency(ctx, run, skip=SEARCH_SKIP):
     return ring.frequency(edges, edges.size - 1)
 
 
-def kick_source(times, current):
+def kick_source(times, current, node):
     points = ["0 0"]
     for time in times:
         points += [f"{time:.6e} 0", f"{time + KICK_RISE:.6e} {current:.6e}",
                    f"{time + KICK_RISE + KICK_FLAT:.6e} {current:.6e}",
                    f"{time + 2 * KICK_RISE + KICK_FLAT:.6e} 0"]
-    return f"ikick 0 xvco.s0 pwl({' '.join(points)})"
+    return f"ikick 0 {node} pwl({' '.join(points)})"
 
 
-ISF_OUTPUTS = ["v(ph0)", "v(xvco.s0)", "v(xvco.s1)", "v(xvco.s2)"]
-
-
-def isf_deck(ctx, name, band, volts, times, charge, stop):
+def isf_deck(ctx, name, band, volts, times, charge, stop, stages):
     """The ring bench's circuit at the lock point with charge kicks into s0.
 
-    A kit inverter takes the divider's place on ph0: the divider's dynamic nodes cost four fifths of
-    the run and move the frequency by about 10 ppm. The clean run carries the same source at zero
-    current, so that its time steps break at the same instants as the kicked runs'.
+    A kit inverter takes the divider's place on ph0, because the divider's dynamic nodes cost four
+    fifths of the run; it moved the frequency by 8 ppm in a design run at tt. The clean run carries
+    the same source at zero current, so that its time steps break at the same instants as the
+    kicked runs'.
     """
     current = charge / (KICK_RISE + KICK_FLAT)
     lines = ring.circuit(ctx, f"lethe noise bench ISF {name}, {ctx.corner}, band {band}, vctrl {volts:.4f} V",
@@ -820,9 +818,10 @@ def isf_deck(ctx, name, band, volts, times, charge, stop):
     if len(divider) != 1:
         raise SimulationError("the ring bench's circuit holds no single divider")
     lines[divider[0]] = "xdiv_in ph0 vss vss vdd_load vdd_load fb sky130_fd_sc_hd__inv_4"
-    lines += ["* kicks into the first stage node", kick_source(times, current)]
-    lines += spice.transient(ISF_STEP, stop, ISF_STEP, ctx.workdir / f"{name}.txt", ISF_OUTPUTS, "method=trap",
-                             [f"save {' '.join(ISF_OUTPUTS)}"])
+    lines += ["* kicks into the first stage node", kick_source(times, current, stages[0])]
+    outputs = ["v(ph0)", *[f"v({node})" for node in stages]]
+    lines += spice.transient(ISF_STEP, stop, ISF_STEP, ctx.workdir / f"{name}.txt", outputs, "method=trap",
+                             [f"save {' '.join(outputs)}"])
     return "\n".join(lines) + "\n"
 
 
@@ -846,16 +845,16 @@ class IsfResult:
     swing: tuple
 
 
-def isf_runs(ctx, lock):
+def isf_runs(ctx, lock, stages):
     period = 1 / F_TARGET
     times = kick_times(period)
     stop = times[-1] + (KICK_SPACING + KICK_TAIL) * period
     half_count = KICKS // 2
     half_stop = times[half_count - 1] + (KICK_SPACING + KICK_TAIL) * period
-    decks = {"isf_clean": isf_deck(ctx, "isf_clean", lock.band, lock.volts, times, 0.0, stop),
-             "isf_full": isf_deck(ctx, "isf_full", lock.band, lock.volts, times, KICK_CHARGE, stop),
+    decks = {"isf_clean": isf_deck(ctx, "isf_clean", lock.band, lock.volts, times, 0.0, stop, stages),
+             "isf_full": isf_deck(ctx, "isf_full", lock.band, lock.volts, times, KICK_CHARGE, stop, stages),
              "isf_half": isf_deck(ctx, "isf_half", lock.band, lock.volts, times[:half_count], KICK_CHARGE / 2,
-                                  half_stop)}
+                                  half_stop, stages)}
     fresh(ctx, *[f"{name}.txt" for name in decks])
     spice.run_many(ctx.workdir, decks)
     names = ["ph0", "s0", "s1", "s2"]
@@ -894,7 +893,7 @@ def isf_runs(ctx, lock):
                      (np.arange(INSTANTS) + 0.5) / INSTANTS, held, swing)
 
 
-def held_circuit(ctx, title, band, volts):
+def held_circuit(ctx, title, band, volts, stages):
     """The ring at a held control voltage with its stage nodes held through noiseless 1 Ohm resistors.
 
     The ring's supply and ground have sources of their own, so that its supply current can be read,
@@ -927,21 +926,21 @@ def held_circuit(ctx, title, band, volts):
     ]
     for node in range(3):
         lines += [f"vhold{node} hold{node} 0 dc {ctx.vdd / 2:.4f} ac 0",
-                  f"rhold{node} hold{node} xvco.s{node} {HOLD_OHMS} noisy=0"]
+                  f"rhold{node} hold{node} {stages[node]} {HOLD_OHMS} noisy=0"]
     return lines
 
 
-def instants_deck(ctx, name, band, volts, instants):
+def instants_deck(ctx, name, band, volts, instants, stages):
     """.noise into each held stage node at each instant, and the first node's capacitance.
 
     instants is a list of (index, (v_s0, v_s1, v_s2)).
     """
-    lines = held_circuit(ctx, f"lethe noise bench held stage nodes {name}, {ctx.corner}", band, volts)
+    lines = held_circuit(ctx, f"lethe noise bench held stage nodes {name}, {ctx.corner}", band, volts, stages)
     body = ["set sqrnoise", "set filetype=binary"]
     for index, held in instants:
         body += [f"alter vhold{node} dc = {value:.6f}" for node, value in enumerate(held)]
         for node in range(3):
-            body += [f"noise v(xvco.s{node}, hold{node}) vctrl_src {NOISE_GRID} 1", "setplot previous",
+            body += [f"noise v({stages[node]}, hold{node}) vctrl_src {NOISE_GRID} 1", "setplot previous",
                      f"write {ctx.workdir / f'instant{index}_s{node}.raw'}", "destroy all"]
         body += ["alter vhold0 ac = 1", f"ac lin 1 {F_TARGET:.4e} {F_TARGET:.4e}",
                  f"wrdata {ctx.workdir / f'instant{index}_cap.txt'} i(vhold0)", "alter vhold0 ac = 0",
@@ -949,13 +948,13 @@ def instants_deck(ctx, name, band, volts, instants):
     return "\n".join(lines + control(body)) + "\n"
 
 
-def bias_deck(ctx, band, volts):
+def bias_deck(ctx, band, volts, stages):
     """.noise of the ring's supply and ground currents together against the control voltage.
 
     The stage nodes are held where the free ring rests (its metastable point), found by an operating
     point with the holders' resistors opened. The sum of the two currents follows the stages' current.
     """
-    lines = held_circuit(ctx, f"lethe noise bench bias path, {ctx.corner}", band, volts)
+    lines = held_circuit(ctx, f"lethe noise bench bias path, {ctx.corner}", band, volts, stages)
     lines += ["* ring supply plus ground current, 1 V per mA",
               "hsupply sum mid vsup -1000",
               "hground mid 0 vring_gnd 1000"]
@@ -963,7 +962,7 @@ def bias_deck(ctx, band, volts):
     body += [f"alter rhold{node} = 1e12" for node in range(3)]
     body += ["op"]
     for node in range(3):
-        body += [f"let held{node} = v(xvco.s{node})"]
+        body += [f"let held{node} = v({stages[node]})"]
     body += [f"echo $&held0 $&held1 $&held2 > {ctx.workdir / 'bias_rest.txt'}"]
     for node in range(3):
         body += [f"alter vhold{node} dc = $&held{node}", f"alter rhold{node} = {HOLD_OHMS}"]
@@ -1144,6 +1143,7 @@ class Devices:
     pump: list
     filter: list
     described: dict
+    stages: list
 
     def paths(self, *classes):
         return [path for path, kind in self.ring.items() if kind in classes]
@@ -1160,7 +1160,7 @@ def find_devices(ctx):
               for cell, prefix in (("lethe_bias", "xbias"), ("lethe_cp", "xcp"), ("lethe_lpf", "xlpf"))]
     described = {device.path: describe(device) for device in flat.devices + groups[0]}
     return Devices(ring_classes, *[[device.path for device in group if noisy(device)] for group in groups],
-                   described)
+                   described, stages)
 
 
 def describe(device):
@@ -1185,7 +1185,7 @@ def stage_noise(ctx, lock, isf, devices):
     """Cyclostationary phase noise of every stage and bank device from .noise at held instants."""
     groups = [[(index, isf.held[index]) for index in range(deck, INSTANTS, INSTANT_DECKS)]
               for deck in range(INSTANT_DECKS)]
-    decks = {f"instants{deck}": instants_deck(ctx, f"instants{deck}", lock.band, lock.volts, group)
+    decks = {f"instants{deck}": instants_deck(ctx, f"instants{deck}", lock.band, lock.volts, group, devices.stages)
              for deck, group in enumerate(groups)}
     outputs = [f"instant{index}_s{node}.raw" for index in range(INSTANTS) for node in range(3)]
     fresh(ctx, *outputs, *[f"instant{index}_cap.txt" for index in range(INSTANTS)])
@@ -1234,7 +1234,7 @@ class BiasNoise:
 def bias_noise(ctx, lock, devices):
     """Phase noise of the ring's bias and starving path and of the bias cell, referred to vctrl."""
     fresh(ctx, "bias.raw", "bias_rest.txt")
-    spice.run(ctx.workdir, "bias", bias_deck(ctx, lock.band, lock.volts))
+    spice.run(ctx.workdir, "bias", bias_deck(ctx, lock.band, lock.volts, devices.stages))
     try:
         rest = [float(word) for word in (ctx.workdir / "bias_rest.txt").read_text().split()]
     except (OSError, ValueError) as error:
@@ -1403,7 +1403,7 @@ def main():
             lock = lock_point(ctx)
             lpf, _ = filter_run.result()
         icp = pump_current_for(BANDWIDTH, lock.kvco, N_DIV, lpf.r, lpf.c1, lpf.c2)
-        isf = isf_runs(ctx, lock)
+        isf = isf_runs(ctx, lock, devices.stages)
         if abs(isf.freq / F_TARGET - 1) > LOCK_TOLERANCE:
             raise SimulationError(f"the ISF runs oscillate at {isf.freq / 1e6:.1f} MHz, not at the lock point")
         stage = stage_noise(ctx, lock, isf, devices)
