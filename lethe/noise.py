@@ -666,20 +666,6 @@ def pump_noise(on_white, on_flicker, off_total, duty):
     return duty * arrays[0] + duty ** 2 * arrays[1] + (1 - duty) * arrays[2]
 
 
-def output_phase_noise(freqs, ring_pn, pump_psd, filter_psd, kvco, icp, n, r, c1, c2):
-    """L(f) at the output from each source: the free-running ring, pump current, filter voltage, reference."""
-    freqs = measure._series(freqs, "freqs")
-    transfer = closed_loop(freqs, kvco, icp, n, r, c1, c2)
-    error = np.abs(1 - transfer) ** 2
-    through = np.abs(transfer) ** 2
-    return {
-        "ring": np.asarray(ring_pn) * error,
-        "pump": np.asarray(pump_psd) * (2 * np.pi * n / icp) ** 2 * through / 2,
-        "filter": kvco ** 2 * np.asarray(filter_psd) / freqs ** 2 * error / 2,
-        "reference": reference_phase_noise(freqs) * n ** 2 * through,
-    }
-
-
 def jitter_seconds(freqs, pn, f0, band=JITTER_BAND):
     """RMS jitter from single-sideband phase noise L(f) over band: sqrt(2 integral L df) / (2 pi f0)."""
     freqs = measure._times(freqs, "freqs", 2)
