@@ -181,7 +181,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - The nb diode (1.35/0.15 um), its pfet mirror and the starvers were at minimum length with no filtering, and the starving current reaches the frequency directly. ``.noise`` at tt referred 1.1 uV/rtHz at 1 MHz to vctrl, 57 % of it from that diode, which gives about -65 dBc/Hz at 1 MHz and an estimate of 87 ps rms at tt and 111 ps at ff_cold inside a 2.5 MHz loop.
      - Every device that carries the starving current is sized for flicker, the floor branch is filtered below 100 kHz, and the V-to-I path keeps its poles above 25 MHz.
-     - Pending.
+     - Noise bench at three corners (Noise bench): 78.8, 63.3 and 116.9 ps on the present ring, 51 to 78 % of the square from its starving path and 21 to 48 % from the bias cell. The redesigned ring is pending, with the jitter row.
    * - DR29
      - high
      - The ring's floor follows the constant-gm bias, whose current spans 0.64 to 1.8 of nominal over the crossings. With ss devices and res and cap low at 1.71 V and 125 C the slowest band started at 833 MHz, and at ss, 1.71 V and -40 C the fastest band reached about 1.0 to 1.15 GHz after extraction.
@@ -216,7 +216,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - medium
      - The ring's frequency moves about 440 MHz/V with its own supply at tt, and nothing regulates it: 1 mV at 5 MHz adds about 10 ps rms, and 5.7 mV of ripple at 50 MHz gives -32 dBc.
      - The noise bench prints the ring's supply sensitivity at three corners, and the datasheet states it.
-     - Pending.
+     - Noise bench: 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz over the three corners. The datasheet is not written yet.
    * - DR36
      - low
      - A write of N from 13 to 14 after a band search at N = 12 ran a new band search and relocked only after 4.94 us.
