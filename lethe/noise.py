@@ -446,6 +446,23 @@ def kick_advances(clean, kicked, kick_times, period):
     return np.array(advances), unsettled
 
 
+def paired_edges(clean, kicked):
+    """The kicked run's first edges, as many as the clean run holds of each kind.
+
+    The kicks move the kicked run's last edges by up to a quarter period, so its record is cut a
+    quarter period later than the clean one's and then matched edge for edge.
+    """
+    paired = {}
+    for edge, reference in clean.items():
+        if edge not in kicked:
+            raise ValueError(f"kicked {edge} edges missing")
+        found = np.asarray(kicked[edge], dtype=float)
+        if found.size < len(reference):
+            raise ValueError(f"{len(reference)} clean and {found.size} kicked {edge} edges")
+        paired[edge] = found[:len(reference)]
+    return paired
+
+
 def kick_phases(rises, kick_times, period):
     """Cycle fraction of each kick after the last rising crossing of the kicked node before it."""
     rises = measure._times(rises, "rises", 2)
@@ -861,8 +878,9 @@ def isf_runs(ctx, lock, stages):
     for name, charge, count, end in (("isf_full", KICK_CHARGE, KICKS, stop), ("isf_half", KICK_CHARGE / 2, half_count,
                                                                               half_stop)):
         end = end - period / 2
-        advances, unsettled = kick_advances(edges(clean, "ph0", end), edges(waves[name], "ph0", end),
-                                            times[:count], period)
+        reference = edges(clean, "ph0", end)
+        moved = paired_edges(reference, edges(waves[name], "ph0", end + period / 4))
+        advances, unsettled = kick_advances(reference, moved, times[:count], period)
         phases = kick_phases(edges(waves[name], "s0", end)["rise"], times[:count] + KICK_CENTRE, period)
         results[name] = (isf_from_kicks(phases, advances, charge, freq), unsettled)
 

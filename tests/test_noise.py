@@ -255,6 +255,30 @@ def test_kick_advances_refuses_garbled_records():
         noise.kick_advances(clean, {"rise": moved["rise"] + 0.3 * period, "fall": moved["fall"]}, kicks, period)
 
 
+def test_paired_edges_matches_an_advanced_and_a_delayed_record():
+    period = 1e-9
+    clean = {"rise": np.arange(10) * period, "fall": np.arange(10) * period + 0.5 * period}
+    end = 9.3 * period
+    cut = {edge: times[times < end] for edge, times in clean.items()}
+    advanced = {edge: times - 0.2 * period for edge, times in clean.items()}
+    advanced = {edge: times[times < end + period / 4] for edge, times in advanced.items()}
+    paired = noise.paired_edges(cut, advanced)
+    assert [paired[edge].size for edge in ("rise", "fall")] == [10, 9]
+    np.testing.assert_allclose(paired["rise"], clean["rise"] - 0.2 * period)
+    delayed = {edge: times + 0.2 * period for edge, times in clean.items()}
+    delayed = {edge: times[times < end + period / 4] for edge, times in delayed.items()}
+    paired = noise.paired_edges(cut, delayed)
+    np.testing.assert_allclose(paired["fall"], clean["fall"][:9] + 0.2 * period)
+
+
+def test_paired_edges_refuses_a_short_or_missing_record():
+    clean = {"rise": np.arange(5.0), "fall": np.arange(5.0) + 0.5}
+    with pytest.raises(ValueError):
+        noise.paired_edges(clean, {"rise": np.arange(4.0), "fall": np.arange(5.0) + 0.5})
+    with pytest.raises(ValueError):
+        noise.paired_edges(clean, {"rise": np.arange(5.0)})
+
+
 def test_kick_phases():
     period = 1e-9
     rises = np.arange(10) * period + 0.2e-9
