@@ -186,7 +186,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - The ring's floor follows the constant-gm bias, whose current spans 0.64 to 1.8 of nominal over the crossings. With ss devices and res and cap low at 1.71 V and 125 C the slowest band started at 833 MHz, and at ss, 1.71 V and -40 C the fastest band reached about 1.0 to 1.15 GHz after extraction.
      - A floor that does not follow the bias resistor's spread, or a wider bank, judged at five corners on the drawn ring.
-     - Pending.
+     - The drawn ring's ring bench on every band at five corners (CI run): the landed ring's slowest band starts at 746.3 MHz at ss_hot_passives_low, and at ss_cold its fastest band does not reach 1 GHz, so ring_range_low, ring_range_high and ring_band_overlap stay pending. A redesign with a floor that follows 1/R covers 500 to 1000 MHz at the five corners on its schematic but misses other parts of the plan and is not landed (Design failures, section Ring oscillator).
    * - DR30
      - high
      - The corrector's amplifier, a degenerated pair with a DC gain of 27.7, had an input offset of -63.6 to +53.6 mV over ten mismatch seeds (sigma 30.7 mV, about 1.7 % of duty), so two seeds would leave the duty 3.5 % and 3.0 % off.
@@ -226,9 +226,9 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - A floor filter below 100 kHz settles in about 9 us, so after the sequencer's 2 us bias wait the band search would count a ring whose floor stands near 80 %.
      - A switch bypasses the filter's resistor while the bias starts.
-     - Pending.
+     - Pending. The redesign that was not landed settles within 0.5 % by 0.50 to 1.07 us after en with its filter bypassed (Design failures, section Ring oscillator).
    * - DR38
      - high
      - Two errors cancelled at N = 10: the pump's mismatch and a rise of 1.28 to 1.46 times in band 7's gain between the lock points of N = 10 and 11. With the pump alone mended, N = 10 would read about 2.02, 2.30 and 1.96 MHz at tt, ss_hot and ff_cold.
      - The band's local gain changes by at most 10 % between the lock points of N and N +/- 1.
-     - Pending.
+     - Pending. The redesign that was not landed prints the change for every N and misses it at ss_hot and two crossings (Design failures, section Ring oscillator).

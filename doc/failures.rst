@@ -39,6 +39,9 @@ Range at the crossings
 Jitter set by the starving path and the bias
    The noise bench estimates 78.8, 63.3 and 116.9 ps rms at tt, ss_hot and ff_cold against the specification's 12 ps (``signoff sim signoff/lethe.toml noise`` at each corner, commit 27ef99f, Noise bench). The ring's stages give 6.5 to 11.7 ps of it. The rest is flicker noise that moves the stage currents slowly: the minimum-length diode on nb (1.35/0.15 um) carries 33 to 49 % of the square of the jitter, the equally small nfet that mirrors nb into the pull-up bias 14 to 27 %, and the constant-gm bias, whose output the floor mirror multiplies by four into nb, 21 to 48 %. At 1 MHz the path refers 0.73 to 0.84 uV/rtHz to vctrl. This is the design review's DR28, and the miss is not mended in this landing. The fix sizes every device that carries the starving current for flicker and filters the floor branch, and the bias cell's share shows that its noise must be filtered or its devices enlarged as well.
 
+Redesign for flicker and range, first attempt (not landed)
+   A redesign of the ring for DR28, DR29, DR37 and DR38 was simulated on its schematic with an estimate of the drawn wiring (24 fF on each stage node and 1.75 fF between each pair), at the five corners of the drawn ring's configuration and at the two other crossings (``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` on commit d0e91e2 of the branch ring). Its nb diode is 21 um² (3.5/3 um, two fingers), the pull-up starvers are units of their 5/1 um lvt diode, the nfet starvers are 0.5 um long, and the floor is one gate-source voltage over a res_high_po resistor (so it follows 1/R, not 1/R²), filtered near 84 kHz by 0.28 MOhm and a 6.8 pF MOS capacitor whose resistor a transmission gate shorts until a delayed copy of en arrives. The starving path then refers 0.084 uV/rtHz at 1 MHz to vctrl at tt and 0.080 at ff_cold, against 0.93 and 0.90 before (design runs of a deck that sums the starvers' currents with each stage held at mid-edge), about -89 dBc/Hz at 1 MHz. The ring covers 194 to 1042 MHz at ss_hot, 228 to 1331 MHz at ss, 1.71 V and -40 C, and 278 to 1123 MHz at ss with res and cap low, rises over the whole window at every corner, and settles within 0.5 % by 0.50 to 1.07 us after en with the bias. It was not landed, because it misses other parts of the plan: the bands' presets do not bracket N = 18 to 20 at ss_hot or N = 10 and 11 at ff_cold, so the band search would raise band_fail there (the bank's preset ratio from band 0 to band 7 is about 3.0 and needs about 4.2); the local gain changes by up to 15.9 % (ss_hot), 19.2 % (ss, -40 C) and 23.5 % (ss, res and cap low) between the lock points of N and N + 1 against DR38's 10 %, where the edges approach the switches' own speed; band 0 tunes 6.5 % short of its need at ss and -40 C; the normalised gain reaches 0.90 per volt at ff_cold; and the supply moves the frequency by 462 MHz/V at tt. Long res_xhigh_po_0p35 resistors (90 um in one piece) gave false operating points under signoff's ngspice settings, with en at -1.27 V, so the attempt uses res_high_po. A drawn version of an earlier revision of this schematic (branch layout, commit 1cf03a7) passed DRC and LVS, and its stage nodes carry 28.2 to 28.7 fF of wiring. Its extraction ran at 0.964 to 0.984 of the schematic with the estimate, which left range_high 1.8 % above 1000 MHz at ss_hot.
+
 Layout of the ring and its bank
 -------------------------------
 
