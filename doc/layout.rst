@@ -22,7 +22,7 @@ lethe_bank, 27.6 um by 9.8 um: seven 2.5 um MIM units at a 4.1 um pitch under on
 Checks
 ------
 
-``signoff/lethe_ring.toml`` judges the two cells alone (kind analog, with the locked lethe_ring limits). It runs the kit's KLayout deck and Magic's full rules, matches the extraction to the schematic in netgen, extracts capacitance only, and runs the ring bench on the extracted ring in band 0, the fastest band, at the three corners for ring_range_high. The bias, filter, divider, output buffer and kit-cell loads around the ring stay schematic there, as in the loop. Its fault is a patch to a copy of the script that stops the bank's metal 4 strip one unit short, so one MIM's top plate floats; lvs of lethe_bank must fail.
+``signoff/lethe_ring.toml`` judges the two cells alone (kind analog, with the locked lethe_ring limits). It runs the kit's KLayout deck and Magic's full rules, matches the extraction to the schematic in netgen, extracts capacitance only, and runs the ring bench on every band of the extracted ring at five corners for ring_range_high, ring_range_low and ring_band_overlap: tt, ss_hot, ff_cold, ss_hot_passives_low (ss devices with res and cap low, 1.71 V, 125 C) and ss_cold (ss devices with res and cap high, 1.71 V, -40 C). The landed ring misses its range at the two crossings (Design failures, section Ring oscillator). The bias, filter, divider, output buffer and kit-cell loads around the ring stay schematic there, as in the loop. Its fault is a patch to a copy of the script that stops the bank's metal 4 strip one unit short, so one MIM's top plate floats; lvs of lethe_bank must fail.
 
 Both configurations name the merged netlist as the project's extraction (the key ``extracted``), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance; it holds all of it, since the merge keeps every wiring capacitor. ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. The estimated stage-node loads in ``spice/lethe_vco.spice`` fell from 8 fF to 2 fF. What stays is the route from each stage track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The 3 fF loads on the phase outputs left, because those wires are now drawn to the cell's edge. The loads of the routes between blocks in ``spice/lethe_pll.spice`` and in the benches stay.
 

@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release draws the ring oscillator and its band bank, checks them with Magic and netgen, and puts their extraction back into every bench. The calibrated loop locks on the extracted ring at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz, and the present ring misses the jitter row by far (DR28). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release draws the ring oscillator and its band bank, checks them with Magic and netgen, and puts their extraction back into every bench. The calibrated loop locks on the extracted ring at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, and the landed ring misses the jitter row by far (DR28). The drawn ring's own configuration now judges every band at five corners, two of them crossings, and the landed ring misses its range at both crossings (DR29). A ring redesigned for both was simulated and is not landed (Design failures, section Ring oscillator). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -60,16 +60,17 @@ Each figure names the run that made it and what it was simulated on. The ring an
 | range_low | at most 500 MHz | 394 MHz | 431 MHz | 396 MHz | CI run, ring bench | met on the extraction |
 | range_high | at least 1000 MHz | 1417 MHz | 1382 MHz | 1548 MHz | CI run, ring bench | met on the extraction |
 | band_overlap | at least 10 % | 83.8 % | 72.8 % | 89.8 % | CI run, ring bench | met on the extraction |
-| ring_range_high (`signoff/lethe_ring.toml`) | at least 1000 MHz | 1417 MHz | 1382 MHz | 1548 MHz | CI run, ring bench on the two drawn cells | met |
+| ring_range_high, ring_range_low, ring_band_overlap (`signoff/lethe_ring.toml`) | at least 1000 MHz, at most 500 MHz, at least 10 % | 1417 MHz, 394 MHz, 83.8 % | 1382 MHz, 431 MHz, 72.8 % | 1548 MHz, 396 MHz, 89.8 % | CI run, ring bench on the two drawn cells, every band | met at these three corners |
+| the same rows at the crossing corners ss_hot_passives_low and ss_cold | as above | 1703 MHz, 746 MHz, 71.7 % at ss_hot_passives_low | band 0 does not reach 1 GHz at ss_cold, and the bench stops there | | CI run, ring bench on the two drawn cells | ring_range_low missed, the rest unmeasured at ss_cold, pending (DR29) |
 | drc, lvs, pex of lethe_ring and lethe_bank | no violation, match | no violation; 42 and 6 devices match | | | CI run | met; areas 6,483.6 and 271.2 um², wiring 522.1 and 18.2 fF |
 | spur | at most -32 dBc | -69.8 dBc | -70.2 dBc | -72.4 dBc | CI run, pump bench | met |
 | spur_mismatch | at most -32 dBc, 10 samples at tt | worst -65.6 dBc (sample 10) | | | CI run, pump bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
 | capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench (schematic) | met |
-| jitter | at most 12 ps (stretch 10 ps) | 78.8 ps | 63.3 ps | 116.9 ps | `signoff sim` of the noise bench at 27ef99f, estimate (model) | missed, pending |
+| jitter | at most 12 ps (stretch 10 ps) | 78.8 ps | 63.3 ps | 116.9 ps | CI run, noise bench, estimate (model) | missed, pending |
 | duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
 
-The jitter figures are estimates from the ISF and `.noise` (Noise bench) and were not part of the CI run. The ring's starving path and the constant-gm bias that feeds its floor set them, while the ring's stages give 6.5 to 11.7 ps, and the ring is to be redrawn for DR28. The same runs give the ring's supply sensitivity (DR35): 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz.
+The jitter figures are estimates from the ISF and `.noise` (Noise bench), and they equal those of the bench's design runs at 27ef99f. The ring's starving path and the constant-gm bias that feeds its floor set them, while the ring's stages give 6.5 to 11.7 ps. The same runs give the ring's supply sensitivity (DR35): 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz. A redesign of the ring's starving path refers 0.08 uV/rtHz at 1 MHz to vctrl in design runs, against 0.9 uV/rtHz for the landed ring, but it misses the band search's bracketing and DR38 at some corners and is not landed (Design failures, section Ring oscillator).
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
@@ -81,7 +82,7 @@ Block figures from the design and sign-off benches are in doc/layout.rst, doc/co
 
 ## Sign-off
 
-The project's sign-off is `signoff`, a tool that the project needs on the machine (`signoff help` describes it). Only a verdict of SIGNOFF PASS is signed off. `signoff run signoff/lethe.toml` judges every row of the specification at the typical, slow-hot and fast-cold corners, with the ring and its bank extracted. `signoff run signoff/lethe_ring.toml` judges the two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction for capacitance, ring_range_high at the three corners, and the layout's fault (Layout of the ring and its bank). Rows, parts and faults that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list. While the list holds rows the verdict is SIGNOFF OPEN.
+The project's sign-off is `signoff`, a tool that the project needs on the machine (`signoff help` describes it). Only a verdict of SIGNOFF PASS is signed off. `signoff run signoff/lethe.toml` judges every row of the specification at the typical, slow-hot and fast-cold corners, with the ring and its bank extracted. `signoff run signoff/lethe_ring.toml` judges the two drawn cells alone: DRC in the kit's KLayout deck and Magic's full rules, LVS in netgen, extraction for capacitance, ring_range_high, ring_range_low and ring_band_overlap on every band at five corners (the three above, ss devices with res and cap low at 1.71 V and 125 C, and ss devices with res and cap high at 1.71 V and -40 C), and the layout's fault (Layout of the ring and its bank). Rows, parts and faults that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list. While the list holds rows the verdict is SIGNOFF OPEN.
 
 ## Use
 
