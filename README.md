@@ -42,7 +42,7 @@ This release draws the ring oscillator and its band bank, checks them with Magic
 
 ## Results
 
-Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` of this landing on a clean clone at commit 510ec18 (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), which took 2,095 s of wall time with the machine to itself. CI ran four times in this landing: at df0ae87 it failed lock_correction at ss_hot, whose cause lay in the in-lock run's start (Design failures, section Loop bench); at 119e4bd, afc34fd and 510ec18 it passed, with every figure but the CPU times the same. `signoff/lethe_ring.toml` ended SIGNOFF PASS and `signoff/lethe.toml` SIGNOFF OPEN, with every row met except those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` of this landing on a clean clone at commit e787ffd with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), which passed in 3,898 s of wall time, over the 60 minutes aimed at, and shared the machine with design runs of the ring for its first ten minutes. Its lock, model, spur, logic, capture and ring figures at the three corners equal those of the previous landing's CI run at 510ec18, whose circuits it simulates unchanged. `signoff/lethe_ring.toml` ended SIGNOFF OPEN, with its three range rows pending for the two crossing corners, and `signoff/lethe.toml` SIGNOFF OPEN, with every row met except the jitter row and those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The faults check planted the logic's step-sign slip (logic bench) and the bank's
 
 The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.72 to 0.95 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The in-lock runs start with the detector clear: at tt and ss_hot its down flop came up set at the start and a reference pulse cleared it (Design failures, section Loop bench). The extracted ring runs at 0.79 to 0.92 of the schematic with estimated loads. The loop's oscillator gain at its lock points rose with it, as the bandwidth before calibration shows: 3.2 to 4.5 MHz, against 3.1 to 3.8 MHz on the schematic in the previous landing's CI run. The calibration brings it to 2.31 to 2.85 MHz. It does not bring it to 2.5 MHz, because the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). N = 10 at ss_hot meets its row by 0.02 MHz with the bench's seed, and over six seeds it reaches 2.94 MHz. N = 15 at ss_hot calibrates to 2.95 MHz. Both stay on the pending list.
 
-Bench CPU seconds in the CI run: loop 2,805 and 2,761 (tt, ss_hot); model 856, 851 and 944 (tt, ss_hot, ff_cold), of which the block runs take 673 at tt; capture 660, 567 and 842; ring 207, 283 and 324 in `signoff/lethe.toml` and 267, 329, 345 and 259 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low); noise 225, 243 and 211; pump 237 to 338 a run over the corners and the ten samples; logic 57. These CPU times are 1.3 to 2.2 times those of the previous landing's CI run for the same benches on the same netlists, This run shared the machine with design runs of the ring for its first ten minutes and ran two more benches (noise, and every band of the drawn ring at five corners) beside the others, which is the likely cause. It was not repeated alone. Over the plan's prices in this run are the loop, model, capture, pump and ring benches at every corner, and they stay listed. The noise bench holds its price of 6 minutes. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
+Bench CPU seconds in the CI run: loop 2,805, 2,761 and 3,253 (tt, ss_hot, ff_cold); model 856, 851 and 944 (tt, ss_hot, ff_cold), of which the block runs take 673 at tt; capture 660, 567 and 842; ring 207, 283 and 324 in `signoff/lethe.toml` and 267, 329, 345 and 259 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low); noise 225, 243 and 211; pump 237 to 338 a run over the corners and the ten samples; logic 57. These CPU times are 1.3 to 2.2 times those of the previous landing's CI run for the same benches on the same netlists, This run shared the machine with design runs of the ring for its first ten minutes and ran two more benches (noise, and every band of the drawn ring at five corners) beside the others, which is the likely cause. It was not repeated alone. Over the plan's prices in this run are the loop, model, capture, pump and ring benches at every corner, and they stay listed. The noise bench holds its price of 6 minutes. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
 
 Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst, doc/loop_bench.rst and doc/noise.rst.
 
