@@ -123,9 +123,13 @@ noise: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the drawn ring's configuration runs beside the main one, whose loop bench sets the wall time
 signoff: all
-	signoff run signoff/lethe_ring.toml
-	signoff run $(CONFIG)
+	signoff run signoff/lethe_ring.toml > build/signoff_ring.log 2>&1 & ring=$$!; \
+	signoff run $(CONFIG); main=$$?; \
+	wait $$ring; ring=$$?; \
+	cat build/signoff_ring.log; \
+	test $$main -eq 0 && test $$ring -eq 0
 
 clean:
 	rm -rf build
