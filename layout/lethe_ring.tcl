@@ -1,6 +1,5 @@
-# lethe_ring and lethe_bank, drawn device for device after xschem/lethe_ring.sch and xschem/lethe_bank.sch.
-# The Makefile runs it in Magic with LAYOUT_DIR set, and it writes LAYOUT_DIR/lethe_ring.gds and
-# LAYOUT_DIR/lethe_bank.gds. Units are um.
+# lethe_ring and lethe_bank after xschem/lethe_ring.sch and xschem/lethe_bank.sch, in um, written to
+# LAYOUT_DIR/lethe_ring.gds and LAYOUT_DIR/lethe_bank.gds
 
 set out $::env(LAYOUT_DIR)
 # a .mag left in the search path would be loaded and drawn over, so every cell starts afresh
