@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} 980 -900 0 0 {name=l14 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1020 -870 0 1 {name=l15 sig_type=std_logic lab=fg}
 C {devices/lab_pin.sym} 1020 -900 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {follower closes the vgs loop} 1040 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -900 0 0 {name=R1 L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -900 0 0 {name=R1 L=55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -930 0 1 {name=l17 sig_type=std_logic lab=fg}
 C {devices/lab_pin.sym} 1300 -870 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 -900 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {vgs over r, so the floor follows 1/r, not the bias's 1/r squared} 1340 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=M5 W=5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -900 0 0 {name=M5 W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -930 0 1 {name=l20 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1580 -900 0 0 {name=l21 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1620 -870 0 1 {name=l22 sig_type=std_logic lab=vdd}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 980 -650 0 0 {name=l36 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} 1020 -620 0 1 {name=l37 sig_type=std_logic lab=ff}
 C {devices/lab_pin.sym} 1020 -650 0 1 {name=l38 sig_type=std_logic lab=vdd}
 T {pfet half of the bypass gate} 1040 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -650 0 0 {name=M9 W=5 L=4 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -650 0 0 {name=M9 W=10 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -680 0 1 {name=l39 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1280 -650 0 0 {name=l40 sig_type=std_logic lab=ff}
 C {devices/lab_pin.sym} 1320 -620 0 1 {name=l41 sig_type=std_logic lab=vdd}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 80 1500 0 0 {name=l59 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 120 1530 0 1 {name=l60 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 120 1500 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {wide lvt, on from the window's bottom} 140 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1500 0 0 {name=R4 L=5.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1500 0 0 {name=R4 L=15.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 1 {name=l62 sig_type=std_logic lab=rs}
 C {devices/lab_pin.sym} 400 1530 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -129,13 +129,13 @@ C {devices/lab_pin.sym} 980 1500 0 0 {name=l70 sig_type=std_logic lab=pv}
 C {devices/lab_pin.sym} 1020 1530 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 1500 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {matched to m14} 1040 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1500 0 0 {name=M16 W=3.5 L=3 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1500 0 0 {name=M16 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1470 0 1 {name=l73 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1280 1500 0 0 {name=l74 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1320 1530 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 1500 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {nb diode, 21 um2 for flicker} 1340 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M17 W=3.5 L=3 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {nb diode, 20 um2 for flicker} 1340 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M17 W=10 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l77 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l78 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l79 sig_type=std_logic lab=vss}
@@ -178,12 +178,12 @@ C {devices/lab_pin.sym} 1280 2700 0 0 {name=l102 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1320 2730 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 2700 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {parks s2 high} 1340 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=M24 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=M24 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2670 0 1 {name=l105 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1580 2700 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1620 2730 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2700 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {sinks nb, starvers off} 1640 2740 0 0 0.2 0.2 {}
+T {weak, so nb stays near threshold and restarts quickly} 1640 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 2950 0 0 {name=M25 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2920 0 1 {name=l109 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 80 2950 0 0 {name=l110 sig_type=std_logic lab=en}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 680 3900 0 0 {name=l122 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 720 3930 0 1 {name=l123 sig_type=std_logic lab=tail0}
 C {devices/lab_pin.sym} 720 3900 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {12 um, so the starver sets the current} 740 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3900 0 0 {name=Mtn0 W=2.75 L=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3900 0 0 {name=Mtn0 W=2.75 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3870 0 1 {name=l125 sig_type=std_logic lab=tail0}
 C {devices/lab_pin.sym} 980 3900 0 0 {name=l126 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 3930 0 1 {name=l127 sig_type=std_logic lab=vss}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 80 4150 0 0 {name=l138 sig_type=std_logic lab=s0}
 C {devices/lab_pin.sym} 120 4180 0 1 {name=l139 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 120 4150 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {as in stage 0} 140 4190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 4150 0 0 {name=Mtn1 W=2.75 L=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4150 0 0 {name=Mtn1 W=2.75 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 4120 0 1 {name=l141 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 380 4150 0 0 {name=l142 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 420 4180 0 1 {name=l143 sig_type=std_logic lab=vss}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1280 4150 0 0 {name=l154 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1320 4180 0 1 {name=l155 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1320 4150 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {as in stage 0} 1340 4190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 4150 0 0 {name=Mtn2 W=2.75 L=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 4150 0 0 {name=Mtn2 W=2.75 L=0.5 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 4120 0 1 {name=l157 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1580 4150 0 0 {name=l158 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1620 4180 0 1 {name=l159 sig_type=std_logic lab=vss}
