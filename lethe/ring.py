@@ -6,8 +6,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
-from lethe import measure, spice
+from lethe import logic, measure, spice
 from lethe.spice import SimulationError
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_lpf", "lethe_div", "lethe_obuf"]
@@ -39,6 +40,16 @@ STARTUP_TOLERANCE = 0.01
 
 # phase buffer pfets, whose drain currents are the buffers' supply current
 BUFFER_PFETS = ["xmb0_p1", "xmb0_p2", "xmb1_p1", "xmb1_p2", "xmb2_p1", "xmb2_p2"]
+
+# band search as lethe_ctrl runs it, one count of 32 reference cycles a step
+SEARCH_CYCLES = 32
+SEARCH_SATURATION = 1 << 12
+
+# lock points of the picked bands, run on top of the sweep because five points leave the local gain
+# several percent off where the curve bends; one closer than LOCK_SPACING to a run point takes that
+# point's run, and the coarse curve's frequency sizes each transient to within a few percent
+LOCK_SPACING = 0.025
+LOCK_RUN_PERIODS = 7.4
 
 
 # measurement
@@ -200,6 +211,199 @@ def phase_timing(edges, period):
     return np.mean(spacing, axis=0), np.mean(widths, axis=0)
 
 
+# band search and lock points
+
+def count_error(freq, n):
+    """The search's count over its 32 reference cycles less 32 n, in sixths of a period, positive when too fast."""
+    return int(round(SEARCH_CYCLES * logic.SIXTHS * (freq / logic.F_REF - n)))
+
+
+def search_distance(error):
+    """The count error as the search compares it: steps of four sixths, saturated at 1023."""
+    magnitude = abs(error)
+    return 0x3FF if magnitude >= SEARCH_SATURATION else magnitude >> 2
+
+
+def _check_n(n):
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n not in logic.N_VALUES:
+        raise ValueError(f"N must be an integer from {logic.N_VALUES[0]} to {logic.N_VALUES[-1]}")
+
+
+def band_search(presets, n):
+    """The band that lethe_ctrl's search picks for n, and whether it raises band_fail.
+
+    presets holds every band's frequency at the preset voltage, band 0 (the fastest) first. The steps
+    follow the RTL's sequencer: a binary search from band 4 in which a count above 32 n keeps the trial
+    bit, band 0 counted last when every trial was too slow, and the nearer of the last fast and last
+    slow count chosen, the faster on a tie. Each count is taken as exact to a sixth.
+    """
+    presets = np.asarray(presets, dtype=float)
+    if presets.shape != (BANDS,) or not np.all(np.isfinite(presets)) or np.any(presets <= 0):
+        raise ValueError(f"the search needs {BANDS} positive frequencies at the preset")
+    _check_n(n)
+    bit, result, band = BANDS // 2, 0, BANDS // 2
+    fast_error = slow_error = 0
+    have_fast = have_slow = False
+    while True:
+        error = count_error(presets[band], n)
+        too_fast = error > 0
+        distance = search_distance(error)
+        result_next = result | bit if bit and too_fast else result
+        fast_next = distance if too_fast else fast_error
+        slow_next = slow_error if too_fast else distance
+        have_fast, have_slow = have_fast or too_fast, have_slow or not too_fast
+        if bit == 0 or (bit == 1 and result_next != 0):
+            if not have_slow:
+                return BANDS - 1, True
+            if not have_fast:
+                return 0, True
+            return (result_next if fast_next <= slow_next else result_next + 1), False
+        result, fast_error, slow_error = result_next, fast_next, slow_next
+        bit >>= 1
+        band = result | bit
+
+
+def reach_margin_pct(freqs, target):
+    """Tuning left beyond target toward the nearer end of the band, in percent of target; negative when out of reach."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size < 2 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("a band needs at least two positive frequencies")
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError("target must be a positive frequency")
+    return 100 * min(target / freqs.min() - 1, freqs.max() / target - 1)
+
+
+def band_curve(volts, freqs):
+    """A not-a-knot cubic spline through a band's points, which must rise."""
+    volts, freqs = _curve(volts, freqs)
+    if volts.size < 4:
+        raise ValueError("a band's curve needs at least four points")
+    if np.any(np.diff(freqs) <= 0):
+        raise ValueError("the band's frequency does not rise over its points")
+    return CubicSpline(volts, freqs)
+
+
+def lock_voltage(curve, target):
+    """Where curve reaches target inside its points, or None when it does not."""
+    roots = curve.solve(target, extrapolate=False)
+    roots = roots[np.isfinite(roots)]
+    if roots.size == 0:
+        return None
+    if np.ptp(roots) > 1e-9:
+        raise ValueError(f"the curve reaches {target / 1e6:.1f} MHz more than once")
+    return float(roots[0])
+
+
+def local_gain(curve, volts):
+    gain = float(curve(volts, 1))
+    if not gain > 0:
+        raise ValueError(f"the curve does not rise at {volts:.4f} V")
+    return gain
+
+
+def gain_change_pct(gain, neighbour):
+    """Change of local gain from a lock point to its neighbour's, in percent."""
+    for value in (gain, neighbour):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError("gains must be positive")
+    return 100 * (neighbour / gain - 1)
+
+
+def worst_change(changes):
+    """The largest gain change in size, from an iterable of signed percentages."""
+    changes = np.asarray(list(changes), dtype=float)
+    if changes.ndim != 1 or changes.size == 0 or not np.all(np.isfinite(changes)):
+        raise ValueError("need at least one finite gain change")
+    return float(np.max(np.abs(changes)))
+
+
+def neighbours(n):
+    return [m for m in (n - 1, n + 1) if m in logic.N_VALUES]
+
+
+@dataclass
+class Pick:
+    n: int
+    band: int
+    band_fail: bool
+    margin: float
+
+
+def picks(curves):
+    """The search's band for every N from the bands' runs at the preset, with its reach over the window."""
+    if sorted(curves) != list(range(BANDS)):
+        raise ValueError("the band search needs every band")
+    presets = [curves[band][1][POINTS.index(PRESET)] for band in range(BANDS)]
+    chosen = []
+    for n in logic.N_VALUES:
+        band, failed = band_search(presets, n)
+        chosen.append(Pick(n, band, failed, reach_margin_pct(curves[band][1], n * logic.F_REF)))
+    return chosen
+
+
+def lock_targets(curves, chosen):
+    """Control voltages and frequencies to run per band: the lock points of N and N +/- 1 on the band picked for N.
+
+    Each is placed from a spline through the band's run points, and one within LOCK_SPACING of a run
+    point or of another lock point takes that run.
+    """
+    wanted = {}
+    for pick in chosen:
+        for m in [pick.n] + neighbours(pick.n):
+            wanted.setdefault(pick.band, set()).add(m)
+    targets = {}
+    for band, ns in sorted(wanted.items()):
+        volts, freqs = curves[band]
+        try:
+            curve = band_curve(volts, freqs)
+        except ValueError:
+            continue
+        placed = []
+        for m in sorted(ns):
+            where = lock_voltage(curve, m * logic.F_REF)
+            if where is None or np.min(np.abs(np.append(volts, [v for v, _ in placed]) - where)) < LOCK_SPACING:
+                continue
+            placed.append((where, float(curve(where))))
+        if placed:
+            targets[band] = placed
+    return targets
+
+
+@dataclass
+class Lock:
+    n: int
+    band: int
+    volts: dict
+    gains: dict
+    changes: dict
+    problem: str | None
+
+
+def lock_gains(curves, chosen):
+    """Lock voltages, local gains and gain changes to each neighbour on the band picked for every N.
+
+    curves maps each band to its run points (volts, freqs). A pair that cannot be judged is left out of
+    changes, and problem says why.
+    """
+    locks = []
+    for pick in chosen:
+        volts, gains, changes, problem = {}, {}, {}, None
+        try:
+            curve = band_curve(*curves[pick.band])
+            for m in [pick.n] + neighbours(pick.n):
+                where = lock_voltage(curve, m * logic.F_REF)
+                if where is None:
+                    problem = f"band {pick.band} does not reach N {m} inside the window"
+                    continue
+                volts[m], gains[m] = where, local_gain(curve, where)
+            if pick.n in gains:
+                changes = {m: gain_change_pct(gains[pick.n], gains[m]) for m in neighbours(pick.n) if m in gains}
+        except ValueError as error:
+            problem = f"band {pick.band}: {error}"
+        locks.append(Lock(pick.n, pick.band, volts, gains, changes, problem))
+    return locks
+
+
 # bench
 
 def context(drawn=False):
@@ -340,6 +544,71 @@ def sweep_deck(ctx, band, first_guess, prefix):
     return "\n".join(lines) + "\n"
 
 
+def lock_deck(ctx, runs, prefix):
+    """Points of several bands in one run, each transient sized from the frequency expected there.
+
+    runs holds (band, volts, freq). The band's levels are altered between points, and a point is
+    repeated at half its frequency, twice at most, when its run holds too few edges.
+    """
+    band, volts, _ = runs[0]
+    sources = [[0.0 if (band >> index) & 1 else ctx.vdd for band, _, _ in runs] for index in range(3)]
+    lines = circuit(ctx, f"lethe_vco lock points, {ctx.corner}", band, volts) + [
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        "save v(ph0) v(ph1) v(ph2) i(vsup) v(vdd)",
+        f"compose points values {' '.join(f'{volts:.5f}' for _, volts, _ in runs)}",
+        f"compose guesses values {' '.join(f'{freq:.6e}' for _, _, freq in runs)}",
+        *[f"compose bit{index} values {' '.join(f'{value:.4f}' for value in values)}"
+          for index, values in enumerate(sources)],
+        "let retries = 0",
+        "let scale = 1",
+        "let index = 0",
+        "while index < length(points)",
+        "  let volts = points[index]",
+        "  alter @vctrl_src[dc] = $&volts",
+        *[line for index in range(3) for line in (f"  let level = bit{index}[index]",
+                                                   f"  alter @vband{index}_src[dc] = $&level")],
+        "  let guess = guesses[index] * scale",
+        "  let period = 1 / guess",
+        f"  let t_stop = {LOCK_RUN_PERIODS} * period",
+        f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
+        "  tran $&t_step $&t_stop 0 $&t_step",
+        "  let stop = 0",
+        "  let stop = time[length(time) - 1]",
+        "  if stop < t_stop * 0.999",
+        "    echo simulation failed",
+        "    quit 1",
+        "  end",
+        "  let half = v(vdd)[0] / 2",
+        "  let t_first = -1",
+        "  let t_last = -1",
+        f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
+        f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
+        "  if t_first < 0 or t_last <= t_first",
+        "    if retries > 1",
+        "      echo too few periods",
+        "      quit 1",
+        "    end",
+        "    let retries = retries + 1",
+        "    let scale = scale / 2",
+        "    destroy all",
+        "  else",
+        "    set point = \"$&index\"",
+        f"    wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
+        "    let retries = 0",
+        "    let scale = 1",
+        "    destroy all",
+        "    let index = index + 1",
+        "  end",
+        "end",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def buffers_named(netlist_text):
     """Whether the ring's phase buffer pfets keep their schematic names, which an extraction renumbers."""
     names = {line.split()[0].lower() for line in netlist_text.splitlines() if line[:1] in "xX" and line.split()}
@@ -399,6 +668,37 @@ def sweep_band(ctx, band):
     return [analyse(ctx, band, volts, Path(f"{prefix}_{index}.txt")) for index, volts in enumerate(POINTS)]
 
 
+def run_locks(ctx, targets):
+    """The lock points of every band in WORKERS runs of about equal length: {band: [Point]}."""
+    runs = [(band, volts, freq) for band, placed in sorted(targets.items()) for volts, freq in placed]
+    if not runs:
+        return {}
+    shares = [runs[index::WORKERS] for index in range(WORKERS)]
+    shares = [share for share in shares if share]
+
+    def share_points(index):
+        prefix = ctx.workdir / f"locks{index}"
+        spice.run(ctx.workdir, f"locks{index}", lock_deck(ctx, shares[index], prefix))
+        return [analyse(ctx, band, volts, Path(f"{prefix}_{point}.txt"))
+                for point, (band, volts, _) in enumerate(shares[index])]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        measured = [point for points in pool.map(share_points, range(len(shares))) for point in points]
+    found = {}
+    for point in measured:
+        found.setdefault(point.band, []).append(point)
+    return found
+
+
+def merged_curves(curves, extra):
+    """Every band's run points, the sweep's and the lock points', as sorted (volts, freqs)."""
+    merged = {}
+    for band, points in curves.items():
+        every = sorted(points + extra.get(band, []), key=lambda point: point.volts)
+        merged[band] = (np.array([point.volts for point in every]), np.array([point.freq for point in every]))
+    return merged
+
+
 def startup(ctx):
     """The slowest point from a disabled ring, with the bias already running."""
     band, volts = BANDS - 1, POINTS[0]
@@ -442,6 +742,13 @@ def main():
         with ThreadPoolExecutor(WORKERS) as pool:
             results = list(pool.map(lambda band: sweep_band(ctx, band), bands))
         curves = dict(zip(bands, results))
+        chosen, locks = None, None
+        if len(bands) == BANDS:
+            coarse = merged_curves(curves, {})
+            chosen = picks(coarse)
+            extra = run_locks(ctx, lock_targets(coarse, chosen))
+            locks = lock_gains(merged_curves(curves, extra), chosen)
+            lock_runs = sum(len(points) for points in extra.values())
         presets = np.array([curves[band][POINTS.index(PRESET)].freq for band in bands])
 
         # the band whose preset lies nearest 1 GHz, at the voltage that gives it
@@ -462,6 +769,11 @@ def main():
         report(curves, bands, at_target, v_target)
         if settle is not None:
             print(f"startup_ns = {settle * 1e9:.2f}")
+        if locks is None:
+            print("the band search needs every band, so its picks and the gain changes are not judged", file=sys.stderr)
+        else:
+            report_locks(chosen, locks)
+            print(f"lock_runs = {lock_runs}")
     except ValueError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
@@ -522,3 +834,37 @@ def report(curves, bands, phase_point, v_target):
     else:
         print(f"buffer_power_mw = {phase_point.buffer_supply * 1e3:.3f}")
         print(f"core_power_mw = {(phase_point.supply - phase_point.buffer_supply) * 1e3:.3f}")
+
+
+def report_locks(chosen, locks):
+    for pick, lock in zip(chosen, locks):
+        n = pick.n
+        print(f"search_band_n{n} = {pick.band}")
+        print(f"band_fail_n{n} = {int(pick.band_fail)}")
+        print(f"reach_margin_n{n}_pct = {pick.margin:.1f}")
+        if n in lock.volts:
+            print(f"lock_n{n}_v = {lock.volts[n]:.4f}")
+            print(f"gain_n{n}_mhz_per_v = {lock.gains[n] / 1e6:.1f}")
+        for m, change in lock.changes.items():
+            print(f"gain_change_n{n}_{'up' if m > n else 'down'}_pct = {change:.2f}")
+
+    unreached = [pick.n for pick in chosen if pick.band_fail or pick.margin < 0]
+    failed = [pick.n for pick in chosen if pick.band_fail]
+    print(f"band_search_unreached = {len(unreached)}")
+    print(f"band_search_failed = {len(failed)}")
+    print(f"reach_margin_min_pct = {min(pick.margin for pick in chosen):.1f}")
+    if unreached:
+        print(f"the band search leaves N {', '.join(map(str, unreached))} unreached inside the control window",
+              file=sys.stderr)
+    if failed:
+        print(f"the presets do not bracket N {', '.join(map(str, failed))}, so the search raises band_fail there",
+              file=sys.stderr)
+
+    missing = [lock for lock in locks if len(lock.changes) != len(neighbours(lock.n))]
+    print(f"gain_change_unjudged = {len(missing)}")
+    for lock in missing:
+        print(f"N {lock.n} in band {lock.band}: {lock.problem or 'no lock point'}", file=sys.stderr)
+    if missing:
+        print("the largest gain change is not printed while any N is unjudged", file=sys.stderr)
+    else:
+        print(f"gain_change_max_pct = {worst_change(c for lock in locks for c in lock.changes.values()):.2f}")

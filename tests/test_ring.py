@@ -213,3 +213,253 @@ def test_buffers_named_in_the_schematic_netlist_only():
     assert not ring.buffers_named(extracted)
     # one buffer missing is not enough to split the power
     assert not ring.buffers_named("\n".join(schematic.splitlines()[1:]))
+
+
+# band search
+
+def falling_presets(top=1100e6, ratio=0.9):
+    return [top * ratio ** band for band in range(ring.BANDS)]
+
+
+def test_count_error_in_sixths():
+    assert ring.count_error(1000e6, 20) == 0
+    assert ring.count_error(1001e6, 20) == 4
+    assert ring.count_error(950e6, 20) == -192
+    assert ring.search_distance(-192) == 48
+    assert ring.search_distance(7) == 1
+    assert ring.search_distance(5000) == 0x3FF
+
+
+def test_band_search_picks_the_nearer_of_the_bracketing_bands():
+    presets = falling_presets()
+    # 1100 x 0.9^3 = 801.9 and x 0.9^4 = 721.7 MHz bracket 750 MHz, and 721.7 is nearer
+    assert ring.band_search(presets, 15) == (4, False)
+    # 801.9 and 721.7 MHz bracket 800 MHz, and 801.9 is nearer
+    assert ring.band_search(presets, 16) == (3, False)
+
+
+def test_band_search_walks_down_to_band_0():
+    # trials 4, 2 and 1 all too slow, so band 0 is counted last
+    presets = falling_presets(top=1020e6, ratio=0.93)
+    assert ring.band_search(presets, 20) == (0, False)
+    presets = falling_presets(top=1001e6, ratio=0.93)
+    assert ring.band_search(presets, 20) == (0, False)
+
+
+def test_band_search_takes_the_faster_band_on_a_tie():
+    # 4 sixths apart on either side are one step of the comparison
+    presets = falling_presets()
+    presets[3], presets[4] = 750e6 + 1.0e6, 750e6 - 1.0e6
+    assert ring.band_search(presets, 15) == (3, False)
+    presets[3], presets[4] = 750e6 + 1.2e6, 750e6 - 0.9e6
+    assert ring.band_search(presets, 15) == (4, False)
+
+
+def test_band_search_fails_without_bracketing():
+    assert ring.band_search(falling_presets(top=1500e6, ratio=0.99), 10) == (7, True)
+    assert ring.band_search(falling_presets(top=900e6), 20) == (0, True)
+
+
+def test_band_search_follows_the_binary_steps_not_the_nearest_band():
+    # band 4 reads too fast out of turn, so the search stays in bands 4 to 7 and picks band 5 (649.5 MHz)
+    # for 800 MHz, though band 3 runs at 801.9 MHz
+    presets = falling_presets()
+    presets[4] = 1010e6
+    assert ring.band_search(presets, 16) == (5, False)
+
+
+def test_band_search_agrees_with_the_nearest_band_on_falling_presets():
+    generator = np.random.default_rng(7)
+    for _ in range(200):
+        presets = np.sort(generator.uniform(400e6, 1400e6, ring.BANDS))[::-1]
+        n = int(generator.integers(10, 21))
+        band, failed = ring.band_search(presets, n)
+        distances = np.abs(presets - n * 50e6)
+        if np.sort(distances)[1] - distances.min() > 2e6:
+            assert band == int(np.argmin(distances))
+        assert failed == (not presets.min() <= n * 50e6 < presets.max())
+
+
+@pytest.mark.parametrize("presets, n", [
+    (falling_presets()[:7], 15),
+    (falling_presets() + [400e6], 15),
+    ([np.nan] + falling_presets()[1:], 15),
+    ([-1.0] + falling_presets()[1:], 15),
+    (falling_presets(), 9),
+    (falling_presets(), 21),
+    (falling_presets(), True),
+    (falling_presets(), 15.0),
+])
+def test_band_search_garbled(presets, n):
+    with pytest.raises(ValueError):
+        ring.band_search(presets, n)
+
+
+# reach and gain changes
+
+def test_reach_margin_toward_the_nearer_end():
+    assert ring.reach_margin_pct([400e6, 600e6, 800e6], 500e6) == pytest.approx(25.0)
+    assert ring.reach_margin_pct([400e6, 600e6, 800e6], 700e6) == pytest.approx(100 * (800 / 700 - 1))
+    assert ring.reach_margin_pct([400e6, 600e6, 800e6], 380e6) == pytest.approx(100 * (380 / 400 - 1))
+    assert ring.reach_margin_pct([400e6, 600e6, 800e6], 880e6) == pytest.approx(-100 * 80 / 880)
+
+
+@pytest.mark.parametrize("freqs, target", [
+    ([400e6], 500e6), ([400e6, np.nan], 500e6), ([400e6, -800e6], 500e6), ([400e6, 800e6], 0.0),
+    ([400e6, 800e6], np.nan),
+])
+def test_reach_margin_garbled(freqs, target):
+    with pytest.raises(ValueError):
+        ring.reach_margin_pct(freqs, target)
+
+
+def test_gain_change_keeps_its_sign():
+    assert ring.gain_change_pct(400e6, 440e6) == pytest.approx(10.0)
+    assert ring.gain_change_pct(440e6, 400e6) == pytest.approx(-100 * 40 / 440)
+
+
+@pytest.mark.parametrize("gain, neighbour", [(0.0, 400e6), (400e6, -1.0), (np.nan, 400e6), (400e6, np.inf)])
+def test_gain_change_garbled(gain, neighbour):
+    with pytest.raises(ValueError):
+        ring.gain_change_pct(gain, neighbour)
+
+
+def test_worst_change_by_size_in_both_orders():
+    assert ring.worst_change([3.0, -12.0]) == 12.0
+    assert ring.worst_change([-12.0, 3.0]) == 12.0
+    assert ring.worst_change([12.0, -3.0]) == 12.0
+    assert ring.worst_change([-3.0, 12.0]) == 12.0
+
+
+@pytest.mark.parametrize("changes", [[], [1.0, np.nan], [[1.0, 2.0]]])
+def test_worst_change_garbled(changes):
+    with pytest.raises(ValueError):
+        ring.worst_change(changes)
+
+
+def line_curves(slope=500e6, offset=300e6):
+    """Every band the same straight line over the sweep's points."""
+    volts = np.array(ring.POINTS)
+    return {band: (volts, offset + slope * volts) for band in range(ring.BANDS)}
+
+
+def quadratic(a, b, c):
+    """f = a + b v + c v^2, its lock voltage for a target by the quadratic formula, and its gain 2 c v + b."""
+    def lock(target):
+        return (-b + np.sqrt(b * b - 4 * c * (a - target))) / (2 * c)
+    return (lambda v: a + b * v + c * v * v), lock, (lambda v: b + 2 * c * v)
+
+
+def test_locks_on_a_straight_line():
+    curves = line_curves()
+    chosen = [ring.Pick(n, 2, False, 0.0) for n in (12, 13)]
+    for lock in ring.lock_gains(curves, chosen):
+        assert lock.volts[lock.n] == pytest.approx((lock.n * 50e6 - 300e6) / 500e6)
+        assert lock.gains[lock.n] == pytest.approx(500e6)
+        assert lock.changes == {lock.n - 1: pytest.approx(0, abs=1e-9), lock.n + 1: pytest.approx(0, abs=1e-9)}
+        assert lock.problem is None
+
+
+@pytest.mark.parametrize("a, c", [(250e6, 300e6), (450e6, -150e6)])
+def test_locks_on_a_quadratic(a, c):
+    frequency, lock, gain = quadratic(a, 400e6, c)
+    volts = np.array(ring.POINTS)
+    curves = {3: (volts, frequency(volts))}
+    [result] = ring.lock_gains(curves, [ring.Pick(13, 3, False, 0.0)])
+    for m in (12, 13, 14):
+        assert result.volts[m] == pytest.approx(lock(m * 50e6), abs=1e-9)
+        assert result.gains[m] == pytest.approx(gain(lock(m * 50e6)), rel=1e-9)
+    for m in (12, 14):
+        expected = 100 * (gain(lock(m * 50e6)) / gain(lock(650e6)) - 1)
+        assert result.changes[m] == pytest.approx(expected, rel=1e-6)
+    # a rising gain grows toward N + 1, a falling one shrinks
+    assert np.sign(result.changes[14]) == np.sign(c)
+    assert np.sign(result.changes[12]) == -np.sign(c)
+
+
+def test_locks_on_a_quadratic_by_hand():
+    # f = 410 + 280 v + 200 v^2 MHz: 600 MHz at 0.5 V with 480 MHz/V, 650 MHz at 0.6 V with 520 MHz/V
+    volts = np.array(ring.POINTS)
+    curves = {3: (volts, 410e6 + 280e6 * volts + 200e6 * volts ** 2)}
+    [result] = ring.lock_gains(curves, [ring.Pick(12, 3, False, 0.0)])
+    assert result.volts[12] == pytest.approx(0.5)
+    assert result.gains[12] == pytest.approx(480e6)
+    assert result.volts[13] == pytest.approx(0.6)
+    assert result.gains[13] == pytest.approx(520e6)
+    assert result.changes[13] == pytest.approx(100 / 12)
+
+
+def test_locks_report_an_unreached_neighbour():
+    curves = line_curves()
+    # the line runs 475 to 950 MHz, so N 19 has no lock point and N 20 none
+    [result] = ring.lock_gains(curves, [ring.Pick(19, 0, False, 0.0)])
+    assert 18 in result.changes and 20 not in result.changes
+    assert "N 20" in result.problem
+
+
+def test_locks_refuse_a_falling_band():
+    volts = np.array(ring.POINTS)
+    curves = {1: (volts, np.array([900e6, 850e6, 800e6, 820e6, 840e6]))}
+    [result] = ring.lock_gains(curves, [ring.Pick(16, 1, False, 0.0)])
+    assert result.changes == {} and "does not rise" in result.problem
+
+
+def knee(volts, low=780e6, slope=800e6, knee_volts=0.5, width=0.07):
+    """A starved ring's curve: the floor's frequency, then the V-to-I device turning on."""
+    volts = np.asarray(volts, dtype=float)
+    return low + slope * width * np.logaddexp(0, (volts - knee_volts) / width)
+
+
+def knee_gain(volts, slope=800e6, knee_volts=0.5, width=0.07):
+    return slope / (1 + np.exp(-(volts - knee_volts) / width))
+
+
+def knee_changes(curves, ns):
+    chosen = [ring.Pick(n, 0, False, 0.0) for n in ns]
+    return {lock.n: lock.changes for lock in ring.lock_gains(curves, chosen)}
+
+
+def true_knee_changes(ns):
+    from scipy.optimize import brentq
+    where = {m: brentq(lambda v: knee(v) - m * 50e6, 0.0, 2.0) for m in range(min(ns) - 1, max(ns) + 2)}
+    return {n: {m: 100 * (knee_gain(where[m]) / knee_gain(where[n]) - 1) for m in ring.neighbours(n)} for n in ns}
+
+
+KNEE_NS = [17, 18, 19, 20]
+
+
+def test_the_sweep_alone_misjudges_the_gain_change_at_a_knee():
+    volts = np.array(ring.POINTS)
+    coarse = knee_changes({0: (volts, knee(volts))}, KNEE_NS)
+    truth = true_knee_changes(KNEE_NS)
+    # N 18 to 19 changes by 7.9 %, and the five points alone read over 10 %
+    assert truth[18][19] < 9
+    assert coarse[18][19] > 10
+
+
+def test_lock_points_bring_the_gain_change_close():
+    volts = np.array(ring.POINTS)
+    chosen = [ring.Pick(n, 0, False, 0.0) for n in KNEE_NS]
+    placed = ring.lock_targets({0: (volts, knee(volts))}, chosen)[0]
+    every = np.sort(np.append(volts, [where for where, _ in placed]))
+    truth = true_knee_changes(KNEE_NS)
+    refined = knee_changes({0: (every, knee(every))}, KNEE_NS)
+    for n in KNEE_NS:
+        for m in truth[n]:
+            assert refined[n][m] == pytest.approx(truth[n][m], abs=0.5 + 0.05 * abs(truth[n][m]))
+
+
+def test_lock_targets_skip_points_near_a_run():
+    curves = line_curves()
+    # N 12 locks at 0.6 V, within 25 mV of the run at 0.59 V
+    chosen = [ring.Pick(n, 2, False, 0.0) for n in (12, 13)]
+    placed = ring.lock_targets(curves, chosen)[2]
+    np.testing.assert_allclose([where for where, _ in placed], [0.5, 0.7, 0.8])
+    np.testing.assert_allclose([freq for _, freq in placed], [550e6, 650e6, 700e6])
+
+
+def test_picks_need_every_band():
+    curves = line_curves()
+    del curves[7]
+    with pytest.raises(ValueError):
+        ring.picks(curves)
