@@ -45,11 +45,12 @@ BUFFER_PFETS = ["xmb0_p1", "xmb0_p2", "xmb1_p1", "xmb1_p2", "xmb2_p1", "xmb2_p2"
 SEARCH_CYCLES = 32
 SEARCH_SATURATION = 1 << 12
 
-# lock points of the picked bands, run on top of the sweep because five points leave the local gain
-# several percent off where the curve bends; one closer than LOCK_SPACING to a run point takes that
-# point's run, and the coarse curve's frequency sizes each transient to within a few percent
+# the picked bands' lock points are run on top of the sweep, because five points put the gain change
+# several percent off where a curve bends; a lock point within LOCK_SPACING of a run takes that run
 LOCK_SPACING = 0.025
-LOCK_RUN_PERIODS = 7.4
+# the seventh edge comes 6.4 periods after the operating point, and the sweep's curve gives the
+# frequency to within 1 % at tt, so 6.8 periods hold it for a guess up to 6 % fast
+LOCK_RUN_PERIODS = 6.8
 
 
 # measurement
@@ -479,68 +480,82 @@ def circuit(ctx, title, band, volts, enable_at=None):
     return lines
 
 
-def sweep_deck(ctx, band, first_guess, prefix):
-    """The band's control points from the bottom of the window up in one run.
+def band_levels(ctx, band):
+    """Control lines that set the band's levels, whose sources drive inverters."""
+    return [f"alter @vband{index}_src[dc] = {0.0 if (band >> index) & 1 else ctx.vdd:.4f}" for index in range(3)]
 
-    Each transient is sized from the frequencies of the points below it. A measure that fails keeps
-    its old value, so each one is cleared first and checked.
+
+def first_guess(band):
+    # below every band's lowest frequency at the three corners, so the first run is long enough
+    return 0.9e9 / (1 + 0.17 * band)
+
+
+def sweep_deck(ctx, bands):
+    """The bands' control points in one run, each band from the bottom of the window up.
+
+    Each transient is sized from the frequencies of the band's points below it. A measure that fails
+    keeps its old value, so each one is cleared first and checked.
     """
     points = " ".join(f"{volts:.4f}" for volts in POINTS)
-    lines = circuit(ctx, f"lethe_vco tuning curve, {ctx.corner}, band {band}", band, POINTS[0]) + [
+    title = f"lethe_vco tuning curves, {ctx.corner}, bands {', '.join(map(str, bands))}"
+    lines = circuit(ctx, title, bands[0], POINTS[0]) + [
         ".control",
         "set num_threads=1",
         "set numdgt=15",
         "save v(ph0) v(ph1) v(ph2) i(vsup) v(vdd)",
         f"compose points values {points}",
-        f"let guess = {first_guess:.6e}",
-        "let last = 0",
-        "let retries = 0",
-        "let index = 0",
-        "while index < length(points)",
-        "  let volts = points[index]",
-        "  alter @vctrl_src[dc] = $&volts",
-        "  let period = 1 / guess",
-        f"  let t_stop = {RUN_PERIODS} * period",
-        f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
-        "  tran $&t_step $&t_stop 0 $&t_step",
-        "  let stop = 0",
-        "  let stop = time[length(time) - 1]",
-        "  if stop < t_stop * 0.999",
-        "    echo simulation failed",
-        "    quit 1",
-        "  end",
-        "  let half = v(vdd)[0] / 2",
-        "  let t_first = -1",
-        "  let t_last = -1",
-        f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
-        f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
-        "  if t_first < 0 or t_last <= t_first",
-        "    * a run too short for its point is repeated at half the guessed frequency, twice at most",
-        "    if retries > 1",
-        "      echo too few periods",
-        "      quit 1",
-        "    end",
-        "    let retries = retries + 1",
-        "    let guess = guess / 2",
-        "    destroy all",
-        "  else",
-        "    set point = \"$&index\"",
-        f"    wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
-        f"    let now = {PERIODS} / (t_last - t_first)",
-        f"    let guess = {NEXT_GUESS} * now",
-        "    if last > 0",
-        "      let guess = now * now / last",
-        "    end",
-        "    let last = now",
-        "    let retries = 0",
-        "    destroy all",
-        "    let index = index + 1",
-        "  end",
-        "end",
-        "quit 0",
-        ".endc",
-        ".end",
     ]
+    for band in bands:
+        prefix = ctx.workdir / f"band{band}"
+        lines += [
+            *band_levels(ctx, band),
+            f"let guess = {first_guess(band):.6e}",
+            "let last = 0",
+            "let retries = 0",
+            "let index = 0",
+            "while index < length(points)",
+            "  let volts = points[index]",
+            "  alter @vctrl_src[dc] = $&volts",
+            "  let period = 1 / guess",
+            f"  let t_stop = {RUN_PERIODS} * period",
+            f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
+            "  tran $&t_step $&t_stop 0 $&t_step",
+            "  let stop = 0",
+            "  let stop = time[length(time) - 1]",
+            "  if stop < t_stop * 0.999",
+            "    echo simulation failed",
+            "    quit 1",
+            "  end",
+            "  let half = v(vdd)[0] / 2",
+            "  let t_first = -1",
+            "  let t_last = -1",
+            f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
+            f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
+            "  if t_first < 0 or t_last <= t_first",
+            "    * a run too short for its point is repeated at half the guessed frequency, twice at most",
+            "    if retries > 1",
+            "      echo too few periods",
+            "      quit 1",
+            "    end",
+            "    let retries = retries + 1",
+            "    let guess = guess / 2",
+            "    destroy all",
+            "  else",
+            "    set point = \"$&index\"",
+            f"    wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
+            f"    let now = {PERIODS} / (t_last - t_first)",
+            f"    let guess = {NEXT_GUESS} * now",
+            "    if last > 0",
+            "      let guess = now * now / last",
+            "    end",
+            "    let last = now",
+            "    let retries = 0",
+            "    destroy all",
+            "    let index = index + 1",
+            "  end",
+            "end",
+        ]
+    lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -645,7 +660,9 @@ def analyse(ctx, band, volts, path, probed=False):
     for phase in ("ph0", "ph1", "ph2"):
         for edge in ("rise", "fall"):
             edges[f"{phase}_{edge}"] = measure.crossings(time, wave[phase], half, edge)
-    rising = edges["ph0_rise"][SETTLE_PERIODS:]
+    # the same periods at every point: the second still runs up to 0.4 % short, so a window that
+    # followed the record's end moved a frequency by 0.05 % with the run's length
+    rising = edges["ph0_rise"][SETTLE_PERIODS:SETTLE_PERIODS + PERIODS + 1]
     if rising.size < PERIODS + 1:
         raise SimulationError(f"band {band} at {volts} V gives {rising.size} settled ph0 edges, {PERIODS + 1} needed")
     freq = frequency(rising, PERIODS)
@@ -660,12 +677,11 @@ def analyse(ctx, band, volts, path, probed=False):
     return Point(band, volts, freq, supply, kept, buffer_supply)
 
 
-def sweep_band(ctx, band):
-    # below every band's lowest frequency at the three corners, so the first run is long enough
-    first_guess = 0.9e9 / (1 + 0.17 * band)
-    prefix = ctx.workdir / f"band{band}"
-    spice.run(ctx.workdir, f"band{band}", sweep_deck(ctx, band, first_guess, prefix))
-    return [analyse(ctx, band, volts, Path(f"{prefix}_{index}.txt")) for index, volts in enumerate(POINTS)]
+def sweep_bands(ctx, bands):
+    name = "bands" + "_".join(map(str, bands))
+    spice.run(ctx.workdir, name, sweep_deck(ctx, bands))
+    return {band: [analyse(ctx, band, volts, ctx.workdir / f"band{band}_{index}.txt")
+                   for index, volts in enumerate(POINTS)] for band in bands}
 
 
 def run_locks(ctx, targets):
@@ -739,9 +755,12 @@ def main():
     ctx = context(args.drawn)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
+        # one run a worker, because every run first spends about 4 s reading the kit
+        shares = [share for share in (bands[index::WORKERS] for index in range(WORKERS)) if share]
+        curves = {}
         with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda band: sweep_band(ctx, band), bands))
-        curves = dict(zip(bands, results))
+            for found in pool.map(lambda share: sweep_bands(ctx, share), shares):
+                curves.update(found)
         chosen, locks = None, None
         if len(bands) == BANDS:
             coarse = merged_curves(curves, {})
@@ -848,17 +867,17 @@ def report_locks(chosen, locks):
         for m, change in lock.changes.items():
             print(f"gain_change_n{n}_{'up' if m > n else 'down'}_pct = {change:.2f}")
 
-    unreached = [pick.n for pick in chosen if pick.band_fail or pick.margin < 0]
+    unreached = [pick.n for pick in chosen if pick.margin < 0]
     failed = [pick.n for pick in chosen if pick.band_fail]
     print(f"band_search_unreached = {len(unreached)}")
     print(f"band_search_failed = {len(failed)}")
     print(f"reach_margin_min_pct = {min(pick.margin for pick in chosen):.1f}")
     if unreached:
-        print(f"the band search leaves N {', '.join(map(str, unreached))} unreached inside the control window",
-              file=sys.stderr)
+        print(f"the band that the search picks does not reach N = {', '.join(map(str, unreached))} inside the "
+              "control window, so the loop would pin vctrl there", file=sys.stderr)
     if failed:
-        print(f"the presets do not bracket N {', '.join(map(str, failed))}, so the search raises band_fail there",
-              file=sys.stderr)
+        print(f"no two bands bracket N = {', '.join(map(str, failed))} at the preset, so the search would raise "
+              "band_fail there", file=sys.stderr)
 
     missing = [lock for lock in locks if len(lock.changes) != len(neighbours(lock.n))]
     print(f"gain_change_unjudged = {len(missing)}")

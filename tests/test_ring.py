@@ -463,3 +463,55 @@ def test_picks_need_every_band():
     del curves[7]
     with pytest.raises(ValueError):
         ring.picks(curves)
+
+
+def test_report_counts_unreached_and_failed_apart(capsys):
+    chosen = [ring.Pick(10, 7, True, 12.0), ring.Pick(11, 7, False, -3.0), ring.Pick(12, 6, False, 20.0)]
+    locks = [ring.Lock(10, 7, {10: 0.5, 11: 0.6}, {10: 4e8, 11: 4.4e8}, {11: 10.0}, None),
+             ring.Lock(11, 7, {}, {}, {}, "band 7 does not reach N 11 inside the window"),
+             ring.Lock(12, 6, {11: 0.5, 12: 0.6, 13: 0.7}, {11: 5e8, 12: 5e8, 13: 4e8}, {11: 0.0, 13: -20.0}, None)]
+    ring.report_locks(chosen, locks)
+    out, err = capsys.readouterr()
+    assert "band_search_unreached = 1\n" in out
+    assert "band_search_failed = 1\n" in out
+    assert "reach_margin_min_pct = -3.0\n" in out
+    assert "gain_change_unjudged = 1\n" in out
+    assert "gain_change_max_pct" not in out
+    assert "N = 11 inside" in err and "N = 10 at the preset" in err
+
+
+def test_report_gives_the_largest_change_when_every_pair_is_judged(capsys):
+    chosen = [ring.Pick(19, 0, False, 8.0), ring.Pick(20, 0, False, 5.0)]
+    locks = [ring.Lock(19, 0, {}, {}, {18: 4.0, 20: -12.5}, None), ring.Lock(20, 0, {}, {}, {19: 14.3}, None)]
+    ring.report_locks(chosen, locks)
+    out, _ = capsys.readouterr()
+    assert "gain_change_unjudged = 0\n" in out
+    assert "gain_change_max_pct = 14.30\n" in out
+    assert "gain_change_n19_up_pct = -12.50\n" in out
+
+
+def write_wave(path, rises, period, t_stop, step=1e-12):
+    """ph0, ph1 and ph2 as square waves from rising edges on the time grid, and a flat supply current, as wrdata writes them."""
+    time = np.arange(int(round(t_stop / step))) * step
+    ph0 = np.zeros_like(time)
+    for rise in rises:
+        start = int(round(rise / step))
+        ph0[start:start + int(round(period / 2 / step))] = 1.8
+    columns = [time, ph0, time, np.roll(ph0, 30), time, np.roll(ph0, 60), time, np.full_like(time, -1e-3)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_analyse_keeps_the_same_periods_whatever_the_record_length(tmp_path):
+    class Context:
+        vdd = 1.8
+
+    period = 1e-9
+    # the second period runs 0.4 % short, as a ring's does from its operating point
+    rises = np.concatenate(([0.3e-9, 1.3e-9, 2.296e-9], 2.296e-9 + period * np.arange(1, 7)))
+    freqs = []
+    for count, t_stop in ((7, 6.8e-9), (8, 7.6e-9), (9, 8.6e-9)):
+        path = tmp_path / f"wave{count}.txt"
+        write_wave(path, rises[:count], period, t_stop)
+        freqs.append(ring.analyse(Context, 0, 0.8, path).freq)
+    assert freqs[0] == pytest.approx(5 / (rises[6] - rises[1]), rel=1e-6)
+    assert freqs[1] == freqs[0] and freqs[2] == freqs[0]
