@@ -1,4 +1,5 @@
 import argparse
+import math
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -214,9 +215,16 @@ def phase_timing(edges, period):
 
 # band search and lock points
 
-def count_error(freq, n):
-    """The search's count over its 32 reference cycles less 32 n, in sixths of a period, positive when too fast."""
-    return int(round(SEARCH_CYCLES * logic.SIXTHS * (freq / logic.F_REF - n)))
+def count_errors(freq, n):
+    """The counts the search can take for freq against 32 n, in sixths of a period, positive when too fast.
+
+    The capture reads the phase at each end of the window to a sixth, so the count is the exact one
+    rounded down or up, as the window's ends fall.
+    """
+    # rounded to a billionth of a sixth, so that floating point does not split a whole count
+    exact = round(SEARCH_CYCLES * logic.SIXTHS * (freq / logic.F_REF - n), 9)
+    low = math.floor(exact)
+    return [low] if low == exact else [low, low + 1]
 
 
 def search_distance(error):
@@ -230,38 +238,53 @@ def _check_n(n):
         raise ValueError(f"N must be an integer from {logic.N_VALUES[0]} to {logic.N_VALUES[-1]}")
 
 
-def band_search(presets, n):
-    """The band that lethe_ctrl's search picks for n, and whether it raises band_fail.
-
-    presets holds every band's frequency at the preset voltage, band 0 (the fastest) first. The steps
-    follow the RTL's sequencer: a binary search from band 4 in which a count above 32 n keeps the trial
-    bit, band 0 counted last when every trial was too slow, and the nearer of the last fast and last
-    slow count chosen, the faster on a tie. Each count is taken as exact to a sixth.
-    """
+def _search(presets, n, errors):
+    """Every (band, band_fail) that the search ends in when each count may take any of errors(freq, n)."""
     presets = np.asarray(presets, dtype=float)
     if presets.shape != (BANDS,) or not np.all(np.isfinite(presets)) or np.any(presets <= 0):
         raise ValueError(f"the search needs {BANDS} positive frequencies at the preset")
     _check_n(n)
-    bit, result, band = BANDS // 2, 0, BANDS // 2
-    fast_error = slow_error = 0
-    have_fast = have_slow = False
-    while True:
-        error = count_error(presets[band], n)
-        too_fast = error > 0
-        distance = search_distance(error)
-        result_next = result | bit if bit and too_fast else result
-        fast_next = distance if too_fast else fast_error
-        slow_next = slow_error if too_fast else distance
-        have_fast, have_slow = have_fast or too_fast, have_slow or not too_fast
-        if bit == 0 or (bit == 1 and result_next != 0):
-            if not have_slow:
-                return BANDS - 1, True
-            if not have_fast:
-                return 0, True
-            return (result_next if fast_next <= slow_next else result_next + 1), False
-        result, fast_error, slow_error = result_next, fast_next, slow_next
-        bit >>= 1
+    outcomes = set()
+
+    def step(bit, result, fast_error, slow_error, have_fast, have_slow):
         band = result | bit
+        for error in errors(presets[band], n):
+            too_fast = error > 0
+            distance = search_distance(error)
+            result_next = result | bit if bit and too_fast else result
+            fast_next = distance if too_fast else fast_error
+            slow_next = slow_error if too_fast else distance
+            fast, slow = have_fast or too_fast, have_slow or not too_fast
+            if bit == 0 or (bit == 1 and result_next != 0):
+                if not slow:
+                    outcomes.add((BANDS - 1, True))
+                elif not fast:
+                    outcomes.add((0, True))
+                else:
+                    outcomes.add((result_next if fast_next <= slow_next else result_next + 1, False))
+            else:
+                step(bit >> 1, result_next, fast_next, slow_next, fast, slow)
+
+    step(BANDS // 2, 0, 0, 0, False, False)
+    return sorted(outcomes)
+
+
+def band_search(presets, n):
+    """The band that lethe_ctrl's search picks for n with each count rounded to the nearest sixth, and
+    whether it raises band_fail.
+
+    presets holds every band's frequency at the preset voltage, band 0 (the fastest) first. The steps
+    follow the RTL's sequencer: a binary search from band 4 in which a count above 32 n keeps the trial
+    bit, band 0 counted last when every trial was too slow, and the nearer of the last fast and last
+    slow count chosen, the faster on a tie.
+    """
+    [outcome] = _search(presets, n, lambda freq, n: [round(SEARCH_CYCLES * logic.SIXTHS * (freq / logic.F_REF - n))])
+    return outcome
+
+
+def search_outcomes(presets, n):
+    """Every (band, band_fail) that the search can end in for n, as the counts' ends fall."""
+    return _search(presets, n, count_errors)
 
 
 def reach_margin_pct(freqs, target):
@@ -328,17 +351,21 @@ class Pick:
     band: int
     band_fail: bool
     margin: float
+    primary: bool = True
 
 
 def picks(curves):
-    """The search's band for every N from the bands' runs at the preset, with its reach over the window."""
+    """Every band that the search can pick for every N, from the bands' runs at the preset, with its
+    reach over the window; the pick with counts rounded to the nearest sixth comes first and is primary."""
     if sorted(curves) != list(range(BANDS)):
         raise ValueError("the band search needs every band")
     presets = [curves[band][1][POINTS.index(PRESET)] for band in range(BANDS)]
     chosen = []
     for n in logic.N_VALUES:
-        band, failed = band_search(presets, n)
-        chosen.append(Pick(n, band, failed, reach_margin_pct(curves[band][1], n * logic.F_REF)))
+        primary = band_search(presets, n)
+        for band, failed in sorted(search_outcomes(presets, n), key=lambda outcome: outcome != primary):
+            margin = reach_margin_pct(curves[band][1], n * logic.F_REF)
+            chosen.append(Pick(n, band, failed, margin, (band, failed) == primary))
     return chosen
 
 
@@ -857,23 +884,25 @@ def report(curves, bands, phase_point, v_target):
 
 def report_locks(chosen, locks):
     for pick, lock in zip(chosen, locks):
-        n = pick.n
-        print(f"search_band_n{n} = {pick.band}")
-        print(f"band_fail_n{n} = {int(pick.band_fail)}")
-        print(f"reach_margin_n{n}_pct = {pick.margin:.1f}")
+        n, band = pick.n, pick.band
+        if pick.primary:
+            print(f"search_band_n{n} = {band}")
+            print(f"search_bands_n{n} = {sum(other.n == n for other in chosen)}")
+            print(f"band_fail_n{n} = {int(any(other.band_fail for other in chosen if other.n == n))}")
+        print(f"reach_margin_n{n}_b{band}_pct = {pick.margin:.1f}")
         if n in lock.volts:
-            print(f"lock_n{n}_v = {lock.volts[n]:.4f}")
-            print(f"gain_n{n}_mhz_per_v = {lock.gains[n] / 1e6:.1f}")
+            print(f"lock_n{n}_b{band}_v = {lock.volts[n]:.4f}")
+            print(f"gain_n{n}_b{band}_mhz_per_v = {lock.gains[n] / 1e6:.1f}")
         for m, change in lock.changes.items():
-            print(f"gain_change_n{n}_{'up' if m > n else 'down'}_pct = {change:.2f}")
+            print(f"gain_change_n{n}_b{band}_{'up' if m > n else 'down'}_pct = {change:.2f}")
 
-    unreached = [pick.n for pick in chosen if pick.margin < 0]
-    failed = [pick.n for pick in chosen if pick.band_fail]
+    unreached = sorted({pick.n for pick in chosen if pick.margin < 0})
+    failed = sorted({pick.n for pick in chosen if pick.band_fail})
     print(f"band_search_unreached = {len(unreached)}")
     print(f"band_search_failed = {len(failed)}")
     print(f"reach_margin_min_pct = {min(pick.margin for pick in chosen):.1f}")
     if unreached:
-        print(f"the band that the search picks does not reach N = {', '.join(map(str, unreached))} inside the "
+        print(f"a band that the search can pick does not reach N = {', '.join(map(str, unreached))} inside the "
               "control window, so the loop would pin vctrl there", file=sys.stderr)
     if failed:
         print(f"no two bands bracket N = {', '.join(map(str, failed))} at the preset, so the search would raise "
@@ -882,8 +911,8 @@ def report_locks(chosen, locks):
     missing = [lock for lock in locks if len(lock.changes) != len(neighbours(lock.n))]
     print(f"gain_change_unjudged = {len(missing)}")
     for lock in missing:
-        print(f"N {lock.n} in band {lock.band}: {lock.problem or 'no lock point'}", file=sys.stderr)
+        print(f"N = {lock.n} in band {lock.band}: {lock.problem or 'no lock point'}", file=sys.stderr)
     if missing:
-        print("the largest gain change is not printed while any N is unjudged", file=sys.stderr)
+        print("the largest gain change is not printed while any pick is unjudged", file=sys.stderr)
     else:
         print(f"gain_change_max_pct = {worst_change(c for lock in locks for c in lock.changes.values()):.2f}")

@@ -1,7 +1,14 @@
+import copy
+import json
+import os
+from pathlib import Path
+
+import cocotb
 import numpy as np
 import pytest
 
-from lethe import measure, ring
+from lethe import harness, measure, ring
+from lethe.model import Tuning
 
 VOLTS = [0.35, 0.59, 0.83, 1.065, 1.30]
 
@@ -221,10 +228,12 @@ def falling_presets(top=1100e6, ratio=0.9):
     return [top * ratio ** band for band in range(ring.BANDS)]
 
 
-def test_count_error_in_sixths():
-    assert ring.count_error(1000e6, 20) == 0
-    assert ring.count_error(1001e6, 20) == 4
-    assert ring.count_error(950e6, 20) == -192
+def test_count_errors_in_sixths():
+    assert ring.count_errors(1000e6, 20) == [0]
+    # 1 MHz over 32 cycles of 50 MHz is 3.84 sixths, read as 3 or 4 as the window's ends fall
+    assert ring.count_errors(1001e6, 20) == [3, 4]
+    assert ring.count_errors(999e6, 20) == [-4, -3]
+    assert ring.count_errors(950e6, 20) == [-192]
     assert ring.search_distance(-192) == 48
     assert ring.search_distance(7) == 1
     assert ring.search_distance(5000) == 0x3FF
@@ -247,12 +256,33 @@ def test_band_search_walks_down_to_band_0():
 
 
 def test_band_search_takes_the_faster_band_on_a_tie():
-    # 4 sixths apart on either side are one step of the comparison
+    # 800 MHz +/- 25/24 MHz is 4 sixths either side exactly, one step of the comparison each
     presets = falling_presets()
-    presets[3], presets[4] = 750e6 + 1.0e6, 750e6 - 1.0e6
-    assert ring.band_search(presets, 15) == (3, False)
-    presets[3], presets[4] = 750e6 + 1.2e6, 750e6 - 0.9e6
-    assert ring.band_search(presets, 15) == (4, False)
+    presets[3], presets[4] = 800e6 + 25e6 / 24, 800e6 - 25e6 / 24
+    assert ring.band_search(presets, 16) == (3, False)
+    assert ring.search_outcomes(presets, 16) == [(3, False)]
+    presets[3], presets[4] = 800e6 + 50e6 / 24, 800e6 - 25e6 / 24
+    assert ring.band_search(presets, 16) == (4, False)
+    assert ring.search_outcomes(presets, 16) == [(4, False)]
+
+
+def test_search_outcomes_hold_both_bands_of_a_near_tie():
+    # 900 MHz between 954.5 and 846.0 MHz: 209.28 and 207.36 sixths away, 52 steps against 51 or 52
+    presets = [1078.8e6, 954.5e6, 846.0e6, 768.8e6, 696.0e6, 642.1e6, 596.0e6, 553.0e6]
+    assert ring.band_search(presets, 18) == (2, False)
+    assert ring.search_outcomes(presets, 18) == [(1, False), (2, False)]
+    # 1 MHz either side: 3.84 sixths, 0 or 1 step on each side
+    presets = falling_presets()
+    presets[2], presets[3] = 851e6, 849e6
+    assert ring.search_outcomes(presets, 17) == [(2, False), (3, False)]
+
+
+def test_search_outcomes_of_a_clear_pick_are_the_pick_alone():
+    presets = falling_presets()
+    for n in ring.logic.N_VALUES:
+        outcomes = ring.search_outcomes(presets, n)
+        assert ring.band_search(presets, n) in outcomes
+    assert ring.search_outcomes(presets, 15) == [(4, False)]
 
 
 def test_band_search_fails_without_bracketing():
@@ -278,6 +308,71 @@ def test_band_search_agrees_with_the_nearest_band_on_falling_presets():
         if np.sort(distances)[1] - distances.min() > 2e6:
             assert band == int(np.argmin(distances))
         assert failed == (not presets.min() <= n * 50e6 < presets.max())
+
+
+def search_scenarios():
+    """Falling presets with near ties, some with a band out of turn, and the ring's presets at tt."""
+    generator = np.random.default_rng(11)
+    scenarios = [([1078.8e6, 954.5e6, 846.0e6, 768.8e6, 696.0e6, 642.1e6, 596.0e6, 553.0e6], n)
+                 for n in ring.logic.N_VALUES]
+    for _ in range(30):
+        presets = sorted(generator.uniform(400e6, 1300e6, ring.BANDS), reverse=True)
+        if generator.random() < 0.3:
+            presets[int(generator.integers(0, ring.BANDS))] = float(generator.uniform(400e6, 1300e6))
+        scenarios.append((presets, int(generator.integers(10, 21))))
+    for n, band in ((12, 6), (17, 2)):
+        for up, down in ((1.0e6, 1.0e6), (1.2e6, 0.9e6), (0.9e6, 1.2e6), (0.2e6, 0.2e6)):
+            presets = falling_presets()
+            presets[band], presets[band + 1] = n * 50e6 + up, n * 50e6 - down
+            scenarios.append((presets, n))
+    return [([float(value) for value in presets], n) for presets, n in scenarios]
+
+
+@cocotb.test()
+async def rtl_band_searches(dut):
+    """lethe_ctrl's search over flat bands at each scenario's presets, read 450 cycles after enable,
+    before loss of lock can start another."""
+    scenarios = json.loads(Path(os.environ["SEARCH_SCENARIOS"]).read_text())
+    base = harness.model_parameters()
+
+    def flat(presets):
+        params = copy.deepcopy(base)
+        params.bands = [Tuning([0.0, 1.8], [value, value * (1 + 1e-7)]) for value in presets]
+        return params
+
+    bench = harness.Harness(dut, params=flat(scenarios[0][0]))
+    await bench.start()
+    found = []
+    for presets, n in scenarios:
+        bench.params = flat(presets)
+        await bench.write(harness.CTRL, 0)
+        await bench.reset()
+        await bench.write(harness.NDIV, n)
+        await bench.write(harness.CTRL, harness.ENABLE)
+        await bench.run(450)
+        band = await bench.read(harness.BAND)
+        failed = bool(await bench.status() & harness.BAND_FAIL)
+        found.append([band, failed])
+    Path(os.environ["SEARCH_RESULTS"]).write_text(json.dumps(found))
+
+
+def test_band_search_against_the_rtl(tmp_path):
+    scenarios = search_scenarios()
+    (tmp_path / "scenarios.json").write_text(json.dumps(scenarios))
+    env = {"SEARCH_SCENARIOS": str(tmp_path / "scenarios.json"), "SEARCH_RESULTS": str(tmp_path / "found.json"),
+           "PYTHONPATH": os.pathsep.join([str(Path(__file__).parent), str(harness.ROOT)])}
+    tests, failed, _ = harness.run_cases(tmp_path, "test_ring", "rtl_band_searches", env=env)
+    assert (tests, failed) == (1, 0)
+    found = json.loads((tmp_path / "found.json").read_text())
+    assert len(found) == len(scenarios)
+    ties = 0
+    for (presets, n), (band, band_fail) in zip(scenarios, found):
+        outcomes = ring.search_outcomes(presets, n)
+        assert (band, band_fail) in outcomes, f"N {n}, presets {presets}"
+        if len(outcomes) == 1:
+            assert (band, band_fail) == ring.band_search(presets, n)
+        ties += len(outcomes) > 1
+    assert ties >= 4
 
 
 @pytest.mark.parametrize("presets, n", [
@@ -466,12 +561,16 @@ def test_picks_need_every_band():
 
 
 def test_report_counts_unreached_and_failed_apart(capsys):
-    chosen = [ring.Pick(10, 7, True, 12.0), ring.Pick(11, 7, False, -3.0), ring.Pick(12, 6, False, 20.0)]
+    chosen = [ring.Pick(10, 7, True, 12.0), ring.Pick(11, 7, False, -3.0), ring.Pick(12, 6, False, 20.0),
+              ring.Pick(12, 5, False, 22.0, primary=False)]
     locks = [ring.Lock(10, 7, {10: 0.5, 11: 0.6}, {10: 4e8, 11: 4.4e8}, {11: 10.0}, None),
              ring.Lock(11, 7, {}, {}, {}, "band 7 does not reach N 11 inside the window"),
-             ring.Lock(12, 6, {11: 0.5, 12: 0.6, 13: 0.7}, {11: 5e8, 12: 5e8, 13: 4e8}, {11: 0.0, 13: -20.0}, None)]
+             ring.Lock(12, 6, {11: 0.5, 12: 0.6, 13: 0.7}, {11: 5e8, 12: 5e8, 13: 4e8}, {11: 0.0, 13: -20.0}, None),
+             ring.Lock(12, 5, {12: 0.6}, {12: 5e8}, {11: 3.0, 13: -2.0}, None)]
     ring.report_locks(chosen, locks)
     out, err = capsys.readouterr()
+    assert "search_band_n12 = 6\nsearch_bands_n12 = 2\n" in out
+    assert "reach_margin_n12_b5_pct = 22.0\n" in out
     assert "band_search_unreached = 1\n" in out
     assert "band_search_failed = 1\n" in out
     assert "reach_margin_min_pct = -3.0\n" in out
@@ -481,13 +580,14 @@ def test_report_counts_unreached_and_failed_apart(capsys):
 
 
 def test_report_gives_the_largest_change_when_every_pair_is_judged(capsys):
-    chosen = [ring.Pick(19, 0, False, 8.0), ring.Pick(20, 0, False, 5.0)]
-    locks = [ring.Lock(19, 0, {}, {}, {18: 4.0, 20: -12.5}, None), ring.Lock(20, 0, {}, {}, {19: 14.3}, None)]
+    chosen = [ring.Pick(19, 0, False, 8.0), ring.Pick(20, 0, False, 5.0), ring.Pick(20, 1, False, 2.0, False)]
+    locks = [ring.Lock(19, 0, {}, {}, {18: 4.0, 20: -12.5}, None), ring.Lock(20, 0, {}, {}, {19: 14.3}, None),
+             ring.Lock(20, 1, {}, {}, {19: -16.0}, None)]
     ring.report_locks(chosen, locks)
     out, _ = capsys.readouterr()
     assert "gain_change_unjudged = 0\n" in out
-    assert "gain_change_max_pct = 14.30\n" in out
-    assert "gain_change_n19_up_pct = -12.50\n" in out
+    assert "gain_change_max_pct = 16.00\n" in out
+    assert "gain_change_n19_b0_up_pct = -12.50\n" in out
 
 
 def write_wave(path, rises, period, t_stop, step=1e-12):
