@@ -50,7 +50,7 @@ SEARCH_SATURATION = 1 << 12
 # several percent off where a curve bends; a lock point within LOCK_SPACING of a run takes that run
 LOCK_SPACING = 0.025
 # the seventh edge comes 6.4 periods after the operating point, and the sweep's curve gives the
-# frequency to within 1 % at tt, so 6.8 periods hold it for a guess up to 6 % fast
+# frequency to within 0.2 % at tt, so 6.8 periods hold it for a guess up to 6 % fast
 LOCK_RUN_PERIODS = 6.8
 
 
@@ -388,7 +388,10 @@ def lock_targets(curves, chosen):
             continue
         placed = []
         for m in sorted(ns):
-            where = lock_voltage(curve, m * logic.F_REF)
+            try:
+                where = lock_voltage(curve, m * logic.F_REF)
+            except ValueError:
+                continue
             if where is None or np.min(np.abs(np.append(volts, [v for v, _ in placed]) - where)) < LOCK_SPACING:
                 continue
             placed.append((where, float(curve(where))))
@@ -408,7 +411,7 @@ class Lock:
 
 
 def lock_gains(curves, chosen):
-    """Lock voltages, local gains and gain changes to each neighbour on the band picked for every N.
+    """Lock voltages, local gains and gain changes to each neighbour for every pick of the search.
 
     curves maps each band to its run points (volts, freqs). A pair that cannot be judged is left out of
     changes, and problem says why.
@@ -592,8 +595,8 @@ def lock_deck(ctx, runs, prefix):
     runs holds (band, volts, freq). The band's levels are altered between points, and a point is
     repeated at half its frequency, twice at most, when its run holds too few edges.
     """
+    sources = [[0.0 if (run[0] >> index) & 1 else ctx.vdd for run in runs] for index in range(3)]
     band, volts, _ = runs[0]
-    sources = [[0.0 if (band >> index) & 1 else ctx.vdd for band, _, _ in runs] for index in range(3)]
     lines = circuit(ctx, f"lethe_vco lock points, {ctx.corner}", band, volts) + [
         ".control",
         "set num_threads=1",
