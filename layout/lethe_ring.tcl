@@ -237,13 +237,13 @@ load lethe_ring
 fet m1 pfet 1.0 0 8 4 4 0 r
 fet m2 pfet 20.5 0 8 4 2 0 l
 rect m1 1.03 8.2 20.31 8.95
-fet m5 pfetlvt 31.0 0 5 4 1 0 r
+fet m5 pfetlvt 31.0 0 10 2 1 0 r
 diode m5
 fet m8 pfet 37.5 0 1 0.15 1 0 r
 fet m11 pfet 43.0 0 0.42 1 1 0 r
 fet m19 pfet 46.5 0 0.84 0.15 1 0 r
 fet m25 pfet 49.0 0 2 0.15 1 0 r
-fet m9 pfetlvt 51.5 0 5 4 4 0 r
+fet m9 pfetlvt 51.5 0 10 2 4 0 r
 fet m15 pfetlvt 71.0 0 10 1 8 0 r
 fet m14 pfetlvt 83.5 0 10 1 8 0 l
 rect m1 81.8 10.2 83.53 10.99
@@ -269,11 +269,11 @@ rect m1 7.49 18.01 7.81 18.8
 hung m7 nfet 13.0 1 0.15 1 r
 hung m12 nfet 16.0 0.42 1 1 r
 hung m20 nfet 20.0 0.42 0.15 1 r
-hung m24 nfet 23.0 2 0.15 1 r
+hung m24 nfet 23.0 0.42 0.5 1 r
 hung m13 nfetlvt 27.0 8 0.5 8 l
-hung m16 nfet 36.0 3.5 3 2 r
-hung m17 nfet 45.0 3.5 3 4 l
-rect m1 42.4 19.51 44.81 20.3
+hung m16 nfet 36.0 10 2 1 r
+hung m17 nfet 40.5 10 2 2 l
+rect m1 38.08 13.01 40.31 13.8
 foreach dev {m3 m12 m20 m24 m16 m17} { to_rail $T($dev,s) vss }
 
 # filter capacitor m10 above the vss rail, with a tap above it
@@ -283,8 +283,8 @@ tap p 35.5 47.4 57.3
 rect m1 36.03 46.67 37.0 47.97
 
 # resistors above the vss rail
-lassign [resistor lethe_ring_r1 2 22.0 2.0 37.25] r1a_x r1a_y r1b_x r1b_y
-lassign [resistor lethe_ring_r4 1 5.8 31.0 31.2] r4a_x r4a_y r4b_x r4b_y
+lassign [resistor lethe_ring_r1 4 14.69 3.0 33.595] r1a_x r1a_y r1b_x r1b_y
+lassign [resistor lethe_ring_r4 1 15.1 31.0 35.85] r4a_x r4a_y r4b_x r4b_y
 lassign [resistor lethe_ring_r3 20 20.08 67.0 36.29] r3a_x r3a_y r3b_x r3b_y
 lassign [resistor lethe_ring_r2 16 18.91 84.0 35.705] r2a_x r2a_y r2b_x r2b_y
 foreach {x y} [list $r1b_x $r1b_y $r4a_x $r4a_y] {
@@ -329,7 +329,7 @@ drop [expr {[lindex $T(m24,d) 0] + 0.06}] [cy $T(m24,d)] $Y_NB
 drop 60.0 [cy $T(m9,d)] $Y_NB
 drop 73.0 [cy $T(m15,d)] $Y_NB
 drop [cx $T(m16,g)] [cy $T(m16,g)] $Y_NB
-drop 52.0 [cy $T(m17,d)] $Y_PB
+drop 43.0 [cy $T(m17,d)] $Y_PB
 drop [expr {[lindex $T(m25,d) 0] + 0.06}] [cy $T(m25,d)] $Y_PB
 drop [cx $T(m18,g)] [cy $T(m18,g)] $Y_PB
 
@@ -342,13 +342,13 @@ proc stage {i X} {
     fet tp$i pfetlvt $x 0 5 1 16 0 r
     fet sp$i pfet $x [expr {$P_TOP - 6}] 6 0.15 4 0 l
     fet sn$i nfet $x $N_LOW 6 0.15 2 1 l
-    fet tn$i nfet $x $N_TAIL 2.75 0.5 6 1 r
+    fet tn$i nfet $x $N_TAIL 2.75 0.5 12 1 r
     rect m1 [expr {$x - 0.51}] [expr {$Y_NODE - 0.63}] [expr {$x - 0.19}] [expr {$Y_NODE + 0.63}]
     to_rail $T(tp$i,s) vdd
     to_rail $T(tn$i,s) vss
 
     # phase buffer
-    set xb [expr {$x + 6.5}]
+    set xb [expr {$x + 11.0}]
     set x2 [expr {$xb + 1.73}]
     fet bp1_$i pfet $xb [expr {$P_TOP - 2}] 2 0.15 1 0 l
     fet bn1_$i nfet $xb $N_LOW 1.2 0.15 1 1 l
@@ -419,7 +419,7 @@ rect nwell 0 -24.8 43.0 -2.0
 
 # tracks
 foreach {y x0 x1} [list $Y_FA 6.3 25.3 $Y_FG 0.4 10.6 $Y_FP 8.3 78.1 $Y_FF 12.2 90.5 $Y_BYP 13.9 44.7 \
-                       $Y_ED 17.7 59.4 $Y_PV 29.8 82.9 $Y_EN 20.8 $XE $Y_ENB 20.3 $XE $Y_NB 23.3 $XE $Y_PB 49.3 $XE] {
+                       $Y_ED 17.7 59.4 $Y_PV 29.8 82.9 $Y_EN 20.8 $XE $Y_ENB 20.3 $XE $Y_NB 23.3 $XE $Y_PB 42.8 $XE] {
     track $y $x0 $x1
 }
 foreach y $Y_S { track $y $X0 $XE }
@@ -449,8 +449,8 @@ gds write $out/lethe_ring.gds
 cellname rename (UNNAMED) lethe_bank
 load lethe_bank
 set units {0 1 1 2 2 2 2}
-set U 3.9
-set PITCH 5.5
+set U 3.2
+set PITCH 4.8
 # bottom plates, one per bit, drawn before the MIMs that sit on them
 foreach {bit first last} {0 0 0 1 1 2 2 3 6} {
     rect m3 [expr {0.36 + $first * $PITCH}] 5.86 [expr {0.64 + $last * $PITCH + $U}] [expr {6.14 + $U}]
@@ -461,8 +461,8 @@ for {set k 0} {$k < 7} {incr k} {
 rect m4 0.5 7.0 [expr {0.5 + 6 * $PITCH + $U}] 7.5
 # switches: bit 0 one finger, bit 1 two, bit 2 four, all with their drains up
 fet b0 nfet 0.6 1.5 2 0.15 1 0 r
-fet b1 nfet 6.5 1.5 2 0.15 2 0 r
-fet b2 nfet 18.0 1.5 2 0.15 4 0 r
+fet b1 nfet 5.6 1.5 2 0.15 2 0 r
+fet b2 nfet 15.5 1.5 2 0.15 4 0 r
 foreach bit {0 1 2} {
     set d $T(b$bit,d)
     set xd [expr {[lindex $d 2] - 0.2}]
