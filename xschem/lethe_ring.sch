@@ -135,13 +135,13 @@ C {devices/lab_pin.sym} 1280 1500 0 0 {name=l74 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1320 1530 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 1500 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {nb diode, 20 um2 for flicker} 1340 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M17 W=10 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=M17 W=10 L=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l77 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l78 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {copies nb into pb} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1750 0 0 {name=M18 W=5 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1750 0 0 {name=M18 W=5 L=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1720 0 1 {name=l81 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 80 1750 0 0 {name=l82 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 120 1780 0 1 {name=l83 sig_type=std_logic lab=vdd}
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 1280 2700 0 0 {name=l102 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1320 2730 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1320 2700 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {parks s2 high} 1340 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=M24 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=M24 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2670 0 1 {name=l105 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1580 2700 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 1620 2730 0 1 {name=l107 sig_type=std_logic lab=vss}
