@@ -247,7 +247,7 @@ fet m9 pfetlvt 51.5 0 10 2 4 0 r
 fet m15 pfetlvt 71.0 0 10 1 8 0 r
 fet m14 pfetlvt 83.5 0 10 1 8 0 l
 rect m1 81.8 10.2 83.53 10.99
-fet m18 pfetlvt 96.0 0 5 1 4 0 r
+fet m18 pfetlvt 96.0 0 5 1 6 0 r
 diode m18
 foreach dev {m1 m2 m5 m11 m19 m25 m9 m15 m14 m18} { to_rail $T($dev,s) vdd }
 
@@ -269,10 +269,10 @@ rect m1 7.49 18.01 7.81 18.8
 hung m7 nfet 13.0 1 0.15 1 r
 hung m12 nfet 16.0 0.42 1 1 r
 hung m20 nfet 20.0 0.42 0.15 1 r
-hung m24 nfet 23.0 0.42 0.5 1 r
+hung m24 nfet 23.0 0.42 1 1 r
 hung m13 nfetlvt 27.0 8 0.5 8 l
 hung m16 nfet 36.0 10 2 1 r
-hung m17 nfet 40.5 10 2 2 l
+hung m17 nfet 40.5 10 2 3 l
 rect m1 38.08 13.01 40.31 13.8
 foreach dev {m3 m12 m20 m24 m16 m17} { to_rail $T($dev,s) vss }
 
@@ -391,7 +391,7 @@ proc stage {i X} {
     return $xo
 }
 
-set X0 103.5
+set X0 106.0
 set outs {}
 foreach i {0 1 2} { lappend outs [stage $i [expr {$X0 + 23.0 * $i}]] }
 set XE [expr {$X0 + 69.0}]
@@ -449,8 +449,8 @@ gds write $out/lethe_ring.gds
 cellname rename (UNNAMED) lethe_bank
 load lethe_bank
 set units {0 1 1 2 2 2 2}
-set U 3.2
-set PITCH 4.8
+set U 3.6
+set PITCH 5.2
 # bottom plates, one per bit, drawn before the MIMs that sit on them
 foreach {bit first last} {0 0 0 1 1 2 2 3 6} {
     rect m3 [expr {0.36 + $first * $PITCH}] 5.86 [expr {0.64 + $last * $PITCH + $U}] [expr {6.14 + $U}]
