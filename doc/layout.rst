@@ -8,25 +8,79 @@ lethe_ring and lethe_bank are the one analog layout of lethe-clock. One Magic Tc
 What the script draws
 ---------------------
 
-The script places the kit's devices and draws the wires of the two cells, and nothing else. Transistors, taps and contacts are painted on the kit's Magic layers, one procedure per transistor with its gate fingers upright. Each transistor gathers its sources on a metal 1 bar on one side of its diffusion and its drains on a bar on the other, so the devices of a stack meet bar on bar. The V-to-I resistor R1 comes from the kit's own res_high_po_0p35 generator. A MIM is a mimcap on its metal 3 bottom plate, with its top plate on metal 4. Metal 2 runs upright and metal 3 along the cell. Every port is labelled on metal in the top cell. The layout matches the schematic device for device, and lvs needs no waiver.
+The script places the kit's devices and draws the wires of the two cells, and nothing else. Transistors, taps and contacts are painted on the kit's Magic layers, one procedure per transistor with its gate fingers upright. Each transistor gathers its sources on a metal 1 bar on one side of its diffusion and its drains on a bar on the other, so the devices of a stack meet bar on bar. The two MOS capacitors have their sources and drains joined over the top of the diffusion. Each resistor is the one device of the schematic, drawn by the kit's res_high_po_0p35 generator in a cell of its own. R4 (15.1 um) is straight, and R1, R2 and R3 are snakes whose heads both lie at the bottom. A MIM is a mimcap on its metal 3 bottom plate, with its top plate on metal 4. Metal 2 runs upright and metal 3 along the cell. Every port is labelled on metal in the top cell. The layout matches the schematic device for device, and lvs needs no waiver.
 
-lethe_ring, 155 um by 41.8 um:
+Magic extracts a snake shorter than its legs add up, by an amount that does not follow the number of bends, so each leg length comes from a trial extraction of the generator's cell (Design failures, section Layout of the ring and its bank).
 
-* The bias section, 108 um long, holds the ib_ring mirror (4 um long devices, 20 fingers in all), the lvt diode and mirror of the V-to-I current, the pb and nb diodes, the enable inverter and switches, and the V-to-I device. R1 stands above the vss rail.
-* Three stage slices of 15 um each are drawn by one procedure. From the vdd rail up, each slice holds the tail pfet (14 fingers), the switching pfet (4 fingers of 6 um), the switching nfet (2 of 6 um) and the tail nfet (14 fingers), with the phase buffer and the enable switch on the stage node beside them. The pfets share one nwell band below the nfets.
-* Tracks of metal 3 run the length of the slices. These are pb, the three stage nodes, en, enb, nb, and two quiet vss tracks. Each stage node's track lies 1 um from two quiet tracks (vss and en for s0, en and enb for s1, enb and vss for s2). Every metal 2 drop onto a stage track reaches the top stage track, whichever track it serves. So each node carries the same wire and crosses the other two nodes' tracks the same number of times.
-* The 4.2 um MIMs on ph1 and ph2 stand above the slices of those phases, and ph0 carries none, as in the schematic.
+.. list-table::
+   :header-rows: 1
 
-lethe_bank, 27.6 um by 9.8 um: seven 2.5 um MIM units at a 4.1 um pitch under one metal 4 strip, which is the stage node. Each bit has one metal 3 bottom plate (one, two and four units), switched to vss by one, two and four 2 um nfet fingers. The pitch holds the kit's 1.34 um from a MIM to unrelated metal 3 (capm.11).
+   * - Resistor
+     - Schematic length (um)
+     - Legs
+     - Extracted length (um)
+   * - R1
+     - 55
+     - 4 of 14.69
+     - 54.99
+   * - R2
+     - 300
+     - 16 of 18.91
+     - 300.35
+   * - R3
+     - 400
+     - 20 of 20.08
+     - 399.91
+   * - R4
+     - 15.1
+     - 1
+     - 15.1
+
+lethe_ring, 175 um by 72.9 um:
+
+* The vdd rail runs along the bottom of the cell and the vss rail 25.5 um above it. Pfets stand on the vdd rail in one n-well band, and nfets hang from the vss rail with their drains down.
+* The bias section, 106 um long, holds the floor (M1 to M5), the filter's bypass (M7, M8, M11, M12), the floor copy M9, the control current (M13 to M17), the pb diode M18 and the enable inverter and pull-ups (M19, M20, M24, M25).
+* The filter capacitor M6 (two fingers of 20 by 20 um) lies below the vdd rail in the same n-well, with a well tap of its own along its bottom edge. The delay capacitor M10 (20 by 20 um) and the four resistors stand above the vss rail on the free substrate, with a substrate tap above M10.
+* Three stage slices of 23 um each are drawn by one procedure. The tail pfet (16 fingers of 5 by 1 um, lvt) runs the length of the slice along the vdd rail. Above it stand the switching pfet (4 fingers of 6 um), the switching nfet (2 of 6 um) and the tail nfet (12 fingers of 2.75 by 0.5 um). The phase buffer and the stage's enable switch stand past the tail nfet's end, above the tail pfet, so their pfets reach the vdd rail on metal 2 across it.
+* The 4.2 um MIMs on ph1 and ph2 stand above the vss rail over the slices of those phases, and ph0 carries none, as in the schematic.
+
+Every net between devices runs on its own metal 3 track, and each pin reaches its track on a metal 2 drop. The bias nets' tracks end within the bias section. Each stage node's track lies 1 um from two quiet tracks (vss and en for s0, en and enb for s1, enb and vss for s2). Every drop onto a stage track reaches the top stage track, whichever track it serves, so each node carries the same wire and crosses the other two nodes' tracks the same number of times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - y (um)
+     - Runs over
+   * - pb
+     - 5.36
+     - the pb pull-up to the cell's right edge, over the tail pfets' gate pads
+   * - fa, fg, fp, ff, byp, ed, pv
+     - 7 to 13, 1 um apart
+     - the bias section
+   * - vss
+     - 14
+     - the stage slices
+   * - s0, en, s1, enb, s2
+     - 15 to 19, 1 um apart
+     - the stage slices (en and enb from the bias section)
+   * - vss
+     - 20
+     - the stage slices
+   * - nb
+     - 20.88
+     - M24 to the cell's right edge, over the tail nfets' gate pads
+
+lethe_bank, 35.3 um by 10.9 um: seven 3.6 um MIM units at a 5.2 um pitch under one metal 4 strip, which is the stage node. Each bit has one metal 3 bottom plate (one, two and four units), switched to vss by one, two and four 2 um nfet fingers. The pitch holds the kit's 1.34 um from a MIM to unrelated metal 3 (capm.11).
 
 Checks
 ------
 
-``signoff/lethe_ring.toml`` judges the two cells alone (kind analog, with the locked lethe_ring limits). It runs the kit's KLayout deck and Magic's full rules, matches the extraction to the schematic in netgen, extracts capacitance only, and runs the ring bench on every band of the extracted ring at five corners for ring_range_high, ring_range_low and ring_band_overlap: tt, ss_hot, ff_cold, ss_hot_passives_low (ss devices with res and cap low, 1.71 V, 125 C) and ss_cold (ss devices with res and cap high, 1.71 V, -40 C). The landed ring misses its range at the two crossings (Design failures, section Ring oscillator). The bias, filter, divider, output buffer and kit-cell loads around the ring stay schematic there, as in the loop. Its fault is a patch to a copy of the script that stops the bank's metal 4 strip one unit short, so one MIM's top plate floats; lvs of lethe_bank must fail.
+``signoff/lethe_ring.toml`` judges the two cells alone (kind analog, with the locked lethe_ring limits). It runs the kit's KLayout deck and Magic's full rules, matches the extraction to the schematic in netgen, extracts capacitance only, and runs the ring bench on every band of the extracted ring at five corners for ring_range_high, ring_range_low and ring_band_overlap: tt, ss_hot, ff_cold, ss_hot_passives_low (ss devices with res and cap low, 1.71 V, 125 C) and ss_cold (ss devices with res and cap high, 1.71 V, -40 C). The bias, filter, divider, output buffer and kit-cell loads around the ring stay schematic there, as in the loop. Its fault is a patch to a copy of the script that stops the bank's metal 4 strip one unit short, so one MIM's top plate floats, and lvs of lethe_bank must fail.
 
-Both configurations name the merged netlist as the project's extraction (the key ``extracted``), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance; it holds all of it, since the merge keeps every wiring capacitor. ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. The estimated stage-node loads in ``spice/lethe_vco.spice`` fell from 8 fF to 2 fF. What stays is the route from each stage track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The 3 fF loads on the phase outputs left, because those wires are now drawn to the cell's edge. The loads of the routes between blocks in ``spice/lethe_pll.spice`` and in the benches stay.
+Both configurations name the merged netlist as the project's extraction (the key ``extracted``), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance. It holds all of it, since the merge keeps every wiring capacitor. ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. ``spice/lethe_vco.spice`` keeps 2 fF on each stage node for the route from the node's track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The schematic's estimate of the stage wiring (24 fF to vss and 1.75 fF to each other stage node) is gone from it, since the extraction now carries that wiring.
 
-Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing (commit 510ec18, see the README's results table):
+Results of ``signoff run signoff/lethe_ring.toml --only drc,lvs,pex,faults`` at commit de06790, where the fault also passed:
 
 .. list-table::
    :header-rows: 1
@@ -38,65 +92,40 @@ Results of ``signoff run signoff/lethe_ring.toml`` in the CI run of this landing
      - wiring
    * - lethe_ring
      - no violation
-     - 42 devices and 11 ports match
-     - 6,483.6 um²
-     - 522.1 fF
+     - 55 devices and 11 ports match
+     - 12,756.6 um²
+     - 900.6 fF
    * - lethe_bank
      - no violation
      - 6 devices and 6 ports match
-     - 271.24 um²
-     - 18.19 fF
+     - 385.80 um²
+     - 25.16 fF
 
-The wiring of each stage node is 23.85, 24.26 and 23.91 fF for s0, s1 and s2, and any two stage nodes couple by 1.72 to 1.78 fF (sums of the extracted netlist's wiring capacitors, ``make extracted``).
-
-Extraction ratio (DR24)
------------------------
-
-The plan asked for one stage with its bank to be drawn and extracted first, and for the ring to be resized before the rest was drawn if the ratio predicted a miss at ss_hot. The script draws a stage as one procedure, and its first version drew and extracted the three stages together, not one stage alone. The ratio below therefore comes from the whole ring, whose three stages are alike, so each stage's delay scales with the period. In that first extraction, band 0 at ss_hot and 1.30 V ran at 1397.7 MHz, against 1629.9 MHz on the schematic with estimated loads (``signoff sim signoff/lethe_ring.toml ring --corner ss_hot`` on the first version, against the CI run of the previous landing). That is a ratio of 0.858. ring_range_high needs only 0.614 (1000 / 1629.9), so the ring was not resized. The first version put the three stage tracks side by side at a 1 um pitch. Adjacent stage nodes then coupled by 4.8 fF and s0 and s2 by 1.4 fF, and the six fine states at 1 GHz spread from 152.3 to 180.2 ps at tt (the same command at tt). With the quiet tracks between them the spread is 156.2 to 177.5 ps (ring bench of ``signoff/lethe.toml`` in the CI run).
-
-Frequency of the extracted ring over that of the schematic with estimated loads, at 0.35 V, the preset of 0.83 V and 1.30 V, per band and corner. The extracted figures are from the ring bench of ``signoff/lethe.toml`` in this landing's CI run. The schematic figures are from ``signoff sim signoff/lethe.toml ring`` at each corner on the previous landing's last commit (ac93b60), run after that CI run. That run's range figures equal those of the previous landing's CI run (441 to 1932 MHz, least overlap 65.8 %). The ratio runs from 0.789 to 0.915, above the 0.45 to 0.8 that the plan allowed for. The ring bench of ``signoff/lethe_ring.toml`` gives band 0 its 1416.9, 1381.7 and 1547.9 MHz at tt, ss_hot and ff_cold, so ring_range_high holds with 38 % to spare at ss_hot.
+The stage nodes' wiring below is the sum of the capacitors on each node in ``build/extracted/lethe_ring.merged.spice`` (``make extracted`` at commit de06790), in fF. Any two stage nodes couple by 1.72 to 1.78 fF. The schematic's estimate, 24 fF to vss and 1.75 fF to each other stage node, comes within 1.0 fF of every node.
 
 .. list-table::
    :header-rows: 1
 
-   * - Band
-     - tt
-     - ss_hot
-     - ff_cold
-   * - 0
-     - 0.809 / 0.815 / 0.825
-     - 0.833 / 0.840 / 0.848
-     - 0.789 / 0.793 / 0.801
-   * - 1
-     - 0.834 / 0.838 / 0.845
-     - 0.856 / 0.861 / 0.867
-     - 0.814 / 0.816 / 0.821
-   * - 2
-     - 0.843 / 0.847 / 0.852
-     - 0.865 / 0.868 / 0.873
-     - 0.825 / 0.825 / 0.829
-   * - 3
-     - 0.862 / 0.864 / 0.868
-     - 0.881 / 0.884 / 0.889
-     - 0.843 / 0.843 / 0.845
-   * - 4
-     - 0.866 / 0.868 / 0.871
-     - 0.885 / 0.887 / 0.892
-     - 0.848 / 0.848 / 0.850
-   * - 5
-     - 0.878 / 0.880 / 0.883
-     - 0.896 / 0.899 / 0.903
-     - 0.861 / 0.860 / 0.861
-   * - 6
-     - 0.882 / 0.884 / 0.887
-     - 0.901 / 0.902 / 0.906
-     - 0.865 / 0.864 / 0.866
-   * - 7
-     - 0.893 / 0.893 / 0.897
-     - 0.910 / 0.912 / 0.915
-     - 0.877 / 0.875 / 0.876
-
-The fastest bands slow the most, because their node has the least bank capacitance, so the wiring weighs more there. ss_hot loses the least and ff_cold the most. The MIM and the kit's other capacitors follow the corner's cap setting (high at ss_hot, low at ff_cold), while the extracted wiring is one netlist, the same at every corner, so its share of each node grows from ss_hot to ff_cold.
+   * - Node
+     - Wiring
+     - To the other two stage nodes
+     - To en and enb
+     - To vss
+   * - s0
+     - 28.13
+     - 1.78 and 1.72
+     - 6.34
+     - 8.78
+   * - s1
+     - 28.50
+     - 1.78 and 1.73
+     - 11.58
+     - 4.07
+   * - s2
+     - 28.13
+     - 1.72 and 1.73
+     - 6.13
+     - 9.04
 
 Design runs
 -----------
