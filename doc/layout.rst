@@ -38,13 +38,13 @@ Magic extracts a snake shorter than its legs add up, by an amount that does not 
 
 lethe_ring, 175 um by 72.9 um:
 
-* The vdd rail runs along the bottom of the cell and the vss rail 25.5 um above it. Pfets stand on the vdd rail in one n-well band, and nfets hang from the vss rail with their drains down.
+* The vdd rail runs along the cell and the vss rail 26.5 um above it. Pfets stand on the vdd rail in one n-well band, and nfets hang from the vss rail with their drains down.
 * The bias section, 106 um long, holds the floor (M1 to M5), the filter's bypass (M7, M8, M11, M12), the floor copy M9, the control current (M13 to M17), the pb diode M18 and the enable inverter and pull-ups (M19, M20, M24, M25).
 * The filter capacitor M6 (two fingers of 20 by 20 um) lies below the vdd rail in the same n-well, with a well tap of its own along its bottom edge. The delay capacitor M10 (20 by 20 um) and the four resistors stand above the vss rail on the free substrate, with a substrate tap above M10.
 * Three stage slices of 23 um each are drawn by one procedure. The tail pfet (16 fingers of 5 by 1 um, lvt) runs the length of the slice along the vdd rail. Above it stand the switching pfet (4 fingers of 6 um), the switching nfet (2 of 6 um) and the tail nfet (12 fingers of 2.75 by 0.5 um). The phase buffer and the stage's enable switch stand past the tail nfet's end, above the tail pfet, so their pfets reach the vdd rail on metal 2 across it.
 * The 4.2 um MIMs on ph1 and ph2 stand above the vss rail over the slices of those phases, and ph0 carries none, as in the schematic.
 
-Every net between devices runs on its own metal 3 track, and each pin reaches its track on a metal 2 drop. The bias nets' tracks end within the bias section. Each stage node's track lies 1 um from two quiet tracks (vss and en for s0, en and enb for s1, enb and vss for s2). Every drop onto a stage track reaches the top stage track, whichever track it serves, so each node carries the same wire and crosses the other two nodes' tracks the same number of times.
+Apart from a few joins of neighbours on metal 1, every net runs on its own metal 3 track, and each pin reaches its track on a metal 2 drop. The bias nets' tracks end within the bias section. Each stage node's track lies 1 um from two quiet tracks (vss and en for s0, en and enb for s1, enb and vss for s2). Every drop onto a stage track reaches the top stage track, whichever track it serves, so each node carries the same wire and crosses the other two nodes' tracks the same number of times.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ Every net between devices runs on its own metal 3 track, and each pin reaches it
      - Runs over
    * - pb
      - 5.36
-     - the pb pull-up to the cell's right edge, over the tail pfets' gate pads
+     - M17 to the cell's right edge, over the tail pfets' gate pads
    * - fa, fg, fp, ff, byp, ed, pv
      - 7 to 13, 1 um apart
      - the bias section
