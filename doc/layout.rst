@@ -127,6 +127,382 @@ The stage nodes' wiring below is the sum of the capacitors on each node in ``bui
      - 6.13
      - 9.04
 
+Ring bench on the extraction
+----------------------------
+
+Results of ``signoff sim signoff/lethe_ring.toml ring --corner C --out DIR`` at commit de06790, with ``build/venv/bin`` first on PATH as the Makefile sets it, because the bench imports scipy. The least reach margin is how far the band that the search picks for some N tunes beyond that N's frequency, the largest gain change is DR38's change of local gain between the lock points of N and N +/- 1, and band_search_failed counts the N for which no two bands bracket N times 50 MHz at the preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin_mhz
+     - fmax_mhz
+     - overlap_pct
+     - Tuning margin (%)
+     - Least reach margin (%)
+     - Largest gain change (%)
+     - band_search_failed
+     - Start-up (ns)
+     - CPU (s)
+   * - tt
+     - 254.2
+     - 1698.5
+     - 44.8
+     - -3.8
+     - 13.7
+     - 3.28
+     - 0
+     - 14.61
+     - 303.3
+   * - ss_hot
+     - 206.6
+     - 1488.9
+     - 27.4
+     - -8.6
+     - 13.6
+     - 7.28
+     - 0
+     - 20.40
+     - 419.0
+   * - ff_cold
+     - 333.7
+     - 2141.0
+     - 49.3
+     - -2.5
+     - 24.7
+     - 1.76
+     - 0
+     - 14.25
+     - 440.0
+   * - ss_hot_passives_low
+     - 371.3
+     - 1713.5
+     - 37.1
+     - -6.3
+     - 10.7
+     - 12.15
+     - 0
+     - 15.37
+     - 374.1
+   * - ss_cold
+     - 162.6
+     - 1065.9
+     - 52.0
+     - -3.9
+     - 6.6
+     - 15.24
+     - 4
+     - 13.77
+     - 424.1
+
+ring_range_high (at least 1000 MHz), ring_range_low (at most 500 MHz) and ring_band_overlap (at least 10 %) are met at every corner. At ss_cold band 0 reaches 1065.9 MHz, 6.6 % above 1000 MHz. Its preset lies at 804.6 MHz, so no two bands bracket N = 17 to 20 and the search would raise band_fail there. The local gain changes by 15.24 % between the lock points of N = 14 and 13 in band 0 at ss_cold, and by up to 12.15 % at ss_hot_passives_low, against the plan's 10 %. The tuning margin is the least of each band's reach below and above its preset frequency less what it needs there, and it is negative at every corner. These are figures of the ring's design, which its schematic shows as well (tuning margin -5.3 % at tt in the --schematic run below).
+
+Tuning per band
+~~~~~~~~~~~~~~~
+
+Each band's preset frequency at 0.83 V, how far it tunes below and above it over 0.35 to 1.30 V, what it needs there (10 % plus half the step to the neighbouring band), its least local gain, and its gain at the preset over the preset frequency. The figures come from the runs of the table above.
+
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Preset (MHz)
+     - Tunes down / up (%)
+     - Needs down / up (%)
+     - Least gain (MHz/V)
+     - Normalised gain (1/V)
+   * - 0
+     - 1379.4
+     - 23.5 / 23.1
+     - 27.3 / 10.0
+     - 605
+     - 0.526
+   * - 1
+     - 1025.3
+     - 28.0 / 28.1
+     - 25.7 / 27.3
+     - 528
+     - 0.637
+   * - 2
+     - 780.3
+     - 29.2 / 31.1
+     - 21.4 / 25.7
+     - 411
+     - 0.686
+   * - 3
+     - 635.5
+     - 29.3 / 31.9
+     - 20.1 / 21.4
+     - 335
+     - 0.694
+   * - 4
+     - 528.3
+     - 29.3 / 32.1
+     - 17.9 / 20.1
+     - 280
+     - 0.694
+   * - 5
+     - 456.5
+     - 29.2 / 32.1
+     - 17.2 / 17.9
+     - 238
+     - 0.695
+   * - 6
+     - 398.8
+     - 28.9 / 32.2
+     - 15.8 / 17.2
+     - 207
+     - 0.692
+   * - 7
+     - 357.0
+     - 28.8 / 32.1
+     - 10.0 / 15.8
+     - 185
+     - 0.686
+
+ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Preset (MHz)
+     - Tunes down / up (%)
+     - Needs down / up (%)
+     - Least gain (MHz/V)
+     - Normalised gain (1/V)
+   * - 0
+     - 1262.6
+     - 19.9 / 17.9
+     - 28.4 / 10.0
+     - 452
+     - 0.420
+   * - 1
+     - 922.6
+     - 26.0 / 23.1
+     - 28.1 / 28.4
+     - 424
+     - 0.546
+   * - 2
+     - 677.0
+     - 28.4 / 27.0
+     - 23.2 / 28.1
+     - 368
+     - 0.619
+   * - 3
+     - 535.6
+     - 28.6 / 28.3
+     - 21.3 / 23.2
+     - 296
+     - 0.634
+   * - 4
+     - 436.8
+     - 28.6 / 28.5
+     - 18.7 / 21.3
+     - 240
+     - 0.636
+   * - 5
+     - 372.4
+     - 28.4 / 28.7
+     - 17.7 / 18.7
+     - 203
+     - 0.635
+   * - 6
+     - 322.7
+     - 28.2 / 28.5
+     - 16.2 / 17.7
+     - 174
+     - 0.631
+   * - 7
+     - 286.9
+     - 28.0 / 28.4
+     - 10.0 / 16.2
+     - 153
+     - 0.628
+
+ff_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Preset (MHz)
+     - Tunes down / up (%)
+     - Needs down / up (%)
+     - Least gain (MHz/V)
+     - Normalised gain (1/V)
+   * - 0
+     - 1719.4
+     - 23.5 / 24.5
+     - 26.0 / 10.0
+     - 711
+     - 0.552
+   * - 1
+     - 1302.7
+     - 29.4 / 30.6
+     - 24.9 / 26.0
+     - 664
+     - 0.696
+   * - 2
+     - 1003.9
+     - 30.6 / 34.7
+     - 20.8 / 24.9
+     - 517
+     - 0.759
+   * - 3
+     - 825.7
+     - 30.6 / 35.9
+     - 19.7 / 20.8
+     - 421
+     - 0.770
+   * - 4
+     - 691.6
+     - 30.4 / 36.1
+     - 17.5 / 19.7
+     - 351
+     - 0.767
+   * - 5
+     - 601.7
+     - 30.2 / 36.0
+     - 16.9 / 17.5
+     - 304
+     - 0.765
+   * - 6
+     - 528.7
+     - 30.0 / 35.9
+     - 15.6 / 16.9
+     - 264
+     - 0.762
+   * - 7
+     - 475.3
+     - 29.8 / 35.8
+     - 10.0 / 15.6
+     - 234
+     - 0.757
+
+ss_hot_passives_low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Preset (MHz)
+     - Tunes down / up (%)
+     - Needs down / up (%)
+     - Least gain (MHz/V)
+     - Normalised gain (1/V)
+   * - 0
+     - 1516.2
+     - 16.5 / 13.0
+     - 21.3 / 10.0
+     - 379
+     - 0.328
+   * - 1
+     - 1236.7
+     - 19.1 / 15.0
+     - 21.8 / 21.3
+     - 356
+     - 0.379
+   * - 2
+     - 1000.6
+     - 21.4 / 17.1
+     - 19.6 / 21.8
+     - 329
+     - 0.429
+   * - 3
+     - 839.4
+     - 22.5 / 18.6
+     - 19.4 / 19.6
+     - 303
+     - 0.462
+   * - 4
+     - 706.3
+     - 23.1 / 19.7
+     - 17.4 / 19.4
+     - 272
+     - 0.482
+   * - 5
+     - 615.1
+     - 23.3 / 20.4
+     - 17.0 / 17.4
+     - 246
+     - 0.491
+   * - 6
+     - 539.9
+     - 23.4 / 20.7
+     - 15.7 / 17.0
+     - 220
+     - 0.496
+   * - 7
+     - 485.0
+     - 23.4 / 21.0
+     - 10.0 / 15.7
+     - 201
+     - 0.499
+
+ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Preset (MHz)
+     - Tunes down / up (%)
+     - Needs down / up (%)
+     - Least gain (MHz/V)
+     - Normalised gain (1/V)
+   * - 0
+     - 804.6
+     - 24.6 / 32.5
+     - 28.5 / 10.0
+     - 278
+     - 0.693
+   * - 1
+     - 587.0
+     - 25.3 / 34.3
+     - 24.6 / 28.5
+     - 204
+     - 0.721
+   * - 2
+     - 454.6
+     - 25.4 / 34.5
+     - 20.6 / 24.6
+     - 160
+     - 0.722
+   * - 3
+     - 375.0
+     - 25.5 / 34.6
+     - 19.6 / 20.6
+     - 132
+     - 0.724
+   * - 4
+     - 314.9
+     - 25.3 / 34.7
+     - 17.5 / 19.6
+     - 110
+     - 0.723
+   * - 5
+     - 273.7
+     - 25.1 / 34.7
+     - 16.7 / 17.5
+     - 96
+     - 0.719
+   * - 6
+     - 241.2
+     - 25.1 / 34.3
+     - 15.6 / 16.7
+     - 84
+     - 0.714
+   * - 7
+     - 216.8
+     - 25.0 / 34.2
+     - 10.0 / 15.6
+     - 75
+     - 0.715
+
 Design runs
 -----------
 
