@@ -206,7 +206,7 @@ proc pin {name layer x y} {
 #
 # Rows, as y of the diffusion's edge: stage pfets from 0 (tail) and with their tops at 12.29, stage
 # nfets from 13.95 and 21.24 (flipped, drains down). The bias pfets stand on the vdd rail and the
-# bias nfets hang from the vss rail. Metal 3 tracks run the cell's length, one per net.
+# bias nfets hang from the vss rail. Metal 3 tracks run along the cell, one per net.
 
 set VDD_RAIL -1.0
 set VSS_RAIL 24.9
@@ -276,7 +276,7 @@ hung m17 nfet 40.5 10 2 3 l
 rect m1 38.08 13.01 40.31 13.8
 foreach dev {m3 m12 m20 m24 m16 m17} { to_rail $T($dev,s) vss }
 
-# filter capacitor m10 above the vss rail, with a tap above it
+# delay capacitor m10 above the vss rail, with a tap above it
 fet m10 nfet 36.0 26.0 20 20 1 0 r
 shorted m10
 tap p 35.5 47.4 57.3
@@ -334,8 +334,8 @@ drop [expr {[lindex $T(m25,d) 0] + 0.06}] [cy $T(m25,d)] $Y_PB
 drop [cx $T(m18,g)] [cy $T(m18,g)] $Y_PB
 
 # One stage in a slice of 23 um. From the vdd rail up: the tail pfet, the switching pfet, the
-# switching nfet and the tail nfet, with the phase buffer and the stage's enable switch beside the
-# switching pair, above the tail pfet.
+# switching nfet and the tail nfet, with the phase buffer and the stage's enable switch past the
+# tail nfet's end, above the tail pfet.
 proc stage {i X} {
     global T P_TOP N_LOW N_TAIL Y_NODE Y_PB Y_S Y_EN Y_ENB Y_NB Y_REACH
     set x [expr {$X + 1.0}]
