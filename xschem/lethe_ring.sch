@@ -82,17 +82,17 @@ C {devices/lab_pin.sym} 1320 -650 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {floor copy into nb} 1340 -610 0 0 0.2 0.2 {}
 T {the floor's vgs loop starts itself, because m2 always feeds fa} 100 -400 0 0 0.2 0.2 {}
 T {bypass delay} 100 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 300 0 0 {name=R3 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 300 0 0 {name=R3 L=800 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 270 0 1 {name=l43 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 100 330 0 1 {name=l44 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} 80 300 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {delays en by about 1.3 us} 140 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {opens the bypass 1.1 to 1.9 us after en} 140 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M10 W=20 L=20 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l47 sig_type=std_logic lab=ed}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {about 3.5 pf} 440 340 0 0 0.2 0.2 {}
+T {about 7 pf} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l50 sig_type=std_logic lab=byp}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l51 sig_type=std_logic lab=ed}
