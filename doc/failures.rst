@@ -42,6 +42,48 @@ Jitter set by the starving path and the bias
 Redesign for flicker and range, first attempt (not landed)
    A redesign of the ring for DR28, DR29, DR37 and DR38 was simulated on its schematic with an estimate of the drawn wiring (24 fF on each stage node and 1.75 fF between each pair), at the five corners of the drawn ring's configuration and at the two other crossings (``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` on commit d0e91e2 of the branch ring). Its nb diode is 21 um² (3.5/3 um, two fingers), the pull-up starvers are units of their 5/1 um lvt diode, the nfet starvers are 0.5 um long, and the floor is one gate-source voltage over a res_high_po resistor (so it follows 1/R, not 1/R²), filtered near 84 kHz by 0.28 MOhm and a 6.8 pF MOS capacitor whose resistor a transmission gate shorts until a delayed copy of en arrives. The starving path then refers 0.084 uV/rtHz at 1 MHz to vctrl at tt and 0.080 at ff_cold, against 0.93 and 0.90 before (design runs of a deck that sums the starvers' currents with each stage held at mid-edge), about -89 dBc/Hz at 1 MHz. The ring covers 194 to 1042 MHz at ss_hot, 228 to 1331 MHz at ss, 1.71 V and -40 C, and 278 to 1123 MHz at ss with res and cap low, rises over the whole window at every corner, and settles within 0.5 % by 0.50 to 1.07 us after en with the bias. It was not landed, because it misses other parts of the plan: the bands' presets do not bracket N = 18 to 20 at ss_hot or N = 10 and 11 at ff_cold, so the band search would raise band_fail there (the bank's preset ratio from band 0 to band 7 is about 3.0 and needs about 4.2); the local gain changes by up to 15.9 % (ss_hot), 19.2 % (ss, -40 C) and 23.5 % (ss, res and cap low) between the lock points of N and N + 1 against DR38's 10 %, where the edges approach the switches' own speed; band 0 tunes 6.5 % short of its need at ss and -40 C; the normalised gain reaches 0.90 per volt at ff_cold; and the supply moves the frequency by 462 MHz/V at tt. Long res_xhigh_po_0p35 resistors (90 um in one piece) gave false operating points under signoff's ngspice settings, with en at -1.27 V, so the attempt uses res_high_po. A drawn version of an earlier revision of this schematic (branch layout, commit 1cf03a7) passed DRC and LVS, and its stage nodes carry 28.2 to 28.7 fF of wiring. Its extraction ran at 0.964 to 0.984 of the schematic with the estimate, which left range_high 1.8 % above 1000 MHz at ss_hot.
 
+Redesign for flicker and range, second attempt
+   The second attempt keeps the first attempt's structure: a floor of one gate-source voltage over a res_high_po resistor, filtered near 84 kHz with a bypass from a delayed copy of en, a degenerated lvt V-to-I device, long mirrors and diodes, 1 um lvt pull-up starvers and 0.5 um nfet starvers. Its own first sizes came from the first attempt, and the failures below were met on them. Figures of the ring bench are from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` at commit c51aef9 of the branch ring, with the wiring estimate of 24 fF on each stage node and 1.75 fF between each pair in lethe_vco. Commit 047949f only lengthens the bypass delay, which no ring bench run reaches, because each holds en high from its operating point or runs for 40 ns after en.
+
+   The first attempt's bands spanned only about 3.0 from band 0 to band 7 at the preset. Its pfet switches were lvt devices of 24 um at the lvt pfet's minimum length of 0.35 um, whose gates put an estimated 70 fF on every stage node, and this fixed capacitance was large against the bank. The switches are now pfet_01v8 of 24 um at 0.15 um. With the old 2.5 um bank unit the ratio fell to 2.37 at tt (design run of the ring bench), so the unit was enlarged.
+
+   At the first sizes the frequency flattened in the top half of the window in every band, so the gain changed quickly near the lock points, and the bands tuned up by only 13 to 20 % at ss_hot. At ss_hot band 6 rose by about 59, 61, 46 and 33 MHz over the four steps of the control voltage. Operating points showed the cause. The nb diode (3.5/3 um, two fingers) ran nb from 1.04 to 1.37 V over the window at 1.71 V, so the floor mirror into nb left saturation, and the starvers ran at a large overdrive at the top of the window. The nb diode is now 10/2 um with twelve 2.75/0.5 um nfet starvers a stage, and the floor and V-to-I resistors are 55 and 15.1 um long. nb then spans 0.82 to 0.94 V at ss_hot. The floor is 43.6 uA at ss_hot and 51.6 uA at tt, and the V-to-I current at the preset is 19.8 and 20.8 uA (operating points of the ring with the bias).
+
+   With these larger starvers and diodes the nb and pb lines carry an estimated 1.1 pF and 2.3 pF of gate. A full-strength nb sink (2/0.15 um) took nb to ground while disabled, and the ring bench's start-up check at ss_hot stopped because the period had not settled within its record. A 0.42/0.5 um sink gave 21.8 ns there, with the first edge 12.6 ns after en. The nb sink is now 0.42/1 um, so nb does not fall to ground while disabled, and the pb pull-up alone stops the ring. The pb copy and diode are 1.5 times larger at the same starver current, so pb settles sooner. The ring then settles within 1 % by 13.14, 14.08 and 12.47 ns after en at tt, ss_hot and ff_cold, and by 14.09 and 11.79 ns at ss_hot_passives_low and ss_cold, with the bias running.
+
+   With a 3.2 um bank unit the bands' presets did not bracket N = 10 and 11 at ff_cold, because band 7 ran 1.69 times faster at the preset there than at ss_hot. The floor follows 1/R, and the MIM's corner moves the frequency the same way as the resistor's. The unit is 3.6 um (about 28 fF). Band 0 over band 7 at the preset is then 3.92 at tt, 4.47 at ss_hot, 3.68 at ff_cold, 3.11 at ss_hot_passives_low and 3.73 at ss_cold.
+
+   The floor filter's bypass first opened 0.35 us after en at tt, before the bias had settled, and the starvers' current then reached 0.5 % of its final value only 3.42 us after en. The delay's resistor is now 800 um and its capacitor twice as large. The bypass opens 1.38, 1.87 and 1.07 us after en at tt, ss_hot and ff_cold. The starvers' current is within 0.5 % of its final value 1.07, 1.29 and 0.57 us after en, and within 0.14 % at 2 us. These are design runs at commit 047949f with the bias and the ring enabled together and the starvers' drains held at half the supply.
+
+   The ring bench gives these figures:
+
+   ======================  ========  ========  ========  ===================  ========
+   Figure                  tt        ss_hot    ff_cold   ss_hot_passives_low  ss_cold
+   ======================  ========  ========  ========  ===================  ========
+   fmin (MHz)              261.5     212.0     344.6     384.3                165.9
+   fmax (MHz)              1757.7    1533.4    2226.8    1741.8               1088.3
+   least overlap (%)       40.5      20.4      45.2      31.2                 50.3
+   N not bracketed         none      none      none      10                   17 to 20
+   gain change max (%)     3.46      7.30      2.90      13.36                12.29
+   tuning margin (%)       -5.3      -10.4     -4.0      -7.5                 -4.5
+   gain at preset (1/V)    0.50      0.39      0.52      0.31                 0.69
+                           to 0.69   to 0.63   to 0.77   to 0.49              to 0.72
+   power at 1 GHz (mW)     2.529     2.400     3.029     2.554                2.241
+   fine states (ps)        131       140       137       154                  113
+                           to 204    to 196    to 196    to 179               to 224
+   ======================  ========  ========  ========  ===================  ========
+
+   The range rows are met on the schematic at all five corners, and so are bracketing and DR38 at the specification's three corners. At tt the ring core takes 1.663 mW and the phase buffers 0.866 mW at 1 GHz. The starving path refers 0.195 uV/rtHz at 1 MHz to vctrl at tt and 0.199 at ff_cold, and 1.05, 0.58 and 0.12 uV/rtHz at 10 kHz, 100 kHz and 10 MHz at tt. These are design runs of a deck that sums the six starvers' currents, each normalised to its own value, with each drain held at half the supply, at commit c51aef9. At a gain of about 620 MHz/V this is about -81 dBc/Hz at 1 MHz.
+
+   This attempt still misses several figures:
+
+   - The starving path's noise is 2.3 times the first attempt's 0.084 uV/rtHz in a deck of the same kind, so it is about 4 dB short of the -85 dBc/Hz that the design review puts at 7.6 ps. The devices' shares were not split out, and the noise bench was not run on this schematic.
+   - At ss_cold band 0 reaches only 1088 MHz, and its preset of 824 MHz leaves N = 17 to 20 unbracketed. At ss_hot_passives_low band 7's preset of 500.2 MHz leaves N = 10 unbracketed. The gain changes by up to 13.4 % (band 3 near N = 19) and 12.3 % there.
+   - The tuning margin is -4.0 to -10.4 %. The shortest are band 0 down and band 1 up at every corner. With a binary bank of ratio R the step from band 0 to band 1 is about 1 + (R - 1) / 7, so these two bands need 21.5 to 29.0 %, the most of any band. At ss_hot_passives_low, where the gain is lowest, bands 2 to 4 also tune up short.
+   - The normalised gain reaches 0.77 per volt at ff_cold, against the plan's 0.45 to 0.7.
+   - The pull-down edge is about 1.5 times slower than the pull-up edge, so the six fine states at 1 GHz span 131 to 204 ps at tt, against 159 to 176 ps for the landed ring.
+   - The ring's supply sensitivity was not measured.
+
 Layout of the ring and its bank
 -------------------------------
 
