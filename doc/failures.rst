@@ -82,7 +82,7 @@ Redesign for flicker and range, second attempt
    - The tuning margin is -4.0 to -10.4 %. The shortest are band 0 down and band 1 up at every corner. With a binary bank of ratio R the step from band 0 to band 1 is about 1 + (R - 1) / 7, so these two bands need 21.5 to 29.0 %, the most of any band. At ss_hot_passives_low, where the gain is lowest, bands 2 to 4 also tune up short.
    - The normalised gain reaches 0.77 per volt at ff_cold, against the plan's 0.45 to 0.7.
    - The pull-down edge is about 1.5 times slower than the pull-up edge, so the six fine states at 1 GHz span 131 to 204 ps at tt, against 159 to 176 ps for the landed ring.
-   - The ring's supply sensitivity was not measured.
+   - Band 1's preset frequency at tt moves from 1032.3 to 1097.3 MHz as the supply goes from 1.75 to 1.85 V, about 650 MHz/V. These are design runs of the ring bench on band 1 with the ring, the bias and the loads all on the changed supply, so they are not the noise bench's figure, which was not run. The landed ring gave 378 to 416 MHz/V in the noise bench.
 
 Layout of the ring and its bank
 -------------------------------
