@@ -276,16 +276,18 @@ hung m17 nfet 40.5 10 2 3 l
 rect m1 38.08 13.01 40.31 13.8
 foreach dev {m3 m12 m20 m24 m16 m17} { to_rail $T($dev,s) vss }
 
-# delay capacitor m10 above the vss rail, with a tap above it
-fet m10 nfet 36.0 26.0 20 20 1 0 r
+# delay capacitor m10 below the vdd rail beside m6, out of the well, tied to the vss rail on metal 2;
+# four fingers of half its width keep every point of its diffusion within 15 um of its tap (LU.2)
+fet m10 nfet 46.0 -13.0 10 20 4 0 l
 shorted m10
-tap p 35.5 47.4 57.3
-rect m1 36.03 46.67 37.0 47.97
+tap p 45.5 -14.4 127.9
+rect m1 46.03 -13.9 127.42 -13.3
+jump 65.0 [cy $T(m10,d)] 25.18
 
 # resistors above the vss rail
 lassign [resistor lethe_ring_r1 4 14.69 3.0 33.595] r1a_x r1a_y r1b_x r1b_y
 lassign [resistor lethe_ring_r4 1 15.1 31.0 35.85] r4a_x r4a_y r4b_x r4b_y
-lassign [resistor lethe_ring_r3 20 20.08 67.0 36.29] r3a_x r3a_y r3b_x r3b_y
+lassign [resistor lethe_ring_r3 40 19.98 52.9 36.24] r3a_x r3a_y r3b_x r3b_y
 lassign [resistor lethe_ring_r2 16 18.91 84.0 35.705] r2a_x r2a_y r2b_x r2b_y
 foreach {x y} [list $r1b_x $r1b_y $r4a_x $r4a_y] {
     rect m1 [expr {$x - 0.125}] $VSS_RAIL [expr {$x + 0.125}] $y
@@ -419,7 +421,7 @@ rect nwell 0 -24.8 43.0 -2.0
 
 # tracks
 foreach {y x0 x1} [list $Y_FA 6.3 25.3 $Y_FG 0.4 10.6 $Y_FP 8.3 78.1 $Y_FF 12.2 90.5 $Y_BYP 13.9 44.7 \
-                       $Y_ED 17.7 59.4 $Y_PV 29.8 82.9 $Y_EN 20.8 $XE $Y_ENB 20.3 $XE $Y_NB 23.3 $XE $Y_PB 42.8 $XE] {
+                       $Y_ED 17.7 86.0 $Y_PV 29.8 82.9 $Y_EN 20.8 $XE $Y_ENB 20.3 $XE $Y_NB 23.3 $XE $Y_PB 42.8 $XE] {
     track $y $x0 $x1
 }
 foreach y $Y_S { track $y $X0 $XE }
