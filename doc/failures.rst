@@ -103,7 +103,10 @@ Diode joins painted on every transistor
    The first run of the redrawn script passed drc but failed lvs on both cells. In lethe_bank each band input was joined to its bit's bottom plate, and in lethe_ring the ports had merged into one net. The transistor procedure found the box where a diode's gate pad meets its drain bar through the same helper that paints its layers, so every transistor had its gate joined to its drain. The box is now computed without painting, and only the diodes draw it.
 
 Snake resistor lengths
-   Magic extracts a snake from the kit's res_high_po_0p35 generator shorter than its legs add up, and by an amount that does not follow the number of bends. Two legs of 20.08 um gave 36.13 um, fifteen legs of 20 um gave 297.66 um, and twenty legs gave 401.51 um at 20.16 um but 401.76 um at 20.085 um (trial extractions of the generator's cell alone). Drawn from the schematic's length divided by the legs, a 40 um R1 would have failed lvs by 10 %. Each leg length now comes from a trial extraction: four legs of 14.69 um, sixteen of 18.91 um and twenty of 20.08 um extract as 54.99, 300.35 and 399.91 um against 55, 300 and 400 um.
+   Magic extracts a snake from the kit's res_high_po_0p35 generator shorter than its legs add up, and by an amount that does not follow the number of bends. Two legs of 20.08 um gave 36.13 um, fifteen legs of 20 um gave 297.66 um, and twenty legs gave 401.51 um at 20.16 um but 401.76 um at 20.085 um (trial extractions of the generator's cell alone). Drawn from the schematic's length divided by the legs, a 40 um R1 would have failed lvs by 10 %. Each leg length now comes from a trial extraction: four legs of 14.69 um, sixteen of 18.91 um and forty of 19.98 um extract as 54.99, 300.35 and 800.11 um against 55, 300 and 800 um.
+
+Delay capacitor beyond the tap distance
+   The delay capacitor M10 (two 20 by 20 um fingers) was first drawn below the vdd rail with a substrate tap along its bottom edge only. Magic's full rules found three points of its diffusion more than 15 um from a p-tap (LU.2). It is now four fingers of 10 by 20 um, whose top edge lies 10.8 um from the tap.
 
 Extracted ring over its CPU price
    Simulated as Magic extracts it, the ring holds 158 devices, one for every finger and MIM unit, where the schematic holds 42 with multipliers. The block runs that hold the ring cost 1.6 to 1.9 times as much CPU: the pump bench at tt took 220 s against its price of 3 minutes, and the model's block runs 435 to 614 s against 5 minutes (design runs of these benches on the extraction, with other runs on the machine). The project's netlist for simulation is now Magic's with parallel fingers merged into multiplied devices and their junction areas averaged (lethe/extraction.py). It gives the same figures: the ring's fastest frequencies of 1416.9, 1381.7 and 1547.9 MHz at tt, ss_hot and ff_cold, and at tt the pump's spur of -69.78 dBc and 40.77 fC at +1 ns, each equal to the last printed digit. The pump bench at tt then took 152 s.

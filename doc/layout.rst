@@ -28,19 +28,19 @@ Magic extracts a snake shorter than its legs add up, by an amount that does not 
      - 16 of 18.91
      - 300.35
    * - R3
-     - 400
-     - 20 of 20.08
-     - 399.91
+     - 800
+     - 40 of 19.98
+     - 800.11
    * - R4
      - 15.1
      - 1
      - 15.1
 
-lethe_ring, 175 um by 72.9 um:
+lethe_ring, 175 um by 71.2 um:
 
 * The vdd rail runs along the cell and the vss rail 26.5 um above it. Pfets stand on the vdd rail in one n-well band, and nfets hang from the vss rail with their drains down.
 * The bias section, 106 um long, holds the floor (M1 to M5), the filter's bypass (M7, M8, M11, M12), the floor copy M9, the control current (M13 to M17), the pb diode M18 and the enable inverter and pull-ups (M19, M20, M24, M25).
-* The filter capacitor M6 (two fingers of 20 by 20 um) lies below the vdd rail in the same n-well, with a well tap of its own along its bottom edge. The delay capacitor M10 (20 by 20 um) and the four resistors stand above the vss rail on the free substrate, with a substrate tap above M10.
+* The filter capacitor M6 (two fingers of 20 by 20 um) lies below the vdd rail in the same n-well, with a well tap of its own along its bottom edge. The delay capacitor M10 lies beside it out of the well, as four fingers of 10 by 20 um with a substrate tap along their bottom edge, so that every point of its diffusion lies within the 15 um of rule LU.2 of a tap. A metal 2 jump ties its sources and drains to the vss rail. The four resistors stand above the vss rail on the free substrate.
 * Three stage slices of 23 um each are drawn by one procedure. The tail pfet (16 fingers of 5 by 1 um, lvt) runs the length of the slice along the vdd rail. Above it stand the switching pfet (4 fingers of 6 um), the switching nfet (2 of 6 um) and the tail nfet (12 fingers of 2.75 by 0.5 um). The phase buffer and the stage's enable switch stand past the tail nfet's end, above the tail pfet, so their pfets reach the vdd rail on metal 2 across it.
 * The 4.2 um MIMs on ph1 and ph2 stand above the vss rail over the slices of those phases, and ph0 carries none, as in the schematic.
 
@@ -80,7 +80,7 @@ Checks
 
 Both configurations name the merged netlist as the project's extraction (the key ``extracted``), and signoff checks that it matches the schematic and holds at least half of Magic's capacitance. It holds all of it, since the merge keeps every wiring capacitor. ``signoff/lethe.toml`` gives the two cells their layout keys, so every bench there simulates the extracted ring and bank. ``spice/lethe_vco.spice`` keeps 2 fF on each stage node for the route from the node's track at the ring's edge to its bank, because the two cells are drawn apart and that route is not drawn. The schematic's estimate of the stage wiring (24 fF to vss and 1.75 fF to each other stage node) is gone from it, since the extraction now carries that wiring.
 
-Results of ``signoff run signoff/lethe_ring.toml --only drc,lvs,pex,faults`` at commit de06790, where the fault also passed:
+Results of ``signoff run signoff/lethe_ring.toml --only drc,lvs,pex,faults`` at commit c44f26e, where the fault also passed:
 
 .. list-table::
    :header-rows: 1
@@ -93,15 +93,15 @@ Results of ``signoff run signoff/lethe_ring.toml --only drc,lvs,pex,faults`` at 
    * - lethe_ring
      - no violation
      - 55 devices and 11 ports match
-     - 12,756.6 um²
-     - 900.6 fF
+     - 12,465.3 um²
+     - 933.6 fF
    * - lethe_bank
      - no violation
      - 6 devices and 6 ports match
      - 385.80 um²
      - 25.16 fF
 
-The stage nodes' wiring below is the sum of the capacitors on each node in ``build/extracted/lethe_ring.merged.spice`` (``make extracted`` at commit de06790), in fF. Any two stage nodes couple by 1.72 to 1.78 fF. The schematic's estimate, 24 fF to vss and 1.75 fF to each other stage node, comes within 1.0 fF of every node.
+The stage nodes' wiring below is the sum of the capacitors on each node in ``build/extracted/lethe_ring.merged.spice`` (``make extracted`` at commit c44f26e), in fF. Any two stage nodes couple by 1.72 to 1.78 fF. The schematic's estimate, 24 fF to vss and 1.75 fF to each other stage node, comes within 1.0 fF of every node.
 
 .. list-table::
    :header-rows: 1
