@@ -81,7 +81,7 @@ Redesign for flicker and range, second attempt
    - At ss_cold band 0 reaches only 1088 MHz, and its preset of 824 MHz leaves N = 17 to 20 unbracketed. At ss_hot_passives_low band 7's preset of 500.2 MHz leaves N = 10 unbracketed. The gain changes by up to 13.4 % (band 3 near N = 19) and 12.3 % there.
    - The tuning margin is -4.0 to -10.4 %. The shortest are band 0 down and band 1 up at every corner. With a binary bank of ratio R the step from band 0 to band 1 is about 1 + (R - 1) / 7, so these two bands need 21.5 to 29.0 %, the most of any band. At ss_hot_passives_low, where the gain is lowest, bands 2 to 4 also tune up short.
    - The normalised gain reaches 0.77 per volt at ff_cold, against the plan's 0.45 to 0.7.
-   - The pull-down edge is about 1.5 times slower than the pull-up edge, so the six fine states at 1 GHz span 131 to 204 ps at tt, against 159 to 176 ps for the landed ring.
+   - The pull-down edge is about 1.5 times slower than the pull-up edge, so the six fine states at 1 GHz span 131 to 204 ps at tt, against 159 to 176 ps for the landed ring. A design run at tt with 14 nfet starvers a stage and a pb diode of seven fingers gave 149 to 184 ps, but band 7 then ran at 388 MHz at the preset, so it would lose the bracketing of N = 10 at ff_cold unless the bank unit grew as well. It was not run at other corners and is not taken.
    - Band 1's preset frequency at tt moves from 1032.3 to 1097.3 MHz as the supply goes from 1.75 to 1.85 V, about 650 MHz/V. These are design runs of the ring bench on band 1 with the ring, the bias and the loads all on the changed supply, so they are not the noise bench's figure, which was not run. The landed ring gave 378 to 416 MHz/V in the noise bench.
 
 Layout of the ring and its bank
