@@ -130,7 +130,9 @@ The stage nodes' wiring below is the sum of the capacitors on each node in ``bui
 Ring bench on the extraction
 ----------------------------
 
-Results of ``signoff sim signoff/lethe_ring.toml ring --corner C --out DIR`` at commit de06790, with ``build/venv/bin`` first on PATH as the Makefile sets it, because the bench imports scipy. The least reach margin is how far the band that the search picks for some N tunes beyond that N's frequency, the largest gain change is DR38's change of local gain between the lock points of N and N +/- 1, and band_search_failed counts the N for which no two bands bracket N times 50 MHz at the preset.
+Results of ``signoff sim signoff/lethe_ring.toml ring --corner C --out DIR`` at commit c44f26e, with ``build/venv/bin`` first on PATH as the Makefile sets it, because the bench imports scipy. At ss_hot that run stopped in its start-up run with "the period has not settled by the end of the record". The run's record ends 37 ns after it starts, and the sixth rising edge of band 7 at 0.35 V fell just after that (at 36.99 ns, inside the record, on commit de06790, whose run passed). The ss_hot row is a design run of the same bench in the environment that signoff sim gives it, with that run's header and netlist and the start-up record lengthened from 20 to 40 ns (``STARTUP_BUDGET`` in ``lethe/ring.py``). No other setting differs. The extracted ring settles 20.46 ns after en there, against 14.15 ns on the schematic.
+
+The least reach margin is how far the band that the search picks for some N tunes beyond that N's frequency. The largest gain change is DR38's change of local gain between the lock points of N and N +/- 1. band_search_failed counts the N for which no two bands bracket N times 50 MHz at the preset.
 
 .. list-table::
    :header-rows: 1
@@ -146,57 +148,58 @@ Results of ``signoff sim signoff/lethe_ring.toml ring --corner C --out DIR`` at 
      - Start-up (ns)
      - CPU (s)
    * - tt
-     - 254.2
-     - 1698.5
+     - 254.1
+     - 1697.8
      - 44.8
      - -3.8
-     - 13.7
-     - 3.28
-     - 0
-     - 14.61
-     - 303.3
-   * - ss_hot
-     - 206.6
-     - 1488.9
-     - 27.4
-     - -8.6
      - 13.6
-     - 7.28
+     - 3.97
      - 0
-     - 20.40
-     - 419.0
+     - 14.66
+     - 361.1
+   * - ss_hot
+     - 206.5
+     - 1488.3
+     - 27.5
+     - -8.5
+     - 13.5
+     - 7.09
+     - 0
+     - 20.46
+     - 478.6
    * - ff_cold
      - 333.7
-     - 2141.0
+     - 2140.1
      - 49.3
      - -2.5
      - 24.7
-     - 1.76
+     - 1.59
      - 0
-     - 14.25
-     - 440.0
+     - 14.28
+     - 476.6
    * - ss_hot_passives_low
      - 371.3
-     - 1713.5
+     - 1713.1
      - 37.1
      - -6.3
-     - 10.7
-     - 12.15
+     - 10.6
+     - 12.13
      - 0
-     - 15.37
-     - 374.1
+     - 15.41
+     - 419.9
    * - ss_cold
      - 162.6
-     - 1065.9
+     - 1065.5
      - 52.0
      - -3.9
-     - 6.6
-     - 15.24
+     - 6.5
+     - 14.95
      - 4
-     - 13.77
-     - 424.1
+     - 13.89
+     - 413.8
 
-ring_range_high (at least 1000 MHz), ring_range_low (at most 500 MHz) and ring_band_overlap (at least 10 %) are met at every corner. At ss_cold band 0 reaches 1065.9 MHz, 6.6 % above 1000 MHz. Its preset lies at 804.6 MHz, so no two bands bracket N = 17 to 20 and the search would raise band_fail there. The local gain changes by 15.24 % between the lock points of N = 14 and 13 in band 0 at ss_cold, and by up to 12.15 % at ss_hot_passives_low, against the plan's 10 %. The tuning margin is the least of each band's reach below and above its preset frequency less what it needs there, and it is negative at every corner. These are figures of the ring's design, which its schematic shows as well (tuning margin -5.3 % at tt in the --schematic run below).
+
+ring_range_high (at least 1000 MHz), ring_range_low (at most 500 MHz) and ring_band_overlap (at least 10 %) are met at every corner. At ss_cold band 0 reaches 1065.5 MHz, 6.5 % above 1000 MHz. Its preset lies at 804.4 MHz, so no two bands bracket N = 17 to 20 and the search would raise band_fail there. The local gain changes by 14.95 % between the lock points of N = 14 and 13 in band 0 at ss_cold, and by up to 12.13 % at ss_hot_passives_low, against the plan's 10 %. The tuning margin is the least of each band's reach below and above its preset frequency less what it needs there, and it is negative at every corner. These are figures of the ring's design, which its schematic shows as well (a tuning margin of -5.3 % at tt in the --schematic run below).
 
 Tuning per band
 ~~~~~~~~~~~~~~~
@@ -215,32 +218,32 @@ tt:
      - Least gain (MHz/V)
      - Normalised gain (1/V)
    * - 0
-     - 1379.4
+     - 1378.8
      - 23.5 / 23.1
      - 27.3 / 10.0
      - 605
      - 0.526
    * - 1
-     - 1025.3
+     - 1025.0
      - 28.0 / 28.1
      - 25.7 / 27.3
      - 528
      - 0.637
    * - 2
-     - 780.3
+     - 780.2
      - 29.2 / 31.1
      - 21.4 / 25.7
      - 411
      - 0.686
    * - 3
-     - 635.5
+     - 635.4
      - 29.3 / 31.9
      - 20.1 / 21.4
      - 335
-     - 0.694
+     - 0.693
    * - 4
      - 528.3
-     - 29.3 / 32.1
+     - 29.3 / 32.0
      - 17.9 / 20.1
      - 280
      - 0.694
@@ -248,8 +251,8 @@ tt:
      - 456.5
      - 29.2 / 32.1
      - 17.2 / 17.9
-     - 238
-     - 0.695
+     - 239
+     - 0.694
    * - 6
      - 398.8
      - 28.9 / 32.2
@@ -260,8 +263,8 @@ tt:
      - 357.0
      - 28.8 / 32.1
      - 10.0 / 15.8
-     - 185
-     - 0.686
+     - 186
+     - 0.687
 
 ss_hot:
 
@@ -275,19 +278,19 @@ ss_hot:
      - Least gain (MHz/V)
      - Normalised gain (1/V)
    * - 0
-     - 1262.6
+     - 1262.0
      - 19.9 / 17.9
      - 28.4 / 10.0
      - 452
      - 0.420
    * - 1
-     - 922.6
+     - 922.3
      - 26.0 / 23.1
      - 28.1 / 28.4
      - 424
      - 0.546
    * - 2
-     - 677.0
+     - 676.9
      - 28.4 / 27.0
      - 23.2 / 28.1
      - 368
@@ -296,19 +299,19 @@ ss_hot:
      - 535.6
      - 28.6 / 28.3
      - 21.3 / 23.2
-     - 296
+     - 297
      - 0.634
    * - 4
      - 436.8
      - 28.6 / 28.5
      - 18.7 / 21.3
-     - 240
+     - 239
      - 0.636
    * - 5
      - 372.4
      - 28.4 / 28.7
      - 17.7 / 18.7
-     - 203
+     - 204
      - 0.635
    * - 6
      - 322.7
@@ -320,7 +323,7 @@ ss_hot:
      - 286.9
      - 28.0 / 28.4
      - 10.0 / 16.2
-     - 153
+     - 154
      - 0.628
 
 ff_cold:
@@ -335,31 +338,31 @@ ff_cold:
      - Least gain (MHz/V)
      - Normalised gain (1/V)
    * - 0
-     - 1719.4
+     - 1718.6
      - 23.5 / 24.5
      - 26.0 / 10.0
-     - 711
-     - 0.552
+     - 710
+     - 0.553
    * - 1
-     - 1302.7
+     - 1302.2
      - 29.4 / 30.6
      - 24.9 / 26.0
-     - 664
+     - 663
      - 0.696
    * - 2
-     - 1003.9
+     - 1003.7
      - 30.6 / 34.7
      - 20.8 / 24.9
-     - 517
+     - 516
      - 0.759
    * - 3
      - 825.7
-     - 30.6 / 35.9
+     - 30.5 / 35.9
      - 19.7 / 20.8
      - 421
-     - 0.770
+     - 0.769
    * - 4
-     - 691.6
+     - 691.5
      - 30.4 / 36.1
      - 17.5 / 19.7
      - 351
@@ -368,20 +371,20 @@ ff_cold:
      - 601.7
      - 30.2 / 36.0
      - 16.9 / 17.5
-     - 304
+     - 303
      - 0.765
    * - 6
      - 528.7
      - 30.0 / 35.9
      - 15.6 / 16.9
      - 264
-     - 0.762
+     - 0.761
    * - 7
-     - 475.3
-     - 29.8 / 35.8
+     - 475.2
+     - 29.8 / 35.9
      - 10.0 / 15.6
      - 234
-     - 0.757
+     - 0.758
 
 ss_hot_passives_low:
 
@@ -395,31 +398,31 @@ ss_hot_passives_low:
      - Least gain (MHz/V)
      - Normalised gain (1/V)
    * - 0
-     - 1516.2
+     - 1515.7
      - 16.5 / 13.0
      - 21.3 / 10.0
      - 379
      - 0.328
    * - 1
-     - 1236.7
+     - 1236.4
      - 19.1 / 15.0
      - 21.8 / 21.3
      - 356
      - 0.379
    * - 2
-     - 1000.6
+     - 1000.4
      - 21.4 / 17.1
      - 19.6 / 21.8
      - 329
      - 0.429
    * - 3
-     - 839.4
-     - 22.5 / 18.6
+     - 839.2
+     - 22.5 / 18.7
      - 19.4 / 19.6
-     - 303
+     - 302
      - 0.462
    * - 4
-     - 706.3
+     - 706.2
      - 23.1 / 19.7
      - 17.4 / 19.4
      - 272
@@ -455,17 +458,17 @@ ss_cold:
      - Least gain (MHz/V)
      - Normalised gain (1/V)
    * - 0
-     - 804.6
+     - 804.4
      - 24.6 / 32.5
      - 28.5 / 10.0
-     - 278
-     - 0.693
+     - 277
+     - 0.692
    * - 1
-     - 587.0
+     - 586.9
      - 25.3 / 34.3
      - 24.6 / 28.5
      - 204
-     - 0.721
+     - 0.720
    * - 2
      - 454.6
      - 25.4 / 34.5
@@ -475,33 +478,72 @@ ss_cold:
    * - 3
      - 375.0
      - 25.5 / 34.6
-     - 19.6 / 20.6
-     - 132
+     - 19.5 / 20.6
+     - 133
      - 0.724
    * - 4
      - 314.9
-     - 25.3 / 34.7
-     - 17.5 / 19.6
+     - 25.3 / 34.6
+     - 17.5 / 19.5
      - 110
-     - 0.723
+     - 0.724
    * - 5
-     - 273.7
-     - 25.1 / 34.7
-     - 16.7 / 17.5
+     - 273.9
+     - 25.1 / 34.6
+     - 16.8 / 17.5
      - 96
      - 0.719
    * - 6
      - 241.2
-     - 25.1 / 34.3
-     - 15.6 / 16.7
+     - 25.1 / 34.4
+     - 15.6 / 16.8
      - 84
-     - 0.714
+     - 0.715
    * - 7
      - 216.8
      - 25.0 / 34.2
      - 10.0 / 15.6
      - 75
      - 0.715
+
+Extraction ratio (DR24)
+-----------------------
+
+Fastest and slowest frequency of the extracted ring over those of its schematic with the estimated stage wiring, at the three corners of the specification. The schematic figures are from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` on the ring's commit e92dfac, whose schematics are those of c44f26e and whose ``spice/lethe_vco.spice`` still holds the estimate (24 fF from each stage node to vss and 1.75 fF between each pair). The extracted figures are those of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0 at 1.30 V, schematic (MHz)
+     - Extracted (MHz)
+     - Ratio
+     - Band 7 at 0.35 V, schematic (MHz)
+     - Extracted (MHz)
+     - Ratio
+   * - tt
+     - 1757.7
+     - 1697.8
+     - 0.966
+     - 261.5
+     - 254.1
+     - 0.972
+   * - ss_hot
+     - 1533.4
+     - 1488.3
+     - 0.971
+     - 212.0
+     - 206.5
+     - 0.974
+   * - ff_cold
+     - 2226.8
+     - 2140.1
+     - 0.961
+     - 344.6
+     - 333.7
+     - 0.968
+
+The extraction runs at 0.961 to 0.974 of the schematic with the estimate, far above the 0.45 to 0.8 that the plan allowed for. The drawn stage wiring lies within 1 fF of the estimate, so the remaining few percent come from what the estimate leaves out, of which the bank's bottom plates are one part. On the first drawing of this redesign (commit 92d0519), bands 0 to 2 at ss_hot were run with the extracted ring or bank swapped for its schematic (design runs of the bench with a 2 fF route on each node and no estimate). Against the two schematics together, band 0 at 1.30 V ran at 0.787 with the extracted ring alone, 0.896 with the extracted bank alone and 0.717 with both. The bank's share is the wiring of its floating bottom plates, which the schematic does not carry.
 
 Design runs
 -----------
