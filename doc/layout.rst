@@ -509,7 +509,7 @@ ss_cold:
 Extraction ratio (DR24)
 -----------------------
 
-Fastest and slowest frequency of the extracted ring over those of its schematic with the estimated stage wiring, at the three corners of the specification. The schematic figures are from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` on the ring's commit e92dfac, whose schematics are those of c44f26e and whose ``spice/lethe_vco.spice`` still holds the estimate (24 fF from each stage node to vss and 1.75 fF between each pair). The extracted figures are those of the table above.
+Fastest and slowest frequency of the extracted ring over those of its schematic with the estimated stage wiring, at the three corners of the specification. The schematic figures are from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` in a copy of the ring's commit e92dfac, with the same PATH, whose schematics are those of c44f26e and whose ``spice/lethe_vco.spice`` still holds the estimate (24 fF from each stage node to vss and 1.75 fF between each pair). The extracted figures are those of the table above.
 
 .. list-table::
    :header-rows: 1
