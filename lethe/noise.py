@@ -27,6 +27,7 @@ PUMP_STEPS = {0: 0.75e-6, 1: 1.5e-6}
 PUMP_CODES = (16, 63)
 RING_STAGES = ("s0", "s1", "s2")
 RING_PHASES = ("ph0", "ph1", "ph2")
+WORKERS = 2
 
 # reference, falling 10 dB a decade to its floor
 REFERENCE_NEAR = (10e3, -140.0)
@@ -34,13 +35,18 @@ REFERENCE_FLOOR = -155.0
 
 # lock point
 SEARCH_STEP = 20e-12
-SEARCH_STOP = 10e-9
-SEARCH_SKIP = 2
 GUESS_GAIN = 0.7
 GUESS_SPAN = 0.08
 GAIN_STEP = 0.025
 SUPPLY_STEP = 0.02
 LOCK_TOLERANCE = 0.01
+
+# settling after the operating point: a run's frequency is that of its last window, once it agrees
+# with the window before; an unsettled run is repeated at twice the length, twice at most
+SETTLE_STOP = 40e-9
+SETTLE_WINDOW = 10e-9
+SETTLE_TOLERANCE = 5e-4
+SETTLE_DOUBLINGS = 2
 
 # charge kicks into s0, each followed by two clear cycles
 KICKS = 24
@@ -763,24 +769,53 @@ class Run:
     supply: float
     stop: float
     step: float
+    keep_state: bool = False
 
 
-def search_deck(ctx, title, runs, stop_below=None):
-    """The ring bench's circuit run once for each Run, writing v(ph0) to <name>.txt.
+def oscillator_circuit(ctx, title, band, volts, state=None):
+    """The ring bench's circuit with a kit inverter in the divider's place, from its operating point or a state.
+
+    The divider's dynamic nodes cost four fifths of a run, and the inverter moved the frequency by
+    8 ppm in a design run at tt. state maps the oscillator's inner nodes to the voltages that the
+    run starts from, in place of the stage node held low.
+    """
+    lines = ring.circuit(ctx, title, band, volts)
+    divider = [index for index, line in enumerate(lines) if line.startswith("x") and line.split()[-1] == "lethe_div"]
+    if len(divider) != 1:
+        raise SimulationError("the ring bench's circuit holds no single divider")
+    lines[divider[0]] = "xdiv_in ph0 vss vss vdd_load vdd_load fb sky130_fd_sc_hd__inv_4"
+    if state is not None:
+        held = [index for index, line in enumerate(lines) if line.startswith(".ic ")]
+        if len(held) != 1:
+            raise SimulationError("the ring bench's circuit holds no single initial condition")
+        lines[held[0]] = "\n".join(f".ic v({node})={value:.9g}" for node, value in state.items())
+    return lines
+
+
+def search_deck(ctx, title, runs, stop_below=None, state_nodes=()):
+    """The oscillator run once for each Run, writing v(ph0) to <name>.txt.
 
     With stop_below, the runs after the first whose frequency lies below it are skipped, which the
-    deck decides from two rising edges that it measures itself.
+    deck decides from the last rising edges of each run. A run that keeps its state also writes
+    state_nodes to <name>_state.txt.
     """
-    lines = ring.circuit(ctx, title, runs[0].band, runs[0].volts)
-    body = ["save v(ph0)", "let done = 0", "let t_first = -1", "let t_last = -1"]
+    lines = oscillator_circuit(ctx, title, runs[0].band, runs[0].volts)
+    body = [f"save v(ph0) {' '.join(f'v({node})' for node in state_nodes)}".strip(),
+            "let done = 0", "let t_first = -1", "let t_last = -1"]
     half = ctx.vdd / 2
     for run in runs:
         step = [*ring_settings(ctx, run.band, run.volts, run.supply), *checked_tran(run.step, run.stop),
                 f"wrdata {ctx.workdir / run.name}.txt v(ph0)"]
+        if run.keep_state:
+            if not state_nodes:
+                raise ValueError(f"{run.name} keeps its state, but no nodes are named")
+            step.append(f"wrdata {ctx.workdir / run.name}_state.txt "
+                        + " ".join(f"v({node})" for node in state_nodes))
         if stop_below is not None:
+            late = run.stop - SETTLE_WINDOW
             step += ["let t_first = -1", "let t_last = -1",
-                     f"meas tran t_first when v(ph0)={half:.4f} rise={SEARCH_SKIP + 1}",
-                     f"meas tran t_last when v(ph0)={half:.4f} rise={SEARCH_SKIP + 5}",
+                     f"meas tran t_first when v(ph0)={half:.4f} rise=1 td={late:.4e}",
+                     f"meas tran t_last when v(ph0)={half:.4f} rise=5 td={late:.4e}",
                      f"if t_first > 0 and t_last > t_first and 4 / (t_last - t_first) < {stop_below:.6e}",
                      "  let done = 1", "end"]
         step.append("destroy all")
@@ -788,13 +823,73 @@ def search_deck(ctx, title, runs, stop_below=None):
     return "\n".join(lines + control(body)) + "\n"
 
 
-def run_frequency(ctx, run, skip=SEARCH_SKIP):
-    """Mean frequency of ph0 over the rising edges of a run after the first skip."""
+def settled_frequency(edges, stop, window=SETTLE_WINDOW):
+    """Frequency of the rising edges in the last window before stop, and its change from the window before.
+
+    The change is relative, positive when the frequency still rises.
+    """
+    edges = measure._times(edges, "edges", 2)
+    stop = measure._scalar(stop, "stop", positive=True)
+    window = measure._scalar(window, "window", positive=True)
+
+    def over(start, end):
+        inside = edges[(edges > start) & (edges <= end)]
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} rising edges from {start:.4e} to {end:.4e} s, three needed")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    last = over(stop - window, stop)
+    return last, last / over(stop - 2 * window, stop - window) - 1
+
+
+def run_edges(ctx, run):
     wave = measure.read_wrdata(ctx.workdir / f"{run.name}.txt", ["ph0"])
-    edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")[skip:]
-    if edges.size < 4:
-        raise SimulationError(f"{run.name}: {edges.size} rising edges after the first {skip}, four needed")
-    return ring.frequency(edges, edges.size - 1)
+    return measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
+
+
+def run_state(ctx, run, nodes):
+    """The state nodes' voltages at the end of a run that kept them."""
+    wave = measure.read_wrdata(ctx.workdir / f"{run.name}_state.txt", list(nodes))
+    if abs(wave["time"][-1] - run.stop) > run.step:
+        raise SimulationError(f"{run.name}: the state ends at {wave['time'][-1]:.4e} s, not at {run.stop:.4e} s")
+    return {node: float(wave[node][-1]) for node in nodes}
+
+
+@dataclass
+class Settled:
+    run: Run
+    freq: float
+    drift: float
+
+
+def settled_runs(ctx, label, runs, title, state_nodes=(), ran=False):
+    """Settled frequency of every run, repeating a run at twice the length while its last two windows differ.
+
+    With ran, the runs' outputs are already there. A run still unsettled after SETTLE_DOUBLINGS
+    repeats stops the bench.
+    """
+    found, pending = {}, list(runs)
+    for attempt in range(SETTLE_DOUBLINGS + 1):
+        if attempt or not ran:
+            fresh(ctx, *[f"{run.name}.txt" for run in pending], *[f"{run.name}_state.txt" for run in pending])
+            spice.run(ctx.workdir, f"{label}{attempt or ''}", search_deck(ctx, title, pending, state_nodes=state_nodes))
+        unsettled = []
+        for run in pending:
+            try:
+                freq, drift = settled_frequency(run_edges(ctx, run), run.stop)
+            except ValueError as error:
+                raise SimulationError(f"{run.name}: {error}") from error
+            if abs(drift) > SETTLE_TOLERANCE:
+                unsettled.append(Settled(run, freq, drift))
+            else:
+                found[run.name] = Settled(run, freq, drift)
+        if not unsettled:
+            return found
+        pending = [Run(item.run.name, item.run.band, item.run.volts, item.run.supply, 2 * item.run.stop,
+                       item.run.step, item.run.keep_state) for item in unsettled]
+    worst = max(unsettled, key=lambda item: abs(item.drift))
+    raise SimulationError(f"{worst.run.name} has not settled in {worst.run.stop * 1e9:.0f} ns: its last "
+                          f"{SETTLE_WINDOW * 1e9:.0f} ns differ by {100 * worst.drift:+.3f} % from those before")
 
 
 def kick_source(times, current, node):
@@ -806,21 +901,15 @@ def kick_source(times, current, node):
     return f"ikick 0 {node} pwl({' '.join(points)})"
 
 
-def isf_deck(ctx, name, band, volts, times, charge, stop, stages):
-    """The ring bench's circuit at the lock point with charge kicks into s0.
+def isf_deck(ctx, name, band, volts, times, charge, stop, stages, state):
+    """The oscillator at the lock point with charge kicks into s0, continued from the settled lock run's state.
 
-    A kit inverter takes the divider's place on ph0, because the divider's dynamic nodes cost four
-    fifths of the run; it moved the frequency by 8 ppm in a design run at tt. The clean run carries
-    the same source at zero current, so that its time steps break at the same instants as the
-    kicked runs'.
+    The clean run carries the same source at zero current, so that its time steps break at the same
+    instants as the kicked runs'.
     """
     current = charge / (KICK_RISE + KICK_FLAT)
-    lines = ring.circuit(ctx, f"lethe noise bench ISF {name}, {ctx.corner}, band {band}, vctrl {volts:.4f} V",
-                         band, volts)
-    divider = [index for index, line in enumerate(lines) if line.startswith("x") and line.split()[-1] == "lethe_div"]
-    if len(divider) != 1:
-        raise SimulationError("the ring bench's circuit holds no single divider")
-    lines[divider[0]] = "xdiv_in ph0 vss vss vdd_load vdd_load fb sky130_fd_sc_hd__inv_4"
+    lines = oscillator_circuit(ctx, f"lethe noise bench ISF {name}, {ctx.corner}, band {band}, vctrl {volts:.4f} V",
+                               band, volts, state)
     lines += ["* kicks into the first stage node", kick_source(times, current, stages[0])]
     outputs = ["v(ph0)", *[f"v({node})" for node in stages]]
     lines += spice.transient(ISF_STEP, stop, ISF_STEP, ctx.workdir / f"{name}.txt", outputs, "method=trap",
@@ -841,6 +930,7 @@ class IsfResult:
     isf: Isf
     half: Isf
     freq: float
+    drift: float
     delays: list
     unsettled: float
     instants: np.ndarray
@@ -854,12 +944,13 @@ def isf_runs(ctx, lock, stages):
     stop = times[-1] + (KICK_SPACING + KICK_TAIL) * period
     half_count = KICKS // 2
     half_stop = times[half_count - 1] + (KICK_SPACING + KICK_TAIL) * period
-    decks = {"isf_clean": isf_deck(ctx, "isf_clean", lock.band, lock.volts, times, 0.0, stop, stages),
-             "isf_full": isf_deck(ctx, "isf_full", lock.band, lock.volts, times, KICK_CHARGE, stop, stages),
+    decks = {"isf_clean": isf_deck(ctx, "isf_clean", lock.band, lock.volts, times, 0.0, stop, stages, lock.state),
+             "isf_full": isf_deck(ctx, "isf_full", lock.band, lock.volts, times, KICK_CHARGE, stop, stages,
+                                  lock.state),
              "isf_half": isf_deck(ctx, "isf_half", lock.band, lock.volts, times[:half_count], KICK_CHARGE / 2,
-                                  half_stop, stages)}
+                                  half_stop, stages, lock.state)}
     fresh(ctx, *[f"{name}.txt" for name in decks])
-    spice.run_many(ctx.workdir, decks)
+    spice.run_many(ctx.workdir, decks, WORKERS)
     names = ["ph0", "s0", "s1", "s2"]
     waves = {name: measure.read_wrdata(ctx.workdir / f"{name}.txt", names) for name in decks}
     half = ctx.vdd / 2
@@ -872,6 +963,7 @@ def isf_runs(ctx, lock, stages):
     rises = edges(clean, "s0", stop)["rise"]
     rises = rises[rises > times[0] - 3 * period]
     freq = ring.frequency(rises, rises.size - 1)
+    _, drift = settled_frequency(rises, stop)
     period = 1 / freq
 
     results = {}
@@ -893,7 +985,7 @@ def isf_runs(ctx, lock, stages):
     delays = stage_delays(rises, [edges(clean, node, stop)["rise"] for node in ("s1", "s2")], period)
     full, unsettled = results["isf_full"]
     half_isf, half_unsettled = results["isf_half"]
-    return IsfResult(full, half_isf, freq, delays, max(unsettled, half_unsettled),
+    return IsfResult(full, half_isf, freq, drift, delays, max(unsettled, half_unsettled),
                      (np.arange(INSTANTS) + 0.5) / INSTANTS, held, swing)
 
 
@@ -1041,24 +1133,30 @@ class LockPoint:
     kvco: float
     supply_gain: float
     freq: float
+    drift: float
+    settle: float
     at_preset: dict
+    state: dict
 
 
-def lock_point(ctx):
-    """The band that holds 1 GHz, its control voltage there, its gain and its supply sensitivity.
+def lock_point(ctx, state_nodes):
+    """The band that holds 1 GHz, its control voltage there, its gain, its supply sensitivity and its settled state.
 
     The bands run at the preset from the fastest down until one runs below 1 GHz. Of the two that
     bracket it, the band search's pick comes first, and the other serves if the pick cannot reach
-    1 GHz inside the control window.
+    1 GHz inside the control window. Every frequency is a settled one, and a last run at the lock
+    voltage keeps the state of state_nodes for the runs that follow.
     """
-    runs = [Run(f"preset_band{band}", band, PRESET, ctx.vdd, SEARCH_STOP, SEARCH_STEP) for band in range(BANDS)]
+    runs = [Run(f"preset_band{band}", band, PRESET, ctx.vdd, SETTLE_STOP, SEARCH_STEP) for band in range(BANDS)]
     fresh(ctx, *[f"{run.name}.txt" for run in runs])
     spice.run(ctx.workdir, "search", search_deck(ctx, f"lethe noise bench band search, {ctx.corner}", runs, F_TARGET))
-    at_preset = {}
-    for run in runs:
-        at_preset[run.band] = run_frequency(ctx, run)
-        if at_preset[run.band] < F_TARGET:
-            break
+    visited = [run for run in runs if (ctx.workdir / f"{run.name}.txt").is_file()]
+    found = settled_runs(ctx, "search_settle", visited, f"lethe noise bench band search, {ctx.corner}", ran=True)
+    at_preset = {run.band: found[run.name].freq for run in visited}
+    below = [band for band, freq in at_preset.items() if freq < F_TARGET]
+    if below and below != [max(at_preset)]:
+        raise SimulationError("the settled band search disagrees with its early stop: "
+                              + ", ".join(f"band {band} {freq / 1e6:.1f} MHz" for band, freq in at_preset.items()))
     bracket = {band: at_preset[band] for band in sorted(at_preset)[-2:]}
 
     for band in band_order(bracket):
@@ -1068,35 +1166,32 @@ def lock_point(ctx):
         points = {PRESET: bracket[band]}
         offsets = (-GUESS_SPAN, 0.0, GUESS_SPAN)
         for attempt in range(2):
-            runs = [Run(f"guess{attempt}_{index}", band, volts + offset, ctx.vdd, SEARCH_STOP, SEARCH_STEP)
+            runs = [Run(f"guess{attempt}_{index}", band, volts + offset, ctx.vdd, SETTLE_STOP, SEARCH_STEP)
                     for index, offset in enumerate(offsets)]
-            fresh(ctx, *[f"{run.name}.txt" for run in runs])
-            spice.run(ctx.workdir, f"guess{attempt}",
-                      search_deck(ctx, f"lethe noise bench lock guess, {ctx.corner}, band {band}", runs))
-            points.update({run.volts: run_frequency(ctx, run) for run in runs})
-            found = crossing(points, F_TARGET)
+            found = settled_runs(ctx, f"guess{attempt}_", runs,
+                                 f"lethe noise bench lock guess, {ctx.corner}, band {band}")
+            points.update({run.volts: found[run.name].freq for run in runs})
+            crossed = crossing(points, F_TARGET)
             volts = extrapolated(points, F_TARGET)
-            if found is not None or volts is None:
+            if crossed is not None or volts is None:
                 break
             # one more point beyond the measured ones, where the slope at that end puts 1 GHz
             offsets = (0.0,)
-        if found is not None:
-            volts = found
+        if crossed is not None:
+            volts = crossed
             break
     else:
         raise SimulationError("no band reaches 1 GHz inside the control window: at the preset "
                               + ", ".join(f"band {band} {freq / 1e6:.0f} MHz" for band, freq in at_preset.items()))
 
     step = 1 / (50 * F_TARGET)
-    stop = (SEARCH_SKIP + 8.5) / F_TARGET
-    runs = [Run("gain_low", band, volts - GAIN_STEP, ctx.vdd, stop, step),
-            Run("gain_high", band, volts + GAIN_STEP, ctx.vdd, stop, step),
-            Run("supply_low", band, volts, ctx.vdd - SUPPLY_STEP, stop, step),
-            Run("supply_high", band, volts, ctx.vdd + SUPPLY_STEP, stop, step),
-            Run("centre", band, volts, ctx.vdd, stop, step)]
-    fresh(ctx, *[f"{run.name}.txt" for run in runs])
-    spice.run(ctx.workdir, "gain", search_deck(ctx, f"lethe noise bench gain and supply, {ctx.corner}, band {band}", runs))
-    freqs = {run.name: run_frequency(ctx, run) for run in runs}
+    runs = [Run("gain_low", band, volts - GAIN_STEP, ctx.vdd, SETTLE_STOP, step),
+            Run("gain_high", band, volts + GAIN_STEP, ctx.vdd, SETTLE_STOP, step),
+            Run("supply_low", band, volts, ctx.vdd - SUPPLY_STEP, SETTLE_STOP, step),
+            Run("supply_high", band, volts, ctx.vdd + SUPPLY_STEP, SETTLE_STOP, step),
+            Run("centre", band, volts, ctx.vdd, SETTLE_STOP, step)]
+    found = settled_runs(ctx, "gain", runs, f"lethe noise bench gain and supply, {ctx.corner}, band {band}")
+    freqs = {name: item.freq for name, item in found.items()}
     kvco = (freqs["gain_high"] - freqs["gain_low"]) / (2 * GAIN_STEP)
     if kvco <= 0:
         raise SimulationError(f"band {band} has no positive gain at {volts:.3f} V")
@@ -1104,7 +1199,15 @@ def lock_point(ctx):
         raise SimulationError(f"band {band} runs {freqs['centre'] / 1e6:.1f} MHz at the interpolated {volts:.4f} V")
     v_lock = volts + (F_TARGET - freqs["centre"]) / kvco
     gain = supply_gain(freqs["supply_low"], freqs["supply_high"], SUPPLY_STEP)
-    return LockPoint(band, float(v_lock), float(kvco), float(gain), freqs["centre"], at_preset)
+
+    last = Run("lock", band, float(v_lock), ctx.vdd, found["centre"].run.stop, step, keep_state=True)
+    locked = settled_runs(ctx, "lock", [last], f"lethe noise bench lock point, {ctx.corner}, band {band}",
+                          state_nodes)["lock"]
+    if abs(locked.freq / F_TARGET - 1) > LOCK_TOLERANCE:
+        raise SimulationError(f"band {band} runs {locked.freq / 1e6:.1f} MHz at the lock point {v_lock:.4f} V")
+    state = run_state(ctx, locked.run, state_nodes)
+    return LockPoint(band, float(v_lock), float(kvco), float(gain), locked.freq, locked.drift, locked.run.stop,
+                     at_preset, state)
 
 
 def guess_volts(at_preset):
@@ -1148,6 +1251,7 @@ class Devices:
     filter: list
     described: dict
     stages: list
+    inner: list
 
     def paths(self, *classes):
         return [path for path, kind in self.ring.items() if kind in classes]
@@ -1163,8 +1267,9 @@ def find_devices(ctx):
     groups = [flatten(cells, cell, prefix).devices
               for cell, prefix in (("lethe_bias", "xbias"), ("lethe_cp", "xcp"), ("lethe_lpf", "xlpf"))]
     described = {device.path: describe(device) for device in flat.devices + groups[0]}
+    inner = sorted({node for device in flat.devices for node in device.nodes if node.startswith("xvco.")})
     return Devices(ring_classes, *[[device.path for device in group if noisy(device)] for group in groups],
-                   described, stages)
+                   described, stages, inner)
 
 
 def describe(device):
@@ -1193,7 +1298,7 @@ def stage_noise(ctx, lock, isf, devices):
              for deck, group in enumerate(groups)}
     outputs = [f"instant{index}_s{node}.raw" for index in range(INSTANTS) for node in range(3)]
     fresh(ctx, *outputs, *[f"instant{index}_cap.txt" for index in range(INSTANTS)])
-    spice.run_many(ctx.workdir, decks)
+    spice.run_many(ctx.workdir, decks, WORKERS)
 
     paths = devices.paths("stage", "bank")
     spectra = [[device_noise(*read_raw(ctx.workdir / f"instant{index}_s{node}.raw"), paths)
@@ -1402,20 +1507,23 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         devices = find_devices(ctx)
-        with ThreadPoolExecutor(2) as pool:
+        with ThreadPoolExecutor(WORKERS) as pool:
             filter_run = pool.submit(blocks.fit_filter, ctx)
-            lock = lock_point(ctx)
+            lock = lock_point(ctx, devices.inner)
             lpf, _ = filter_run.result()
         icp = pump_current_for(BANDWIDTH, lock.kvco, N_DIV, lpf.r, lpf.c1, lpf.c2)
         isf = isf_runs(ctx, lock, devices.stages)
         if abs(isf.freq / F_TARGET - 1) > LOCK_TOLERANCE:
             raise SimulationError(f"the ISF runs oscillate at {isf.freq / 1e6:.1f} MHz, not at the lock point")
+        if abs(isf.drift) > SETTLE_TOLERANCE:
+            raise SimulationError(f"the ISF runs' frequency still moves by {100 * isf.drift:+.3f} % in their last "
+                                  f"{SETTLE_WINDOW * 1e9:.0f} ns")
         stage = stage_noise(ctx, lock, isf, devices)
-        with ThreadPoolExecutor(3) as pool:
+        with ThreadPoolExecutor(WORKERS) as pool:
             bias_run = pool.submit(bias_noise, ctx, lock, devices)
             pulse_run = pool.submit(reset_pulse, ctx, lock.volts)
-            loop = loop_parts_noise(ctx, lock, icp, devices)
-            bias, pulse = bias_run.result(), pulse_run.result()
+            loop_run = pool.submit(loop_parts_noise, ctx, lock, icp, devices)
+            bias, pulse, loop = bias_run.result(), pulse_run.result(), loop_run.result()
     except (SimulationError, ValueError, OSError) as error:
         print(f"noise bench failed at {ctx.corner}: {error}")
         return 1
@@ -1459,6 +1567,8 @@ def evaluate(ctx, lock, lpf, icp, isf, stage, bias, loop, pulse, devices):
                "bandwidth_mhz": bandwidth(*loop_values) / 1e6,
                "peaking_db": 20 * np.log10(np.max(np.abs(closed_loop(grid, *loop_values)))),
                "reset_pulse_ps": pulse * 1e12,
+               "lock_freq_mhz": lock.freq / 1e6, "settle_ns": lock.settle * 1e9,
+               "settle_drift_pct": 100 * lock.drift, "isf_drift_pct": 100 * isf.drift,
                "isf_freq_mhz": isf.freq / 1e6, "isf_kicks": isf.isf.phases.size,
                "isf_gamma_rms": isf.isf.rms * stage.q_max, "isf_gamma_dc": isf.isf.dc * stage.q_max,
                "isf_qmax_fc": stage.q_max * 1e15, "isf_linearity_pct": 100 * isf_deviation(isf.isf, isf.half),

@@ -1,6 +1,7 @@
 import os
 import resource
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,21 +85,29 @@ def run(workdir, name, deck):
     return cpu
 
 
-def run_many(workdir, decks):
-    """Run several decks side by side, one ngspice process each; returns their CPU seconds together."""
+def run_many(workdir, decks, workers=None):
+    """Run several decks side by side, one ngspice process each and at most workers at once.
+
+    Returns their CPU seconds together.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    running = {}
+    waiting, running, failed = list(decks), {}, []
     for name, deck in decks.items():
-        path = workdir / f"{name}.sp"
-        path.write_text(deck)
-        log = open(workdir / f"{name}.log", "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=log,
-                                          stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
-    failed = []
-    for name, (process, log) in running.items():
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
+        (workdir / f"{name}.sp").write_text(deck)
+    while waiting or running:
+        while waiting and (workers is None or len(running) < workers):
+            name = waiting.pop(0)
+            log = open(workdir / f"{name}.log", "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", str(workdir / f"{name}.sp")], cwd=workdir,
+                                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL), log)
+        finished = [name for name, (process, _) in running.items() if process.poll() is not None]
+        if not finished:
+            time.sleep(0.1)
+        for name in finished:
+            process, log = running.pop(name)
+            log.close()
+            if process.returncode != 0:
+                failed.append(name)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     if failed:
         raise SimulationError(f"ngspice failed on {', '.join(failed)}, see the logs in {workdir}")
