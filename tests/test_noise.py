@@ -516,3 +516,47 @@ def test_extrapolated_beyond_either_end():
     assert noise.extrapolated({0.8: 0.9e9, 0.9: 0.95e9}, 1e9) == pytest.approx(1.02)
     assert noise.extrapolated({0.8: 1.1e9, 0.9: 1.15e9}, 1e9) == pytest.approx(0.58)
     assert noise.extrapolated({1.2: 0.9e9, 1.3: 0.91e9}, 1e9) is None
+
+
+# settling
+
+def settling_edges(f_end, change, tau, stop):
+    """Rising edges of an oscillator whose frequency approaches f_end from f_end (1 - change) with time constant tau."""
+    time = np.linspace(0, stop, 400001)
+    freq = f_end * (1 - change * np.exp(-time / tau))
+    phase = np.concatenate([[0.0], np.cumsum((freq[1:] + freq[:-1]) / 2 * np.diff(time))])
+    return np.interp(np.arange(1, int(phase[-1]) + 1), phase, time)
+
+
+def test_settled_frequency_of_a_steady_ring():
+    edges = np.arange(1, 41) * 1e-9 + 0.3e-9
+    freq, drift = noise.settled_frequency(edges, 40.5e-9, 10e-9)
+    assert freq == pytest.approx(1e9, rel=1e-9)
+    assert drift == pytest.approx(0, abs=1e-12)
+
+
+def test_settled_frequency_sees_the_sign_of_a_drift():
+    rising = settling_edges(1e9, 0.01, 20e-9, 40e-9)
+    falling = settling_edges(1e9, -0.01, 20e-9, 40e-9)
+    # mean frequency error over a window from a to b is change tau / (b - a) (exp(-a / tau) - exp(-b / tau))
+    expected = 0.01 * 2 * ((np.exp(-1) - np.exp(-1.5)) - (np.exp(-1.5) - np.exp(-2)))
+    assert noise.settled_frequency(rising, 40e-9, 10e-9)[1] == pytest.approx(expected, rel=0.1)
+    assert noise.settled_frequency(falling, 40e-9, 10e-9)[1] == pytest.approx(-expected, rel=0.1)
+
+
+def test_settled_frequency_of_a_settled_tail():
+    edges = settling_edges(1e9, 0.01, 3e-9, 40e-9)
+    freq, drift = noise.settled_frequency(edges, 40e-9, 10e-9)
+    assert freq == pytest.approx(1e9, rel=1e-5)
+    assert abs(drift) < noise.SETTLE_TOLERANCE
+
+
+@pytest.mark.parametrize("edges, stop", [
+    (np.arange(1, 15) * 1e-9, 40e-9),
+    (np.arange(1, 41) * 1e-9, 40e-9 * np.nan),
+    (np.arange(41, 1, -1) * 1e-9, 40e-9),
+    ([], 40e-9),
+])
+def test_settled_frequency_refuses_a_short_or_garbled_record(edges, stop):
+    with pytest.raises(ValueError):
+        noise.settled_frequency(edges, stop, 10e-9)
