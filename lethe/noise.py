@@ -1501,9 +1501,15 @@ NOTES = (
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m lethe noise")
     parser.add_argument("--plot", type=Path, help="draw the phase noise by source into this PNG")
+    parser.add_argument("--cross-check", action="store_true",
+                        help="compare the estimate for one bias-path device with a transient that injects its noise")
+    parser.add_argument("--device", help="the device for --cross-check, by default the one with most phase noise")
     args = parser.parse_args()
 
     ctx = context()
+    if args.cross_check:
+        from lethe import noise_check
+        return noise_check.main(ctx, args.device)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         devices = find_devices(ctx)
