@@ -11,7 +11,7 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture noise bench signoff clean
+.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture noise noise-check bench signoff clean
 
 all: netlist models rtl venv layout extracted
 
@@ -119,6 +119,10 @@ capture: all
 
 noise: all
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe noise --plot doc/phase_noise.png
+
+# a seeded transient of the free ring against the noise bench's estimate for one device, outside sign-off
+noise-check: all
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe noise --cross-check
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
