@@ -62,6 +62,8 @@ ISF_STEP = 5e-12
 INSTANTS = 16
 INSTANT_DECKS = 3
 HOLD_OHMS = 1.0
+# an inductor that holds a node's operating point and leaves it open from 1 kHz up
+DC_HOLD_HENRY = 1e9
 NOISE_GRID = "dec 10 1k 1g"
 JITTER_POINTS = 400
 LARGEST = 8
@@ -901,7 +903,7 @@ def kick_source(times, current, node):
     return f"ikick 0 {node} pwl({' '.join(points)})"
 
 
-def isf_deck(ctx, name, band, volts, times, charge, stop, stages, state):
+def isf_deck(ctx, name, band, volts, times, charge, stop, stages, state, recorded=()):
     """The oscillator at the lock point with charge kicks into s0, continued from the settled lock run's state.
 
     The clean run carries the same source at zero current, so that its time steps break at the same
@@ -911,7 +913,7 @@ def isf_deck(ctx, name, band, volts, times, charge, stop, stages, state):
     lines = oscillator_circuit(ctx, f"lethe noise bench ISF {name}, {ctx.corner}, band {band}, vctrl {volts:.4f} V",
                                band, volts, state)
     lines += ["* kicks into the first stage node", kick_source(times, current, stages[0])]
-    outputs = ["v(ph0)", *[f"v({node})" for node in stages]]
+    outputs = ["v(ph0)", *[f"v({node})" for node in [*stages, *recorded]]]
     lines += spice.transient(ISF_STEP, stop, ISF_STEP, ctx.workdir / f"{name}.txt", outputs, "method=trap",
                              [f"save {' '.join(outputs)}"])
     return "\n".join(lines) + "\n"
@@ -935,16 +937,19 @@ class IsfResult:
     unsettled: float
     instants: np.ndarray
     held: np.ndarray
+    inner_held: dict
     swing: tuple
 
 
-def isf_runs(ctx, lock, stages):
+def isf_runs(ctx, lock, stages, inner):
     period = 1 / F_TARGET
     times = kick_times(period)
     stop = times[-1] + (KICK_SPACING + KICK_TAIL) * period
     half_count = KICKS // 2
     half_stop = times[half_count - 1] + (KICK_SPACING + KICK_TAIL) * period
-    decks = {"isf_clean": isf_deck(ctx, "isf_clean", lock.band, lock.volts, times, 0.0, stop, stages, lock.state),
+    recorded = [node for node in inner if node not in stages]
+    decks = {"isf_clean": isf_deck(ctx, "isf_clean", lock.band, lock.volts, times, 0.0, stop, stages, lock.state,
+                                   recorded),
              "isf_full": isf_deck(ctx, "isf_full", lock.band, lock.volts, times, KICK_CHARGE, stop, stages,
                                   lock.state),
              "isf_half": isf_deck(ctx, "isf_half", lock.band, lock.volts, times[:half_count], KICK_CHARGE / 2,
@@ -952,7 +957,8 @@ def isf_runs(ctx, lock, stages):
     fresh(ctx, *[f"{name}.txt" for name in decks])
     spice.run_many(ctx.workdir, decks, WORKERS)
     names = ["ph0", "s0", "s1", "s2"]
-    waves = {name: measure.read_wrdata(ctx.workdir / f"{name}.txt", names) for name in decks}
+    waves = {name: measure.read_wrdata(ctx.workdir / f"{name}.txt", names + (recorded if name == "isf_clean" else []))
+             for name in decks}
     half = ctx.vdd / 2
 
     def edges(wave, node, end):
@@ -980,13 +986,14 @@ def isf_runs(ctx, lock, stages):
     start, end = rises[-2], rises[-1]
     instants = start + (np.arange(INSTANTS) + 0.5) / INSTANTS * (end - start)
     held = np.array([np.interp(instants, clean["time"], clean[node]) for node in ("s0", "s1", "s2")]).T
+    inner_held = {node: np.interp(instants, clean["time"], clean[node]) for node in recorded}
     cycle = (clean["time"] >= start) & (clean["time"] <= end)
     swing = (float(clean["s0"][cycle].min()), float(clean["s0"][cycle].max()))
     delays = stage_delays(rises, [edges(clean, node, stop)["rise"] for node in ("s1", "s2")], period)
     full, unsettled = results["isf_full"]
     half_isf, half_unsettled = results["isf_half"]
     return IsfResult(full, half_isf, freq, drift, delays, max(unsettled, half_unsettled),
-                     (np.arange(INSTANTS) + 0.5) / INSTANTS, held, swing)
+                     (np.arange(INSTANTS) + 0.5) / INSTANTS, held, inner_held, swing)
 
 
 def held_circuit(ctx, title, band, volts, stages):
@@ -1029,12 +1036,21 @@ def held_circuit(ctx, title, band, volts, stages):
 def instants_deck(ctx, name, band, volts, instants, stages):
     """.noise into each held stage node at each instant, and the first node's capacitance.
 
-    instants is a list of (index, (v_s0, v_s1, v_s2)).
+    instants is a list of (index, (v_s0, v_s1, v_s2), {inner node: volts}). The inner nodes are set
+    to their voltages in the running ring through inductors, which fix the operating point and leave
+    the noise and the capacitance alone, so that slow nodes such as the starvers' bias lines and
+    floating plates stand where the settled ring holds them.
     """
     lines = held_circuit(ctx, f"lethe noise bench held stage nodes {name}, {ctx.corner}", band, volts, stages)
+    inner = sorted(instants[0][2]) if instants else []
+    for number, node in enumerate(inner):
+        lines += [f"lset{number} {node} set{number} {DC_HOLD_HENRY:g}", f"vset{number} set{number} 0 dc 0"]
     body = ["set sqrnoise", "set filetype=binary"]
-    for index, held in instants:
+    for index, held, inner_held in instants:
+        if sorted(inner_held) != inner:
+            raise ValueError(f"instant {index} sets other inner nodes than the first")
         body += [f"alter vhold{node} dc = {value:.6f}" for node, value in enumerate(held)]
+        body += [f"alter vset{number} dc = {inner_held[node]:.6f}" for number, node in enumerate(inner)]
         for node in range(3):
             body += [f"noise v({stages[node]}, hold{node}) vctrl_src {NOISE_GRID} 1", "setplot previous",
                      f"write {ctx.workdir / f'instant{index}_s{node}.raw'}", "destroy all"]
@@ -1292,8 +1308,8 @@ class StageNoise:
 
 def stage_noise(ctx, lock, isf, devices):
     """Cyclostationary phase noise of every stage and bank device from .noise at held instants."""
-    groups = [[(index, isf.held[index]) for index in range(deck, INSTANTS, INSTANT_DECKS)]
-              for deck in range(INSTANT_DECKS)]
+    groups = [[(index, isf.held[index], {node: float(values[index]) for node, values in isf.inner_held.items()})
+               for index in range(deck, INSTANTS, INSTANT_DECKS)] for deck in range(INSTANT_DECKS)]
     decks = {f"instants{deck}": instants_deck(ctx, f"instants{deck}", lock.band, lock.volts, group, devices.stages)
              for deck, group in enumerate(groups)}
     outputs = [f"instant{index}_s{node}.raw" for index in range(INSTANTS) for node in range(3)]
@@ -1518,7 +1534,7 @@ def main():
             lock = lock_point(ctx, devices.inner)
             lpf, _ = filter_run.result()
         icp = pump_current_for(BANDWIDTH, lock.kvco, N_DIV, lpf.r, lpf.c1, lpf.c2)
-        isf = isf_runs(ctx, lock, devices.stages)
+        isf = isf_runs(ctx, lock, devices.stages, devices.inner)
         if abs(isf.freq / F_TARGET - 1) > LOCK_TOLERANCE:
             raise SimulationError(f"the ISF runs oscillate at {isf.freq / 1e6:.1f} MHz, not at the lock point")
         if abs(isf.drift) > SETTLE_TOLERANCE:
