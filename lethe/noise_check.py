@@ -57,23 +57,26 @@ def phase_noise_of_edges(noisy, clean, f0, segment):
     if abs(noisy.size - clean.size) > 1:
         raise ValueError(f"{noisy.size} noisy and {clean.size} clean edges")
     phase = 2 * np.pi * f0 * (noisy[:count] - clean[:count])
-    if np.max(np.abs(np.diff(phase))) > np.pi / 2:
+    step_phase = np.diff(phase)
+    if np.max(np.abs(step_phase)) > np.pi / 2:
         raise ValueError("the records are not paired edge for edge")
     length = int(round(measure._scalar(segment, "segment", positive=True) * f0))
-    if length < 8 or length > count:
+    if length < 8 or length > step_phase.size:
         raise ValueError(f"a segment of {length} edges for a record of {count}")
+
+    # the first difference whitens a phase that falls steeply with offset, so that the window's
+    # sidelobes do not carry the low offsets' power into the band
     window = np.hanning(length)
-    step = length // 2
-    starts = range(0, count - length + 1, step)
+    starts = range(0, step_phase.size - length + 1, length // 2)
     power = np.zeros(length // 2 + 1)
     for start in starts:
-        piece = phase[start:start + length]
-        piece = piece - np.polyval(np.polyfit(np.arange(length), piece, 1), np.arange(length))
-        power += np.abs(np.fft.rfft(piece * window)) ** 2
+        piece = step_phase[start:start + length]
+        power += np.abs(np.fft.rfft((piece - piece.mean()) * window)) ** 2
     power /= len(starts)
-    s_phi = 2 * power / (f0 * np.sum(window ** 2))
-    offsets = np.fft.rfftfreq(length, 1 / f0)
-    return offsets[1:], s_phi[1:] / 2
+    offsets = np.fft.rfftfreq(length, 1 / f0)[1:]
+    s_step = 2 * power[1:] / (f0 * np.sum(window ** 2))
+    s_phi = s_step / (2 * np.sin(np.pi * offsets / f0)) ** 2
+    return offsets, s_phi / 2
 
 
 def band_ratio_db(offsets, measured, estimated, band):
@@ -105,10 +108,32 @@ def device_source(devices, path):
     return channel
 
 
-def transfer_deck(ctx, lock, devices, nodes):
-    """.noise of the bias path as the bench runs it, and the transimpedance from a current across nodes."""
+def deck_nodes(lines, cells, nodes, instance, cell):
+    """Nodes named as in the flattened cell, renamed to the nets that the deck's instance binds its ports to."""
+    found = [line.split() for line in lines if line.split()[:1] == [instance]]
+    if len(found) != 1:
+        raise ValueError(f"no single instance {instance} in the deck")
+    ports = cells[cell][0]
+    bound = found[0][1:-1]
+    if len(bound) != len(ports):
+        raise ValueError(f"{instance} binds {len(bound)} nets to the {len(ports)} ports of {cell}")
+    binding = dict(zip(ports, bound))
+    renamed = []
+    for node in nodes:
+        if node.startswith(f"{instance}."):
+            renamed.append(node)
+        elif node in binding:
+            renamed.append(binding[node])
+        else:
+            raise ValueError(f"{node} is neither inside {instance} nor one of its ports")
+    return tuple(renamed)
+
+
+def transfer_deck(ctx, lock, devices, cells, channel, owner):
+    """.noise of the bias path as the bench runs it, and the transimpedance from a current across the channel."""
     lines = noise.held_circuit(ctx, f"lethe noise cross-check transfer, {ctx.corner}", lock.band, lock.volts,
                                devices.stages)
+    nodes = deck_nodes(lines, cells, channel, *owner)
     lines += ["hsupply sum mid vsup -1000",
               "hground mid 0 vring_gnd 1000",
               f"iinject {nodes[0]} {nodes[1]} dc 0 ac 0"]
@@ -125,9 +150,10 @@ def transfer_deck(ctx, lock, devices, nodes):
     return "\n".join(lines + noise.control(body)) + "\n"
 
 
-def transient_deck(ctx, name, lock, nodes, times, current, stop):
+def transient_deck(ctx, name, lock, cells, channel, owner, times, current, stop):
     lines = noise.oscillator_circuit(ctx, f"lethe noise cross-check {name}, {ctx.corner}, band {lock.band}, "
                                      f"vctrl {lock.volts:.4f} V", lock.band, lock.volts, lock.state)
+    nodes = deck_nodes(lines, cells, channel, *owner)
     points = [f"{time:.6e} {value:.6e}" for time, value in zip(times, current)]
     lines += ["* seeded device noise across the channel", f"iinject {nodes[0]} {nodes[1]} pwl("]
     lines += ["+ " + " ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
@@ -166,15 +192,12 @@ def cross_check(ctx, path=None):
     path = path or dominant(bias)
     if path not in bias.pn:
         raise ValueError(f"{path} is not a device of the ring's bias path or the bias cell")
-    flat = noise.flatten(noise.subcircuits(ctx.netlist.read_text()
-                                           + (spice.ROOT / "spice" / "lethe_vco.spice").read_text()),
-                         "lethe_vco", "xvco").devices
-    cells = noise.subcircuits(ctx.netlist.read_text())
-    flat += noise.flatten(cells, "lethe_bias", "xbias").devices
-    nodes = device_source(flat, path)
+    cells = noise.subcircuits(ctx.netlist.read_text() + (spice.ROOT / "spice" / "lethe_vco.spice").read_text())
+    owner = ("xvco", "lethe_vco") if path.startswith("xvco.") else ("xbias", "lethe_bias")
+    channel = device_source(noise.flatten(cells, owner[1], owner[0]).devices, path)
 
     noise.fresh(ctx, "check_noise.raw", "check_transfer.txt")
-    spice.run(ctx.workdir, "check_transfer", transfer_deck(ctx, lock, devices, nodes))
+    spice.run(ctx.workdir, "check_transfer", transfer_deck(ctx, lock, devices, cells, channel, owner))
     spectra = noise.device_noise(*noise.read_raw(ctx.workdir / "check_noise.raw"), [path])
     transfer = measure.read_wrdata(ctx.workdir / "check_transfer.txt", ["mag"])
     if transfer["mag"].size != spectra.freqs.size or not np.allclose(transfer["time"], spectra.freqs):
@@ -186,8 +209,8 @@ def cross_check(ctx, path=None):
     count = int(round(RECORD / SAMPLE))
     current = noise_samples(freqs, current_psd, count, SAMPLE, SEED)
     times = np.arange(count) * SAMPLE
-    decks = {"check_noisy": transient_deck(ctx, "check_noisy", lock, nodes, times, current, RECORD),
-             "check_clean": transient_deck(ctx, "check_clean", lock, nodes, times, 0 * current, RECORD)}
+    decks = {name: transient_deck(ctx, name, lock, cells, channel, owner, times, values, RECORD)
+             for name, values in (("check_noisy", current), ("check_clean", 0 * current))}
     noise.fresh(ctx, *[f"{name}.txt" for name in decks])
     spice.run_many(ctx.workdir, decks, noise.WORKERS)
     edges = {}

@@ -84,3 +84,14 @@ def test_band_ratio_in_both_orders():
         noise_check.band_ratio_db(offsets, low, high, (40e6, 50e6))
     with pytest.raises(ValueError):
         noise_check.band_ratio_db(offsets, low[:-1], high, (3e6, 25e6))
+
+
+def test_deck_nodes_follow_the_instance():
+    cells = {"lethe_vco": (["vdd", "vss", "vctrl"], [])}
+    lines = ["* deck", "xvco vdd vss_ring vctrl lethe_vco", "vgnd vss 0 0"]
+    assert noise_check.deck_nodes(lines, cells, ("xvco.xring.nb", "vss"), "xvco", "lethe_vco") == \
+        ("xvco.xring.nb", "vss_ring")
+    with pytest.raises(ValueError):
+        noise_check.deck_nodes(lines, cells, ("xbias.ng", "vss"), "xvco", "lethe_vco")
+    with pytest.raises(ValueError):
+        noise_check.deck_nodes(lines[:1], cells, ("xvco.xring.nb", "vss"), "xvco", "lethe_vco")
