@@ -343,5 +343,8 @@ Pull-in refused at the slow corner
 Reset pulse outside the noise bench's window
    The noise bench's first run at ss_hot stopped with no reset pulse found. It looked for the detector's outputs within 1 ns of the edges and ended the run 1.5 ns after them, and at ss_hot the down output falls 1.58 ns after the source edge. The run now lasts 3 ns after the edges and the window takes the first half of that.
 
+Lock point taken before the ring settled
+   The noise bench took the control voltage for 1 GHz from runs of 10 ns averaged from their third rising edge, and checked it only in the ISF runs, which last about 60 ns, against 1 GHz within 1 %. A ring whose starving lines settle over tens of nanoseconds after the operating point therefore runs at another frequency in the ISF runs than in the runs that placed it. On the redesigned ring's schematic at tt (commit 159287d) the earlier bench put the lock point at 0.7617 V, and the ISF runs there ran at 996.4 MHz, inside the check by 0.64 %. Every lock-point frequency now comes from a run whose last two windows of 10 ns agree within 0.05 %, a last run at the lock voltage is checked against 1 GHz, and the ISF runs continue from that run's state. The same ring then locks at 0.7694 V, its lock run runs at 999.99 MHz and its ISF runs at 1001.4 MHz, the difference coming from their finer time step (Noise bench, section Results).
+
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.

@@ -8,12 +8,18 @@ The bench finds the lock point, measures the ring's impulse sensitivity function
 Lock point
 ----------
 
-The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/ring.py``): the ring and its banks on a supply of their own, the bias, the divider, the output buffer with its clock-tree root, kit-gate stand-ins for the prescaler and capture inputs, the wire estimates, and vctrl fed through a kit resistor onto the filter. The bands run at the preset of 0.83 V from band 0 down until one runs below 1 GHz. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz. These runs take 50 time steps a period.
+The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/ring.py``): the ring and its banks on a supply of their own, the bias, the output buffer with its clock-tree root, kit-gate stand-ins for the prescaler and capture inputs, the wire estimates, and vctrl fed through a kit resistor onto the filter. A kit inverter (inv_4) takes the place of the divider in every run of the bench, because the divider's dynamic nodes cost four fifths of a run's CPU time. In a design run at tt it moved the frequency by 8 ppm.
+
+Every frequency of the lock point is taken from a settled run. A run starts from the operating point with one stage node held low and lasts 40 ns. Its frequency is the mean over the rising edges of ph0 in the last 10 ns, and the run counts as settled when that mean differs from the one over the 10 ns before by at most 0.05 %. An unsettled run is repeated at twice the length, twice at most, and the bench stops with an error when the 160 ns run has not settled either. The rule names no time constant of the ring, so a ring that settles slowly costs CPU time rather than giving a wrong lock point.
+
+The bands run at the preset of 0.83 V from band 0 down until one runs below 1 GHz, judged in the deck from four periods at the start of each run's last window. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. The band search and the guesses take 20 ps time steps, and the later runs 50 steps a period.
+
+A creep too slow to show between two windows of 10 ns is followed only as far as the runs go, and the state that the ISF runs inherit carries it no further. Its size on each ring is given under Results.
 
 Impulse sensitivity
 -------------------
 
-Three transients of the same circuit at the lock point take 200 time steps a period. A piecewise-linear current source into s0 gives 24 kicks of 2 fC (a 10 ps trapezoid), one every 2 1/24 cycles, so that they land at 24 phases spread over the cycle. The clean run carries the same source at zero current, so that its time steps break at the same instants, and a third run repeats the first 12 kicks at 1 fC. A kit inverter takes the place of the divider in these runs, because the divider's dynamic nodes cost four fifths of their CPU time. The ISF runs oscillate within 0.2 % of 1 GHz (isf_freq_mhz), most of the difference coming from the finer time step.
+Three transients of the same circuit at the lock point take 200 time steps a period. They start from the state that the lock run left, so they continue the settled ring rather than starting again from the operating point. A piecewise-linear current source into s0 gives 24 kicks of 2 fC (a 10 ps trapezoid), one every 2 1/24 cycles from the fifth cycle on, so that they land at 24 phases spread over the cycle. The clean run carries the same source at zero current, so that its time steps break at the same instants, and a third run repeats the first 12 kicks at 1 fC. The clean run's frequency over its last 10 ns must agree with that over the 10 ns before within 0.05 % (isf_drift_pct), and the ISF runs must oscillate within 1 % of 1 GHz (isf_freq_mhz). The bench stops otherwise. They run about 0.15 % above 1 GHz, most of the difference coming from the finer time step.
 
 The lasting advance of each kick is the mean shift of the last rising and falling edges of ph0 before the next kick, less that before the kick, both against the clean run. The clean run removes the slow drift of the bias after the operating point, about 0.06 % of the period over the record at tt. The kick's phase is its time after the last rising crossing of s0. The sensitivity is g(x) = 2 pi f0 dt / dq in rad/C, and Gamma(x) = g(x) q_max, where q_max is the charge that takes s0 across its whole swing, the integral of the node capacitance over voltage. The capacitance comes from an AC run at 1 GHz at each of the held instants below.
 
@@ -22,7 +28,7 @@ The three stages are taken as alike: s1 and s2 use the ISF of s0 delayed by thei
 Stage and bank devices
 ----------------------
 
-At 16 instants spread over one cycle of the clean run, the three stage nodes are held at their voltages from sources through 1 Ohm resistors with ``noisy=0``, and ``.noise`` across each resistor gives the noise current into each stage node from every device, 10 points a decade from 1 kHz to 1 GHz. The runs use ngspice's default sparse solver, because KLU breaks ``.noise``. A device's flicker noise is the sum of its 1overf generators, read at each offset. Its white noise is the rest, read at 1 GHz, where the inner nodes of the stage pass it as they do in the running ring.
+At 16 instants spread over one cycle of the clean run, the three stage nodes are held at their voltages from sources through 1 Ohm resistors with ``noisy=0``, and ``.noise`` across each resistor gives the noise current into each stage node from every device, 10 points a decade from 1 kHz to 1 GHz. Every other net inside lethe_vco is set to its voltage at the same instant of the clean run by a source through a 1 GH inductor. The inductor fixes the operating point and is open from 1 kHz up, so the noise and the node capacitance are those of the circuit without it. Without it the operating point would put the starvers' bias lines, the floor filter and the floating bank plates where a ring at rest holds them rather than where the running ring does. The runs use ngspice's default sparse solver, because KLU breaks ``.noise``. A device's flicker noise is the sum of its 1overf generators, read at each offset. Its white noise is the rest, read at 1 GHz, where the inner nodes of the stage pass it as they do in the running ring.
 
 The noise is combined with the ISF as a cyclostationary source (Hajimiri and Lee). For a device whose noise current into node i at instant k is W_ik (white) and F_ik(f) (flicker), with g_i the ISF of node i,
 
