@@ -220,6 +220,65 @@ The figures come from ``signoff sim signoff/lethe.toml noise --corner NAME`` at 
 
 The largest single devices are the same at every corner: the diode that drives the pull-down starvers (xvco.xring.x140, nfet 1.35/0.15 um on nb) with 42, 33 and 49 % of the square of jitter_ps at tt, ss_hot and ff_cold, the nfet that mirrors nb into the pull-up bias (x142, 1.35/0.15 um) with 20, 14 and 27 %, and the bias cell's nfet diode (xbias.xm3, 8/4 um) with 15, 21 and 10 %. The bias cell's other devices follow, each at 2 to 7 %. The bias cell reaches the ring through the floor mirror, which multiplies ib_ring by four into nb. The supply figures are close to the plan's hand figures at tt (about 440 MHz/V, 10 ps per mV at 5 MHz and -47 dBc per mV at 50 MHz). supply_ps_per_mv lies above the open-loop figure because the loop's peaking makes abs(1 - H) 1.18 to 1.19 at 5 MHz.
 
+Settled lock point
+~~~~~~~~~~~~~~~~~~
+
+The table below comes from runs at tt after the lock point and the held instants were made to follow the settled ring, at commit 2ffb69d. The landed ring's run is ``python3 -m lethe noise`` with the extraction, the model header and the other cells' netlists that ``signoff sim`` gave before the redesigned ring was merged, and with lethe_vco as at commit 3c5006d. The redesigned ring's run is ``signoff sim signoff/lethe.toml noise --corner tt --schematic`` on its schematic with the estimated stage wiring in lethe_vco (commit 159287d, merged). That ring has not been drawn, so its figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - landed ring (extracted)
+     - redesigned ring (schematic)
+   * - band, control voltage for 1 GHz
+     - 1, 0.8948 V
+     - 2, 0.7694 V
+   * - oscillator gain (MHz/V)
+     - 673
+     - 740
+   * - lock_freq_mhz, settle_ns, settle_drift_pct
+     - 999.997, 40, 0.011 %
+     - 999.991, 40, 0.008 %
+   * - isf_freq_mhz, isf_drift_pct
+     - 1001.7, 0.003 %
+     - 1001.4, 0.004 %
+   * - Gamma rms, q_max
+     - 1.58, 234 fC
+     - 1.94, 285 fC
+   * - free-running ring at 1 MHz, 10 MHz (dBc/Hz)
+     - -69.1, -98.7
+     - -89.9, -112.7
+   * - **jitter_ps**
+     - **78.7**
+     - **8.83**
+   * - ring_stage: ps, share
+     - 8.30, 1.1 %
+     - 4.28, 23.4 %
+   * - ring_bias: ps, share
+     - 63.1, 64.3 %
+     - 6.70, 57.6 %
+   * - bias_cell: ps, share
+     - 46.2, 34.4 %
+     - 0.77, 0.8 %
+   * - pump: ps, share
+     - 3.44, 0.19 %
+     - 3.45, 15.3 %
+   * - largest device, share
+     - x140 (nb diode, 1.35/0.15 um), 42.2 %
+     - xm16 (nb diode, 2 x 3.5/3 um), 20.8 %
+   * - supply_mhz_per_v
+     - 416
+     - 1103
+   * - noise_cpu_s
+     - 240
+     - 311
+
+Both runs settled in the first 40 ns, so no run was repeated. On the landed ring the figures moved by less than 0.1 % from those at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The price of 6 minutes a corner holds at tt for both rings, and ss_hot and ff_cold were not run here.
+
+A creep slower than the windows shows is not followed (section Lock point). The cross-check below runs the free ring from the lock run's state for 1 us, and its noiseless twin measures how far the frequency still moves over that time.
+
 The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 282 s while other simulations shared the machine. In a design run at tt the lock point took about 80 s of it and the three ISF runs about 110 s.
 
 .. image:: phase_noise.png

@@ -173,6 +173,7 @@ class CrossCheck:
     estimated: np.ndarray
     ratio_db: float
     injected_rms: float
+    creep: float
     cpu: float
 
 
@@ -221,9 +222,10 @@ def cross_check(ctx, path=None):
     estimated = noise.loglog(offsets[offsets <= HIGHEST], bias.offsets, bias.pn[path])
     offsets, measured = offsets[offsets <= HIGHEST], measured[offsets <= HIGHEST]
     ratio = band_ratio_db(offsets, measured, estimated, BAND)
+    _, creep = noise.settled_frequency(edges["check_clean"], RECORD, RECORD / 2)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return CrossCheck(path, devices.described.get(path, "unknown"), offsets, measured, estimated, ratio,
-                      float(np.std(current)), cpu)
+                      float(np.std(current)), creep, cpu)
 
 
 def main(ctx, path=None):
@@ -239,7 +241,8 @@ def main(ctx, path=None):
         index = int(np.argmin(np.abs(result.offsets - offset)))
         print(f"L at {result.offsets[index] / 1e6:.0f} MHz: transient {10 * np.log10(result.measured[index]):.1f}, "
               f"estimate {10 * np.log10(result.estimated[index]):.1f} dBc/Hz")
-    noise.report({"check_band_ratio_db": result.ratio_db, "check_cpu_s": result.cpu})
+    noise.report({"check_band_ratio_db": result.ratio_db, "check_creep_pct": 100 * result.creep,
+                  "check_cpu_s": result.cpu})
     verdict = "agrees" if abs(result.ratio_db) <= AGREEMENT_DB else "does not agree"
     print(f"the transient {verdict} with the estimate within {AGREEMENT_DB:g} dB from "
           f"{BAND[0] / 1e6:g} to {BAND[1] / 1e6:g} MHz, commit {noise.commit()}")
