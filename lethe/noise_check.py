@@ -14,6 +14,8 @@ SEGMENT = 0.5e-6
 BAND = (3e6, 25e6)
 AGREEMENT_DB = 3.0
 STEPS_PER_PERIOD = 50
+# a second run at 10 dB more noise, scaled back, shows the time step's own contribution
+LOUDER_DB = 10.0
 
 
 # measurement
@@ -170,8 +172,10 @@ class CrossCheck:
     described: str
     offsets: np.ndarray
     measured: np.ndarray
+    louder: np.ndarray
     estimated: np.ndarray
     ratio_db: float
+    louder_ratio_db: float
     injected_rms: float
     creep: float
     cpu: float
@@ -210,8 +214,10 @@ def cross_check(ctx, path=None):
     count = int(round(RECORD / SAMPLE))
     current = noise_samples(freqs, current_psd, count, SAMPLE, SEED)
     times = np.arange(count) * SAMPLE
+    louder = 10 ** (LOUDER_DB / 20)
     decks = {name: transient_deck(ctx, name, lock, cells, channel, owner, times, values, RECORD)
-             for name, values in (("check_noisy", current), ("check_clean", 0 * current))}
+             for name, values in (("check_noisy", current), ("check_louder", louder * current),
+                                  ("check_clean", 0 * current))}
     noise.fresh(ctx, *[f"{name}.txt" for name in decks])
     spice.run_many(ctx.workdir, decks, noise.WORKERS)
     edges = {}
@@ -219,13 +225,16 @@ def cross_check(ctx, path=None):
         wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0"])
         edges[name] = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
     offsets, measured = phase_noise_of_edges(edges["check_noisy"], edges["check_clean"], noise.F_TARGET, SEGMENT)
-    estimated = noise.loglog(offsets[offsets <= HIGHEST], bias.offsets, bias.pn[path])
-    offsets, measured = offsets[offsets <= HIGHEST], measured[offsets <= HIGHEST]
+    _, louder_pn = phase_noise_of_edges(edges["check_louder"], edges["check_clean"], noise.F_TARGET, SEGMENT)
+    inside = (offsets >= bias.offsets[0]) & (offsets <= min(HIGHEST, bias.offsets[-1]))
+    offsets, measured, louder_pn = offsets[inside], measured[inside], louder_pn[inside] / louder ** 2
+    estimated = noise.loglog(offsets, bias.offsets, bias.pn[path])
     ratio = band_ratio_db(offsets, measured, estimated, BAND)
+    louder_ratio = band_ratio_db(offsets, louder_pn, estimated, BAND)
     _, creep = noise.settled_frequency(edges["check_clean"], RECORD, RECORD / 2)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    return CrossCheck(path, devices.described.get(path, "unknown"), offsets, measured, estimated, ratio,
-                      float(np.std(current)), creep, cpu)
+    return CrossCheck(path, devices.described.get(path, "unknown"), offsets, measured, louder_pn, estimated, ratio,
+                      louder_ratio, float(np.std(current)), creep, cpu)
 
 
 def main(ctx, path=None):
@@ -240,9 +249,10 @@ def main(ctx, path=None):
     for offset in (3e6, 5e6, 10e6, 20e6):
         index = int(np.argmin(np.abs(result.offsets - offset)))
         print(f"L at {result.offsets[index] / 1e6:.0f} MHz: transient {10 * np.log10(result.measured[index]):.1f}, "
+              f"at +{LOUDER_DB:g} dB scaled back {10 * np.log10(result.louder[index]):.1f}, "
               f"estimate {10 * np.log10(result.estimated[index]):.1f} dBc/Hz")
-    noise.report({"check_band_ratio_db": result.ratio_db, "check_creep_pct": 100 * result.creep,
-                  "check_cpu_s": result.cpu})
+    noise.report({"check_band_ratio_db": result.ratio_db, "check_louder_ratio_db": result.louder_ratio_db,
+                  "check_creep_pct": 100 * result.creep, "check_cpu_s": result.cpu})
     verdict = "agrees" if abs(result.ratio_db) <= AGREEMENT_DB else "does not agree"
     print(f"the transient {verdict} with the estimate within {AGREEMENT_DB:g} dB from "
           f"{BAND[0] / 1e6:g} to {BAND[1] / 1e6:g} MHz, commit {noise.commit()}")
