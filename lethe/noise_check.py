@@ -189,7 +189,7 @@ def dominant(bias, band=BAND):
     return max(bias.pn, key=lambda path: float(np.sum(bias.pn[path][inside])))
 
 
-def cross_check(ctx, path=None):
+def cross_check(ctx, path=None, record=RECORD):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     devices = noise.find_devices(ctx)
     lock = noise.lock_point(ctx, devices.inner)
@@ -211,11 +211,11 @@ def cross_check(ctx, path=None):
     freqs = spectra.freqs[keep]
     current_psd = ((spectra.white[path] + spectra.flicker[path]) / transfer["mag"] ** 2)[keep]
 
-    count = int(round(RECORD / SAMPLE))
+    count = int(round(record / SAMPLE))
     current = noise_samples(freqs, current_psd, count, SAMPLE, SEED)
     times = np.arange(count) * SAMPLE
     louder = 10 ** (LOUDER_DB / 20)
-    decks = {name: transient_deck(ctx, name, lock, cells, channel, owner, times, values, RECORD)
+    decks = {name: transient_deck(ctx, name, lock, cells, channel, owner, times, values, record)
              for name, values in (("check_noisy", current), ("check_louder", louder * current),
                                   ("check_clean", 0 * current))}
     noise.fresh(ctx, *[f"{name}.txt" for name in decks])
@@ -231,20 +231,20 @@ def cross_check(ctx, path=None):
     estimated = noise.loglog(offsets, bias.offsets, bias.pn[path])
     ratio = band_ratio_db(offsets, measured, estimated, BAND)
     louder_ratio = band_ratio_db(offsets, louder_pn, estimated, BAND)
-    _, creep = noise.settled_frequency(edges["check_clean"], RECORD, RECORD / 2)
+    _, creep = noise.settled_frequency(edges["check_clean"], record, record / 2)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return CrossCheck(path, devices.described.get(path, "unknown"), offsets, measured, louder_pn, estimated, ratio,
                       louder_ratio, float(np.std(current)), creep, cpu)
 
 
-def main(ctx, path=None):
+def main(ctx, path=None, record=RECORD):
     try:
-        result = cross_check(ctx, path)
+        result = cross_check(ctx, path, record)
     except (SimulationError, ValueError, OSError) as error:
         print(f"noise cross-check failed at {ctx.corner}: {error}")
         return 1
     print(f"device: {result.path} ({result.described})")
-    print(f"injected: seed {SEED}, {RECORD * 1e6:g} us sampled every {SAMPLE * 1e9:g} ns, "
+    print(f"injected: seed {SEED}, {record * 1e6:g} us sampled every {SAMPLE * 1e9:g} ns, "
           f"{result.injected_rms * 1e9:.3g} nA rms up to {HIGHEST / 1e6:g} MHz")
     for offset in (3e6, 5e6, 10e6, 20e6):
         index = int(np.argmin(np.abs(result.offsets - offset)))
