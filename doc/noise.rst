@@ -303,28 +303,28 @@ Only a bias-path device can be checked this way. A stage device's noise is cyclo
      - redesigned ring (schematic)
    * - device
      - x140, nb diode, 1.35/0.15 um
-     -
+     - xm16, nb diode, 2 x 3.5/3 um
    * - injected rms, up to 100 MHz
      - 107 nA
-     -
+     - 32.2 nA
    * - L at 4, 6, 10, 20 MHz, transient (dBc/Hz)
      - -86.9, -93.4, -98.8, -108.3
-     -
+     - -102.5, -109.6, -113.3, -123.8
    * - the same, 10 dB louder and scaled back
      - -84.2, -91.0, -97.5, -110.5
-     -
+     - -103.2, -110.5, -113.6, -125.9
    * - the same, bench estimate
      - -90.1, -95.1, -101.3, -109.8
-     -
+     - -110.3, -114.4, -119.4, -126.2
    * - check_band_ratio_db (3 to 25 MHz)
      - +2.6
-     -
+     - +6.4
    * - check_louder_ratio_db
      - +5.1
-     -
+     - +5.9
    * - check_creep_pct over 1 us
      - 0.026
-     -
+     - 0.032
    * - check_cpu_s, wall time
      - 772 s, 9.2 min
-     -
+     - 799 s, 9.9 min
