@@ -1520,13 +1520,14 @@ def main():
     parser.add_argument("--cross-check", action="store_true",
                         help="compare the estimate for one bias-path device with a transient that injects its noise")
     parser.add_argument("--device", help="the device for --cross-check, by default the one with most phase noise")
-    parser.add_argument("--record-us", type=float, default=1.0, help="the length of the --cross-check transients")
+    parser.add_argument("--record-us", type=float, default=1.0,
+                        help="the length of the --cross-check transients; 0 gives the steady gains alone")
     args = parser.parse_args()
 
     ctx = context()
     if args.cross_check:
         from lethe import noise_check
-        if args.record_us < 2 * noise_check.SEGMENT * 1e6:
+        if args.record_us != 0 and args.record_us < 2 * noise_check.SEGMENT * 1e6:
             parser.error(f"the record must hold two segments of {noise_check.SEGMENT * 1e6:g} us")
         return noise_check.main(ctx, args.device, args.record_us * 1e-6)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

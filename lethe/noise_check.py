@@ -16,6 +16,10 @@ AGREEMENT_DB = 3.0
 STEPS_PER_PERIOD = 50
 # a second run at 10 dB more noise, scaled back, shows the time step's own contribution
 LOUDER_DB = 10.0
+# steady current across the channel and vctrl step, either way, for the running ring's gains
+STATIC_CURRENT = 0.5e-6
+STATIC_VOLTS = 5e-3
+STATIC_STOP = 60e-9
 
 
 # measurement
@@ -166,6 +170,36 @@ def transient_deck(ctx, name, lock, cells, channel, owner, times, current, stop)
     return "\n".join(lines) + "\n"
 
 
+def static_deck(ctx, name, lock, cells, channel, owner, current, volts):
+    lines = noise.oscillator_circuit(ctx, f"lethe noise cross-check {name}, {ctx.corner}, band {lock.band}, "
+                                     f"vctrl {volts:.4f} V", lock.band, volts, lock.state)
+    nodes = deck_nodes(lines, cells, channel, *owner)
+    lines += ["* a steady current across the channel", f"iinject {nodes[0]} {nodes[1]} dc {current:.6e}"]
+    step = 1 / (STEPS_PER_PERIOD * noise.F_TARGET)
+    lines += spice.transient(step, STATIC_STOP, step, ctx.workdir / f"{name}.txt", ["v(ph0)"], "method=trap",
+                             ["save v(ph0)"])
+    return "\n".join(lines) + "\n"
+
+
+def static_gains(ctx, lock, cells, channel, owner):
+    """Settled df/dI of a steady current across the channel and df/dV of vctrl, in the running ring."""
+    runs = {"static_up": (STATIC_CURRENT, lock.volts), "static_down": (-STATIC_CURRENT, lock.volts),
+            "static_high": (0.0, lock.volts + STATIC_VOLTS), "static_low": (0.0, lock.volts - STATIC_VOLTS)}
+    decks = {name: static_deck(ctx, name, lock, cells, channel, owner, current, volts)
+             for name, (current, volts) in runs.items()}
+    noise.fresh(ctx, *[f"{name}.txt" for name in decks])
+    spice.run_many(ctx.workdir, decks, noise.WORKERS)
+    freqs = {}
+    for name in decks:
+        wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0"])
+        freqs[name], drift = noise.settled_frequency(
+            measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise"), STATIC_STOP)
+        if abs(drift) > noise.SETTLE_TOLERANCE:
+            raise SimulationError(f"{name} has not settled: {100 * drift:+.3f} % between its last two windows")
+    return ((freqs["static_up"] - freqs["static_down"]) / (2 * STATIC_CURRENT),
+            (freqs["static_high"] - freqs["static_low"]) / (2 * STATIC_VOLTS))
+
+
 @dataclass
 class CrossCheck:
     path: str
@@ -178,6 +212,8 @@ class CrossCheck:
     louder_ratio_db: float
     injected_rms: float
     creep: float
+    current_gain: float
+    referred_gain: float
     cpu: float
 
 
@@ -210,6 +246,12 @@ def cross_check(ctx, path=None, record=RECORD):
     keep = spectra.freqs <= HIGHEST
     freqs = spectra.freqs[keep]
     current_psd = ((spectra.white[path] + spectra.flicker[path]) / transfer["mag"] ** 2)[keep]
+    current_gain, _ = static_gains(ctx, lock, cells, channel, owner)
+    referred_gain = lock.kvco * transfer["mag"][0] / np.sqrt(spectra.gain[0])
+    if record == 0:
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return CrossCheck(path, devices.described.get(path, "unknown"), None, None, None, None, None, None,
+                          float(np.sqrt(np.trapezoid(current_psd, freqs))), None, current_gain, referred_gain, cpu)
 
     count = int(round(record / SAMPLE))
     current = noise_samples(freqs, current_psd, count, SAMPLE, SEED)
@@ -234,7 +276,7 @@ def cross_check(ctx, path=None, record=RECORD):
     _, creep = noise.settled_frequency(edges["check_clean"], record, record / 2)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return CrossCheck(path, devices.described.get(path, "unknown"), offsets, measured, louder_pn, estimated, ratio,
-                      louder_ratio, float(np.std(current)), creep, cpu)
+                      louder_ratio, float(np.std(current)), creep, current_gain, referred_gain, cpu)
 
 
 def main(ctx, path=None, record=RECORD):
@@ -244,6 +286,12 @@ def main(ctx, path=None, record=RECORD):
         print(f"noise cross-check failed at {ctx.corner}: {error}")
         return 1
     print(f"device: {result.path} ({result.described})")
+    gains = {"check_current_gain_hz_per_ua": abs(result.current_gain) * 1e-6,
+             "check_referred_gain_hz_per_ua": result.referred_gain * 1e-6,
+             "check_gain_ratio_db": 20 * np.log10(abs(result.current_gain) / result.referred_gain)}
+    if record == 0:
+        noise.report({**gains, "check_cpu_s": result.cpu})
+        return 0
     print(f"injected: seed {SEED}, {record * 1e6:g} us sampled every {SAMPLE * 1e9:g} ns, "
           f"{result.injected_rms * 1e9:.3g} nA rms up to {HIGHEST / 1e6:g} MHz")
     for offset in (3e6, 5e6, 10e6, 20e6):
@@ -252,7 +300,7 @@ def main(ctx, path=None, record=RECORD):
               f"at +{LOUDER_DB:g} dB scaled back {10 * np.log10(result.louder[index]):.1f}, "
               f"estimate {10 * np.log10(result.estimated[index]):.1f} dBc/Hz")
     noise.report({"check_band_ratio_db": result.ratio_db, "check_louder_ratio_db": result.louder_ratio_db,
-                  "check_creep_pct": 100 * result.creep, "check_cpu_s": result.cpu})
+                  "check_creep_pct": 100 * result.creep, **gains, "check_cpu_s": result.cpu})
     verdict = "agrees" if abs(result.ratio_db) <= AGREEMENT_DB else "does not agree"
     print(f"the transient {verdict} with the estimate within {AGREEMENT_DB:g} dB from "
           f"{BAND[0] / 1e6:g} to {BAND[1] / 1e6:g} MHz, commit {noise.commit()}")
