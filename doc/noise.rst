@@ -72,7 +72,7 @@ Devices are sorted by rule from the netlist, so that a redrawn ring with other i
 Bias and starving path
 ----------------------
 
-The ring's bias and starving path moves the stage currents slowly, so its noise is referred to vctrl. ``.noise`` runs with the vctrl source as input and the sum of the ring's supply and ground currents as output (two current-controlled sources in series), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The sum follows changes of the pull-up and the pull-down currents alike. Each device's output noise, divided by the low-frequency gain from vctrl to that output, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) with the oscillator gain at the lock point. The starvers belong to the stage part and are counted there only. The bias branches' own currents are in the output too, which makes the gain a few percent larger than that of the stages alone, so this part reads slightly low.
+The ring's bias and starving path moves the stage currents slowly, so its noise is referred to vctrl. ``.noise`` runs with the vctrl source as input and the sum of the ring's supply and ground currents as output (two current-controlled sources in series), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The sum follows changes of the pull-up and the pull-down currents alike. Each device's output noise, divided by the low-frequency gain from vctrl to that output, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) with the oscillator gain at the lock point. The starvers belong to the stage part and are counted there only. The bias branches' own currents are in the output too, which makes the gain from vctrl larger than that of the stages alone, so this part reads low. For the nb diode the cross-check below measures 5 to 6 dB.
 
 Loop
 ----
@@ -294,37 +294,65 @@ The command finds the lock point as the bench does. A ``.noise`` run of the benc
 
 Only a bias-path device can be checked this way. A stage device's noise is cyclostationary and would need a source modulated over the cycle, which the command does not build.
 
+The command also sets the running ring's steady gain to the injected current against the one that the bench's referral implies. Two runs of 60 ns from the lock run's state carry 0.5 uA across the channel either way, and their settled frequencies give df/dI (check_current_gain_hz_per_ua). The referral implies Kvco abs(Z(1 kHz)) / g, with Z the transimpedance above and g the gain from vctrl to the summed supply current (check_referred_gain_hz_per_ua). check_gain_ratio_db is 20 log10 of their ratio. ``--record-us 0`` gives these gains without the transients.
+
+The runs were made at tt with the netlists of the bench's runs in section Settled lock point. The landed ring's runs are ``python3 -m lethe noise --cross-check`` with a record of 1 us at commit 7f190c1 and with ``--record-us 3`` at commit 3c9087c, and the redesigned ring's run has a record of 1 us at commit 3c9087c. The gains come from ``--record-us 0`` at commit ec2ba9a on both rings.
+
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
-     - landed ring (extracted)
-     - redesigned ring (schematic)
+     - landed ring, 1 us
+     - landed ring, 3 us
+     - redesigned ring, 1 us
    * - device
      - x140, nb diode, 1.35/0.15 um
+     - x140
      - xm16, nb diode, 2 x 3.5/3 um
    * - injected rms, up to 100 MHz
      - 107 nA
+     - 111 nA
      - 32.2 nA
    * - L at 4, 6, 10, 20 MHz, transient (dBc/Hz)
      - -86.9, -93.4, -98.8, -108.3
+     - -84.5, -92.4, -94.5, -106.5
      - -102.5, -109.6, -113.3, -123.8
    * - the same, 10 dB louder and scaled back
      - -84.2, -91.0, -97.5, -110.5
+     - -84.5, -91.8, -95.0, -106.0
      - -103.2, -110.5, -113.6, -125.9
    * - the same, bench estimate
+     - -90.1, -95.1, -101.3, -109.8
      - -90.1, -95.1, -101.3, -109.8
      - -110.3, -114.4, -119.4, -126.2
    * - check_band_ratio_db (3 to 25 MHz)
      - +2.6
-     - +6.4
+     - **+5.0**
+     - **+6.4**
    * - check_louder_ratio_db
      - +5.1
+     - +5.2
      - +5.9
-   * - check_creep_pct over 1 us
+   * - check_creep_pct over the record
      - 0.026
+     - 0.024
      - 0.032
    * - check_cpu_s, wall time
      - 772 s, 9.2 min
+     - 2,218 s, 25.7 min
      - 799 s, 9.9 min
+   * - check_current_gain_hz_per_ua, check_referred_gain_hz_per_ua
+     - 12.47 MHz, 8.14 MHz
+     -
+     - 6.93 MHz, 4.25 MHz
+   * - check_gain_ratio_db
+     - +3.7
+     -
+     - +4.2
+
+The estimate for the dominant bias-path device reads low, by 5.0 dB on the landed ring and 5.9 to 6.4 dB on the redesigned one, so the cross-check fails its 3 dB. The 1 us record on the landed ring gave +2.6 dB, but its louder twin gave +5.1 dB and the 3 us record +5.0 dB for both, so the first figure was a low draw of a short record. Over the band the louder runs give 5.1, 5.2 and 5.9 dB against 2.6, 5.0 and 6.4 dB. An error of the time step's own would put the louder run below the nominal one by up to 10 dB, so it adds at most about 0.5 dB here (redesigned ring). The twins' frequency moved by 0.024 to 0.032 % between the halves of their records.
+
+Most of the difference lies in the referral. A steady current across the device's channel moves the running ring's frequency by 3.7 dB (landed) and 4.2 dB (redesigned) more than the referral implies. The referral divides the device's share of the summed supply and ground current by the share that vctrl moves, with the stages held at rest. vctrl also moves the current of the V-to-I device and its mirror into nb, and a current at the nb diode does not, so the referral takes the supply current as a larger proxy for vctrl than for the device. This is the likely mechanism, but the split was not measured. The remaining 1 to 2 dB lie mostly at the lower offsets of the band, where the 1 us records scatter by about that much, and were not traced further.
+
+The bench's ring_bias part therefore reads about 5 dB low for the nb diode, and the other devices of the starving path were not checked. Scaled by 5 to 6 dB, the redesigned ring's ring_bias part of 6.7 ps would be 12 to 13 ps and jitter_ps about 13 to 14 ps rather than 8.8. That is a scaling, not a run, and it is listed on the pending list until the referral is replaced by the running ring's gain to each source.

@@ -70,7 +70,7 @@ Each figure names the run that made it and what it was simulated on. The ring an
 | jitter | at most 12 ps (stretch 10 ps) | 78.8 ps | 63.3 ps | 116.9 ps | CI run, noise bench, estimate (model) | missed, pending |
 | duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
 
-The jitter figures are estimates from the ISF and `.noise` (Noise bench), and they equal those of the bench's design runs at 27ef99f. The ring's starving path and the constant-gm bias that feeds its floor set them, while the ring's stages give 6.5 to 11.7 ps. The same runs give the ring's supply sensitivity (DR35): 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz. A redesign of the ring's starving path refers 0.08 uV/rtHz at 1 MHz to vctrl in design runs, against 0.9 uV/rtHz for the landed ring, but it misses the band search's bracketing and DR38 at some corners and is not landed (Design failures, section Ring oscillator).
+The jitter figures are estimates from the ISF and `.noise` (Noise bench), and they equal those of the bench's design runs at 27ef99f. A seeded transient of the free ring with the nb diode's noise injected (`make noise-check`) gives 5 to 6 dB more phase noise for that device than the estimate, so the bias path's part of these figures reads low (Noise bench, section Cross-check of the estimate). The ring's starving path and the constant-gm bias that feeds its floor set them, while the ring's stages give 6.5 to 11.7 ps. The same runs give the ring's supply sensitivity (DR35): 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz. A redesign of the ring's starving path refers 0.08 uV/rtHz at 1 MHz to vctrl in design runs, against 0.9 uV/rtHz for the landed ring, but it misses the band search's bracketing and DR38 at some corners and is not landed (Design failures, section Ring oscillator).
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
