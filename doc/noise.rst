@@ -14,14 +14,14 @@ Every frequency of the lock point is taken from a settled run. A run starts from
 
 The bands run at the preset of 0.83 V from band 0 down until one runs below 1 GHz, judged in the deck from four periods at the start of each run's last window. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. Every run takes time steps of 20 ps, 50 a period at 1 GHz.
 
-A creep too slow to show between two windows of 10 ns is followed only as far as the runs go, and the state that the ISF runs inherit carries it no further. Its size on each ring is given under Results.
+A creep too slow to show between two windows of 10 ns is followed only as far as the runs go, and the state that the ISF runs inherit carries it no further. The cross-check's noiseless twins measure it (section Cross-check of the estimate).
 
 Impulse sensitivity
 -------------------
 
 Three transients of the same circuit at the lock point take 200 time steps a period. They start from the state that the lock run left, so they continue the settled ring rather than starting again from the operating point. A piecewise-linear current source into s0 gives 24 kicks of 2 fC (a 10 ps trapezoid), one every 2 1/24 cycles from the fifth cycle on, so that they land at 24 phases spread over the cycle. The clean run carries the same source at zero current, so that its time steps break at the same instants, and a third run repeats the first 12 kicks at 1 fC. The clean run's frequency over its last 10 ns must agree with that over the 10 ns before within 0.05 % (isf_drift_pct), and the ISF runs must oscillate within 1 % of 1 GHz (isf_freq_mhz). The bench stops otherwise. They run about 0.15 % above 1 GHz, most of the difference coming from the finer time step.
 
-The lasting advance of each kick is the mean shift of the last rising and falling edges of ph0 before the next kick, less that before the kick, both against the clean run. The clean run removes the slow drift of the bias after the operating point, about 0.06 % of the period over the record at tt. The kick's phase is its time after the last rising crossing of s0. The sensitivity is g(x) = 2 pi f0 dt / dq in rad/C, and Gamma(x) = g(x) q_max, where q_max is the charge that takes s0 across its whole swing, the integral of the node capacitance over voltage. The capacitance comes from an AC run at 1 GHz at each of the held instants below.
+The lasting advance of each kick is the mean shift of the last rising and falling edges of ph0 before the next kick, less that before the kick, both against the clean run. The clean run also removes what drift is left, which isf_drift_pct bounds. The kick's phase is its time after the last rising crossing of s0. The sensitivity is g(x) = 2 pi f0 dt / dq in rad/C, and Gamma(x) = g(x) q_max, where q_max is the charge that takes s0 across its whole swing, the integral of the node capacitance over voltage. The capacitance comes from an AC run at 1 GHz at each of the held instants below.
 
 The three stages are taken as alike: s1 and s2 use the ISF of s0 delayed by their measured lag (stage_delay_s1 and stage_delay_s2, 0.668 and 0.334 of a period). The extraction gives the three stage nodes slightly different wiring, which this ignores. isf_linearity_pct is the largest difference of the 1 fC run from the 2 fC run at the 1 fC run's phases, as a share of the ISF's peak, and isf_unsettled_ps is the largest difference between the shifts of the last rising and falling edges before a kick.
 
@@ -277,7 +277,7 @@ The table below comes from runs at tt after the lock point and the held instants
 
 Both runs settled in the first 40 ns, so no run was repeated. On the landed ring jitter_ps moved from 78.77 to 78.74 ps and the stage part from 8.36 to 8.30 ps against the design run at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The price of 6 minutes a corner holds at tt for both rings, and ss_hot and ff_cold were not run here.
 
-A creep slower than the windows shows is not followed (section Lock point). The cross-check below runs the free ring from the lock run's state for 1 us, and its noiseless twin measures how far the frequency still moves over that time.
+The cross-check's noiseless twins, which run the free ring on from the lock run's state, moved by 0.024 to 0.032 % in frequency between the halves of their records of 1 and 3 us on the two rings, so the creep that the runs do not follow stays far inside the check of 1 %.
 
 The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 282 s while other simulations shared the machine. In a design run at tt the lock point took about 80 s of it and the three ISF runs about 110 s.
 
