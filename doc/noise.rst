@@ -290,7 +290,7 @@ Cross-check of the estimate
 
 The estimate for the bias path rests on two steps that no noiseless run tests: a device's noise current referred to vctrl through the ring's supply current at a held rest point, and the oscillator gain applied to that voltage. ``python3 -m lethe noise --cross-check`` (``make noise-check``) tests both on the free-running ring for one device, outside sign-off. It takes the bias-path or bias-cell device with the most free-running phase noise from 3 to 25 MHz, or the one named with ``--device``.
 
-The command finds the lock point as the bench does. A ``.noise`` run of the bench's bias-path circuit gives the device's contribution at the summed supply current, and an AC run of the same circuit with a current source across the device's channel gives the transimpedance, so their ratio is the device's channel noise current S_i(f), white and flicker, from 1 kHz to 100 MHz. A Gaussian record with that spectrum is drawn with a fixed seed (20261221), 2,000 samples 0.5 ns apart, and enters a transient of the free ring at the lock voltage as a piecewise-linear current source across the same channel. A twin carries the source at zero current, and a third run carries it 10 dB louder. All three start from the lock run's state and last 1 us at 50 time steps a period. The rising edges of ph0 are paired one for one with the twin's, so the phase difference is the phase that the injected noise caused, and the twin's own numerical wander and any slow creep cancel. L(f) is half the spectrum of that phase, from Welch's method on its first difference (Hann segments of 0.5 us with half overlap, corrected for the difference), and its sum from 3 to 25 MHz is compared with the sum of the bench's estimate for the same device at the same offsets. The agreement must be within 3 dB. The louder run, scaled back by 10 dB, would lie below the nominal run where the time step's own error sets the result. The twin's frequency change between the halves of its record is printed as check_creep_pct. The twin's own jitter is a noiseless run's and is never reported as random jitter.
+The command finds the lock point as the bench does. A ``.noise`` run of the bench's bias-path circuit gives the device's contribution at the summed supply current, and an AC run of the same circuit with a current source across the device's channel gives the transimpedance, so their ratio is the device's channel noise current S_i(f), white and flicker, from 1 kHz to 100 MHz. A Gaussian record with that spectrum is drawn with a fixed seed (20261221), with samples 0.5 ns apart, and enters a transient of the free ring at the lock voltage as a piecewise-linear current source across the same channel. A twin carries the source at zero current, and a third run carries it 10 dB louder. All three start from the lock run's state and last 1 us (``--record-us`` sets it) at 50 time steps a period. The rising edges of ph0 are paired one for one with the twin's, so the phase difference is the phase that the injected noise caused, and the twin's own numerical wander and any slow creep cancel. L(f) is half the spectrum of that phase, from Welch's method on its first difference (Hann segments of 0.5 us with half overlap, corrected for the difference), and its sum from 3 to 25 MHz is compared with the sum of the bench's estimate for the same device at the same offsets. The agreement must be within 3 dB. The louder run, scaled back by 10 dB, would lie below the nominal run where the time step's own error sets the result. The twin's frequency change between the halves of its record is printed as check_creep_pct. The twin's own jitter is a noiseless run's and is never reported as random jitter.
 
 Only a bias-path device can be checked this way. A stage device's noise is cyclostationary and would need a source modulated over the cycle, which the command does not build.
 
