@@ -794,17 +794,13 @@ def oscillator_circuit(ctx, title, band, volts, state=None):
     return lines
 
 
-def search_deck(ctx, title, runs, stop_below=None, state_nodes=()):
+def search_deck(ctx, title, runs, state_nodes=()):
     """The oscillator run once for each Run, writing v(ph0) to <name>.txt.
 
-    With stop_below, the runs after the first whose frequency lies below it are skipped, which the
-    deck decides from the last rising edges of each run. A run that keeps its state also writes
-    state_nodes to <name>_state.txt.
+    A run that keeps its state also writes state_nodes to <name>_state.txt.
     """
     lines = oscillator_circuit(ctx, title, runs[0].band, runs[0].volts)
-    body = [f"save v(ph0) {' '.join(f'v({node})' for node in state_nodes)}".strip(),
-            "let done = 0", "let t_first = -1", "let t_last = -1"]
-    half = ctx.vdd / 2
+    body = [f"save v(ph0) {' '.join(f'v({node})' for node in state_nodes)}".strip()]
     for run in runs:
         step = [*ring_settings(ctx, run.band, run.volts, run.supply), *checked_tran(run.step, run.stop),
                 f"wrdata {ctx.workdir / run.name}.txt v(ph0)"]
@@ -813,15 +809,8 @@ def search_deck(ctx, title, runs, stop_below=None, state_nodes=()):
                 raise ValueError(f"{run.name} keeps its state, but no nodes are named")
             step.append(f"wrdata {ctx.workdir / run.name}_state.txt "
                         + " ".join(f"v({node})" for node in state_nodes))
-        if stop_below is not None:
-            late = run.stop - SETTLE_WINDOW
-            step += ["let t_first = -1", "let t_last = -1",
-                     f"meas tran t_first when v(ph0)={half:.4f} rise=1 td={late:.4e}",
-                     f"meas tran t_last when v(ph0)={half:.4f} rise=5 td={late:.4e}",
-                     f"if t_first > 0 and t_last > t_first and 4 / (t_last - t_first) < {stop_below:.6e}",
-                     "  let done = 1", "end"]
         step.append("destroy all")
-        body += ["if done = 0", *["  " + line for line in step], "end"]
+        body += step
     return "\n".join(lines + control(body)) + "\n"
 
 
@@ -864,17 +853,15 @@ class Settled:
     drift: float
 
 
-def settled_runs(ctx, label, runs, title, state_nodes=(), ran=False):
+def settled_runs(ctx, label, runs, title, state_nodes=()):
     """Settled frequency of every run, repeating a run at twice the length while its last two windows differ.
 
-    With ran, the runs' outputs are already there. A run still unsettled after SETTLE_DOUBLINGS
-    repeats stops the bench.
+    A run still unsettled after SETTLE_DOUBLINGS repeats stops the bench.
     """
     found, pending = {}, list(runs)
     for attempt in range(SETTLE_DOUBLINGS + 1):
-        if attempt or not ran:
-            fresh(ctx, *[f"{run.name}.txt" for run in pending], *[f"{run.name}_state.txt" for run in pending])
-            spice.run(ctx.workdir, f"{label}{attempt or ''}", search_deck(ctx, title, pending, state_nodes=state_nodes))
+        fresh(ctx, *[f"{run.name}.txt" for run in pending], *[f"{run.name}_state.txt" for run in pending])
+        spice.run(ctx.workdir, f"{label}{attempt or ''}", search_deck(ctx, title, pending, state_nodes=state_nodes))
         unsettled = []
         for run in pending:
             try:
@@ -1158,22 +1145,24 @@ class LockPoint:
 def lock_point(ctx, state_nodes):
     """The band that holds 1 GHz, its control voltage there, its gain, its supply sensitivity and its settled state.
 
-    The bands run at the preset from the fastest down until one runs below 1 GHz. Of the two that
+    A bisection over the bands at the preset finds the first that runs below 1 GHz. Of the two that
     bracket it, the band search's pick comes first, and the other serves if the pick cannot reach
     1 GHz inside the control window. Every frequency is a settled one, and a last run at the lock
     voltage keeps the state of state_nodes for the runs that follow.
     """
-    runs = [Run(f"preset_band{band}", band, PRESET, ctx.vdd, SETTLE_STOP, SEARCH_STEP) for band in range(BANDS)]
-    fresh(ctx, *[f"{run.name}.txt" for run in runs])
-    spice.run(ctx.workdir, "search", search_deck(ctx, f"lethe noise bench band search, {ctx.corner}", runs, F_TARGET))
-    visited = [run for run in runs if (ctx.workdir / f"{run.name}.txt").is_file()]
-    found = settled_runs(ctx, "search_settle", visited, f"lethe noise bench band search, {ctx.corner}", ran=True)
-    at_preset = {run.band: found[run.name].freq for run in visited}
-    below = [band for band, freq in at_preset.items() if freq < F_TARGET]
-    if below and below != [max(at_preset)]:
-        raise SimulationError("the settled band search disagrees with its early stop: "
-                              + ", ".join(f"band {band} {freq / 1e6:.1f} MHz" for band, freq in at_preset.items()))
-    bracket = {band: at_preset[band] for band in sorted(at_preset)[-2:]}
+    at_preset = {}
+
+    def preset(band):
+        if band not in at_preset:
+            run = Run(f"preset_band{band}", band, PRESET, ctx.vdd, SETTLE_STOP, SEARCH_STEP)
+            at_preset[band] = settled_runs(ctx, f"search{band}_", [run],
+                                           f"lethe noise bench band search, {ctx.corner}, band {band}")[run.name].freq
+        return at_preset[band]
+
+    first = first_below(preset, BANDS, F_TARGET)
+    bracket = {band: preset(band) for band in (first - 1, first) if 0 <= band < BANDS}
+    if first == BANDS:
+        bracket = {band: preset(band) for band in (BANDS - 2, BANDS - 1)}
 
     for band in band_order(bracket):
         volts = guess_volts(bracket[band])
@@ -1224,6 +1213,21 @@ def lock_point(ctx, state_nodes):
     state = run_state(ctx, locked.run, state_nodes)
     return LockPoint(band, float(v_lock), float(kvco), float(gain), locked.freq, locked.drift, locked.run.stop,
                      at_preset, state)
+
+
+def first_below(frequency, count, target):
+    """The first of count bands, fastest first, whose frequency(band) lies below target, or count if none does.
+
+    The search halves the span each time, so it asks for about log2(count) bands.
+    """
+    low, high = 0, count
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) < target:
+            high = middle
+        else:
+            low = middle + 1
+    return low
 
 
 def guess_volts(at_preset):

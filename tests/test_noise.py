@@ -560,3 +560,18 @@ def test_settled_frequency_of_a_settled_tail():
 def test_settled_frequency_refuses_a_short_or_garbled_record(edges, stop):
     with pytest.raises(ValueError):
         noise.settled_frequency(edges, stop, 10e-9)
+
+
+def test_first_below_finds_the_bracket_in_few_runs():
+    freqs = [1.4e9, 1.25e9, 1.12e9, 0.98e9, 0.88e9, 0.8e9, 0.72e9, 0.66e9]
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return freqs[band]
+
+    assert noise.first_below(frequency, 8, 1e9) == 3
+    assert len(set(asked)) <= 4
+    assert noise.first_below(lambda band: freqs[band], 8, 2e9) == 0
+    assert noise.first_below(lambda band: freqs[band], 8, 0.5e9) == 8
+    assert noise.first_below(lambda band: freqs[band], 8, 0.7e9) == 7
