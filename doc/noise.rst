@@ -12,7 +12,7 @@ The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/rin
 
 Every frequency of the lock point is taken from a settled run. A run starts from the operating point with one stage node held low and lasts 40 ns. Its frequency is the mean over the rising edges of ph0 in the last 10 ns, and the run counts as settled when that mean differs from the one over the 10 ns before by at most 0.05 %. An unsettled run is repeated at twice the length, twice at most, and the bench stops with an error when the 160 ns run has not settled either. The rule names no time constant of the ring, so a ring that settles slowly costs CPU time rather than giving a wrong lock point.
 
-The bands run at the preset of 0.83 V from band 0 down until one runs below 1 GHz, judged in the deck from four periods at the start of each run's last window. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. Every run takes time steps of 20 ps, 50 a period at 1 GHz.
+A bisection over the bands at the preset of 0.83 V finds the first band, counted from the fastest, that runs below 1 GHz, from settled runs of three or four bands. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. Every run takes time steps of 20 ps, 50 a period at 1 GHz.
 
 A creep too slow to show between two windows of 10 ns is followed only as far as the runs go, and the state that the ISF runs inherit carries it no further. The cross-check's noiseless twins measure it (section Cross-check of the estimate).
 
