@@ -346,6 +346,9 @@ Reset pulse outside the noise bench's window
 Lock point taken before the ring settled
    The noise bench took the control voltage for 1 GHz from runs of 10 ns averaged from their third rising edge, and checked it only in the ISF runs, which last about 60 ns, against 1 GHz within 1 %. A ring whose starving lines settle over tens of nanoseconds after the operating point therefore runs at another frequency in the ISF runs than in the runs that placed it. On the redesigned ring's schematic at tt (commit 159287d) the earlier bench put the lock point at 0.7617 V, and the ISF runs there ran at 996.4 MHz, inside the check by 0.64 %. Every lock-point frequency now comes from a run whose last two windows of 10 ns agree within 0.05 %, a last run at the lock voltage is checked against 1 GHz, and the ISF runs continue from that run's state. The same ring then locks at 0.7694 V, its lock run runs at 999.99 MHz and its ISF runs at 1001.4 MHz, the difference coming from their finer time step (Noise bench, section Results).
 
+Settled band search over the price at the fast corner
+   With every band run for 40 ns to settle, the noise bench's band search still walked down from band 0 until a band fell below 1 GHz. On the redesigned ring's schematic at ff_cold that took six bands, and the bench took 369 CPU s against its price of 6 minutes. The search now bisects the bands and asks for three or four, and the same run took 304 s with the same figures.
+
 Bias path referred through the summed supply current
    The noise bench refers the noise of the ring's bias path to vctrl through the ring's summed supply and ground current at a held rest point. A transient of the free ring with the nb diode's own noise injected from a fixed seed (the noise cross-check) gave 5.0 dB more phase noise from 3 to 25 MHz than the estimate for that device on the landed ring, and 6.4 dB more on the redesigned ring's schematic. A steady current across the diode moves the running ring 3.7 and 4.2 dB more than the referral implies. The likely cause is that vctrl moves the V-to-I device's and its mirror's branch currents as well as the stages', while a current at the diode moves only the stages', so the supply current overstates the gain from vctrl. That split was not measured. The bench is not mended yet, and the finding stands on the pending list (Noise bench, section Cross-check of the estimate).
 
