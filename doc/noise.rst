@@ -220,6 +220,12 @@ The figures come from ``signoff sim signoff/lethe.toml noise --corner NAME`` at 
 
 The largest single devices are the same at every corner: the diode that drives the pull-down starvers (xvco.xring.x140, nfet 1.35/0.15 um on nb) with 42, 33 and 49 % of the square of jitter_ps at tt, ss_hot and ff_cold, the nfet that mirrors nb into the pull-up bias (x142, 1.35/0.15 um) with 20, 14 and 27 %, and the bias cell's nfet diode (xbias.xm3, 8/4 um) with 15, 21 and 10 %. The bias cell's other devices follow, each at 2 to 7 %. The bias cell reaches the ring through the floor mirror, which multiplies ib_ring by four into nb. The supply figures are close to the plan's hand figures at tt (about 440 MHz/V, 10 ps per mV at 5 MHz and -47 dBc per mV at 50 MHz). supply_ps_per_mv lies above the open-loop figure because the loop's peaking makes abs(1 - H) 1.18 to 1.19 at 5 MHz.
 
+The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 282 s while other simulations shared the machine. In a design run at tt the lock point took about 80 s of it and the three ISF runs about 110 s.
+
+.. image:: phase_noise.png
+
+``doc/phase_noise.png`` is drawn by ``make noise`` (``python3 -m lethe noise --plot doc/phase_noise.png``) from the tt run named in its title, a design run at commit 27ef99f on the same netlists as the sign-off runs, which gave jitter_ps = 78.77 ps. It shows each source at the output in lock and the ring's free-running phase noise.
+
 Settled lock point
 ~~~~~~~~~~~~~~~~~~
 
@@ -275,15 +281,9 @@ The table below comes from runs at tt after the lock point and the held instants
      - 240
      - 311
 
-Both runs settled in the first 40 ns, so no run was repeated. On the landed ring jitter_ps moved from 78.77 to 78.74 ps and the stage part from 8.36 to 8.30 ps against the design run at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The price of 6 minutes a corner holds at tt for both rings and at ss_hot and ff_cold for the redesigned one. The redesigned ring's run at ss_hot (``signoff sim signoff/lethe.toml noise --corner ss_hot --schematic`` at commit faed5d8) also settled in 40 ns, locked in band 1 at 0.7046 V (lock run 999.99 MHz, ISF runs 1001.4 MHz), gave jitter_ps = 9.53 ps with 48 % from ring_bias, and took 287 CPU s. At ff_cold (the same command at commit faed5d8) it settled in 40 ns, locked in band 4 at 0.8043 V (999.99 MHz, ISF runs 1001.2 MHz) and gave jitter_ps = 8.82 ps with 62 % from ring_bias, but took 369 CPU s, over the price, because the band search then ran every band from band 0 down to band 5. With the bands bisected (commit e4da5d4) the same run asked for three bands, gave the same figures to the last printed digit and took 304 CPU s.
+Both runs settled in the first 40 ns, so no run was repeated. On the landed ring jitter_ps moved from 78.77 to 78.74 ps and the stage part from 8.36 to 8.30 ps against the design run at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The redesigned ring's run at ss_hot (``signoff sim signoff/lethe.toml noise --corner ss_hot --schematic`` at commit faed5d8) also settled in 40 ns, locked in band 1 at 0.7046 V (lock run 999.99 MHz, ISF runs 1001.4 MHz), gave jitter_ps = 9.53 ps with 48 % from ring_bias, and took 287 CPU s. At ff_cold (the same command at commit faed5d8) it settled in 40 ns, locked in band 4 at 0.8043 V (999.99 MHz, ISF runs 1001.2 MHz) and gave jitter_ps = 8.82 ps with 62 % from ring_bias, but took 369 CPU s, over the price, because the band search then ran every band from band 0 down to band 5. With the bands bisected (commit e4da5d4) the same run asked for three bands, gave the same figures to the last printed digit and took 304 CPU s. The price of 6 minutes a corner holds at tt for both rings and at ss_hot and ff_cold for the redesigned one.
 
 The cross-check's noiseless twins, which run the free ring on from the lock run's state, moved by 0.024 to 0.032 % in frequency between the halves of their records of 1 and 3 us on the two rings, so the creep that the runs do not follow stays far inside the check of 1 %.
-
-The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 282 s while other simulations shared the machine. In a design run at tt the lock point took about 80 s of it and the three ISF runs about 110 s.
-
-.. image:: phase_noise.png
-
-``doc/phase_noise.png`` is drawn by ``make noise`` (``python3 -m lethe noise --plot doc/phase_noise.png``) from the tt run named in its title, a design run at commit 27ef99f on the same netlists as the sign-off runs, which gave jitter_ps = 78.77 ps. It shows each source at the output in lock and the ring's free-running phase noise.
 
 Cross-check of the estimate
 ---------------------------
