@@ -8,21 +8,27 @@ The bench finds the lock point, measures the ring's impulse sensitivity function
 Lock point
 ----------
 
-The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/ring.py``): the ring and its banks on a supply of their own, the bias, the divider, the output buffer with its clock-tree root, kit-gate stand-ins for the prescaler and capture inputs, the wire estimates, and vctrl fed through a kit resistor onto the filter. The bands run at the preset of 0.83 V from band 0 down until one runs below 1 GHz. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz. These runs take 50 time steps a period.
+The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/ring.py``): the ring and its banks on a supply of their own, the bias, the output buffer with its clock-tree root, kit-gate stand-ins for the prescaler and capture inputs, the wire estimates, and vctrl fed through a kit resistor onto the filter. A kit inverter (inv_4) takes the place of the divider in every run of the bench, because the divider's dynamic nodes cost four fifths of a run's CPU time. In a design run at tt it moved the frequency by 8 ppm.
+
+Every frequency of the lock point is taken from a settled run. A run starts from the operating point with one stage node held low and lasts 40 ns. Its frequency is the mean over the rising edges of ph0 in the last 10 ns, and the run counts as settled when that mean differs from the one over the 10 ns before by at most 0.05 %. An unsettled run is repeated at twice the length, twice at most, and the bench stops with an error when the 160 ns run has not settled either. The rule names no time constant of the ring, so a ring that settles slowly costs CPU time rather than giving a wrong lock point.
+
+A bisection over the bands at the preset of 0.83 V finds the first band, counted from the fastest, that runs below 1 GHz, from settled runs of three or four bands. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. Every run takes time steps of 20 ps, 50 a period at 1 GHz.
+
+A creep too slow to show between two windows of 10 ns is followed only as far as the runs go, and the state that the ISF runs inherit carries it no further. The cross-check's noiseless twins measure it (section Cross-check of the estimate).
 
 Impulse sensitivity
 -------------------
 
-Three transients of the same circuit at the lock point take 200 time steps a period. A piecewise-linear current source into s0 gives 24 kicks of 2 fC (a 10 ps trapezoid), one every 2 1/24 cycles, so that they land at 24 phases spread over the cycle. The clean run carries the same source at zero current, so that its time steps break at the same instants, and a third run repeats the first 12 kicks at 1 fC. A kit inverter takes the place of the divider in these runs, because the divider's dynamic nodes cost four fifths of their CPU time. The ISF runs oscillate within 0.2 % of 1 GHz (isf_freq_mhz), most of the difference coming from the finer time step.
+Three transients of the same circuit at the lock point take 200 time steps a period. They start from the state that the lock run left, so they continue the settled ring rather than starting again from the operating point. A piecewise-linear current source into s0 gives 24 kicks of 2 fC (a 10 ps trapezoid), one every 2 1/24 cycles from the fifth cycle on, so that they land at 24 phases spread over the cycle. The clean run carries the same source at zero current, so that its time steps break at the same instants, and a third run repeats the first 12 kicks at 1 fC. The clean run's frequency over its last 10 ns must agree with that over the 10 ns before within 0.05 % (isf_drift_pct), and the ISF runs must oscillate within 1 % of 1 GHz (isf_freq_mhz). The bench stops otherwise. They run about 0.15 % above 1 GHz, most of the difference coming from the finer time step.
 
-The lasting advance of each kick is the mean shift of the last rising and falling edges of ph0 before the next kick, less that before the kick, both against the clean run. The clean run removes the slow drift of the bias after the operating point, about 0.06 % of the period over the record at tt. The kick's phase is its time after the last rising crossing of s0. The sensitivity is g(x) = 2 pi f0 dt / dq in rad/C, and Gamma(x) = g(x) q_max, where q_max is the charge that takes s0 across its whole swing, the integral of the node capacitance over voltage. The capacitance comes from an AC run at 1 GHz at each of the held instants below.
+The lasting advance of each kick is the mean shift of the last rising and falling edges of ph0 before the next kick, less that before the kick, both against the clean run. The clean run also removes what drift is left, which isf_drift_pct bounds. The kick's phase is its time after the last rising crossing of s0. The sensitivity is g(x) = 2 pi f0 dt / dq in rad/C, and Gamma(x) = g(x) q_max, where q_max is the charge that takes s0 across its whole swing, the integral of the node capacitance over voltage. The capacitance comes from an AC run at 1 GHz at each of the held instants below.
 
 The three stages are taken as alike: s1 and s2 use the ISF of s0 delayed by their measured lag (stage_delay_s1 and stage_delay_s2, 0.668 and 0.334 of a period). The extraction gives the three stage nodes slightly different wiring, which this ignores. isf_linearity_pct is the largest difference of the 1 fC run from the 2 fC run at the 1 fC run's phases, as a share of the ISF's peak, and isf_unsettled_ps is the largest difference between the shifts of the last rising and falling edges before a kick.
 
 Stage and bank devices
 ----------------------
 
-At 16 instants spread over one cycle of the clean run, the three stage nodes are held at their voltages from sources through 1 Ohm resistors with ``noisy=0``, and ``.noise`` across each resistor gives the noise current into each stage node from every device, 10 points a decade from 1 kHz to 1 GHz. The runs use ngspice's default sparse solver, because KLU breaks ``.noise``. A device's flicker noise is the sum of its 1overf generators, read at each offset. Its white noise is the rest, read at 1 GHz, where the inner nodes of the stage pass it as they do in the running ring.
+At 16 instants spread over one cycle of the clean run, the three stage nodes are held at their voltages from sources through 1 Ohm resistors with ``noisy=0``, and ``.noise`` across each resistor gives the noise current into each stage node from every device, 10 points a decade from 1 kHz to 1 GHz. Every other net inside lethe_vco is set to its voltage at the same instant of the clean run by a source through a 1 GH inductor. The inductor fixes the operating point and is open from 1 kHz up, so the noise and the node capacitance are those of the circuit without it. Without it the operating point would put the starvers' bias lines, the floor filter and the floating bank plates where a ring at rest holds them rather than where the running ring does. The runs use ngspice's default sparse solver, because KLU breaks ``.noise``. A device's flicker noise is the sum of its 1overf generators, read at each offset. Its white noise is the rest, read at 1 GHz, where the inner nodes of the stage pass it as they do in the running ring.
 
 The noise is combined with the ISF as a cyclostationary source (Hajimiri and Lee). For a device whose noise current into node i at instant k is W_ik (white) and F_ik(f) (flicker), with g_i the ISF of node i,
 
@@ -66,7 +72,7 @@ Devices are sorted by rule from the netlist, so that a redrawn ring with other i
 Bias and starving path
 ----------------------
 
-The ring's bias and starving path moves the stage currents slowly, so its noise is referred to vctrl. ``.noise`` runs with the vctrl source as input and the sum of the ring's supply and ground currents as output (two current-controlled sources in series), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The sum follows changes of the pull-up and the pull-down currents alike. Each device's output noise, divided by the low-frequency gain from vctrl to that output, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) with the oscillator gain at the lock point. The starvers belong to the stage part and are counted there only. The bias branches' own currents are in the output too, which makes the gain a few percent larger than that of the stages alone, so this part reads slightly low.
+The ring's bias and starving path moves the stage currents slowly, so its noise is referred to vctrl. ``.noise`` runs with the vctrl source as input and the sum of the ring's supply and ground currents as output (two current-controlled sources in series), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The sum follows changes of the pull-up and the pull-down currents alike. Each device's output noise, divided by the low-frequency gain from vctrl to that output, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) with the oscillator gain at the lock point. The starvers belong to the stage part and are counted there only. The bias branches' own currents are in the output too, which makes the gain from vctrl larger than that of the stages alone, so this part reads low. For the nb diode the cross-check below measures 5 to 6 dB.
 
 Loop
 ----
@@ -219,3 +225,134 @@ The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 28
 .. image:: phase_noise.png
 
 ``doc/phase_noise.png`` is drawn by ``make noise`` (``python3 -m lethe noise --plot doc/phase_noise.png``) from the tt run named in its title, a design run at commit 27ef99f on the same netlists as the sign-off runs, which gave jitter_ps = 78.77 ps. It shows each source at the output in lock and the ring's free-running phase noise.
+
+Settled lock point
+~~~~~~~~~~~~~~~~~~
+
+The table below comes from runs at tt after the lock point and the held instants were made to follow the settled ring, at commit 2ffb69d. The landed ring's run is ``python3 -m lethe noise`` with the extraction, the model header and the other cells' netlists that ``signoff sim`` gave before the redesigned ring was merged, and with lethe_vco as at commit 3c5006d. The redesigned ring's run is ``signoff sim signoff/lethe.toml noise --corner tt --schematic`` on its schematic with the estimated stage wiring in lethe_vco (commit 159287d, merged). That ring has not been drawn, so its figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - landed ring (extracted)
+     - redesigned ring (schematic)
+   * - band, control voltage for 1 GHz
+     - 1, 0.8948 V
+     - 2, 0.7694 V
+   * - oscillator gain (MHz/V)
+     - 673
+     - 740
+   * - lock_freq_mhz, settle_ns, settle_drift_pct
+     - 999.997, 40, 0.011 %
+     - 999.991, 40, 0.008 %
+   * - isf_freq_mhz, isf_drift_pct
+     - 1001.7, 0.003 %
+     - 1001.4, 0.004 %
+   * - Gamma rms, q_max
+     - 1.58, 234 fC
+     - 1.94, 285 fC
+   * - free-running ring at 1 MHz, 10 MHz (dBc/Hz)
+     - -69.1, -98.7
+     - -89.9, -112.7
+   * - **jitter_ps**
+     - **78.7**
+     - **8.83**
+   * - ring_stage: ps, share
+     - 8.30, 1.1 %
+     - 4.28, 23.4 %
+   * - ring_bias: ps, share
+     - 63.1, 64.3 %
+     - 6.70, 57.6 %
+   * - bias_cell: ps, share
+     - 46.2, 34.4 %
+     - 0.77, 0.8 %
+   * - pump: ps, share
+     - 3.44, 0.19 %
+     - 3.45, 15.3 %
+   * - largest device, share
+     - x140 (nb diode, 1.35/0.15 um), 42.2 %
+     - xm16 (nb diode, 2 x 3.5/3 um), 20.8 %
+   * - supply_mhz_per_v
+     - 416
+     - 1103
+   * - noise_cpu_s
+     - 240
+     - 311
+
+Both runs settled in the first 40 ns, so no run was repeated. On the landed ring jitter_ps moved from 78.77 to 78.74 ps and the stage part from 8.36 to 8.30 ps against the design run at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The redesigned ring's run at ss_hot (``signoff sim signoff/lethe.toml noise --corner ss_hot --schematic`` at commit faed5d8) also settled in 40 ns, locked in band 1 at 0.7046 V (lock run 999.99 MHz, ISF runs 1001.4 MHz), gave jitter_ps = 9.53 ps with 48 % from ring_bias, and took 287 CPU s. At ff_cold (the same command at commit faed5d8) it settled in 40 ns, locked in band 4 at 0.8043 V (999.99 MHz, ISF runs 1001.2 MHz) and gave jitter_ps = 8.82 ps with 62 % from ring_bias, but took 369 CPU s, over the price, because the band search then ran every band from band 0 down to band 5. With the bands bisected (commit e4da5d4) the same run asked for three bands, gave the same figures to the last printed digit and took 304 CPU s. The price of 6 minutes a corner holds at tt for both rings and at ss_hot and ff_cold for the redesigned one.
+
+The cross-check's noiseless twins, which run the free ring on from the lock run's state, moved by 0.024 to 0.032 % in frequency between the halves of their records of 1 and 3 us on the two rings, so the creep that the runs do not follow stays far inside the check of 1 %.
+
+Cross-check of the estimate
+---------------------------
+
+The estimate for the bias path rests on two steps that no noiseless run tests: a device's noise current referred to vctrl through the ring's supply current at a held rest point, and the oscillator gain applied to that voltage. ``python3 -m lethe noise --cross-check`` (``make noise-check``) tests both on the free-running ring for one device, outside sign-off. It takes the bias-path or bias-cell device with the most free-running phase noise from 3 to 25 MHz, or the one named with ``--device``.
+
+The command finds the lock point as the bench does. A ``.noise`` run of the bench's bias-path circuit gives the device's contribution at the summed supply current, and an AC run of the same circuit with a current source across the device's channel gives the transimpedance, so their ratio is the device's channel noise current S_i(f), white and flicker, from 1 kHz to 100 MHz. A Gaussian record with that spectrum is drawn with a fixed seed (20261221), with samples 0.5 ns apart, and enters a transient of the free ring at the lock voltage as a piecewise-linear current source across the same channel. A twin carries the source at zero current, and a third run carries it 10 dB louder. All three start from the lock run's state and last 1 us (``--record-us`` sets it) at 50 time steps a period. The rising edges of ph0 are paired one for one with the twin's, so the phase difference is the phase that the injected noise caused, and the twin's own numerical wander and any slow creep cancel. L(f) is half the spectrum of that phase, from Welch's method on its first difference (Hann segments of 0.5 us with half overlap, corrected for the difference), and its sum from 3 to 25 MHz is compared with the sum of the bench's estimate for the same device at the same offsets. The agreement must be within 3 dB. The louder run, scaled back by 10 dB, would lie below the nominal run where the time step's own error sets the result. The twin's frequency change between the halves of its record is printed as check_creep_pct. The twin's own jitter is a noiseless run's and is never reported as random jitter.
+
+Only a bias-path device can be checked this way. A stage device's noise is cyclostationary and would need a source modulated over the cycle, which the command does not build.
+
+The command also sets the running ring's steady gain to the injected current against the one that the bench's referral implies. Two runs of 60 ns from the lock run's state carry 0.5 uA across the channel either way, and their settled frequencies give df/dI (check_current_gain_hz_per_ua). The referral implies Kvco abs(Z(1 kHz)) / g, with Z the transimpedance above and g the gain from vctrl to the summed supply current (check_referred_gain_hz_per_ua). check_gain_ratio_db is 20 log10 of their ratio. ``--record-us 0`` gives these gains without the transients.
+
+The runs were made at tt with the netlists of the bench's runs in section Settled lock point. The landed ring's runs are ``python3 -m lethe noise --cross-check`` with a record of 1 us at commit 7f190c1 and with ``--record-us 3`` at commit 3c9087c, and the redesigned ring's run has a record of 1 us at commit 3c9087c. The gains come from ``--record-us 0`` at commit ec2ba9a on both rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - landed ring, 1 us
+     - landed ring, 3 us
+     - redesigned ring, 1 us
+   * - device
+     - x140, nb diode, 1.35/0.15 um
+     - x140
+     - xm16, nb diode, 2 x 3.5/3 um
+   * - injected rms, up to 100 MHz
+     - 107 nA
+     - 111 nA
+     - 32.2 nA
+   * - L at 4, 6, 10, 20 MHz, transient (dBc/Hz)
+     - -86.9, -93.4, -98.8, -108.3
+     - -84.5, -92.4, -94.5, -106.5
+     - -102.5, -109.6, -113.3, -123.8
+   * - the same, 10 dB louder and scaled back
+     - -84.2, -91.0, -97.5, -110.5
+     - -84.5, -91.8, -95.0, -106.0
+     - -103.2, -110.5, -113.6, -125.9
+   * - the same, bench estimate
+     - -90.1, -95.1, -101.3, -109.8
+     - -90.1, -95.1, -101.3, -109.8
+     - -110.3, -114.4, -119.4, -126.2
+   * - check_band_ratio_db (3 to 25 MHz)
+     - +2.6
+     - **+5.0**
+     - **+6.4**
+   * - check_louder_ratio_db
+     - +5.1
+     - +5.2
+     - +5.9
+   * - check_creep_pct over the record
+     - 0.026
+     - 0.024
+     - 0.032
+   * - check_cpu_s, wall time
+     - 772 s, 9.2 min
+     - 2,218 s, 25.7 min
+     - 799 s, 9.9 min
+   * - check_current_gain_hz_per_ua, check_referred_gain_hz_per_ua
+     - 12.47 MHz, 8.14 MHz
+     -
+     - 6.93 MHz, 4.25 MHz
+   * - check_gain_ratio_db
+     - +3.7
+     -
+     - +4.2
+
+The estimate for the dominant bias-path device reads low, by 5.0 dB on the landed ring and 5.9 to 6.4 dB on the redesigned one, so the cross-check fails its 3 dB. The 1 us record on the landed ring gave +2.6 dB, but its louder twin gave +5.1 dB and the 3 us record +5.0 dB for both, so the first figure was a low draw of a short record. Over the band the louder runs give 5.1, 5.2 and 5.9 dB against 2.6, 5.0 and 6.4 dB. An error of the time step's own would put the louder run below the nominal one by up to 10 dB, so it adds at most about 0.5 dB here (redesigned ring). The twins' frequency moved by 0.024 to 0.032 % between the halves of their records.
+
+Most of the difference lies in the referral. A steady current across the device's channel moves the running ring's frequency by 3.7 dB (landed) and 4.2 dB (redesigned) more than the referral implies. The referral divides the device's share of the summed supply and ground current by the share that vctrl moves, with the stages held at rest. vctrl also moves the current of the V-to-I device and its mirror into nb, and a current at the nb diode does not, so the referral takes the supply current as a larger proxy for vctrl than for the device. This is the likely mechanism, but the split was not measured. The remaining 1 to 2 dB lie mostly at the lower offsets of the band, where the 1 us records scatter by about that much, and were not traced further.
+
+The bench's ring_bias part therefore reads about 5 dB low for the nb diode, and the other devices of the starving path were not checked. Scaled by 5 to 6 dB, the redesigned ring's ring_bias part of 6.7 ps would be 12 to 13 ps and jitter_ps about 13 to 14 ps rather than 8.8. That is a scaling, not a run, and it is listed on the pending list until the referral is replaced by the running ring's gain to each source.
