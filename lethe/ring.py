@@ -35,7 +35,6 @@ RUN_PERIODS = 8.5
 
 # start-up from en at the slowest point, settled when every later period is within 1 %
 ENABLE_AT = 2e-9
-STARTUP_GUESS = 400e6
 STARTUP_BUDGET = 20e-9
 STARTUP_TOLERANCE = 0.01
 
@@ -745,10 +744,11 @@ def merged_curves(curves, extra):
     return merged
 
 
-def startup(ctx):
-    """The slowest point from a disabled ring, with the bias already running."""
+def startup(ctx, freq):
+    """The slowest point from a disabled ring, with the bias already running, recorded for the periods
+    that its swept frequency gives."""
     band, volts = BANDS - 1, POINTS[0]
-    period = 1 / STARTUP_GUESS
+    period = 1 / freq
     t_stop = ENABLE_AT + STARTUP_BUDGET + (SETTLE_PERIODS + PERIODS) * period
     output = ctx.workdir / "startup.txt"
     lines = circuit(ctx, f"lethe_vco start-up, {ctx.corner}, band {band}, vctrl {volts:.4f} V", band, volts,
@@ -808,7 +808,7 @@ def main():
             raise SimulationError(f"band {nearest} does not reach 1 GHz within the window")
         v_target = float(np.interp(TARGET, freqs, volts))
         at_target = phase_point(ctx, nearest, v_target)
-        settle = startup(ctx) if bands[-1] == BANDS - 1 else None
+        settle = startup(ctx, curves[BANDS - 1][0].freq) if bands[-1] == BANDS - 1 else None
     except (SimulationError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         return 1
