@@ -281,7 +281,7 @@ The table below comes from runs at tt after the lock point and the held instants
      - 240
      - 311
 
-Both runs settled in the first 40 ns, so no run was repeated. On the landed ring jitter_ps moved from 78.77 to 78.74 ps and the stage part from 8.36 to 8.30 ps against the design run at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The redesigned ring's run at ss_hot (``signoff sim signoff/lethe.toml noise --corner ss_hot --schematic`` at commit faed5d8) also settled in 40 ns, locked in band 1 at 0.7046 V (lock run 999.99 MHz, ISF runs 1001.4 MHz), gave jitter_ps = 9.53 ps with 48 % from ring_bias, and took 287 CPU s. At ff_cold (the same command at commit faed5d8) it settled in 40 ns, locked in band 4 at 0.8043 V (999.99 MHz, ISF runs 1001.2 MHz) and gave jitter_ps = 8.82 ps with 62 % from ring_bias, but took 369 CPU s, over the price, because the band search then ran every band from band 0 down to band 5. With the bands bisected (commit e4da5d4) the same run asked for three bands, gave the same figures to the last printed digit and took 304 CPU s. The price of 6 minutes a corner holds at tt for both rings and at ss_hot and ff_cold for the redesigned one.
+Both runs settled in the first 40 ns, so no run was repeated. On the landed ring jitter_ps moved from 78.77 to 78.74 ps and the stage part from 8.36 to 8.30 ps against the design run at 27ef99f. On the redesigned ring the bench before this change (commit 3c5006d) put the lock point at 0.7617 V, and its ISF runs ran at 996.4 MHz. The settled lock point lies 7.7 mV higher, and jitter_ps moved from 8.84 to 8.83 ps. Holding the inner nodes at their running voltages moved the redesigned ring's stage part from 4.24 to 4.28 ps (a run at commit 2578d4b without the holds). The bench's CPU time on that ring was 265 s without the holds and 311 s with them. The held runs themselves take under 10 s, and the ISF and lock-point runs, which did not change between the two, took longer in the second run, while another worker's simulations shared the machine. The redesigned ring's run at ss_hot (``signoff sim signoff/lethe.toml noise --corner ss_hot --schematic`` at commit faed5d8) also settled in 40 ns, locked in band 1 at 0.7046 V (lock run 999.99 MHz, ISF runs 1001.4 MHz), gave jitter_ps = 9.53 ps with 48 % from ring_bias, and took 287 CPU s. At ff_cold (the same command at commit faed5d8) it settled in 40 ns, locked in band 4 at 0.8043 V (999.99 MHz, ISF runs 1001.2 MHz) and gave jitter_ps = 8.82 ps with 62 % from ring_bias, but took 369 CPU s, over the price, because the band search then ran every band from band 0 down to band 5. With the bands bisected (commit e4da5d4) the same run asked for three bands, gave the same figures to the last printed digit and took 304 CPU s. At tt the bisected search (commit e4da5d4) also gave the same figures, jitter_ps = 8.83 ps, in 231 CPU s. The price of 6 minutes a corner holds at tt for both rings and at ss_hot and ff_cold for the redesigned one.
 
 The cross-check's noiseless twins, which run the free ring on from the lock run's state, moved by 0.024 to 0.032 % in frequency between the halves of their records of 1 and 3 us on the two rings, so the creep that the runs do not follow stays far inside the check of 1 %.
 
