@@ -403,5 +403,17 @@ Settled band search over the price at the fast corner
 Bias path referred through the summed supply current
    The noise bench refers the noise of the ring's bias path to vctrl through the ring's summed supply and ground current at a held rest point. A transient of the free ring with the nb diode's own noise injected from a fixed seed (the noise cross-check) gave 5.0 dB more phase noise from 3 to 25 MHz than the estimate for that device on the landed ring, and 6.4 dB more on the redesigned ring's schematic. A steady current across the diode moves the running ring 3.7 and 4.2 dB more than the referral implies. The likely cause is that vctrl moves the V-to-I device's and its mirror's branch currents as well as the stages', while a current at the diode moves only the stages', so the supply current overstates the gain from vctrl. That split was not measured. The bench is not mended yet, and the finding stands on the pending list (Noise bench, section Cross-check of the estimate).
 
+Gain change from five control points
+   The ring bench first judged DR38's change of local gain from its sweep of five control points. In a design run of 20 points 50 mV apart on bands 0 and 7 of the landed ring at tt, band 0 from N = 18 to 19 changed its gain by +5.2 %, which the five points read as +21.7 % by interpolation and +8.5 % through a cubic spline. The bench now also runs the lock points of N and N +/- 1 on every band that the search can pick, and takes the gain from a spline through all of a band's points. A knee-shaped test curve is then judged within 0.5 points plus 5 % of its true change.
+
+Frequency window that followed the record's end
+   Each point of the ring bench took its frequency over the last five periods of its run, so two runs of the same lock points, 7.4 and 6.8 periods long, gave gain changes 1 to 2 points apart. Every point now takes the five periods after the first, which moved the landed ring's fastest frequency at tt from 1416.9 to 1417.9 MHz.
+
+Band search failing at N = 10 and 11
+   The ring bench's copy of lethe_ctrl's band search, checked against the RTL in Icarus, found that the landed ring's band 7 ran at 552.8, 555.2 and 594.6 MHz at the preset at tt, ss_hot and ff_cold (ring bench at commit 0d38331 of the branch ringbench). Every trial at N = 10 and 11 then counts fast, and the RTL raises band_fail, although band 7 reaches both N inside the window. The model's cases never read band_fail. The redesigned ring's larger bank puts band 7's preset below 500 MHz at the three corners (Ring oscillator, Redesign for flicker and range, second attempt).
+
+Start-up record shorter than the slowest band
+   The ring bench recorded its start-up run for the periods of a fixed 400 MHz guess. On the redesigned ring's extraction at ss_hot band 7 runs at 206.5 MHz at the window's bottom and settles 20.46 ns after en, so its sixth edge fell just after the 37 ns record and the bench stopped. The record now follows the band's swept frequency at that point.
+
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.
