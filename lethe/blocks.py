@@ -468,18 +468,27 @@ STEPS_PER_PERIOD = 40
 FIRST_BAND_STEP = 15e-12
 
 
-def tuning_steps():
+# a band too slow for three edges on some step runs again on a staircase this many times longer
+TUNING_STRETCHES = (1, 2, 4)
+
+
+class ShortPlateau(SimulationError):
+    pass
+
+
+def tuning_steps(stretch=1):
     """(volts, start, start of the measurement, end) of every step of the staircase."""
-    steps = [(TUNING_VOLTS[0], 0.0, TUNING_RING_START, TUNING_FIRST)]
+    first = TUNING_RING_START + stretch * (TUNING_FIRST - TUNING_RING_START)
+    steps = [(TUNING_VOLTS[0], 0.0, TUNING_RING_START, first)]
     for volts in TUNING_VOLTS[1:]:
         start = steps[-1][3]
-        steps.append((volts, start, start + TUNING_SETTLE, start + TUNING_HOLD))
+        steps.append((volts, start, start + stretch * TUNING_SETTLE, start + stretch * TUNING_HOLD))
     return steps
 
 
-def tuning_deck(ctx, band, max_step, name):
+def tuning_deck(ctx, band, max_step, name, stretch=1):
     """The ring in one band, its divider and its loads, with vctrl held on each step of a staircase."""
-    steps = tuning_steps()
+    steps = tuning_steps(stretch)
     points = [f"0 {TUNING_VOLTS[0]:.4f}"]
     for (last, _, _, _), (volts, start, _, _) in zip(steps, steps[1:]):
         points += [f"{start:.4e} {last:.4f}", f"{start + 50e-12:.4e} {volts:.4f}"]
@@ -522,7 +531,7 @@ def plateau_figures(wave, vdd, start, stop):
     fall = {name: measure.crossings(time, wave[name], half, "fall") for name in ("ph0", "ph1", "ph2")}
     edges = rise["ph0"][(rise["ph0"] >= start) & (rise["ph0"] <= stop)]
     if edges.size < 3:
-        raise SimulationError(f"only {edges.size} ph0 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        raise ShortPlateau(f"only {edges.size} ph0 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     period = (edges[-1] - edges[0]) / (edges.size - 1)
     periods = np.diff(edges)
     drift = float(periods[0] / periods[-1] - 1)
@@ -559,16 +568,24 @@ class BandFit:
 def fit_band(ctx, band, max_step):
     """Tuning curve of one band, its fine thresholds at the preset, and the divider delays seen."""
     name = f"tuning_band_{band}"
-    cpu = ngspice(ctx, name, tuning_deck(ctx, band, max_step, name))
-    wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
-    freqs, delays, thresholds, drift = [], [], None, 0.0
-    for volts, _, start, stop in tuning_steps():
-        frequency, fine, seen, moved = plateau_figures(wave, ctx.vdd, start, stop)
-        freqs.append(float(frequency))
-        delays += seen
-        drift = max(drift, abs(moved))
-        if volts == PRESET_VOLTS:
-            thresholds = fine
+    cpu = 0.0
+    for stretch in TUNING_STRETCHES:
+        cpu += ngspice(ctx, name, tuning_deck(ctx, band, max_step, name, stretch))
+        wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
+        freqs, delays, thresholds, drift = [], [], None, 0.0
+        try:
+            for volts, _, start, stop in tuning_steps(stretch):
+                frequency, fine, seen, moved = plateau_figures(wave, ctx.vdd, start, stop)
+                freqs.append(float(frequency))
+                delays += seen
+                drift = max(drift, abs(moved))
+                if volts == PRESET_VOLTS:
+                    thresholds = fine
+        except ShortPlateau:
+            if stretch == TUNING_STRETCHES[-1]:
+                raise
+            continue
+        break
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise SimulationError(f"band {band} does not rise over the window: "
                               + ", ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz")
