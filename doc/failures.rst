@@ -387,3 +387,6 @@ Reset pulse outside the noise bench's window
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.
+
+Design runs without the sign-off settings
+   The ring bench run outside signoff at ss_cold gave band 0 at 615.2 to 1080.3 MHz over the window, where ``signoff sim`` had given 622.7 to 1088.3 MHz from the same deck. Signoff runs ngspice with a .spiceinit that sets ngbehavior=hsa. Without it band 0 at 1.30 V moved by -0.7 % at ss_cold, +0.6 % at ff_cold, -0.2 % at ss_hot and 0.01 % at tt. Every design run of a signoff bench now has the same .spiceinit in its run folder, and rerunning the signoff deck that way gave 622.7 to 1088.3 MHz again.
