@@ -71,7 +71,7 @@ The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the star
 Ring and output buffer
 ----------------------
 
-The ring figures are for the redesigned ring (Design failures, section Ring oscillator, entry "Redesign for flicker and range, second attempt"), simulated as its schematic with the stage wiring estimate in lethe_vco. Two of the crossings are corners of the drawn ring's own sign-off, ss_cold and ss_hot_passives_low, with the same devices, passives, supply and temperature as in the table above. Their figures are taken from that entry, whose runs were ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` at commit c51aef9. The other two crossings were run at commit 48924a4, outside CI. Each was ``python3 -m lethe ring`` with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set as signoff sets them for a command bench. The header came from the Makefile's model rule with PROC=ff, RC and RCFILE low or high, and VDD and TEMP of the crossing, and the netlist joined the xschem netlists of lethe_bias, lethe_ring, lethe_bank, lethe_lpf, lethe_div and lethe_obuf. Commit 047949f, which lies between the two commits, only lengthens the floor filter's bypass delay, which no ring bench run reaches.
+The ring figures are for the redesigned ring (Design failures, section Ring oscillator, entry "Redesign for flicker and range, second attempt"), simulated as its schematic with the stage wiring estimate in lethe_vco. Two of the crossings are corners of the drawn ring's own sign-off, ss_cold and ss_hot_passives_low, with the same devices, passives, supply and temperature as in the table above. Their figures are taken from that entry, whose runs were ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` at commit c51aef9. The other two crossings were run at commit 48924a4, outside CI. Each was ``python3 -m lethe ring`` with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set as signoff sets them for a command bench, and with signoff's .spiceinit (ngbehavior=hsa) in the run folder (Design failures, section Benches). The header came from the Makefile's model rule with PROC=ff, RC and RCFILE low or high, and VDD and TEMP of the crossing, and the netlist joined the xschem netlists of lethe_bias, lethe_ring, lethe_bank, lethe_lpf, lethe_div and lethe_obuf. Commit 047949f, which lies between the two commits, only lengthens the floor filter's bypass delay, which no ring bench run reaches.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +83,13 @@ The ring figures are for the redesigned ring (Design failures, section Ring osci
      - ss, res and cap low (ss_hot_passives_low)
    * - ring range over the window (fmin to fmax)
      - 165.9 to 1088.3 MHz
-     - 447.2 to 2362.8 MHz
-     - 184.5 to 1832.4 MHz
+     - 444.7 to 2360.2 MHz
+     - 182.1 to 1815.6 MHz
      - 384.3 to 1741.8 MHz
    * - least overlap of adjacent bands
      - 50.3 %
-     - 20.7 %
-     - 21.1 %
+     - 20.5 %
+     - 23.0 %
      - 31.2 %
    * - band search: unreached N, failed N
      - 0, 4 (N = 17 to 20)
@@ -98,16 +98,16 @@ The ring figures are for the redesigned ring (Design failures, section Ring osci
      - 0, 1 (N = 10)
    * - largest gain change (gain_change_max_pct)
      - 12.29 %
-     - 10.88 %
-     - 3.29 %
+     - 8.63 %
+     - 2.42 %
      - 13.36 %
    * - normalised gain at the preset, over the bands
      - 0.69 to 0.72 /V
      - 0.24 to 0.57 /V
-     - 0.55 to 0.88 /V
+     - 0.57 to 0.89 /V
      - 0.31 to 0.49 /V
 
-The range rows (fmin at most 500 MHz, fmax at least 1 GHz, overlap at least 10 %) are met at all four crossings, so the landed ring's two misses of range_low are gone. The band search still misses at three crossings. At ff, 1.71 V and 125 C band 7 runs at 622.3 MHz at the preset, so no two bands bracket N = 10, 11 and 12 and the search would raise band_fail there. At ss_cold band 0's preset of 824 MHz leaves N = 17 to 20 unbracketed, and at ss_hot_passives_low band 7's preset of 500.2 MHz leaves N = 10. At the same three crossings the band's local gain changes by more than the 10 % that the fix of DR38 allows, by 10.88 % at ff, 1.71 V and 125 C (band 5 from N = 18 to 19). The normalised gain leaves the plan's 0.45 to 0.7 per volt both ways. Band 0 falls to 0.24 per volt at ff, 1.71 V and 125 C, and bands 1 to 7 reach 0.82 to 0.88 per volt at ff with res and cap high.
+The range rows (fmin at most 500 MHz, fmax at least 1 GHz, overlap at least 10 %) are met at all four crossings, so the landed ring's two misses of range_low are gone. The band search still misses at three crossings. At ff, 1.71 V and 125 C band 7 runs at 619.9 MHz at the preset, so no two bands bracket N = 10, 11 and 12 and the search would raise band_fail there. At ss_cold band 0's preset of 824 MHz leaves N = 17 to 20 unbracketed, and at ss_hot_passives_low band 7's preset of 500.2 MHz leaves N = 10. At ss_cold and ss_hot_passives_low the band's local gain changes by more than the 10 % that the fix of DR38 allows. At ff, 1.71 V and 125 C it changes by up to 8.63 % (band 7 from N = 13 to 14). The normalised gain leaves the plan's 0.45 to 0.7 per volt both ways. Band 0 falls to 0.24 per volt at ff, 1.71 V and 125 C, and bands 1 to 7 reach 0.82 to 0.89 per volt at ff with res and cap high.
 
 The output buffer's duty comes from its own design bench (benches/obuf_tb.sp, with its own 10 uA bias), which holds no part of the ring, so it was not rerun for the redesign.
 
