@@ -71,7 +71,7 @@ The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the star
 Ring and output buffer
 ----------------------
 
-The ring figures are for the redesigned ring (Design failures, section Ring oscillator, entry "Redesign for flicker and range, second attempt"), simulated as its schematic with the stage wiring estimate in lethe_vco. Two of the crossings are corners of the drawn ring's own sign-off, ss_cold and ss_hot_passives_low, with the same devices, passives, supply and temperature as in the table above. Their figures are taken from that entry, whose runs were ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` at commit c51aef9. The other two crossings were run at commit 48924a4, outside CI. Each was ``python3 -m lethe ring`` with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set as signoff sets them for a command bench, and with signoff's .spiceinit (ngbehavior=hsa) in the run folder (Design failures, section Benches). The header came from the Makefile's model rule with PROC=ff, RC and RCFILE low or high, and VDD and TEMP of the crossing, and the netlist joined the xschem netlists of lethe_bias, lethe_ring, lethe_bank, lethe_lpf, lethe_div and lethe_obuf. Commit 047949f, which lies between the two commits, only lengthens the floor filter's bypass delay, which no ring bench run reaches.
+The ring figures are for the redesigned ring (Design failures, section Ring oscillator, entry "Redesign for flicker and range, second attempt"), simulated as its schematic with the stage wiring estimate in lethe_vco. Two of the crossings are corners of the drawn ring's own sign-off, ss_cold and ss_hot_passives_low, with the same devices, passives, supply and temperature as in the table above. Their figures are taken from that entry, whose runs were ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` at commit c51aef9. The other two crossings were run at commit 48924a4, outside CI. Each was ``python3 -m lethe ring`` with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set as signoff sets them for a command bench, and with signoff's .spiceinit (ngbehavior=hsa) in the run folder (Design failures, section Benches). The header came from the Makefile's model rule with PROC=ff, RC and RCFILE low or high, and VDD and TEMP of the crossing, and the netlist joined the xschem netlists of lethe_bias, lethe_ring, lethe_bank, lethe_lpf, lethe_div and lethe_obuf. Commit 047949f, which lies between the two commits, only lengthens the floor filter's bypass delay, which no ring bench run reaches. A design run of band 0 at ss_cold with the older delay gave the same frequencies to 0.1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,9 @@ The capture figures are from the capture sign-off bench (``python3 -m lethe capt
      - 130 to 200 ps
      - 135 to 195 ps
 
-The band search and acquisition can drive vctrl up to the supply, and a count path that drops edges there reads the ring as slow and drives it faster still. The ring's fastest frequency was therefore taken in band 0 with vctrl at the supply, from the ring bench's deck with its control points moved to 1.30 V, 1.50 V and the supply (design runs). The curve still rises at the supply at every condition. The prescaler and divider were then run in their design benches (benches/prescaler_tb.sp and benches/div_tb.sp) with the condition's model header and the clock period set in the deck. A pass means no Johnson, Gray or gated-clock error in the prescaler bench and every period exact at N = 10, 13, 16, 19 and 20 from ten start states in the divider bench. The margin is the highest passing frequency over the ring's fastest, and where no failure was run it is a lower bound.
+The band search and acquisition can drive vctrl up to the supply, and a count path that drops edges there reads the ring as slow and drives it faster still. The redesigned ring's fastest frequency was therefore taken in band 0 with vctrl at the supply, at all seven conditions. These are design runs of the ring bench's sweep deck with its control points moved to 1.30 V, 1.50 V and the supply, at commit 48924a4, with the model headers, netlist and ngspice settings of the ring runs above (the three corners' headers from the Makefile's models rule). Their points at 1.30 V repeat the ring bench's fmax to within 0.2 MHz at every condition. The curve still rises from 1.50 V to the supply at every condition.
+
+The highest passing frequencies are those found for the landed ring (commit ea02fb6, and c4a15f3 for ss, 1.71 V, -40 C), from the prescaler's and divider's design benches (benches/prescaler_tb.sp and benches/div_tb.sp) with the condition's model header and the clock period set in the deck. Neither block has changed since. A pass means no Johnson, Gray or gated-clock error in the prescaler bench and every period exact at N = 10, 13, 16, 19 and 20 from ten start states in the divider bench. The redesigned ring's fastest band stays below the highest pass at every condition, so neither bench was rerun. The margin is the highest passing frequency over the ring's fastest, and where no failure was run it is a lower bound.
 
 .. list-table::
    :header-rows: 1
@@ -154,39 +156,39 @@ The band search and acquisition can drive vctrl up to the supply, and a count pa
      - First failure
      - Margin
    * - tt, 1.8 V, 25 C
-     - 1971 MHz
+     - 2019.7 MHz
      - 3.00 GHz
      - not run
-     - 52 %
+     - 48.5 %
    * - ss_hot
-     - 1764 MHz
+     - 1674.0 MHz
      - 2.63 GHz
      - 2.80 GHz
-     - 49 %
+     - 57.1 %
    * - ff_cold
-     - 2399 MHz
+     - 2659.1 MHz
      - 3.21 GHz
      - not run
-     - 34 %
+     - 20.7 %
    * - ss, 1.71 V, -40 C
-     - 1251 MHz
+     - 1254.9 MHz
      - 2.22 GHz
      - 2.50 GHz
-     - 78 %
+     - 76.9 %
    * - ff, 1.71 V, 125 C
-     - 2550 MHz
+     - 2493.5 MHz
      - 3.21 GHz
      - not run
-     - 26 %
+     - 28.7 %
    * - ff, res and cap high
-     - 1904 MHz
+     - 2218.6 MHz
      - 3.21 GHz (ff_cold devices)
      - not run
-     - 68 %
+     - 44.7 %
    * - ss, res and cap low
-     - 2067 MHz
+     - 1850.4 MHz
      - 2.63 GHz (ss_hot devices)
      - 2.80 GHz
-     - 27 %
+     - 42.1 %
 
-The count path counts exactly above the fastest band at every corner and crossing, so the failures at ss and -40 C needed no fix. There, at 2.5 GHz, the prescaler lost one count and the divider gave no output, and at ss_hot both fail at 2.80 GHz. These limits lie above anything the ring can reach and were not traced further. The least margins are at ff, 1.71 V and 125 C, where the ring runs fastest, and at ss with res and cap low, where the bias runs 1.8 times high while the logic has slow devices at 125 C.
+The count path counts exactly above the fastest band at every corner and crossing. The failures at ss, 1.71 V and -40 C (at 2.5 GHz the prescaler lost one count and the divider gave no output) and at ss_hot (both fail at 2.80 GHz) lie above anything the ring can reach and were not traced further. The least margin is now 20.7 % at ff_cold, where band 0 reaches 2659.1 MHz at 1.89 V (2399 MHz for the landed ring). The next is 28.7 % at ff, 1.71 V and 125 C, which held the landed ring's least margin of 26 %.
