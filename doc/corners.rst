@@ -66,7 +66,7 @@ From the bias, pump and detector design benches (benches/bias_tb.sp, benches/cp_
      - within 0.4 fC
      - 0.7 to 4.8 fC
 
-The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the start-up branch still on. Its pull-down now goes to ground (Design failures, section Bias, pump and detector). The bias current spreads from 0.64 to 1.8 times its nominal value over the passive crossings, against 0.83 to 1.2 times at the corners, and this spread reaches the ring's floor current (below).
+The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the start-up branch still on. Its pull-down now goes to ground (Design failures, section Bias, pump and detector). The bias current spreads from 0.64 to 1.8 times its nominal value over the passive crossings, against 0.83 to 1.2 times at the corners. This spread reached the landed ring's floor current, and the redesigned ring's floor follows 1/R of its own resistor instead.
 
 Ring and output buffer
 ----------------------
