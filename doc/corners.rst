@@ -66,12 +66,50 @@ From the bias, pump and detector design benches (benches/bias_tb.sp, benches/cp_
      - within 0.4 fC
      - 0.7 to 4.8 fC
 
-The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the start-up branch still on. Its pull-down now goes to ground (Design failures, section Bias, pump and detector). The bias current spreads from 0.64 to 1.8 times its nominal value over the passive crossings, against 0.83 to 1.2 times at the corners, and this spread reaches the ring's floor current (below).
+The first bias start-up settled at 0.19 uA at ss, 1.71 V and -40 C with the start-up branch still on. Its pull-down now goes to ground (Design failures, section Bias, pump and detector). The bias current spreads from 0.64 to 1.8 times its nominal value over the passive crossings, against 0.83 to 1.2 times at the corners. This spread reached the landed ring's floor current, and the redesigned ring's floor follows 1/R of its own resistor instead.
 
 Ring and output buffer
 ----------------------
 
-From the ring bench (``python3 -m lethe ring``) and the output buffer's design bench (benches/obuf_tb.sp, with its own 10 uA bias).
+The ring figures are for the redesigned ring (Design failures, section Ring oscillator, entry "Redesign for flicker and range, second attempt"), simulated as its schematic with the stage wiring estimate in lethe_vco. Two of the crossings are corners of the drawn ring's own sign-off, ss_cold and ss_hot_passives_low, with the same devices, passives, supply and temperature as in the table above. Their figures are taken from that entry, whose runs were ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic`` at commit c51aef9. The other two crossings were run at commit 48924a4, outside CI. Each was ``python3 -m lethe ring`` with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set as signoff sets them for a command bench, and with signoff's .spiceinit (ngbehavior=hsa) in the run folder (Design failures, section Benches). The header came from the Makefile's model rule with PROC=ff, RC and RCFILE low or high, and VDD and TEMP of the crossing, and the netlist joined the xschem netlists of lethe_bias, lethe_ring, lethe_bank, lethe_lpf, lethe_div and lethe_obuf. Commit 047949f, which lies between the two commits, only lengthens the floor filter's bypass delay, which no ring bench run reaches. A design run of band 0 at ss_cold with the older delay gave the same frequencies to 0.1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, -40 C (ss_cold)
+     - ff, 1.71 V, 125 C
+     - ff, res and cap high
+     - ss, res and cap low (ss_hot_passives_low)
+   * - ring range over the window (fmin to fmax)
+     - 165.9 to 1088.3 MHz
+     - 444.7 to 2360.2 MHz
+     - 182.1 to 1815.6 MHz
+     - 384.3 to 1741.8 MHz
+   * - least overlap of adjacent bands
+     - 50.3 %
+     - 20.5 %
+     - 23.0 %
+     - 31.2 %
+   * - band search: unreached N, failed N
+     - 0, 4 (N = 17 to 20)
+     - 0, 3 (N = 10 to 12)
+     - 0, 0
+     - 0, 1 (N = 10)
+   * - largest gain change (gain_change_max_pct)
+     - 12.29 %
+     - 8.63 %
+     - 2.42 %
+     - 13.36 %
+   * - normalised gain at the preset, over the bands
+     - 0.69 to 0.72 /V
+     - 0.24 to 0.57 /V
+     - 0.57 to 0.89 /V
+     - 0.31 to 0.49 /V
+
+The range rows (fmin at most 500 MHz, fmax at least 1 GHz, overlap at least 10 %) are met at all four crossings, so the landed ring's two misses of range_low are gone. The band search still misses at three crossings. At ff, 1.71 V and 125 C band 7 runs at 619.9 MHz at the preset, so no two bands bracket N = 10, 11 and 12 and the search would raise band_fail there. At ss_cold band 0's preset of 824 MHz leaves N = 17 to 20 unbracketed, and at ss_hot_passives_low band 7's preset of 500.2 MHz leaves N = 10. At ss_cold and ss_hot_passives_low the band's local gain changes by more than the 10 % that the fix of DR38 allows. At ff, 1.71 V and 125 C it changes by up to 8.63 % (band 7 from N = 13 to 14). The normalised gain leaves the plan's 0.45 to 0.7 per volt both ways. Band 0 falls to 0.24 per volt at ff, 1.71 V and 125 C, and bands 1 to 7 reach 0.82 to 0.89 per volt at ff with res and cap high.
+
+The output buffer's duty comes from its own design bench (benches/obuf_tb.sp, with its own 10 uA bias), which holds no part of the ring, so it was not rerun for the redesign.
 
 .. list-table::
    :header-rows: 1
@@ -81,18 +119,11 @@ From the ring bench (``python3 -m lethe ring``) and the output buffer's design b
      - ff, 1.71 V, 125 C
      - ff, res and cap high
      - ss, res and cap low
-   * - ring range over the window
-     - 286 to 1261 MHz (bias held in its 8.3 uA state)
-     - 642 to 2092 MHz, misses range_low
-     - 243 to 1462 MHz
-     - 833 to 1976 MHz, misses range_low
    * - duty after correction
      - 50.45 to 51.00 %
      - 49.60 to 50.07 %
      - 50.27 to 50.89 %
      - 49.68 to 50.21 %
-
-At ss, 1.71 V and -40 C the ring bench's bias still carried the first start-up branch and landed on its 0.19 uA state, so the ring ran below its bands. With the bias held in its 8.3 uA state the ring covered 286 to 1261 MHz. The two misses of range_low come from the ring's floor current, which is mirrored from the constant-gm bias and spans 25 to 72 uA over the crossings against 39 to 43 uA at the corners. A floor that does not scale with the bias resistor, or a wider bank, is needed, and both crossings stay listed as open.
 
 Capture, prescaler and divider
 ------------------------------
@@ -112,7 +143,9 @@ The capture figures are from the capture sign-off bench (``python3 -m lethe capt
      - 130 to 200 ps
      - 135 to 195 ps
 
-The band search and acquisition can drive vctrl up to the supply, and a count path that drops edges there reads the ring as slow and drives it faster still. The ring's fastest frequency was therefore taken in band 0 with vctrl at the supply, from the ring bench's deck with its control points moved to 1.30 V, 1.50 V and the supply (design runs). The curve still rises at the supply at every condition. The prescaler and divider were then run in their design benches (benches/prescaler_tb.sp and benches/div_tb.sp) with the condition's model header and the clock period set in the deck. A pass means no Johnson, Gray or gated-clock error in the prescaler bench and every period exact at N = 10, 13, 16, 19 and 20 from ten start states in the divider bench. The margin is the highest passing frequency over the ring's fastest, and where no failure was run it is a lower bound.
+The band search and acquisition can drive vctrl up to the supply, and a count path that drops edges there reads the ring as slow and drives it faster still. The redesigned ring's fastest frequency was therefore taken in band 0 with vctrl at the supply, at all seven conditions. These are design runs of the ring bench's sweep deck with its control points moved to 1.30 V, 1.50 V and the supply, at commit 48924a4, with the model headers, netlist and ngspice settings of the ring runs above (the three corners' headers from the Makefile's models rule). Their points at 1.30 V repeat the ring bench's fmax to within 0.2 MHz at every condition. The curve still rises from 1.50 V to the supply at every condition.
+
+The highest passing frequencies are those found for the landed ring (commit ea02fb6, and c4a15f3 for ss, 1.71 V, -40 C), from the prescaler's and divider's design benches (benches/prescaler_tb.sp and benches/div_tb.sp) with the condition's model header and the clock period set in the deck. Neither block has changed since. A pass means no Johnson, Gray or gated-clock error in the prescaler bench and every period exact at N = 10, 13, 16, 19 and 20 from ten start states in the divider bench. The redesigned ring's fastest band stays below the highest pass at every condition, so neither bench was rerun. The margin is the highest passing frequency over the ring's fastest, and where no failure was run it is a lower bound.
 
 .. list-table::
    :header-rows: 1
@@ -123,39 +156,39 @@ The band search and acquisition can drive vctrl up to the supply, and a count pa
      - First failure
      - Margin
    * - tt, 1.8 V, 25 C
-     - 1971 MHz
+     - 2019.7 MHz
      - 3.00 GHz
      - not run
-     - 52 %
+     - 48.5 %
    * - ss_hot
-     - 1764 MHz
+     - 1674.0 MHz
      - 2.63 GHz
      - 2.80 GHz
-     - 49 %
+     - 57.1 %
    * - ff_cold
-     - 2399 MHz
+     - 2659.1 MHz
      - 3.21 GHz
      - not run
-     - 34 %
+     - 20.7 %
    * - ss, 1.71 V, -40 C
-     - 1251 MHz
+     - 1254.9 MHz
      - 2.22 GHz
      - 2.50 GHz
-     - 78 %
+     - 76.9 %
    * - ff, 1.71 V, 125 C
-     - 2550 MHz
+     - 2493.5 MHz
      - 3.21 GHz
      - not run
-     - 26 %
+     - 28.7 %
    * - ff, res and cap high
-     - 1904 MHz
+     - 2218.6 MHz
      - 3.21 GHz (ff_cold devices)
      - not run
-     - 68 %
+     - 44.7 %
    * - ss, res and cap low
-     - 2067 MHz
+     - 1850.4 MHz
      - 2.63 GHz (ss_hot devices)
      - 2.80 GHz
-     - 27 %
+     - 42.1 %
 
-The count path counts exactly above the fastest band at every corner and crossing, so the failures at ss and -40 C needed no fix. There, at 2.5 GHz, the prescaler lost one count and the divider gave no output, and at ss_hot both fail at 2.80 GHz. These limits lie above anything the ring can reach and were not traced further. The least margins are at ff, 1.71 V and 125 C, where the ring runs fastest, and at ss with res and cap low, where the bias runs 1.8 times high while the logic has slow devices at 125 C.
+The count path counts exactly above the fastest band at every corner and crossing. The failures at ss, 1.71 V and -40 C (at 2.5 GHz the prescaler lost one count and the divider gave no output) and at ss_hot (both fail at 2.80 GHz) lie above anything the ring can reach and were not traced further. The least margin is now 20.7 % at ff_cold, where band 0 reaches 2659.1 MHz at 1.89 V (2399 MHz for the landed ring). The next is 28.7 % at ff, 1.71 V and 125 C, which held the landed ring's least margin of 26 %.
