@@ -148,7 +148,7 @@ Ring gain from two rings in a mismatch run
    The first pump bench measured its two gain points on two rings in one deck. In a mismatch sample each ring has its own mismatch, which moved the frequency by more than the 60 mV step did, and 4 of 10 samples at tt stopped with no positive gain. The bench now runs every point on one ring, set by alterparam in the same deck.
 
 Ripple and the time step
-   With both pulses at zero offset the ripple at the reference frequency comes mostly from the static charge, about 2 Q f |Z| through the filter, so it inherits that charge's sensitivity to the time step. At 100 ps the spur at ff_cold read 2 to 3 dB low and varied by 1 dB from one pair of cycles to the next. The bench takes the ripple from a run at 20 ps, which repeats within 0.1 dB, though a 10 ps run at ff_cold still read 0.7 dB higher.
+   With both pulses at zero offset the ripple at the reference frequency comes mostly from the static charge, about 2 Q f times the magnitude of Z through the filter, so it inherits that charge's sensitivity to the time step. At 100 ps the spur at ff_cold read 2 to 3 dB low and varied by 1 dB from one pair of cycles to the next. The bench takes the ripple from a run at 20 ps, which repeats within 0.1 dB, though a 10 ps run at ff_cold still read 0.7 dB higher.
 
 Charge from the detector's power-up state
    In the first mismatch run at tt (``signoff sim signoff/lethe.toml pump --corner tt --samples 10``, run sim_pump_mc_base) sample 3 gave 94 fC a cycle at zero offset, 131 to 157 fC over the window and a spur of -28.1 dBc, and its transfer curve bent to +57 fC at -3 ns. The charge was not static. Within one run it fell from 230 to 34 fC over five cycles. No switch or bias device leaked. The output took at most 5 fC in each off time and the rest during the pulses. At that sample's operating point the detector's down flip-flop was set, a state that its flops can also take at power-up, so the down pump drew about 41 uA from the output until the first reference edge 10 ns later. The up current then had no sink but the follower, which gives 8 uA a stage, so the dump node stood at 1.755 V and the up cells and cascodes left saturation. Once the detector cleared, every edge emptied the up side's sum node and array drains into the output (289, 227, 164, 107 and 62 fC) while the follower pulled the 2 pF dump node back at about 5 mV/ns. Every run of the deck started from the same operating point, so the sweep and the window runs carried the same transient. With the detector's reset node held low in the operating point, the same sample gives 1.0 fC a cycle from the first cycle on. These are design runs of the sample's own deck, under the ngspice settings of signoff, without which the same seed starts the detector cleared. The bench now starts every run with both flip-flops cleared, as they are between edges in lock, and sample 3 gives 1.03 fC at zero offset (run sim_pump_mc).
