@@ -293,6 +293,9 @@ Case filter that matched by suffix
 Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
+Tuning staircase shorter than the slow bands
+   On the redesigned ring's extraction the model bench stopped at ss_hot with only two edges of ph0 in the 7 ns window of the staircase's second step (``signoff sim signoff/lethe.toml model --corner ss_hot`` at commit fedb6a5), because the larger bank puts band 7 near 200 to 300 MHz at the bottom of the window, where the landed ring ran near 400 MHz. A band with a step of fewer than three edges now runs again on a staircase two and then four times as long, and the bench stops only when the longest still holds fewer.
+
 Calibrated bandwidth set by one pump current
    In the runs of the merged capture (``signoff sim signoff/lethe.toml model --corner C --out build/r2/base_C``) the calibrated bandwidth was 2.54 and 2.14 MHz at N = 10 and 20 at tt, 3.01 and 2.56 MHz at ss_hot and 2.38 and 2.32 MHz at ff_cold, with a seed spread at N = 20 of 1.97 to 2.48 MHz at tt and 2.11 to 2.74 MHz at ff_cold. The causes were separated on the sampled model alone with the block fits of those runs. The loop was held at the current that gives 2.5 MHz, calibrated once from there with the exact count, and blocks were replaced one at a time by ideal ones (down current equal to the up current, the band straight through its tangent at the lock point, the pump's voltage shape flat). The current that the calibration returned, as a share of the one for 2.5 MHz, was as follows.
 
