@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import re
 import resource
 import subprocess
@@ -57,6 +58,14 @@ KICK_FLAT = 6e-12
 KICK_LEAD = 5
 KICK_TAIL = 2
 ISF_STEP = 5e-12
+
+# steady currents into the starvers' gate lines, for the running ring's gain to each
+GATE_LINES = ("pb", "nb")
+GATE_CURRENT = 0.5e-6
+# the held ring's .noise output, in volts per hertz of ring frequency
+FREQ_SCALE = 1e-6
+# the .noise gain from vctrl to that output against the measured oscillator gain
+KVCO_AGREEMENT = 0.10
 
 # held stage nodes
 INSTANTS = 16
@@ -189,6 +198,19 @@ def ring_nets(flat, ring_cell="lethe_ring"):
     if missing:
         raise ValueError(f"{ring_cell} has no port {', '.join(missing)}")
     return [binding[port] for port in RING_STAGES], [binding[port] for port in RING_PHASES]
+
+
+def gate_nets(flat, ring_cell="lethe_ring"):
+    """The starvers' gate lines pb and nb inside the ring's one instance, as ngspice names them."""
+    found = [path for path, (cell, _) in flat.instances.items() if cell == ring_cell]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} instances of {ring_cell}, one expected")
+    nets = [f"{found[0]}.{name}" for name in GATE_LINES]
+    gates = {device.nodes[1] for device in flat.devices if _gate(device) is not None}
+    missing = [net for net in nets if net not in gates]
+    if missing:
+        raise ValueError(f"no transistor gate on {', '.join(missing)}")
+    return nets
 
 
 def _channel(device):
@@ -718,6 +740,45 @@ def supply_gain(f_low, f_high, step):
     return (measure._scalar(f_high, "f_high", positive=True) - measure._scalar(f_low, "f_low", positive=True)) / (2 * step)
 
 
+def cycle_mean(time, values, edges, stop, window=SETTLE_WINDOW):
+    """Mean of a waveform over the whole cycles between the first and last rising edges in the last window."""
+    time = measure._times(time, "time", 2)
+    values = measure._series(values, "values", 2)
+    if values.size != time.size:
+        raise ValueError("time and values differ in length")
+    edges = measure._times(edges, "edges", 2)
+    stop = measure._scalar(stop, "stop", positive=True)
+    inside = edges[(edges > stop - window) & (edges <= stop)]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} rising edges in the last {window * 1e9:g} ns, two needed")
+    start, end = inside[0], inside[-1]
+    if start < time[0] or end > time[-1]:
+        raise ValueError("the waveform does not cover the cycles")
+    keep = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[keep], [end]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (end - start))
+
+
+def gate_gains(pb_run, nb_run):
+    """df/dV(pb) and df/dV(nb) in Hz/V from the shifts (df, dV(pb), dV(nb)) of a current into each line.
+
+    The current into nb moves pb too, through the mirror, so the two are solved together. More current
+    into pb must slow the ring and more into nb speed it, or the runs are not what they are taken for.
+    """
+    shifts = np.array([pb_run, nb_run], dtype=float)
+    if shifts.shape != (2, 3) or not np.all(np.isfinite(shifts)):
+        raise ValueError("each run needs a finite frequency shift and two voltage shifts")
+    if shifts[0, 0] >= 0:
+        raise ValueError(f"a current into pb moves the ring by {shifts[0, 0] / 1e6:+.4g} MHz, it must slow it")
+    if shifts[1, 0] <= 0:
+        raise ValueError(f"a current into nb moves the ring by {shifts[1, 0] / 1e6:+.4g} MHz, it must speed it")
+    volts = shifts[:, 1:]
+    if np.linalg.cond(volts) > 1e4:
+        raise ValueError("the two runs do not move pb and nb apart")
+    kp, kn = np.linalg.solve(volts, shifts[:, 0])
+    return float(kp), float(kn)
+
+
 def tone_jitter(gain, amplitude, tone, f0, error):
     """RMS jitter from a supply tone of amplitude at tone, through |1 - H| = error at that frequency."""
     phase = abs(gain) * amplitude / tone * error
@@ -772,6 +833,7 @@ class Run:
     stop: float
     step: float
     keep_state: bool = False
+    inject: tuple = ()
 
 
 def oscillator_circuit(ctx, title, band, volts, state=None):
@@ -800,9 +862,16 @@ def search_deck(ctx, title, runs, state_nodes=()):
     A run that keeps its state also writes state_nodes to <name>_state.txt.
     """
     lines = oscillator_circuit(ctx, title, runs[0].band, runs[0].volts)
+    injected = sorted({node for run in runs for node, _ in run.inject})
+    if injected:
+        lines += ["* steady currents into inner nets"]
+        lines += [f"isense{number} 0 {node} dc 0" for number, node in enumerate(injected)]
     body = [f"save v(ph0) {' '.join(f'v({node})' for node in state_nodes)}".strip()]
     for run in runs:
-        step = [*ring_settings(ctx, run.band, run.volts, run.supply), *checked_tran(run.step, run.stop),
+        currents = dict(run.inject)
+        step = [*ring_settings(ctx, run.band, run.volts, run.supply),
+                *[f"alter isense{number} dc = {currents.get(node, 0.0):.6e}" for number, node in enumerate(injected)],
+                *checked_tran(run.step, run.stop),
                 f"wrdata {ctx.workdir / run.name}.txt v(ph0)"]
         if run.keep_state:
             if not state_nodes:
@@ -874,8 +943,7 @@ def settled_runs(ctx, label, runs, title, state_nodes=()):
                 found[run.name] = Settled(run, freq, drift)
         if not unsettled:
             return found
-        pending = [Run(item.run.name, item.run.band, item.run.volts, item.run.supply, 2 * item.run.stop,
-                       item.run.step, item.run.keep_state) for item in unsettled]
+        pending = [dataclasses.replace(item.run, stop=2 * item.run.stop) for item in unsettled]
     worst = max(unsettled, key=lambda item: abs(item.drift))
     raise SimulationError(f"{worst.run.name} has not settled in {worst.run.stop * 1e9:.0f} ns: its last "
                           f"{SETTLE_WINDOW * 1e9:.0f} ns differ by {100 * worst.drift:+.3f} % from those before")
@@ -1047,16 +1115,22 @@ def instants_deck(ctx, name, band, volts, instants, stages):
     return "\n".join(lines + control(body)) + "\n"
 
 
-def bias_deck(ctx, band, volts, stages):
-    """.noise of the ring's supply and ground currents together against the control voltage.
+def frequency_output(gates, gains):
+    """Two voltage-controlled sources in series whose sum is the ring's frequency change, FREQ_SCALE V a hertz."""
+    kp, kn = (measure._scalar(value, name) for value, name in zip(gains, ("kp", "kn")))
+    return ["* ring frequency from its starvers' gate lines",
+            f"efreq_pb freq freq_mid {gates[0]} 0 {kp * FREQ_SCALE:.9e}",
+            f"efreq_nb freq_mid 0 {gates[1]} 0 {kn * FREQ_SCALE:.9e}"]
+
+
+def bias_deck(ctx, band, volts, stages, gates, gains):
+    """.noise of the ring's frequency, through its gate lines, against the control voltage.
 
     The stage nodes are held where the free ring rests (its metastable point), found by an operating
-    point with the holders' resistors opened. The sum of the two currents follows the stages' current.
+    point with the holders' resistors opened.
     """
     lines = held_circuit(ctx, f"lethe noise bench bias path, {ctx.corner}", band, volts, stages)
-    lines += ["* ring supply plus ground current, 1 V per mA",
-              "hsupply sum mid vsup -1000",
-              "hground mid 0 vring_gnd 1000"]
+    lines += frequency_output(gates, gains)
     body = ["set sqrnoise", "set filetype=binary"]
     body += [f"alter rhold{node} = 1e12" for node in range(3)]
     body += ["op"]
@@ -1065,7 +1139,7 @@ def bias_deck(ctx, band, volts, stages):
     body += [f"echo $&held0 $&held1 $&held2 > {ctx.workdir / 'bias_rest.txt'}"]
     for node in range(3):
         body += [f"alter vhold{node} dc = $&held{node}", f"alter rhold{node} = {HOLD_OHMS}"]
-    body += [f"noise v(sum) vctrl_src {NOISE_GRID} 1", "setplot previous",
+    body += [f"noise v(freq) vctrl_src {NOISE_GRID} 1", "setplot previous",
              f"write {ctx.workdir / 'bias.raw'}"]
     return "\n".join(lines + control(body)) + "\n"
 
@@ -1140,16 +1214,36 @@ class LockPoint:
     settle: float
     at_preset: dict
     state: dict
+    gate_gains: tuple
+    gate_shifts: dict
 
 
-def lock_point(ctx, state_nodes):
+def gate_shifts(ctx, settled, gates, state_nodes):
+    """Frequency and mean gate-line shifts (df, dV(pb), dV(nb)) of each gate run against the lock run."""
+    means = {}
+    for name, item in settled.items():
+        wave = measure.read_wrdata(ctx.workdir / f"{name}_state.txt", list(state_nodes))
+        edges = run_edges(ctx, item.run)
+        means[name] = [cycle_mean(wave["time"], wave[net], edges, item.run.stop) for net in gates]
+    base = means["lock"]
+    return {label: (settled[f"gate_{label}"].freq - settled["lock"].freq,
+                    *[value - reference for value, reference in zip(means[f"gate_{label}"], base)])
+            for label in GATE_LINES}
+
+
+def lock_point(ctx, state_nodes, gates):
     """The band that holds 1 GHz, its control voltage there, its gain, its supply sensitivity and its settled state.
 
     A bisection over the bands at the preset finds the first that runs below 1 GHz. Of the two that
     bracket it, the band search's pick comes first, and the other serves if the pick cannot reach
     1 GHz inside the control window. Every frequency is a settled one, and a last run at the lock
-    voltage keeps the state of state_nodes for the runs that follow.
+    voltage keeps the state of state_nodes for the runs that follow. Two more runs at the lock voltage,
+    each with a steady current into one of the starvers' gate lines, give the running ring's gain to
+    the voltage of each line.
     """
+    missing = [net for net in gates if net not in state_nodes]
+    if missing:
+        raise ValueError(f"the gate lines {', '.join(missing)} are not among the oscillator's inner nets")
     at_preset = {}
 
     def preset(band):
@@ -1206,13 +1300,21 @@ def lock_point(ctx, state_nodes):
     gain = supply_gain(freqs["supply_low"], freqs["supply_high"], SUPPLY_STEP)
 
     last = Run("lock", band, float(v_lock), ctx.vdd, found["centre"].run.stop, step, keep_state=True)
-    locked = settled_runs(ctx, "lock", [last], f"lethe noise bench lock point, {ctx.corner}, band {band}",
-                          state_nodes)["lock"]
+    sensed = [dataclasses.replace(last, name=f"gate_{label}", inject=((net, GATE_CURRENT),))
+              for label, net in zip(GATE_LINES, gates)]
+    settled = settled_runs(ctx, "lock", [last, *sensed], f"lethe noise bench lock point, {ctx.corner}, band {band}",
+                           state_nodes)
+    locked = settled["lock"]
     if abs(locked.freq / F_TARGET - 1) > LOCK_TOLERANCE:
         raise SimulationError(f"band {band} runs {locked.freq / 1e6:.1f} MHz at the lock point {v_lock:.4f} V")
     state = run_state(ctx, locked.run, state_nodes)
+    shifts = gate_shifts(ctx, settled, gates, state_nodes)
+    try:
+        gains = gate_gains(shifts["pb"], shifts["nb"])
+    except ValueError as error:
+        raise SimulationError(f"the gate-line runs: {error}") from error
     return LockPoint(band, float(v_lock), float(kvco), float(gain), locked.freq, locked.drift, locked.run.stop,
-                     at_preset, state)
+                     at_preset, state, gains, shifts)
 
 
 def first_below(frequency, count, target):
@@ -1272,6 +1374,7 @@ class Devices:
     described: dict
     stages: list
     inner: list
+    gates: list
 
     def paths(self, *classes):
         return [path for path, kind in self.ring.items() if kind in classes]
@@ -1289,7 +1392,7 @@ def find_devices(ctx):
     described = {device.path: describe(device) for device in flat.devices + groups[0]}
     inner = sorted({node for device in flat.devices for node in device.nodes if node.startswith("xvco.")})
     return Devices(ring_classes, *[[device.path for device in group if noisy(device)] for group in groups],
-                   described, stages, inner)
+                   described, stages, inner, gate_nets(flat))
 
 
 def describe(device):
@@ -1358,12 +1461,35 @@ class BiasNoise:
     pn: dict
     volts_psd: np.ndarray
     rest: list
+    kvco: float
+
+
+def referred_to_vctrl(freq_psd, kvco, held_gain, tolerance=KVCO_AGREEMENT):
+    """A frequency noise in Hz^2/Hz as a control-voltage noise in V^2/Hz, through the measured gain kvco.
+
+    held_gain is the .noise gain from vctrl to the same frequency output in Hz/V, which must agree
+    with kvco within tolerance, or the gate-line gains do not describe the running ring.
+    """
+    kvco = measure._scalar(kvco, "kvco", positive=True)
+    held_gain = measure._scalar(held_gain, "held_gain", positive=True)
+    if abs(held_gain / kvco - 1) > tolerance:
+        raise ValueError(f"the held ring's gain from vctrl is {held_gain / 1e6:.1f} MHz/V through its gate lines, "
+                         f"against {kvco / 1e6:.1f} MHz/V measured, more than {100 * tolerance:g} % apart")
+    freq_psd = measure._series(freq_psd, "freq_psd")
+    if np.any(freq_psd < 0):
+        raise ValueError("a noise spectrum is negative")
+    return freq_psd / kvco ** 2
 
 
 def bias_noise(ctx, lock, devices):
-    """Phase noise of the ring's bias and starving path and of the bias cell, referred to vctrl."""
+    """Phase noise of the ring's bias and starving path and of the bias cell, referred to vctrl.
+
+    Each device's noise reaches the ring's frequency through the gate lines, with the running ring's
+    gain to each line, and is referred to vctrl through the measured oscillator gain.
+    """
     fresh(ctx, "bias.raw", "bias_rest.txt")
-    spice.run(ctx.workdir, "bias", bias_deck(ctx, lock.band, lock.volts, devices.stages))
+    spice.run(ctx.workdir, "bias", bias_deck(ctx, lock.band, lock.volts, devices.stages, devices.gates,
+                                             lock.gate_gains))
     try:
         rest = [float(word) for word in (ctx.workdir / "bias_rest.txt").read_text().split()]
     except (OSError, ValueError) as error:
@@ -1374,14 +1500,17 @@ def bias_noise(ctx, lock, devices):
     spectra = device_noise(*read_raw(ctx.workdir / "bias.raw"), paths)
     keep = spectra.freqs <= 1e8
     offsets = spectra.freqs[keep]
-    # the stages follow the bias at low frequency, so the gain at the lowest point converts
-    gain = spectra.gain[0]
+    held_gain = float(np.sqrt(spectra.gain[0])) / FREQ_SCALE
     pn, total = {}, np.zeros_like(offsets)
     for path in paths:
-        volts_psd = (spectra.white[path] + spectra.flicker[path])[keep] / gain
+        freq_psd = (spectra.white[path] + spectra.flicker[path])[keep] / FREQ_SCALE ** 2
+        try:
+            volts_psd = referred_to_vctrl(freq_psd, lock.kvco, held_gain)
+        except ValueError as error:
+            raise SimulationError(str(error)) from error
         total += volts_psd
         pn[path] = modulation_phase_noise(offsets, lock.kvco, volts_psd)
-    return BiasNoise(offsets, pn, total, rest)
+    return BiasNoise(offsets, pn, total, rest, held_gain)
 
 
 def reset_pulse(ctx, volts):
@@ -1510,8 +1639,8 @@ NOTES = (
     "ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure "
     "here is an estimate from simulated sensitivities and device noise (model).",
     "Included: the ring's stage and starver devices and its bank switches (ISF from charge kicks and .noise at "
-    "held instants), the ring's bias and starving path and the bias cell (.noise referred to vctrl through the "
-    "oscillator gain), the pump with its bias, the filter's devices, and the reference as the plan assumes it "
+    "held instants), the ring's bias and starving path and the bias cell (.noise of the frequency through the starvers' "
+    "gate lines, with the running ring's gain to each line), the pump with its bias, the filter's devices, and the reference as the plan assumes it "
     "(-140 dBc/Hz at 10 kHz falling 10 dB a decade to a -155 dBc/Hz floor).",
     "Left out: the detector, the divider, the phase buffers and the supply; the ring's supply sensitivity is "
     "printed on its own.",
@@ -1539,7 +1668,7 @@ def main():
         devices = find_devices(ctx)
         with ThreadPoolExecutor(WORKERS) as pool:
             filter_run = pool.submit(blocks.fit_filter, ctx)
-            lock = lock_point(ctx, devices.inner)
+            lock = lock_point(ctx, devices.inner, devices.gates)
             lpf, _ = filter_run.result()
         icp = pump_current_for(BANDWIDTH, lock.kvco, N_DIV, lpf.r, lpf.c1, lpf.c2)
         isf = isf_runs(ctx, lock, devices.stages, devices.inner)
@@ -1598,6 +1727,9 @@ def evaluate(ctx, lock, lpf, icp, isf, stage, bias, loop, pulse, devices):
                "peaking_db": 20 * np.log10(np.max(np.abs(closed_loop(grid, *loop_values)))),
                "reset_pulse_ps": pulse * 1e12,
                "lock_freq_mhz": lock.freq / 1e6, "settle_ns": lock.settle * 1e9,
+               "gate_gain_pb_mhz_per_v": lock.gate_gains[0] / 1e6, "gate_gain_nb_mhz_per_v": lock.gate_gains[1] / 1e6,
+               "gate_pb_run_khz": lock.gate_shifts["pb"][0] / 1e3, "gate_nb_run_khz": lock.gate_shifts["nb"][0] / 1e3,
+               "bias_held_gain_mhz_per_v": bias.kvco / 1e6,
                "settle_drift_pct": 100 * lock.drift, "isf_drift_pct": 100 * isf.drift,
                "isf_freq_mhz": isf.freq / 1e6, "isf_kicks": isf.isf.phases.size,
                "isf_gamma_rms": isf.isf.rms * stage.q_max, "isf_gamma_dc": isf.isf.dc * stage.q_max,

@@ -140,8 +140,7 @@ def transfer_deck(ctx, lock, devices, cells, channel, owner):
     lines = noise.held_circuit(ctx, f"lethe noise cross-check transfer, {ctx.corner}", lock.band, lock.volts,
                                devices.stages)
     nodes = deck_nodes(lines, cells, channel, *owner)
-    lines += ["hsupply sum mid vsup -1000",
-              "hground mid 0 vring_gnd 1000",
+    lines += [*noise.frequency_output(devices.gates, lock.gate_gains),
               f"iinject {nodes[0]} {nodes[1]} dc 0 ac 0"]
     body = ["set sqrnoise", "set filetype=binary"]
     body += [f"alter rhold{node} = 1e12" for node in range(3)]
@@ -149,10 +148,10 @@ def transfer_deck(ctx, lock, devices, cells, channel, owner):
     body += [f"let held{node} = v({devices.stages[node]})" for node in range(3)]
     for node in range(3):
         body += [f"alter vhold{node} dc = $&held{node}", f"alter rhold{node} = {noise.HOLD_OHMS}"]
-    body += [f"noise v(sum) vctrl_src {noise.NOISE_GRID} 1", "setplot previous",
+    body += [f"noise v(freq) vctrl_src {noise.NOISE_GRID} 1", "setplot previous",
              f"write {ctx.workdir / 'check_noise.raw'}", "destroy all",
              "alter vctrl_src ac = 0", "alter iinject ac = 1", f"ac {noise.NOISE_GRID}",
-             f"wrdata {ctx.workdir / 'check_transfer.txt'} mag(v(sum))"]
+             f"wrdata {ctx.workdir / 'check_transfer.txt'} mag(v(freq))"]
     return "\n".join(lines + noise.control(body)) + "\n"
 
 
@@ -228,7 +227,7 @@ def dominant(bias, band=BAND):
 def cross_check(ctx, path=None, record=RECORD):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     devices = noise.find_devices(ctx)
-    lock = noise.lock_point(ctx, devices.inner)
+    lock = noise.lock_point(ctx, devices.inner, devices.gates)
     bias = noise.bias_noise(ctx, lock, devices)
     path = path or dominant(bias)
     if path not in bias.pn:
@@ -247,7 +246,7 @@ def cross_check(ctx, path=None, record=RECORD):
     freqs = spectra.freqs[keep]
     current_psd = ((spectra.white[path] + spectra.flicker[path]) / transfer["mag"] ** 2)[keep]
     current_gain, _ = static_gains(ctx, lock, cells, channel, owner)
-    referred_gain = lock.kvco * transfer["mag"][0] / np.sqrt(spectra.gain[0])
+    referred_gain = transfer["mag"][0] / noise.FREQ_SCALE
     if record == 0:
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         return CrossCheck(path, devices.described.get(path, "unknown"), None, None, None, None, None, None,
