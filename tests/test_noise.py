@@ -575,3 +575,149 @@ def test_first_below_finds_the_bracket_in_few_runs():
     assert noise.first_below(lambda band: freqs[band], 8, 2e9) == 0
     assert noise.first_below(lambda band: freqs[band], 8, 0.5e9) == 8
     assert noise.first_below(lambda band: freqs[band], 8, 0.7e9) == 7
+
+
+# gate-line gains and the bias referral
+
+def test_cycle_mean_takes_whole_cycles():
+    time = np.linspace(0, 40e-9, 40001)
+    wave = 0.6 + 0.05 * np.sin(2 * np.pi * 1e9 * time) + 0.2 * (time < 29e-9)
+    edges = np.arange(1, 40) * 1e-9 + 0.25e-9
+    assert noise.cycle_mean(time, wave, edges, 40e-9) == pytest.approx(0.6, abs=1e-6)
+    ramp = 0.5 + 1e6 * time
+    assert noise.cycle_mean(time, ramp, edges, 40e-9) == pytest.approx(0.5 + 1e6 * 34.75e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("time, wave, edges", [
+    (np.linspace(0, 40e-9, 401), np.ones(400), np.arange(1, 40) * 1e-9),
+    (np.linspace(0, 40e-9, 401), np.ones(401), np.array([1e-9, 2e-9])),
+    (np.linspace(0, 40e-9, 401), np.full(401, np.nan), np.arange(1, 40) * 1e-9),
+    (np.linspace(0, 30e-9, 301), np.ones(301), np.arange(1, 40) * 1e-9),
+])
+def test_cycle_mean_refuses_a_short_or_garbled_record(time, wave, edges):
+    with pytest.raises(ValueError):
+        noise.cycle_mean(time, wave, edges, 40e-9)
+
+
+KP, KN = -420e6, 910e6
+
+
+def gate_runs(kp=KP, kn=KN):
+    """Shifts (df, dV(pb), dV(nb)) of a current into pb, which leaves nb nearly alone, and into nb, which pulls pb down."""
+    pb_run = (5e-3, 0.1e-3)
+    nb_run = (-4e-3, 3e-3)
+    return [(kp * vp + kn * vn, vp, vn) for vp, vn in (pb_run, nb_run)]
+
+
+def test_gate_gains_known_answer():
+    kp, kn = noise.gate_gains(*gate_runs())
+    assert kp == pytest.approx(KP, rel=1e-9)
+    assert kn == pytest.approx(KN, rel=1e-9)
+    kp, kn = noise.gate_gains(*gate_runs(2 * KP, KN / 2))
+    assert (kp, kn) == (pytest.approx(2 * KP, rel=1e-9), pytest.approx(KN / 2, rel=1e-9))
+
+
+def test_gate_gains_catch_a_swap_or_a_sign():
+    pb_run, nb_run = gate_runs()
+    with pytest.raises(ValueError, match="pb"):
+        noise.gate_gains(nb_run, pb_run)
+    with pytest.raises(ValueError, match="nb"):
+        noise.gate_gains(pb_run, (-nb_run[0], *nb_run[1:]))
+    with pytest.raises(ValueError, match="pb"):
+        noise.gate_gains((-pb_run[0], *pb_run[1:]), nb_run)
+
+
+@pytest.mark.parametrize("pb_run, nb_run", [
+    ((-2e6, 5e-3), (1e6, -4e-3, 3e-3)),
+    ((-2e6, 5e-3, np.nan), (1e6, -4e-3, 3e-3)),
+    ((-2e6, 5e-3, 1e-3), (1e6, 5e-3, 1e-3)),
+    ((-2e6, 0.0, 0.0), (1e6, -4e-3, 3e-3)),
+])
+def test_gate_gains_refuse_garbled_or_singular_runs(pb_run, nb_run):
+    with pytest.raises(ValueError):
+        noise.gate_gains(pb_run, nb_run)
+
+
+class Workdir:
+    def __init__(self, path):
+        self.workdir = path
+        self.vdd = 1.8
+
+
+def write_run(path, name, freq, pb, nb, stop=40e-9):
+    time = np.arange(0, stop + 1e-13, 2e-12)
+    ph0 = 0.9 + 0.9 * np.sin(2 * np.pi * freq * time - 0.3)
+    ripple = 0.02 * np.sin(2 * np.pi * freq * time)
+    (path / f"{name}.txt").write_text("".join(f"{t:.12e} {v:.9e}\n" for t, v in zip(time, ph0)))
+    (path / f"{name}_state.txt").write_text("".join(
+        f"{t:.12e} {p:.9e} {t:.12e} {n:.9e}\n" for t, p, n in zip(time, pb + ripple, nb - ripple)))
+
+
+def settled(names, stop=40e-9):
+    return {name: noise.Settled(noise.Run(name, 2, 0.77, 1.8, stop, 20e-12), freq, 0.0)
+            for name, freq in names.items()}
+
+
+def test_gate_shifts_from_the_runs(tmp_path):
+    nets = ["xvco.xring.pb", "xvco.xring.nb"]
+    runs = {"lock": (1.000e9, 0.9, 0.6), "gate_pb": (0.998e9, 0.905, 0.6001), "gate_nb": (1.003e9, 0.896, 0.603)}
+    for name, (freq, pb, nb) in runs.items():
+        write_run(tmp_path, name, freq, pb, nb)
+    shifts = noise.gate_shifts(Workdir(tmp_path), settled({name: run[0] for name, run in runs.items()}), nets, nets)
+    assert shifts["pb"] == pytest.approx((-2e6, 5e-3, 0.1e-3), rel=1e-3, abs=2e-6)
+    assert shifts["nb"] == pytest.approx((3e6, -4e-3, 3e-3), rel=1e-3, abs=2e-6)
+
+
+def test_gate_shifts_refuse_a_missing_or_garbled_run(tmp_path):
+    nets = ["xvco.xring.pb", "xvco.xring.nb"]
+    for name in ("lock", "gate_pb"):
+        write_run(tmp_path, name, 1e9, 0.9, 0.6)
+    items = settled({"lock": 1e9, "gate_pb": 1e9, "gate_nb": 1e9})
+    with pytest.raises(ValueError):
+        noise.gate_shifts(Workdir(tmp_path), items, nets, nets)
+    write_run(tmp_path, "gate_nb", 1e9, 0.9, 0.6)
+    state = tmp_path / "gate_nb_state.txt"
+    state.write_text(state.read_text().replace("e-01\n", "e-01 1\n", 1))
+    with pytest.raises(ValueError):
+        noise.gate_shifts(Workdir(tmp_path), items, nets, nets)
+
+
+def test_gate_nets_inside_the_ring():
+    flat = noise.flatten(noise.subcircuits(RING), "lethe_vco", "xvco")
+    assert noise.gate_nets(flat) == ["xvco.xring.pb", "xvco.xring.nb"]
+    broken = RING.replace("XT0 top0 pb", "XT0 top0 pq").replace("XPB pb pb", "XPB pb pq").replace("XF pb nb", "XF pb pq")
+    with pytest.raises(ValueError, match="pb"):
+        noise.gate_nets(noise.flatten(noise.subcircuits(broken), "lethe_vco", "xvco"))
+
+
+def test_frequency_output_sums_both_lines():
+    lines = noise.frequency_output(["xvco.xring.pb", "xvco.xring.nb"], (KP, KN))
+    sources = [line.split() for line in lines if line.startswith("e")]
+    assert [words[3] for words in sources] == ["xvco.xring.pb", "xvco.xring.nb"]
+    assert float(sources[0][5]) == pytest.approx(KP * noise.FREQ_SCALE)
+    assert float(sources[1][5]) == pytest.approx(KN * noise.FREQ_SCALE)
+    assert sources[0][1] == "freq" and sources[0][2] == sources[1][1] and sources[1][2] == "0"
+    with pytest.raises(ValueError):
+        noise.frequency_output(["xvco.xring.pb", "xvco.xring.nb"], (KP, np.nan))
+
+
+def test_referral_through_the_measured_gain():
+    kvco = 740e6
+    # 1 uV/rtHz at vctrl is kvco^2 1e-12 Hz^2/Hz of frequency
+    volts = noise.referred_to_vctrl([kvco ** 2 * 1e-12, 4 * kvco ** 2 * 1e-12], kvco, 0.95 * kvco)
+    assert volts == pytest.approx([1e-12, 4e-12])
+    pn = noise.modulation_phase_noise([1e6, 2e6], kvco, volts)
+    assert pn == pytest.approx([1e-12 * kvco ** 2 / 2e12, 4e-12 * kvco ** 2 / 8e12])
+    assert noise.referred_to_vctrl([1.0], 2 * kvco, 2 * kvco)[0] == pytest.approx(0.25 / kvco ** 2)
+
+
+@pytest.mark.parametrize("held", [0.85, 1.15, 0.5, 2.0, -1.0, np.nan])
+def test_referral_refuses_a_held_gain_that_disagrees(held):
+    with pytest.raises(ValueError):
+        noise.referred_to_vctrl([1e6], 740e6, held * 740e6)
+
+
+@pytest.mark.parametrize("psd", [[-1.0], [np.nan], []])
+def test_referral_refuses_a_garbled_spectrum(psd):
+    with pytest.raises(ValueError):
+        noise.referred_to_vctrl(psd, 740e6, 740e6)
