@@ -59,9 +59,10 @@ KICK_LEAD = 5
 KICK_TAIL = 2
 ISF_STEP = 5e-12
 
-# steady currents into the starvers' gate lines, for the running ring's gain to each
+# steady currents into the starvers' gate lines, for the running ring's gain to each; the pb diode
+# carries three times the nb diode's current, so pb takes a larger current for a shift of like size
 GATE_LINES = ("pb", "nb")
-GATE_CURRENT = 0.5e-6
+GATE_CURRENTS = {"pb": 2e-6, "nb": 0.5e-6}
 # the held ring's .noise output, in volts per hertz of ring frequency
 FREQ_SCALE = 1e-6
 # the .noise gain from vctrl to that output against the measured oscillator gain
@@ -1300,7 +1301,7 @@ def lock_point(ctx, state_nodes, gates):
     gain = supply_gain(freqs["supply_low"], freqs["supply_high"], SUPPLY_STEP)
 
     last = Run("lock", band, float(v_lock), ctx.vdd, found["centre"].run.stop, step, keep_state=True)
-    sensed = [dataclasses.replace(last, name=f"gate_{label}", inject=((net, GATE_CURRENT),))
+    sensed = [dataclasses.replace(last, name=f"gate_{label}", inject=((net, GATE_CURRENTS[label]),))
               for label, net in zip(GATE_LINES, gates)]
     settled = settled_runs(ctx, "lock", [last, *sensed], f"lethe noise bench lock point, {ctx.corner}, band {band}",
                            state_nodes)
