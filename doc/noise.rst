@@ -12,7 +12,7 @@ The oscillator runs in the ring bench's circuit (``ring.circuit`` in ``lethe/rin
 
 Every frequency of the lock point is taken from a settled run. A run starts from the operating point with one stage node held low and lasts 40 ns. Its frequency is the mean over the rising edges of ph0 in the last 10 ns, and the run counts as settled when that mean differs from the one over the 10 ns before by at most 0.05 %. An unsettled run is repeated at twice the length, twice at most, and the bench stops with an error when the 160 ns run has not settled either. The rule names no time constant of the ring, so a ring that settles slowly costs CPU time rather than giving a wrong lock point.
 
-A bisection over the bands at the preset of 0.83 V finds the first band, counted from the fastest, that runs below 1 GHz, from settled runs of three or four bands. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. Every run takes time steps of 20 ps, 50 a period at 1 GHz.
+A bisection over the bands at the preset of 0.83 V finds the first band, counted from the fastest, that runs below 1 GHz, from settled runs of three or four bands. Of the two bands that bracket 1 GHz, the band search's pick (the one nearer in frequency) is taken, and the other serves only when the pick cannot reach 1 GHz inside the control window. Three runs 80 mV apart about a guess give the control voltage for 1 GHz by interpolation, with one more run where 1 GHz lies outside them. Five runs then give the oscillator gain (control voltage 25 mV either side), the supply gain (the ring's supply 20 mV either side) and a check that the ring runs within 1 % of 1 GHz at the interpolated voltage. A last run at the lock voltage, corrected by the gain, must again run within 1 % of 1 GHz (lock_freq_mhz). It writes the voltages of every net inside lethe_vco at its end (the stage nodes, the starvers' bias lines, the floor filter, the bank plates), and the ISF runs start from that state. The same deck runs the ring twice more at the lock voltage with a steady current into one of the starvers' gate lines, for the gains of section Bias and starving path. settle_ns is the length of that run and settle_drift_pct the change between its last two windows. Every run takes time steps of 20 ps, 50 a period at 1 GHz.
 
 A creep too slow to show between two windows of 10 ns is followed only as far as the runs go, and the state that the ISF runs inherit carries it no further. The cross-check's noiseless twins measure it (section Cross-check of the estimate).
 
@@ -72,7 +72,9 @@ Devices are sorted by rule from the netlist, so that a redrawn ring with other i
 Bias and starving path
 ----------------------
 
-The ring's bias and starving path moves the stage currents slowly, so its noise is referred to vctrl. ``.noise`` runs with the vctrl source as input and the sum of the ring's supply and ground currents as output (two current-controlled sources in series), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The sum follows changes of the pull-up and the pull-down currents alike. Each device's output noise, divided by the low-frequency gain from vctrl to that output, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) with the oscillator gain at the lock point. The starvers belong to the stage part and are counted there only. The bias branches' own currents are in the output too, which makes the gain from vctrl larger than that of the stages alone, so this part reads low. For the nb diode the cross-check below measures 5 to 6 dB.
+Every source of the ring's bias and starving path, and of the bias cell, reaches the ring's frequency through the starvers' gate lines pb and nb (nets xvco.xring.pb and xvco.xring.nb), which set the pull-up and pull-down currents of every stage. The running ring's gain to each line is measured at the lock point. Two runs in the lock run's deck, at the lock voltage and of the lock run's length, carry a steady current into one line each, 2 uA into pb and 0.5 uA into nb. The pb diode carries three times the nb diode's current, so pb takes the larger current for a shift of like size. Each run gives its settled frequency shift against the lock run (gate_pb_run_khz, gate_nb_run_khz) and the shifts of the mean voltages of pb and nb over the whole cycles of its last 10 ns. The current into nb moves pb too, through the mirror that feeds the pb diode, so the two runs are solved together for df/dV(pb) and df/dV(nb) (gate_gain_pb_mhz_per_v, gate_gain_nb_mhz_per_v). The bench stops when the current into pb does not slow the ring, the one into nb does not speed it, or the two runs do not move the lines apart.
+
+``.noise`` then runs with the vctrl source as input and the frequency noise O = k_pb V(pb) + k_nb V(nb) as output (two voltage-controlled sources in series, 1 V per MHz), with the stage nodes held at the voltage where the free ring rests, which an operating point with the holders opened finds. The gain from vctrl to O at 1 kHz (bias_held_gain_mhz_per_v) must agree with the oscillator gain measured at the lock point within 10 %, or the bench stops, because the gate-line gains then do not describe the running ring. Each device's contribution S_f(f) to O, divided by Kvco^2, is its equivalent noise at vctrl, S_v, and L(f) = Kvco^2 S_v(f) / (2 f^2) = S_f(f) / (2 f^2). The gate lines' own poles are in the ``.noise`` run. The starvers belong to the stage part and are counted there only.
 
 Loop
 ----
@@ -288,15 +290,15 @@ The cross-check's noiseless twins, which run the free ring on from the lock run'
 Cross-check of the estimate
 ---------------------------
 
-The estimate for the bias path rests on two steps that no noiseless run tests: a device's noise current referred to vctrl through the ring's supply current at a held rest point, and the oscillator gain applied to that voltage. ``python3 -m lethe noise --cross-check`` (``make noise-check``) tests both on the free-running ring for one device, outside sign-off. It takes the bias-path or bias-cell device with the most free-running phase noise from 3 to 25 MHz, or the one named with ``--device``.
+The estimate for the bias path rests on two steps that no noiseless run tests: a device's noise carried to the ring's frequency through the gate lines at a held rest point, and the gains of the running ring applied to it. ``python3 -m lethe noise --cross-check`` (``make noise-check``) tests both on the free-running ring for one device, outside sign-off. It takes the bias-path or bias-cell device with the most free-running phase noise from 3 to 25 MHz, or the one named with ``--device``.
 
-The command finds the lock point as the bench does. A ``.noise`` run of the bench's bias-path circuit gives the device's contribution at the summed supply current, and an AC run of the same circuit with a current source across the device's channel gives the transimpedance, so their ratio is the device's channel noise current S_i(f), white and flicker, from 1 kHz to 100 MHz. A Gaussian record with that spectrum is drawn with a fixed seed (20261221), with samples 0.5 ns apart, and enters a transient of the free ring at the lock voltage as a piecewise-linear current source across the same channel. A twin carries the source at zero current, and a third run carries it 10 dB louder. All three start from the lock run's state and last 1 us (``--record-us`` sets it) at 50 time steps a period. The rising edges of ph0 are paired one for one with the twin's, so the phase difference is the phase that the injected noise caused, and the twin's own numerical wander and any slow creep cancel. L(f) is half the spectrum of that phase, from Welch's method on its first difference (Hann segments of 0.5 us with half overlap, corrected for the difference), and its sum from 3 to 25 MHz is compared with the sum of the bench's estimate for the same device at the same offsets. The agreement must be within 3 dB. The louder run, scaled back by 10 dB, would lie below the nominal run where the time step's own error sets the result. The twin's frequency change between the halves of its record is printed as check_creep_pct. The twin's own jitter is a noiseless run's and is never reported as random jitter.
+The command finds the lock point as the bench does. A ``.noise`` run of the bench's bias-path circuit gives the device's contribution at the frequency output O, and an AC run of the same circuit with a current source across the device's channel gives the transimpedance, so their ratio is the device's channel noise current S_i(f), white and flicker, from 1 kHz to 100 MHz. A Gaussian record with that spectrum is drawn with a fixed seed (20261221), with samples 0.5 ns apart, and enters a transient of the free ring at the lock voltage as a piecewise-linear current source across the same channel. A twin carries the source at zero current, and a third run carries it 10 dB louder. All three start from the lock run's state and last 1 us (``--record-us`` sets it) at 50 time steps a period. The rising edges of ph0 are paired one for one with the twin's, so the phase difference is the phase that the injected noise caused, and the twin's own numerical wander and any slow creep cancel. L(f) is half the spectrum of that phase, from Welch's method on its first difference (Hann segments of 0.5 us with half overlap, corrected for the difference), and its sum from 3 to 25 MHz is compared with the sum of the bench's estimate for the same device at the same offsets. The agreement must be within 3 dB. The louder run, scaled back by 10 dB, would lie below the nominal run where the time step's own error sets the result. The twin's frequency change between the halves of its record is printed as check_creep_pct. The twin's own jitter is a noiseless run's and is never reported as random jitter.
 
 Only a bias-path device can be checked this way. A stage device's noise is cyclostationary and would need a source modulated over the cycle, which the command does not build.
 
-The command also sets the running ring's steady gain to the injected current against the one that the bench's referral implies. Two runs of 60 ns from the lock run's state carry 0.5 uA across the channel either way, and their settled frequencies give df/dI (check_current_gain_hz_per_ua). The referral implies Kvco abs(Z(1 kHz)) / g, with Z the transimpedance above and g the gain from vctrl to the summed supply current (check_referred_gain_hz_per_ua). check_gain_ratio_db is 20 log10 of their ratio. ``--record-us 0`` gives these gains without the transients.
+The command also sets the running ring's steady gain to the injected current against the one that the bench's referral implies. Two runs of 60 ns from the lock run's state carry 0.5 uA across the channel either way, and their settled frequencies give df/dI (check_current_gain_hz_per_ua). The referral implies abs(Z(1 kHz)), with Z the transimpedance above from the current to O (check_referred_gain_hz_per_ua). check_gain_ratio_db is 20 log10 of their ratio. ``--record-us 0`` gives these gains without the transients.
 
-The runs were made at tt with the netlists of the bench's runs in section Settled lock point. The landed ring's runs are ``python3 -m lethe noise --cross-check`` with a record of 1 us at commit 7f190c1 and with ``--record-us 3`` at commit 3c9087c, and the redesigned ring's run has a record of 1 us at commit 3c9087c. The gains come from ``--record-us 0`` at commit ec2ba9a on both rings.
+The runs below were made before the referral through the gate lines, when the bench took the ring's summed supply and ground current as its output and divided each contribution by the gain from vctrl to that current. They were made at tt with the netlists of the bench's runs in section Settled lock point. The landed ring's runs are ``python3 -m lethe noise --cross-check`` with a record of 1 us at commit 7f190c1 and with ``--record-us 3`` at commit 3c9087c, and the redesigned ring's run has a record of 1 us at commit 3c9087c. The gains come from ``--record-us 0`` at commit ec2ba9a on both rings.
 
 .. list-table::
    :header-rows: 1
