@@ -401,7 +401,7 @@ Settled band search over the price at the fast corner
    With every band run for 40 ns to settle, the noise bench's band search still walked down from band 0 until a band fell below 1 GHz. On the redesigned ring's schematic at ff_cold that took six bands, and the bench took 369 CPU s against its price of 6 minutes. The search now bisects the bands and asks for three or four, and the same run took 304 s with the same figures.
 
 Bias path referred through the summed supply current
-   The noise bench refers the noise of the ring's bias path to vctrl through the ring's summed supply and ground current at a held rest point. A transient of the free ring with the nb diode's own noise injected from a fixed seed (the noise cross-check) gave 5.0 dB more phase noise from 3 to 25 MHz than the estimate for that device on the landed ring, and 6.4 dB more on the redesigned ring's schematic. A steady current across the diode moves the running ring 3.7 and 4.2 dB more than the referral implies. The likely cause is that vctrl moves the V-to-I device's and its mirror's branch currents as well as the stages', while a current at the diode moves only the stages', so the supply current overstates the gain from vctrl. That split was not measured. The bench is not mended yet, and the finding stands on the pending list (Noise bench, section Cross-check of the estimate).
+   The noise bench referred the noise of the ring's bias path to vctrl through the ring's summed supply and ground current at a held rest point. A transient of the free ring with the nb diode's own noise injected from a fixed seed (the noise cross-check) gave 5.0 dB more phase noise from 3 to 25 MHz than the estimate for that device on the landed ring, and 6.4 dB more on the redesigned ring's schematic. A steady current across the diode moved the running ring 3.7 and 4.2 dB more than the referral implied. The summed current is only a proxy for the frequency. vctrl moves the V-to-I device's and its mirrors' branch currents as well as the stages', while a current at the diode moves only the stages', so the proxy is larger for vctrl than for the diode and the gain from vctrl read high. That split was not measured on its own. The bench now takes the ring's frequency itself as the output of ``.noise``, as the sum of the voltages of the starvers' gate lines pb and nb weighted by the running ring's gain to each, which two steady runs with a small current into each line measure at the lock point. The ``.noise`` gain from vctrl to that output must agree with the measured oscillator gain within 10 %, and on the drawn redesigned ring at tt it agreed within 0.1 %. The cross-check then gave +0.1 dB for the nb diode, and the steady gain to a current across it agreed with the referral within 0.01 dB (Noise bench, section Referral through the gate lines).
 
 Transient operating point without source stepping
    A first attempt to bound the operating point of the all-transistor run used ngspice's optran command with source stepping switched off. At tt the 2 ns transient operating point then found a state that drew 10.6 mA, and the run stopped at 131 ns on a time step too small at a bias node. The command now keeps the initial iteration and source stepping ahead of the short transient operating point, which is reached only where source stepping fails.

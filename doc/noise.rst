@@ -353,8 +353,96 @@ The runs below were made before the referral through the gate lines, when the be
      -
      - +4.2
 
-The estimate for the dominant bias-path device reads low, by 5.0 dB on the landed ring and 5.9 to 6.4 dB on the redesigned one, so the cross-check fails its 3 dB. The 1 us record on the landed ring gave +2.6 dB, but its louder twin gave +5.1 dB and the 3 us record +5.0 dB for both, so the first figure was a low draw of a short record. Over the band the louder runs give 5.1, 5.2 and 5.9 dB against 2.6, 5.0 and 6.4 dB. An error of the time step's own would put the louder run below the nominal one by up to 10 dB, so it adds at most about 0.5 dB here (redesigned ring). The twins' frequency moved by 0.024 to 0.032 % between the halves of their records.
+The estimate for the dominant bias-path device read low, by 5.0 dB on the landed ring and 5.9 to 6.4 dB on the redesigned one, so the cross-check failed its 3 dB. The 1 us record on the landed ring gave +2.6 dB, but its louder twin gave +5.1 dB and the 3 us record +5.0 dB for both, so the first figure was a low draw of a short record. Over the band the louder runs give 5.1, 5.2 and 5.9 dB against 2.6, 5.0 and 6.4 dB. An error of the time step's own would put the louder run below the nominal one by up to 10 dB, so it adds at most about 0.5 dB here (redesigned ring). The twins' frequency moved by 0.024 to 0.032 % between the halves of their records.
 
-Most of the difference lies in the referral. A steady current across the device's channel moves the running ring's frequency by 3.7 dB (landed) and 4.2 dB (redesigned) more than the referral implies. The referral divides the device's share of the summed supply and ground current by the share that vctrl moves, with the stages held at rest. vctrl also moves the current of the V-to-I device and its mirror into nb, and a current at the nb diode does not, so the referral takes the supply current as a larger proxy for vctrl than for the device. This is the likely mechanism, but the split was not measured. The remaining 1 to 2 dB lie mostly at the lower offsets of the band, where the 1 us records scatter by about that much, and were not traced further.
+Most of the difference lay in the referral. A steady current across the device's channel moved the running ring's frequency by 3.7 dB (landed) and 4.2 dB (redesigned) more than the referral implied. That referral divided the device's share of the summed supply and ground current by the share that vctrl moves, with the stages held at rest. vctrl also moves the current of the V-to-I device and its mirror into nb, and a current at the nb diode does not, so the referral took the supply current as a larger proxy for vctrl than for the device. This is the likely mechanism, but the split was not measured. The remaining 1 to 2 dB lie mostly at the lower offsets of the band, where the 1 us records scatter by about that much, and were not traced further.
 
-The bench's ring_bias part therefore reads about 5 dB low for the nb diode, and the other devices of the starving path were not checked. Scaled by 5 to 6 dB, the redesigned ring's ring_bias part of 6.7 ps would be 12 to 13 ps and jitter_ps about 13 to 14 ps rather than 8.8. That is a scaling, not a run, and it is listed on the pending list until the referral is replaced by the running ring's gain to each source.
+The bench's ring_bias part therefore read about 5 dB low for the nb diode, and the redesigned ring's jitter_ps of 8.8 ps on its schematic read low with it. The referral through the gate lines replaced it.
+
+Referral through the gate lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below are on the drawn redesigned ring (its extraction) at tt, with the referral through the gate lines of section Bias and starving path. The bench's runs are ``signoff sim signoff/lethe.toml noise --corner tt``, at commit 75cfaf9 with 0.5 uA into each line and at commit ede1598 with 2 uA into pb. The ss_hot and ff_cold corners were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - 0.5 uA into pb (75cfaf9)
+     - 2 uA into pb (ede1598)
+   * - band, control voltage for 1 GHz
+     - 1, 0.8392 V
+     - 1, 0.8392 V
+   * - oscillator gain (MHz/V)
+     - 652.9
+     - 652.9
+   * - gate_pb_run_khz, gate_nb_run_khz
+     - -392.3, +6537
+     - -1553, +6537
+   * - gate_gain_pb_mhz_per_v, gate_gain_nb_mhz_per_v
+     - -748.0, +4503
+     - -742.0, +4511
+   * - bias_held_gain_mhz_per_v
+     - 653.57
+     - 653.57
+   * - free-running ring at 1 MHz, 10 MHz (dBc/Hz)
+     - -80.8, -105.0
+     - -80.8, -105.0
+   * - bias path at vctrl, 1 MHz (uV/rtHz)
+     - 0.188
+     - 0.188
+   * - **jitter_ps**
+     - **22.87**
+     - **22.87**
+   * - ring_stage: ps, share
+     - 7.09, 9.6 %
+     - 7.09, 9.6 %
+   * - ring_bias: ps, share
+     - 21.31, 86.8 %
+     - 21.30, 86.8 %
+   * - bias_cell: ps, share
+     - 2.31, 1.0 %
+     - 2.31, 1.0 %
+   * - pump: ps, share
+     - 3.40, 2.2 %
+     - 3.40, 2.2 %
+   * - largest devices, share
+     - x21 (nb diode, 10/2 um) 45.3 %, x179 (floor resistor, ff to fp) 22.2 %
+     - the same
+   * - noise_cpu_s
+     - 355
+     - 338
+
+Four times the current into pb moved the ring 3.96 times as far, and the gains changed by 0.8 % (pb) and 0.2 % (nb), so both runs lie in the linear range. The ``.noise`` gain from vctrl through the gate lines agrees with the measured oscillator gain within 0.1 %. jitter_ps is 22.9 ps against the 12 ps of the jitter row, and the ring's bias path sets 87 % of its square. The bench took 338 and 355 CPU s while other workers' simulations shared the machine, inside the price of 6 minutes a corner.
+
+The cross-check was run on the same netlists as ``python3 -m lethe noise --cross-check`` with a 1 us record, with the code of commit 852a18f (0.5 uA into each line) and the model header and netlists of the first run above. It took the nb diode (xvco.xring.x21, nfet 10/2 um) as the dominant device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - drawn redesigned ring, 1 us
+   * - injected rms, up to 100 MHz
+     - 38.6 nA
+   * - L at 4, 6, 10, 20 MHz, transient (dBc/Hz)
+     - -97.7, -104.8, -108.0, -118.6
+   * - the same, 10 dB louder and scaled back
+     - -96.3, -101.7, -107.2, -118.8
+   * - the same, bench estimate
+     - -98.8, -102.9, -108.0, -114.9
+   * - check_band_ratio_db (3 to 25 MHz)
+     - **+0.1**
+   * - check_louder_ratio_db
+     - +1.6
+   * - check_creep_pct over the record
+     - 0.035
+   * - check_current_gain_hz_per_ua, check_referred_gain_hz_per_ua
+     - 13.07 MHz, 13.08 MHz
+   * - check_gain_ratio_db
+     - -0.004
+   * - check_cpu_s, wall time
+     - 1,098 s, 14 min
+
+The estimate for the nb diode agrees with the transient within 0.1 dB from 3 to 25 MHz, against +6.4 dB on the redesigned ring's schematic with the earlier referral, and the steady gain to a current across the diode agrees with the referral within 0.01 dB. The transient's single offsets scatter by up to 4 dB about the estimate, as a 1 us record does. To compare the two referrals on the same lock point, the first run's bias-path deck was rerun by hand with the summed supply and ground current as its output. From 3 to 25 MHz it put the nb diode 2.8 dB below the estimate above and the devices that feed nb (x40, x15, x49 and the floor resistor x179) 1.3 dB below, but the mirror from nb into the pb diode (x50) 10 dB above, so the earlier referral was not off by one factor. Only the nb diode was checked by a transient.
