@@ -112,7 +112,7 @@ supply_mhz_per_v is the ring's frequency change per volt of its own supply (the 
 Left out
 --------
 
-The detector's and the divider's noise, the phase buffers' noise, and the noise of the supply and substrate are not in jitter_ps. The ring's supply sensitivity is printed on its own. The bias cell's noise reaches both the ring and the pump, and the two parts are added as if uncorrelated. The oscillator gain is taken as flat up to 25 MHz, without the poles of the V-to-I path.
+The detector's and the divider's noise, the phase buffers' noise, and the noise of the supply and substrate are not in jitter_ps. The ring's supply sensitivity is printed on its own. The bias cell's noise reaches both the ring and the pump, and the two parts are added as if uncorrelated. The filter's noise takes the oscillator gain as flat up to 25 MHz, without the poles of the V-to-I path and the gate lines, which the bias path's own ``.noise`` run includes.
 
 Results
 -------
