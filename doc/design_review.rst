@@ -181,12 +181,12 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - The nb diode (1.35/0.15 um), its pfet mirror and the starvers were at minimum length with no filtering, and the starving current reaches the frequency directly. ``.noise`` at tt referred 1.1 uV/rtHz at 1 MHz to vctrl, 57 % of it from that diode, which gives about -65 dBc/Hz at 1 MHz and an estimate of 87 ps rms at tt and 111 ps at ff_cold inside a 2.5 MHz loop.
      - Every device that carries the starving current is sized for flicker, the floor branch is filtered below 100 kHz, and the V-to-I path keeps its poles above 25 MHz.
-     - Noise bench at three corners (Noise bench): 78.8, 63.3 and 116.9 ps on the present ring, 51 to 78 % of the square from its starving path and 21 to 48 % from the bias cell. The redesigned ring is pending, with the jitter row.
+     - Noise bench at three corners (Noise bench): 78.8, 63.3 and 116.9 ps on the landed ring. On the redesigned and redrawn ring 22.9, 18.6 and 24.9 ps at tt, ss_hot and ff_cold (CI run of this landing), 83 to 87 % of the square from its bias and starving path, led by the nb diode (41 to 45 %) and the floor filter's resistor (14 to 27 %). A seeded transient agrees with the estimate for the nb diode within 0.1 dB (noise cross-check). Pending, with the jitter row.
    * - DR29
      - high
      - The ring's floor follows the constant-gm bias, whose current spans 0.64 to 1.8 of nominal over the crossings. With ss devices and res and cap low at 1.71 V and 125 C the slowest band started at 833 MHz, and at ss, 1.71 V and -40 C the fastest band reached about 1.0 to 1.15 GHz after extraction.
      - A floor that does not follow the bias resistor's spread, or a wider bank, judged at five corners on the drawn ring.
-     - The drawn ring's ring bench on every band at five corners (CI run): the landed ring's slowest band starts at 746.3 MHz at ss_hot_passives_low, and at ss_cold its fastest band does not reach 1 GHz, so ring_range_low, ring_range_high and ring_band_overlap stay pending. A redesign with a floor that follows 1/R covers 500 to 1000 MHz at the five corners on its schematic but misses other parts of the plan and is not landed (Design failures, section Ring oscillator).
+     - The drawn ring's ring bench on every band at five corners (CI run of this landing): the redesigned ring's floor follows 1/R, and ring_range_low, ring_range_high and ring_band_overlap are met at the five corners. At three crossings the bands' presets leave some N unbracketed, so the band search raises band_fail although its pick reaches N (Corners and crossings). Pending for that.
    * - DR30
      - high
      - The corrector's amplifier, a degenerated pair with a DC gain of 27.7, had an input offset of -63.6 to +53.6 mV over ten mismatch seeds (sigma 30.7 mV, about 1.7 % of duty), so two seeds would leave the duty 3.5 % and 3.0 % off.
@@ -226,9 +226,9 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - A floor filter below 100 kHz settles in about 9 us, so after the sequencer's 2 us bias wait the band search would count a ring whose floor stands near 80 %.
      - A switch bypasses the filter's resistor while the bias starts.
-     - Pending. The redesign that was not landed settles within 0.5 % by 0.50 to 1.07 us after en with its filter bypassed (Design failures, section Ring oscillator).
+     - Design runs of the redesigned ring with the bias enabled together with it: the bypass opens 1.38, 1.87 and 1.07 us after en at tt, ss_hot and ff_cold, and the starvers' current is within 0.5 % by 1.29 us and within 0.14 % at 2 us (Design failures, section Ring oscillator). cold_start is met at three corners (CI run of this landing), but the model does not simulate the filter's start-up itself. At ss_hot the model's search picks band 3 at N = 10, as the ring bench's copy of the search does, and band 0 at N = 20, where the ring bench's picks band 1: the two bands lie near a tie at the preset (1155.8 and 836.6 MHz in the model's block runs), and the benches' circuits differ by a few percent there.
    * - DR38
      - high
      - Two errors cancelled at N = 10: the pump's mismatch and a rise of 1.28 to 1.46 times in band 7's gain between the lock points of N = 10 and 11. With the pump alone mended, N = 10 would read about 2.02, 2.30 and 1.96 MHz at tt, ss_hot and ff_cold.
      - The band's local gain changes by at most 10 % between the lock points of N and N +/- 1.
-     - Pending. The redesign that was not landed prints the change for every N and misses it at ss_hot and two crossings (Design failures, section Ring oscillator).
+     - The ring bench prints the change for the band that the search picks at every N. On the drawn redesigned ring it is at most 3.97, 7.09 and 1.59 % at tt, ss_hot and ff_cold, but 12.13 % at ss_hot_passives_low and 14.95 % at ss_cold (CI run of this landing). Pending for the two crossings.
