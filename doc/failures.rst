@@ -84,6 +84,55 @@ Redesign for flicker and range, second attempt
    - The pull-down edge is about 1.5 times slower than the pull-up edge, so the six fine states at 1 GHz span 131 to 204 ps at tt, against 159 to 176 ps for the landed ring. A design run at tt with 14 nfet starvers a stage and a pb diode of seven fingers gave 149 to 184 ps, but band 7 then ran at 388 MHz at the preset, so it would lose the bracketing of N = 10 at ff_cold unless the bank unit grew as well. It was not run at other corners and is not taken.
    - Band 1's preset frequency at tt moves from 1032.3 to 1097.3 MHz as the supply goes from 1.75 to 1.85 V, about 650 MHz/V. These are design runs of the ring bench on band 1 with the ring, the bias and the loads all on the changed supply, so they are not the noise bench's figure, which was not run. The landed ring gave 378 to 416 MHz/V in the noise bench.
 
+Redesign for flicker and range, third attempt
+   The third attempt keeps the second attempt's structure and changes only sizes in the bias path, for the jitter row of DR28. Every noise figure below is from ``signoff sim signoff/lethe.toml noise --corner tt --schematic`` at the commit given on the branch ring3, and every range figure from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic``. Each run had the wiring estimate of 24 fF on each stage node and 1.75 fF between each pair added to lethe_vco, which is not committed. On the second attempt's schematic (commit 1284e91) the noise bench gives 23.15 ps, with 86.1 % of the square from the ring's bias path and 10.3 % from the stages. The nb diode takes 44.4 %, the floor filter's resistor 23.1 %, the floor mirror 6.6 %, the V-to-I pair 4.5 and 4.4 %, and each stage's nfet starvers 2.5 %.
+
+   A larger nb diode did not remove its share. At 30/6 um (nine times the area at the same W/L), with the floor diode and mirror at 4 um, a 600 um filter resistor, four capacitor fingers (about 21 kHz) and the V-to-I pair at 10/1.5 um, the diode still took 39.0 % of a smaller square. At 40/8 um with a 1200 um resistor it took 37.0 %. Its noise is mostly white, so the fix is more current through nb rather than more area. The diode is now 115/6 um and carries five times its former current, the floor mirror has 20 fingers and the V-to-I output 40 fingers of 10/1 um against 8 in its input diode. The filter resistor's share fell to 2.0 % with the slower filter and did not return.
+
+   Lengthening the V-to-I pair to 1.5 um did not lower its share either, because the lock point moved up with the slower ring and the pair carried more current. The pair is back at 1 um, which also halves the gate area on pv against the 1.5 um version.
+
+   The first trial slowed the ring by about 8 % at tt (band 0 at 1619.1 MHz against 1757.7 MHz), and the lock point rose from 0.812 to 0.956 V. The five-times trial, with a 137/6 um diode, locked at 0.814 V at tt but band 0 did not reach 1 GHz within the window at ss_cold, so the ring bench stopped there. The diode was narrowed to 115/6 um to raise the starvers' share of the nb current.
+
+   ======  =======  ===========================================  ========  =======  =======  =========
+   Trial   Commit   Change                                       Jitter    Stages   Bias     Lock
+                                                                 (ps)      (%)      (%)      (V)
+   ======  =======  ===========================================  ========  =======  =======  =========
+   0       1284e91  second attempt                               23.15     10.3     86.1     0.8124
+   1       0e8a72d  diode 30/6, floor at 4 um, slower filter,    16.49     20.4     74.5     0.9562
+                    V-to-I at 1.5 um
+   2       c52e9eb  diode 40/8, resistor 1200 um                 16.11     21.4     73.3     0.9742
+   3       e976a16  from trial 1, twice the nb current           14.06     28.2     64.8     0.8283
+   4       ce1e405  three times the nb current                   12.93     33.4     58.3     0.8205
+   5       45b8480  five times, V-to-I back at 1 um              11.98     39.0     51.2     0.8137
+   6       f013925  diode 115/6                                  10.10     32.2     55.0     0.9286
+   ======  =======  ===========================================  ========  =======  =======  =========
+
+   Trials 0 to 5 locked in band 1. In trial 5 the largest devices are the V-to-I input diode (19.0 %), the nb diode (16.4 %), each stage's nfet starvers (9.6 to 10.0 %), the V-to-I degeneration resistor (4.4 %), the V-to-I output (3.8 %) and the floor mirror (3.6 %). Trial 6 locked in band 2 at a gain of 598 MHz/V, and its largest devices are the V-to-I input diode (22.8 %), the nb diode (15.1 %), each stage's nfet starvers (6.9 to 7.0 %), the V-to-I output (4.6 %) and the V-to-I degeneration resistor (4.3 %). The pump takes 11.2 % of the square there. The ring's free-running phase noise at 1 MHz is -88.6 dBc/Hz in trial 6 against -80.6 dBc/Hz in trial 0. The schematic's notes were updated at commit 48eb00e, which changes no device.
+
+   The ring bench gives these figures. Trial 1 ran at commit 0e8a72d and trial 6 at commit f013925.
+
+   ===================  ==============  ==============  ================  ============================
+   Figure               Trial 1, tt     Trial 6, tt     Trial 6, ss_cold  Trial 6, ss_hot_passives_low
+   ===================  ==============  ==============  ================  ============================
+   fmin (MHz)           227.5           309.3           168.5             442.5
+   fmax (MHz)           1619.1          1912.4          1148.8            1810.1
+   least overlap (%)    46.7            46.8            58.7              29.4
+   N not bracketed      none            none            17 to 20          10 and 11
+   gain change max (%)  4.17            5.95            9.11              17.89
+   tuning margin (%)    -3.4            -2.3            -0.7              -9.0
+   power at 1 GHz (mW)  2.592           3.493           2.720             3.566
+   fine states (ps)     132.7 to 202.0  148.0 to 185.5  115.3 to 222.0    163.0 to 169.4
+   ===================  ==============  ==============  ================  ============================
+
+   Trial 6 meets the range rows at tt, ss_cold and ss_hot_passives_low on the schematic. At ss_cold band 0 reaches 1148.8 MHz against 1088.3 MHz in the second attempt, but its preset of 850.2 MHz still leaves N = 17 to 20 unbracketed. At ss_hot_passives_low band 7's preset of 564.7 MHz leaves N = 10 and 11 unbracketed, against N = 10 in the second attempt, because the narrower nb diode made every band faster. The five-times current costs about 0.97 mW in the ring core at tt (2.629 against 1.663 mW in the second attempt).
+
+   This attempt still misses or leaves open these points:
+
+   - The jitter of 10.10 ps is an estimate at tt on the schematic with the wiring estimate. The noise bench was not run at ss_hot or ff_cold, and the drawn ring still holds the second attempt's sizes.
+   - The ring bench was not run on trial 6 at ss_hot or ff_cold. The gain changes by up to 17.89 % at ss_hot_passives_low, and the tuning margin is -0.7 to -9.0 %.
+   - The V-to-I input diode now takes the largest share, and its noise is copied five times into nb. It is back at the second attempt's size, 10/1 um with eight fingers.
+   - The nb line now carries about 5.7 pF more gate (the 115/6 um diode) and pv about 2.7 pF more (32 more output fingers). The ring's settling after en, the bypass timing of DR37 with the filter's slower corner, and the loop's phase margin with the larger pv capacitance were not simulated.
+
 Layout of the ring and its bank
 -------------------------------
 
