@@ -85,7 +85,7 @@ Redesign for flicker and range, second attempt
    - Band 1's preset frequency at tt moves from 1032.3 to 1097.3 MHz as the supply goes from 1.75 to 1.85 V, about 650 MHz/V. These are design runs of the ring bench on band 1 with the ring, the bias and the loads all on the changed supply, so they are not the noise bench's figure, which was not run. The landed ring gave 378 to 416 MHz/V in the noise bench.
 
 Redesign for flicker and range, third attempt
-   The third attempt keeps the second attempt's structure and changes only sizes in the bias path, for the jitter row of DR28. Every noise figure below is from ``signoff sim signoff/lethe.toml noise --corner tt --schematic`` at the commit given on the branch ring3, and every range figure from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic``. Each run had the wiring estimate of 24 fF on each stage node and 1.75 fF between each pair added to lethe_vco, which is not committed. On the second attempt's schematic (commit 1284e91) the noise bench gives 23.15 ps, with 86.1 % of the square from the ring's bias path and 10.3 % from the stages. The nb diode takes 44.4 %, the floor filter's resistor 23.1 %, the floor mirror 6.6 %, the V-to-I pair 4.5 and 4.4 %, and each stage's nfet starvers 2.5 %.
+   The third attempt keeps the second attempt's structure and changes only sizes in the bias path, for the jitter row of DR28. Every noise figure below is from ``signoff sim signoff/lethe.toml noise --corner tt --schematic`` at the commit given on the branch ring3, which is not landed, and every range figure from ``signoff sim signoff/lethe_ring.toml ring --corner C --schematic``. Each run had the wiring estimate of 24 fF on each stage node and 1.75 fF between each pair added to lethe_vco, which is not committed. On the second attempt's schematic (commit 1284e91) the noise bench gives 23.15 ps, with 86.1 % of the square from the ring's bias path and 10.3 % from the stages. The nb diode takes 44.4 %, the floor filter's resistor 23.1 %, the floor mirror 6.6 %, the V-to-I pair 4.5 and 4.4 %, and each stage's nfet starvers 2.5 %.
 
    A larger nb diode did not remove its share. At 30/6 um (nine times the area at the same W/L), with the floor diode and mirror at 4 um, a 600 um filter resistor, four capacitor fingers (about 21 kHz) and the V-to-I pair at 10/1.5 um, the diode still took 39.0 % of a smaller square. At 40/8 um with a 1200 um resistor it took 37.0 %. Its noise is mostly white, so the fix is more current through nb rather than more area. The diode is now 115/6 um and carries five times its former current, the floor mirror has 20 fingers and the V-to-I output 40 fingers of 10/1 um against 8 in its input diode. The filter resistor's share fell to 2.0 % with the slower filter and did not return.
 
