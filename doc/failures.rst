@@ -343,7 +343,7 @@ Tuning read before the ring had settled
    The first tuning staircase started at 0.83 V and measured each step 3 ns after it. After a step of vctrl the ring's frequency has a slow part (band 7 at tt read 398 MHz 10 ns after the step to 0.35 V and 389 MHz after 40 ns), so the bottom of each curve read up to 4 % high. The staircase now starts from the operating point at 0.35 V and waits 8 ns on every later step, and the bench prints the largest drift left within a step.
 
 Tuning staircase unsettled on the redesigned ring (open)
-   On the redesigned ring the calibrated bandwidths moved from 2.63, 2.85 and 2.34 MHz at N = 10 (tt, ss_hot, ff_cold) to 2.92, 3.12 and 2.47 MHz, and at N = 20 from 2.34, 2.54 and 2.31 MHz to 2.10, 2.71 and 2.13 MHz (``signoff sim signoff/lethe.toml model --corner C`` at commit 96f9638, design runs), although D stays within 3.6 % of its exact value in every case. The model's block runs read the tuning curves from one staircase of vctrl a band, which waits 8 ns on each step, and the redesigned ring's gate lines carry about 1.1 and 2.3 pF and settle over tens of nanoseconds, with its start from en on the first step. The bench's own figure shows it: tuning_drift_max_pct is 13.4 % at tt. Band 4 at tt then reads 356.5, 406.4, 513.6, 597.7 and 687.2 MHz at 0.35, 0.6, 0.83, 1.05 and 1.30 V, where the ring bench's settled runs give 373.4, 440.6, 528.3, 614.7 and 697.6 MHz at 0.35, 0.59, 0.83, 1.065 and 1.30 V (ring bench on the drawn ring, commit c44f26e). The model's curve bends at 0.6 V where the ring's does not, its gain at the lock points of N = 10 and 11 is 481 and 381 MHz/V against the ring bench's 371 and 370 MHz/V, and the calibration's N / (N + s) meets a gain change of 21 %. The loop bench's model_agreement at ss_hot rose to 12.0 % from 1.9 %. The staircase must wait for the ring to settle, within the block runs' price, and the bandwidth rows stay pending until it does.
+   On the redesigned ring the calibrated bandwidths moved from 2.63, 2.85 and 2.34 MHz at N = 10 (tt, ss_hot, ff_cold) to 2.92, 3.12 and 2.47 MHz, and at N = 20 from 2.34, 2.54 and 2.31 MHz to 2.10, 2.71 and 2.13 MHz (``signoff sim signoff/lethe.toml model --corner C`` at commit 96f9638, design runs), while the measured D lies within 4.0, 4.4 and 5.5 % of its exact value at tt, ss_hot and ff_cold. The model's block runs read the tuning curves from one staircase of vctrl a band, which waits 8 ns on each step, and the redesigned ring's gate lines carry about 1.1 and 2.3 pF and settle over tens of nanoseconds, with its start from en on the first step. The bench's own figure shows it: tuning_drift_max_pct is 13.4, 22.5 and 9.5 % at tt, ss_hot and ff_cold. Band 4 at tt then reads 356.5, 406.4, 513.6, 597.7 and 687.2 MHz at 0.35, 0.6, 0.83, 1.05 and 1.30 V, where the ring bench's settled runs give 373.4, 440.6, 528.3, 614.7 and 697.6 MHz at 0.35, 0.59, 0.83, 1.065 and 1.30 V (ring bench on the drawn ring, commit c44f26e). The model's curve bends at 0.6 V where the ring's does not, its gain at the lock points of N = 10 and 11 is 481 and 381 MHz/V against the ring bench's 371 and 370 MHz/V, and the calibration's N / (N + s) meets a gain change of 21 %. The loop bench's model_agreement at ss_hot rose to 12.0 % from 1.9 %. The staircase must wait for the ring to settle, within the block runs' price, and the bandwidth rows stay pending until it does.
 
 Tuning staircase shorter than the slow bands
    On the redesigned ring's extraction the model bench stopped at ss_hot with only two edges of ph0 in the 7 ns window of the staircase's second step (``signoff sim signoff/lethe.toml model --corner ss_hot`` at commit fedb6a5), because the larger bank puts band 7 near 200 to 300 MHz at the bottom of the window, where the landed ring ran near 400 MHz. A band with a step of fewer than three edges now runs again on a staircase two and then four times as long, and the bench stops only when the longest still holds fewer.

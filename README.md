@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release draws the ring oscillator and its band bank, checks them with Magic and netgen, and puts their extraction back into every bench. The calibrated loop locks on the extracted ring at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, and the landed ring misses the jitter row by far (DR28). The drawn ring's own configuration now judges every band at five corners, two of them crossings, and the landed ring misses its range at both crossings (DR29). A ring redesigned for both was simulated and is not landed (Design failures, section Ring oscillator). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release redesigns the ring oscillator for noise and range, redraws it with its band bank, and puts the new extraction back into every bench. The ring's floor now follows 1/R rather than the constant-gm bias, every device that carries the starving current is longer than the minimum, and the floor is filtered with a bypass while the bias starts. The drawn ring meets its range at five corners, two of them crossings, and the calibrated loop locks on it at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, with the ring's bias path referred through its own measured gains and checked by a seeded transient, and the redesigned ring still misses the jitter row (DR28). The model's tuning staircase reads the redesigned ring before it settles, so the calibrated bandwidth misses its rows at two corners (Design failures, section Model). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -31,8 +31,8 @@ This release draws the ring oscillator and its band bank, checks them with Magic
 | lethe_pfd | `xschem/lethe_pfd.sch` | tri-state detector of two kit flip-flops, reset through two delay gates, latched drivers so that both switches of a pair overlap at a handover |
 | lethe_cp | `xschem/lethe_cp.sch` | current-steering pump with per-bit cascodes, 0.75 or 1.5 uA per code step, and a dump node held at the output by a follower |
 | lethe_lpf | `xschem/lethe_lpf.sch` | 10 kOhm res_high_po, 31.7 pF and 3.3 pF cap_mim_m3_1, preset switch to 0.825 V |
-| lethe_ring | `xschem/lethe_ring.sch`, drawn in `layout/lethe_ring.tcl` | three current-starved stages with a mirrored floor and an lvt V-to-I, three matched phase buffers |
-| lethe_bank | `xschem/lethe_bank.sch`, drawn in `layout/lethe_ring.tcl` | 3-bit MIM bank on each stage node (13 fF unit), band 0 the fastest |
+| lethe_ring | `xschem/lethe_ring.sch`, drawn in `layout/lethe_ring.tcl` | three current-starved stages with long lvt pull-up and nfet pull-down starvers, a floor of one gate-source voltage over a resistor with a bypassed RC filter, a degenerated lvt V-to-I, three matched phase buffers |
+| lethe_bank | `xschem/lethe_bank.sch`, drawn in `layout/lethe_ring.tcl` | 3-bit MIM bank on each stage node (3.6 um unit, about 28 fF), band 0 the fastest |
 | lethe_div | `xschem/lethe_div.sch` | TSPC 2/3 chain with range extension, N = 10 to 20 |
 | lethe_prescaler | `xschem/lethe_prescaler.sch` | TSPC divide-by-16 Johnson counter and a 5-bit Gray counter |
 | lethe_capture | `xschem/lethe_capture.sch` | 16-step dither delay, clocked fine-phase comparators, two coarse copies and a late Gray copy on compact transistor flops (492 devices) |
