@@ -519,11 +519,44 @@ def first_guess(band):
     return 0.9e9 / (1 + 0.17 * band)
 
 
+def timed_point(periods, slower):
+    """Control lines that run one point for periods of its guessed frequency and time its edges.
+
+    A measure that fails keeps its old value, so each one is cleared first and checked. A run too
+    short for its point runs again after the line slower, twice at most.
+    """
+    return [
+        "  let period = 1 / guess",
+        f"  let t_stop = {periods} * period",
+        f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
+        "  tran $&t_step $&t_stop 0 $&t_step",
+        "  let stop = 0",
+        "  let stop = time[length(time) - 1]",
+        "  if stop < t_stop * 0.999",
+        "    echo simulation failed",
+        "    quit 1",
+        "  end",
+        "  let half = v(vdd)[0] / 2",
+        "  let t_first = -1",
+        "  let t_last = -1",
+        f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
+        f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
+        "  if t_first < 0 or t_last <= t_first",
+        "    if retries > 1",
+        "      echo too few periods",
+        "      quit 1",
+        "    end",
+        "    let retries = retries + 1",
+        f"    {slower}",
+        "    destroy all",
+        "  else",
+    ]
+
+
 def sweep_deck(ctx, bands):
     """The bands' control points in one run, each band from the bottom of the window up.
 
-    Each transient is sized from the frequencies of the band's points below it. A measure that fails
-    keeps its old value, so each one is cleared first and checked.
+    Each transient is sized from the frequencies of the band's points below it.
     """
     points = " ".join(f"{volts:.4f}" for volts in POINTS)
     title = f"lethe_vco tuning curves, {ctx.corner}, bands {', '.join(map(str, bands))}"
@@ -545,31 +578,7 @@ def sweep_deck(ctx, bands):
             "while index < length(points)",
             "  let volts = points[index]",
             "  alter @vctrl_src[dc] = $&volts",
-            "  let period = 1 / guess",
-            f"  let t_stop = {RUN_PERIODS} * period",
-            f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
-            "  tran $&t_step $&t_stop 0 $&t_step",
-            "  let stop = 0",
-            "  let stop = time[length(time) - 1]",
-            "  if stop < t_stop * 0.999",
-            "    echo simulation failed",
-            "    quit 1",
-            "  end",
-            "  let half = v(vdd)[0] / 2",
-            "  let t_first = -1",
-            "  let t_last = -1",
-            f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
-            f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
-            "  if t_first < 0 or t_last <= t_first",
-            "    * a run too short for its point is repeated at half the guessed frequency, twice at most",
-            "    if retries > 1",
-            "      echo too few periods",
-            "      quit 1",
-            "    end",
-            "    let retries = retries + 1",
-            "    let guess = guess / 2",
-            "    destroy all",
-            "  else",
+            *timed_point(RUN_PERIODS, "let guess = guess / 2"),
             "    set point = \"$&index\"",
             f"    wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
             f"    let now = {PERIODS} / (t_last - t_first)",
@@ -614,30 +623,7 @@ def lock_deck(ctx, runs, prefix):
         *[line for index in range(3) for line in (f"  let level = bit{index}[index]",
                                                    f"  alter @vband{index}_src[dc] = $&level")],
         "  let guess = guesses[index] * scale",
-        "  let period = 1 / guess",
-        f"  let t_stop = {LOCK_RUN_PERIODS} * period",
-        f"  let t_step = period / {SWEEP_STEPS_PER_PERIOD}",
-        "  tran $&t_step $&t_stop 0 $&t_step",
-        "  let stop = 0",
-        "  let stop = time[length(time) - 1]",
-        "  if stop < t_stop * 0.999",
-        "    echo simulation failed",
-        "    quit 1",
-        "  end",
-        "  let half = v(vdd)[0] / 2",
-        "  let t_first = -1",
-        "  let t_last = -1",
-        f"  meas tran t_first when v(ph0)=$&half rise={SETTLE_PERIODS + 1}",
-        f"  meas tran t_last when v(ph0)=$&half rise={SETTLE_PERIODS + PERIODS + 1}",
-        "  if t_first < 0 or t_last <= t_first",
-        "    if retries > 1",
-        "      echo too few periods",
-        "      quit 1",
-        "    end",
-        "    let retries = retries + 1",
-        "    let scale = scale / 2",
-        "    destroy all",
-        "  else",
+        *timed_point(LOCK_RUN_PERIODS, "let scale = scale / 2"),
         "    set point = \"$&index\"",
         f"    wrdata {prefix}_{{$point}}.txt v(ph0) v(ph1) v(ph2) i(vsup)",
         "    let retries = 0",
