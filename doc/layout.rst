@@ -130,7 +130,7 @@ The stage nodes' wiring below is the sum of the capacitors on each node in ``bui
 Ring bench on the extraction
 ----------------------------
 
-Results of ``signoff sim signoff/lethe_ring.toml ring --corner C --out DIR`` at commit c44f26e, with ``build/venv/bin`` first on PATH as the Makefile sets it, because the bench imports scipy. At ss_hot that run stopped in its start-up run with "the period has not settled by the end of the record". The run's record ends 37 ns after it starts, and the sixth rising edge of band 7 at 0.35 V fell just after that (at 36.99 ns, inside the record, on commit de06790, whose run passed). The ss_hot row is a design run of the same bench in the environment that signoff sim gives it, with that run's header and netlist and the start-up record lengthened from 20 to 40 ns (``STARTUP_BUDGET`` in ``lethe/ring.py``). No other setting differs. The extracted ring settles 20.46 ns after en there, against 14.15 ns on the schematic.
+Results of ``signoff sim signoff/lethe_ring.toml ring --corner C --out DIR`` at commit c44f26e, with ``build/venv/bin`` first on PATH as the Makefile sets it, because the bench imports scipy. At ss_hot that run stopped in its start-up run, whose record followed a fixed guess of 400 MHz and ended just before band 7's sixth edge at 0.35 V (206.5 MHz there). The bench now records the start-up for the periods of band 7's swept frequency (Design failures, section Benches), and the CI run of this landing gave the table's range, margin, gain-change and band-search figures at the five corners to the last digit, start-up times of 14.67, 20.48, 14.28, 15.41 and 13.89 ns, and CPU times of 493, 641, 620, 567 and 542 s, with every bench of both configurations sharing the machine. The ss_hot row of the table is the design run with the longer record. The extracted ring settles 20.48 ns after en at ss_hot in the CI run, against 14.15 ns on the schematic.
 
 The least reach margin is how far the band that the search picks for some N tunes beyond that N's frequency. The largest gain change is DR38's change of local gain between the lock points of N and N +/- 1. band_search_failed counts the N for which no two bands bracket N times 50 MHz at the preset.
 

@@ -60,9 +60,9 @@ Each figure names the run that made it and what it was simulated on. The ring an
 | range_low | at most 500 MHz | 394 MHz | 431 MHz | 396 MHz | CI run, ring bench | met on the extraction |
 | range_high | at least 1000 MHz | 1417 MHz | 1382 MHz | 1548 MHz | CI run, ring bench | met on the extraction |
 | band_overlap | at least 10 % | 83.8 % | 72.8 % | 89.8 % | CI run, ring bench | met on the extraction |
-| ring_range_high, ring_range_low, ring_band_overlap (`signoff/lethe_ring.toml`) | at least 1000 MHz, at most 500 MHz, at least 10 % | 1417 MHz, 394 MHz, 83.8 % | 1382 MHz, 431 MHz, 72.8 % | 1548 MHz, 396 MHz, 89.8 % | CI run, ring bench on the two drawn cells, every band | met at these three corners |
-| the same rows at the crossing corners ss_hot_passives_low and ss_cold | as above | 1703 MHz, 746 MHz, 71.7 % at ss_hot_passives_low | band 0 does not reach 1 GHz at ss_cold, and the bench stops there | | CI run, ring bench on the two drawn cells | ring_range_low missed, the rest unmeasured at ss_cold, pending (DR29) |
-| drc, lvs, pex of lethe_ring and lethe_bank | no violation, match | no violation; 42 and 6 devices match | | | CI run | met; areas 6,483.6 and 271.2 um², wiring 522.1 and 18.2 fF |
+| ring_range_high, ring_range_low, ring_band_overlap (`signoff/lethe_ring.toml`) | at least 1000 MHz, at most 500 MHz, at least 10 % | 1698 MHz, 254 MHz, 44.8 % | 1488 MHz, 207 MHz, 27.5 % | 2140 MHz, 334 MHz, 49.3 % | CI run, ring bench on the two drawn cells, every band | met |
+| the same rows at the crossing corners ss_hot_passives_low and ss_cold | as above | 1713 MHz, 371 MHz, 37.1 % at ss_hot_passives_low | 1066 MHz, 163 MHz, 52.0 % at ss_cold | | CI run, ring bench on the two drawn cells, every band | met; `signoff/lethe_ring.toml` SIGNOFF PASS |
+| drc, lvs, pex of lethe_ring and lethe_bank | no violation, match | no violation; 55 and 6 devices match | | | CI run | met; areas 12,465.3 and 385.8 um², wiring 933.6 and 25.2 fF |
 | spur | at most -32 dBc | -69.8 dBc | -70.2 dBc | -72.4 dBc | CI run, pump bench | met |
 | spur_mismatch | at most -32 dBc, 10 samples at tt | worst -65.6 dBc (sample 10) | | | CI run, pump bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
