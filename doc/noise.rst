@@ -117,7 +117,7 @@ The detector's and the divider's noise, the phase buffers' noise, and the noise 
 Results
 -------
 
-The figures come from ``signoff sim signoff/lethe.toml noise --corner NAME`` at commit 27ef99f, on the present extracted ring. The present ring misses the jitter row by far at every corner, as the design review expected (DR28: 87 ps at tt and 111 ps at ff_cold). The starving path and the bias cell set it: the ring's own stage devices give 6.5 to 11.7 ps, and the pump, filter and reference together under 5 ps.
+The figures come from the CI run of this landing (``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone at commit 70f9c47), on the redesigned ring's extraction with the referral through the gate lines. The redesigned ring misses the jitter row at every corner. Its bias and starving path still sets most of the square: the diode that drives the pull-down starvers (xvco.xring.x21, nfet 10/2 um on nb) and the floor filter's resistor (x179, res_high_po of 300 um between ff and fp), whose white noise below the filter's corner near 84 kHz lies where the loop suppresses the ring only partly. The ring's stages give about 10 % of the square. A third attempt at the ring's sizes reaches 10.1 ps at tt on its schematic (Design failures, section Ring oscillator) and is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -128,105 +128,115 @@ The figures come from ``signoff sim signoff/lethe.toml noise --corner NAME`` at 
      - ss_hot
      - ff_cold
    * - band, control voltage for 1 GHz
-     - 1, 0.895 V
-     - 1, 0.826 V
-     - 1, 0.855 V
+     - 1, 0.839 V
+     - 1, 1.056 V
+     - 2, 0.857 V
    * - oscillator gain (MHz/V)
-     - 674
-     - 496
-     - 893
+     - 653
+     - 465
+     - 756
+   * - gate-line gains, pb and nb (MHz/V)
+     - -742, 4511
+     - -917, 2445
+     - -542, 6215
    * - R, C1, C2
      - 10.18 kOhm, 31.65 pF, 3.45 pF
-     - 12.05 kOhm, 35.69 pF, 3.95 pF
-     - 8.55 kOhm, 27.90 pF, 3.06 pF
+     - 12.09 kOhm, 35.67 pF, 3.86 pF
+     - 8.56 kOhm, 27.90 pF, 3.07 pF
    * - pump current for 2.5 MHz, setting
-     - 31.2 uA, code 42 range 0
-     - 37.0 uA, code 49 range 0
-     - 27.1 uA, code 36 range 0
+     - 32.2 uA, code 43 range 0
+     - 39.3 uA, code 52 range 0
+     - 32.0 uA, code 43 range 0
    * - peaking (dB)
      - 2.1
      - 1.8
      - 2.5
    * - reset pulse (ps)
      - 567
-     - 800
+     - 797
      - 427
    * - frequency of the ISF runs (MHz)
-     - 1001.7
-     - 1001.6
-     - 1001.8
+     - 1001.4
+     - 1001.2
+     - 1001.4
    * - Gamma rms, Gamma dc, q_max
-     - 1.59, -0.140, 235 fC
-     - 1.45, -0.052, 231 fC
-     - 1.81, -0.286, 231 fC
+     - 2.52, -0.570, 240 fC
+     - 2.42, -0.293, 231 fC
+     - 2.82, -0.780, 287 fC
    * - isf_linearity_pct, isf_unsettled_ps
-     - 3.4 %, 0.03 ps
-     - 2.7 %, 0.04 ps
-     - 4.0 %, 0.07 ps
+     - 2.1 %, 0.10 ps
+     - 3.1 %, 0.07 ps
+     - 3.0 %, 0.15 ps
    * - free-running ring at 100 kHz, 1 MHz, 10 MHz (dBc/Hz)
-     - -42.2, -69.1, -98.7
-     - -45.1, -71.3, -101.6
-     - -37.8, -65.5, -94.5
+     - -51.4, -80.8, -105.0
+     - -54.2, -83.3, -106.1
+     - -50.7, -79.4, -104.9
    * - bias path at vctrl, 1 MHz (uV/rtHz)
-     - 0.73
-     - 0.77
-     - 0.84
+     - 0.188
+     - 0.196
+     - 0.191
    * - **jitter_ps**
-     - **78.8**
-     - **63.3**
-     - **116.9**
+     - **22.9**
+     - **18.6**
+     - **24.9**
    * - ring_stage: ps, share
-     - 8.36, 1.1 %
-     - 6.46, 1.0 %
-     - 11.72, 1.0 %
+     - 7.09, 9.6 %
+     - 5.98, 10.3 %
+     - 7.89, 10.1 %
    * - ring_bank: ps, share
-     - 0.07, 0.0 %
-     - 0.13, 0.0 %
-     - 0.05, 0.0 %
+     - 0.24, 0.0 %
+     - 0.43, 0.1 %
+     - 0.18, 0.0 %
    * - ring_bias: ps, share
-     - 63.2, 64.3 %
-     - 45.1, 50.7 %
-     - 103.1, 77.9 %
+     - 21.30, 86.8 %
+     - 17.00, 83.3 %
+     - 23.22, 87.3 %
    * - bias_cell: ps, share
-     - 46.2, 34.3 %
-     - 43.8, 47.7 %
-     - 53.6, 21.1 %
+     - 2.31, 1.0 %
+     - 1.48, 0.6 %
+     - 2.61, 1.1 %
    * - pump: ps, share
-     - 3.44, 0.19 %
-     - 4.35, 0.47 %
-     - 2.85, 0.06 %
+     - 3.40, 2.2 %
+     - 4.30, 5.3 %
+     - 2.82, 1.3 %
    * - filter: ps, share
-     - 1.34, 0.03 %
-     - 1.24, 0.04 %
-     - 1.47, 0.02 %
+     - 1.30, 0.3 %
+     - 1.15, 0.4 %
+     - 1.24, 0.3 %
    * - reference: ps, share
-     - 0.19, 0.00 %
-     - 0.19, 0.00 %
-     - 0.19, 0.00 %
+     - 0.19, 0.0 %
+     - 0.19, 0.0 %
+     - 0.19, 0.0 %
+   * - largest devices (share of the square)
+     - x21 45.3 %, x179 22.2 %, x40 6.6 %
+     - x21 41.4 %, x179 14.0 %, x49 8.2 %
+     - x21 44.9 %, x179 27.2 %, x40 4.9 %
    * - supply_mhz_per_v
-     - 416
-     - 378
-     - 411
+     - 479
+     - 704
+     - 242
    * - supply_ps_per_mv
-     - 11.1
-     - 10.1
-     - 10.9
+     - 12.8
+     - 18.7
+     - 6.4
    * - supply_spur_dbc_per_mv
-     - -47.6
-     - -48.4
-     - -47.7
+     - -46.4
+     - -43.0
+     - -52.3
    * - noise_cpu_s
-     - 214
-     - 282
-     - 225
+     - 474
+     - 459
+     - 451
 
-The largest single devices are the same at every corner: the diode that drives the pull-down starvers (xvco.xring.x140, nfet 1.35/0.15 um on nb) with 42, 33 and 49 % of the square of jitter_ps at tt, ss_hot and ff_cold, the nfet that mirrors nb into the pull-up bias (x142, 1.35/0.15 um) with 20, 14 and 27 %, and the bias cell's nfet diode (xbias.xm3, 8/4 um) with 15, 21 and 10 %. The bias cell's other devices follow, each at 2 to 7 %. The bias cell reaches the ring through the floor mirror, which multiplies ib_ring by four into nb. The supply figures are close to the plan's hand figures at tt (about 440 MHz/V, 10 ps per mV at 5 MHz and -47 dBc per mV at 50 MHz). supply_ps_per_mv lies above the open-loop figure because the loop's peaking makes abs(1 - H) 1.18 to 1.19 at 5 MHz.
+The redesigned ring's supply sensitivity spreads further over the corners than the landed ring's 378 to 416 MHz/V, and the cause of that spread was not traced. supply_ps_per_mv lies above the open-loop figure because the loop's peaking raises abs(1 - H) above 1 at 5 MHz.
 
-The bench's CPU price is 6 minutes a corner. The three runs above took 214 to 282 s while other simulations shared the machine. In a design run at tt the lock point took about 80 s of it and the three ISF runs about 110 s.
+The bench's CPU price is 6 minutes a corner. In the CI run, in which every bench of both configurations shared the machine, it took 451 to 474 s, over the price, against 338 and 355 s in the design runs at tt of section Referral through the gate lines. The two gain runs added with the referral cost part of it, and the miss stays on the pending list.
+
+The landed ring before the redesign gave 78.8, 63.3 and 116.9 ps at tt, ss_hot and ff_cold (``signoff sim signoff/lethe.toml noise`` at commit 27ef99f, with the referral through the summed supply current, which read its bias path about 5 dB low). Its diode on nb (1.35/0.15 um) carried 33 to 49 % of the square and the constant-gm bias 21 to 48 %.
 
 .. image:: phase_noise.png
 
-``doc/phase_noise.png`` is drawn by ``make noise`` (``python3 -m lethe noise --plot doc/phase_noise.png``) from the tt run named in its title, a design run at commit 27ef99f on the same netlists as the sign-off runs, which gave jitter_ps = 78.77 ps. It shows each source at the output in lock and the ring's free-running phase noise.
+``doc/phase_noise.png`` is drawn by ``make noise`` (``python3 -m lethe noise --plot doc/phase_noise.png``) from the tt run named in its title, a design run on the same netlists as the sign-off runs. It shows each source at the output in lock and the ring's free-running phase noise.
 
 Settled lock point
 ~~~~~~~~~~~~~~~~~~
@@ -362,7 +372,7 @@ The bench's ring_bias part therefore read about 5 dB low for the nb diode, and t
 Referral through the gate lines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The runs below are on the drawn redesigned ring (its extraction) at tt, with the referral through the gate lines of section Bias and starving path. The bench's runs are ``signoff sim signoff/lethe.toml noise --corner tt``, at commit 75cfaf9 with 0.5 uA into each line and at commit ede1598 with 2 uA into pb. The ss_hot and ff_cold corners were not run.
+The runs below are on the drawn redesigned ring (its extraction) at tt, with the referral through the gate lines of section Bias and starving path. The bench's runs are ``signoff sim signoff/lethe.toml noise --corner tt``, at commit 75cfaf9 with 0.5 uA into each line and at commit ede1598 with 2 uA into pb. The three corners of the CI run are in the table above.
 
 .. list-table::
    :header-rows: 1
