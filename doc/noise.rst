@@ -230,7 +230,7 @@ The figures come from the CI run of this landing (``signoff run signoff/lethe.to
 
 The redesigned ring's supply sensitivity spreads further over the corners than the landed ring's 378 to 416 MHz/V, and the cause of that spread was not traced. supply_ps_per_mv lies above the open-loop figure because the loop's peaking raises abs(1 - H) above 1 at 5 MHz.
 
-The bench's CPU price is 6 minutes a corner. In the CI run, in which every bench of both configurations shared the machine, it took 451 to 474 s, over the price, against 338 and 355 s in the design runs at tt of section Referral through the gate lines. The two gain runs added with the referral cost part of it, and the miss stays on the pending list.
+The bench's CPU price is 6 minutes a corner. In the CI run, in which every bench of both configurations shared the machine, it took 451 to 474 s, over the price, against 338 and 355 s in the design runs at tt of section Referral through the gate lines. Before the gate lines' two gain runs the design run at tt took 231 s (commit e4da5d4). The miss stays on the pending list.
 
 The landed ring before the redesign gave 78.8, 63.3 and 116.9 ps at tt, ss_hot and ff_cold (``signoff sim signoff/lethe.toml noise`` at commit 27ef99f, with the referral through the summed supply current, which read its bias path about 5 dB low). Its diode on nb (1.35/0.15 um) carried 33 to 49 % of the square and the constant-gm bias 21 to 48 %.
 
