@@ -137,6 +137,71 @@ Sweeps
 Results
 -------
 
+The figures below are from the CI run of this landing (commit 70f9c47, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``), on the redesigned ring's extraction. relock and cold_start are met at the three corners. The calibrated bandwidth misses bandwidth_n10 at tt and ss_hot and bandwidth_n20 at tt, and over the seeds N = 20 at ff_cold falls to 2.03 MHz. The measured D stays within 5.5 % of its exact value, and the error comes from the block runs: the tuning staircase reads the redesigned ring before its gate lines settle (tuning_drift_max_pct of 9.5 to 22.5 %), so the model's curves bend where the ring bench's settled runs do not, and the gain that the calibration measures at N + s differs from the one at N (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The block runs cost 896 to 1,027 CPU seconds, over the 5 minutes of the bench's price, with every bench sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - relock_us (at most 3)
+     - 1.69
+     - 2.08
+     - 1.84
+   * - coldstart_us (at most 50)
+     - 41.12
+     - 42.96
+     - 40.48
+   * - bw_n10_mhz (2.125 to 2.875)
+     - 2.92
+     - 3.12
+     - 2.47
+   * - bw_n20_mhz (2.125 to 2.875)
+     - 2.10
+     - 2.71
+     - 2.13
+   * - bw_uncal_n10_mhz, bw_uncal_n20_mhz
+     - 4.63, 3.70
+     - 4.84, 3.18
+     - 3.15, 3.59
+   * - N = 15 and 16 calibrated (MHz)
+     - 2.67, 2.27
+     - 2.90, 2.71
+     - 2.48, 2.01
+   * - N = 10 over seeds (MHz)
+     - 2.92 to 2.99
+     - 3.05 to 3.20
+     - 2.38 to 2.52
+   * - N = 20 over seeds (MHz)
+     - 2.05 to 2.26
+     - 2.71 to 2.75
+     - 2.03 to 2.18
+   * - d_error_max_pct
+     - 3.99
+     - -4.35
+     - 5.45
+   * - tuning_drift_max_pct
+     - 13.4
+     - 22.5
+     - 9.5
+   * - relock_edge_worst_us
+     - 1.77
+     - 2.08
+     - 2.19
+   * - vctrl_lock_min_v to vctrl_lock_max_v
+     - 0.746 to 1.006
+     - 0.570 to 0.981
+     - 0.807 to 0.974
+   * - model_block_cpu_s, model_case_cpu_s
+     - 936, 210
+     - 896, 195
+     - 1027, 189
+
+The figures that follow are from the CI run of the layout landing, on the ring before its redesign.
+
 The figures below are from the CI run of the layout landing (commit 510ec18, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``). The ring and its bank are extracted from their layout there; the other blocks are schematics with estimated wire loads, with the redesigned pump, the capture of 34 sample bits, and lethe_ctrl with the specification's windows and two passes. The previous landing's figures, on the schematic ring, follow each in brackets where they moved.
 
 .. list-table::
