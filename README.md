@@ -52,25 +52,25 @@ Each figure names the run that made it and what it was simulated on. The ring an
 | lock_typical_correction, lock_correction | +1 | +1 | +1 | +1 | CI run, in-lock run on transistors | met |
 | model_agreement | at most 20 % | 3.4 % | 1.9 % | 1.9 % | CI run, model against the settling run | met |
 | power | at most 15 mW, tt | 4.11 mW (3.94 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
-| relock | at most 3 us | 1.53 us | 2.05 us | 1.45 us | CI run, model bench | met |
-| cold_start | at most 50 us | 41.0 us | 43.0 us | 41.7 us | CI run, model bench | met |
-| bandwidth_n10 | 2.125 to 2.875 MHz | 2.63 MHz | 2.85 MHz | 2.34 MHz | CI run, model bench | met; stretch missed at ss_hot |
-| bandwidth_n20 | 2.125 to 2.875 MHz | 2.34 MHz | 2.54 MHz | 2.31 MHz | CI run, model bench | met |
-| bandwidth before calibration, N = 10 and 20 (printed) | | 4.19, 3.50 MHz | 3.67, 3.20 MHz | 4.54, 3.92 MHz | CI run, model bench | printed |
-| range_low | at most 500 MHz | 394 MHz | 431 MHz | 396 MHz | CI run, ring bench | met on the extraction |
-| range_high | at least 1000 MHz | 1417 MHz | 1382 MHz | 1548 MHz | CI run, ring bench | met on the extraction |
-| band_overlap | at least 10 % | 83.8 % | 72.8 % | 89.8 % | CI run, ring bench | met on the extraction |
+| relock | at most 3 us | 1.69 us | 2.08 us | 1.84 us | CI run, model bench | met |
+| cold_start | at most 50 us | 41.1 us | 43.0 us | 40.5 us | CI run, model bench | met |
+| bandwidth_n10 | 2.125 to 2.875 MHz | 2.92 MHz | 3.12 MHz | 2.47 MHz | CI run, model bench | missed at tt and ss_hot, pending (unsettled tuning staircase) |
+| bandwidth_n20 | 2.125 to 2.875 MHz | 2.10 MHz | 2.71 MHz | 2.13 MHz | CI run, model bench | missed at tt, pending (unsettled tuning staircase) |
+| bandwidth before calibration, N = 10 and 20 (printed) | | 4.63, 3.70 MHz | 4.84, 3.18 MHz | 3.15, 3.59 MHz | CI run, model bench | printed |
+| range_low | at most 500 MHz | 254 MHz | 207 MHz | 334 MHz | CI run, ring bench | met on the extraction |
+| range_high | at least 1000 MHz | 1698 MHz | 1488 MHz | 2140 MHz | CI run, ring bench | met on the extraction |
+| band_overlap | at least 10 % | 44.8 % | 27.5 % | 49.3 % | CI run, ring bench | met on the extraction |
 | ring_range_high, ring_range_low, ring_band_overlap (`signoff/lethe_ring.toml`) | at least 1000 MHz, at most 500 MHz, at least 10 % | 1698 MHz, 254 MHz, 44.8 % | 1488 MHz, 207 MHz, 27.5 % | 2140 MHz, 334 MHz, 49.3 % | CI run, ring bench on the two drawn cells, every band | met |
 | the same rows at the crossing corners ss_hot_passives_low and ss_cold | as above | 1713 MHz, 371 MHz, 37.1 % at ss_hot_passives_low | 1066 MHz, 163 MHz, 52.0 % at ss_cold | | CI run, ring bench on the two drawn cells, every band | met; `signoff/lethe_ring.toml` SIGNOFF PASS |
 | drc, lvs, pex of lethe_ring and lethe_bank | no violation, match | no violation; 55 and 6 devices match | | | CI run | met; areas 12,465.3 and 385.8 um², wiring 933.6 and 25.2 fF |
-| spur | at most -32 dBc | -69.8 dBc | -70.2 dBc | -72.4 dBc | CI run, pump bench | met |
-| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -65.6 dBc (sample 10) | | | CI run, pump bench | met |
+| spur | at most -32 dBc | -75.4 dBc | -65.5 dBc | -72.7 dBc | CI run, pump bench | met |
+| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -71.3 dBc (sample 3) | | | CI run, pump bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
 | capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench (schematic) | met |
-| jitter | at most 12 ps (stretch 10 ps) | 78.8 ps | 63.3 ps | 116.9 ps | CI run, noise bench, estimate (model) | missed, pending |
+| jitter | at most 12 ps (stretch 10 ps) | 22.9 ps | 18.6 ps | 24.9 ps | CI run, noise bench, estimate (model) | missed, pending |
 | duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
 
-The jitter figures are estimates from the ISF and `.noise` (Noise bench), and they equal those of the bench's design runs at 27ef99f. A seeded transient of the free ring with the nb diode's noise injected (`make noise-check`) gives 5 to 6 dB more phase noise for that device than the estimate, so the bias path's part of these figures reads low (Noise bench, section Cross-check of the estimate). The ring's starving path and the constant-gm bias that feeds its floor set them, while the ring's stages give 6.5 to 11.7 ps. The same runs give the ring's supply sensitivity (DR35): 378 to 416 MHz/V, 10.1 to 11.1 ps rms per mV at 5 MHz and -48.4 to -47.6 dBc per mV at 50 MHz. A redesign of the ring's starving path refers 0.08 uV/rtHz at 1 MHz to vctrl in design runs, against 0.9 uV/rtHz for the landed ring, but it misses the band search's bracketing and DR38 at some corners and is not landed (Design failures, section Ring oscillator).
+The jitter figures are estimates from the ISF and `.noise` (Noise bench). The ring's bias path is referred to its frequency through the starvers' gate lines with gains measured on the running ring, and a seeded transient of the free ring with the nb diode's noise injected (`make noise-check`) agrees with the estimate for that device within 0.1 dB at tt (Noise bench, section Referral through the gate lines). The bias path sets 83 to 87 % of the square, led by the nb diode and the floor filter's resistor, and the ring's stages give 6.0 to 7.9 ps. The landed ring before the redesign gave 78.8, 63.3 and 116.9 ps with the earlier referral, which read its bias path about 5 dB low. A third attempt at the ring's sizes gives 10.1 ps at tt on its schematic, but leaves some N unbracketed at two crossings and is not drawn yet (Design failures, section Ring oscillator). The same runs give the ring's supply sensitivity (DR35): 479, 704 and 242 MHz/V, 12.8, 18.7 and 6.4 ps rms per mV at 5 MHz and -46.4, -43.0 and -52.3 dBc per mV at 50 MHz at tt, ss_hot and ff_cold.
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
