@@ -109,6 +109,8 @@ Redesign for flicker and range, third attempt
 
    Trials 0 to 5 locked in band 1. In trial 5 the largest devices are the V-to-I input diode (19.0 %), the nb diode (16.4 %), each stage's nfet starvers (9.6 to 10.0 %), the V-to-I degeneration resistor (4.4 %), the V-to-I output (3.8 %) and the floor mirror (3.6 %). Trial 6 locked in band 2 at a gain of 598 MHz/V, and its largest devices are the V-to-I input diode (22.8 %), the nb diode (15.1 %), each stage's nfet starvers (6.9 to 7.0 %), the V-to-I output (4.6 %) and the V-to-I degeneration resistor (4.3 %). The pump takes 11.2 % of the square there. The ring's free-running phase noise at 1 MHz is -88.6 dBc/Hz in trial 6 against -80.6 dBc/Hz in trial 0. The schematic's notes were updated at commit 48eb00e, which changes no device.
 
+   Trial 6 differs from the second attempt's schematic in six devices: the floor diode M5 is 10/4 um (10/2 um before), the filter resistor R2 600 um (300 um), the filter capacitor M6 four 20/20 um pfets (two), the floor mirror M9 twenty 10/4 um lvt pfets (four of 10/2 um), the V-to-I output M15 forty 10/1 um lvt pfets (eight), and the nb diode M16 115/6 um (10/2 um).
+
    The ring bench gives these figures. Trial 1 ran at commit 0e8a72d and trial 6 at commit f013925.
 
    ===================  ==============  ==============  ================  ============================
