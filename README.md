@@ -42,16 +42,16 @@ This release redesigns the ring oscillator for noise and range, redraws it with 
 
 ## Results
 
-Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` of this landing on a clean clone at commit e787ffd with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), which passed in 3,898 s of wall time, over the 60 minutes aimed at, and shared the machine with design runs of the ring for its first ten minutes. Its lock, model, spur, logic, capture and ring figures at the three corners equal those of the previous landing's CI run at 510ec18, whose circuits it simulates unchanged. `signoff/lethe_ring.toml` ended SIGNOFF OPEN, with its three range rows pending for the two crossing corners, and `signoff/lethe.toml` SIGNOFF OPEN, with every row met except the jitter row and those of the benches not built yet. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` on a clean clone at commit 70f9c47 with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), started at 14:16 UTC. `signoff/lethe_ring.toml` ended SIGNOFF PASS. In `signoff/lethe.toml` every bench had finished by 15:30 except the loop bench at ff_cold, whose oscillator fit of band 3 took 54 minutes against about 3 for each other band (Design failures, section Loop bench), so its figures at ff_cold are not given here and the run's verdict and wall time were not known when this was written. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency, lock_frequency | at most 100 ppm | +0.63 ppm | +16.3 ppm | +1.79 ppm | CI run, settling run | met |
-| lock_typical_phase, lock_phase | at most 20 ps | 1.13 ps | 3.99 ps | 4.26 ps | CI run, settling run | met |
-| lock_typical_count, lock_count | 0 | 0 | 0 | 0 | CI run, in-lock run on transistors | met |
-| lock_typical_correction, lock_correction | +1 | +1 | +1 | +1 | CI run, in-lock run on transistors | met |
-| model_agreement | at most 20 % | 3.4 % | 1.9 % | 1.9 % | CI run, model against the settling run | met |
-| power | at most 15 mW, tt | 4.11 mW (3.94 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | -3.65 ppm | +32.7 ppm | not finished | CI run, settling run | met at tt and ss_hot |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.05 ps | 10.41 ps | not finished | CI run, settling run | met at tt and ss_hot |
+| lock_typical_count, lock_count | 0 | 0 | 0 | not finished | CI run, in-lock run on transistors | met at tt and ss_hot |
+| lock_typical_correction, lock_correction | +1 | +1 | +1 | not finished | CI run, in-lock run on transistors | met at tt and ss_hot |
+| model_agreement | at most 20 % | 2.6 % | 12.0 % | not finished | CI run, model against the settling run | met at tt and ss_hot |
+| power | at most 15 mW, tt | 4.28 mW (4.10 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
 | relock | at most 3 us | 1.69 us | 2.08 us | 1.84 us | CI run, model bench | met |
 | cold_start | at most 50 us | 41.1 us | 43.0 us | 40.5 us | CI run, model bench | met |
 | bandwidth_n10 | 2.125 to 2.875 MHz | 2.92 MHz | 3.12 MHz | 2.47 MHz | CI run, model bench | missed at tt and ss_hot, pending (unsettled tuning staircase) |
@@ -74,9 +74,9 @@ The jitter figures are estimates from the ISF and `.noise` (Noise bench). The ri
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
-The settling runs start 1.5 ns from lock at the logic's preset and settle within 0.72 to 0.95 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The in-lock runs start with the detector clear: at tt and ss_hot its down flop came up set at the start and a reference pulse cleared it (Design failures, section Loop bench). The extracted ring runs at 0.79 to 0.92 of the schematic with estimated loads. The loop's oscillator gain at its lock points rose with it, as the bandwidth before calibration shows: 3.2 to 4.5 MHz, against 3.1 to 3.8 MHz on the schematic in the previous landing's CI run. The calibration brings it to 2.31 to 2.85 MHz. It does not bring it to 2.5 MHz, because the calibration rests on two block errors that partly cancel: the pump's up and down slopes part in range 0, and band 7's gain bends between N = 10 and 11 (Design failures, sections Bias, pump and detector and Model). N = 10 at ss_hot meets its row by 0.02 MHz with the bench's seed, and over six seeds it reaches 2.94 MHz. N = 15 at ss_hot calibrates to 2.95 MHz. Both stay on the pending list.
+The settling runs at tt and ss_hot start 1.52 and 2.64 ns from lock at the logic's preset and settle within 1.24 and 2.71 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. At ss_hot the redesigned ring locks in band 1 at 1.055 V, near the top of the window, and the model agrees with the settling run within 12.0 %, against 1.9 % on the landed ring, because the model's tuning staircase reads the ring before it settles (Design failures, section Model). The calibration lands at 2.10 to 3.12 MHz for the same reason, although the measured D stays within 5.5 % of its exact value.
 
-Bench CPU seconds in the CI run: loop 2,805, 2,761 and 3,253 (tt, ss_hot, ff_cold); model 856, 851 and 944 (tt, ss_hot, ff_cold), of which the block runs take 673 at tt; capture 660, 567 and 842; ring 207, 283 and 324 in `signoff/lethe.toml` and 267, 329, 345 and 259 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low); noise 225, 243 and 211; pump 237 to 338 a run over the corners and the ten samples; logic 57. These CPU times are 1.3 to 2.2 times those of the previous landing's CI run for the same benches on the same netlists, This run shared the machine with design runs of the ring for its first ten minutes and ran two more benches (noise, and every band of the drawn ring at five corners) beside the others, which is the likely cause. It was not repeated alone. Over the plan's prices in this run are the loop, model, capture, pump and ring benches at every corner, and they stay listed. The noise bench holds its price of 6 minutes. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`), which gives the same figures as Magic's netlist to the last printed digit, at 0.69 of its CPU time in the pump bench at tt (Design failures, section Layout of the ring and its bank).
+Bench CPU seconds in the CI run: loop 2,829 and 2,842 (tt, ss_hot); model 1,145, 1,091 and 1,217 (tt, ss_hot, ff_cold), of which the block runs take 936, 896 and 1,027; capture 600, 538 and 734; ring 450, 507 and 491 in `signoff/lethe.toml` and 493, 641, 620, 567 and 542 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low, ss_cold); noise 474, 459 and 451; pump 203 to 376 a run over the corners and the ten samples; logic 53. Both configurations ran side by side, with every bench sharing the machine, and the benches over their prices stay listed. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`).
 
 Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst, doc/loop_bench.rst and doc/noise.rst.
 
