@@ -65,6 +65,85 @@ The first bench disagreed with the model by 38 % at tt. The cause was in the ben
 Figures
 -------
 
+On the redesigned ring the CI run of this landing (commit 70f9c47, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone) gave the figures below at tt and ss_hot, each row of the specification met. Its loop bench at ff_cold had not finished when this page was written, because one of its oscillator fits took 54 minutes (Design failures, section Loop bench). At ss_hot the ring locks near the top of the window and the model agrees with the settling run only within 12.0 %, because the model's tuning staircase reads the ring before it settles (Design failures, section Model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ss_hot
+   * - band and lock voltage for 1 GHz
+     - fits
+     - band 1, 0.839 V
+     - band 1, 1.055 V
+   * - oscillator gain
+     - fits
+     - 655 MHz/V
+     - 461 MHz/V
+   * - count_error
+     - ``loop_transistors``
+     - 0
+     - 0
+   * - correction_sign
+     - ``loop_transistors``
+     - +1
+     - +1
+   * - oscillator_load_ratio
+     - ``loop_transistors``
+     - 0.9965
+     - 0.9962
+   * - power_analog_mw
+     - ``loop_transistors``
+     - 4.10 mW
+     - 4.69 mW
+   * - freq_error_ppm
+     - ``loop_behavioural``
+     - -3.65 ppm
+     - +32.69 ppm
+   * - phase_wander_ps
+     - ``loop_behavioural``
+     - 3.05 ps
+     - 10.41 ps
+   * - settle_us (to 5 ps)
+     - ``loop_behavioural``
+     - 1.24 us
+     - 2.71 us
+   * - initial_error_ns, cycle_slips
+     - ``loop_behavioural``
+     - 1.52 ns, 0
+     - 2.64 ns, 0
+   * - model_error_pct
+     - ``loop_behavioural`` and the model
+     - 2.61 %
+     - 12.04 %
+   * - power_mw (power_analog_mw plus 0.177 mW of logic)
+     - both runs
+     - 4.28 mW
+     - 4.86 mW
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU seconds, CI run of this landing
+     - tt
+     - ss_hot
+   * - fits (fit_cpu_s)
+     - 342
+     - 335
+   * - in-lock run with its operating point (in_lock_cpu_s)
+     - 1,550
+     - 1,549
+   * - settling run (settling_cpu_s)
+     - 936
+     - 958
+   * - whole bench (loop_cpu_s)
+     - 2,829
+     - 2,842
+
+The figures that follow are from the layout landing's CI run, on the ring before its redesign.
+
 The figures come from the loop bench in the CI run of the layout landing (commit 510ec18, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
 
 .. list-table::
