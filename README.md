@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release redesigns the ring oscillator for noise and range, redraws it with its band bank, and puts the new extraction back into every bench. The ring's floor now follows 1/R rather than the constant-gm bias, every device that carries the starving current is longer than the minimum, and the floor is filtered with a bypass while the bias starts. The drawn ring meets its range at five corners, two of them crossings, and the calibrated loop locks on it at the three sign-off corners. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, with the ring's bias path referred through its own measured gains and checked by a seeded transient, and the redesigned ring still misses the jitter row (DR28). The model's tuning staircase reads the redesigned ring before it settles, so the calibrated bandwidth misses its rows at two corners (Design failures, section Model). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release redesigns the ring oscillator for noise and range, redraws it with its band bank, and puts the new extraction back into every bench. The ring's floor now follows 1/R rather than the constant-gm bias, every device that carries the starving current is longer than the minimum, and the floor is filtered with a bypass while the bias starts. The drawn ring meets its range at five corners, two of them crossings, and the calibrated loop locks on it at tt and ss_hot in the transistor-level loop bench and at the three sign-off corners in the model (the loop bench at ff_cold had not finished in the CI run, see Results). The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, with the ring's bias path referred through its own measured gains and checked by a seeded transient, and the redesigned ring still misses the jitter row (DR28). The model's tuning staircase reads the redesigned ring before it settles, so the calibrated bandwidth misses its rows at two corners (Design failures, section Model). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ The jitter figures are estimates from the ISF and `.noise` (Noise bench). The ri
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
-The settling runs at tt and ss_hot start 1.52 and 2.64 ns from lock at the logic's preset and settle within 1.24 and 2.71 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. At ss_hot the redesigned ring locks in band 1 at 1.055 V, near the top of the window, and the model agrees with the settling run within 12.0 %, against 1.9 % on the landed ring, because the model's tuning staircase reads the ring before it settles (Design failures, section Model). The calibration lands at 2.10 to 3.12 MHz for the same reason, although the measured D stays within 5.5 % of its exact value.
+The settling runs at tt and ss_hot start 1.52 and 2.64 ns from lock at the logic's preset and settle within 1.24 and 2.71 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. At ss_hot the redesigned ring locks in band 1 at 1.055 V, near the top of the window, and the model agrees with the settling run within 12.0 %, against 1.9 % on the landed ring. The model's tuning staircase reads the ring before it settles, which bends its curves (Design failures, section Model), and the calibration lands at 2.10 to 3.12 MHz on those curves, although the measured D stays within 5.5 % of its exact value.
 
 Bench CPU seconds in the CI run: loop 2,829 and 2,842 (tt, ss_hot); model 1,145, 1,091 and 1,217 (tt, ss_hot, ff_cold), of which the block runs take 936, 896 and 1,027; capture 600, 538 and 734; ring 450, 507 and 491 in `signoff/lethe.toml` and 493, 641, 620, 567 and 542 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low, ss_cold); noise 474, 459 and 451; pump 203 to 376 a run over the corners and the ten samples; logic 53. Both configurations ran side by side, with every bench sharing the machine, and the benches over their prices stay listed. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`).
 
