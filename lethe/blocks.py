@@ -156,9 +156,15 @@ class OscillatorFit:
                              float(np.interp(target, freqs, self.volts)), self.kvco * ratio, dict(self.preset_freqs))
 
 
-def oscillator_point(ctx, name, band, volts, n=N_DIV):
-    """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider at a held control voltage."""
-    deck = "\n".join([
+# at ff_cold with the sign-off models neither gmin nor source stepping finds this deck's operating
+# point, and ngspice's default transient search (100 ns steps over 10 us) then ran for 54 minutes on
+# band 3; a 100 ns search at 100 ps steps lands on the same bias and ring nodes within a few mV
+OSCILLATOR_OPTRAN = "optran 1 1 1 100p 100n 0"
+FIT_WORKERS = 2
+
+
+def oscillator_deck(ctx, name, band, volts, n=N_DIV):
+    return "\n".join([
         f"lethe oscillator and divider, {ctx.corner}, band {band}, vctrl {volts:.4f}",
         ctx.includes(),
         "vsup vdd 0 {vdd}",
@@ -182,9 +188,12 @@ def oscillator_point(ctx, name, band, volts, n=N_DIV):
         "cw_ph1 ph1 vss 15f",
         "cw_ph2 ph2 vss 15f",
         "cw_fb fb vss 20f",
-        control_block(ctx, 60e-9, 15e-12, ["v(ph0)", "v(fb)"], f"{name}.txt"),
+        control_block(ctx, 60e-9, 15e-12, ["v(ph0)", "v(fb)"], f"{name}.txt", commands=[OSCILLATOR_OPTRAN]),
     ])
-    cpu = ngspice(ctx, name, deck)
+
+
+def oscillator_reading(ctx, name, volts):
+    """Frequency of ph0 and the ph0-to-fb delay from one oscillator run."""
     wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "fb"])
     edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
     edges = edges[edges > 20e-9]
@@ -196,7 +205,23 @@ def oscillator_point(ctx, name, band, volts, n=N_DIV):
     if fb_edges.size < 1:
         raise SimulationError(f"divider gives no edge at vctrl = {volts}")
     clocks = edges[np.searchsorted(edges, fb_edges) - 1]
-    return frequency, float(np.mean(fb_edges - clocks)), cpu
+    return frequency, float(np.mean(fb_edges - clocks))
+
+
+def oscillator_points(ctx, points, n=N_DIV):
+    """The ring, its banks and the divider at held control voltages, two runs at a time.
+
+    points holds (name, band, volts); returns {name: (frequency, delay)} and the CPU seconds.
+    """
+    decks = {name: oscillator_deck(ctx, name, band, volts, n) for name, band, volts in points}
+    cpu = spice.run_many(ctx.workdir, decks, FIT_WORKERS)
+    return {name: oscillator_reading(ctx, name, volts) for name, _, volts in points}, cpu
+
+
+def oscillator_point(ctx, name, band, volts, n=N_DIV):
+    """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider at a held control voltage."""
+    readings, cpu = oscillator_points(ctx, [(name, band, volts)], n)
+    return (*readings[name], cpu)
 
 
 def choose_band(at_preset, target):
@@ -207,24 +232,27 @@ def choose_band(at_preset, target):
 def fit_oscillator(ctx, v_preset, target=F_REF * N_DIV, n=N_DIV, span=0.05):
     """The band that the band search picks, its tuning curve over the window, refined about the lock voltage.
 
-    Band 0 is the fastest, so the bands are tried at the preset voltage upward until one runs below
-    the target.
+    Band 0 is the fastest, so the bands are tried at the preset voltage upward, two at a time, until
+    one runs below the target.
     """
     cpu = 0.0
     at_preset, delays = {}, {}
-    for band in range(8):
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_band_{band}", band, v_preset, n)
-        at_preset[band], delays[band] = frequency, delay
+    for first in range(0, 8, FIT_WORKERS):
+        bands = range(first, min(first + FIT_WORKERS, 8))
+        readings, seconds = oscillator_points(ctx, [(f"fit_band_{band}", band, v_preset) for band in bands], n)
         cpu += seconds
-        if frequency < target:
+        for band in bands:
+            at_preset[band], delays[band] = readings[f"fit_band_{band}"]
+        if min(at_preset[band] for band in bands) < target:
             break
     band = choose_band(at_preset, target)
 
     points = {v_preset: (at_preset[band], delays[band])}
+    readings, seconds = oscillator_points(
+        ctx, [(f"fit_oscillator_{volts:.3f}", band, volts) for volts in CONTROL_WINDOW], n)
+    cpu += seconds
     for volts in CONTROL_WINDOW:
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts:.3f}", band, volts, n)
-        points[volts] = (frequency, delay)
-        cpu += seconds
+        points[volts] = readings[f"fit_oscillator_{volts:.3f}"]
     volts = np.array(sorted(points))
     freqs = np.array([points[v][0] for v in volts])
     if not (freqs.min() < target < freqs.max()) or np.any(np.diff(freqs) <= 0):
@@ -232,13 +260,14 @@ def fit_oscillator(ctx, v_preset, target=F_REF * N_DIV, n=N_DIV, span=0.05):
                               f"at {', '.join(f'{v:.2f}' for v in volts)} V, not {target / 1e6:.0f} MHz")
     v_guess = float(np.interp(target, freqs, volts))
     low, high = v_guess - span, v_guess + span
+    readings, seconds = oscillator_points(
+        ctx, [(f"fit_oscillator_{volts_local:.3f}", band, volts_local) for volts_local in (low, high)], n)
+    cpu += seconds
     for volts_local in (low, high):
-        frequency, delay, seconds = oscillator_point(ctx, f"fit_oscillator_{volts_local:.3f}", band, volts_local, n)
-        cpu += seconds
         # the oscillator model needs strictly rising control points
         for near in [v for v in points if abs(v - volts_local) < 5e-3]:
             del points[near]
-        points[volts_local] = (frequency, delay)
+        points[volts_local] = readings[f"fit_oscillator_{volts_local:.3f}"]
     volts = np.array(sorted(points))
     freqs = np.array([points[v][0] for v in volts])
     if np.any(np.diff(freqs) <= 0):
