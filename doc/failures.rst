@@ -330,7 +330,7 @@ Detector set again at the in-lock run's start
    On the extracted ring the first CI run of the layout landing gave correction_sign 0 at ss_hot, with count 0, and +1 at tt and ff_cold. One cycle with fb 33 ps ahead took +2.1 fC. The cause was the run's start, not the cycle. The operating point holds the detector clear, but with fb resting high the down flop came up set within 0.22 ns of the uic start (a 3 ns rerun of that deck with the flops probed). Its current ran until the first reference edge at 9.3 ns and drew 460 fC from the filter, at tt 410 fC. That pulled vctrl 109 mV down, and the loop rang from -0.51 to +0.36 ns. The pump's dump node was still recovering when the cycle with fb 33 ps ahead came, so that cycle's charge had the wrong sign. So at tt and ss_hot the run had not started in lock, as its description says it does (ff_cold was not looked at). The in-lock deck now reads the down flop at its first pause (0.5 ns). If the flop is set, a reference pulse 50 ps later clears it. A 20 ns rerun of the ss_hot deck with this clear drew 51 fC before the first planned edge, against 460 fC. The bench prints a line when it has cleared the flop. The measure of the correction sign is unchanged.
 
 Oscillator fit of one band at ff_cold taking 54 minutes
-   In the CI run at commit 70f9c47 the loop bench's oscillator fit of band 3 at ff_cold (fit_band_3, a 60 ns transient at 15 ps steps) ran from 14:27 to 15:21 UTC, where bands 0 to 2 took 2.5 to 3 minutes each, and the bench then ran past its 90-minute limit, which failed the CI run. Gmin and source stepping fail on every fit deck at ff_cold, and ngspice falls back to its transient operating point, by default 10 us at 100 ns steps. The time goes there, and it depends on the models. The same deck, run alone, finished in 30 s with only the kit's hsa mode set and took over 25 minutes under sign-off's start-up file. The difference is ``ng_nomodcheck``, which leaves the model parameters that ngspice's check would clamp (A2 above 1 in the kit's short pfets, for example) as the kit gives them. With those models a transient search of 1 us at 1 ns steps took 212 s, while 3 us at 10 ns steps and 100 ns at 100 ps steps each took about 10 s in all. The 100 ns search lands on the same bias and ring nodes within 5 mV as the 3 us one and as ngspice's own search with checked models; only the divider's flops, which have no state of their own at rest, come up different. Every oscillator fit now sets ``optran 1 1 1 100p 100n 0``, which changes nothing where gmin or source stepping succeeds. A design run of the loop bench at ff_cold with this change (``signoff sim signoff/lethe.toml loop --corner ff_cold`` at commit {commit}) finished its nine oscillator fits in about 2.5 minutes of wall time, two at a time.
+   In the CI run at commit 70f9c47 the loop bench's oscillator fit of band 3 at ff_cold (fit_band_3, a 60 ns transient at 15 ps steps) ran from 14:27 to 15:21 UTC, where bands 0 to 2 took 2.5 to 3 minutes each, and the bench then ran past its 90-minute limit, which failed the CI run. Gmin and source stepping fail on every fit deck at ff_cold, and ngspice falls back to its transient operating point, by default 10 us at 100 ns steps. The time goes there, and it depends on the models. The same deck, run alone, finished in 30 s with only the kit's hsa mode set and took over 25 minutes under sign-off's start-up file. The difference is ``ng_nomodcheck``, which leaves the model parameters that ngspice's check would clamp (A2 above 1 in the kit's short pfets, for example) as the kit gives them. With those models a transient search of 1 us at 1 ns steps took 212 s, while 3 us at 10 ns steps and 100 ns at 100 ps steps each took about 10 s in all. The 100 ns search lands on the same bias and ring nodes within 5 mV as the 3 us one and as ngspice's own search with checked models; only the divider's flops, which have no state of their own at rest, come up different. Every oscillator fit now sets ``optran 1 1 1 100p 100n 0``, which changes nothing where gmin or source stepping succeeds. A design run of the loop bench at ff_cold with this change (``signoff sim signoff/lethe.toml loop --corner ff_cold`` at commit 3df624f) finished its nine oscillator fits in about 2.5 minutes of wall time, two at a time, and met every row at ff_cold (model_agreement 1.84 %, loop_cpu_s 2,838 with three design workers sharing the machine).
 
 Bench time limits on a shared machine
    In the same run the ring bench (10 minutes) and the model bench (20 minutes) ran past their limits at some corners while design runs shared the machine, and gave no figures. Their limits are now 30 and 45 minutes, and their figures were taken with signoff sim at each corner.
