@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lethe import measure, spice
+from lethe import logic, measure, noise, spice
 from lethe.spice import SimulationError
 
 CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "lethe_bank"]
@@ -11,18 +11,18 @@ CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "leth
 F_REF = 50e6
 PERIOD = 1 / F_REF
 F_TARGET = 1e9
-CODE = 32
-RANGE = 1
+N_DIV = round(F_TARGET / F_REF)
+BANDWIDTH = 2.5e6
 WINDOW = (0.35, 0.825, 1.30)
 MIDDLE = 0.825
 OFFSETS = (-3e-9, -2e-9, -1e-9, 1e-9, 2e-9, 3e-9)
 MISMATCH_CODES = ((16, 0), (16, 1), (32, 1), (63, 0), (63, 1))
 # first reference edge; the later ones follow every PERIOD
 T_FIRST = 10e-9
-# zero offset at the lock voltage for LOCK_CYCLES; then a sweep that sets each offset in OFFSETS
-# after two settling cycles, with a zero cycle after each; last, LOCK_CYCLES at the offset where
+# zero offset for WINDOW_CYCLES; then a sweep that sets each offset in OFFSETS after two settling
+# cycles, with a zero cycle after each; last, LOCK_CYCLES with the ring running at the offset where
 # the charge per cycle crosses zero, the ripple taken over the last two
-LOCK_CYCLES = 6
+LOCK_CYCLES = 5
 SETTLE_CYCLES = 2
 SWEEP_CYCLES = SETTLE_CYCLES + 2 * len(OFFSETS)
 WINDOW_CYCLES = 4
@@ -207,15 +207,16 @@ def ring_gain(ctx):
 
 # pump currents over the window and the filter's values
 
-def dc_deck(ctx, band, name):
-    """Pump currents into a held output over the window at each code, and the filter's admittance."""
+def dc_deck(ctx, name):
+    """Pump currents into a held output over the window at each code, and the filter's admittance.
+
+    The ring's input diode stands in for the ring, which adds only run time to a DC sweep.
+    """
     v = ctx.vdd
     lines = [f"lethe pump bench currents {ctx.corner}", ctx.includes(), supplies(),
-             bias("", v, ring_load=True),
-             *levels("band", band, 3, v), level("en", 0, v),
-             "xvco vdd vss vhold ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
+             bias("", v, ring_load=False),
              *[level(node, 0, v) for node in ("up", "upb", "dn", "dnb")],
-             *levels("code", CODE, 6, v), level("range", RANGE, v),
+             *levels("code", MISMATCH_CODES[0][0], 6, v), level("range", MISMATCH_CODES[0][1], v),
              "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vhold lethe_cp",
              f"vhold vhold 0 {MIDDLE}",
              "* a second filter, held by an ac source, for its values",
@@ -239,10 +240,10 @@ def dc_deck(ctx, band, name):
     return "\n".join(lines)
 
 
-def currents(ctx, band):
+def currents(ctx):
     """Up and down currents over the window for each code, and R, C1 and C2 of the filter."""
     name = "currents"
-    cpu = spice.run(ctx.workdir, name, dc_deck(ctx, band, name))
+    cpu = spice.run(ctx.workdir, name, dc_deck(ctx, name))
     sweeps = {}
     for index in range(len(MISMATCH_CODES)):
         for side in ("up", "dn"):
@@ -265,6 +266,58 @@ def currents(ctx, band):
     return sweeps, (r, c_total - c2, c2), cpu
 
 
+# the setting that calibration would reach
+
+@dataclass
+class Setting:
+    current: float
+    code: int
+    range_bit: int
+
+
+def calibrated_setting(kvco, filter_values, n=N_DIV, bandwidth=BANDWIDTH):
+    """The plan's current for the target bandwidth at this gain and filter, and its code and range.
+
+    Icp = K (C1 + C2) N / Kvco, with K the loop gain that puts the closed-loop -3 dB point at
+    bandwidth. A current outside the pump's codes is refused, as calibration would refuse it.
+    """
+    r, c1, c2 = filter_values
+    for value, name in ((kvco, "kvco"), (r, "r"), (c1, "c1"), (c2, "c2"), (n, "n")):
+        measure._scalar(value, name, positive=True)
+    loop_gain = logic.gain_for_bandwidth(bandwidth, filt=(r, c1, c2))
+    current = loop_gain * n * (c1 + c2) / kvco
+    range_bit, code, in_range = noise.pump_setting(current)
+    if not in_range:
+        raise ValueError(f"{current * 1e6:.1f} uA lies outside the pump's codes")
+    return Setting(current, code, range_bit)
+
+
+def parting_pct(first, second):
+    """200 (first - second) / (first + second), for two positive currents."""
+    first = measure._scalar(first, "first", positive=True)
+    second = measure._scalar(second, "second", positive=True)
+    return 200 * (first - second) / (first + second)
+
+
+def owed_points(offsets, charges, followers, static):
+    """Each offset with its cycle's charge plus the late part that the next, zero-offset cycle carries.
+
+    The dump node is still off the output when the next reset pulse joins the sum nodes to it, so
+    part of a pulse's charge lands one cycle late; the zero cycle's excess over the static charge
+    belongs to the offset before it. The point (0, static) comes first.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    followers = np.asarray(followers, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or charges.shape != offsets.shape or followers.shape != offsets.shape:
+        raise ValueError("offsets, charges and the following zero cycles must match, two or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(followers))
+            and np.isfinite(static)):
+        raise ValueError("a non-finite charge or offset")
+    return [(0.0, float(static))] + [(float(x), float(q + late - static))
+                                     for x, q, late in zip(offsets, charges, followers)]
+
+
 # pump, detector and filter in lock and against phase offset
 
 def fb_source(cycles):
@@ -277,13 +330,15 @@ def fb_source(cycles):
     return "vfb_src fb_src 0 pwl(" + " ".join(points) + ")"
 
 
-SAVED = ["v(vctrl)", "v(xlpf.zero)", "v(ref)", "v(fb)"]
+SAVED = ["v(vctrl)", "v(xlpf.zero)", "v(ref)", "v(fb)", "v(xcp.dump)"]
 
 
-def pump_netlist(ctx, gain):
-    """Detector, pump and filter with the ring as load; both decks of a sample share it exactly."""
+def pump_netlist(ctx, gain, setting, ring_on):
+    """Detector, pump and filter with the ring as load; every deck of a sample shares it but for en."""
     cycles = SWEEP_CYCLES
     v = ctx.vdd
+    # the ring starts from a rising en after the operating point, as in the loop
+    enable = f"pwl(0 {v} 1n {v} 1.03n 0)" if ring_on else f"{v}"
     return [f"lethe pump bench transfer and ripple {ctx.corner}", ctx.includes(), supplies(),
             f".param v0={gain.v_lock:.4f} " + " ".join(f"o{k}=0" for k in range(cycles)),
             bias("", v, ring_load=True),
@@ -292,13 +347,15 @@ def pump_netlist(ctx, gain):
             "xref_drv ref_src vss vss vdd_load vdd_load ref sky130_fd_sc_hd__clkbuf_2",
             "xfb_drv fb_src vss vss vdd_load vdd_load fb sky130_fd_sc_hd__clkbuf_2",
             "xpfd vdd vss ref fb up upb dn dnb lethe_pfd",
-            *levels("code", CODE, 6, v), level("range", RANGE, v),
+            *levels("code", setting.code, 6, v), level("range", setting.range_bit, v),
             "xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 range ib_cp vctrl lethe_cp",
             level("preset", 0, v),
             "xlpf vdd vss vctrl preset lethe_lpf",
-            "* the ring, not enabled, loads vctrl and ib_ring as in the loop",
-            *levels("band", gain.band, 3, v), level("en", 0, v),
+            *levels("band", gain.band, 3, v),
+            f"ven_src en_src 0 {enable}",
+            "xen_drv en_src vss vss vdd_load vdd_load en sky130_fd_sc_hd__inv_1",
             "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
+            phase_loads(""),
             "* wire loads as in lethe_pll",
             "cw_fb fb vss 20f", "cw_ref ref vss 25f", "cw_up up vss 5f", "cw_dn dn vss 5f", "cw_vctrl vctrl vss 20f",
             "* either detector flop can power up set, which holds its pump on until the first edge and",
@@ -313,25 +370,25 @@ def pump_run(ctx, name, output, stop, step):
             f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(SAVED)}"]
 
 
-def pump_deck(ctx, gain, name):
-    lines = pump_netlist(ctx, gain)
+def pump_deck(ctx, gain, setting, name, sweep_at):
+    """At each of sweep_at the static charge at zero offset, then a sweep of the offsets."""
+    lines = pump_netlist(ctx, gain, setting, ring_on=False)
 
     def run(stop, step, output):
         return pump_run(ctx, name, output, stop, step)
 
-    lines += run(T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP, "zero")
+    for index, volts in enumerate(sweep_at):
+        lines += [f"alterparam v0={volts:.4f}", *run(T_FIRST + WINDOW_CYCLES * PERIOD, SWEEP_STEP, f"static{index}")]
     lines += [f"alterparam o{SETTLE_CYCLES + 2 * k}={offset:.3e}" for k, offset in enumerate(OFFSETS)]
-    lines += run(T_FIRST + SWEEP_CYCLES * PERIOD, SWEEP_STEP, "sweep")
-    lines += [f"alterparam o{SETTLE_CYCLES + 2 * k}=0" for k in range(len(OFFSETS))]
-    for index, volts in enumerate(WINDOW):
-        lines += [f"alterparam v0={volts}", *run(T_FIRST + WINDOW_CYCLES * PERIOD, SWEEP_STEP, f"window{index}")]
+    for index, volts in enumerate(sweep_at):
+        lines += [f"alterparam v0={volts:.4f}", *run(T_FIRST + SWEEP_CYCLES * PERIOD, SWEEP_STEP, f"sweep{index}")]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def lock_deck(ctx, gain, name, offset):
-    """The same netlist with every feedback edge at offset from its reference edge."""
-    lines = pump_netlist(ctx, gain)
+def lock_deck(ctx, gain, setting, name, offset):
+    """The same netlist with the ring running and every feedback edge at offset from its reference edge."""
+    lines = pump_netlist(ctx, gain, setting, ring_on=True)
     lines += [f"alterparam o{k}={offset:.4e}" for k in range(LOCK_CYCLES)]
     lines += pump_run(ctx, name, "lock", T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP)
     lines += ["quit 0", ".endc", ".end"]
@@ -376,22 +433,31 @@ def edge_check(ctx, wave, cycles):
 
 
 @dataclass
-class Transfer:
+class Sweep:
+    volts: float
     points: list
+    owed: list
     offset_errors: np.ndarray
-    window: list
-    spur_zero: float
+    dump_error: float
+
+
+@dataclass
+class Transfer:
+    sweeps: list
+    statics: list
     lock_offset: float
     lock_charge: float
     spur: float
     cpu: float
 
 
-def transfer(ctx, gain, filter_values):
+def transfer(ctx, gain, setting, filter_values, sweep_at=None, lock=True):
+    """Charge per cycle against offset at each of sweep_at (the lock voltage alone by default), then lock."""
     name = "pump"
-    cpu = spice.run(ctx.workdir, name, pump_deck(ctx, gain, name))
+    sweep_at = [gain.v_lock] if sweep_at is None else list(sweep_at)
+    cpu = spice.run(ctx.workdir, name, pump_deck(ctx, gain, setting, name, sweep_at))
     _, c1, c2 = filter_values
-    names = ["vctrl", "zero", "ref", "fb"]
+    names = ["vctrl", "zero", "ref", "fb", "dump"]
     instants = T_FIRST - PERIOD / 2 + np.arange(SWEEP_CYCLES + 1) * PERIOD
 
     def cycles_of(output, count):
@@ -400,31 +466,33 @@ def transfer(ctx, gain, filter_values):
         charges = measure.cycle_charges(wave["time"], wave["vctrl"], wave["zero"], c1, c2, instants[:count + 1])
         return wave, offsets, charges
 
-    def ripple_spur(wave):
-        return measure.reference_spur_dbc(wave["time"], wave["vctrl"], F_REF, gain.kvco,
-                                          instants[LOCK_CYCLES - 2], 2)
-
     # the first cycles let the bias and detector settle
-    zero, _, charges = cycles_of("zero", LOCK_CYCLES)
-    static = float(np.mean(charges[2:]))
-    spur_zero = ripple_spur(zero)
+    statics = []
+    for index in range(len(sweep_at)):
+        _, _, charges = cycles_of(f"static{index}", WINDOW_CYCLES)
+        statics.append(float(np.mean(charges[2:])))
 
-    _, offsets, charges = cycles_of("sweep", SWEEP_CYCLES)
     swept = [SETTLE_CYCLES + 2 * k for k in range(len(OFFSETS))]
-    measured = offsets[swept] - np.mean(offsets[:SETTLE_CYCLES])
-    points = sorted([(0.0, static)] + [(offset, charges[index]) for offset, index in zip(measured, swept)])
+    sweeps = []
+    for index, volts in enumerate(sweep_at):
+        wave, offsets, charges = cycles_of(f"sweep{index}", SWEEP_CYCLES)
+        measured = offsets[swept] - np.mean(offsets[:SETTLE_CYCLES])
+        static = statics[index]
+        points = sorted([(0.0, static)] + [(offset, charges[k]) for offset, k in zip(measured, swept)])
+        owed = owed_points(measured, charges[swept], charges[[k + 1 for k in swept]], static)
+        settled = wave["time"] >= instants[SETTLE_CYCLES]
+        dump_error = measure.largest_magnitude((wave["dump"] - wave["vctrl"])[settled])
+        sweeps.append(Sweep(volts, points, owed, measured - np.array(OFFSETS), dump_error))
 
-    window = []
-    for index in range(len(WINDOW)):
-        _, _, charges = cycles_of(f"window{index}", WINDOW_CYCLES)
-        window.append(float(np.mean(charges[2:])))
+    if not lock:
+        return Transfer(sweeps, statics, float("nan"), float("nan"), float("nan"), cpu)
 
     # in lock the loop holds the offset at which the net charge per cycle is zero
-    offset = lock_offset(*zip(*points))
-    cpu += spice.run(ctx.workdir, f"{name}_lock", lock_deck(ctx, gain, name, offset))
-    lock, _, charges = cycles_of("lock", LOCK_CYCLES)
-    return Transfer(points, measured - np.array(OFFSETS), window, spur_zero, offset,
-                    float(np.mean(charges[2:])), ripple_spur(lock), cpu)
+    offset = lock_offset(*zip(*sweeps[0].points))
+    cpu += spice.run(ctx.workdir, f"{name}_lock", lock_deck(ctx, gain, setting, name, offset))
+    wave, _, charges = cycles_of("lock", LOCK_CYCLES)
+    spur = measure.reference_spur_dbc(wave["time"], wave["vctrl"], F_REF, gain.kvco, instants[LOCK_CYCLES - 2], 2)
+    return Transfer(sweeps, statics, offset, float(np.mean(charges[2:])), spur, cpu)
 
 
 def report(figures):
@@ -436,32 +504,50 @@ def label(volts):
     return f"{round(volts * 1000):d}mv"
 
 
+def sweep_figures(sweep, suffix=""):
+    """Charges, slopes and their parting, and the up and down currents with the late charge included."""
+    offsets, charges = zip(*sweep.points)
+    slope_up, slope_down = measure.transfer_slopes(offsets, charges)
+    figures = {}
+    for offset, charge in sweep.points:
+        name = "zero" if offset == 0 else f"{'plus' if offset > 0 else 'minus'}_{abs(round(offset * 1e9))}ns"
+        figures[f"charge_{name}{suffix}_fc"] = charge * 1e15
+    i_up, i_dn = measure.transfer_slopes(*zip(*sweep.owed))
+    figures.update({f"slope_up{suffix}_ua": slope_up * 1e6, f"slope_down{suffix}_ua": slope_down * 1e6,
+                    f"slope_parting{suffix}_pct": parting_pct(slope_up, slope_down),
+                    f"i_up_lock{suffix}_ua": i_up * 1e6, f"i_dn_lock{suffix}_ua": i_dn * 1e6,
+                    f"pump_matching{suffix}_pct": parting_pct(i_up, i_dn),
+                    f"dump_error{suffix}_mv": sweep.dump_error * 1e3,
+                    f"offset_error{suffix}_ps": measure.largest_magnitude(sweep.offset_errors) * 1e12})
+    return figures
+
+
 def main():
     ctx = context()
     cpu = 0.0
     try:
         gain, seconds = ring_gain(ctx)
         cpu += seconds
-        sweeps, filter_values, seconds = currents(ctx, gain.band)
+        sweeps, filter_values, seconds = currents(ctx)
         cpu += seconds
-        result = transfer(ctx, gain, filter_values)
+        setting = calibrated_setting(gain.kvco, filter_values)
+        result = transfer(ctx, gain, setting, filter_values)
         cpu += result.cpu
+        figures_lock = sweep_figures(result.sweeps[0])
     except (SimulationError, ValueError, OSError) as error:
         print(f"pump bench failed at {ctx.corner}: {error}")
         return 1
 
     r, c1, c2 = filter_values
     figures = {"band": gain.band, "vctrl_lock_v": gain.v_lock, "kvco_mhz_per_v": gain.kvco / 1e6,
-               "lpf_r_kohm": r / 1e3, "lpf_c1_pf": c1 * 1e12, "lpf_c2_pf": c2 * 1e12}
+               "lpf_r_kohm": r / 1e3, "lpf_c1_pf": c1 * 1e12, "lpf_c2_pf": c2 * 1e12,
+               "icp_target_ua": setting.current * 1e6, "pump_code": setting.code, "pump_range": setting.range_bit}
     print(f"ring at {ctx.corner}: band {gain.band} holds {F_TARGET / 1e6:.0f} MHz nearest {MIDDLE} V, "
-          f"at {gain.v_lock:.3f} V")
+          f"at {gain.v_lock:.3f} V; the pump current for {BANDWIDTH / 1e6:.1f} MHz at N = {N_DIV} from that "
+          f"gain and the filter, and its code and range")
     report(figures)
 
-    # currents at the reset setting near the lock voltage, and the worst mismatch of each code
-    volts, i_up = sweeps[MISMATCH_CODES.index((CODE, RANGE)), "up"]
-    _, i_dn = sweeps[MISMATCH_CODES.index((CODE, RANGE)), "dn"]
-    figures = {"i_up_ua": np.interp(gain.v_lock, volts, i_up) * 1e6,
-               "i_dn_ua": np.interp(gain.v_lock, volts, i_dn) * 1e6}
+    figures = {}
     worst = []
     for index, (code, range_bit) in enumerate(MISMATCH_CODES):
         volts, i_up = sweeps[index, "up"]
@@ -470,40 +556,57 @@ def main():
         figures[f"mismatch_code{code}_range{range_bit}_pct"] = mismatch
         worst.append(mismatch)
     figures["mismatch_worst_pct"] = measure.largest_magnitude(worst)
-    print(f"pump currents into a held output, code {CODE} range {RANGE} at the lock voltage; "
-          f"mismatch 200 (up - down) / (up + down), worst over {WINDOW[0]} to {WINDOW[-1]} V")
+    print(f"pump currents into a held output, mismatch 200 (up - down) / (up + down), worst over "
+          f"{WINDOW[0]} to {WINDOW[-1]} V")
     report(figures)
 
-    # charge per cycle with the filter as load, at the lock voltage
-    offsets, charges = zip(*result.points)
-    slope_up, slope_down = measure.transfer_slopes(offsets, charges)
-    figures = {}
-    for offset, charge in result.points:
-        name = "zero" if offset == 0 else f"{'plus' if offset > 0 else 'minus'}_{abs(offset) * 1e9:.0f}ns"
-        figures[f"charge_{name}_fc"] = charge * 1e15
-    figures["slope_up_ua"] = slope_up * 1e6
-    figures["slope_down_ua"] = slope_down * 1e6
-    figures["slope_mismatch_pct"] = 200 * (slope_up - slope_down) / (slope_up + slope_down)
-    figures["offset_error_ps"] = measure.largest_magnitude(result.offset_errors) * 1e12
-    print("charge per reference cycle against the fb - ref offset, filter as load, at the lock voltage; "
-          "offset_error_ps is the largest difference of the offset at the detector from the one set")
-    report(figures)
-
-    figures = {f"static_charge_{label(volts)}_fc": charge * 1e15 for volts, charge in zip(WINDOW, result.window)}
-    figures["static_charge_worst_fc"] = measure.largest_magnitude(result.window) * 1e15
-    figures["spur_zero_offset_dbc"] = result.spur_zero
-    print("static charge per cycle at zero offset over the window, and the spur that the zero-offset "
-          "ripple at the lock voltage would give")
-    report(figures)
+    print(f"at code {setting.code} range {setting.range_bit} and the lock voltage, filter as load: charge per "
+          "reference cycle against the fb - ref offset and the parting of its slopes; the up and down currents "
+          "in lock count the late charge that the next cycle carries; dump_error_mv is the largest difference "
+          "of the dump node from vctrl over the sweep")
+    report(figures_lock)
 
     figures = {"lock_offset_ps": result.lock_offset * 1e12, "lock_charge_fc": result.lock_charge * 1e15,
                "ripple_uv": 10 ** (result.spur / 20) * 2 * F_REF / gain.kvco * 1e6,
                "spur_dbc": result.spur, "pump_cpu_s": cpu}
-    print("in lock: every feedback edge at the offset where the charge per cycle crosses zero, the residual "
-          "charge per cycle there, and the spur from that ripple at the lock voltage with the ring's gain above")
+    print("in lock with the ring running: every feedback edge at the offset where the charge per cycle crosses "
+          "zero, the residual charge per cycle there, and the spur from the ripple with the ring's gain above")
+    report(figures)
+    return 0
+
+
+def window_main(codes):
+    """Design run: offset sweeps at both ends and the middle of the window at each (code, range)."""
+    ctx = context()
+    try:
+        gain, cpu = ring_gain(ctx)
+        _, filter_values, seconds = currents(ctx)
+        cpu += seconds
+        figures = {}
+        partings, matchings, dumps = [], [], []
+        for code, range_bit in codes:
+            setting = Setting(code * noise.PUMP_STEPS[range_bit], code, range_bit)
+            result = transfer(ctx, gain, setting, filter_values, sweep_at=WINDOW, lock=False)
+            cpu += result.cpu
+            for sweep in result.sweeps:
+                values = sweep_figures(sweep, f"_code{code}_range{range_bit}_{label(sweep.volts)}")
+                values[f"static_charge_code{code}_range{range_bit}_{label(sweep.volts)}_fc"] = sweep.owed[0][1] * 1e15
+                figures.update(values)
+                partings.append(values[f"slope_parting_code{code}_range{range_bit}_{label(sweep.volts)}_pct"])
+                matchings.append(values[f"pump_matching_code{code}_range{range_bit}_{label(sweep.volts)}_pct"])
+                dumps.append(sweep.dump_error * 1e3)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"pump window run failed at {ctx.corner}: {error}")
+        return 1
+    figures.update({"slope_parting_worst_pct": measure.largest_magnitude(partings),
+                    "pump_matching_worst_pct": measure.largest_magnitude(matchings),
+                    "dump_error_worst_mv": measure.largest_magnitude(dumps), "cpu_s": cpu})
+    print(f"pump over the window at {ctx.corner}, band {gain.band}, filter as load")
     report(figures)
     return 0
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        sys.exit(window_main([tuple(int(part) for part in item.split(":")) for item in sys.argv[1:]]))
     sys.exit(main())

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lethe import measure, pump
+from lethe import measure, noise, pump
 
 F_REF = 50e6
 
@@ -224,3 +224,71 @@ def test_lock_offset_in_any_order():
 def test_lock_offset_refuses_bad_input(offsets, charges):
     with pytest.raises(ValueError):
         pump.lock_offset(offsets, charges)
+
+
+# setting from the plan's current equation
+
+FILTER = (10e3, 31.7e-12, 3.3e-12)
+
+
+def test_calibrated_setting_gives_the_bandwidth():
+    setting = pump.calibrated_setting(600e6, FILTER, n=20)
+    assert noise.bandwidth(600e6, setting.current, 20, *FILTER) == pytest.approx(2.5e6, rel=0.01)
+    assert (setting.range_bit, setting.code) == (0, round(setting.current / 0.75e-6))
+    assert 16 <= setting.code <= 63
+
+
+def test_calibrated_setting_scales_with_gain_and_n():
+    base = pump.calibrated_setting(600e6, FILTER, n=20).current
+    assert pump.calibrated_setting(300e6, FILTER, n=20).current == pytest.approx(2 * base, rel=1e-6)
+    assert pump.calibrated_setting(600e6, FILTER, n=10).current == pytest.approx(base / 2, rel=1e-6)
+
+
+def test_calibrated_setting_moves_to_range_one_and_refuses_the_rest():
+    high = pump.calibrated_setting(300e6, FILTER, n=20)
+    assert high.range_bit == 1 and high.code == round(high.current / 1.5e-6)
+    with pytest.raises(ValueError):
+        pump.calibrated_setting(2e9, FILTER, n=20)
+    with pytest.raises(ValueError):
+        pump.calibrated_setting(30e6, FILTER, n=20)
+    with pytest.raises(ValueError):
+        pump.calibrated_setting(-600e6, FILTER, n=20)
+    with pytest.raises(ValueError):
+        pump.calibrated_setting(600e6, (10e3, np.nan, 3.3e-12), n=20)
+
+
+# parting and the late charge
+
+def test_parting_known_answer_and_sign():
+    assert pump.parting_pct(51e-6, 49e-6) == pytest.approx(4.0)
+    assert pump.parting_pct(49e-6, 51e-6) == pytest.approx(-4.0)
+    assert pump.parting_pct(60e-6, 30e-6) == pytest.approx(200 / 3)
+    with pytest.raises(ValueError):
+        pump.parting_pct(-49e-6, 51e-6)
+    with pytest.raises(ValueError):
+        pump.parting_pct(49e-6, np.nan)
+
+
+def test_owed_points_add_the_late_charge():
+    offsets = [-2e-9, 2e-9]
+    # 10 % of each pulse lands in the next cycle, over a static charge of 1 fC
+    charges = [-0.9 * 80e-15 + 1e-15, 0.9 * 100e-15 + 1e-15]
+    followers = [-0.1 * 80e-15 + 1e-15, 0.1 * 100e-15 + 1e-15]
+    points = pump.owed_points(offsets, charges, followers, 1e-15)
+    assert points[0] == (0.0, 1e-15)
+    assert points[1][1] == pytest.approx(-80e-15 + 1e-15, abs=1e-20)
+    assert points[2][1] == pytest.approx(100e-15 + 1e-15, abs=1e-20)
+    up, down = measure.transfer_slopes(*zip(*points))
+    assert (up, down) == (pytest.approx(50e-6), pytest.approx(40e-6))
+
+
+@pytest.mark.parametrize("offsets, charges, followers, static", [
+    ([1e-9, 2e-9], [1e-15], [0.0, 0.0], 0.0),
+    ([1e-9, 2e-9], [1e-15, 2e-15], [0.0], 0.0),
+    ([1e-9, 2e-9], [1e-15, np.nan], [0.0, 0.0], 0.0),
+    ([1e-9, 2e-9], [1e-15, 2e-15], [0.0, 0.0], np.nan),
+    ([1e-9], [1e-15], [0.0], 0.0),
+])
+def test_owed_points_refuse_garbled_input(offsets, charges, followers, static):
+    with pytest.raises(ValueError):
+        pump.owed_points(offsets, charges, followers, static)
