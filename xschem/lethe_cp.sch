@@ -487,19 +487,19 @@ C {devices/lab_pin.sym} 2320 -70 0 1 {name=l309 sig_type=std_logic lab=dn_sum}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l310 sig_type=std_logic lab=vss}
 T {matches the out switch} 2360 -60 0 0 0.2 0.2 {}
 T {dump follows out, n half} 2700 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=M77 W=4 L=8 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=M77 W=4 L=8 nf=1 mult=64 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -330 0 1 {name=l311 sig_type=std_logic lab=bufn_tail}
 C {devices/lab_pin.sym} 2680 -300 0 0 {name=l312 sig_type=std_logic lab=ref_n}
 C {devices/lab_pin.sym} 2720 -270 0 1 {name=l313 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 -300 0 1 {name=l314 sig_type=std_logic lab=vss}
-T {tail, 8 ua} 2760 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -300 0 0 {name=M78 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {tail, 32 ua, half at range 0, scales with the pump} 2760 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -300 0 0 {name=M78 W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -330 0 1 {name=l315 sig_type=std_logic lab=bufn_load}
 C {devices/lab_pin.sym} 2980 -300 0 0 {name=l316 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3020 -270 0 1 {name=l317 sig_type=std_logic lab=bufn_tail}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=l318 sig_type=std_logic lab=vss}
-T {lvt, works from 0.7 v up} 3060 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -300 0 0 {name=M79 W=8 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, works from 0.7 v up, wide for gm} 3060 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -300 0 0 {name=M79 W=16 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -330 0 1 {name=l319 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 3280 -300 0 0 {name=l320 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 3320 -270 0 1 {name=l321 sig_type=std_logic lab=bufn_tail}
@@ -518,19 +518,19 @@ C {devices/lab_pin.sym} 3320 -120 0 1 {name=l329 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 3320 -150 0 1 {name=l330 sig_type=std_logic lab=vdd}
 T {wide, leaves room up to 1.3 v} 3360 -110 0 0 0.2 0.2 {}
 T {dump follows out, p half} 3700 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=M82 W=2 L=2 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=M82 W=2 L=2 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -330 0 1 {name=l331 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3680 -300 0 0 {name=l332 sig_type=std_logic lab=ib_cp}
 C {devices/lab_pin.sym} 3720 -270 0 1 {name=l333 sig_type=std_logic lab=bufp_tail}
 C {devices/lab_pin.sym} 3720 -300 0 1 {name=l334 sig_type=std_logic lab=vdd}
-T {tail, 8 ua} 3760 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -300 0 0 {name=M83 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail, 32 ua, half at range 0, scales with the pump} 3760 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -300 0 0 {name=M83 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -330 0 1 {name=l335 sig_type=std_logic lab=bufp_tail}
 C {devices/lab_pin.sym} 3980 -300 0 0 {name=l336 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 4020 -270 0 1 {name=l337 sig_type=std_logic lab=bufp_load}
 C {devices/lab_pin.sym} 4020 -300 0 1 {name=l338 sig_type=std_logic lab=vdd}
-T {lvt, works up to 0.9 v} 4060 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -300 0 0 {name=M84 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, works up to 0.9 v, wide for gm} 4060 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -300 0 0 {name=M84 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -330 0 1 {name=l339 sig_type=std_logic lab=bufp_tail}
 C {devices/lab_pin.sym} 4280 -300 0 0 {name=l340 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 4320 -270 0 1 {name=l341 sig_type=std_logic lab=dump}
@@ -548,10 +548,10 @@ C {devices/lab_pin.sym} 4280 -150 0 0 {name=l348 sig_type=std_logic lab=bufp_loa
 C {devices/lab_pin.sym} 4320 -120 0 1 {name=l349 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4320 -150 0 1 {name=l350 sig_type=std_logic lab=vss}
 T {wide, leaves room down to 0.35 v} 4360 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -250 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=25 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -250 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=25 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 4600 -280 0 1 {name=l351 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 4600 -220 0 1 {name=l352 sig_type=std_logic lab=vss}
-T {2 pf holds dump through a pulse} 4640 -240 0 0 0.2 0.2 {}
+T {10 pf, the idle side moves dump under 15 mv in a 3 ns pulse at range 0} 4640 -240 0 0 0.2 0.2 {}
 T {estimated wire loads} 4600 0 0 0 0.3 0.3 {}
 C {devices/capa.sym} 4600 150 0 0 {name=C2 m=1 value=10f lvs_ignore=open}
 C {devices/lab_pin.sym} 4600 120 0 1 {name=l353 sig_type=std_logic lab=up_sum}
