@@ -365,9 +365,9 @@ def pump_netlist(ctx, gain, setting, ring_on):
             ".control", "set num_threads=1", "set numdgt=15"]
 
 
-def pump_run(ctx, name, output, stop, step):
+def pump_run(ctx, name, output, stop, step, saved=SAVED):
     return ["reset", f"tran 5p {stop:.6e} 0 {step:.3e}", *check_stop(stop),
-            f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(SAVED)}"]
+            f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(saved)}"]
 
 
 def pump_deck(ctx, gain, setting, name, sweep_at):
@@ -390,7 +390,7 @@ def lock_deck(ctx, gain, setting, name, offset):
     """The same netlist with the ring running and every feedback edge at offset from its reference edge."""
     lines = pump_netlist(ctx, gain, setting, ring_on=True)
     lines += [f"alterparam o{k}={offset:.4e}" for k in range(LOCK_CYCLES)]
-    lines += pump_run(ctx, name, "lock", T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP)
+    lines += pump_run(ctx, name, "lock", T_FIRST + LOCK_CYCLES * PERIOD, LOCK_STEP, SAVED + ["v(ph0)"])
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines)
 
@@ -432,6 +432,19 @@ def edge_check(ctx, wave, cycles):
     return fb - ref
 
 
+def ring_frequency(time, ph0, vdd, start, stop, target=F_TARGET, tolerance=0.05):
+    """The ring's mean frequency over start to stop, which must lie within tolerance of target.
+
+    A ring that has not started, or that runs off its lock point, would leave the ripple without the
+    ring's own part, so the run is refused.
+    """
+    edges = measure.crossings(np.asarray(time, dtype=float), np.asarray(ph0, dtype=float), vdd / 2, "rise")
+    frequency = measure.mean_frequency(edges, start, stop)
+    if abs(frequency / target - 1) > tolerance:
+        raise SimulationError(f"the ring runs at {frequency / 1e6:.1f} MHz in lock, not {target / 1e6:.0f} MHz")
+    return frequency
+
+
 @dataclass
 class Sweep:
     volts: float
@@ -448,6 +461,7 @@ class Transfer:
     lock_offset: float
     lock_charge: float
     spur: float
+    ring: float
     cpu: float
 
 
@@ -460,8 +474,8 @@ def transfer(ctx, gain, setting, filter_values, sweep_at=None, lock=True):
     names = ["vctrl", "zero", "ref", "fb", "dump"]
     instants = T_FIRST - PERIOD / 2 + np.arange(SWEEP_CYCLES + 1) * PERIOD
 
-    def cycles_of(output, count):
-        wave = measure.read_wrdata(ctx.workdir / f"{name}_{output}.txt", names)
+    def cycles_of(output, count, extra=()):
+        wave = measure.read_wrdata(ctx.workdir / f"{name}_{output}.txt", names + list(extra))
         offsets = edge_check(ctx, wave, count)
         charges = measure.cycle_charges(wave["time"], wave["vctrl"], wave["zero"], c1, c2, instants[:count + 1])
         return wave, offsets, charges
@@ -485,14 +499,15 @@ def transfer(ctx, gain, setting, filter_values, sweep_at=None, lock=True):
         sweeps.append(Sweep(volts, points, owed, measured - np.array(OFFSETS), dump_error))
 
     if not lock:
-        return Transfer(sweeps, statics, float("nan"), float("nan"), float("nan"), cpu)
+        return Transfer(sweeps, statics, float("nan"), float("nan"), float("nan"), float("nan"), cpu)
 
     # in lock the loop holds the offset at which the net charge per cycle is zero
     offset = lock_offset(*zip(*sweeps[0].points))
     cpu += spice.run(ctx.workdir, f"{name}_lock", lock_deck(ctx, gain, setting, name, offset))
-    wave, _, charges = cycles_of("lock", LOCK_CYCLES)
+    wave, _, charges = cycles_of("lock", LOCK_CYCLES, ["ph0"])
+    ring = ring_frequency(wave["time"], wave["ph0"], ctx.vdd, instants[2], instants[LOCK_CYCLES])
     spur = measure.reference_spur_dbc(wave["time"], wave["vctrl"], F_REF, gain.kvco, instants[LOCK_CYCLES - 2], 2)
-    return Transfer(sweeps, statics, offset, float(np.mean(charges[2:])), spur, cpu)
+    return Transfer(sweeps, statics, offset, float(np.mean(charges[2:])), spur, ring, cpu)
 
 
 def report(figures):
@@ -568,7 +583,7 @@ def main():
 
     figures = {"lock_offset_ps": result.lock_offset * 1e12, "lock_charge_fc": result.lock_charge * 1e15,
                "ripple_uv": 10 ** (result.spur / 20) * 2 * F_REF / gain.kvco * 1e6,
-               "spur_dbc": result.spur, "pump_cpu_s": cpu}
+               "ring_lock_mhz": result.ring / 1e6, "spur_dbc": result.spur, "pump_cpu_s": cpu}
     print("in lock with the ring running: every feedback edge at the offset where the charge per cycle crosses "
           "zero, the residual charge per cycle there, and the spur from the ripple with the ring's gain above")
     report(figures)

@@ -292,3 +292,33 @@ def test_owed_points_add_the_late_charge():
 def test_owed_points_refuse_garbled_input(offsets, charges, followers, static):
     with pytest.raises(ValueError):
         pump.owed_points(offsets, charges, followers, static)
+
+
+# the ring in the lock run
+
+def square(frequency, stop=120e-9, step=5e-12, vdd=1.8):
+    time = np.arange(0.0, stop, step)
+    return time, np.where((time * frequency) % 1 < 0.5, vdd, 0.0)
+
+
+def test_ring_frequency_known_answer():
+    time, ph0 = square(1.004e9)
+    assert pump.ring_frequency(time, ph0, 1.8, 40e-9, 100e-9) == pytest.approx(1.004e9, rel=1e-3)
+
+
+def test_ring_frequency_refuses_a_ring_off_its_lock_point():
+    for frequency in (0.5e9, 2e9, 1.07e9, 0.93e9):
+        time, ph0 = square(frequency)
+        with pytest.raises(pump.SimulationError):
+            pump.ring_frequency(time, ph0, 1.8, 40e-9, 100e-9)
+
+
+def test_ring_frequency_refuses_a_stopped_ring_and_garbled_input():
+    time = np.arange(0.0, 120e-9, 5e-12)
+    with pytest.raises(ValueError):
+        pump.ring_frequency(time, np.full_like(time, 1.8), 1.8, 40e-9, 100e-9)
+    time, ph0 = square(1e9)
+    with pytest.raises(ValueError):
+        pump.ring_frequency(time, ph0[:-1], 1.8, 40e-9, 100e-9)
+    with pytest.raises(ValueError):
+        pump.ring_frequency(time[::-1], ph0, 1.8, 40e-9, 100e-9)
