@@ -432,11 +432,12 @@ def edge_check(ctx, wave, cycles):
     return fb - ref
 
 
-def ring_frequency(time, ph0, vdd, start, stop, target=F_TARGET, tolerance=0.05):
+def ring_frequency(time, ph0, vdd, start, stop, target=F_TARGET, tolerance=0.25):
     """The ring's mean frequency over start to stop, which must lie within tolerance of target.
 
-    A ring that has not started, or that runs off its lock point, would leave the ripple without the
-    ring's own part, so the run is refused.
+    A ring that has not started, or that runs in another band, would leave the ripple without the
+    ring's own part, so the run is refused. The tolerance is wide because the gain runs read the
+    ring within 16 ns of its start, while its gate lines settle over tens of nanoseconds.
     """
     edges = measure.crossings(np.asarray(time, dtype=float), np.asarray(ph0, dtype=float), vdd / 2, "rise")
     frequency = measure.mean_frequency(edges, start, stop)

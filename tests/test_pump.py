@@ -307,7 +307,7 @@ def test_ring_frequency_known_answer():
 
 
 def test_ring_frequency_refuses_a_ring_off_its_lock_point():
-    for frequency in (0.5e9, 2e9, 1.07e9, 0.93e9):
+    for frequency in (0.5e9, 2e9, 1.3e9, 0.7e9):
         time, ph0 = square(frequency)
         with pytest.raises(pump.SimulationError):
             pump.ring_frequency(time, ph0, 1.8, 40e-9, 100e-9)
