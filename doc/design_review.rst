@@ -201,7 +201,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - In range 0 the down current in lock was 1.11 to 1.16 times the up current at N = 10, and the slopes parted by up to 10.8 % at the window's ends, because the dump node's follower could not hold the node during a pulse. The bandwidth read up to 8.4 % high at ss_hot.
      - A follower that holds the dump node within 20 mV during a pulse of the largest current, so that up and down match within 2 % over every band's lock points and within 5 % over the window.
-     - Partly met. The follower has four times its tail current and 10 pF on the dump node. The pump bench (``signoff sim signoff/lethe.toml pump --corner C``, commit cd82cfe) prints at the calibrated setting and the lock voltage a slope parting (slope_parting_pct) of +1.39, +1.06 and +1.90 % at tt, ss_hot and ff_cold, and up and down currents in lock with the late charge counted (pump_matching_pct) apart by +1.83, +1.48 and +2.44 %, so ff_cold misses the 2 %. Over ten mismatch samples at tt they spread -2.1 to +5.1 % and -1.7 to +5.7 %. The design runs over the window (``python3 -m lethe.pump 40:0 63:1``) give code 40 of range 0 within 1.6, 3.1 and 1.5 % at tt, ss_hot and ff_cold, and matching in lock within 2.2, 2.7 and 2.0 %, where the landed follower in the same runs gave 5.2, 1.7 and 4.9 % and 8.1, 3.1 and 7.6 %. The dump node stays up to 43, 34 and 38 mV from the output at tt, ss_hot and ff_cold and 50 mV over the samples during the +/- 3 ns sweep, against the 20 mV aimed at, because the output itself moves by I t / C2 during a pulse, and code 63 of range 1 parts by up to 6.9 % at tt, where the landed follower gave 3.4 %, and by 13.3 % at ss_hot and 0.35 V (Design failures, section Bias, pump and detector). The bandwidth rows have not been run on this pump.
+     - Partly met. The follower has four times its tail current and 10 pF on the dump node. The pump bench (``signoff sim signoff/lethe.toml pump --corner C``, commit cd82cfe) prints at the calibrated setting and the lock voltage a slope parting (slope_parting_pct) of +1.39, +1.06 and +1.90 % at tt, ss_hot and ff_cold, and up and down currents in lock with the late charge counted (pump_matching_pct) apart by +1.83, +1.48 and +2.44 %, so ff_cold misses the 2 %. Over ten mismatch samples at tt they spread -2.1 to +5.1 % and -1.7 to +5.7 %. The design runs over the window (``python3 -m lethe.pump 40:0 63:1``) give code 40 of range 0 within 1.6, 3.1 and 1.5 % at tt, ss_hot and ff_cold, and matching in lock within 2.2, 2.7 and 2.0 %, where the landed follower in the same runs gave 5.2, 1.7 and 4.9 % and 8.1, 3.1 and 7.6 %. The dump node stays up to 43, 34 and 38 mV from the output at tt, ss_hot and ff_cold and 50 mV over the samples during the +/- 3 ns sweep, against the 20 mV aimed at, because the output itself moves by I t / C2 during a pulse. Range 1 misses: code 40 (60 uA) parts by up to 4.6 % at tt and 8.1 % at ss_hot, and code 63 by up to 6.9 % at tt, where the landed follower gave 3.4 %, and 13.3 % at ss_hot and 0.35 V (Design failures, section Bias, pump and detector). The bandwidth rows have not been run on this pump.
    * - DR33
      - medium
      - A calibration started from about 0.3 of the current it needs read tz at 71.7 cycles against the table's 29 and set cal_fail on a healthy part, and from about 0.4 two passes ended 16 % low.
