@@ -214,7 +214,7 @@ Up and down slopes parted by the dump node (open)
 
    The pump's own bench, with every offset's late charge counted, finds the landed pump's range 0 slopes (code 40) parted by +2.5, -1.9 and +7.6 % at tt, +5.0, +0.7 and +10.8 % at ss_hot and +2.0, -3.2 and +4.4 % at ff_cold, at 0.35, 0.825 and 1.30 V (design runs of that bench on the landed pump). A revision with every cascode at a quarter of its width and a 16 pF dump capacitor brought this to within 3.2 % at tt and ff_cold, but left +8.2 % at ss_hot and 0.35 V, where the sink cascodes keep only about 0.11 V, gave -3.3 to +13.7 % at 0.35 V over ten mismatch samples, cost 2 to 2.6 dB of spur at tt and ss_hot, and took the pump bench to 191 CPU s at ff_cold. It is not in this landing. The fix needs more room under the output at the bottom of the window, and it moves the calibrated bandwidth, so it waits for the ring's revision for the layout, which also moves band 7's gain (see the model's entries).
 
-   The follower now has four times the tail current (32 uA a stage in range 1 and 16 uA in range 0, since its tails are mirrored from the pump's own reference) and input pairs twice as wide, and the dump node carries 10 pF. A faster follower on the old 2 pF did worse. With the same tails, and with eight times the tails and pairs four times as wide, the dump node stood 50 to 66 mV off the output after a 3 ns pulse at code 40 of range 0 and 135 to 184 mV at code 63 of range 1, and code 40 parted by 6.1 and 4.4 % at 1.30 V at tt, because neither follower tracks within a pulse, and the idle side's current then moves 2 pF by 15 to 47 mV a nanosecond (design runs of the same command on copies of that circuit's netlist). On 10 pF the node hardly moves during a pulse, and the error left is the output's own step. The pulse lands on C2 first, so the output moves by I t / C2 (about 11 mV/ns at 37 uA and 29 mV/ns at the largest current) and relaxes into C1 over about 30 ns. The follower's design runs (``python3 -m lethe.pump 40:0 63:1`` on the circuit of commit 579db2d) give code 40 of range 0 parted by +0.9, +1.6 and +0.4 % at tt and +3.1, +0.8 and -2.0 % at ss_hot, at 0.35, 0.825 and 1.30 V, with up and down currents in lock (late charge counted) within 0.6, 2.2 and 0.3 % at tt and 2.2, 1.0 and 2.7 % at ss_hot. At ff_cold (commit cd82cfe) code 40 parts by +1.3, +1.5 and +0.7 % and matches in lock within 1.2, 2.0 and 0.8 %. The same command at commit cd82cfe with the landed pump's netlist in its place gives -5.2, -0.4 and +4.1 % parting and -8.1, -0.8 and +2.6 % in lock at tt, and -4.8, -0.5 and +4.9 % and -7.6, -1.1 and +3.9 % at ff_cold, but only -1.6, +0.1 and +1.7 % and -3.1, -0.7 and 0.0 % at ss_hot, where the new follower is no better. These runs did not reproduce the landing's +10.8 % at ss_hot and 1.30 V, which came from an earlier form of the bench. A 20 pF node did no better at ss_hot (+3.8, +0.3 and -2.8 %). The dump node stays 33 to 43 mV from the output over the +/- 3 ns sweep at code 40, against the 20 mV aimed at, and neither the stronger followers on 2 pF nor 20 pF brought it closer, since the output itself moves that fast.
+   The follower now has four times the tail current (32 uA a stage in range 1 and 16 uA in range 0, since its tails are mirrored from the pump's own reference) and input pairs twice as wide, and the dump node carries 10 pF. A faster follower on the old 2 pF did worse. With the same tails, and with eight times the tails and pairs four times as wide, the dump node stood 50 to 66 mV off the output after a 3 ns pulse at code 40 of range 0 and 135 to 184 mV at code 63 of range 1, and code 40 parted by 6.1 and 4.4 % at 1.30 V at tt, because neither follower tracks within a pulse, and the idle side's current then moves 2 pF by 15 to 47 mV a nanosecond (design runs of the same command on copies of that circuit's netlist). On 10 pF the node hardly moves during a pulse, and the error left is the output's own step. The pulse lands on C2 first, so the output moves by I t / C2 (about 11 mV/ns at 37 uA and 29 mV/ns at the largest current) and relaxes into C1 over about 30 ns. The follower's design runs (``python3 -m lethe.pump 40:0 63:1`` at commit 7f40d2a) give code 40 of range 0 parted by +0.9, +1.6 and +0.4 % at tt and +3.1, +0.8 and -2.0 % at ss_hot, at 0.35, 0.825 and 1.30 V, with up and down currents in lock (late charge counted) within 0.6, 2.2 and 0.3 % at tt and 2.2, 1.0 and 2.7 % at ss_hot. At ff_cold (commit cd82cfe) code 40 parts by +1.3, +1.5 and +0.7 % and matches in lock within 1.2, 2.0 and 0.8 %. The same command at commit cd82cfe with the landed pump's netlist in its place gives -5.2, -0.4 and +4.1 % parting and -8.1, -0.8 and +2.6 % in lock at tt, and -4.8, -0.5 and +4.9 % and -7.6, -1.1 and +3.9 % at ff_cold, but only -1.6, +0.1 and +1.7 % and -3.1, -0.7 and 0.0 % at ss_hot, where the new follower is no better. These runs did not reproduce the landing's +10.8 % at ss_hot and 1.30 V, which came from an earlier form of the bench. A 20 pF node did no better at ss_hot (+3.8, +0.3 and -2.8 %). The pump's own power at tt rises from 67 to 236 uW to 113 to 330 uW over the codes, and its DC dump error with both sides dumped falls from 15.6 to 7.6 mV (design bench cp_tb). The dump node stays 33 to 43 mV from the output over the +/- 3 ns sweep at code 40, against the 20 mV aimed at, and neither the stronger followers on 2 pF nor 20 pF brought it closer, since the output itself moves that fast.
 
    Code 63 of range 1 parts at the window's ends: +6.9 % at 0.35 V at tt, +6.6 % at 0.35 V and +5.4 % at 0.825 V at ff_cold, and +13.3 and -6.3 % at 0.35 and 1.30 V at ss_hot, where the bias gives 103 uA. The landed follower gave +0.5, +3.2 and +3.4 % for this code at tt, so the new follower is worse here. Its DC currents match within 1.05 % there, so the parting is dynamic. A 3 ns pulse of 103 uA moves the output 94 mV beyond the window's end, but the landed follower meets the same swing, and the cause was not found. The calibrated settings lie in range 0 at every corner that the bench has run, but a ring with less gain can need about 60 uA, and code 40 of range 1 (60 uA) parts by +4.6, +2.4 and -0.5 % at tt and +8.1, +1.1 and -5.0 % at ss_hot, with currents in lock apart by up to 4.4 and 7.2 % (commit cd82cfe, ``python3 -m lethe.pump 40:1``). Range 1 misses DR32's figures at the window's ends. At ss_hot two more copies of the netlist did not mend it: the landed tails on 10 pF gave +7.1 and -6.4 % for code 40 of range 1 at 0.35 and 1.30 V, and four times the tails on 5 pF gave +7.5 and -2.5 %. The second gave code 40 of range 0 within 2.3 % and its currents in lock within 1.8 %, a little better than 10 pF at that corner, and it was not run at the other corners.
 
