@@ -11,7 +11,8 @@ CONFIG := signoff/lethe.toml
 BENCH ?= loop
 CORNER ?= tt
 
-.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture noise noise-check bench signoff clean
+.PHONY: all netlist models rtl venv layout layout-plot extracted test loop capture noise noise-check corrector-design \
+  corrector-offset bench signoff clean
 
 all: netlist models rtl venv layout extracted
 
@@ -123,6 +124,19 @@ noise: all
 # a seeded transient of the free ring against the noise bench's estimate for one device, outside sign-off
 noise-check: all
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe noise --cross-check
+
+# the output buffer alone from power-up with raw duties of 45 and 55 %, outside sign-off
+corrector-design: all
+	@mkdir -p build/corrector-design/$(CORNER)
+	sed -e 's|build/models/tt.spice|$(CURDIR)/build/models/$(CORNER).spice|' \
+	  -e 's|build/xschem/lethe_obuf.spice|$(CURDIR)/build/xschem/lethe_obuf.spice|' \
+	  benches/obuf_tb.sp > build/corrector-design/$(CORNER)/obuf_tb.sp
+	cd build/corrector-design/$(CORNER) && { ngspice -b obuf_tb.sp > obuf_tb.log 2>&1; status=$$?; \
+	  grep ' = ' obuf_tb.log; exit $$status; }
+
+# the corrector amplifier's input offset over fixed mismatch seeds
+corrector-offset: all
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m lethe corrector --offset
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -8,6 +8,7 @@ MODES = {
     "model": "lethe.model_bench",
     "ring": "lethe.ring",
     "pump": "lethe.pump",
+    "corrector": "lethe.corrector",
     "noise": "lethe.noise",
     "extraction": "lethe.extraction",
 }

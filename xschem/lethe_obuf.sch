@@ -434,8 +434,8 @@ C {lab_pin.sym} 20 1200 0 0 {name=l80 lab=vss}
 T {minimum, static switch} 30 1240 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=Mota_load
-L=1
-W=8
+L=4
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,11 +451,11 @@ C {lab_pin.sym} 620 770 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l82 lab=load}
 C {lab_pin.sym} 620 830 0 0 {name=l83 lab=load}
 C {lab_pin.sym} 620 800 0 0 {name=l84 lab=vdd}
-T {wide, keeps the pair out of triode} 630 840 0 0 0.2 0.2 {}
+T {long and narrow, so its mismatch barely counts} 630 840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=Mota_mirror
-L=1
-W=8
+L=4
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,11 +471,11 @@ C {lab_pin.sym} 820 770 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l86 lab=load}
 C {lab_pin.sym} 820 830 0 0 {name=l87 lab=ctrl}
 C {lab_pin.sym} 820 800 0 0 {name=l88 lab=vdd}
-T {wide, keeps the pair out of triode} 830 840 0 0 0.2 0.2 {}
+T {long and narrow, so its mismatch barely counts} 830 840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=Mota_sense
-L=1
-W=4
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -489,13 +489,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 620 970 0 0 {name=l89 lab=load}
 C {lab_pin.sym} 580 1000 0 0 {name=l90 lab=integ}
-C {lab_pin.sym} 620 1030 0 0 {name=l91 lab=tail_sense}
+C {lab_pin.sym} 620 1030 0 0 {name=l91 lab=tail}
 C {lab_pin.sym} 620 1000 0 0 {name=l92 lab=vss}
-T {lvt for tail headroom at vdd/2} 630 1040 0 0 0.2 0.2 {}
+T {undegenerated, 32 um2 for a 2 mv sigma} 630 1040 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=Mota_ref
-L=1
-W=4
+L=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -509,13 +509,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 820 970 0 0 {name=l93 lab=ctrl}
 C {lab_pin.sym} 780 1000 0 0 {name=l94 lab=half}
-C {lab_pin.sym} 820 1030 0 0 {name=l95 lab=tail_ref}
+C {lab_pin.sym} 820 1030 0 0 {name=l95 lab=tail}
 C {lab_pin.sym} 820 1000 0 0 {name=l96 lab=vss}
-T {lvt for tail headroom at vdd/2} 830 1040 0 0 0.2 0.2 {}
+T {undegenerated, 32 um2 for a 2 mv sigma} 830 1040 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mota_tail_sense
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mota_tail
 L=2
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -527,46 +527,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 1170 0 0 {name=l97 lab=tail_sense}
+C {lab_pin.sym} 620 1170 0 0 {name=l97 lab=tail}
 C {lab_pin.sym} 580 1200 0 0 {name=l98 lab=nbias}
 C {lab_pin.sym} 620 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l100 lab=vss}
-T {5 ua each side} 630 1240 0 0 0.2 0.2 {}
+T {10 ua, same as nbias} 630 1240 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=Mota_tail_ref
-L=2
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1170 0 0 {name=l134 lab=tail_ref}
-C {lab_pin.sym} 780 1200 0 0 {name=l135 lab=nbias}
-C {lab_pin.sym} 820 1230 0 0 {name=l136 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=l137 lab=vss}
-T {5 ua each side} 830 1240 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 1400 0 0 {name=Rdegen
-L=400
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1400 0 0 {name=Rzero
+L=10
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 1370 0 0 {name=l138 lab=tail_sense}
-C {lab_pin.sym} 600 1430 0 0 {name=l139 lab=tail_ref}
+C {lab_pin.sym} 600 1370 0 0 {name=l138 lab=ctrl}
+C {lab_pin.sym} 600 1430 0 0 {name=l139 lab=czero}
 C {lab_pin.sym} 580 1400 0 0 {name=l140 lab=vss}
-T {about 400 k, cuts gm near tenfold} 620 1440 0 0 0.2 0.2 {}
+T {about 10 k, damps the loop} 620 1440 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=Cctrl model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 970 0 0 {name=l101 lab=ctrl}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=Cctrl model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 0 {name=l101 lab=czero}
 C {lab_pin.sym} 1000 1030 0 0 {name=l102 lab=vss}
-T {1 pf sets the loop crossover} 1020 1040 0 0 0.2 0.2 {}
+T {1.5 pf, integral gain} 1020 1040 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=Cripple model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=l141 lab=ctrl}
+C {lab_pin.sym} 1200 1030 0 0 {name=l142 lab=vss}
+T {0.1 pf, filters clock ripple on ctrl} 1220 1040 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=Mctrl_park
 L=0.15
