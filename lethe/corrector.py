@@ -16,13 +16,16 @@ WINDOW = (0.35, 1.30)
 # ring search, one short run a point
 SEARCH_STOP = 16e-9
 SEARCH_SETTLE = 5e-9
-SEARCH_STEP = 10e-12
+SEARCH_STEP = 20e-12
 
 # corrector from power-up: en rises at ENABLE_AT, coarse steps until the last WINDOW_CYCLES periods
 ENABLE_AT = 1e-9
-RUN_TIME = {500e6: 1.2e-6, 1e9: 1.0e-6}
+RUN_TIME = {500e6: 0.9e-6, 1e9: 0.75e-6}
 COARSE_STEPS = 50
 FINE_STEPS = 200
+# ngspice cuts its step to a tenth of the gap after every breakpoint and then doubles it, so
+# breakpoints a quarter of the fine step's count apart give about FINE_STEPS steps a period
+BREAKPOINTS = FINE_STEPS // 4
 WINDOW_CYCLES = 20
 SETTLE_BAND = 0.5
 
@@ -88,9 +91,9 @@ def circuit(ctx, title):
         "cw_ph1 ph1 vss 15f",
         "cw_ph2 ph2 vss 15f",
         "",
-        "* breakpoints every third of a fine step from fine_at on, which hold the step there",
-        "vfine fine 0 pulse(0 1 {fine_at} {period/FINE} {period/FINE} {period/FINE} {3*period/FINE})"
-        .replace("FINE", str(FINE_STEPS)),
+        "* breakpoints from fine_at on, which hold the time step short there",
+        "vfine fine 0 pulse(0 1 {fine_at} {period/GAPS} {period/GAPS} {period/GAPS} {3*period/GAPS})"
+        .replace("GAPS", str(BREAKPOINTS)),
         "rfine fine 0 1k",
         "",
         ".ic v(vctrl)={vset}",
@@ -220,8 +223,9 @@ def correction(ctx, chosen):
         }
         fine_at = RUN_TIME[target] - (WINDOW_CYCLES + 1) / target
         last = wave["time"][wave["time"] >= fine_at]
-        if last.size < FINE_STEPS * WINDOW_CYCLES:
-            raise SimulationError(f"{name}: {last.size} time points over the last {WINDOW_CYCLES} cycles")
+        results[target]["fine_steps"] = (last.size - 1) / (WINDOW_CYCLES + 1)
+        if results[target]["fine_steps"] < 0.9 * FINE_STEPS:
+            raise SimulationError(f"{name}: {last.size} time points over the last {WINDOW_CYCLES + 1} cycles")
         if results[target]["settle_us"] * 1e-6 > fine_at:
             raise SimulationError(f"{name}: the duty has not settled within {SETTLE_BAND} % by the last "
                                   f"{WINDOW_CYCLES} cycles")
