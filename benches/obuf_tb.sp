@@ -35,9 +35,9 @@ let parked = 0
 
 foreach freq 1000 500
   * the loop gain is lower at 500 MHz, so that run is longer
-  let stop_time = 1e-6
+  let stop_time = 0.8e-6
   if $freq eq 500
-    let stop_time = 1.5e-6
+    let stop_time = 1e-6
   end
 
   foreach raw 45 55

@@ -74,9 +74,12 @@ def circuit(ctx, title):
         "xcshunt vctrl vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mf=1 m=1",
         *[f"vband{k}_src band{k}_src 0 {{vdd*(1-b{k})}}\n"
           f"xband{k}_drv band{k}_src vss vss vdd_load vdd_load band{k} sky130_fd_sc_hd__inv_1" for k in (2, 1, 0)],
+        "* the ring runs from its enabled operating point, so that its floor filter starts settled, and",
+        "* the buffer from its power-up state",
+        level("ring_en", True),
+        "xvco vdd vss vctrl ib_ring ring_en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
         f"ven_src en_src 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + 30e-12:.4e} 0)",
         "xen_drv en_src vss vss vdd_load vdd_load en sky130_fd_sc_hd__inv_1",
-        "xvco vdd vss vctrl ib_ring en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
         "xobuf vdd vss ph0 en ib_dcc clk_out lethe_obuf",
         "",
         "* clock-tree root on its own supply",
@@ -96,7 +99,7 @@ def circuit(ctx, title):
         .replace("GAPS", str(BREAKPOINTS)),
         "rfine fine 0 1k",
         "",
-        ".ic v(vctrl)={vset}",
+        ".ic v(vctrl)={vset} v(xvco.s0)=0",
         ".option method=trap",
     ]
 
