@@ -20,7 +20,7 @@ SEARCH_STEP = 20e-12
 
 # corrector from power-up: en rises at ENABLE_AT, coarse steps until the last WINDOW_CYCLES periods
 ENABLE_AT = 1e-9
-RUN_TIME = {500e6: 0.9e-6, 1e9: 0.75e-6}
+RUN_TIME = {500e6: 0.8e-6, 1e9: 0.7e-6}
 COARSE_STEPS = 50
 FINE_STEPS = 200
 # ngspice cuts its step to a tenth of the gap after every breakpoint and then doubles it, so

@@ -295,8 +295,8 @@ T {fanout of three} 1030 240 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mdrive_p
 L=0.15
-W=24
-nf=4
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l54 lab=predrive}
 C {lab_pin.sym} 1220 30 0 0 {name=l55 lab=clk_out}
 C {lab_pin.sym} 1220 0 0 0 {name=l56 lab=vdd}
-T {0.2 pf wire plus clkbuf_16} 1230 40 0 0 0.2 0.2 {}
+T {four times the nfet, equal edges for the integrator} 1230 40 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mdrive_n
 L=0.15
