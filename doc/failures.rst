@@ -232,6 +232,21 @@ Bias diode too small
 Corrector loop crossover too high
    With the skew stage's gain of 1.4 to 3.7 per volt of control and an undegenerated amplifier, the loop crossed over near 50 MHz, above the integrator's pole. A 400 kOhm source-degeneration resistor puts the crossover near 3 MHz with at least 55 degrees of margin.
 
+Amplifier offset from degeneration
+   The degenerated amplifier cut its transconductance to a few microsiemens, so the mismatch of its pfet mirror, referred to the input, gave an offset of 30.7 mV as one sigma over ten seeds (1.7 % of duty), and two seeds would have left the duty 3.5 % and 3.0 % off (DR30). The pair is now undegenerated (lvt 8/4 um) with a long pfet load (4/4 um), and the loop is damped by a resistor in series with its capacitor instead of by a low transconductance.
+
+Loop that rang with a small zero resistor
+   With 3.6 kOhm in series with the 1.5 pF control capacitor, the buffer alone at ss_hot, 1 GHz and a raw duty of 45 % rang from 38 % to 59 % after the slew from power-up and stayed more than 0.5 % from its final duty until 750 ns. With 10 kOhm it overshoots once and settles in 450 ns.
+
+Duty error from unequal output edges
+   With the driver's pfet at twice the nfet's width, clk_out rose more slowly than it fell into the clkbuf_16 and its wire, so the integrator's average sat below what the vdd/2 crossings give. The corrector then held the duty at 50.9 % (tt) and 51.1 % (ss_hot) at 1 GHz in the corrector bench at commit 3ab2a27. A pfet of four times the nfet's width gives 50.3 % (tt), 50.2 % (ss_hot) and 50.2 % (ff_cold) in short design runs of the buffer alone at 1 GHz and a raw duty of 45 %.
+
+Fine time steps that cost four times their count
+   The corrector bench first set a breakpoint every two hundredth of a period over its last cycles. ngspice cuts the step to a tenth of the gap after every breakpoint, so the last 21 periods took about 900 steps each and the bench took 440 CPU s at tt. Breakpoints a fiftieth of a period apart give about 220 steps a period, and the bench took 281 CPU s.
+
+Ring frequency that drifted during the corrector bench
+   With the ring enabled together with the buffer, its floor filter was still settling at the end of the run, and the ring ran 4.5 % (tt) and 10 % (ss_hot) above the frequency that its short search runs had found. The ring now starts from its enabled operating point, so the search and the long run see the same settled ring.
+
 Capture
 -------
 
