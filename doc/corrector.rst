@@ -1,0 +1,123 @@
+Output buffer and duty-cycle corrector
+======================================
+
+lethe_obuf buffers ph0 to the clock-tree root (a sky130_fd_sc_hd__clkbuf_16 and 0.2 pF of wire) and corrects its duty cycle. The high phase of the output is set by a skew stage whose rising edge has a fixed delay through a weak pull-up and whose falling edge is delayed by a starved pull-down. The output is averaged by an RC integrator (100 kOhm of res_high_po and 0.2 pF of MIM), and an amplifier compares the average with vdd/2 from a matched resistor divider. Its output, ctrl, drives the starving device, so a duty above 50 % raises ctrl and brings the falling edge forward. A floor current of about 12 uA in parallel with the starving device bounds the fall delay, so that the pulse never vanishes at 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - input
+     - clock from ph0
+   * - en
+     - input
+     - enable; low parks clk_out low, discharges ctrl and cuts the amplifier's and divider's currents
+   * - ib_dcc
+     - bias
+     - 10 uA drawn by lethe_bias through the buffer's pfet diode
+   * - clk_out
+     - output
+     - corrected clock to the clock-tree root
+   * - vdd, vss
+     - supply
+     -
+
+Amplifier
+---------
+
+The amplifier is a five-transistor transconductor with an undegenerated pair of nfet_01v8_lvt devices of 8/4 um and a pfet_01v8 mirror load of 4/4 um, biased at 10 uA. The pair runs near weak inversion, so its transconductance is high for its current, while the long, narrow load runs in strong inversion and adds little offset. Its output drives 10 kOhm in series with 1.5 pF, with 0.1 pF from ctrl to ground for the clock ripple. The series resistor gives the loop a proportional path, so that it is damped by the zero and not by a low transconductance. The first amplifier lowered its transconductance with 400 kOhm of degeneration instead, which multiplied the load mirror's mismatch and gave an offset of 1.7 % of duty as one sigma (DR30).
+
+The offset is measured with ctrl held at 0.7 V, in by the middle of the lock levels, and integ swept across vdd/2 in steps of 0.25 mV. The balance point is the voltage of integ at which no current flows into ctrl, and its distance from vdd/2 as a share of the supply is the offset in percent of duty. It includes the divider's and the divider switch's share. The run is ``make corrector-offset`` (``python3 -m lethe corrector --offset``) at tt with 30 fixed mismatch seeds (seeds 1 to 30, the kit's mismatch switch set).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - offset, mean over 30 seeds
+     - OFFSET_MEAN
+   * - offset, one sigma
+     - OFFSET_SIGMA
+   * - largest offset
+     - OFFSET_WORST
+
+Corrector bench
+---------------
+
+The sign-off bench ``corrector`` (``python3 -m lethe corrector``) runs the drawn ring's extraction with its banks, the bias and the buffer together. The ring drives the buffer, and kit inverters stand in for the divider, prescaler and capture on its phases, with the wire estimates of lethe_pll. The buffer drives the clkbuf_16 and 0.2 pF. The control voltage is held through a kit resistor onto a 2 pF MIM capacitor.
+
+The ring runs from its enabled operating point with one stage node held low, so its floor filter starts settled. A first version enabled the ring with the buffer, and the ring then ran 4.5 % (tt) and 10 % (ss_hot) above its search frequency by the end of the run. Eight short runs at the preset of 0.83 V pick the band nearest each target, and two more runs in that band give the control voltage by a quadratic through three points. The buffer starts from its power-up state (en low, so clk_out, integ and ctrl are at ground) and en rises at 1 ns. The run lasts 0.75 us at 1 GHz and 0.9 us at 500 MHz, at 50 time steps a period, and a breakpoint source gives about 220 steps a period over the last 21 periods. The duty of clk_out is taken over the last 20 whole periods from interpolated crossings of vdd/2, and the worse of the two targets is printed as duty_pct. The bench stops with an error when the duty has not stayed within 0.5 % of its final value before the fine steps begin, or when the fine steps are fewer than 180 a period.
+
+The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C --samples 0`` at commit 0a6f54d, on the extracted ring and bank and the schematics of the bias and the buffer. The CPU time was taken on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band and control voltage for 500 MHz
+     - 4, 0.763 V
+     - 3, 0.739 V
+     - 6, 0.766 V
+   * - clock over the last 20 periods
+     - 498.8 MHz
+     - 496.6 MHz
+     - 499.3 MHz
+   * - raw duty of ph0
+     - 51.63 %
+     - 50.68 %
+     - 51.62 %
+   * - duty after correction (duty_pct_500mhz)
+     - 50.27 %
+     - 50.53 %
+     - 50.03 %
+   * - settled within 0.5 %
+     - 0.51 us
+     - 0.63 us
+     - 0.38 us
+   * - band and control voltage for 1 GHz
+     - 1, 0.834 V
+     - 1, 1.045 V
+     - 2, 0.856 V
+   * - clock over the last 20 periods
+     - 999.6 MHz
+     - 998.0 MHz
+     - 1001.5 MHz
+   * - raw duty of ph0
+     - 52.97 %
+     - 51.25 %
+     - 52.47 %
+   * - duty after correction (duty_pct_1000mhz)
+     - 50.41 %
+     - 50.43 %
+     - 50.15 %
+   * - settled within 0.5 %
+     - 0.47 us
+     - 0.52 us
+     - 0.38 us
+   * - duty_pct, the worse of the two
+     - 50.41 %
+     - 50.53 %
+     - 50.15 %
+   * - fine steps a period, 500 MHz and 1 GHz
+     - 223, 222
+     - 222, 223
+     - 229, 222
+   * - corrector_cpu_s
+     - 232
+     - 198
+     - 265
+
+SAMPLE_TEXT
+
+Design bench
+------------
+
+The design bench (benches/obuf_tb.sp, ``make corrector-design CORNER=C``) drives the buffer alone from a pulse source through a kit inverter with raw duties of 45 % and 55 % at 500 MHz and 1 GHz, with its own 10 uA bias. It runs from power-up at 200 steps a period, 0.8 us at 1 GHz and 1 us at 500 MHz. settle_us is the end of the last 20-period window whose duty differs from the final one by more than 0.5 %.
+
+DESIGN_TABLE
