@@ -239,13 +239,13 @@ Loop that rang with a small zero resistor
    With 3.6 kOhm in series with the 1.5 pF control capacitor, the buffer alone at ss_hot, 1 GHz and a raw duty of 45 % rang from 38 % to 59 % after the slew from power-up and stayed more than 0.5 % from its final duty until 750 ns. With 10 kOhm it overshoots once and settles in 450 ns.
 
 Duty error from unequal output edges
-   With the driver's pfet at twice the nfet's width, clk_out rose more slowly than it fell into the clkbuf_16 and its wire, so the integrator's average sat below what the vdd/2 crossings give. The corrector then held the duty at 50.9 % (tt) and 51.1 % (ss_hot) at 1 GHz in the corrector bench at commit 3ab2a27. A pfet of four times the nfet's width gives 50.3 % (tt), 50.2 % (ss_hot) and 50.2 % (ff_cold) in short design runs of the buffer alone at 1 GHz and a raw duty of 45 %.
+   With the driver's pfet at twice the nfet's width, clk_out rose more slowly than it fell into the clkbuf_16 and its wire, so the integrator's average sat below what the vdd/2 crossings give. The corrector then held the duty at 51.0 % at tt (corrector bench at commit 26e9e55) and 51.1 % at ss_hot (commit 3ab2a27) at 1 GHz. A pfet of four times the nfet's width gives 50.3 % (tt), 50.2 % (ss_hot) and 50.2 % (ff_cold) in short design runs of the buffer alone at 1 GHz and a raw duty of 45 %.
 
 Fine time steps that cost four times their count
-   The corrector bench first set a breakpoint every two hundredth of a period over its last cycles. ngspice cuts the step to a tenth of the gap after every breakpoint, so the last 21 periods took about 900 steps each and the bench took 440 CPU s at tt. Breakpoints a fiftieth of a period apart give about 220 steps a period, and the bench took 281 CPU s.
+   The corrector bench first set a breakpoint every two hundredth of a period over its last cycles. ngspice cuts the step to a tenth of the gap after every breakpoint, so the last 21 periods took about 900 steps each and the bench took 440 CPU s at tt (commit 7ea6378). Breakpoints a fiftieth of a period apart give about 220 steps a period, and the bench took 281 CPU s (commit 26e9e55).
 
 Ring frequency that drifted during the corrector bench
-   With the ring enabled together with the buffer, its floor filter was still settling at the end of the run, and the ring ran 4.5 % (tt) and 10 % (ss_hot) above the frequency that its short search runs had found. The ring now starts from its enabled operating point, so the search and the long run see the same settled ring.
+   With the ring enabled together with the buffer, its floor filter was still settling at the end of the run, and the ring ran 4.7 % (tt) and 9.9 % (ss_hot) above 1 GHz at the control voltage that its short search runs had found (commit 26e9e55). The ring now starts from its enabled operating point, so the search and the long run see the same settled ring.
 
 Capture
 -------
