@@ -132,7 +132,7 @@ corrector-design: all
 	  -e 's|build/xschem/lethe_obuf.spice|$(CURDIR)/build/xschem/lethe_obuf.spice|' \
 	  benches/obuf_tb.sp > build/corrector-design/$(CORNER)/obuf_tb.sp
 	cd build/corrector-design/$(CORNER) && { ngspice -b obuf_tb.sp > obuf_tb.log 2>&1; status=$$?; \
-	  grep ' = ' obuf_tb.log; exit $$status; }
+	  grep -E '^[a-z0-9_]+ = ' obuf_tb.log; exit $$status; }
 
 # the corrector amplifier's input offset over fixed mismatch seeds
 corrector-offset: all

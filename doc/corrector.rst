@@ -49,7 +49,7 @@ Corrector bench
 
 The sign-off bench ``corrector`` (``python3 -m lethe corrector``) runs the drawn ring's extraction with its banks, the bias and the buffer together. The ring drives the buffer, and kit inverters stand in for the divider, prescaler and capture on its phases, with the wire estimates of lethe_pll. The buffer drives the clkbuf_16 and 0.2 pF. The control voltage is held through a kit resistor onto a 2 pF MIM capacitor.
 
-The ring runs from its enabled operating point with one stage node held low, so its floor filter starts settled. When the ring was enabled with the buffer, it ran 4.7 % (tt) and 9.9 % (ss_hot) above 1 GHz by the end of the run. Eight short runs at the preset of 0.83 V pick the band nearest each target, and two more runs in that band give the control voltage by a quadratic through three points. The buffer starts from its power-up state (en low, so clk_out, integ and ctrl are at ground) and en rises at 1 ns. The run lasts 0.75 us at 1 GHz and 0.9 us at 500 MHz, at 50 time steps a period, and a breakpoint source gives about 220 steps a period over the last 21 periods. The duty of clk_out is taken over the last 20 whole periods from interpolated crossings of vdd/2, and the worse of the two targets is printed as duty_pct. The bench stops with an error when the duty has not stayed within 0.5 % of its final value before the fine steps begin, or when the fine steps are fewer than 180 a period.
+The ring runs from its enabled operating point with one stage node held low, so its floor filter starts settled. When the ring was enabled with the buffer, it ran 4.7 % (tt) and 9.9 % (ss_hot) above 1 GHz by the end of the run. Eight short runs at the preset of 0.83 V pick the band nearest each target, and two more runs in that band give the control voltage by a quadratic through three points. The buffer starts from its power-up state (en low, so clk_out, integ and ctrl are at ground) and en rises at 1 ns. The run lasts 0.7 us at 1 GHz and 0.8 us at 500 MHz, at 50 time steps a period, and a breakpoint source gives about 220 steps a period over the last 21 periods. The duty of clk_out is taken over the last 20 whole periods from interpolated crossings of vdd/2, and the worse of the two targets is printed as duty_pct. The bench stops with an error when the duty has not stayed within 0.5 % of its final value before the fine steps begin, or when the fine steps are fewer than 180 a period.
 
 The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C --samples 0`` at commit 0a6f54d, on the extracted ring and bank and the schematics of the bias and the buffer. The CPU time was taken on a machine shared with other runs.
 
