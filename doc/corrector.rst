@@ -113,7 +113,7 @@ The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C
      - 198
      - 265
 
-SAMPLE_TEXT
+The duty_mismatch row runs ten fixed-seed samples at tt, each a whole run of the bench with the kit's mismatch set. signoff sim runs either none or at least two, so two were run with ``signoff sim signoff/lethe.toml corrector --corner tt --samples 2 -j 1`` at commit f89e801. Both met the row, with duty_pct of 50.614 and 50.635 % (the 1 GHz figure in both), 50.431 and 50.484 % at 500 MHz, and 194 to 196 CPU s a sample. The same run repeated the nominal tt figures above exactly. The other eight samples have not been run.
 
 Design bench
 ------------
