@@ -14,7 +14,7 @@ lethe_obuf buffers ph0 to the clock-tree root (a sky130_fd_sc_hd__clkbuf_16 and 
      - clock from ph0
    * - en
      - input
-     - enable; low parks clk_out low, discharges ctrl and cuts the amplifier's and divider's currents
+     - enable, which when low parks clk_out low, discharges ctrl and cuts the amplifier's and divider's currents
    * - ib_dcc
      - bias
      - 10 uA drawn by lethe_bias through the buffer's pfet diode
@@ -28,9 +28,9 @@ lethe_obuf buffers ph0 to the clock-tree root (a sky130_fd_sc_hd__clkbuf_16 and 
 Amplifier
 ---------
 
-The amplifier is a five-transistor transconductor with an undegenerated pair of nfet_01v8_lvt devices of 8/4 um and a pfet_01v8 mirror load of 4/4 um, biased at 10 uA. The pair runs near weak inversion, so its transconductance is high for its current, while the long, narrow load runs in strong inversion and adds little offset. Its output drives 10 kOhm in series with 1.5 pF, with 0.1 pF from ctrl to ground for the clock ripple. The series resistor gives the loop a proportional path, so that it is damped by the zero and not by a low transconductance. The first amplifier lowered its transconductance with 400 kOhm of degeneration instead, which multiplied the load mirror's mismatch and gave an offset of 1.7 % of duty as one sigma (DR30).
+The amplifier is a five-transistor transconductor with an undegenerated pair of nfet_01v8_lvt devices of 8/4 um and a pfet_01v8 mirror load of 4/4 um, biased at 10 uA. The pair has no degeneration, and the load is long so that its share of the offset stays small. Its output drives 10 kOhm in series with 1.5 pF, with 0.1 pF from ctrl to ground for the clock ripple. The series resistor gives the loop a proportional path, so that it is damped by the zero and not by a low transconductance. The first amplifier lowered its transconductance with 400 kOhm of degeneration instead, which multiplied the load mirror's mismatch and gave an offset of 1.7 % of duty as one sigma (DR30).
 
-The offset is measured with ctrl held at 0.7 V, in by the middle of the lock levels, and integ swept across vdd/2 in steps of 0.25 mV. The balance point is the voltage of integ at which no current flows into ctrl, and its distance from vdd/2 as a share of the supply is the offset in percent of duty. It includes the divider's and the divider switch's share. The run is ``make corrector-offset`` (``python3 -m lethe corrector --offset``) at tt with 30 fixed mismatch seeds (seeds 1 to 30, the kit's mismatch switch set). The figures below are from that run at commit 88ddb12, which took 17 CPU s. The mean is the systematic part, whose causes were not separated.
+The offset is measured with ctrl held at 0.7 V, near the middle of its lock levels in the corrector bench (0.66 to 0.87 V), and integ swept across vdd/2 in steps of 0.25 mV. The balance point is the voltage of integ at which no current flows into ctrl, and its distance from vdd/2 as a share of the supply is the offset in percent of duty. It includes the divider's and the divider switch's share. The run is ``make corrector-offset`` (``python3 -m lethe corrector --offset``) at tt with 30 fixed mismatch seeds (seeds 1 to 30, the kit's mismatch switch set). The figures below are from that run at commit 88ddb12, which took 17 CPU s. The mean is the systematic part, whose causes were not separated.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ Corrector bench
 
 The sign-off bench ``corrector`` (``python3 -m lethe corrector``) runs the drawn ring's extraction with its banks, the bias and the buffer together. The ring drives the buffer, and kit inverters stand in for the divider, prescaler and capture on its phases, with the wire estimates of lethe_pll. The buffer drives the clkbuf_16 and 0.2 pF. The control voltage is held through a kit resistor onto a 2 pF MIM capacitor.
 
-The ring runs from its enabled operating point with one stage node held low, so its floor filter starts settled. When the ring was enabled with the buffer, it ran 4.7 % (tt) and 9.9 % (ss_hot) above 1 GHz by the end of the run. Eight short runs at the preset of 0.83 V pick the band nearest each target, and two more runs in that band give the control voltage by a quadratic through three points. The buffer starts from its power-up state (en low, so clk_out, integ and ctrl are at ground) and en rises at 1 ns. The run lasts 0.7 us at 1 GHz and 0.8 us at 500 MHz, at 50 time steps a period, and a breakpoint source gives about 220 steps a period over the last 21 periods. The duty of clk_out is taken over the last 20 whole periods from interpolated crossings of vdd/2, and the worse of the two targets is printed as duty_pct. The bench stops with an error when the duty has not stayed within 0.5 % of its final value before the fine steps begin, or when the fine steps are fewer than 180 a period.
+The ring runs from its enabled operating point with one stage node held low, so its floor filter starts settled. Eight short runs at the preset of 0.83 V pick the band nearest each target, and two more runs in that band give the control voltage by a quadratic through three points. The buffer starts from its power-up state (en low, so clk_out, integ and ctrl are at ground) and en rises at 1 ns. The run lasts 0.7 us at 1 GHz and 0.8 us at 500 MHz, at 50 time steps a period, and a breakpoint source gives about 220 steps a period over the last 21 periods. The duty of clk_out is taken over the last 20 whole periods from interpolated crossings of vdd/2, and the one further from 50 % is printed as duty_pct. The bench stops with an error when the duty has not stayed within 0.5 % of its final value before the fine steps begin, or when the fine steps are fewer than 180 a period.
 
 The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C --samples 0`` at commit 0a6f54d, on the extracted ring and bank and the schematics of the bias and the buffer. The CPU time was taken on a machine shared with other runs.
 
@@ -120,4 +120,38 @@ Design bench
 
 The design bench (benches/obuf_tb.sp, ``make corrector-design CORNER=C``) drives the buffer alone from a pulse source through a kit inverter with raw duties of 45 % and 55 % at 500 MHz and 1 GHz, with its own 10 uA bias. It runs from power-up at 200 steps a period, 0.8 us at 1 GHz and 1 us at 500 MHz. settle_us is the end of the last 20-period window whose duty differs from the final one by more than 0.5 %.
 
-DESIGN_TABLE
+The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 762adac, and the ff_cold column at commit 2097dc4. The buffer and the bench did not change between them. The power is that of the buffer's supply at 1 GHz, the worse of the two raw duties.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 1 GHz, raw 45 %
+     - 50.31 %, 0.39 us
+     - 50.16 %, 0.47 us
+     - FF_1G45
+   * - 1 GHz, raw 55 %
+     - 50.34 %, 0.49 us
+     - 50.22 %, 0.54 us
+     - FF_1G55
+   * - 500 MHz, raw 45 %
+     - 50.25 %, 0.43 us
+     - 50.17 %, 0.55 us
+     - FF_500M45
+   * - 500 MHz, raw 55 %
+     - 50.32 %, 0.38 us
+     - 50.27 %, 0.57 us
+     - FF_500M55
+   * - worst duty error
+     - 0.34 %
+     - 0.27 %
+     - FF_ERROR
+   * - buffer power at 1 GHz
+     - 1.29 mW
+     - 1.18 mW
+     - FF_POWER
+
+Each cell gives the duty after correction and the time by which it settled within 0.5 %.

@@ -451,7 +451,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l82 lab=load}
 C {lab_pin.sym} 620 830 0 0 {name=l83 lab=load}
 C {lab_pin.sym} 620 800 0 0 {name=l84 lab=vdd}
-T {long and narrow, so its mismatch barely counts} 630 840 0 0 0.2 0.2 {}
+T {long, in strong inversion for low offset} 630 840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=Mota_mirror
 L=4
@@ -471,7 +471,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l86 lab=load}
 C {lab_pin.sym} 820 830 0 0 {name=l87 lab=ctrl}
 C {lab_pin.sym} 820 800 0 0 {name=l88 lab=vdd}
-T {long and narrow, so its mismatch barely counts} 830 840 0 0 0.2 0.2 {}
+T {long, in strong inversion for low offset} 830 840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=Mota_sense
 L=4
@@ -491,7 +491,7 @@ C {lab_pin.sym} 620 970 0 0 {name=l89 lab=load}
 C {lab_pin.sym} 580 1000 0 0 {name=l90 lab=integ}
 C {lab_pin.sym} 620 1030 0 0 {name=l91 lab=tail}
 C {lab_pin.sym} 620 1000 0 0 {name=l92 lab=vss}
-T {undegenerated, 32 um2 for a 2 mv sigma} 630 1040 0 0 0.2 0.2 {}
+T {undegenerated, 32 um2 for matching} 630 1040 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1000 0 0 {name=Mota_ref
 L=4
@@ -511,7 +511,7 @@ C {lab_pin.sym} 820 970 0 0 {name=l93 lab=ctrl}
 C {lab_pin.sym} 780 1000 0 0 {name=l94 lab=half}
 C {lab_pin.sym} 820 1030 0 0 {name=l95 lab=tail}
 C {lab_pin.sym} 820 1000 0 0 {name=l96 lab=vss}
-T {undegenerated, 32 um2 for a 2 mv sigma} 830 1040 0 0 0.2 0.2 {}
+T {undegenerated, 32 um2 for matching} 830 1040 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mota_tail
 L=2
