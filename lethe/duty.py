@@ -36,12 +36,8 @@ def worst_duty(values):
 
 
 def settle_time(time, volts, level, cycles, band):
-    """Time of the rising edge that ends the last window of `cycles` periods whose duty is more than
-    band from the final window's, or the first such edge when none is.
-
-    The duty is taken over sliding windows of whole periods, so the result is the end of the last
-    window outside the band.
-    """
+    """End of the last sliding window of `cycles` whole periods whose duty lies more than band from
+    the final window's, or the end of the first window when none does."""
     time, volts = measure._waveform(time, volts, "volts")
     band = measure._scalar(band, "band", positive=True)
     cycles = measure._count(cycles, "cycles")
