@@ -132,26 +132,26 @@ The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 
    * - 1 GHz, raw 45 %
      - 50.31 %, 0.39 us
      - 50.16 %, 0.47 us
-     - FF_1G45
+     - 50.18 %, 0.34 us
    * - 1 GHz, raw 55 %
      - 50.34 %, 0.49 us
      - 50.22 %, 0.54 us
-     - FF_1G55
+     - 50.21 %, 0.41 us
    * - 500 MHz, raw 45 %
      - 50.25 %, 0.43 us
      - 50.17 %, 0.55 us
-     - FF_500M45
+     - 50.06 %, 0.35 us
    * - 500 MHz, raw 55 %
      - 50.32 %, 0.38 us
      - 50.27 %, 0.57 us
-     - FF_500M55
+     - 50.31 %, 0.30 us
    * - worst duty error
      - 0.34 %
      - 0.27 %
-     - FF_ERROR
+     - 0.31 %
    * - buffer power at 1 GHz
      - 1.29 mW
      - 1.18 mW
-     - FF_POWER
+     - 1.41 mW
 
 Each cell gives the duty after correction and the time by which it settled within 0.5 %.

@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - The corrector bench ran at 1 GHz only and started the integrator near its final value, so a corrector with half the range at 500 MHz, or a dead amplifier, passed both duty rows.
      - The corrector bench starts from power-up, runs until the duty has settled, and runs at 500 MHz and 1 GHz with raw duties of 45 % and 55 %.
-     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0a6f54d: duty_pct 50.41, 50.53 and 50.15 % at tt, ss_hot and ff_cold, settled within 0.63 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % at three corners, recorded there. DESIGN17
+     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0a6f54d: duty_pct 50.41, 50.53 and 50.15 % at tt, ss_hot and ff_cold, settled within 0.63 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design``) gives a worst duty error of 0.34, 0.27 and 0.31 % at tt, ss_hot and ff_cold, settled within 0.57 us.
 
 Review of the first landing
 ---------------------------
