@@ -68,7 +68,7 @@ def circuit(ctx, title):
         "xcp_load ib_cp ib_cp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=2",
         "xcap_load ib_cap ib_cap vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=1",
         "",
-        "* control voltage held through a kit resistor onto the filter's 2 pf shunt capacitor",
+        "* control voltage held through a kit resistor onto 2 pf of mim",
         "vctrl_src vctrl_src 0 {vset}",
         "xrctrl vctrl_src vctrl vss sky130_fd_pr__res_high_po_0p35 l=12 mult=1 m=1",
         "xcshunt vctrl vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mf=1 m=1",
