@@ -435,7 +435,7 @@ T {minimum, static switch} 30 1240 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=Mota_load
 L=4
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -451,11 +451,11 @@ C {lab_pin.sym} 620 770 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l82 lab=load}
 C {lab_pin.sym} 620 830 0 0 {name=l83 lab=load}
 C {lab_pin.sym} 620 800 0 0 {name=l84 lab=vdd}
-T {long, in strong inversion for low offset} 630 840 0 0 0.2 0.2 {}
+T {wide enough for the pair at ss and -40 c} 630 840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=Mota_mirror
 L=4
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ C {lab_pin.sym} 820 770 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l86 lab=load}
 C {lab_pin.sym} 820 830 0 0 {name=l87 lab=ctrl}
 C {lab_pin.sym} 820 800 0 0 {name=l88 lab=vdd}
-T {long, in strong inversion for low offset} 830 840 0 0 0.2 0.2 {}
+T {wide enough for the pair at ss and -40 c} 830 840 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=Mota_sense
 L=4
