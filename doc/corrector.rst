@@ -28,9 +28,9 @@ lethe_obuf buffers ph0 to the clock-tree root (a sky130_fd_sc_hd__clkbuf_16 and 
 Amplifier
 ---------
 
-The amplifier is a five-transistor transconductor with an undegenerated pair of nfet_01v8_lvt devices of 8/4 um and a pfet_01v8 mirror load of 4/4 um, biased at 10 uA. The pair has no degeneration, and the load is long so that its share of the offset stays small. Its output drives 10 kOhm in series with 1.5 pF, with 0.1 pF from ctrl to ground for the clock ripple. The series resistor gives the loop a proportional path, so that it is damped by the zero and not by a low transconductance. The first amplifier lowered its transconductance with 400 kOhm of degeneration instead, which multiplied the load mirror's mismatch and gave an offset of 1.7 % of duty as one sigma (DR30).
+The amplifier is a five-transistor transconductor with an undegenerated pair of nfet_01v8_lvt devices of 8/4 um and a pfet_01v8 mirror load of 16/4 um, biased at 10 uA. The pair has no degeneration, and the load is long so that its share of the offset stays small and wide so that its gate-source voltage leaves the pair in saturation at ss and -40 C. Its output drives 10 kOhm in series with 1.5 pF, with 0.1 pF from ctrl to ground for the clock ripple. The series resistor gives the loop a proportional path, so that it is damped by the zero and not by a low transconductance. The first amplifier lowered its transconductance with 400 kOhm of degeneration instead, which multiplied the load mirror's mismatch and gave an offset of 1.7 % of duty as one sigma (DR30).
 
-The offset is measured with ctrl held at 0.7 V, near the middle of its lock levels in the corrector bench (0.66 to 0.87 V), and integ swept across vdd/2 in steps of 0.25 mV. The balance point is the voltage of integ at which no current flows into ctrl, and its distance from vdd/2 as a share of the supply is the offset in percent of duty. It includes the divider's and the divider switch's share. The run is ``make corrector-offset`` (``python3 -m lethe corrector --offset``) at tt with 30 fixed mismatch seeds (seeds 1 to 30, the kit's mismatch switch set). The figures below are from that run at commit 88ddb12, which took 17 CPU s. The mean is the systematic part, whose causes were not separated.
+The offset is measured with ctrl held at 0.7 V, near the middle of its lock levels in the corrector bench (0.66 to 0.87 V), and integ swept across vdd/2 in steps of 0.25 mV. The balance point is the voltage of integ at which no current flows into ctrl, and its distance from vdd/2 as a share of the supply is the offset in percent of duty. It includes the divider's and the divider switch's share. The run is ``make corrector-offset`` (``python3 -m lethe corrector --offset``) at tt with 30 fixed mismatch seeds (seeds 1 to 30, the kit's mismatch switch set). The figures below are from that run at commit 0fce49f, which took 27 CPU s. The mean is the systematic part, whose causes were not separated.
 
 .. list-table::
    :header-rows: 1
@@ -38,11 +38,11 @@ The offset is measured with ctrl held at 0.7 V, near the middle of its lock leve
    * - Figure
      - Value
    * - offset, mean over 30 seeds
-     - +0.186 % (3.4 mV)
+     - -0.206 % (-3.7 mV)
    * - offset, one sigma
-     - 0.221 % (4.0 mV)
+     - 0.169 % (3.0 mV)
    * - range over the seeds
-     - -0.354 to +0.721 %
+     - -0.586 to +0.176 %
 
 Corrector bench
 ---------------

@@ -191,7 +191,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - The corrector's amplifier, a degenerated pair with a DC gain of 27.7, had an input offset of -63.6 to +53.6 mV over ten mismatch seeds (sigma 30.7 mV, about 1.7 % of duty), so two seeds would leave the duty 3.5 % and 3.0 % off.
      - An amplifier whose offset is at most 0.5 % of duty as one sigma.
-     - The amplifier's offset over 30 fixed seeds at tt (``make corrector-offset`` at commit 88ddb12): one sigma 0.221 % of duty (4.0 mV), mean +0.186 %, range -0.354 to +0.721 % (Output buffer and duty-cycle corrector). Two of the ten samples of duty_mismatch under signoff sim at commit f89e801 gave 50.614 and 50.635 %. The other eight have not been run.
+     - The amplifier's offset over 30 fixed seeds at tt (``make corrector-offset`` at commit 0fce49f): one sigma 0.169 % of duty (3.0 mV), mean -0.206 %, range -0.586 to +0.176 % (Output buffer and duty-cycle corrector). Two of the ten samples of duty_mismatch under signoff sim at commit f89e801 gave 50.614 and 50.635 %. The other eight have not been run.
    * - DR31
      - high
      - On an ideal loop with the kit's R C1 the calibration landed at -3 %, +6 % and -3 % at tt, ss_hot and ff_cold, because tz is read about one cycle late and no single exponent fits a moment truncated at sample 64. The 32-sample tail gave the baseline most of the estimate's noise.
