@@ -51,7 +51,7 @@ The sign-off bench ``corrector`` (``python3 -m lethe corrector``) runs the drawn
 
 The ring runs from its enabled operating point with one stage node held low, so its floor filter starts settled. Eight short runs at the preset of 0.83 V pick the band nearest each target, and two more runs in that band give the control voltage by a quadratic through three points. The buffer starts from its power-up state (en low, so clk_out, integ and ctrl are at ground) and en rises at 1 ns. The run lasts 0.7 us at 1 GHz and 0.8 us at 500 MHz, at 50 time steps a period, and a breakpoint source gives about 220 steps a period over the last 21 periods. The duty of clk_out is taken over the last 20 whole periods from interpolated crossings of vdd/2, and the one further from 50 % is printed as duty_pct. The bench stops with an error when the duty has not stayed within 0.5 % of its final value before the fine steps begin, or when the fine steps are fewer than 180 a period.
 
-The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C --samples 0`` at commit 0a6f54d, on the extracted ring and bank and the schematics of the bias and the buffer. The CPU time was taken on a machine shared with other runs.
+The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C --samples 0`` at commit 0fce49f, on the extracted ring and bank and the schematics of the bias and the buffer. The CPU time was taken on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +113,14 @@ The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C
      - 198
      - 265
 
-The duty_mismatch row runs ten fixed-seed samples at tt, each a whole run of the bench with the kit's mismatch set. signoff sim runs either none or at least two, so two were run with ``signoff sim signoff/lethe.toml corrector --corner tt --samples 2 -j 1`` at commit f89e801. Both met the row, with duty_pct of 50.614 and 50.635 % (the 1 GHz figure in both), 50.431 and 50.484 % at 500 MHz, and 194 to 196 CPU s a sample. The same run repeated the nominal tt figures above exactly. The other eight samples have not been run.
+The duty_mismatch row runs ten fixed-seed samples at tt, each a whole run of the bench with the kit's mismatch set. signoff sim runs either none or at least two, so two were run with ``signoff sim signoff/lethe.toml corrector --corner tt --samples 2 -j 1`` at commit f89e801, with the amplifier's earlier load of 4/4 um. Both met the row, with duty_pct of 50.614 and 50.635 % (the 1 GHz figure in both), 50.431 and 50.484 % at 500 MHz, and 194 to 196 CPU s a sample. The same run repeated that commit's nominal tt figures exactly (50.406 %). The samples have not been run with the 16/4 um load, and the other eight samples not at all.
 
 Design bench
 ------------
 
 The design bench (benches/obuf_tb.sp, ``make corrector-design CORNER=C``) drives the buffer alone from a pulse source through a kit inverter with raw duties of 45 % and 55 % at 500 MHz and 1 GHz, with its own 10 uA bias. It runs from power-up at 200 steps a period, 0.8 us at 1 GHz and 1 us at 500 MHz. settle_us is the end of the last 20-period window whose duty differs from the final one by more than 0.5 %.
 
-The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 762adac, and the ff_cold column at commit 2097dc4. The buffer and the bench did not change between them. The power is that of the buffer's supply at 1 GHz, the worse of the two raw duties.
+The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 762adac, and the ff_cold column at commit 2097dc4. The buffer and the bench did not change between them, and both hold the amplifier's earlier load of 4/4 um. The design bench has not been run with the 16/4 um load at these corners. The power is that of the buffer's supply at 1 GHz, the worse of the two raw duties.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +155,5 @@ The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 
      - 1.41 mW
 
 Each cell gives the duty after correction and the time by which it settled within 0.5 %.
+
+At the crossings the same bench was run at ss, 1.71 V and -40 C and at ff, 1.71 V and 125 C (commit 6db4df5, 4/4 um load), with headers from the Makefile's model rule. The second met the band, with a worst duty error of 0.39 % settled within 0.42 us. The first failed, with duties of 55.1 to 58.1 % (Design failures, section Output buffer and duty-cycle corrector), which the 16/4 um load mends in a short run of one case. The bench has not been rerun at the crossings with the 16/4 um load, and the two passive crossings have not been run.
