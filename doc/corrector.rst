@@ -65,7 +65,7 @@ The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C
      - 3, 0.739 V
      - 6, 0.766 V
    * - clock over the last 20 periods
-     - 498.8 MHz
+     - 498.7 MHz
      - 496.6 MHz
      - 499.3 MHz
    * - raw duty of ph0
@@ -73,13 +73,13 @@ The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C
      - 50.68 %
      - 51.62 %
    * - duty after correction (duty_pct_500mhz)
-     - 50.27 %
-     - 50.53 %
-     - 50.03 %
+     - 49.93 %
+     - 49.84 %
+     - 50.18 %
    * - settled within 0.5 %
-     - 0.51 us
-     - 0.63 us
-     - 0.38 us
+     - 0.32 us
+     - 0.37 us
+     - 0.73 us
    * - band and control voltage for 1 GHz
      - 1, 0.834 V
      - 1, 1.045 V
@@ -93,25 +93,27 @@ The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C
      - 51.25 %
      - 52.47 %
    * - duty after correction (duty_pct_1000mhz)
-     - 50.41 %
-     - 50.43 %
-     - 50.15 %
+     - 50.02 %
+     - 49.81 %
+     - 50.00 %
    * - settled within 0.5 %
-     - 0.47 us
-     - 0.52 us
-     - 0.38 us
-   * - duty_pct, the worse of the two
-     - 50.41 %
-     - 50.53 %
-     - 50.15 %
+     - 0.39 us
+     - 0.39 us
+     - 0.37 us
+   * - duty_pct, the one further from 50 %
+     - 49.93 %
+     - 49.81 %
+     - 50.18 %
    * - fine steps a period, 500 MHz and 1 GHz
-     - 223, 222
-     - 222, 223
-     - 229, 222
+     - 224, 221
+     - 221, 223
+     - 228, 221
    * - corrector_cpu_s
-     - 232
-     - 198
-     - 265
+     - 294
+     - 191
+     - 242
+
+At ff_cold the 500 MHz case settled at 0.73 us, 30 ns before its fine steps begin, so a slower sample would stop the bench with an error rather than give a figure.
 
 The duty_mismatch row runs ten fixed-seed samples at tt, each a whole run of the bench with the kit's mismatch set. signoff sim runs either none or at least two, so two were run with ``signoff sim signoff/lethe.toml corrector --corner tt --samples 2 -j 1`` at commit f89e801, with the amplifier's earlier load of 4/4 um. Both met the row, with duty_pct of 50.614 and 50.635 % (the 1 GHz figure in both), 50.431 and 50.484 % at 500 MHz, and 194 to 196 CPU s a sample. The same run repeated that commit's nominal tt figures exactly (50.406 %). The samples have not been run with the 16/4 um load, and the other eight samples not at all.
 

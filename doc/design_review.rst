@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - The corrector bench ran at 1 GHz only and started the integrator near its final value, so a corrector with half the range at 500 MHz, or a dead amplifier, passed both duty rows.
      - The corrector bench starts from power-up, runs until the duty has settled, and runs at 500 MHz and 1 GHz with raw duties of 45 % and 55 %.
-     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0a6f54d: duty_pct 50.41, 50.53 and 50.15 % at tt, ss_hot and ff_cold, settled within 0.63 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design``) gives a worst duty error of 0.34, 0.27 and 0.31 % at tt, ss_hot and ff_cold, settled within 0.57 us.
+     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0fce49f: duty_pct 49.93, 49.81 and 50.18 % at tt, ss_hot and ff_cold, settled within 0.73 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design``) gave a worst duty error of 0.34, 0.27 and 0.31 % at tt, ss_hot and ff_cold, settled within 0.57 us, with the amplifier's earlier 4/4 um load.
 
 Review of the first landing
 ---------------------------
@@ -136,7 +136,7 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - high
      - CI took 74 minutes with the loop bench and a second capture sweep, and with every bench, sample and fault it would pass the 120 minutes allowed.
      - A CPU price for every bench, no bench run twice, the capture sweep in one short transient inside sign-off, and faults aimed at short benches.
-     - CI's wall time and each bench's CPU seconds, printed by .ci/run. The CI run of the calibrated loop at three corners took 2,123 s of wall time on eight cores (README, section Results). The corrector bench runs the real ring and buffer from power-up with fine steps over the last 20 periods only, and took 232, 198 and 265 CPU s at tt, ss_hot and ff_cold under signoff sim at commit 0a6f54d, within its price of 5 minutes.
+     - CI's wall time and each bench's CPU seconds, printed by .ci/run. The CI run of the calibrated loop at three corners took 2,123 s of wall time on eight cores (README, section Results). The corrector bench runs the real ring and buffer from power-up with fine steps over the last 20 periods only, and took 294, 191 and 242 CPU s at tt, ss_hot and ff_cold under signoff sim at commit 0fce49f, within its price of 5 minutes.
    * - DR23
      - medium
      - The candidate pump fault, a removed PFD reset delay, opens a dead zone that a noiseless spur bench does not see.
@@ -191,7 +191,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - The corrector's amplifier, a degenerated pair with a DC gain of 27.7, had an input offset of -63.6 to +53.6 mV over ten mismatch seeds (sigma 30.7 mV, about 1.7 % of duty), so two seeds would leave the duty 3.5 % and 3.0 % off.
      - An amplifier whose offset is at most 0.5 % of duty as one sigma.
-     - The amplifier's offset over 30 fixed seeds at tt (``make corrector-offset`` at commit 0fce49f): one sigma 0.169 % of duty (3.0 mV), mean -0.206 %, range -0.586 to +0.176 % (Output buffer and duty-cycle corrector). Two of the ten samples of duty_mismatch under signoff sim at commit f89e801 gave 50.614 and 50.635 %. The other eight have not been run.
+     - The amplifier's offset over 30 fixed seeds at tt (``make corrector-offset`` at commit 0fce49f): one sigma 0.169 % of duty (3.0 mV), mean -0.206 %, range -0.586 to +0.176 % (Output buffer and duty-cycle corrector). Two of the ten samples of duty_mismatch under signoff sim at commit f89e801, with the earlier 4/4 um load, gave 50.614 and 50.635 %. The samples have not been run with the 16/4 um load.
    * - DR31
      - high
      - On an ideal loop with the kit's R C1 the calibration landed at -3 %, +6 % and -3 % at tt, ss_hot and ff_cold, because tz is read about one cycle late and no single exponent fits a moment truncated at sample 64. The 32-sample tail gave the baseline most of the estimate's noise.
