@@ -457,18 +457,21 @@ def fit_blocks(ctx, target=F_REF * N_DIV, n=N_DIV):
 
 TUNING_VOLTS = (0.35, 0.6, 0.83, 1.05, 1.30)
 PRESET_VOLTS = 0.83
-# the first step starts from the operating point, where the ring's slow bias nodes already sit at
-# their values; each later step waits for them, which takes longest at the bottom of the window
-TUNING_FIRST = 20e-9
-TUNING_RING_START = 9e-9
-TUNING_HOLD = 15e-9
-TUNING_SETTLE = 8e-9
-# steps a period on the staircase, and the step of the first band before its frequency is known
+# Every point runs from its own operating point, because a step of vctrl takes 15 to 20 ns to reach
+# the ring through the V-to-I mirrors and their gate lines. The ring's start still moves the gate
+# lines by about 3 %, which decays with about 2.5 ns, so the periods are read from TUNING_SETTLE on.
+TUNING_SETTLE = 10e-9
+TUNING_PERIODS = 5
+TUNING_WORKERS = 2
 STEPS_PER_PERIOD = 40
+# the first band's step and a frequency below its slowest point, before any frequency is known
 FIRST_BAND_STEP = 15e-12
+FIRST_BAND_GUESS = 0.8e9
+# a band is guessed at this share of the next faster band at each point; adjacent bands differ by 0.66 to 0.9
+BAND_RATIO_GUESS = 0.65
 
 
-# a band too slow for three edges on some step runs again on a staircase this many times longer
+# a point too short for its periods runs again this many times longer
 TUNING_STRETCHES = (1, 2, 4)
 
 
@@ -476,35 +479,33 @@ class ShortPlateau(SimulationError):
     pass
 
 
-def tuning_steps(stretch=1):
-    """(volts, start, start of the measurement, end) of every step of the staircase."""
-    first = TUNING_RING_START + stretch * (TUNING_FIRST - TUNING_RING_START)
-    steps = [(TUNING_VOLTS[0], 0.0, TUNING_RING_START, first)]
-    for volts in TUNING_VOLTS[1:]:
-        start = steps[-1][3]
-        steps.append((volts, start, start + stretch * TUNING_SETTLE, start + stretch * TUNING_HOLD))
-    return steps
+def tuning_stop(guess, stretch=1, divider=False):
+    """End of a point's run, long enough for TUNING_PERIODS after the settling time at the guessed frequency.
+
+    With divider the run also holds a whole division after the ring's second edge, so that fb rises in it.
+    """
+    if not guess > 0 or not stretch > 0:
+        raise ValueError(f"guess {guess} and stretch {stretch} must be positive")
+    t_stop = TUNING_SETTLE + stretch * (TUNING_PERIODS + 1) / guess
+    if divider:
+        t_stop = max(t_stop, (N_DIV + 3) / guess)
+    return t_stop
 
 
-def tuning_deck(ctx, band, max_step, name, stretch=1):
-    """The ring in one band, its divider and its loads, with vctrl held on each step of a staircase."""
-    steps = tuning_steps(stretch)
-    points = [f"0 {TUNING_VOLTS[0]:.4f}"]
-    for (last, _, _, _), (volts, start, _, _) in zip(steps, steps[1:]):
-        points += [f"{start:.4e} {last:.4f}", f"{start + 50e-12:.4e} {volts:.4f}"]
-    t_stop = steps[-1][3]
+def tuning_deck(ctx, band, volts, max_step, name, t_stop):
+    """The ring in one band at a held control voltage, with its divider and its loads."""
     return "\n".join([
-        f"lethe oscillator band {band} over the control window, {ctx.corner}",
+        f"lethe oscillator band {band} at vctrl {volts:.4f}, {ctx.corner}",
         ctx.includes(),
         "vsup vdd 0 {vdd}",
         "vload vdd_load 0 {vdd}",
         "vgnd vss 0 0",
         *levels("band", band, 3), *levels("n", N_DIV, 5),
-        "* the bias runs from the operating point, as its start-up is a run of its own",
+        "* the bias and the ring run from the operating point, as their start-up is a run of its own",
         level("bias_en", 1),
-        ramp("en", "en", 1e-9),
+        level("en", 1),
         "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-        f"vforce vctrl 0 pwl({' '.join(points)})",
+        f"vforce vctrl 0 {volts:.4f}",
         f"xvco vdd vss vctrl ib_ring en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
         f"xdiv vdd vss ph0 {bus('n', 5)} fb lethe_div",
         "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
@@ -518,19 +519,31 @@ def tuning_deck(ctx, band, max_step, name, stretch=1):
         "cw_ph1 ph1 vss 15f",
         "cw_ph2 ph2 vss 15f",
         "cw_fb fb vss 20f",
-        control_block(ctx, t_stop, max_step, ["v(ph0)", "v(ph1)", "v(ph2)", "v(fb)"], f"{name}.txt"),
+        "* one stage node held low in the operating point, so the ring starts at once",
+        ".ic v(xvco.s0)=0",
+        "* a gmin of 0.1 nS eases the divider's operating point and moved band 4 at tt by 0.03 % at most",
+        control_block(ctx, t_stop, max_step, ["v(ph0)", "v(ph1)", "v(ph2)", "v(fb)"], f"{name}.txt", "gmin=1e-10"),
     ])
 
 
-def plateau_figures(wave, vdd, start, stop):
+def divider_delays(ph0_edges, fb_edges):
+    """Delay of every fb rising edge from the ph0 rising edge before it, inside the span of ph0_edges."""
+    ph0_edges, fb_edges = np.asarray(ph0_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    if ph0_edges.size < 2:
+        return []
+    inside = fb_edges[(fb_edges > ph0_edges[0]) & (fb_edges < ph0_edges[-1])]
+    return [float(edge - ph0_edges[np.searchsorted(ph0_edges, edge) - 1]) for edge in inside]
+
+
+def plateau_figures(wave, vdd, start, stop, least_edges=3):
     """Frequency, ph0-to-fb delays, the starts of the six fine states and the drift of the frequency
-    over one step of the staircase."""
+    over the window of one held point."""
     time = wave["time"]
     half = vdd / 2
     rise = {name: measure.crossings(time, wave[name], half, "rise") for name in ("ph0", "ph1", "ph2", "fb")}
     fall = {name: measure.crossings(time, wave[name], half, "fall") for name in ("ph0", "ph1", "ph2")}
     edges = rise["ph0"][(rise["ph0"] >= start) & (rise["ph0"] <= stop)]
-    if edges.size < 3:
+    if edges.size < least_edges:
         raise ShortPlateau(f"only {edges.size} ph0 edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     period = (edges[-1] - edges[0]) / (edges.size - 1)
     periods = np.diff(edges)
@@ -550,9 +563,7 @@ def plateau_figures(wave, vdd, start, stop):
     if any(b <= a for a, b in zip(thresholds, thresholds[1:])) or thresholds[-1] >= 1:
         raise SimulationError(f"fine states out of order: {thresholds}")
 
-    fb = rise["fb"][(rise["fb"] > edges[0]) & (rise["fb"] < edges[-1])]
-    delays = [float(edge - edges[np.searchsorted(edges, edge) - 1]) for edge in fb]
-    return 1 / period, thresholds, delays, drift
+    return 1 / period, thresholds, divider_delays(edges, rise["fb"]), drift
 
 
 @dataclass
@@ -565,49 +576,64 @@ class BandFit:
     drift: float
 
 
-def fit_band(ctx, band, max_step):
-    """Tuning curve of one band, its fine thresholds at the preset, and the divider delays seen."""
-    name = f"tuning_band_{band}"
-    cpu = 0.0
+def fit_band(ctx, band, steps, guesses):
+    """Tuning curve of one band, its fine thresholds at the preset, and the divider delays seen.
+
+    steps and guesses give each point's time step and a frequency at or below its own. The points
+    run side by side, and a point with too few periods runs again longer.
+    """
+    cpu, found, delays = 0.0, {}, []
     for stretch in TUNING_STRETCHES:
-        cpu += ngspice(ctx, name, tuning_deck(ctx, band, max_step, name, stretch))
-        wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
-        freqs, delays, thresholds, drift = [], [], None, 0.0
-        try:
-            for volts, _, start, stop in tuning_steps(stretch):
-                frequency, fine, seen, moved = plateau_figures(wave, ctx.vdd, start, stop)
-                freqs.append(float(frequency))
-                delays += seen
-                drift = max(drift, abs(moved))
-                if volts == PRESET_VOLTS:
-                    thresholds = fine
-        except ShortPlateau:
-            if stretch == TUNING_STRETCHES[-1]:
-                raise
-            continue
-        break
+        runs = {}
+        for index, (volts, step, guess) in enumerate(zip(TUNING_VOLTS, steps, guesses)):
+            if volts not in found:
+                name = f"tuning_band_{band}_{index}"
+                t_stop = tuning_stop(guess, stretch, volts == PRESET_VOLTS)
+                runs[name] = (volts, t_stop, tuning_deck(ctx, band, volts, step, name, t_stop))
+        cpu += spice.run_many(ctx.workdir, {name: run[2] for name, run in runs.items()}, TUNING_WORKERS)
+        for name, (volts, t_stop, _) in runs.items():
+            wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
+            try:
+                found[volts] = plateau_figures(wave, ctx.vdd, TUNING_SETTLE, t_stop, TUNING_PERIODS + 1)
+            except ShortPlateau:
+                if stretch == TUNING_STRETCHES[-1]:
+                    raise
+                continue
+            # the divider's delay does not wait for the settling time, and the preset point holds an fb edge
+            half = ctx.vdd / 2
+            ph0 = measure.crossings(wave["time"], wave["ph0"], half, "rise")
+            delays += divider_delays(ph0[1:], measure.crossings(wave["time"], wave["fb"], half, "rise"))
+        if len(found) == len(TUNING_VOLTS):
+            break
+    freqs = [float(found[volts][0]) for volts in TUNING_VOLTS]
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise SimulationError(f"band {band} does not rise over the window: "
                               + ", ".join(f"{f / 1e6:.0f}" for f in freqs) + " MHz")
-    return BandFit(band, list(TUNING_VOLTS), freqs, thresholds, delays, drift), cpu
+    if not delays:
+        raise SimulationError(f"band {band} shows no fb edge")
+    drift = max((found[volts][3] for volts in TUNING_VOLTS), key=abs)
+    return BandFit(band, list(TUNING_VOLTS), freqs, found[PRESET_VOLTS][1], delays, drift), cpu
 
 
 def fit_bands(ctx):
-    """Every band from the fastest down, each with a time step of a fiftieth of its top period.
+    """Every band from the fastest down, each point with a time step of a fortieth of the faster band's period there.
 
-    The first band's step is a guess, so the band runs again when its top frequency needs a finer one.
+    The first band's step is a guess, so the band runs again when a point needs a finer one.
     """
-    fits, cpu, step = [], 0.0, FIRST_BAND_STEP
+    fits, cpu = [], 0.0
+    steps = [FIRST_BAND_STEP] * len(TUNING_VOLTS)
+    guesses = [FIRST_BAND_GUESS] * len(TUNING_VOLTS)
     for band in range(8):
-        fit, seconds = fit_band(ctx, band, step)
+        fit, seconds = fit_band(ctx, band, steps, guesses)
         cpu += seconds
-        needed = 1 / (STEPS_PER_PERIOD * fit.freqs[-1])
-        if band == 0 and needed < 0.8 * step:
-            step = needed
-            fit, seconds = fit_band(ctx, band, step)
+        needed = [1 / (STEPS_PER_PERIOD * freq) for freq in fit.freqs]
+        if band == 0 and any(need < 0.8 * step for need, step in zip(needed, steps)):
+            steps = [min(need, step) for need, step in zip(needed, steps)]
+            fit, seconds = fit_band(ctx, band, steps, guesses)
             cpu += seconds
         fits.append(fit)
-        step = 1 / (STEPS_PER_PERIOD * fit.freqs[-1])
+        steps = needed
+        guesses = [BAND_RATIO_GUESS * freq for freq in fit.freqs]
     return fits, cpu
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -49,50 +51,114 @@ def test_owed_charges_refuse_garbled_runs(charges):
         blocks.owed_charges(charges)
 
 
-def test_stretched_staircase_holds_every_window_longer():
-    plain, long = blocks.tuning_steps(), blocks.tuning_steps(4)
-    assert [step[0] for step in plain] == [step[0] for step in long] == list(blocks.TUNING_VOLTS)
-    for (_, _, start, stop), (_, _, long_start, long_stop) in zip(plain[1:], long[1:]):
-        assert long_stop - long_start == pytest.approx(4 * (stop - start))
-    assert long[0][3] - long[0][2] == pytest.approx(4 * (plain[0][3] - plain[0][2]))
-    for steps in (plain, long):
-        assert all(last[3] == step[1] for last, step in zip(steps, steps[1:]))
-        assert all(start < measured < stop for _, start, measured, stop in steps)
+def ring_wave(freq, t_stop, vdd=1.8, step=5e-12):
+    """Square phases of a three-stage ring, ph2 a third and ph1 two thirds of a period behind ph0, and fb
+    rising 0.3 ns after every twentieth rising edge of ph0."""
+    time = np.arange(0.0, t_stop, step)
+    phase = time * freq
+
+    def square(lag):
+        return vdd * (((phase - lag) % 1.0) < 0.5)
+
+    fb = vdd * (((phase - 0.3e-9 * freq) % 20.0) < 10.0)
+    return {"time": time, "ph0": square(0.0), "ph1": square(2 / 3), "ph2": square(1 / 3), "fb": fb}
 
 
-def test_fit_band_stretches_a_slow_band_and_gives_up_after_the_last(monkeypatch, tmp_path):
-    class Context:
-        workdir = tmp_path
-        vdd = 1.8
+def test_tuning_stop_holds_the_periods_after_the_settling_time():
+    assert blocks.tuning_stop(500e6) == pytest.approx(blocks.TUNING_SETTLE + 12e-9)
+    assert blocks.tuning_stop(500e6, 2) == pytest.approx(blocks.TUNING_SETTLE + 24e-9)
+    assert blocks.tuning_stop(500e6, 1, divider=True) == pytest.approx((blocks.N_DIV + 3) * 2e-9)
 
-    stretches = []
 
-    def fake_deck(ctx, band, max_step, name, stretch=1):
-        stretches.append(stretch)
-        return ""
+@pytest.mark.parametrize("guess, stretch", [(0.0, 1), (-5e8, 1), (np.nan, 1), (5e8, 0)])
+def test_tuning_stop_refuses_a_garbled_guess(guess, stretch):
+    with pytest.raises(ValueError):
+        blocks.tuning_stop(guess, stretch)
 
-    def short(*args):
-        raise blocks.ShortPlateau("only 2 ph0 edges")
 
-    monkeypatch.setattr(blocks, "tuning_deck", fake_deck)
-    monkeypatch.setattr(blocks, "ngspice", lambda ctx, name, deck: 1.0)
-    monkeypatch.setattr(blocks.measure, "read_wrdata", lambda path, names: {})
-    monkeypatch.setattr(blocks, "plateau_figures", short)
+def test_divider_delays_take_the_ph0_edge_before_each_fb_edge():
+    delays = blocks.divider_delays([0.0, 1e-9, 2e-9, 3e-9], [-0.5e-9, 1.3e-9, 2.25e-9, 3.5e-9])
+    assert delays == pytest.approx([0.3e-9, 0.25e-9])
+    assert blocks.divider_delays([1e-9], [1.3e-9]) == []
+
+
+def test_plateau_figures_read_a_known_ring():
+    wave = ring_wave(500e6, 60e-9)
+    freq, thresholds, delays, drift = blocks.plateau_figures(wave, 1.8, 10e-9, 60e-9, 6)
+    assert freq == pytest.approx(500e6, rel=1e-4)
+    assert thresholds == pytest.approx([0, 1 / 6, 1 / 3, 1 / 2, 2 / 3, 5 / 6], abs=1e-3)
+    assert delays == pytest.approx([0.3e-9], abs=5e-12)
+    assert drift == pytest.approx(0.0, abs=1e-3)
+
+
+def test_plateau_figures_refuse_a_short_window_and_swapped_phases():
+    wave = ring_wave(500e6, 60e-9)
     with pytest.raises(blocks.ShortPlateau):
-        blocks.fit_band(Context(), 7, 1e-11)
-    assert stretches == list(blocks.TUNING_STRETCHES)
+        blocks.plateau_figures(wave, 1.8, 10e-9, 18e-9, 6)
+    wave["ph1"], wave["ph2"] = wave["ph2"], wave["ph1"]
+    with pytest.raises(blocks.SimulationError):
+        blocks.plateau_figures(wave, 1.8, 10e-9, 60e-9, 6)
 
-    stretches.clear()
-    calls = []
 
-    def long_enough(wave, vdd, start, stop):
-        calls.append(stop - start)
-        if len(stretches) < 2:
-            raise blocks.ShortPlateau("only 2 ph0 edges")
-        return 1e8 * (1 + len(calls)), [0.0] * 6, [], 0.0
+class FakeContext:
+    vdd = 1.8
+    corner = "tt"
 
-    monkeypatch.setattr(blocks, "plateau_figures", long_enough)
-    fit, cpu = blocks.fit_band(Context(), 7, 1e-11)
-    assert stretches == [1, 2]
-    assert cpu == 2.0
-    assert len(fit.freqs) == len(blocks.TUNING_VOLTS)
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+    def includes(self):
+        return "* models"
+
+
+def fake_points(monkeypatch, short_until, freqs=(3e8, 3.5e8, 4e8, 4.5e8, 5e8)):
+    """Runs of fake points, where a point is short until its stretch reaches short_until[index]."""
+    runs, stops = [], {}
+    monkeypatch.setattr(blocks.spice, "run_many", lambda workdir, decks, workers: runs.append(sorted(decks)) or 1.0)
+    monkeypatch.setattr(blocks.measure, "read_wrdata", lambda path, names: {"name": Path(path).stem, "time": None, "ph0": None, "fb": None})
+    monkeypatch.setattr(blocks.measure, "crossings", lambda time, values, level, sense: np.array([0.0, 1e-9, 2e-9]))
+    monkeypatch.setattr(blocks, "divider_delays", lambda ph0, fb: [3e-10])
+    seen = {}
+
+    def figures(wave, vdd, start, stop, least_edges):
+        index = int(wave["name"].rsplit("_", 1)[1])
+        seen[index] = seen.get(index, 0) + 1
+        stops[index] = stop
+        if seen[index] < short_until[index]:
+            raise blocks.ShortPlateau("too few edges")
+        return freqs[index], [0.0, 0.1, 0.3, 0.5, 0.7, 0.9], [], 0.001 * (index - 2)
+
+    monkeypatch.setattr(blocks, "plateau_figures", figures)
+    monkeypatch.setattr(blocks, "tuning_deck", lambda ctx, band, volts, step, name, t_stop: name)
+    return runs, stops
+
+
+def test_fit_band_reruns_only_the_short_points(monkeypatch, tmp_path):
+    runs, stops = fake_points(monkeypatch, [1, 3, 1, 1, 1])
+    fit, cpu = blocks.fit_band(FakeContext(tmp_path), 7, [5e-11] * 5, [2.5e8] * 5)
+    assert runs == [[f"tuning_band_7_{index}" for index in range(5)], ["tuning_band_7_1"], ["tuning_band_7_1"]]
+    assert cpu == 3.0
+    assert fit.freqs == [3e8, 3.5e8, 4e8, 4.5e8, 5e8]
+    assert fit.drift == pytest.approx(-0.002)
+    assert stops[1] == pytest.approx(blocks.tuning_stop(2.5e8, 4))
+    assert stops[2] > stops[0]
+
+
+def test_fit_band_gives_up_after_the_last_stretch(monkeypatch, tmp_path):
+    runs, _ = fake_points(monkeypatch, [1, 1, 1, 1, 4])
+    with pytest.raises(blocks.ShortPlateau):
+        blocks.fit_band(FakeContext(tmp_path), 7, [5e-11] * 5, [2.5e8] * 5)
+    assert len(runs) == len(blocks.TUNING_STRETCHES)
+
+
+def test_fit_band_refuses_a_falling_curve(monkeypatch, tmp_path):
+    fake_points(monkeypatch, [1] * 5, freqs=(3e8, 3.5e8, 3.4e8, 4.5e8, 5e8))
+    with pytest.raises(blocks.SimulationError):
+        blocks.fit_band(FakeContext(tmp_path), 7, [5e-11] * 5, [2.5e8] * 5)
+
+
+def test_fit_band_needs_an_fb_edge(monkeypatch, tmp_path):
+    fake_points(monkeypatch, [1] * 5)
+    monkeypatch.setattr(blocks, "divider_delays", lambda ph0, fb: [])
+    with pytest.raises(blocks.SimulationError):
+        blocks.fit_band(FakeContext(tmp_path), 7, [5e-11] * 5, [2.5e8] * 5)
