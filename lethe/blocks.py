@@ -467,8 +467,10 @@ STEPS_PER_PERIOD = 40
 # the first band's step and a frequency below its slowest point, before any frequency is known
 FIRST_BAND_STEP = 15e-12
 FIRST_BAND_GUESS = 0.8e9
-# a band is guessed at this share of the next faster band at each point; adjacent bands differ by 0.66 to 0.9
+# the second band is guessed at this share of the first at each point, and a later band at this margin
+# below the ratio of the two bands before it, which grows from band to band
 BAND_RATIO_GUESS = 0.65
+BAND_RATIO_MARGIN = 0.9
 
 
 # a point too short for its periods runs again this many times longer
@@ -615,6 +617,21 @@ def fit_band(ctx, band, steps, guesses):
     return BandFit(band, list(TUNING_VOLTS), freqs, found[PRESET_VOLTS][1], delays, drift), cpu
 
 
+def band_guesses(fits):
+    """Frequencies at or below the next band's at each point, from the bands already fitted, fastest first."""
+    if not fits:
+        return [FIRST_BAND_GUESS] * len(TUNING_VOLTS)
+    faster = np.array(fits[-1].freqs, dtype=float)
+    if len(fits) == 1:
+        guesses = BAND_RATIO_GUESS * faster
+    else:
+        ratio = faster / np.array(fits[-2].freqs, dtype=float)
+        guesses = BAND_RATIO_MARGIN * np.minimum(ratio, 1.0) * faster
+    if guesses.shape != (len(TUNING_VOLTS),) or not np.all(guesses > 0):
+        raise SimulationError(f"no frequency to guess the next band from: {guesses}")
+    return [float(guess) for guess in guesses]
+
+
 def fit_bands(ctx):
     """Every band from the fastest down, each point with a time step of a fortieth of the faster band's period there.
 
@@ -622,8 +639,8 @@ def fit_bands(ctx):
     """
     fits, cpu = [], 0.0
     steps = [FIRST_BAND_STEP] * len(TUNING_VOLTS)
-    guesses = [FIRST_BAND_GUESS] * len(TUNING_VOLTS)
     for band in range(8):
+        guesses = band_guesses(fits)
         fit, seconds = fit_band(ctx, band, steps, guesses)
         cpu += seconds
         needed = [1 / (STEPS_PER_PERIOD * freq) for freq in fit.freqs]
@@ -633,7 +650,6 @@ def fit_bands(ctx):
             cpu += seconds
         fits.append(fit)
         steps = needed
-        guesses = [BAND_RATIO_GUESS * freq for freq in fit.freqs]
     return fits, cpu
 
 

@@ -162,3 +162,24 @@ def test_fit_band_needs_an_fb_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "divider_delays", lambda ph0, fb: [])
     with pytest.raises(blocks.SimulationError):
         blocks.fit_band(FakeContext(tmp_path), 7, [5e-11] * 5, [2.5e8] * 5)
+
+
+def band(freqs):
+    return blocks.BandFit(0, list(blocks.TUNING_VOLTS), list(freqs), [], [], 0.0)
+
+
+def test_band_guesses_follow_the_ratio_of_the_bands_before():
+    assert blocks.band_guesses([]) == [blocks.FIRST_BAND_GUESS] * 5
+    first = band([1e9, 1.2e9, 1.4e9, 1.6e9, 1.8e9])
+    assert blocks.band_guesses([first]) == pytest.approx([blocks.BAND_RATIO_GUESS * f for f in first.freqs])
+    second = band([0.7e9, 0.9e9, 1.05e9, 1.2e9, 1.35e9])
+    expected = [blocks.BAND_RATIO_MARGIN * b * b / a for a, b in zip(first.freqs, second.freqs)]
+    assert blocks.band_guesses([first, second]) == pytest.approx(expected)
+    # a slower band before a faster one is capped at the faster band itself
+    assert blocks.band_guesses([second, first]) == pytest.approx([blocks.BAND_RATIO_MARGIN * f for f in first.freqs])
+
+
+@pytest.mark.parametrize("freqs", [[1e9] * 4, [1e9, 1.2e9, np.nan, 1.6e9, 1.8e9], [0.0, 1.2e9, 1.4e9, 1.6e9, 1.8e9]])
+def test_band_guesses_refuse_a_garbled_band(freqs):
+    with pytest.raises(blocks.SimulationError):
+        blocks.band_guesses([band(freqs)])
