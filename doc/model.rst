@@ -47,8 +47,8 @@ Every block run is made by the bench at its own corner, through $SIGNOFF_HEADER 
      - Run
      - Measured
    * - tuning of each band, fine thresholds, divider delay
-     - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; vctrl held on a staircase of 0.35, 0.6, 0.83, 1.05 and 1.30 V, starting from the operating point at 0.35 V; one run per band, 40 time steps per period of the band's top frequency (band 0 at ff_cold read within 0.1 % of its frequency at 50 steps)
-     - frequency on each step after 8 ns of settling, the phase edges at 0.83 V, ph0 to fb delay; the largest drift of the period within a step is printed as tuning_drift_max_pct
+     - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; one run for each band at each of 0.35, 0.6, 0.83, 1.05 and 1.30 V, from its own operating point with en high and one stage node held low there; two runs at a time, each with 40 time steps per period of the next faster band at that voltage (band 0 at 15 ps, and again finer if its own frequency needs it)
+     - frequency over five periods from 10 ns on, the phase edges at 0.83 V, ph0 to fb delay (the run at 0.83 V lasts 23 periods, so fb rises in it); the largest drift of the period within the five is printed as tuning_drift_max_pct
    * - I_up, I_dn, Q_0, t_r
      - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, code 32 at range 1 at 0.35 and 1.30 V, and code 32 at range 0 at 0.45 and 1.05 V
      - charge per cycle into the filter against the offset: slopes on each sign, charge at zero offset, width of the later detector output
