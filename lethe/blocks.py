@@ -462,7 +462,6 @@ PRESET_VOLTS = 0.83
 # lines by about 3 %, which decays with about 2.5 ns, so the periods are read from TUNING_SETTLE on.
 TUNING_SETTLE = 10e-9
 TUNING_PERIODS = 5
-TUNING_WORKERS = 2
 STEPS_PER_PERIOD = 40
 # the first band's step and a frequency below its slowest point, before any frequency is known
 FIRST_BAND_STEP = 15e-12
@@ -494,10 +493,27 @@ def tuning_stop(guess, stretch=1, divider=False):
     return t_stop
 
 
-def tuning_deck(ctx, band, volts, max_step, name, t_stop):
-    """The ring in one band at a held control voltage, with its divider and its loads."""
+def tuning_deck(ctx, band, points, name):
+    """The ring in one band with its divider and its loads, run at each held control voltage of points in turn.
+
+    points holds (index, volts, max_step, t_stop), and each run writes <name>_<index>.txt.
+    """
+    control = [".option method=trap gmin=1e-10", ".control", "set num_threads=1", "set numdgt=15"]
+    for index, volts, max_step, t_stop in points:
+        control += [
+            f"alter @vforce[dc] = {volts:.4f}",
+            f"tran {max_step:.6e} {t_stop:.6e} 0 {max_step:.3e}",
+            "let stop = 0",
+            "let stop = time[length(time) - 1]",
+            f"if stop < {t_stop * 0.999:.6e}",
+            "  echo simulation failed",
+            "  quit 1",
+            "end",
+            f"wrdata {ctx.workdir / name}_{index}.txt v(ph0) v(ph1) v(ph2) v(fb)",
+            "destroy all",
+        ]
     return "\n".join([
-        f"lethe oscillator band {band} at vctrl {volts:.4f}, {ctx.corner}",
+        f"lethe oscillator band {band} at held control voltages, {ctx.corner}",
         ctx.includes(),
         "vsup vdd 0 {vdd}",
         "vload vdd_load 0 {vdd}",
@@ -507,7 +523,7 @@ def tuning_deck(ctx, band, volts, max_step, name, t_stop):
         level("bias_en", 1),
         level("en", 1),
         "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
-        f"vforce vctrl 0 {volts:.4f}",
+        f"vforce vctrl 0 {points[0][1]:.4f}",
         f"xvco vdd vss vctrl ib_ring en {bus('band', 3)} ph0 ph1 ph2 lethe_vco",
         f"xdiv vdd vss ph0 {bus('n', 5)} fb lethe_div",
         "* prescaler, output buffer and capture inputs as kit gates, wires as in lethe_pll",
@@ -521,10 +537,13 @@ def tuning_deck(ctx, band, volts, max_step, name, t_stop):
         "cw_ph1 ph1 vss 15f",
         "cw_ph2 ph2 vss 15f",
         "cw_fb fb vss 20f",
-        "* one stage node held low in the operating point, so the ring starts at once",
+        "* one stage node held low in every operating point, so the ring starts at once",
         ".ic v(xvco.s0)=0",
         "* a gmin of 0.1 nS eases the divider's operating point and moved band 4 at tt by 0.03 % at most",
-        control_block(ctx, t_stop, max_step, ["v(ph0)", "v(ph1)", "v(ph2)", "v(fb)"], f"{name}.txt", "gmin=1e-10"),
+        *control,
+        "quit 0",
+        ".endc",
+        ".end",
     ])
 
 
@@ -582,19 +601,17 @@ def fit_band(ctx, band, steps, guesses):
     """Tuning curve of one band, its fine thresholds at the preset, and the divider delays seen.
 
     steps and guesses give each point's time step and a frequency at or below its own. The points
-    run side by side, and a point with too few periods runs again longer.
+    run one after another in one ngspice, which reads the models once, and a point with too few
+    periods runs again longer.
     """
     cpu, found, delays = 0.0, {}, []
+    name = f"tuning_band_{band}"
     for stretch in TUNING_STRETCHES:
-        runs = {}
-        for index, (volts, step, guess) in enumerate(zip(TUNING_VOLTS, steps, guesses)):
-            if volts not in found:
-                name = f"tuning_band_{band}_{index}"
-                t_stop = tuning_stop(guess, stretch, volts == PRESET_VOLTS)
-                runs[name] = (volts, t_stop, tuning_deck(ctx, band, volts, step, name, t_stop))
-        cpu += spice.run_many(ctx.workdir, {name: run[2] for name, run in runs.items()}, TUNING_WORKERS)
-        for name, (volts, t_stop, _) in runs.items():
-            wave = measure.read_wrdata(ctx.workdir / f"{name}.txt", ["ph0", "ph1", "ph2", "fb"])
+        points = [(index, volts, step, tuning_stop(guess, stretch, volts == PRESET_VOLTS))
+                  for index, (volts, step, guess) in enumerate(zip(TUNING_VOLTS, steps, guesses)) if volts not in found]
+        cpu += ngspice(ctx, name, tuning_deck(ctx, band, points, name))
+        for index, volts, _, t_stop in points:
+            wave = measure.read_wrdata(ctx.workdir / f"{name}_{index}.txt", ["ph0", "ph1", "ph2", "fb"])
             try:
                 found[volts] = plateau_figures(wave, ctx.vdd, TUNING_SETTLE, t_stop, TUNING_PERIODS + 1)
             except ShortPlateau:

@@ -114,7 +114,7 @@ class FakeContext:
 def fake_points(monkeypatch, short_until, freqs=(3e8, 3.5e8, 4e8, 4.5e8, 5e8)):
     """Runs of fake points, where a point is short until its stretch reaches short_until[index]."""
     runs, stops = [], {}
-    monkeypatch.setattr(blocks.spice, "run_many", lambda workdir, decks, workers: runs.append(sorted(decks)) or 1.0)
+    monkeypatch.setattr(blocks, "ngspice", lambda ctx, name, deck: runs.append(deck) or 1.0)
     monkeypatch.setattr(blocks.measure, "read_wrdata", lambda path, names: {"name": Path(path).stem, "time": None, "ph0": None, "fb": None})
     monkeypatch.setattr(blocks.measure, "crossings", lambda time, values, level, sense: np.array([0.0, 1e-9, 2e-9]))
     monkeypatch.setattr(blocks, "divider_delays", lambda ph0, fb: [3e-10])
@@ -129,7 +129,7 @@ def fake_points(monkeypatch, short_until, freqs=(3e8, 3.5e8, 4e8, 4.5e8, 5e8)):
         return freqs[index], [0.0, 0.1, 0.3, 0.5, 0.7, 0.9], [], 0.001 * (index - 2)
 
     monkeypatch.setattr(blocks, "plateau_figures", figures)
-    monkeypatch.setattr(blocks, "tuning_deck", lambda ctx, band, volts, step, name, t_stop: name)
+    monkeypatch.setattr(blocks, "tuning_deck", lambda ctx, band, points, name: [f"{name}_{point[0]}" for point in points])
     return runs, stops
 
 
@@ -183,3 +183,17 @@ def test_band_guesses_follow_the_ratio_of_the_bands_before():
 def test_band_guesses_refuse_a_garbled_band(freqs):
     with pytest.raises(blocks.SimulationError):
         blocks.band_guesses([band(freqs)])
+
+
+def test_tuning_deck_runs_every_point_from_its_own_operating_point(tmp_path):
+    points = [(0, 0.35, 5e-11, 3e-8), (3, 1.05, 3e-11, 2e-8)]
+    deck = blocks.tuning_deck(FakeContext(tmp_path), 5, points, "tuning_band_5")
+    lines = deck.splitlines()
+    assert lines[0].startswith("lethe oscillator band 5")
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 5.000000e-11 3.000000e-08 0 5.000e-11",
+                                                                     "tran 3.000000e-11 2.000000e-08 0 3.000e-11"]
+    assert [line for line in lines if line.startswith("alter ")] == ["alter @vforce[dc] = 0.3500",
+                                                                      "alter @vforce[dc] = 1.0500"]
+    assert deck.count(f"wrdata {tmp_path}/tuning_band_5_0.txt") == 1
+    assert deck.count(f"wrdata {tmp_path}/tuning_band_5_3.txt") == 1
+    assert ".ic v(xvco.s0)=0" in lines and "uic" not in deck
