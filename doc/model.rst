@@ -47,7 +47,7 @@ Every block run is made by the bench at its own corner, through $SIGNOFF_HEADER 
      - Run
      - Measured
    * - tuning of each band, fine thresholds, divider delay
-     - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; one run for each band at each of 0.35, 0.6, 0.83, 1.05 and 1.30 V, from its own operating point with en high and one stage node held low there; two runs at a time, each with 40 time steps per period of the next faster band at that voltage (band 0 at 15 ps, and again finer if its own frequency needs it)
+     - ring with its banks, bias and divider (N = 20), ph0 to ph2 loaded by kit gates and the wire estimates of lethe_pll; one run for each band at each of 0.35, 0.6, 0.83, 1.05 and 1.30 V, each from its own operating point with en high and one stage node held low there, one after another in one ngspice per band; 40 time steps per period of the next faster band at that voltage (band 0 at 15 ps, and again finer if its own frequency needs it)
      - frequency over five periods from 10 ns on, the phase edges at 0.83 V, ph0 to fb delay (the run at 0.83 V lasts 23 periods, so fb rises in it); the largest drift of the period within the five is printed as tuning_drift_max_pct
    * - I_up, I_dn, Q_0, t_r
      - detector, pump and filter as in lethe_pll with the ring's control input on vctrl; reference and feedback from kit clock buffers at offsets of -3 to +3 ns; the current read in a zero-volt source between pump and filter; one run for each of code 32, 16 and 63 at range 1, code 32 at range 0, all at 0.83 V, code 32 at range 1 at 0.35 and 1.30 V, and code 32 at range 0 at 0.45 and 1.05 V
@@ -136,6 +136,63 @@ Sweeps
 
 Results
 -------
+
+The tuning runs now read each control voltage settled, from its own operating point (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The figures below are design runs of ``signoff sim signoff/lethe.toml model --corner C --out DIR`` at commit 5346dec on the redesigned ring's extraction, made on a shared machine and not in CI. Both bandwidth rows are met at tt and ff_cold. At ss_hot bandwidth_n20 is met and bandwidth_n10 misses at 3.02 MHz, the highest of the six seeds there (2.83 to 3.02 MHz). The stretch rows miss at tt for N = 20 and at ss_hot for N = 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - relock_us (at most 3)
+     - 1.63
+     - 2.09
+     - 1.42
+   * - coldstart_us (at most 50)
+     - 42.32
+     - 42.96
+     - 40.48
+   * - bw_n10_mhz (2.125 to 2.875)
+     - 2.65
+     - 3.02
+     - 2.48
+   * - bw_n20_mhz (2.125 to 2.875)
+     - 2.21
+     - 2.60
+     - 2.42
+   * - N = 10 over seeds (MHz)
+     - 2.50 to 2.70
+     - 2.83 to 3.02
+     - 2.39 to 2.53
+   * - N = 20 over seeds (MHz)
+     - 2.21 to 2.35
+     - 2.52 to 2.60
+     - 2.33 to 2.51
+   * - d_error_max_pct
+     - 4.20
+     - -5.05
+     - 4.35
+   * - tuning_drift_max_pct
+     - -0.35
+     - -0.74
+     - -0.13
+   * - divider_delay_ps
+     - 327
+     - 430
+     - 258
+   * - model_block_cpu_s, of it tuning_cpu_s
+     - 528, 224
+     - 441, 211
+     - 603, 289
+   * - model_case_cpu_s
+     - 119
+     - 101
+     - 138
+
+Commit fbe81de runs a band's five points in one ngspice instead of five side by side, because reading the models costs about 2 CPU seconds a run. Run alone at tt one after another, the tuning runs cost 175 CPU seconds as the staircase (commit bf2d691), 258 with the points side by side (commit 5346dec) and 166 in one ngspice a band (commit fbe81de), with the same frequencies to 0.1 MHz from the last two.
 
 The figures below are from the CI run of this landing (commit 70f9c47, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``), on the redesigned ring's extraction. relock and cold_start are met at the three corners. The calibrated bandwidth misses bandwidth_n10 at tt and ss_hot and bandwidth_n20 at tt, and over the seeds N = 20 at ff_cold falls to 2.03 MHz. The measured D stays within 5.5 % of its exact value, and the error comes from the block runs: the tuning staircase reads the redesigned ring before its gate lines settle (tuning_drift_max_pct of 9.5 to 22.5 %), so the model's curves bend where the ring bench's settled runs do not, and the gain that the calibration measures at N + s differs from the one at N (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The block runs cost 896 to 1,027 CPU seconds, over the 5 minutes of the bench's price, with every bench sharing the machine.
 
