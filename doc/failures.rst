@@ -350,7 +350,7 @@ Tuning read before the ring had settled
 Tuning staircase unsettled on the redesigned ring
    On the redesigned ring the calibrated bandwidths moved from 2.63, 2.85 and 2.34 MHz at N = 10 (tt, ss_hot, ff_cold) to 2.92, 3.12 and 2.47 MHz, and at N = 20 from 2.34, 2.54 and 2.31 MHz to 2.10, 2.71 and 2.13 MHz (``signoff sim signoff/lethe.toml model --corner C`` at commit 96f9638, design runs), while the measured D lies within 4.0, 4.4 and 5.5 % of its exact value at tt, ss_hot and ff_cold. The model's block runs read the tuning curves from one staircase of vctrl a band, which waits 8 ns on each step, and the redesigned ring's gate lines carry about 1.1 and 2.3 pF and settle over tens of nanoseconds, with its start from en on the first step. The bench's own figure shows it: tuning_drift_max_pct is 13.4, 22.5 and 9.5 % at tt, ss_hot and ff_cold. Band 4 at tt then reads 356.5, 406.4, 513.6, 597.7 and 687.2 MHz at 0.35, 0.6, 0.83, 1.05 and 1.30 V, where the ring bench's settled runs give 373.4, 440.6, 528.3, 614.7 and 697.6 MHz at 0.35, 0.59, 0.83, 1.065 and 1.30 V (ring bench on the drawn ring, commit c44f26e). The model's curve bends at 0.6 V where the ring's does not, its gain at the lock points of N = 10 and 11 is 481 and 381 MHz/V against the ring bench's 371 and 370 MHz/V, and the calibration's N / (N + s) meets a gain change of 21 %. The loop bench's model_agreement at ss_hot rose to 12.0 % from 1.9 %. The staircase must wait for the ring to settle, within the block runs' price, and the bandwidth rows stay pending until it does.
 
-   The cause was confirmed on band 4 at tt with design runs of the block-run decks at commit bf2d691 (``python3`` on ``lethe.blocks``, run folder outside the repository). The staircase as landed read 356.5, 406.3, 513.6, 597.7 and 687.2 MHz. With en high and the ring started from the operating point (one stage node held low there, as the ring bench does), the first step read 370.7 MHz and the later ones 408.9, 514.8, 598.7 and 688.1 MHz, so the start from en explained only the first step. After the step to 0.6 V at 20 ns the frequency stayed at 370 MHz until 25 ns and reached 440 MHz only near 40 ns, because vctrl reaches the stages through the V-to-I diode, the nb line and the pb line in turn. Each point run alone for 30 ns from its own operating point read 370.5, 439.4, 522.4, 602.5 and 690.2 MHz over its last five periods. Its first periods run up to 3 % fast, since the ring's start moves the gate lines, and that part decays with about 2.5 ns. Over the second to sixth periods, the ring bench's window, the same runs read 374.2, 444.1, 528.2, 609.2 and 697.7 MHz, 1.0 to 1.1 % above the settled periods.
+   The cause was confirmed on band 4 at tt with design runs of the block-run decks of commit bf2d691, made by a script outside the repository. The staircase as landed read 356.5, 406.3, 513.6, 597.7 and 687.2 MHz. With en high and the ring started from the operating point (one stage node held low there, as the ring bench does), the first step read 370.7 MHz and the later ones 408.9, 514.8, 598.7 and 688.1 MHz, so the start from en explained only the first step. After the step to 0.6 V at 20 ns the frequency stayed at 370 MHz until 25 ns and reached 440 MHz only near 40 ns, because vctrl reaches the stages through the V-to-I diode, the nb line and the pb line in turn. Each point run alone for 30 ns from its own operating point read 370.5, 439.4, 522.4, 602.5 and 690.2 MHz over its last five periods. Its first periods run up to 3 % fast, since the ring's start moves the gate lines, and that part decays with about 2.5 ns. Over the second to sixth periods, the ring bench's window, the same runs read 374.2, 444.1, 528.2, 609.2 and 697.7 MHz, 1.0 to 1.1 % above the settled periods.
 
    Fixed by running every point of a band from its own operating point with en high and reading five periods from 10 ns on. The five points run one after another in one ngspice a band (commit fbe81de), because reading the models costs about 2 CPU seconds a run, and with the points side by side the tuning runs had cost 258 CPU seconds at tt against the staircase's 175 (both run alone, one after the other). In one ngspice they cost 166. The run at 0.83 V lasts 23 periods, so the divider's delay is read in every band. Each run's length comes from a guess at or below its frequency, the next faster band's at that voltage times the ratio of the two bands before (0.65 of band 0 for band 1), and a run with fewer than six edges after 10 ns runs again longer. A gmin of 0.1 nS eases the operating point and moved band 4 at tt by 0.03 % at most. tuning_drift_max_pct is now the drift within the five periods. Band 4 at tt reads 370.2, 439.4, 522.4, 602.7 and 690.4 MHz, whose gains between the points (277, 361, 365 and 351 MHz/V) follow the ring bench's settled runs above (280, 365, 368 and 353 MHz/V) within 1.3 %, with every frequency 0.9 to 1.1 % below them. The figures of ``signoff sim signoff/lethe.toml model --corner C --out /work/runs/model/NAME`` (design runs on a shared machine) are given below.
 
@@ -406,7 +406,7 @@ Tuning staircase unsettled on the redesigned ring
         - 441 (211)
         - 542
 
-   Commit 5346dec only shortens the runs of bands 2 to 7 with the better guess. Its divider delay at ss_hot is a mean over other fb edges (430 against 433 ps), which moved N = 20 there by one seed's step. The machine's load moved the CPU times between runs by up to a third, so only runs made back to back compare (Sampled loop model, section Results). With the curves settled, both bandwidth rows are met at tt and ff_cold, and at ss_hot bandwidth_n20 is met and bandwidth_n10 misses at 3.02 MHz. Over the bench's six seeds N = 10 at ss_hot spreads 2.83 to 3.02 MHz, and the bench's own seed gives the highest, where the measured D lies 3.7 % above its exact value and the code comes out at 42 against 39 to 41 for the other seeds (commit 3f0300c). The causes of that miss were not separated in these runs.
+   Commit 5346dec only shortens the runs of bands 2 to 7 with the better guess. The frequencies move by 0.04 % at most, and the divider delay at ss_hot, a mean over other fb edges, by 3 ps (430 against 433 ps). N = 20 at ss_hot then calibrated to code 55 against 53 (2.60 against 2.52 MHz), within the spread of its seeds. The machine's load moved the CPU times between runs by up to a third, so only runs made back to back compare (Sampled loop model, section Results). With the curves settled, both bandwidth rows are met at tt and ff_cold, and at ss_hot bandwidth_n20 is met and bandwidth_n10 misses at 3.02 MHz. Over the bench's six seeds N = 10 at ss_hot spreads 2.83 to 3.02 MHz, and the bench's own seed gives the highest, where the measured D lies 3.7 % above its exact value and the code comes out at 42 against 39 to 41 for the other seeds (commit 3f0300c). The causes of that miss were not separated in these runs.
 
 Tuning staircase shorter than the slow bands
    On the redesigned ring's extraction the model bench stopped at ss_hot with only two edges of ph0 in the 7 ns window of the staircase's second step (``signoff sim signoff/lethe.toml model --corner ss_hot`` at commit fedb6a5), because the larger bank puts band 7 near 200 to 300 MHz at the bottom of the window, where the landed ring ran near 400 MHz. A band with a step of fewer than three edges now runs again on a staircase two and then four times as long, and the bench stops only when the longest still holds fewer.
