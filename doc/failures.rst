@@ -352,7 +352,7 @@ Tuning staircase unsettled on the redesigned ring
 
    The cause was confirmed on band 4 at tt with design runs of the block-run decks of commit bf2d691, made by a script outside the repository. The staircase as landed read 356.5, 406.3, 513.6, 597.7 and 687.2 MHz. With en high and the ring started from the operating point (one stage node held low there, as the ring bench does), the first step read 370.7 MHz and the later ones 408.9, 514.8, 598.7 and 688.1 MHz, so the start from en explained only the first step. After the step to 0.6 V at 20 ns the frequency stayed at 370 MHz until 25 ns and reached 440 MHz only near 40 ns, because vctrl reaches the stages through the V-to-I diode, the nb line and the pb line in turn. Each point run alone for 30 ns from its own operating point read 370.5, 439.4, 522.4, 602.5 and 690.2 MHz over its last five periods. Its first periods run up to 3 % fast, since the ring's start moves the gate lines, and that part decays with about 2.5 ns. Over the second to sixth periods, the ring bench's window, the same runs read 374.2, 444.1, 528.2, 609.2 and 697.7 MHz, 1.0 to 1.1 % above the settled periods.
 
-   Fixed by running every point of a band from its own operating point with en high and reading five periods from 10 ns on. The five points run one after another in one ngspice a band (commit fbe81de), because reading the models costs about 2 CPU seconds a run, and with the points side by side the tuning runs had cost 258 CPU seconds at tt against the staircase's 175 (both run alone, one after the other). In one ngspice they cost 166. The run at 0.83 V lasts 23 periods, so the divider's delay is read in every band. Each run's length comes from a guess at or below its frequency, the next faster band's at that voltage times the ratio of the two bands before (0.65 of band 0 for band 1), and a run with fewer than six edges after 10 ns runs again longer. A gmin of 0.1 nS eases the operating point and moved band 4 at tt by 0.03 % at most. tuning_drift_max_pct is now the drift within the five periods. Band 4 at tt reads 370.2, 439.4, 522.4, 602.7 and 690.4 MHz, whose gains between the points (277, 361, 365 and 351 MHz/V) follow the ring bench's settled runs above (280, 365, 368 and 353 MHz/V) within 1.3 %, with every frequency 0.9 to 1.1 % below them. The figures of ``signoff sim signoff/lethe.toml model --corner C --out /work/runs/model/NAME`` (design runs on a shared machine) are given below.
+   Fixed by running every point of a band from its own operating point with en high and reading five periods from 10 ns on. The five points run one after another in one ngspice a band (commit fbe81de), because reading the models costs about 2 CPU seconds a run, and with the points side by side the tuning runs had cost 258 CPU seconds at tt against the staircase's 175 (both run alone, one after the other). In one ngspice they cost 166. From the operating point the first fb edge came after the 16th ph0 edge, past the end of most runs of the slower bands (none in band 4 at tt), so the run at 0.83 V lasts 23 periods and the divider's delay is read in every band. A gmin of 0.1 nS eases the operating point and moved band 4 at tt by 0.03 % at most. Each run's length comes from a guess at or below its frequency, the next faster band's at that voltage times the ratio of the two bands before (0.65 of band 0 for band 1), and a run with fewer than six edges after 10 ns runs again longer. tuning_drift_max_pct is now the drift within the five periods. Band 4 at tt reads 370.2, 439.4, 522.4, 602.7 and 690.4 MHz, whose gains between the points (277, 361, 365 and 351 MHz/V) follow the ring bench's settled runs above (280, 365, 368 and 353 MHz/V) within 1.3 %, with every frequency 0.9 to 1.1 % below them. The figures of ``signoff sim signoff/lethe.toml model --corner C --out /work/runs/model/NAME`` (design runs on a shared machine) are given below.
 
    .. list-table::
       :header-rows: 1
