@@ -609,6 +609,8 @@ def fit_band(ctx, band, steps, guesses):
     for stretch in TUNING_STRETCHES:
         points = [(index, volts, step, tuning_stop(guess, stretch, volts == PRESET_VOLTS))
                   for index, (volts, step, guess) in enumerate(zip(TUNING_VOLTS, steps, guesses)) if volts not in found]
+        for index, _, _, _ in points:
+            (ctx.workdir / f"{name}_{index}.txt").unlink(missing_ok=True)
         cpu += ngspice(ctx, name, tuning_deck(ctx, band, points, name))
         for index, volts, _, t_stop in points:
             wave = measure.read_wrdata(ctx.workdir / f"{name}_{index}.txt", ["ph0", "ph1", "ph2", "fb"])

@@ -115,7 +115,8 @@ def fake_points(monkeypatch, short_until, freqs=(3e8, 3.5e8, 4e8, 4.5e8, 5e8)):
     """Runs of fake points, where a point is short until its stretch reaches short_until[index]."""
     runs, stops = [], {}
     monkeypatch.setattr(blocks, "ngspice", lambda ctx, name, deck: runs.append(deck) or 1.0)
-    monkeypatch.setattr(blocks.measure, "read_wrdata", lambda path, names: {"name": Path(path).stem, "time": None, "ph0": None, "fb": None})
+    monkeypatch.setattr(blocks.measure, "read_wrdata",
+                        lambda path, names: {"name": Path(path).stem, "time": None, "ph0": None, "fb": None})
     monkeypatch.setattr(blocks.measure, "crossings", lambda time, values, level, sense: np.array([0.0, 1e-9, 2e-9]))
     monkeypatch.setattr(blocks, "divider_delays", lambda ph0, fb: [3e-10])
     seen = {}
@@ -129,7 +130,8 @@ def fake_points(monkeypatch, short_until, freqs=(3e8, 3.5e8, 4e8, 4.5e8, 5e8)):
         return freqs[index], [0.0, 0.1, 0.3, 0.5, 0.7, 0.9], [], 0.001 * (index - 2)
 
     monkeypatch.setattr(blocks, "plateau_figures", figures)
-    monkeypatch.setattr(blocks, "tuning_deck", lambda ctx, band, points, name: [f"{name}_{point[0]}" for point in points])
+    monkeypatch.setattr(blocks, "tuning_deck",
+                        lambda ctx, band, points, name: [f"{name}_{point[0]}" for point in points])
     return runs, stops
 
 
@@ -197,3 +199,13 @@ def test_tuning_deck_runs_every_point_from_its_own_operating_point(tmp_path):
     assert deck.count(f"wrdata {tmp_path}/tuning_band_5_0.txt") == 1
     assert deck.count(f"wrdata {tmp_path}/tuning_band_5_3.txt") == 1
     assert ".ic v(xvco.s0)=0" in lines and "uic" not in deck
+
+
+def test_fit_band_removes_the_output_of_an_earlier_run(monkeypatch, tmp_path):
+    stale = tmp_path / "tuning_band_7_0.txt"
+    stale.write_text("0 0 0 0 0 0 0 0\n")
+    fake_points(monkeypatch, [1] * 5)
+    seen = []
+    monkeypatch.setattr(blocks, "ngspice", lambda ctx, name, deck: seen.append(stale.exists()) or 1.0)
+    blocks.fit_band(FakeContext(tmp_path), 7, [5e-11] * 5, [2.5e8] * 5)
+    assert seen == [False]
