@@ -413,6 +413,14 @@ Tuning staircase unsettled on the redesigned ring
         - 42.32
         - 533 (249)
         - 672
+      * - ss_hot, commit dce93fe (code of fbe81de)
+        - 3.02
+        - 2.60
+        - -0.74
+        - 2.09
+        - 42.96
+        - 523 (224)
+        - 651
 
    Commit 5346dec only shortens the runs of bands 2 to 7 with the better guess. The frequencies move by 0.04 % at most, and the divider delay at ss_hot, a mean over other fb edges, by 3 ps (430 against 433 ps). N = 20 at ss_hot then calibrated to code 55 against 53 (2.60 against 2.52 MHz), within the spread of its seeds. The machine's load moved the CPU times between runs by up to a third, so only runs made back to back compare (Sampled loop model, section Results). With the curves settled, both bandwidth rows are met at tt and ff_cold, and at ss_hot bandwidth_n20 is met and bandwidth_n10 misses at 3.02 MHz. Over the bench's six seeds N = 10 at ss_hot spreads 2.83 to 3.02 MHz, and the bench's own seed gives the highest, where the measured D lies 3.7 % above its exact value and the code comes out at 42 against 39 to 41 for the other seeds (commit 3f0300c). The causes of that miss were not separated in these runs.
 

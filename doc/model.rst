@@ -192,7 +192,7 @@ The tuning runs now read each control voltage settled, from its own operating po
      - 101
      - 138
 
-Commit fbe81de runs a band's five points in one ngspice instead of five side by side, because reading the models costs about 2 CPU seconds a run. Run alone at tt one after another, the tuning runs cost 175 CPU seconds as the staircase (commit bf2d691), 258 with the points side by side (commit 5346dec) and 166 in one ngspice a band (commit fbe81de), with the same frequencies to 0.1 MHz from the last two. The model bench at tt at commit fbe81de gave the figures of the tt column again, with 533 CPU seconds of block runs, 249 of them tuning, on the shared machine.
+Commit fbe81de runs a band's five points in one ngspice instead of five side by side, because reading the models costs about 2 CPU seconds a run. Run alone at tt one after another, the tuning runs cost 175 CPU seconds as the staircase (commit bf2d691), 258 with the points side by side (commit 5346dec) and 166 in one ngspice a band (commit fbe81de), with the same frequencies to 0.1 MHz from the last two. The model bench at commit fbe81de gave the figures of the tt and ss_hot columns again, with 533 and 523 CPU seconds of block runs, 249 and 224 of them tuning, on the shared machine. ff_cold was not run at that commit.
 
 The figures below are from the CI run of this landing (commit 70f9c47, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``), on the redesigned ring's extraction. relock and cold_start are met at the three corners. The calibrated bandwidth misses bandwidth_n10 at tt and ss_hot and bandwidth_n20 at tt, and over the seeds N = 20 at ff_cold falls to 2.03 MHz. The measured D stays within 5.5 % of its exact value, and the error comes from the block runs: the tuning staircase reads the redesigned ring before its gate lines settle (tuning_drift_max_pct of 9.5 to 22.5 %), so the model's curves bend where the ring bench's settled runs do not, and the gain that the calibration measures at N + s differs from the one at N (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The block runs cost 896 to 1,027 CPU seconds, over the 5 minutes of the bench's price, with every bench sharing the machine.
 
