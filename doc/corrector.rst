@@ -115,14 +115,14 @@ The figures below are from ``signoff sim signoff/lethe.toml corrector --corner C
 
 At ff_cold the 500 MHz case settled at 0.73 us, 30 ns before its fine steps begin, so a slower sample would stop the bench with an error rather than give a figure.
 
-The duty_mismatch row runs ten fixed-seed samples at tt, each a whole run of the bench with the kit's mismatch set. signoff sim runs either none or at least two, so two were run with ``signoff sim signoff/lethe.toml corrector --corner tt --samples 2 -j 1`` at commit f89e801, with the amplifier's earlier load of 4/4 um. Both met the row, with duty_pct of 50.614 and 50.635 % (the 1 GHz figure in both), 50.431 and 50.484 % at 500 MHz, and 194 to 196 CPU s a sample. The same run repeated that commit's nominal tt figures exactly (50.406 %). The samples have not been run with the 16/4 um load, and the other eight samples not at all.
+The duty_mismatch row runs ten fixed-seed samples at tt, each a whole run of the bench with the kit's mismatch set. ``signoff sim signoff/lethe.toml model pump corrector -j 7`` at commit a9b67e9, with the final 16/4 um load, gave the three corners above again exactly (49.93, 49.81 and 50.18 %) and duty_pct of 49.81 to 50.33 % over the ten samples, the worst in sample 10, at 225 to 259 CPU s a sample on a machine running seven benches at once.
 
 Design bench
 ------------
 
 The design bench (benches/obuf_tb.sp, ``make corrector-design CORNER=C``) drives the buffer alone from a pulse source through a kit inverter with raw duties of 45 % and 55 % at 500 MHz and 1 GHz, with its own 10 uA bias. It runs from power-up at 200 steps a period, 0.8 us at 1 GHz and 1 us at 500 MHz. settle_us is the end of the last 20-period window whose duty differs from the final one by more than 0.5 %.
 
-The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 762adac, and the ff_cold column at commit 2097dc4. The buffer and the bench did not change between them, and both hold the amplifier's earlier load of 4/4 um. The design bench has not been run with the 16/4 um load at these corners. The power is that of the buffer's supply at 1 GHz, the worse of the two raw duties.
+The columns are from ``make corrector-design CORNER=C`` at commit a9b67e9, with the final 16/4 um load, at 397, 342 and 395 CPU s a corner. The power is that of the buffer's supply at 1 GHz, the worse of the two raw duties.
 
 .. list-table::
    :header-rows: 1
@@ -132,25 +132,25 @@ The tt and ss_hot columns are from ``make corrector-design CORNER=C`` at commit 
      - ss_hot
      - ff_cold
    * - 1 GHz, raw 45 %
-     - 50.31 %, 0.39 us
-     - 50.16 %, 0.47 us
-     - 50.18 %, 0.34 us
+     - 49.92 %, 0.39 us
+     - 49.73 %, 0.42 us
+     - 50.03 %, 0.35 us
    * - 1 GHz, raw 55 %
-     - 50.34 %, 0.49 us
-     - 50.22 %, 0.54 us
-     - 50.21 %, 0.41 us
+     - 49.94 %, 0.41 us
+     - 49.77 %, 0.44 us
+     - 50.06 %, 0.36 us
    * - 500 MHz, raw 45 %
-     - 50.25 %, 0.43 us
-     - 50.17 %, 0.55 us
-     - 50.06 %, 0.35 us
+     - 49.85 %, 0.31 us
+     - 49.75 %, 0.36 us
+     - 49.91 %, 0.29 us
    * - 500 MHz, raw 55 %
-     - 50.32 %, 0.38 us
-     - 50.27 %, 0.57 us
-     - 50.31 %, 0.30 us
+     - 49.92 %, 0.42 us
+     - 49.82 %, 0.42 us
+     - 50.17 %, 0.16 us
    * - worst duty error
-     - 0.34 %
+     - 0.15 %
      - 0.27 %
-     - 0.31 %
+     - 0.17 %
    * - buffer power at 1 GHz
      - 1.29 mW
      - 1.18 mW
