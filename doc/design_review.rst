@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - The calibration sets the gain at N + s, so back at N it is off by (N + s) / N, +10 % at N = 10.
      - The update carries the factor N / (N + s).
-     - Model bench bandwidth at N = 10, 15, 16 and 20 at three corners. Pending: N = 15 at ss_hot calibrates above 2.875 MHz.
+     - Model bench bandwidth at N = 10, 15, 16 and 20 at three corners (``signoff sim signoff/lethe.toml model`` at commit a9b67e9, with settled tuning curves and the new pump follower): 2.51, 2.59, 2.47 and 2.46 MHz at tt, 2.70, 2.85, 2.84 and 2.70 MHz at ss_hot, and 2.39, 2.40, 2.38 and 2.41 MHz at ff_cold. Pending: the spread over seeds on this tree, with N = 15 and 16 at ss_hot within 0.04 MHz of the upper bound.
    * - DR7
      - medium
      - Scaling the code from the last rounded code on every write of N drifts and overflows (58 at N = 18 became 64, which wraps to 0).
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - The corrector bench ran at 1 GHz only and started the integrator near its final value, so a corrector with half the range at 500 MHz, or a dead amplifier, passed both duty rows.
      - The corrector bench starts from power-up, runs until the duty has settled, and runs at 500 MHz and 1 GHz with raw duties of 45 % and 55 %.
-     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0fce49f: duty_pct 49.93, 49.81 and 50.18 % at tt, ss_hot and ff_cold, settled within 0.73 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design``) gave a worst duty error of 0.34, 0.27 and 0.31 % at tt, ss_hot and ff_cold, settled within 0.57 us, with the amplifier's earlier 4/4 um load.
+     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0fce49f: duty_pct 49.93, 49.81 and 50.18 % at tt, ss_hot and ff_cold, settled within 0.73 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design`` at commit a9b67e9, final 16/4 um load) gave a worst duty error of 0.15, 0.27 and 0.17 % at tt, ss_hot and ff_cold, settled within 0.45 us. Not rerun with that load: the crossings.
 
 Review of the first landing
 ---------------------------
@@ -191,7 +191,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - The corrector's amplifier, a degenerated pair with a DC gain of 27.7, had an input offset of -63.6 to +53.6 mV over ten mismatch seeds (sigma 30.7 mV, about 1.7 % of duty), so two seeds would leave the duty 3.5 % and 3.0 % off.
      - An amplifier whose offset is at most 0.5 % of duty as one sigma.
-     - The amplifier's offset over 30 fixed seeds at tt (``make corrector-offset`` at commit 0fce49f): one sigma 0.169 % of duty (3.0 mV), mean -0.206 %, range -0.586 to +0.176 % (Output buffer and duty-cycle corrector). Two of the ten samples of duty_mismatch under signoff sim at commit f89e801, with the earlier 4/4 um load, gave 50.614 and 50.635 %. The samples have not been run with the 16/4 um load.
+     - The amplifier's offset over 30 fixed seeds at tt (``make corrector-offset`` at commit 0fce49f): one sigma 0.169 % of duty (3.0 mV), mean -0.206 %, range -0.586 to +0.176 % (Output buffer and duty-cycle corrector). The ten samples of duty_mismatch (``signoff sim signoff/lethe.toml model pump corrector -j 7`` at commit a9b67e9) gave 49.81 to 50.33 %.
    * - DR31
      - high
      - On an ideal loop with the kit's R C1 the calibration landed at -3 %, +6 % and -3 % at tt, ss_hot and ff_cold, because tz is read about one cycle late and no single exponent fits a moment truncated at sample 64. The 32-sample tail gave the baseline most of the estimate's noise.
@@ -201,7 +201,7 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - In range 0 the down current in lock was 1.11 to 1.16 times the up current at N = 10, and the slopes parted by up to 10.8 % at the window's ends, because the dump node's follower could not hold the node during a pulse. The bandwidth read up to 8.4 % high at ss_hot.
      - A follower that holds the dump node within 20 mV during a pulse of the largest current, so that up and down match within 2 % over every band's lock points and within 5 % over the window.
-     - Partly met. The follower has four times its tail current and 10 pF on the dump node. The pump bench (``signoff sim signoff/lethe.toml pump --corner C``, commit cd82cfe) prints at the calibrated setting and the lock voltage a slope parting (slope_parting_pct) of +1.39, +1.06 and +1.90 % at tt, ss_hot and ff_cold, and up and down currents in lock with the late charge counted (pump_matching_pct) apart by +1.83, +1.48 and +2.44 %, so ff_cold misses the 2 %. Over ten mismatch samples at tt they spread -2.1 to +5.1 % and -1.7 to +5.7 %. The design runs over the window (``python3 -m lethe.pump 40:0 63:1``) give code 40 of range 0 within 1.6, 3.1 and 1.5 % at tt, ss_hot and ff_cold, and matching in lock within 2.2, 2.7 and 2.0 %, where the landed follower in the same runs gave 5.2, 1.7 and 4.9 % and 8.1, 3.1 and 7.6 %. The dump node stays up to 43, 34 and 38 mV from the output at tt, ss_hot and ff_cold and 50 mV over the samples during the +/- 3 ns sweep, against the 20 mV aimed at, because the output itself moves by I t / C2 during a pulse. Range 1 misses: code 40 (60 uA) parts by up to 4.6 % at tt and 8.1 % at ss_hot, and code 63 by up to 6.9 % at tt, where the landed follower gave 3.4 %, and 13.3 % at ss_hot and 0.35 V (Design failures, section Bias, pump and detector). The bandwidth rows have not been run on this pump.
+     - Partly met. The follower has four times its tail current and 10 pF on the dump node. The pump bench (``signoff sim signoff/lethe.toml pump --corner C``, commit cd82cfe) prints at the calibrated setting and the lock voltage a slope parting (slope_parting_pct) of +1.39, +1.06 and +1.90 % at tt, ss_hot and ff_cold, and up and down currents in lock with the late charge counted (pump_matching_pct) apart by +1.83, +1.48 and +2.44 %, so ff_cold misses the 2 %. Over ten mismatch samples at tt they spread -2.1 to +5.1 % and -1.7 to +5.7 %. The design runs over the window (``python3 -m lethe.pump 40:0 63:1``) give code 40 of range 0 within 1.6, 3.1 and 1.5 % at tt, ss_hot and ff_cold, and matching in lock within 2.2, 2.7 and 2.0 %, where the landed follower in the same runs gave 5.2, 1.7 and 4.9 % and 8.1, 3.1 and 7.6 %. The dump node stays up to 43, 34 and 38 mV from the output at tt, ss_hot and ff_cold and 50 mV over the samples during the +/- 3 ns sweep, against the 20 mV aimed at, because the output itself moves by I t / C2 during a pulse. Range 1 misses: code 40 (60 uA) parts by up to 4.6 % at tt and 8.1 % at ss_hot, and code 63 by up to 6.9 % at tt, where the landed follower gave 3.4 %, and 13.3 % at ss_hot and 0.35 V (Design failures, section Bias, pump and detector). With this pump and the settled tuning curves the model bench meets both bandwidth rows at three corners (commit a9b67e9, DR6), and the pump bench gives the same figures there as at cd82cfe.
    * - DR33
      - medium
      - A calibration started from about 0.3 of the current it needs read tz at 71.7 cycles against the table's 29 and set cal_fail on a healthy part, and from about 0.4 two passes ended 16 % low.
