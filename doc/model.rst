@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The tuning runs now read each control voltage settled, from its own operating point (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The figures below are design runs of ``signoff sim signoff/lethe.toml model --corner C --out DIR`` at commit 5346dec on the redesigned ring's extraction, made on a shared machine and not in CI. Both bandwidth rows are met at tt and ff_cold. At ss_hot bandwidth_n20 is met and bandwidth_n10 misses at 3.02 MHz, the highest of the six seeds there (2.83 to 3.02 MHz). The stretch rows miss at tt for N = 20 and at ss_hot for N = 10.
+The tuning runs now read each control voltage settled, from its own operating point (Design failures, section Model, Tuning staircase unsettled on the redesigned ring), and the pump's dump follower was changed for DR32. The figures below are from ``signoff sim signoff/lethe.toml model pump corrector -j 7 --out DIR`` at commit a9b67e9 on the redesigned ring's extraction, made on a machine that ran seven benches at once, not in CI. Both bandwidth rows are met at the three corners with the bench's seed and with each of five more seeds. The stretch row for N = 10 misses at ss_hot by 0.002 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -148,33 +148,37 @@ The tuning runs now read each control voltage settled, from its own operating po
      - ss_hot
      - ff_cold
    * - relock_us (at most 3)
-     - 1.63
+     - 1.45
      - 2.09
      - 1.42
    * - coldstart_us (at most 50)
+     - 40.48
      - 42.32
-     - 42.96
      - 40.48
    * - bw_n10_mhz (2.125 to 2.875)
-     - 2.65
-     - 3.02
-     - 2.48
+     - 2.51
+     - 2.70
+     - 2.39
    * - bw_n20_mhz (2.125 to 2.875)
-     - 2.21
-     - 2.60
-     - 2.42
-   * - N = 10 over seeds (MHz)
-     - 2.50 to 2.70
-     - 2.83 to 3.02
-     - 2.39 to 2.53
-   * - N = 20 over seeds (MHz)
-     - 2.21 to 2.35
-     - 2.52 to 2.60
-     - 2.33 to 2.51
+     - 2.46
+     - 2.70
+     - 2.41
+   * - N = 15 and 16 calibrated (MHz)
+     - 2.59, 2.47
+     - 2.85, 2.84
+     - 2.40, 2.38
+   * - N = 10 over six seeds (MHz)
+     - 2.46 to 2.57
+     - 2.64 to 2.76
+     - 2.26 to 2.43
+   * - N = 20 over six seeds (MHz)
+     - 2.37 to 2.51
+     - 2.53 to 2.74
+     - 2.32 to 2.50
    * - d_error_max_pct
-     - 4.20
-     - -5.05
-     - 4.35
+     - 4.56
+     - -4.38
+     - 7.32
    * - tuning_drift_max_pct
      - -0.35
      - -0.74
@@ -184,13 +188,15 @@ The tuning runs now read each control voltage settled, from its own operating po
      - 430
      - 258
    * - model_block_cpu_s, of it tuning_cpu_s
-     - 528, 224
-     - 441, 211
-     - 603, 289
+     - 540, 224
+     - 549, 237
+     - 614, 287
    * - model_case_cpu_s
-     - 119
-     - 101
-     - 138
+     - 104
+     - 118
+     - 110
+
+Before the pump's change, at commit 5346dec, the same bench gave 2.65, 3.02 and 2.48 MHz at N = 10 and 2.21, 2.60 and 2.42 MHz at N = 20, with N = 10 at ss_hot at 2.83 to 3.02 MHz over the seeds.
 
 Commit fbe81de runs a band's five points in one ngspice instead of five side by side, because reading the models costs about 2 CPU seconds a run. Run alone at tt one after another, the tuning runs cost 175 CPU seconds as the staircase (commit bf2d691), 258 with the points side by side (commit 5346dec) and 166 in one ngspice a band (commit fbe81de), with the same frequencies to 0.1 MHz from the last two. The model bench at commit fbe81de gave the figures of the tt and ss_hot columns again, with 533 and 523 CPU seconds of block runs, 249 and 224 of them tuning, on the shared machine. ff_cold was not run at that commit.
 
