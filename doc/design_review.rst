@@ -136,7 +136,7 @@ The first landing was reviewed by reading its netlists, decks, bench code and wa
      - high
      - CI took 74 minutes with the loop bench and a second capture sweep, and with every bench, sample and fault it would pass the 120 minutes allowed.
      - A CPU price for every bench, no bench run twice, the capture sweep in one short transient inside sign-off, and faults aimed at short benches.
-     - CI's wall time and each bench's CPU seconds, printed by .ci/run. The CI run of the calibrated loop at three corners took 2,123 s of wall time on eight cores (README, section Results). The corrector bench runs the real ring and buffer from power-up with fine steps over the last 20 periods only, and took 294, 191 and 242 CPU s at tt, ss_hot and ff_cold under signoff sim at commit 0fce49f, within its price of 5 minutes.
+     - CI's wall time and each bench's CPU seconds, printed by .ci/run. The CI run of the calibrated loop at three corners took 2,123 s of wall time on eight cores (README, section Results). The CI run at 6ca5acb, with the redesigned ring and the corrector bench, took 3,840 s, over the 60 minutes aimed at (pending). The corrector bench runs the real ring and buffer from power-up with fine steps over the last 20 periods only, and took 294, 191 and 242 CPU s at tt, ss_hot and ff_cold under signoff sim at commit 0fce49f, within its price of 5 minutes.
    * - DR23
      - medium
      - The candidate pump fault, a removed PFD reset delay, opens a dead zone that a noiseless spur bench does not see.
@@ -231,4 +231,4 @@ The landings of the logic, model and corners and of the ring's layout were revie
      - high
      - Two errors cancelled at N = 10: the pump's mismatch and a rise of 1.28 to 1.46 times in band 7's gain between the lock points of N = 10 and 11. With the pump alone mended, N = 10 would read about 2.02, 2.30 and 1.96 MHz at tt, ss_hot and ff_cold.
      - The band's local gain changes by at most 10 % between the lock points of N and N +/- 1.
-     - The ring bench prints the change for the band that the search picks at every N. On the drawn redesigned ring it is at most 3.97, 7.09 and 1.59 % at tt, ss_hot and ff_cold, but 12.13 % at ss_hot_passives_low and 14.95 % at ss_cold (CI run of this landing). Pending for the two crossings.
+     - The ring bench prints the change for the band that the search picks at every N. On the drawn redesigned ring it is at most 3.49, 6.51 and 1.94 % at tt, ss_hot and ff_cold, but 12.43 % at ss_hot_passives_low and 15.31 % at ss_cold (CI run at 6ca5acb, with the corrector's new output driver as the ring's load; 3.97 to 14.95 % at 70f9c47). Pending for the two crossings.

@@ -65,7 +65,7 @@ The first bench disagreed with the model by 38 % at tt. The cause was in the ben
 Figures
 -------
 
-On the redesigned ring the CI run of this landing (commit 70f9c47, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone) gave the figures below at tt and ss_hot, each row of the specification met. Its loop bench at ff_cold had not finished when this page was written, because one of its oscillator fits took 54 minutes (Design failures, section Loop bench). At ss_hot the ring locks near the top of the window and the model agrees with the settling run only within 12.0 %, because the model's tuning staircase reads the ring before it settles (Design failures, section Model).
+The CI run of this landing (commit 6ca5acb, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone) gave the figures below on the redesigned ring's extraction, with the stronger dump follower of the pump, each row of the specification met at the three corners. At ss_hot the ring locks near the top of the window, where the model agrees with the settling run within 13.9 %. The pump's follower raised the analog power by about 0.9 mW against the previous landing's 4.10 mW at tt.
 
 .. list-table::
    :header-rows: 1
@@ -74,54 +74,67 @@ On the redesigned ring the CI run of this landing (commit 70f9c47, ``signoff run
      - Run
      - tt
      - ss_hot
+     - ff_cold
    * - band and lock voltage for 1 GHz
      - fits
      - band 1, 0.839 V
      - band 1, 1.055 V
+     - band 2, 0.859 V
    * - oscillator gain
      - fits
      - 655 MHz/V
      - 461 MHz/V
+     - 747 MHz/V
    * - count_error
      - ``loop_transistors``
+     - 0
      - 0
      - 0
    * - correction_sign
      - ``loop_transistors``
      - +1
      - +1
+     - +1
    * - oscillator_load_ratio
      - ``loop_transistors``
      - 0.9965
      - 0.9962
+     - 0.9992
    * - power_analog_mw
      - ``loop_transistors``
-     - 4.10 mW
-     - 4.69 mW
+     - 5.01 mW
+     - 4.88 mW
+     - 5.82 mW
    * - freq_error_ppm
      - ``loop_behavioural``
-     - -3.65 ppm
-     - +32.69 ppm
+     - -2.89 ppm
+     - +13.98 ppm
+     - -1.19 ppm
    * - phase_wander_ps
      - ``loop_behavioural``
-     - 3.05 ps
-     - 10.41 ps
+     - 3.87 ps
+     - 5.91 ps
+     - 2.52 ps
    * - settle_us (to 5 ps)
      - ``loop_behavioural``
-     - 1.24 us
-     - 2.71 us
+     - 1.32 us
+     - 1.53 us
+     - 1.08 us
    * - initial_error_ns, cycle_slips
      - ``loop_behavioural``
-     - 1.52 ns, 0
-     - 2.64 ns, 0
+     - 1.49 ns, 0
+     - 1.49 ns, 0
+     - 1.50 ns, 0
    * - model_error_pct
      - ``loop_behavioural`` and the model
-     - 2.61 %
-     - 12.04 %
+     - 8.79 %
+     - 13.86 %
+     - 4.85 %
    * - power_mw (power_analog_mw plus 0.177 mW of logic)
      - both runs
-     - 4.28 mW
-     - 4.86 mW
+     - 5.19 mW
+     - 5.06 mW
+     - 5.99 mW
 
 .. list-table::
    :header-rows: 1
@@ -129,20 +142,25 @@ On the redesigned ring the CI run of this landing (commit 70f9c47, ``signoff run
    * - CPU seconds, CI run of this landing
      - tt
      - ss_hot
+     - ff_cold
    * - fits (fit_cpu_s)
-     - 342
-     - 335
+     - 245
+     - 236
+     - 411
    * - in-lock run with its operating point (in_lock_cpu_s)
-     - 1,550
-     - 1,549
+     - 1,274
+     - 1,160
+     - 1,736
    * - settling run (settling_cpu_s)
-     - 936
-     - 958
+     - 1,130
+     - 1,111
+     - 1,077
    * - whole bench (loop_cpu_s)
-     - 2,829
-     - 2,842
+     - 2,650
+     - 2,507
+     - 3,223
 
-The figures that follow are from the layout landing's CI run, on the ring before its redesign.
+The figures that follow are from the layout landing's CI run, on the ring before its redesign. The previous landing's CI run at 70f9c47 did not finish its loop bench at ff_cold (Design failures, section Loop bench).
 
 The figures come from the loop bench in the CI run of the layout landing (commit 510ec18, ``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), with the ring and its bank extracted from their layout and the other blocks on their schematics. Every loop row of the specification is met in this run. The previous landing's figures, from design runs on the schematic ring, follow in brackets.
 

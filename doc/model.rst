@@ -137,7 +137,7 @@ Sweeps
 Results
 -------
 
-The tuning runs now read each control voltage settled, from its own operating point (Design failures, section Model, Tuning staircase unsettled on the redesigned ring), and the pump's dump follower was changed for DR32. The figures below are from ``signoff sim signoff/lethe.toml model pump corrector -j 7 --out DIR`` at commit a9b67e9 on the redesigned ring's extraction, made on a machine that ran seven benches at once, not in CI. Both bandwidth rows are met at the three corners with the bench's seed and with each of five more seeds. The stretch row for N = 10 misses at ss_hot by 0.002 MHz.
+The tuning runs now read each control voltage settled, from its own operating point (Design failures, section Model, Tuning staircase unsettled on the redesigned ring), and the pump's dump follower was changed for DR32. The figures below are from ``signoff sim signoff/lethe.toml model pump corrector -j 7 --out DIR`` at commit a9b67e9 on the redesigned ring's extraction, made on a machine that ran seven benches at once, not in CI. Both bandwidth rows are met at the three corners with the bench's seed and with each of five more seeds. The CI run at commit 6ca5acb gave the same figures, with block runs of 641, 607 and 586 CPU s. The stretch row for N = 10 misses at ss_hot by 0.002 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Before the pump's change, at commit 5346dec, the same bench gave 2.65, 3.02 and 
 
 Commit fbe81de runs a band's five points in one ngspice instead of five side by side, because reading the models costs about 2 CPU seconds a run. Run alone at tt one after another, the tuning runs cost 175 CPU seconds as the staircase (commit bf2d691), 258 with the points side by side (commit 5346dec) and 166 in one ngspice a band (commit fbe81de), with the same frequencies to 0.1 MHz from the last two. The model bench at commit fbe81de gave the figures of the tt and ss_hot columns again, with 533 and 523 CPU seconds of block runs, 249 and 224 of them tuning, on the shared machine. ff_cold was not run at that commit.
 
-The figures below are from the CI run of this landing (commit 70f9c47, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``), on the redesigned ring's extraction. relock and cold_start are met at the three corners. The calibrated bandwidth misses bandwidth_n10 at tt and ss_hot and bandwidth_n20 at tt, and over the seeds N = 20 at ff_cold falls to 2.03 MHz. The measured D stays within 5.5 % of its exact value, and the error comes from the block runs: the tuning staircase reads the redesigned ring before its gate lines settle (tuning_drift_max_pct of 9.5 to 22.5 %), so the model's curves bend where the ring bench's settled runs do not, and the gain that the calibration measures at N + s differs from the one at N (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The block runs cost 896 to 1,027 CPU seconds, over the 5 minutes of the bench's price, with every bench sharing the machine.
+The figures below are from the previous landing's CI run (commit 70f9c47, ``.ci/run`` on a clean clone, the model bench at each corner within ``signoff run``), on the redesigned ring's extraction. relock and cold_start are met at the three corners. The calibrated bandwidth misses bandwidth_n10 at tt and ss_hot and bandwidth_n20 at tt, and over the seeds N = 20 at ff_cold falls to 2.03 MHz. The measured D stays within 5.5 % of its exact value, and the error comes from the block runs: the tuning staircase reads the redesigned ring before its gate lines settle (tuning_drift_max_pct of 9.5 to 22.5 %), so the model's curves bend where the ring bench's settled runs do not, and the gain that the calibration measures at N + s differs from the one at N (Design failures, section Model, Tuning staircase unsettled on the redesigned ring). The block runs cost 896 to 1,027 CPU seconds, over the 5 minutes of the bench's price, with every bench sharing the machine.
 
 .. list-table::
    :header-rows: 1

@@ -117,7 +117,7 @@ The detector's and the divider's noise, the phase buffers' noise, and the noise 
 Results
 -------
 
-The figures come from the CI run of this landing (``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone at commit 70f9c47), on the redesigned ring's extraction with the referral through the gate lines. The redesigned ring misses the jitter row at every corner. Its bias and starving path still sets most of the square: the diode that drives the pull-down starvers (xvco.xring.x21, nfet 10/2 um on nb) and the floor filter's resistor (x179, res_high_po of 300 um between ff and fp), whose white noise below the filter's corner near 84 kHz lies where the loop suppresses the ring only partly. The ring's stages give about 10 % of the square. A third attempt at the ring's sizes reaches 10.1 ps at tt on its schematic (Design failures, section Ring oscillator) and is not drawn yet.
+The figures come from the CI run at commit 70f9c47 (``signoff run signoff/lethe.toml`` within ``.ci/run`` on a clean clone), on the redesigned ring's extraction with the referral through the gate lines. The CI run at commit 6ca5acb, with the stronger dump follower in the pump, gave 23.05, 18.79 and 25.04 ps at tt, ss_hot and ff_cold, with the pump's share at 2.3, 5.5 and 1.3 % and the free-running ring's phase noise at 1 MHz at tt unchanged at -80.8 dBc/Hz. The redesigned ring misses the jitter row at every corner. Its bias and starving path still sets most of the square: the diode that drives the pull-down starvers (xvco.xring.x21, nfet 10/2 um on nb) and the floor filter's resistor (x179, res_high_po of 300 um between ff and fp), whose white noise below the filter's corner near 84 kHz lies where the loop suppresses the ring only partly. The ring's stages give about 10 % of the square. A third attempt at the ring's sizes reaches 10.1 ps at tt on its schematic (Design failures, section Ring oscillator) and is not drawn yet.
 
 .. list-table::
    :header-rows: 1

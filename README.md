@@ -2,7 +2,7 @@
 
 lethe-clock is the core clock PLL of a many-core accelerator, designed in SKY130. It multiplies a 50 MHz reference by N = 10 to 20 and delivers 500 to 1000 MHz in 50 MHz steps, from a 1.8 V supply, at -40 to 125 °C. Its loop bandwidth of 2.5 MHz is held by a double-integration calibration: with the loop in lock, N is stepped by one toward mid-range, the oscillator's count is sampled every reference cycle, and the accumulated response sets a 6-bit pump current. A three-stage current-starved ring covers the range in eight bands, and an output buffer with an integrating duty-cycle corrector drives the clock-tree root.
 
-This release redesigns the ring oscillator for noise and range, redraws it with its band bank, and puts the new extraction back into every bench. The ring's floor now follows 1/R rather than the constant-gm bias, every device that carries the starving current is longer than the minimum, and the floor is filtered with a bypass while the bias starts. The drawn ring meets its range at five corners, two of them crossings, and the calibrated loop locks on it at tt and ss_hot in the transistor-level loop bench and at the three sign-off corners in the model (the loop bench at ff_cold had not finished in the CI run, see Results). The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, with the ring's bias path referred through its own measured gains and checked by a seeded transient, and the redesigned ring still misses the jitter row (DR28). The model's tuning staircase reads the redesigned ring before it settles, so the calibrated bandwidth misses its rows at two corners (Design failures, section Model). The corrector's sign-off bench and the logic's OpenROAD flow are not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
+This release redesigns the ring oscillator for noise and range, redraws it with its band bank, and puts the new extraction back into every bench. The ring's floor now follows 1/R rather than the constant-gm bias, every device that carries the starving current is longer than the minimum, and the floor is filtered with a bypass while the bias starts. The drawn ring meets its range at five corners, two of them crossings, and the calibrated loop locks on it at the three sign-off corners in the transistor-level loop bench and in the model. The model reads settled tuning curves, so the calibrated bandwidth meets both rows at every corner and seed. The duty-cycle corrector has a new amplifier and its sign-off bench, and the pump's dump follower is stronger, with the pump bench running at the calibrated setting with the ring running. The other analog blocks are transistor schematics with estimated wire loads. lethe_ctrl holds the start-up sequencer, band search, lock detection and the double-integration calibration, and the sampled model runs the logic's RTL through cocotb at each corner. The noise bench estimates the jitter at 1 GHz from the ISF and `.noise`, and the redesigned ring still misses the jitter row (DR28). The logic's OpenROAD flow is not built yet. The results table below and `signoff/pending` name each part that is missing or unmet.
 
 ## Block diagram
 
@@ -42,43 +42,45 @@ This release redesigns the ring oscillator for noise and range, redraws it with 
 
 ## Results
 
-Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` on a clean clone at commit 70f9c47 with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), started at 14:16 UTC. `signoff/lethe_ring.toml` ended SIGNOFF PASS. In `signoff/lethe.toml` every bench had finished by 15:30 except the loop bench at ff_cold, whose oscillator fit of band 3 took 54 minutes against about 3 for each other band (Design failures, section Loop bench), so its figures at ff_cold are not given here and the run's verdict and wall time were not known when this was written. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` on a clean clone at commit 6ca5acb with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), started at 20:07 UTC. It passed in 3,840 s of wall time, with `signoff/lethe_ring.toml` at SIGNOFF PASS and `signoff/lethe.toml` at SIGNOFF OPEN, every failed item on the pending list. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
-| lock_typical_frequency, lock_frequency | at most 100 ppm | -3.65 ppm | +32.7 ppm | not finished | CI run, settling run | met at tt and ss_hot |
-| lock_typical_phase, lock_phase | at most 20 ps | 3.05 ps | 10.41 ps | not finished | CI run, settling run | met at tt and ss_hot |
-| lock_typical_count, lock_count | 0 | 0 | 0 | not finished | CI run, in-lock run on transistors | met at tt and ss_hot |
-| lock_typical_correction, lock_correction | +1 | +1 | +1 | not finished | CI run, in-lock run on transistors | met at tt and ss_hot |
-| model_agreement | at most 20 % | 2.6 % | 12.0 % | not finished | CI run, model against the settling run | met at tt and ss_hot |
-| power | at most 15 mW, tt | 4.28 mW (4.10 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
-| relock | at most 3 us | 1.69 us | 2.08 us | 1.84 us | CI run, model bench | met |
-| cold_start | at most 50 us | 41.1 us | 43.0 us | 40.5 us | CI run, model bench | met |
-| bandwidth_n10 | 2.125 to 2.875 MHz | 2.92 MHz | 3.12 MHz | 2.47 MHz | CI run, model bench | missed at tt and ss_hot, pending (unsettled tuning staircase) |
-| bandwidth_n20 | 2.125 to 2.875 MHz | 2.10 MHz | 2.71 MHz | 2.13 MHz | CI run, model bench | missed at tt, pending (unsettled tuning staircase) |
-| bandwidth before calibration, N = 10 and 20 (printed) | | 4.63, 3.70 MHz | 4.84, 3.18 MHz | 3.15, 3.59 MHz | CI run, model bench | printed |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | -2.89 ppm | +13.98 ppm | -1.19 ppm | CI run, settling run | met |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.87 ps | 5.91 ps | 2.52 ps | CI run, settling run | met |
+| lock_typical_count, lock_count | 0 | 0 | 0 | 0 | CI run, in-lock run on transistors | met |
+| lock_typical_correction, lock_correction | +1 | +1 | +1 | +1 | CI run, in-lock run on transistors | met |
+| model_agreement | at most 20 % | 8.8 % | 13.9 % | 4.9 % | CI run, model against the settling run | met |
+| power | at most 15 mW, tt | 5.19 mW (5.01 analog, 0.18 logic) | | | CI run, in-lock run and OpenSTA | met |
+| relock | at most 3 us | 1.45 us | 2.09 us | 1.42 us | CI run, model bench | met |
+| cold_start | at most 50 us | 40.5 us | 42.3 us | 40.5 us | CI run, model bench | met |
+| bandwidth_n10 (stretch 2.3 to 2.7 MHz) | 2.125 to 2.875 MHz | 2.51 MHz | 2.70 MHz | 2.39 MHz | CI run, model bench | met; stretch missed at ss_hot by 0.002 MHz |
+| bandwidth_n20 (stretch 2.3 to 2.7 MHz) | 2.125 to 2.875 MHz | 2.46 MHz | 2.70 MHz | 2.41 MHz | CI run, model bench | met, stretch met |
+| bandwidth before calibration, N = 10 and 20 (printed) | | 3.85, 3.43 MHz | 4.06, 2.93 MHz | 3.29, 3.41 MHz | CI run, model bench | printed |
 | range_low | at most 500 MHz | 254 MHz | 207 MHz | 334 MHz | CI run, ring bench | met on the extraction |
 | range_high | at least 1000 MHz | 1698 MHz | 1488 MHz | 2140 MHz | CI run, ring bench | met on the extraction |
 | band_overlap | at least 10 % | 44.8 % | 27.5 % | 49.3 % | CI run, ring bench | met on the extraction |
 | ring_range_high, ring_range_low, ring_band_overlap (`signoff/lethe_ring.toml`) | at least 1000 MHz, at most 500 MHz, at least 10 % | 1698 MHz, 254 MHz, 44.8 % | 1488 MHz, 207 MHz, 27.5 % | 2140 MHz, 334 MHz, 49.3 % | CI run, ring bench on the two drawn cells, every band | met |
-| the same rows at the crossing corners ss_hot_passives_low and ss_cold | as above | 1713 MHz, 371 MHz, 37.1 % at ss_hot_passives_low | 1066 MHz, 163 MHz, 52.0 % at ss_cold | | CI run, ring bench on the two drawn cells, every band | met; `signoff/lethe_ring.toml` SIGNOFF PASS |
+| the same rows at the crossing corners ss_hot_passives_low and ss_cold | as above | 1713 MHz, 371 MHz, 37.0 % at ss_hot_passives_low | 1066 MHz, 163 MHz, 52.0 % at ss_cold | | CI run, ring bench on the two drawn cells, every band | met; `signoff/lethe_ring.toml` SIGNOFF PASS |
 | drc, lvs, pex of lethe_ring and lethe_bank | no violation, match | no violation; 55 and 6 devices match | | | CI run | met; areas 12,465.3 and 385.8 um², wiring 933.6 and 25.2 fF |
-| spur | at most -32 dBc | -75.4 dBc | -65.5 dBc | -72.7 dBc | CI run, pump bench | met |
-| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -71.3 dBc (sample 3) | | | CI run, pump bench | met |
+| spur | at most -32 dBc | -74.4 dBc (code 50, range 0) | -69.3 dBc (code 39, range 0) | -72.7 dBc (code 43, range 0) | CI run, pump bench at the calibrated setting, ring running | met |
+| spur_mismatch | at most -32 dBc, 10 samples at tt | worst -72.0 dBc (sample 3) | | | CI run, pump bench | met |
+| duty | 48 to 52 % | 49.93 % | 49.81 % | 50.18 % | CI run, corrector bench, worse of 500 MHz and 1 GHz | met |
+| duty_mismatch | 48 to 52 %, 10 samples at tt | 49.81 to 50.33 % | | | CI run, corrector bench | met |
 | logic_bench, logic_tests | 0 failures, at least 8 tests | 0 of 17 | | | CI run, logic bench | met |
 | capture_misses, wrap_errors (project rows) | 0 | 0, 0 | 0, 0 | 0, 0 | CI run, capture bench (schematic) | met |
-| jitter | at most 12 ps (stretch 10 ps) | 22.9 ps | 18.6 ps | 24.9 ps | CI run, noise bench, estimate (model) | missed, pending |
-| duty, duty_mismatch, flow rows | the specification's | not built | | | | pending |
+| jitter | at most 12 ps (stretch 10 ps) | 23.1 ps | 18.8 ps | 25.0 ps | CI run, noise bench, estimate (model) | missed, pending |
+| flow rows | the specification's | not built | | | | pending |
 
-The jitter figures are estimates from the ISF and `.noise` (Noise bench). The ring's bias path is referred to its frequency through the starvers' gate lines with gains measured on the running ring, and a seeded transient of the free ring with the nb diode's noise injected (`make noise-check`) agrees with the estimate for that device within 0.1 dB at tt (Noise bench, section Referral through the gate lines). The bias path sets 83 to 87 % of the square, led by the nb diode and the floor filter's resistor, and the ring's stages give 6.0 to 7.9 ps. The landed ring before the redesign gave 78.8, 63.3 and 116.9 ps with the earlier referral, which read its bias path about 5 dB low. A third attempt at the ring's sizes gives 10.1 ps at tt on its schematic, but leaves some N unbracketed at two crossings and is not drawn yet (Design failures, section Ring oscillator). The same runs give the ring's supply sensitivity (DR35): 479, 704 and 242 MHz/V, 12.8, 18.7 and 6.4 ps rms per mV at 5 MHz and -46.4, -43.0 and -52.3 dBc per mV at 50 MHz at tt, ss_hot and ff_cold.
+The jitter figures are estimates from the ISF and `.noise` (Noise bench). The ring's bias path is referred to its frequency through the starvers' gate lines with gains measured on the running ring, and a seeded transient of the free ring with the nb diode's noise injected (`make noise-check`) agrees with the estimate for that device within 0.1 dB at tt (Noise bench, section Referral through the gate lines). The ring's bias path sets 86.7, 83.1 and 87.2 % of the square at tt, ss_hot and ff_cold, and at tt the nb diode takes 45.2 % and the floor filter's resistor 22.2 %. A third attempt at the ring's sizes gives 10.1 ps at tt on its schematic, but leaves some N unbracketed at two crossings and is not drawn yet (Design failures, section Ring oscillator). The same runs give the ring's supply sensitivity (DR35): 478, 702 and 241 MHz/V, 12.8, 18.7 and 6.4 ps rms per mV at 5 MHz and -46.4, -43.0 and -52.3 dBc per mV at 50 MHz at tt, ss_hot and ff_cold.
 
 The faults check planted the logic's step-sign slip (logic bench) and the bank's floating MIM plate (lvs of lethe_bank), and each was caught in the CI run.
 
-The settling runs at tt and ss_hot start 1.52 and 2.64 ns from lock at the logic's preset and settle within 1.24 and 2.71 us without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. At ss_hot the redesigned ring locks in band 1 at 1.055 V, near the top of the window, and the model agrees with the settling run within 12.0 %, against 1.9 % on the landed ring. The model's tuning staircase reads the ring before it settles, which bends its curves (Design failures, section Model), and the calibration lands at 2.10 to 3.12 MHz on those curves, although the measured D stays within 5.5 % of its exact value.
+The settling runs start 1.49 to 1.50 ns from lock at the logic's preset and settle within 1.32, 1.53 and 1.08 us at tt, ss_hot and ff_cold without a cycle slip. Their phase wander is that of a noiseless simulation and says nothing about random jitter. The pump's stronger dump follower raised the analog power at tt from 4.10 to 5.01 mW.
 
-Bench CPU seconds in the CI run: loop 2,829 and 2,842 (tt, ss_hot); model 1,145, 1,091 and 1,217 (tt, ss_hot, ff_cold), of which the block runs take 936, 896 and 1,027; capture 600, 538 and 734; ring 450, 507 and 491 in `signoff/lethe.toml` and 493, 641, 620, 567 and 542 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low, ss_cold); noise 474, 459 and 451; pump 203 to 376 a run over the corners and the ten samples; logic 53. Both configurations ran side by side, with every bench sharing the machine, and the benches over their prices stay listed. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`).
+Bench CPU seconds in the CI run: loop 2,650, 2,507 and 3,223 (tt, ss_hot, ff_cold); model 717, 760 and 770; capture 656, 563 and 773; ring 254, 303 and 295 in `signoff/lethe.toml` and 354, 451, 430, 375 and 379 in `signoff/lethe_ring.toml` (tt, ss_hot, ff_cold, ss_hot_passives_low, ss_cold); noise 312, 318 and 249; pump 145 to 198 a run over the corners and the ten samples; corrector 229 to 343; logic 50. Both configurations ran side by side, with every bench sharing the machine, and the benches over their prices stay listed. Every bench that holds the ring simulates the extraction with its parallel fingers merged into multiplied devices (`lethe/extraction.py`).
 
-Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst, doc/loop_bench.rst and doc/noise.rst.
+Block figures from the design and sign-off benches are in doc/layout.rst, doc/corners.rst (crossings), doc/model.rst, doc/logic.rst, doc/loop_bench.rst, doc/noise.rst and doc/corrector.rst.
 
 ## Sign-off
 
