@@ -532,12 +532,7 @@ def tuning_deck(ctx, band, points, name):
         control += [
             f"alter @vforce[dc] = {volts:.4f}",
             f"tran {max_step:.6e} {t_stop:.6e} 0 {max_step:.3e}",
-            "let stop = 0",
-            "let stop = time[length(time) - 1]",
-            f"if stop < {t_stop * 0.999:.6e}",
-            "  echo simulation failed",
-            "  quit 1",
-            "end",
+            *spice.stop_check(t_stop),
             f"wrdata {ctx.workdir / name}_{index}.txt v(ph0) v(ph1) v(ph2) v(fb)",
             "destroy all",
         ]

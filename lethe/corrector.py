@@ -108,16 +108,12 @@ def band_lines(band):
     return [f"alterparam b{k}={(band >> k) & 1}" for k in (2, 1, 0)]
 
 
-def check_stop(t_stop):
-    return [f"if time[length(time) - 1] < {t_stop * 0.999:.6e}", "  echo simulation failed", "  quit 1", "end"]
-
-
 def search_deck(ctx, points, name):
     lines = circuit(ctx, f"lethe corrector bench ring search {ctx.corner}")
     lines += [".control", "set num_threads=1", "set numdgt=15"]
     for index, (band, volts) in enumerate(points):
         lines += [*band_lines(band), f"alterparam vset={volts:.4f}", "alterparam fine_at=1", "reset",
-                  f"tran {SEARCH_STEP:.3e} {SEARCH_STOP:.4e} 0 {SEARCH_STEP:.3e}", *check_stop(SEARCH_STOP),
+                  f"tran {SEARCH_STEP:.3e} {SEARCH_STOP:.4e} 0 {SEARCH_STEP:.3e}", *spice.stop_check(SEARCH_STOP),
                   f"wrdata {ctx.workdir / f'{name}_{index}.txt'} v(ph0)", "destroy all"]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines)
@@ -125,15 +121,7 @@ def search_deck(ctx, points, name):
 
 def search(ctx, points, name):
     cpu = spice.run(ctx.workdir, name, search_deck(ctx, points, name))
-    freqs = []
-    for index, (band, volts) in enumerate(points):
-        wave = measure.read_wrdata(ctx.workdir / f"{name}_{index}.txt", ["ph0"])
-        edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
-        try:
-            freqs.append(measure.mean_frequency(edges, SEARCH_SETTLE, SEARCH_STOP))
-        except ValueError as error:
-            raise SimulationError(f"band {band} at {volts:.3f} V does not oscillate: {error}") from error
-    return freqs, cpu
+    return spice.held_frequencies(ctx.workdir, name, points, ctx.vdd, SEARCH_SETTLE, SEARCH_STOP), cpu
 
 
 def nearest_band(presets, target):
@@ -196,7 +184,7 @@ def correction_deck(ctx, band, volts, target, name):
     lines += [".control", "set num_threads=1", "set numdgt=15",
               *band_lines(band), f"alterparam vset={volts:.4f}", f"alterparam period={period:.6e}",
               f"alterparam fine_at={fine_at:.6e}", "reset",
-              f"tran {period / COARSE_STEPS:.4e} {t_stop:.6e} 0 {period / COARSE_STEPS:.4e}", *check_stop(t_stop),
+              f"tran {period / COARSE_STEPS:.4e} {t_stop:.6e} 0 {period / COARSE_STEPS:.4e}", *spice.stop_check(t_stop),
               "let steps = length(time)",
               f"echo \"$&steps\" > {ctx.workdir / f'{name}_steps.txt'}",
               f"wrdata {ctx.workdir / f'{name}.txt'} v(clk_out) v(ph0) v(xobuf.ctrl)",

@@ -88,10 +88,6 @@ def phase_loads(suffix):
     ])
 
 
-def check_stop(t_stop):
-    return [f"if time[length(time) - 1] < {t_stop * 0.999:.6e}", "  echo simulation failed", "  quit 1", "end"]
-
-
 # oscillator gain at 1 GHz
 
 def oscillator_deck(ctx, points, name):
@@ -121,7 +117,7 @@ def oscillator_deck(ctx, points, name):
     for index, (band, volts) in enumerate(points):
         lines += [*[f"alterparam b{k}={bit}" for k, bit in zip((2, 1, 0), bits(band, 3))],
                   f"alterparam vf={volts:.4f}", "reset",
-                  f"tran 10p {OSC_STOP:.4e} 0 10p", *check_stop(OSC_STOP),
+                  f"tran 10p {OSC_STOP:.4e} 0 10p", *spice.stop_check(OSC_STOP),
                   f"wrdata {ctx.workdir / f'{name}_{index}.txt'} v(ph0)"]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines)
@@ -130,15 +126,7 @@ def oscillator_deck(ctx, points, name):
 def oscillator(ctx, points, name):
     """Frequencies of ph0 at the (band, vctrl) points, and the CPU seconds."""
     cpu = spice.run(ctx.workdir, name, oscillator_deck(ctx, points, name))
-    freqs = []
-    for index, (band, volts) in enumerate(points):
-        wave = measure.read_wrdata(ctx.workdir / f"{name}_{index}.txt", ["ph0"])
-        edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
-        try:
-            freqs.append(measure.mean_frequency(edges, OSC_SETTLE, OSC_STOP))
-        except ValueError as error:
-            raise SimulationError(f"band {band} at {volts:.3f} V does not oscillate: {error}") from error
-    return freqs, cpu
+    return spice.held_frequencies(ctx.workdir, name, points, ctx.vdd, OSC_SETTLE, OSC_STOP), cpu
 
 
 @dataclass
@@ -366,7 +354,7 @@ def pump_netlist(ctx, gain, setting, ring_on):
 
 
 def pump_run(ctx, name, output, stop, step, saved=SAVED):
-    return ["reset", f"tran 5p {stop:.6e} 0 {step:.3e}", *check_stop(stop),
+    return ["reset", f"tran 5p {stop:.6e} 0 {step:.3e}", *spice.stop_check(stop),
             f"wrdata {ctx.workdir / f'{name}_{output}.txt'} {' '.join(saved)}"]
 
 

@@ -5,6 +5,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from lethe import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORNER_SUPPLY = {"tt": 1.8, "ss_hot": 1.71, "ff_cold": 1.89}
@@ -112,6 +114,24 @@ def run_many(workdir, decks, workers=None):
     if failed:
         raise SimulationError(f"ngspice failed on {', '.join(failed)}, see the logs in {workdir}")
     return cpu
+
+
+def stop_check(t_stop):
+    """Control lines that quit with 1 when the last transient stopped short of t_stop."""
+    return [f"if time[length(time) - 1] < {t_stop * 0.999:.6e}", "  echo simulation failed", "  quit 1", "end"]
+
+
+def held_frequencies(workdir, name, points, vdd, t_start, t_stop):
+    """Mean frequency of ph0 from t_start to t_stop in each run <name>_<index>.txt of a (band, volts) point."""
+    freqs = []
+    for index, (band, volts) in enumerate(points):
+        wave = measure.read_wrdata(workdir / f"{name}_{index}.txt", ["ph0"])
+        edges = measure.crossings(wave["time"], wave["ph0"], vdd / 2, "rise")
+        try:
+            freqs.append(measure.mean_frequency(edges, t_start, t_stop))
+        except ValueError as error:
+            raise SimulationError(f"band {band} at {volts:.3f} V does not oscillate: {error}") from error
+    return freqs
 
 
 def transient(t_step, t_stop, max_step, wrdata, outputs, options="method=trap", commands=()):
