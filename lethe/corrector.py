@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from lethe import duty, measure, spice
+from lethe import blocks, duty, measure, spice
 from lethe.spice import SimulationError
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_obuf"]
@@ -40,12 +40,6 @@ def context():
     return spice.context("corrector", CELLS)
 
 
-def level(node, high):
-    """A fixed logic level from a source through a kit inverter."""
-    return (f"v{node}_src {node}_src 0 {'0' if high else '{vdd}'}\n"
-            f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
-
-
 def circuit(ctx, title):
     """Ring, bank, bias and output buffer, every point set by alterparam on the same netlist.
 
@@ -62,7 +56,7 @@ def circuit(ctx, title):
         "vroot vroot 0 {vdd}",
         "vgnd vss 0 0",
         "",
-        level("bias_en", True),
+        blocks.level("bias_en", True),
         "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "* the pump's and the capture's input diodes",
         "xcp_load ib_cp ib_cp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=2",
@@ -76,7 +70,7 @@ def circuit(ctx, title):
           f"xband{k}_drv band{k}_src vss vss vdd_load vdd_load band{k} sky130_fd_sc_hd__inv_1" for k in (2, 1, 0)],
         "* the ring runs from its enabled operating point, so that its floor filter starts settled, and",
         "* the buffer from its power-up state",
-        level("ring_en", True),
+        blocks.level("ring_en", True),
         "xvco vdd vss vctrl ib_ring ring_en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
         f"ven_src en_src 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + 30e-12:.4e} 0)",
         "xen_drv en_src vss vss vdd_load vdd_load en sky130_fd_sc_hd__inv_1",
