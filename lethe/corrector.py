@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from lethe import duty, measure, spice
+from lethe import blocks, duty, measure, spice
 from lethe.spice import SimulationError
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_obuf"]
@@ -40,12 +40,6 @@ def context():
     return spice.context("corrector", CELLS)
 
 
-def level(node, high):
-    """A fixed logic level from a source through a kit inverter."""
-    return (f"v{node}_src {node}_src 0 {'0' if high else '{vdd}'}\n"
-            f"x{node}_drv {node}_src vss vss vdd_load vdd_load {node} sky130_fd_sc_hd__inv_1")
-
-
 def circuit(ctx, title):
     """Ring, bank, bias and output buffer, every point set by alterparam on the same netlist.
 
@@ -62,7 +56,7 @@ def circuit(ctx, title):
         "vroot vroot 0 {vdd}",
         "vgnd vss 0 0",
         "",
-        level("bias_en", True),
+        blocks.level("bias_en", True),
         "xbias vdd vss bias_en ib_cp ib_ring ib_cap ib_dcc lethe_bias",
         "* the pump's and the capture's input diodes",
         "xcp_load ib_cp ib_cp vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2 l=2",
@@ -76,7 +70,7 @@ def circuit(ctx, title):
           f"xband{k}_drv band{k}_src vss vss vdd_load vdd_load band{k} sky130_fd_sc_hd__inv_1" for k in (2, 1, 0)],
         "* the ring runs from its enabled operating point, so that its floor filter starts settled, and",
         "* the buffer from its power-up state",
-        level("ring_en", True),
+        blocks.level("ring_en", True),
         "xvco vdd vss vctrl ib_ring ring_en band2 band1 band0 ph0 ph1 ph2 lethe_vco",
         f"ven_src en_src 0 pwl(0 {{vdd}} {ENABLE_AT:.4e} {{vdd}} {ENABLE_AT + 30e-12:.4e} 0)",
         "xen_drv en_src vss vss vdd_load vdd_load en sky130_fd_sc_hd__inv_1",
@@ -108,16 +102,12 @@ def band_lines(band):
     return [f"alterparam b{k}={(band >> k) & 1}" for k in (2, 1, 0)]
 
 
-def check_stop(t_stop):
-    return [f"if time[length(time) - 1] < {t_stop * 0.999:.6e}", "  echo simulation failed", "  quit 1", "end"]
-
-
 def search_deck(ctx, points, name):
     lines = circuit(ctx, f"lethe corrector bench ring search {ctx.corner}")
     lines += [".control", "set num_threads=1", "set numdgt=15"]
     for index, (band, volts) in enumerate(points):
         lines += [*band_lines(band), f"alterparam vset={volts:.4f}", "alterparam fine_at=1", "reset",
-                  f"tran {SEARCH_STEP:.3e} {SEARCH_STOP:.4e} 0 {SEARCH_STEP:.3e}", *check_stop(SEARCH_STOP),
+                  f"tran {SEARCH_STEP:.3e} {SEARCH_STOP:.4e} 0 {SEARCH_STEP:.3e}", *spice.stop_check(SEARCH_STOP),
                   f"wrdata {ctx.workdir / f'{name}_{index}.txt'} v(ph0)", "destroy all"]
     lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines)
@@ -125,15 +115,7 @@ def search_deck(ctx, points, name):
 
 def search(ctx, points, name):
     cpu = spice.run(ctx.workdir, name, search_deck(ctx, points, name))
-    freqs = []
-    for index, (band, volts) in enumerate(points):
-        wave = measure.read_wrdata(ctx.workdir / f"{name}_{index}.txt", ["ph0"])
-        edges = measure.crossings(wave["time"], wave["ph0"], ctx.vdd / 2, "rise")
-        try:
-            freqs.append(measure.mean_frequency(edges, SEARCH_SETTLE, SEARCH_STOP))
-        except ValueError as error:
-            raise SimulationError(f"band {band} at {volts:.3f} V does not oscillate: {error}") from error
-    return freqs, cpu
+    return spice.held_frequencies(ctx.workdir, name, points, ctx.vdd, SEARCH_SETTLE, SEARCH_STOP), cpu
 
 
 def nearest_band(presets, target):
@@ -196,7 +178,7 @@ def correction_deck(ctx, band, volts, target, name):
     lines += [".control", "set num_threads=1", "set numdgt=15",
               *band_lines(band), f"alterparam vset={volts:.4f}", f"alterparam period={period:.6e}",
               f"alterparam fine_at={fine_at:.6e}", "reset",
-              f"tran {period / COARSE_STEPS:.4e} {t_stop:.6e} 0 {period / COARSE_STEPS:.4e}", *check_stop(t_stop),
+              f"tran {period / COARSE_STEPS:.4e} {t_stop:.6e} 0 {period / COARSE_STEPS:.4e}", *spice.stop_check(t_stop),
               "let steps = length(time)",
               f"echo \"$&steps\" > {ctx.workdir / f'{name}_steps.txt'}",
               f"wrdata {ctx.workdir / f'{name}.txt'} v(clk_out) v(ph0) v(xobuf.ctrl)",
