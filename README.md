@@ -94,6 +94,8 @@ Two commands do all the set-up on a fresh machine of this kind (open-source EDA 
 make loop     # the closed loop at tt: prints its figures and draws doc/lock_transient.png
 make noise    # the jitter estimate at tt: prints its figures and draws doc/phase_noise.png
 make noise-check  # a seeded transient of the free ring against the noise estimate for one device
+make corrector-design  # the output buffer alone with raw duties of 45 % and 55 % at 500 MHz and 1 GHz
+make corrector-offset  # the corrector amplifier's input offset over 30 fixed mismatch seeds
 make test     # the pytest tests of the measurement code, the model, the capture decode and the logic
 ```
 
