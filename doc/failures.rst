@@ -446,6 +446,8 @@ Tuning staircase unsettled on the redesigned ring
 
    Commit 5346dec only shortens the runs of bands 2 to 7 with the better guess. The frequencies move by 0.04 % at most, and the divider delay at ss_hot, a mean over other fb edges, by 3 ps (430 against 433 ps). N = 20 at ss_hot then calibrated to code 55 against 53 (2.60 against 2.52 MHz), within the spread of its seeds. The machine's load moved the CPU times between runs by up to a third, so only runs made back to back compare (Sampled loop model, section Results). With the curves settled, both bandwidth rows are met at tt and ff_cold, and at ss_hot bandwidth_n20 is met and bandwidth_n10 misses at 3.02 MHz. Over the bench's six seeds N = 10 at ss_hot spreads 2.83 to 3.02 MHz, and the bench's own seed gives the highest, where the measured D lies 3.7 % above its exact value and the code comes out at 42 against 39 to 41 for the other seeds (commit 3f0300c). The causes of that miss were not separated in these runs.
 
+   With these curves bandwidth_n10 still read 3.02 MHz at ss_hot, the highest of its seeds. Together with the pump's stronger dump follower (DR32, commit a9b67e9) both bandwidth rows are met at the three corners and over six seeds, with 2.51, 2.70 and 2.39 MHz at N = 10 and 2.46, 2.70 and 2.41 MHz at N = 20 in the CI run at 6ca5acb (Sampled loop model, section Results).
+
 Tuning staircase shorter than the slow bands
    On the redesigned ring's extraction the model bench stopped at ss_hot with only two edges of ph0 in the 7 ns window of the staircase's second step (``signoff sim signoff/lethe.toml model --corner ss_hot`` at commit fedb6a5), because the larger bank puts band 7 near 200 to 300 MHz at the bottom of the window, where the landed ring ran near 400 MHz. A band with a step of fewer than three edges now runs again on a staircase two and then four times as long, and the bench stops only when the longest still holds fewer.
 
