@@ -158,4 +158,4 @@ The columns are from ``make corrector-design CORNER=C`` at commit a9b67e9, with 
 
 Each cell gives the duty after correction and the time by which it settled within 0.5 %.
 
-At the crossings the same bench was run at ss, 1.71 V and -40 C and at ff, 1.71 V and 125 C (commit 6db4df5, 4/4 um load), with headers from the Makefile's model rule. The second met the band, with a worst duty error of 0.39 % settled within 0.42 us. The first failed, with duties of 55.1 to 58.1 % (Design failures, section Output buffer and duty-cycle corrector), which the 16/4 um load mends in a short run of one case. The bench has not been rerun at the crossings with the 16/4 um load, and the two passive crossings have not been run.
+At the crossings the same bench was run with the final 16/4 um load at commit 3d0db4e, with model headers built by the Makefile's model rule (``make build/models/C.spice PROC=... RC=... RCFILE=... VDD=1.71 TEMP=...`` and then ``make corrector-design CORNER=C``). Every case settled within 0.45 us, and the worst duty errors were 0.10 % at ss devices with res and cap high, 1.71 V and -40 C, 0.35 % at ff devices with res and cap low, 1.71 V and 125 C, and 0.35 % at ss devices with res and cap low, 1.71 V and 125 C. With the earlier 4/4 um load the first of these crossings had failed, with duties of 55.1 to 58.1 % (commit 6db4df5, Design failures, section Output buffer and duty-cycle corrector).

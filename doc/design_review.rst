@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - The corrector bench ran at 1 GHz only and started the integrator near its final value, so a corrector with half the range at 500 MHz, or a dead amplifier, passed both duty rows.
      - The corrector bench starts from power-up, runs until the duty has settled, and runs at 500 MHz and 1 GHz with raw duties of 45 % and 55 %.
-     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0fce49f: duty_pct 49.93, 49.81 and 50.18 % at tt, ss_hot and ff_cold, settled within 0.73 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design`` at commit a9b67e9, final 16/4 um load) gave a worst duty error of 0.15, 0.27 and 0.17 % at tt, ss_hot and ff_cold, settled within 0.45 us. Not rerun with that load: the crossings.
+     - Corrector bench (duty) on the ring and buffer from power-up at 500 MHz and 1 GHz, at three corners under signoff sim at commit 0fce49f: duty_pct 49.93, 49.81 and 50.18 % at tt, ss_hot and ff_cold, settled within 0.73 us (Output buffer and duty-cycle corrector). The design bench with raw duties of 45 % and 55 % (``make corrector-design`` at commit a9b67e9, final 16/4 um load) gave a worst duty error of 0.15, 0.27 and 0.17 % at tt, ss_hot and ff_cold, settled within 0.45 us, and at three crossings (ss at 1.71 V and -40 C, ff and ss with res and cap low at 1.71 V and 125 C) 0.10, 0.35 and 0.35 % (Output buffer and duty-cycle corrector).
 
 Review of the first landing
 ---------------------------
