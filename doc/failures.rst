@@ -246,7 +246,7 @@ Duty error from unequal output edges
    With the driver's pfet at twice the nfet's width, clk_out rose more slowly than it fell into the clkbuf_16 and its wire, so the integrator's average sat below what the vdd/2 crossings give. The corrector then held the duty at 51.0 % at tt (corrector bench at commit 26e9e55) and 51.1 % at ss_hot (commit 3ab2a27) at 1 GHz. A pfet of four times the nfet's width gives 50.3 % (tt), 50.2 % (ss_hot) and 50.2 % (ff_cold) in short design runs of the buffer alone at 1 GHz and a raw duty of 45 %.
 
 Amplifier pair in triode at ss and -40 C
-   With a 4/4 um pfet load, the corrector's design bench at the crossing of ss devices, 1.71 V and -40 C left the duty at 55.1 to 58.1 % (commit 6db4df5). The load's diode needed so much gate-source voltage there that its node sat at 0.23 V, 14 mV above the pair's tail, so the pair ran in triode and ctrl crept up without settling. A 16/4 um load keeps the node at 0.40 V, and a short run of the buffer alone at that crossing (1 GHz, raw 45 %) settled at 50.08 % in 0.42 us. The same load gives an offset of 0.169 % as one sigma over 30 seeds, against 0.221 % with the 4/4 load.
+   With a 4/4 um pfet load, the corrector's design bench at the crossing of ss devices, 1.71 V and -40 C left the duty at 55.1 to 58.1 % (commit 6db4df5). The load's diode needed so much gate-source voltage there that its node sat at 0.23 V, 14 mV above the pair's tail, so the pair ran in triode and ctrl crept up without settling. A 16/4 um load keeps the node at 0.40 V, and a short run of the buffer alone at that crossing (1 GHz, raw 45 %) settled at 50.08 % in 0.42 us. The same load gives an offset of 0.169 % as one sigma over 30 seeds, against 0.221 % with the 4/4 load. The whole design bench at that crossing with res and cap high (``make corrector-design`` at commit 3d0db4e) then gave duties of 49.97 to 50.10 % in all four cases, settled within 0.45 us.
 
 Fine time steps that cost four times their count
    The corrector bench first set a breakpoint every two hundredth of a period over its last cycles. ngspice cuts the step to a tenth of the gap after every breakpoint, so the last 21 periods took about 900 steps each and the bench took 440 CPU s at tt (commit 7ea6378). Breakpoints a fiftieth of a period apart give about 220 steps a period, and the bench took 281 CPU s (commit 26e9e55).
