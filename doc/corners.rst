@@ -109,7 +109,7 @@ The ring figures are for the redesigned ring (Design failures, section Ring osci
 
 The range rows (fmin at most 500 MHz, fmax at least 1 GHz, overlap at least 10 %) are met at all four crossings, so the landed ring's two misses of range_low are gone. The band search still misses at three crossings. At ff, 1.71 V and 125 C band 7 runs at 619.9 MHz at the preset, so no two bands bracket N = 10, 11 and 12 and the search would raise band_fail there. At ss_cold band 0's preset of 824 MHz leaves N = 17 to 20 unbracketed, and at ss_hot_passives_low band 7's preset of 500.2 MHz leaves N = 10. At ss_cold and ss_hot_passives_low the band's local gain changes by more than the 10 % that the fix of DR38 allows. At ff, 1.71 V and 125 C it changes by up to 8.63 % (band 7 from N = 13 to 14). The normalised gain leaves the plan's 0.45 to 0.7 per volt both ways. Band 0 falls to 0.24 per volt at ff, 1.71 V and 125 C, and bands 1 to 7 reach 0.82 to 0.89 per volt at ff with res and cap high.
 
-The output buffer's duty comes from its own design bench (benches/obuf_tb.sp, with its own 10 uA bias), which holds no part of the ring, so it was not rerun for the redesign. These figures are for the first amplifier, with its degenerated pair, and the driver's pfet at twice the nfet's width. With the amplifier and driver of DR30 the design bench was run at two crossings only, before the amplifier's load was widened, and failed at ss, 1.71 V and -40 C (Output buffer and duty-cycle corrector).
+The output buffer's duty comes from its own design bench (benches/obuf_tb.sp, with its own 10 uA bias), which holds no part of the ring, so it was not rerun for the redesign. These figures are for the first amplifier, with its degenerated pair, and the driver's pfet at twice the nfet's width. With the amplifier and driver of DR30 and the widened load, the design bench at commit 3d0db4e gives a worst duty error of 0.10 % at ss with res and cap high, 1.71 V and -40 C, 0.35 % at ff with res and cap low, 1.71 V and 125 C, and 0.35 % at ss with res and cap low, 1.71 V and 125 C, each settled within 0.45 us (Output buffer and duty-cycle corrector). The fourth crossing, ff with res and cap high, was not run with it.
 
 .. list-table::
    :header-rows: 1
