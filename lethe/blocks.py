@@ -218,12 +218,6 @@ def oscillator_points(ctx, points, n=N_DIV):
     return {name: oscillator_reading(ctx, name, volts) for name, _, volts in points}, cpu
 
 
-def oscillator_point(ctx, name, band, volts, n=N_DIV):
-    """Frequency of ph0 and the ph0-to-fb delay of the ring, its banks and the divider at a held control voltage."""
-    readings, cpu = oscillator_points(ctx, [(name, band, volts)], n)
-    return (*readings[name], cpu)
-
-
 def choose_band(at_preset, target):
     """The band search's pick: the band whose frequency at the preset voltage lies nearest the target."""
     return min(at_preset, key=lambda band: abs(at_preset[band] - target))
