@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from lethe import blocks, duty, measure, spice
-from lethe.spice import SimulationError
+from lethe.spice import SimulationError, report
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_obuf"]
 
@@ -261,11 +261,6 @@ def offsets(ctx):
             raise SimulationError(f"{name}: sweep not readable")
         values.append(100 * (balance(data[:, 0], data[:, 1]) - ctx.vdd / 2) / ctx.vdd)
     return np.array(values), cpu
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 def main():

@@ -8,7 +8,7 @@ import numpy as np
 
 from lethe import blocks, measure
 from lethe.model import BANDS, LoopParameters, SampledLoop, Tuning
-from lethe.spice import SimulationError
+from lethe.spice import SimulationError, report
 
 ROOT = blocks.ROOT
 F_REF = blocks.F_REF
@@ -508,11 +508,6 @@ def plot_lock(path, ctx, settling, response):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 def main():

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from lethe import blocks, measure, ring, spice
-from lethe.spice import SimulationError
+from lethe.spice import SimulationError, report
 
 CELLS = ["lethe_bias", "lethe_ring", "lethe_bank", "lethe_cp", "lethe_lpf", "lethe_pfd", "lethe_div", "lethe_obuf"]
 
@@ -1629,11 +1629,6 @@ def plot(path, ctx, grid, output, free, offsets):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 NOTES = (

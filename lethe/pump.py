@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from lethe import logic, measure, noise, spice
-from lethe.spice import SimulationError
+from lethe.spice import SimulationError, report
 
 CELLS = ["lethe_bias", "lethe_pfd", "lethe_cp", "lethe_lpf", "lethe_ring", "lethe_bank"]
 
@@ -497,11 +497,6 @@ def transfer(ctx, gain, setting, filter_values, sweep_at=None, lock=True):
     ring = ring_frequency(wave["time"], wave["ph0"], ctx.vdd, instants[2], instants[LOCK_CYCLES])
     spur = measure.reference_spur_dbc(wave["time"], wave["vctrl"], F_REF, gain.kvco, instants[LOCK_CYCLES - 2], 2)
     return Transfer(sweeps, statics, offset, float(np.mean(charges[2:])), spur, ring, cpu)
-
-
-def report(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
 
 
 def label(volts):

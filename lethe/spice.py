@@ -116,6 +116,12 @@ def run_many(workdir, decks, workers=None):
     return cpu
 
 
+def report(figures):
+    """Print each figure as a line that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def stop_check(t_stop):
     """Control lines that quit with 1 when the last transient stopped short of t_stop."""
     return [f"if time[length(time) - 1] < {t_stop * 0.999:.6e}", "  echo simulation failed", "  quit 1", "end"]
