@@ -42,7 +42,7 @@ This release redesigns the ring oscillator for noise and range, redraws it with 
 
 ## Results
 
-Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` on a clean clone at commit 6ca5acb with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), started at 20:07 UTC. It passed in 3,840 s of wall time, with `signoff/lethe_ring.toml` at SIGNOFF PASS and `signoff/lethe.toml` at SIGNOFF OPEN, every failed item on the pending list. Commit 7f903d9, after that run, only shares the transient stop check, the frequency reading of held control voltages and the fixed levels between the pump, corrector and model benches; those three benches, rerun at tt under `signoff sim`, gave the CI run's figures exactly. The loop bench takes the two-run form (Loop bench, section Form of the bench).
+Each figure names the run that made it and what it was simulated on. The ring and its bank are extracted from their layout in every figure below (capacitance only, Layout of the ring and its bank); the other blocks are schematics with estimated wire loads, and the model takes its parameters from block runs on the same netlists. "CI run" is the full `.ci/run` on a clean clone at commit 6ca5acb with an empty HOME (sign-off in `build/signoff/lethe_ring` and `build/signoff/lethe`), started at 20:07 UTC. It passed in 3,840 s of wall time, with `signoff/lethe_ring.toml` at SIGNOFF PASS and `signoff/lethe.toml` at SIGNOFF OPEN, every failed item on the pending list. Commit 7f903d9, after that run, only shares the transient stop check, the frequency reading of held control voltages and the fixed levels between the pump, corrector and model benches; those three benches, rerun at tt under `signoff sim`, gave the CI run's figures exactly. Commits f94f64d and 05346d6 then drop an unused fit wrapper and print every bench's figures through one helper; they were checked by `make test` only, not by a bench run. The loop bench takes the two-run form (Loop bench, section Form of the bench).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run | Status |
 |---|---|---|---|---|---|---|
